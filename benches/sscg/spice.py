@@ -1,0 +1,91 @@
+import os
+import resource
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .measure import MeasurementError, read_figures
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# Levels above the leaf cells, which the sign-off netlist does not carry
+PARENTS = ["charge_pump", "triangle_generator", "divider", "sscg_analog"]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            corner = cls(name=os.environ["SIGNOFF_CORNER"],
+                         vdd=float(os.environ["SIGNOFF_VDD"]),
+                         temp=float(os.environ["SIGNOFF_TEMP"]),
+                         header=Path(os.environ["SIGNOFF_HEADER"]),
+                         netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                         folder=Path(os.environ["SIGNOFF_DIR"]))
+        except (KeyError, ValueError) as problem:
+            raise SystemExit(f"bench: sign-off environment incomplete ({problem})")
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SystemExit(f"bench: {path} is missing")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        return corner
+
+
+def standard_cells():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    if not path.is_file():
+        raise SystemExit(f"bench: kit standard cells not found at {path}")
+    return path
+
+
+def deck_text(title, corner, body, cells=True):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    for parent in PARENTS:
+        lines.append(f".include {ROOT / 'analog' / (parent + '.sp')}")
+    if cells:
+        lines.append(f".include {standard_cells()}")
+    lines.append(body.strip())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(name, title, corner, body, figures, minutes=30):
+    """Run one deck in its own folder of the corner's run and return its named figures."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck_text(title, corner, body))
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{name}: ngspice ran over {minutes} minutes")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"run {name}: {cpu:.1f} s CPU, {time.monotonic() - start:.1f} s wall, folder {folder}")
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    return read_figures(log, figures), folder
