@@ -2,7 +2,7 @@ CONFIG := signoff/sscg.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all benches table test signoff lock clean
+.PHONY: all benches table test signoff loop-whole plots clean
 
 all: benches table
 
@@ -19,8 +19,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
+plots:
+	benches/run_bench osc $(CORNER) >/dev/null
+	benches/run_bench loop $(CORNER) >/dev/null
+	$(PYTHON) -m pip install -q -r requirements-plots.txt
+	$(PYTHON) -m benches.sscg.plots $(CORNER)
+
+loop-whole:
+	benches/run_bench loop $(CORNER) --whole
 
 clean:
 	rm -rf build

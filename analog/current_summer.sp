@@ -7,36 +7,43 @@ XMSP spread_off spread_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29
 XMSN spread_off spread_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * V-I INPUT MIRROR
-XMPI i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt leaves the V-I drain headroom
-XMPK bias_n i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; k = 5
-XMPP mod_p i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 19 uA standing, above the triangle's sink
-XMPN mod_n i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPG gate_cg i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI top_i i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt leaves the V-I drain headroom
+XMCI i_vi source_cascode top_i vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPK top_k i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; k = 5
+XMKC bias_n source_cascode top_k vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; else the conductance of k I_vi takes 3% of each modulation step
 XMPC cascode i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG sink_gate i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SOURCE CASCODE BIAS
+XMNG sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB source_cascode sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD source_cascode source_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; source drains near 1.5 V
 
 * MODULATION INPUTS
-XMNG gate_cg gate_cg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one Vgs, so mod_p and mod_n sit near 1.4 V
-XMCP drain_p gate_cg mod_p mod_p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCN drain_n gate_cg mod_n mod_n sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mod_n feeds the reference directly, and mod_p through a unit mirror whose diode and output drains
+* sit at the same voltage under one cascode bias, so the step gain is 1 within the output conductance.
+XMQD top_q mod_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mod_p near 1 V at the triangle's 3.4 uA
+XMQC mod_p source_cascode top_q vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQO top_o mod_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOC mirrored_p source_cascode top_o vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STEERING
-XMS1 bias_n spread_on drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 dummy spread_off drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 return spread_on drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4 dummy spread_off drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDM dummy dummy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRD return return vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRO bias_n return vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 bias_n spread_on mod_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 dummy spread_off mod_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 bias_n spread_on mirrored_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS4 dummy spread_off mirrored_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPU dummy i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lets mod_n sink into the dummy
+XMDM dummy dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; near bias_n, so mod_n barely moves when steered
 
 * RING REFERENCES
-XMNC cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; long, so the mirrors below sit near 0.3 V
-XMDN low_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; carries I_ctrl, half the ring's starving device
-XMDC bias_n cascode low_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMP low_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMC bias_p cascode low_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the ring's starving device
-XMCO low_c bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; I_ctrl/8
-XMCC i_copy cascode low_c vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the copy at i_copy down to 0.4 V
+XMNC cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, so the mirrors below sit near 0.3 V
+XMDN low_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; the ring's sink unit, I_ctrl
+XMDC bias_n cascode low_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMMP low_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMMC bias_p cascode low_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMDP bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the ring's source unit, I_ctrl
+XMCO low_c bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; I_ctrl/8
+XMCC i_copy cascode low_c vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * ENABLE
 XMOFFN bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,20 +52,25 @@ XMOFFP bias_p enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 * WIRES
 Cw1 enable_b vss 2f ; wire estimate
 Cw2 spread_off vss 2f ; wire estimate
-Cw3 gate_cg vss 3f ; wire estimate
-Cw4 drain_p vss 2f ; wire estimate
-Cw5 drain_n vss 2f ; wire estimate
-Cw6 dummy vss 2f ; wire estimate
-Cw7 return vss 2f ; wire estimate
-Cw8 cascode vss 3f ; wire estimate
-Cw9 low_n vss 2f ; wire estimate
-Cw10 low_p vss 2f ; wire estimate
-Cw11 low_c vss 2f ; wire estimate
-Cw12 i_vi vss 15f ; wire estimate
-Cw13 mod_p vss 15f ; wire estimate
-Cw14 mod_n vss 15f ; wire estimate
-Cw15 bias_n vss 20f ; wire estimate
-Cw16 bias_p vss 20f ; wire estimate
-Cw17 i_copy vss 15f ; wire estimate
+Cw3 sink_gate vss 3f ; wire estimate
+Cw4 source_cascode vss 3f ; wire estimate
+Cw5 top_i vss 2f ; wire estimate
+Cw6 top_k vss 2f ; wire estimate
+Cw7 top_q vss 2f ; wire estimate
+Cw8 top_o vss 2f ; wire estimate
+Cw9 mirrored_p vss 2f ; wire estimate
+Cw10 dummy vss 2f ; wire estimate
+Cw11 cascode vss 3f ; wire estimate
+Cw12 low_n vss 2f ; wire estimate
+Cw13 low_p vss 2f ; wire estimate
+Cw14 low_c vss 2f ; wire estimate
+Cw15 i_vi vss 15f ; wire estimate
+Cw16 mod_p vss 15f ; wire estimate
+Cw17 mod_n vss 15f ; wire estimate
+Cw18 bias_n vss 20f ; wire estimate
+Cw19 bias_p vss 20f ; wire estimate
+Cw20 i_copy vss 15f ; wire estimate
+Cw21 spread_on vss 10f ; wire estimate
+Cw22 enable vss 10f ; wire estimate
 
 .ends

@@ -35,7 +35,7 @@ XMpa y a stack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 XMpb stack b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends
 
-* Edge-triggered flop of six NAND gates with an asynchronous clear; static, so long resets and stopped clocks are safe
+* Static flop of six NAND gates with an asynchronous clear. It has no dynamic node to leak through long resets or a stopped clock.
 .subckt pfd_flop clock d clear_b q q_b vdd vss scale=1
 Xhold data_gate gate_set data_hold vdd vss pfd_nand2 scale={scale}
 Xset data_hold clock clear_b gate_set vdd vss pfd_nand3 scale={scale}
@@ -61,10 +61,10 @@ XMpassn q vdd passed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMpassp q vss passed vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi3n out_b passed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi3p out_b passed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMk1n out out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMk1p out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMk2n out_b out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMk2p out_b out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkeep_1n out out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkeep_1p out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkeep_2n out_b out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkeep_2p out_b out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Cw_inverted inverted vss 1f ; wire estimate
 Cw_passed passed vss 1f ; wire estimate
 .ends
@@ -95,6 +95,7 @@ XMbalance_down_p vdd down_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.17
 Xlead_flop down up vdd lead lead_b vdd vss pfd_flop
 
 * WINDOW FLAG
+* The ramp starts on the first edge and the second edge samples it, so in_window is high when both edges fall inside one ramp time.
 Xfirst up down first_b vdd vss pfd_nor2
 XMramp_p ramp_top first_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRramp ramp_top ramp vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.6 ; 1 ns window with the MIM below

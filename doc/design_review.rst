@@ -97,7 +97,8 @@ No limit of the specification was eased by any fix.
        to 1.71 V. Supply alone moves a starved ring about 10 %, which can leave a ±15 % band.
      - serious
      - Budget the drift at a held band and keep tuning range for it; the band search alone does not.
-     - listed as open in the pending list until the osc bench runs the held-band case
+     - the project's own row held_band: the osc bench finds the band at -40 °C and 1.89 V and measures its
+       margin at 125 °C and 1.71 V on the same process, at 400 and 800 MHz
    * - S2
      - A ratio written after cold start, or standby held through reset, never gets a band search, so
        the loop may never lock.
@@ -111,4 +112,6 @@ No limit of the specification was eased by any fix.
      - serious
      - The first feedback edge comes one full count after the divider's release edge, and the PFD is
        released on the falling ref_half edge in between.
-     - divider block bench; the loop bench uses this sequence at every corner
+     - divider block bench; the loop bench uses this sequence at every corner. The divider's latency leaves
+       the first counted error at 0.8 ns plus up to one clock period (2.1 ns at 800 MHz), more than the
+       relock budget's 1 ns; the relock row needs the model bench, not built yet

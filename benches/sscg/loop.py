@@ -5,7 +5,7 @@ import time
 import numpy as np
 
 from . import measure, path, spice
-from .stimulus import bits, clock, edge_train, levels, steps
+from .stimulus import bits, edge_train, levels, steps
 
 RATIO = 32
 REFERENCE_PERIOD = 20e-9
@@ -25,30 +25,18 @@ TRANSISTOR_CYCLES = 10
 
 # BAND AND VCTRL
 
-def band_search(corner, target):
-    """Five-step binary band search at the preset vctrl, as the logic runs it (band 0 is fastest)."""
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        f = path.frequency(corner, f"band_{trial}", trial, path.VCTRL_PRESET)
-        print(f"band trial {trial}: {f / 1e6:.2f} MHz")
-        if f >= target:
-            band = trial
-    return band
-
-
 def settle_vctrl(corner, band, target, count=6):
     """vctrl at which the band runs at the target, by the secant method."""
     points = []
     for vctrl in (path.VCTRL_PRESET - 0.1, path.VCTRL_PRESET + 0.1):
-        points.append((vctrl, path.frequency(corner, f"vctrl_{len(points)}", band, vctrl)))
+        points.append((vctrl, path.frequency(corner, f"vctrl_{len(points)}", band, vctrl, lean=True, expected=target)))
     for step in range(count):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0:
             break
         vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         vctrl = min(max(vctrl, 0.3), corner.vdd - 0.3)
-        f = path.frequency(corner, f"vctrl_{len(points)}", band, vctrl)
+        f = path.frequency(corner, f"vctrl_{len(points)}", band, vctrl, lean=True, expected=target)
         points.append((vctrl, f))
         print(f"vctrl trial {vctrl:.4f} V: {f / 1e6:.3f} MHz")
         if abs(f / target - 1) < 2e-4:
@@ -109,7 +97,7 @@ def trim_search(corner, vctrl):
 
 def logic_levels(band, trim):
     codes = [("gear", 1), ("calibrate", 0), ("pump_strobe", 0), ("pump_enable", 1), ("preset", 0),
-             ("enable", 1), ("spread_on", 0), ("run", 1), ("ramp_up", 0), ("triangle_run", 0),
+             ("enable", 1), ("spread_on", 0), ("ramp_up", 0), ("triangle_run", 0),
              ("centre", 1), ("triangle_strobe", 0)]
     codes += bits("trim", trim, 5) + bits("band", band, 5) + bits("ratio", RATIO, 6)
     codes += bits("depth", 0, 6) + bits("balance", path.BALANCE_CENTRE, 4)
@@ -140,12 +128,14 @@ def filter_ic(vctrl, prefix):
 
 
 def transistor_deck(band, trim, vctrl, stop, shift, step=25e-12, save_clock=False):
-    """The whole transistor loop: every block, the triangle generator included."""
+    """The whole transistor loop: every block, the triangle generator included. The ring starts from rest,
+    as after the logic's start-up, because its open band plates keep the level that the start leaves."""
     waves = "v(ref_half) v(feedback) v(xdut.vctrl)" + (" v(xdut.clk)" if save_clock else "")
     return f"""
 .option method=trap
 {supplies()}
 {logic_levels(band, trim)}
+{steps("run", [path.RUN_RELEASE], 0)}
 {sequence(stop, shift)}
 
 Xdut ref bias_in clk_out halver_reset pfd_reset lead in_window
@@ -246,7 +236,7 @@ def clock_counts(corner, data):
 # RUNS
 
 def characterise(corner, target):
-    band = band_search(corner, target)
+    band = path.band_search(corner, target)
     vctrl, f_settled, gain, points = settle_vctrl(corner, band, target)
     trim = trim_search(corner, vctrl)
     print(f"band = {band}")

@@ -5,7 +5,7 @@ import time
 import numpy as np
 
 from . import measure, path, spice
-from .stimulus import bits, clock, levels, steps
+from .stimulus import bits, clock, edge_train, levels, steps
 
 BANDS = 32
 RATIOS = range(16, 33)
@@ -13,9 +13,13 @@ DETECTOR_FREQUENCY = 25e6
 TARGET_TOLERANCE = 0.005
 SPREAD_TARGETS = (400e6, 600e6, 800e6)
 DIVIDER_RATIOS = (16, 32)
-DIVIDER_SEARCH_STEPS = 6
+DIVIDER_SEARCH_STEPS = 5
 MODULATION_HALF_PERIOD = 768 * 20e-9
 STROBE_LEAD = 40e-9
+HELD_TARGETS = (400e6, 800e6)
+FORCED_LEVELS = (0.9, 1.0, 1.1, 1.15, 1.2, 1.25, 1.3, 1.4, 1.5)
+COLD_HIGH_SUPPLY = (-40, 1.89)
+HOT_LOW_SUPPLY = (125, 1.71)
 
 
 # TUNING TABLE
@@ -23,9 +27,12 @@ STROBE_LEAD = 40e-9
 def tuning_table(corner):
     """Frequency of every band at both ends of the vctrl range."""
     table = np.zeros((BANDS, 2))
+    expected = (1.6e9, 1.6e9)
     for band in range(BANDS):
         for column, vctrl in enumerate((path.VCTRL_LOW, path.VCTRL_HIGH)):
-            table[band, column] = path.frequency(corner, f"tune_{band}_{column}", band, vctrl)
+            table[band, column] = path.frequency(corner, f"tune_{band}_{column}", band, vctrl, lean=True,
+                                                 expected=0.9 * expected[column])
+        expected = table[band]
         print(f"band {band}: {table[band, 0] / 1e6:.1f} to {table[band, 1] / 1e6:.1f} MHz")
     return table
 
@@ -56,7 +63,7 @@ def find_vctrl(corner, band, target, table, count=5):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
         vctrl = min(max(vctrl, 0.3), corner.vdd - 0.3)
-        f = path.frequency(corner, f"find_{target / 1e6:.0f}_{step}", band, vctrl)
+        f = path.frequency(corner, f"find_{target / 1e6:.0f}_{step}", band, vctrl, expected=target)
         points.append((vctrl, f))
         if abs(f / target - 1) < 5e-4:
             break
@@ -72,20 +79,34 @@ TRIANGLE_RUNNING += bits("depth", 0, 6) + bits("balance", path.BALANCE_CENTRE, 4
 def servo_extremes(corner, band, vctrl):
     """Integrator voltages at which the pair's source difference meets the replica thresholds.
 
-    The integrator is forced by the bench with the depth code at zero, so its own currents are off.
+    The integrator is forced by the bench with the depth code at zero, so its own currents are off, and the
+    ring is stopped, which leaves I_ctrl as it is. Operating points at FORCED_LEVELS are interpolated.
     """
     triangle = levels(TRIANGLE_RUNNING) + "\nVforce xtriangle.triangle 0 1.2"
-    analysis = """
-.control
-dc vforce 0.6 1.7 0.0005
-meas dc upper when v(xtriangle.source_p)=v(xtriangle.threshold_high)
-meas dc lower when v(xtriangle.source_p)=v(xtriangle.threshold_low)
-print upper lower
-.endc"""
+    lines = [".control"]
+    names = []
+    for index, level in enumerate(FORCED_LEVELS):
+        lines += [f"alter vforce dc = {level}", "op",
+                  f"let above_{index} = v(xtriangle.source_p) - v(xtriangle.threshold_high)",
+                  f"let below_{index} = v(xtriangle.source_p) - v(xtriangle.threshold_low)",
+                  f"print above_{index} below_{index}"]
+        names += [f"above_{index}", f"below_{index}"]
+    lines.append(".endc")
     figures, _ = spice.run(f"extremes_{band}", f"servo extremes, band {band}", corner,
-                           path.oscillator_deck(band, vctrl, spread_on=1, triangle=triangle, analysis=analysis),
-                           ["upper", "lower"], minutes=5)
-    return figures["upper"], figures["lower"]
+                           path.oscillator_deck(band, vctrl, spread_on=1, triangle=triangle,
+                                                analysis="\n".join(lines), ring_run=0),
+                           names, minutes=10)
+    above = [figures[f"above_{index}"] for index in range(len(FORCED_LEVELS))]
+    below = [figures[f"below_{index}"] for index in range(len(FORCED_LEVELS))]
+    return crossing(FORCED_LEVELS, above), crossing(FORCED_LEVELS, below)
+
+
+def crossing(levels_forced, differences):
+    """Where a rising difference crosses zero, interpolated between the two points around it."""
+    for (x0, d0), (x1, d1) in zip(zip(levels_forced, differences), zip(levels_forced[1:], differences[1:])):
+        if d0 <= 0 < d1:
+            return x0 - d0 * (x1 - x0) / (d1 - d0)
+    raise measure.MeasurementError("the pair's source never crosses the threshold over the forced range")
 
 
 def held_extreme(corner, name, band, vctrl, level, stop=50e-9):
@@ -175,8 +196,8 @@ Vbench vbench 0 {{vdd}}
 {clock("ref_half", 40e-9, 5e-9)}
 {steps("divider_run_request", [15e-9], 0)}
 Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run_request feedback vdd 0 divider
-Cfeedback feedback 0 10f
-.tran 5p {stop:.4e}
+Xfeedback_load feedback 0 0 vbench vbench feedback_b sky130_fd_sc_hd__inv_1
+.tran 5p {stop:.4e} 0 {0.03 / frequency:.3e}
 .control
 run
 wrdata divider.txt v(clk) v(feedback)
@@ -186,16 +207,16 @@ print supply
 """
 
 
-def divides(corner, frequency, ratio):
-    """True when every feedback period after release is ratio clock periods."""
-    stop = 45e-9 + 4 * ratio / frequency + 2e-9
+def divides(corner, frequency, ratio, periods=2):
+    """True when periods feedback periods after release each hold ratio clock edges."""
+    stop = 45e-9 + (periods + 1.2) * ratio / frequency
     name = f"divider_{ratio}_{frequency / 1e6:.0f}"
     _, folder = spice.run(name, f"divider at {frequency / 1e6:.0f} MHz, N = {ratio}", corner,
                           divider_deck(frequency, ratio, stop), ["supply"], minutes=5)
     data = measure.read_columns(folder / "divider.txt", 4)
     clocks = measure.rising_edges(data[:, 0], data[:, 1], corner.vdd / 2)
     feedback = measure.rising_edges(data[:, 0], data[:, 3], corner.vdd / 2)
-    return correct_division(clocks, feedback, ratio)
+    return correct_division(clocks, feedback, ratio, periods)
 
 
 def correct_division(clocks, feedback, ratio, periods=3):
@@ -207,25 +228,46 @@ def correct_division(clocks, feedback, ratio, periods=3):
 
 
 def divider_limit(corner, start):
-    """Highest input frequency at which both end ratios divide correctly, by bisection from start."""
+    """Highest input frequency at which the divider divides correctly: searched at the shortest ratio
+    from start, by steps of 20% up or down and then halving, and confirmed at the longest ratio."""
     good, bad = None, None
     frequency = start
     for step in range(DIVIDER_SEARCH_STEPS):
-        ok = all(divides(corner, frequency, ratio) for ratio in DIVIDER_RATIOS)
-        print(f"divider at {frequency / 1e6:.0f} MHz: {'correct' if ok else 'wrong'}")
+        ok = divides(corner, frequency, DIVIDER_RATIOS[0])
+        print(f"divider at {frequency / 1e6:.0f} MHz, N = {DIVIDER_RATIOS[0]}: {'correct' if ok else 'wrong'}")
         if ok:
             good = frequency
         else:
             bad = frequency
         if bad is None:
-            frequency *= 1.25
+            frequency *= 1.2
         elif good is None:
-            frequency *= 0.8
+            frequency /= 1.2
         else:
             frequency = (good + bad) / 2
     if good is None:
         raise measure.MeasurementError(f"the divider never divided correctly from {start / 1e6:.0f} MHz down")
+    for ratio in DIVIDER_RATIOS[1:]:
+        while not divides(corner, good, ratio):
+            print(f"divider at {good / 1e6:.0f} MHz, N = {ratio}: wrong")
+            good /= 1.05
+            if good < start / 2:
+                raise measure.MeasurementError(f"the divider fails at N = {ratio} far below the N = 16 limit")
+        print(f"divider at {good / 1e6:.0f} MHz, N = {ratio}: correct")
     return good, bad
+
+
+# BAND HELD OVER TEMPERATURE AND SUPPLY
+
+def held_band_margin(corner, target):
+    """Margin of the band found cold at high supply, once the die is hot at low supply; same process."""
+    cold = corner.at(*COLD_HIGH_SUPPLY)
+    hot = corner.at(*HOT_LOW_SUPPLY)
+    band = path.band_search(cold, target)
+    label = f"held_{target / 1e6:.0f}_{band}"
+    ends = [path.frequency(hot, f"{label}_{index}", band, vctrl, lean=True, expected=target)
+            for index, vctrl in enumerate((path.VCTRL_LOW, path.VCTRL_HIGH))]
+    return band, float(band_margin(np.array([ends]), target)[0])
 
 
 # MAIN
@@ -242,11 +284,19 @@ def main():
     print(f"coverage_worst_ratio = {worst_ratio}")
     print(f"coverage_margin_pct = {coverage:.2f}")
 
-    fastest = path.frequency(corner, "fastest", 0, corner.vdd)
+    fastest = path.frequency(corner, "fastest", 0, corner.vdd, lean=True, expected=1.5e9)
     good, bad = divider_limit(corner, 1.1 * fastest)
     print(f"fastest_mhz = {fastest / 1e6:.1f}")
     print(f"divider_limit_mhz = {good / 1e6:.1f}")
     print(f"divider_margin_pct = {100 * (good / fastest - 1):.2f}")
+
+    held = []
+    for target in HELD_TARGETS:
+        band, margin = held_band_margin(corner, target)
+        print(f"held_band_{target / 1e6:.0f} = {band}")
+        print(f"held_band_{target / 1e6:.0f}_margin_pct = {margin:.2f}")
+        held.append(margin)
+    print(f"held_band_margin_pct = {min(held):.2f}")
 
     for target in SPREAD_TARGETS:
         result = spread(corner, table, target)

@@ -48,6 +48,24 @@ class Corner:
         corner.folder.mkdir(parents=True, exist_ok=True)
         return corner
 
+    def at(self, temp, vdd):
+        """The same process and passives at another temperature and supply, from a copy of the header."""
+        lines = self.header.read_text().splitlines()
+        changed = []
+        for line in lines:
+            compact = line.lower().replace(" ", "")
+            if compact.startswith(".temp"):
+                line = f".temp {temp}"
+            elif compact.startswith(".paramvdd="):
+                line = f".param vdd={vdd}"
+            changed.append(line)
+        if sum(line.startswith((".temp", ".param vdd=")) for line in changed) != 2:
+            raise SystemExit(f"bench: {self.header} has no single .temp and .param vdd line to change")
+        header = self.folder / f"header_{temp:g}C_{vdd:g}V.spice"
+        header.write_text("\n".join(changed) + "\n")
+        return Corner(name=f"{self.name}_{temp:g}C_{vdd:g}V", vdd=vdd, temp=temp, header=header,
+                      netlist=self.netlist, folder=self.folder)
+
 
 def standard_cells():
     path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS

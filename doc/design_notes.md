@@ -10,6 +10,57 @@ the block decks in `benches/blocks/` at the corner named, on schematics with est
   The detector is now held in reset until the falling ref_half edge before the first counted edges, which is
   also the release order of the transistor loop.
 
+## Reference halver and divider
+
+- **Wrong counts at every speed.** A 16 divided as 19 then 11. In the TSPC first stage the clocked PMOS sat on
+  the vdd side, and its stack node shared charge onto the sampling node while the clock was high, flipping
+  `count_b`. The clocked PMOS now sits next to the output node in every TSPC stage, the halver's included.
+- **No hold state gave a first count of N.** No state of the 2/3 chain with feedback low gave a first count of
+  exactly N for every ratio. The hold now forces every modulus output high, and feedback comes from a copy flop
+  that is forced low.
+- **Late modulus at ss.** At 1.6 GHz the second cell's modulus reached the first cell a cycle late, because
+  `clock_out` was a 0.84/0.42 inverter driving the next cell's clock. It is now 2.0/1.0.
+- **Late enable at ss.** Minimum synchroniser clock inverters drove 14 transmission gates, and the enable reached
+  the clock gate several cycles late. They are now 1.68/0.84. The release path still sets the limit (1.6 GHz at
+  ss): at 1.8 GHz the enable latch opens late and a short pulse reaches the gated clock.
+- **Bench.** Inside `.control`, `vdd` is the node vector, so the supply enters through `.csparam`; vectors made
+  after a `tran` are deleted by `destroy all`, so kept results are declared first.
+
+## Detector, comparator and bias
+
+- **Comparator input range.** No single input pair covered 0.4 to 1.3 V at ss and ff. An NMOS and a PMOS dynamic
+  integrator now feed one StrongARM latch, and whichever pair conducts decides.
+- **Comparator offset.** The first sizing gave a sigma of 4.3 and 4.6 mV at the ends of the common-mode range,
+  because at 1.3 V the NMOS pair collapses its nodes fast and the flip-stage mismatch arrives almost undivided.
+  A wider NMOS pair (40/0.25) and a 16 µm² flip stage bring it to 1.6 to 3.4 mV. Limiting the tail current
+  helped further but slowed decisions to 4.6 ns.
+- **PFD reset pulse.** A five-inverter delay gave 640 ps, because the flop's clear path is already slow. One
+  AND-OR-invert clear gate, detector flops at twice the size and the flags moved onto the buffered outputs give
+  282 ps at tt; gate loads on up_b and down_b hold the complements within 15 ps.
+- **in_window threshold.** It was about 1.9 ns with a 5 µm resistor; 2.6 µm brings it to about 1.1 ns at tt, but
+  it still spreads from about 0.7 ns (ff) to 1.5 ns (ss), which is not explained yet.
+- **Bias input switch.** An NMOS pass device lost about 0.6 V to body effect and left bias_in at 1.53 V. It is a
+  transmission gate now, at 0.94 V.
+- **Preset follower.** A w=3 l=1 follower was 290 mV short after 1 µs. Wide subthreshold followers at five times a
+  0.4 µA string park 200 pF within 40 mV in 2 µs; 1 µs would need about 5 µA per follower.
+- **Bench.** Inside `.control`, `>` and `<` in `let` and `if` are file redirections; `gt`, `lt` and `le` are used.
+
+## Triangle generator
+
+- **Discharge 7% above charge.** The mirrors' drains sat at different voltages (reference diode at 0.5 V, outputs
+  near 1.2 V). The discharge reference is a diode lifted by a follower so its drain sits near the centre level;
+  the mismatch is now 0.4%.
+- **Lifted diode oscillated.** It is a two-pole loop; a 2 pF MIM on `discharge_top` and a follower sink of i_copy/8
+  keep one pole dominant.
+- **Discharge switch.** An NMOS-only switch dropped 0.3 V near 1.3 V; it is a transmission gate.
+- **Comparator kickback.** The comparator kicks its inputs by 30 to 100 mV, and the low-impedance pair source and
+  the 160 kΩ threshold string recover differently, which flipped decisions. Larger input capacitors load the pair
+  source with C·dV/dt (8% of the modulation at 4 pF), so 0.3 pF stays on each input with ramp-driven select gates.
+  With the first comparator two lower-peak decisions at ss were wrong; the comparator has since been redrawn.
+- **Bench ringing.** Trapezoidal steps rang undamped in capacitors held by ideal bench sources; `xmu=0.49` damps it.
+- **Servo extremes by DC sweep.** A 2,200-point DC sweep of the whole oscillator path with the integrator forced ran
+  over 10 minutes. The osc bench now takes nine operating points with the ring stopped and interpolates.
+
 ## Charge pump and loop filter
 
 - **Comparator kickback.** Read straight off a 100 fF trial node, the comparator's kickback gave about 70 mV
@@ -35,7 +86,47 @@ the block decks in `benches/blocks/` at the corner named, on schematics with est
 - **Ring not current-proportional.** The first ring had 2 fF band units and a 5 fF fixed capacitor against large
   device parasitics, and large starving devices whose junctions shared charge at each edge. Its incremental gain
   (df/f)/(dI/I) was 0.02 to 0.46 against 0.9 to 1.0, code 0 tuned only 954 to 991 MHz over vctrl 0.5 to 1.2 V at
-  tt, and its speed followed process by 1.9 times between ss and ff. The ring is being redrawn so that a starved
-  current slews a node capacitance dominated by MIM.
-- **Modulation gain.** The summer's (mod_p - mod_n) to I_ctrl gain was 0.78 to 0.90 instead of 1, from a
-  drain-voltage mismatch in the return mirror.
+  tt, and its speed followed process by 1.9 times between ss and ff.
+- **Starved inverter on MIM.** The usual starved inverter reached a gain of 0.74. Wider switches gave 0.95 at tt,
+  but the gate capacitance swamped the node and the gain split to 0.72 at ss and 1.24 at ff, because rising and
+  falling edges trigger on two thresholds that both move with current. Each stage is now an always-on P source
+  and one NMOS switch over a sink of twice the source current, so the node slews at +I and -I and one device sets
+  the threshold of both edges.
+- **Sharp switch drive.** Inverter chains driving the switches added a fixed delay and a current-limiting P switch,
+  and reached only 0.5 to 0.8. That approach was dropped.
+- **Charge sharing at switch-on.** The sink's junction cut the gain at 800 MHz to 0.84 to 0.92. A shorter sink unit
+  (w=0.7 l=0.35, same W/L) brings it to 0.93. The sink's triode level then lifted the swing with current and
+  pushed the gain at 400 MHz to 1.05; a sink ratio of 3.25 brings it under 1.
+- **Modulation gain.** The summer's (mod_p - mod_n) to I_ctrl gain was 0.78 to 0.90. The output conductance of the
+  lvt mirrors at mod_p and mod_n, with only 0.37 V across them, took 12%, and the k·I_vi mirror 3%. mod_n now
+  enters the reference directly, mod_p through a unit P mirror with low-voltage cascodes, and k·I_vi is cascoded;
+  the gain is 0.984 to 0.997. Raising bias_n turned the old steering switches into followers (gain 0.07), so
+  they are lvt, w=2; a cascode bias made from a P mirror of i_vi latched i_vi at 0 V, so it comes from an NMOS
+  sink feeding a P diode; with spread off, the mod_n sink and the mod_p copy met in one dummy diode and pulled
+  mod_n to 0.4 V, so a P feed supplies the dummy.
+- **Shaper duty.** Threshold inverters with an lvt P moved the wrong way across corners. A regular P (w=2) over an
+  lvt N (w=1) tracks, and the duty stays within 48 to 52% over all bands and corners.
+- **Frequency depends on how the ring starts.** At band 2 and the same vctrl, the ring ran at 800 MHz when started
+  from rest (run low, then high) and at 771 MHz when started from the DC operating point, and the loop then began
+  3.7% off. The plates of open bands float and keep the level the start leaves them. A long PMOS from each plate to
+  vdd let the plate swing above vdd into the pull-up's junction, and one from the plate to its node hung 35 fF of
+  gate on the plate; both made the open bands count and were removed. Every bench now starts the ring from rest,
+  as the logic does after start-up. A plate bias that needs no history is still open.
+
+## Loop
+
+- **Loop values from the measured gain.** The loop bench measures Kvco at the settled vctrl of band 2 at tt as
+  382 MHz/V, so Kvco/N is 11.9 MHz/V against the planned 11 MHz/V. With 10 µA, C1 195 pF and the zero resistor as
+  measured in the filter bench (14.7 kΩ with its gear switch), the natural frequency is about 124 kHz and the
+  damping about 1.1, so the planned values stand.
+- **The first ring's low gain left the loop unsettled.** With the first ring, Kvco was 77 MHz/V and the damping
+  about 0.48; the settling run from 0.5 ns still held -130 ps and drifted 19 ps over its last 20 cycles after 8 µs.
+- **Whole transistor loop too slow for CI.** With every block in transistors, the loop runs at about 1.2 s of CPU
+  per ns of simulated time (140 ns start run at tt, 165 s), so 8 µs would take about 2.7 hours a corner against
+  the 15 minutes planned. The loop bench therefore uses the two runs that the specification allows: a settling run
+  of 8 µs with a behavioural oscillator and divider fitted at that corner around transistor halver, PFD, pump,
+  filter, bias and V-I converter, and ten detector cycles of the whole transistor loop from the release sequence.
+  The 8 µs transistor run is kept as `make loop-whole`.
+- **Settling-run time step.** With a 1 ns maximum step the behavioural divider's edge could fall inside one step,
+  and the error came down in irregular pairs of cycles. The settling run keeps 1 ns for CI time; a 50 ps run of the
+  first 1.2 µs differed by up to 30 ps during the transient.
