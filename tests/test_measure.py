@@ -202,3 +202,28 @@ def test_columns_of_a_garbled_file_fail(tmp_path):
 def test_columns_of_a_missing_file_fail(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_columns(tmp_path / "absent.txt", 4)
+
+
+RECOVERED = """Warning: singular matrix:  check nodes xtriangle.low8 and xtriangle.high3
+Note: Starting dynamic gmin stepping
+Error: 3.14997e+159, 2 out of range for ^
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+freq = 8e8
+"""
+
+
+def test_error_of_a_completed_gmin_stepping_is_recovered():
+    assert measure.read_figures(RECOVERED, ["freq"]) == {"freq": 8e8}
+
+
+def test_error_of_a_stepping_that_never_completed_fails():
+    text = RECOVERED.replace("Note: True gmin stepping completed\n", "")
+    with pytest.raises(MeasurementError):
+        measure.read_figures(text, ["freq"])
+
+
+def test_small_timestep_fails():
+    with pytest.raises(MeasurementError):
+        measure.read_figures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\nfreq = 8e8\n", ["freq"])

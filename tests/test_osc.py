@@ -53,3 +53,22 @@ def test_a_skipped_feedback_edge_is_wrong_division():
     clocks = np.arange(300) * 1.25e-9
     feedback = np.delete(clocks[5::32], 2)
     assert not osc.correct_division(clocks, feedback, 32)
+
+
+def test_crossing_interpolates_a_rising_difference():
+    levels = (1.0, 1.1, 1.2, 1.3)
+    assert osc.crossing(levels, (-0.2, -0.1, 0.1, 0.3), 1.15) == pytest.approx(1.15)
+
+
+def test_crossing_nearest_the_centre_is_taken():
+    # The pair clips at the low end and gives a second, spurious rise there.
+    levels = (0.9, 1.0, 1.1, 1.2, 1.3)
+    differences = (-0.05, 0.02, -0.04, -0.01, 0.03)
+    assert osc.crossing(levels, differences, 1.2) == pytest.approx(1.225)
+    assert osc.crossing(levels, differences, 0.95) == pytest.approx(0.9 + 0.1 * 0.05 / 0.07)
+
+
+def test_crossing_that_never_happens_fails():
+    from benches.sscg.measure import MeasurementError
+    with pytest.raises(MeasurementError):
+        osc.crossing((1.0, 1.1), (0.1, 0.2), 1.05)

@@ -134,11 +134,27 @@ def read_figures(text, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasurementError("missing from the log: " + ", ".join(missing))
-    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)
-              and "Reference value" not in line]
+    errors = log_errors(text)
     if errors:
         raise MeasurementError("the log reports an error: " + errors[0].strip())
     return found
+
+
+def log_errors(text):
+    """Error lines of an ngspice log, leaving out those of a gmin or source stepping that completed.
+
+    ngspice prints the failed attempts of a stepping that then finds the operating point; those are recovered.
+    """
+    errors, provisional, stepping = [], [], False
+    for line in text.splitlines():
+        lowered = line.lower()
+        if "starting" in lowered and "stepping" in lowered:
+            stepping = True
+        elif "stepping completed" in lowered:
+            provisional, stepping = [], False
+        elif re.search(r"\berror\b", lowered) or "timestep too small" in lowered or "interrupted" in lowered:
+            (provisional if stepping else errors).append(line)
+    return errors + provisional
 
 
 def read_columns(path, columns):

@@ -91,22 +91,32 @@ def servo_extremes(corner, band, vctrl):
                   f"let below_{index} = v(xtriangle.source_p) - v(xtriangle.threshold_low)",
                   f"print above_{index} below_{index}"]
         names += [f"above_{index}", f"below_{index}"]
-    lines.append(".endc")
+    lines += ["let centre = v(xtriangle.centre_level)", "print centre", ".endc"]
+    names.append("centre")
     figures, _ = spice.run(f"extremes_{band}", f"servo extremes, band {band}", corner,
                            path.oscillator_deck(band, vctrl, spread_on=1, triangle=triangle,
                                                 analysis="\n".join(lines), ring_run=0),
                            names, minutes=10)
     above = [figures[f"above_{index}"] for index in range(len(FORCED_LEVELS))]
     below = [figures[f"below_{index}"] for index in range(len(FORCED_LEVELS))]
-    return crossing(FORCED_LEVELS, above), crossing(FORCED_LEVELS, below)
+    upper = crossing(FORCED_LEVELS, above, figures["centre"])
+    lower = crossing(FORCED_LEVELS, below, figures["centre"])
+    if not lower < figures["centre"] < upper:
+        raise measure.MeasurementError(f"servo extremes {lower:.4f} and {upper:.4f} V do not straddle the centre "
+                                       f"{figures['centre']:.4f} V")
+    return upper, lower
 
 
-def crossing(levels_forced, differences):
-    """Where a rising difference crosses zero, interpolated between the two points around it."""
+def crossing(levels_forced, differences, near):
+    """Where a rising difference crosses zero, interpolated between the two points around it; of several
+    crossings, the one nearest the triangle's centre level, since the pair clips far from it."""
+    found = []
     for (x0, d0), (x1, d1) in zip(zip(levels_forced, differences), zip(levels_forced[1:], differences[1:])):
         if d0 <= 0 < d1:
-            return x0 - d0 * (x1 - x0) / (d1 - d0)
-    raise measure.MeasurementError("the pair's source never crosses the threshold over the forced range")
+            found.append(x0 - d0 * (x1 - x0) / (d1 - d0))
+    if not found:
+        raise measure.MeasurementError("the pair's source never crosses the threshold over the forced range")
+    return min(found, key=lambda level: abs(level - near))
 
 
 def held_extreme(corner, name, band, vctrl, level, stop=50e-9):
