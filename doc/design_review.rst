@@ -85,7 +85,8 @@ No limit of the specification was eased by any fix.
      - A lightly starved ring has f about I^0.85, so 0.85 % of current gives 0.72 % of frequency.
      - serious
      - Ring incremental gain budgeted at 0.9 to 1.0; threshold set for 0.88 % at its typical value.
-     - osc bench prints the gain beside each spread
+     - osc bench prints the gain beside each spread: 0.895 (800 MHz, ss) to 0.977 (400 MHz, ff), with the
+       spread rows met at every corner
    * - R12
      - The 13.5 dB peak-reduction budget was the flat-spectrum bound; an ideal triangle's lines give
        12.2 dB at 0.85 %.

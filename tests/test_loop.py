@@ -44,3 +44,30 @@ def test_corner_without_a_temperature_line_fails(tmp_path):
 def test_reference_shift_moves_only_later_edges():
     text = loop.sequence(200e-9, 0.3e-9)
     assert "1.000000e-08" in text and "9.030000e-08" in text and "9.000000e-08 " not in text
+
+
+def test_late_feedback_corrected_upwards():
+    assert loop.correction_right_sign(np.array([1.0e-9, 0.6e-9, 0.2e-9]), 0.5e-3)
+
+
+def test_late_feedback_with_falling_vctrl_is_the_wrong_sign():
+    assert not loop.correction_right_sign(np.array([1.0e-9, 0.6e-9, 0.2e-9]), -0.5e-3)
+
+
+def test_early_feedback_corrected_downwards():
+    assert loop.correction_right_sign(np.array([-1.0e-9, -0.4e-9]), -0.2e-3)
+    assert not loop.correction_right_sign(np.array([-1.0e-9, -1.4e-9]), -0.2e-3)
+
+
+def test_growing_error_is_the_wrong_sign():
+    assert not loop.correction_right_sign(np.array([1.0e-9, 3.0e-9, 11.0e-9]), 40e-3)
+
+
+def test_clock_counts_from_a_saved_run():
+    step = 5e-12
+    time = np.arange(0, 200e-9, step)
+    clock = 1.8 * ((time * 800e6) % 1 < 0.5)
+    feedback = 1.8 * (((time - 0.3e-9) * 25e6) % 1 < 0.1) * (time > 0.3e-9)
+    data = np.column_stack([time, np.zeros_like(time), time, feedback, time, np.zeros_like(time), time, clock])
+    counts = loop.clock_counts(loop.spice.Corner("tt", 1.8, 27, None, None, None), data)
+    assert counts == [32, 32, 32, 32]

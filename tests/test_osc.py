@@ -72,3 +72,15 @@ def test_crossing_that_never_happens_fails():
     from benches.sscg.measure import MeasurementError
     with pytest.raises(MeasurementError):
         osc.crossing((1.0, 1.1), (0.1, 0.2), 1.05)
+
+
+def test_triangle_run_with_sane_peaks_is_valid():
+    figures = {"upper_peak": 0.0577, "upper_threshold": 0.0615, "lower_peak": 0.0604, "lower_threshold": 0.0658}
+    assert osc.triangle_valid(figures)
+
+
+def test_triangle_run_that_ran_away_is_not_valid():
+    figures = {"upper_peak": -44.35, "upper_threshold": -47.88, "lower_peak": 44.38, "lower_threshold": 44.19}
+    assert not osc.triangle_valid(figures)
+    figures = {"upper_peak": 0.0577, "upper_threshold": 0.0615, "lower_peak": 0.0604, "lower_threshold": 0.9}
+    assert not osc.triangle_valid(figures)

@@ -1,4 +1,3 @@
-import resource
 import sys
 import time
 
@@ -18,7 +17,6 @@ DIVIDER_RELEASE = 35e-9       # between ref_half edges; retimed on the ref_half 
 DIVIDER_START_EDGE = 50e-9
 PFD_RELEASE = 70e-9           # falling ref_half edge between the divider's start and its first count
 SHIFT_AFTER = 75e-9
-TRIM_CENTRE = 16
 FIRST_COUNT = DIVIDER_START_EDGE + DETECTOR_PERIOD
 TRANSISTOR_CYCLES = 10
 
@@ -233,6 +231,15 @@ def clock_counts(corner, data):
     return [int(np.sum((clocks > first) & (clocks <= second))) for first, second in zip(feedback[:-1], feedback[1:])]
 
 
+def correction_right_sign(errors, vctrl_change):
+    """True when a late feedback raised vctrl and shrank the error, or an early one lowered vctrl and raised it."""
+    if errors[0] > 0:
+        return bool(errors[-1] < errors[0] and vctrl_change > 0)
+    if errors[0] < 0:
+        return bool(errors[-1] > errors[0] and vctrl_change < 0)
+    return False
+
+
 # RUNS
 
 def characterise(corner, target):
@@ -277,8 +284,7 @@ def transistor_run(corner, band, trim, vctrl):
     counts = clock_counts(corner, data)
     count_ok = len(counts) >= TRANSISTOR_CYCLES - 1 and all(count == RATIO for count in counts)
     vctrl_rise = data[-1, 5] - vctrl
-    right_sign = bool(errors[0] > 0 and errors[-1] < errors[0] and vctrl_rise > 0) or \
-        bool(errors[0] < 0 and errors[-1] > errors[0] and vctrl_rise < 0)
+    right_sign = correction_right_sign(errors, vctrl_rise)
     power = -figures["supply"] * corner.vdd
     print(f"transistor_counts = {min(counts)} to {max(counts)} over {len(counts)} periods")
     print(f"transistor_first_error_ps = {errors[0] * 1e12:.1f}")
@@ -323,14 +329,8 @@ def main():
         print(f"locked = {int(lock['locked'] and transistor_ok)}")
         print(f"static_phase_error_ps = {lock['static_phase_error'] * 1e12:.2f}")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
-    print(f"loop bench at corner {corner.name} done in {time.monotonic() - start:.0f} s wall")
+    spice.close("loop", corner, start)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasurementError as problem:
-        print(f"loop bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded("loop", main)

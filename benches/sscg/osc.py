@@ -1,5 +1,3 @@
-import resource
-import sys
 import time
 
 import numpy as np
@@ -184,6 +182,12 @@ print upper_peak upper_threshold lower_peak lower_threshold decision_high decisi
     return path.oscillator_deck(band, vctrl, triangle=triangle, analysis=analysis, ring_run=0)
 
 
+def triangle_valid(figures, limit=0.5):
+    """A period run is taken as valid when every peak and threshold lies within limit volts of the centre."""
+    return all(abs(figures[name]) < limit for name in
+               ("upper_peak", "upper_threshold", "lower_peak", "lower_threshold"))
+
+
 def triangle_period(corner, band, vctrl, code):
     figures, _ = spice.run(f"triangle_{code}", f"triangle generator, depth {code}", corner,
                            triangle_deck(band, vctrl, code),
@@ -335,15 +339,10 @@ def main():
         print(f"triangle_{tag}_lower_threshold_mv = {figures['lower_threshold'] * 1e3:.2f}")
         print(f"decision_{tag}_high = {int(figures['decision_high'] > corner.vdd / 2)}")
         print(f"decision_{tag}_low = {int(figures['decision_low'] > corner.vdd / 2)}")
+        print(f"triangle_{tag}_valid = {int(triangle_valid(figures))}")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
-    print(f"osc bench at corner {corner.name} done in {time.monotonic() - start:.0f} s wall")
+    spice.close("osc", corner, start)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasurementError as problem:
-        print(f"osc bench failed: {problem}", file=sys.stderr)
-        sys.exit(1)
+    spice.guarded("osc", main)

@@ -1,6 +1,7 @@
 import os
 import resource
 import subprocess
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -107,3 +108,19 @@ def run(name, title, corner, body, figures, minutes=30):
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
     return read_figures(log, figures), folder
+
+
+def close(bench, corner, start):
+    """The bench's CPU time over all its ngspice runs, and its wall time."""
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    print(f"{bench} bench at corner {corner.name} done in {time.monotonic() - start:.0f} s wall")
+
+
+def guarded(bench, main):
+    """Run a bench's main; a failed measurement ends it with a non-zero exit."""
+    try:
+        main()
+    except MeasurementError as problem:
+        print(f"{bench} bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

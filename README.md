@@ -21,7 +21,32 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run, on schematics with estimated
+wire loads; nothing is drawn or extracted yet). The sign-off verdict is SIGNOFF OPEN: the specification's rows in
+the table are met, the project's own held_band row is not, and everything still open is listed in `signoff/pending`.
+
+| row | limit | tt | ss | ff | bench and run |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | loop: settling run (8 µs, behavioural oscillator and divider fitted at the corner) and ten detector cycles of the whole transistor loop |
+| static_phase_error | ≤ 100 ps | 46.2 ps | 56.4 ps | 35.2 ps | loop: settling run, mean of the last 20 detector cycles |
+| power | ≤ 8 mW at tt | 2.68 mW | (2.47 mW) | (2.98 mW) | loop: whole transistor loop at 800 MHz into 100 fF, last 200 ns |
+| spread_400 | 0.70 to 1.00% | 0.856% | 0.845% | 0.859% | osc: triangle extremes at the replica threshold, held as DC |
+| spread_600 | 0.70 to 1.00% | 0.838% | 0.824% | 0.842% | osc |
+| spread_800 | 0.70 to 1.00% | 0.733% | 0.789% | 0.817% | osc |
+| tuning_coverage | ≥ 5% | 11.4% | 8.7% | 13.8% | osc: all 32 bands at vctrl 0.5 and 1.2 V |
+| divider_margin | ≥ 10% | 74.2% | 51.8% | 58.4% | osc: divider limit against band 0 at vctrl = vdd |
+| held_band (own row) | ≥ 0% | -3.49% | -1.94% | -5.76% | osc: band found at -40 °C and 1.89 V, measured at 125 °C and 1.71 V; unmet, pending |
+
+Beside the rows, the benches print what they rest on. The ring's incremental gain (df/f)/(dI/I) is 0.97, 0.95 and
+0.93 at 400, 600 and 800 MHz at tt (0.895 at 800 MHz at ss to 0.977 at 400 MHz at ff, against a budget of 0.9 to 1.0), and Kvco at the settled vctrl is 349 MHz/V at
+tt, 339 at ss and 484 at ff. The model, pump, jitter, logic and flow benches are not built yet, so their rows
+(peak reduction, cold lock, relock, spreading-gear bandwidth and wander, model agreement, static error under
+mismatch, reference spur, period jitter and the logic's rows) stand open. The 8 µs run of the whole transistor
+loop (`make loop-whole`) was not run: at about 1.2 s of CPU per simulated ns it needs close to three hours a
+corner.
+
+![Band tuning at tt, schematic](doc/tuning_tt.png)
+![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)
 
 ## Set-up
 

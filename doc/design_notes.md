@@ -58,6 +58,15 @@ the block decks in `benches/blocks/` at the corner named, on schematics with est
   source with C·dV/dt (8% of the modulation at 4 pF), so 0.3 pF stays on each input with ramp-driven select gates.
   With the first comparator two lower-peak decisions at ss were wrong; the comparator has since been redrawn.
 - **Bench ringing.** Trapezoidal steps rang undamped in capacitors held by ideal bench sources; `xmu=0.49` damps it.
+- **Wrong servo decisions with the real summer.** In the osc bench's period runs, with the V-I converter and the
+  summer around the triangle generator, 6 of the 10 reversal checks of valid runs came out wrong: at tt the lower
+  check at depths 30 and 34, at ss both checks at depth 44, at ff both at depth 27. At ss the run at depth 40 ran
+  away and printed peaks of tens of volts. The summer now holds mod_n at 0.87 V instead of the 1.0 V of the
+  triangle's own bench, where the decisions at tt and ff were right. The cause is not found yet; the item is open
+  and the bench prints a validity flag for each period run.
+- **Servo extremes, second crossing.** At 800 MHz the pair clips at the low end of the forced range and gave a
+  second rising crossing there, which read as an upper extreme below the lower one and a spread of -1.04%. The
+  bench takes the crossing nearest the centre level and fails if the two extremes do not straddle it.
 - **Servo extremes by DC sweep.** A 2,200-point DC sweep of the whole oscillator path with the integrator forced ran
   over 10 minutes. The osc bench now takes nine operating points with the ring stopped and interpolates.
 
@@ -127,6 +136,10 @@ the block decks in `benches/blocks/` at the corner named, on schematics with est
   of 8 µs with a behavioural oscillator and divider fitted at that corner around transistor halver, PFD, pump,
   filter, bias and V-I converter, and ten detector cycles of the whole transistor loop from the release sequence.
   The 8 µs transistor run is kept as `make loop-whole`.
+- **Slow tail after settling.** At tt the settling run crosses zero near 1 µs, reaches -110 ps near 2 µs, and then
+  creeps to -46 ps by 8 µs with a step near 4.5 µs. The last 20 cycles drift by 0.24 ps, so the run counts as
+  locked, but the slow part is not explained yet (the pump's net current moves with vctrl by about 6% of I over
+  0.5 to 1.2 V, and the replica's settling is one candidate).
 - **Settling-run time step.** With a 1 ns maximum step the behavioural divider's edge could fall inside one step,
   and the error came down in irregular pairs of cycles. The settling run keeps 1 ns for CI time; a 50 ps run of the
   first 1.2 µs differed by up to 30 ps during the transient.
