@@ -124,10 +124,11 @@ the block decks in `benches/blocks/` at the corner named, on schematics with est
 
 ## Loop
 
-- **Loop values from the measured gain.** The loop bench measures Kvco at the settled vctrl of band 2 at tt as
-  382 MHz/V, so Kvco/N is 11.9 MHz/V against the planned 11 MHz/V. With 10 µA, C1 195 pF and the zero resistor as
-  measured in the filter bench (14.7 kΩ with its gear switch), the natural frequency is about 124 kHz and the
-  damping about 1.1, so the planned values stand.
+- **Loop values from the measured gain.** The loop bench measures Kvco at the settled vctrl of the chosen band as
+  349 MHz/V at tt, 339 at ss and 484 at ff, so Kvco/N is 10.9, 10.6 and 15.1 MHz/V against the planned 11 MHz/V.
+  With 10 µA, C1 195 pF and the zero resistor as measured in the filter bench (14.7 kΩ at tt with its gear
+  switch), the natural frequency is about 119 kHz and the damping about 1.1 at tt (1.3 at ff), so the planned
+  values stand.
 - **The first ring's low gain left the loop unsettled.** With the first ring, Kvco was 77 MHz/V and the damping
   about 0.48; the settling run from 0.5 ns still held -130 ps and drifted 19 ps over its last 20 cycles after 8 µs.
 - **Whole transistor loop too slow for CI.** With every block in transistors, the loop runs at about 1.2 s of CPU
