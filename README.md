@@ -55,7 +55,8 @@ make        # typical-corner osc and loop benches, then the results table
 make test   # unit tests of the bench measurements
 ```
 
-`make signoff` runs the whole sign-off. `make loop-whole` runs the whole transistor loop for 8 µs at the typical
+`make signoff` runs the whole sign-off, and `make plots` remakes the two figures above from fresh tt runs of the
+osc and loop benches. `make loop-whole` runs the whole transistor loop for 8 µs at the typical
 corner, which takes hours of CPU and is kept out of CI.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
