@@ -49,7 +49,8 @@ def coverage_margin(table):
 
 
 def nearest_band(table, target):
-    """The band whose centre (geometric mean of its ends) is nearest the target, as the search picks it."""
+    """The band whose centre (geometric mean of its ends) is nearest the target, as the plan's search is to pick it;
+    the loop bench's search, like the first cut's logic, takes the slowest band still above the target."""
     centres = np.sqrt(table[:, 0] * table[:, 1])
     return int(np.argmin(np.abs(np.log(centres / target))))
 
