@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -86,12 +87,50 @@ def deck_text(title, corner, body, cells=True):
     return "\n".join(lines) + "\n"
 
 
+def corner_include(corner, cells=True):
+    """The models, the leaf cells, the levels above them and the kit's standard cells, for corner.spice."""
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'analog' / (parent + '.sp')}" for parent in PARENTS]
+    if cells:
+        lines.append(f".include {standard_cells()}")
+    return "\n".join(lines) + "\n"
+
+
+def set_parameters(text, parameters):
+    """The deck with each named .param line set to the script's value; each must appear exactly once."""
+    for name, value in parameters.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise MeasurementError(f"the deck has no single '.param {name} =' line")
+        number = value if isinstance(value, str) else f"{value:.10g}"
+        text = pattern.sub(lambda _: f".param {name} = {number}", text)
+    return text
+
+
+def run_deck(name, deck, corner, parameters, figures, minutes=30):
+    """Run a plain deck of benches/ in its own folder of the corner's run, with the script's .param values.
+
+    The deck includes corner.spice, which is written here from the sign-off's header and netlist.
+    """
+    text = (ROOT / "benches" / deck).read_text()
+    if not re.search(r"^\.include\s+corner\.spice\s*$", text, re.MULTILINE):
+        raise MeasurementError(f"{deck} does not include corner.spice")
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_include(corner))
+    return simulate(name, folder, set_parameters(text, parameters), figures, minutes)
+
+
 def run(name, title, corner, body, figures, minutes=30):
     """Run one deck in its own folder of the corner's run and return its named figures."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
+    return simulate(name, folder, deck_text(title, corner, body), figures, minutes)
+
+
+def simulate(name, folder, text, figures, minutes):
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck_text(title, corner, body))
+    (folder / "deck.sp").write_text(text)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
@@ -124,3 +163,18 @@ def guarded(bench, main):
     except MeasurementError as problem:
         print(f"{bench} bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
+
+
+def main(arguments):
+    """Run one plain deck by hand at the corner that the environment names: DECK [NAME=VALUE ...]."""
+    if not arguments:
+        raise SystemExit("usage: benches/run_deck DECK CORNER [NAME=VALUE ...]")
+    deck = Path(arguments[0]).resolve().relative_to(ROOT / "benches")
+    parameters = dict(argument.split("=", 1) for argument in arguments[1:])
+    corner = Corner.from_environment()
+    figures, folder = run_deck(deck.stem, str(deck), corner, parameters, [])
+    print(f"deck {deck} at {corner.name}: log in {folder / 'run.log'}")
+
+
+if __name__ == "__main__":
+    guarded("deck", lambda: main(sys.argv[1:]))
