@@ -1,7 +1,10 @@
 // Sets the triangle's depth and balance from the peak comparator.
 module sscg_depth_servo #(
-    parameter int CENTRE_HOLD    = 32,
-    parameter int RAMP_CROSSINGS = 20
+    parameter int CENTRE_HOLD     = 32,
+    parameter int RAMP_CROSSINGS  = 20,
+    parameter int BALANCE_PERIODS = 4,
+    parameter int KICK            = 2,
+    parameter int KICKS_TO_STEP   = 8
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -17,6 +20,7 @@ module sscg_depth_servo #(
     output logic [5:0] depth,
     output logic [3:0] balance,
     output logic [5:0] depth_code,
+    output logic [3:0] balance_code,
     output logic       search_done,
     output logic       search_failed,
     output logic       tracking_failed,
@@ -26,17 +30,19 @@ module sscg_depth_servo #(
   typedef enum logic [2:0] {
     HOLD,
     TRIAL_CENTRE,
-    TRIAL_RUN,
+    DEPTH_TRIAL,
+    BALANCE_TRIAL,
     RAMP_UP,
     TRACK,
     RAMP_DOWN
   } state_t;
 
   state_t     state;
+  logic       balance_phase;
   logic [5:0] bit_mask;
   logic [5:0] trial;
   logic [5:0] hold_cycles;
-  logic [1:0] peaks;
+  logic [3:0] peaks;
   logic       seen_upper;
   logic       seen_lower;
   logic       upper_beyond;
@@ -45,8 +51,13 @@ module sscg_depth_servo #(
   logic [6:0] ramp_remainder;
   logic [6:0] ramp_sum;
   logic [2:0] ramp_step;
-  logic       too_big;
-  logic [5:0] kept;
+  logic       kicking;
+  logic       kick_up;
+  logic [3:0] kicks;
+  logic [5:0] depth_kept;
+  logic [3:0] balance_kept;
+  logic [3:0] kicked_up;
+  logic [3:0] kicked_down;
 
   // RAMP ARITHMETIC
   // Each crossing adds code/RAMP_CROSSINGS to the depth, carried exactly through a remainder,
@@ -60,20 +71,28 @@ module sscg_depth_servo #(
     else ramp_step = 3'd0;
   end
 
-  // The trial is too deep only when both peaks of the period lie beyond their thresholds. The
-  // comparator's offset enters the two peaks with opposite signs, so one peak beyond means the
-  // amplitude sits on the threshold within that offset.
-  assign too_big = lower_beyond && peak_beyond;
-  assign kept = too_big ? (trial & ~bit_mask) : trial;
+  // TRIAL DECISIONS
+  // A depth trial is too deep only when both peaks of its period lie beyond their thresholds.
+  // One peak beyond means the amplitude sits on the threshold within the comparator's offset.
+  // A balance trial runs from the centre for several periods, so a down slope that is too
+  // steep shows as the lower peak alone beyond.
+  assign depth_kept = (lower_beyond && peak_beyond) ? (trial & ~bit_mask) : trial;
+  assign balance_kept = (lower_beyond && !peak_beyond) ? (trial[3:0] & ~bit_mask[3:0]) : trial[3:0];
+
+  // The kick is clipped at the ends of the balance range.
+  assign kicked_up = (int'(balance_code) + KICK > 15) ? 4'd15 : balance_code + 4'(KICK);
+  assign kicked_down = (int'(balance_code) < KICK) ? 4'd0 : balance_code - 4'(KICK);
 
   assign timer_hold = state == HOLD || state == TRIAL_CENTRE;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state           <= HOLD;
+      balance_phase   <= 1'b0;
       depth           <= 6'd32;
       depth_code      <= 6'd32;
       balance         <= 4'd8;
+      balance_code    <= 4'd8;
       bit_mask        <= '0;
       trial           <= '0;
       hold_cycles     <= '0;
@@ -84,6 +103,9 @@ module sscg_depth_servo #(
       lower_beyond    <= 1'b0;
       crossings       <= '0;
       ramp_remainder  <= '0;
+      kicking         <= 1'b0;
+      kick_up         <= 1'b0;
+      kicks           <= '0;
       search_done     <= 1'b0;
       search_failed   <= 1'b0;
       tracking_failed <= 1'b0;
@@ -94,21 +116,25 @@ module sscg_depth_servo #(
       stopped         <= 1'b0;
 
       if (abort) begin
-        state <= HOLD;
-        depth <= depth_code;
+        state   <= HOLD;
+        depth   <= depth_code;
+        balance <= balance_code;
       end else begin
         case (state)
           HOLD: begin
             if (search_start) begin
+              balance_phase <= 1'b0;
               bit_mask      <= 6'b100000;
               trial         <= 6'b100000;
               depth         <= 6'b100000;
               balance       <= 4'd8;
+              balance_code  <= 4'd8;
               hold_cycles   <= '0;
               search_failed <= 1'b0;
               state         <= TRIAL_CENTRE;
             end else if (spread_start) begin
               depth          <= '0;
+              balance        <= balance_code;
               crossings      <= '0;
               ramp_remainder <= '0;
               state          <= RAMP_UP;
@@ -119,30 +145,60 @@ module sscg_depth_servo #(
           TRIAL_CENTRE: begin
             hold_cycles <= hold_cycles + 1'b1;
             if (int'(hold_cycles) == CENTRE_HOLD - 1) begin
-              peaks <= '0;
-              state <= TRIAL_RUN;
+              peaks        <= '0;
+              lower_beyond <= 1'b0;
+              if (balance_phase) state <= BALANCE_TRIAL;
+              else state <= DEPTH_TRIAL;
             end
           end
 
           // The first peak ends the segment from the centre and is not judged. The next two end
           // the whole period that follows.
-          TRIAL_RUN: begin
+          DEPTH_TRIAL: begin
             if (peak) begin
               peaks <= peaks + 1'b1;
-              if (peaks == 2'd1) lower_beyond <= peak_beyond;
-              if (peaks == 2'd2) begin
+              if (!peak_upper) lower_beyond <= peak_beyond;
+              if (peaks == 4'd2) begin
                 hold_cycles <= '0;
+                state       <= TRIAL_CENTRE;
                 if (bit_mask == 6'b000001) begin
-                  depth_code    <= kept;
-                  depth         <= kept;
-                  search_failed <= kept == 6'd0 || kept == 6'd63;
+                  depth_code    <= depth_kept;
+                  depth         <= depth_kept;
+                  balance_phase <= 1'b1;
+                  bit_mask      <= 6'b001000;
+                  trial         <= 6'b001000;
+                  balance       <= 4'b1000;
+                  if (depth_kept == 6'd0 || depth_kept == 6'd63) begin
+                    search_failed <= 1'b1;
+                    search_done   <= 1'b1;
+                    state         <= HOLD;
+                  end
+                end else begin
+                  bit_mask <= bit_mask >> 1;
+                  trial    <= depth_kept | (bit_mask >> 1);
+                  depth    <= depth_kept | (bit_mask >> 1);
+                end
+              end
+            end
+          end
+
+          BALANCE_TRIAL: begin
+            if (peak) begin
+              peaks <= peaks + 1'b1;
+              if (!peak_upper) lower_beyond <= peak_beyond;
+              if (int'(peaks) == 2 * BALANCE_PERIODS) begin
+                hold_cycles <= '0;
+                state       <= TRIAL_CENTRE;
+                if (bit_mask == 6'b000001) begin
+                  balance_code  <= balance_kept;
+                  balance       <= balance_kept;
+                  search_failed <= balance_kept == 4'd0 || balance_kept == 4'd15;
                   search_done   <= 1'b1;
                   state         <= HOLD;
                 end else begin
                   bit_mask <= bit_mask >> 1;
-                  trial    <= kept | (bit_mask >> 1);
-                  depth    <= kept | (bit_mask >> 1);
-                  state    <= TRIAL_CENTRE;
+                  trial    <= {2'b00, balance_kept | (bit_mask[3:0] >> 1)};
+                  balance  <= balance_kept | (bit_mask[3:0] >> 1);
                 end
               end
             end
@@ -157,13 +213,18 @@ module sscg_depth_servo #(
               if (int'(crossings) == RAMP_CROSSINGS - 1) begin
                 seen_upper <= 1'b0;
                 seen_lower <= 1'b0;
+                kicking    <= 1'b0;
+                kicks      <= '0;
                 state      <= TRACK;
               end
             end
           end
 
           // TRACKING
-          // A whole period after each applied step, one step is taken at the next centre crossing.
+          // Each step is judged on the two peaks of the whole period after the last change. Both
+          // beyond or neither moves the depth. One alone means the triangle has walked off its
+          // centre, which a balance kick held for one period brings back; kicks that keep coming
+          // the same way move the balance code itself.
           TRACK: begin
             if (peak && peak_upper) begin
               seen_upper   <= 1'b1;
@@ -176,7 +237,16 @@ module sscg_depth_servo #(
             if (spread_stop) begin
               crossings      <= '0;
               ramp_remainder <= '0;
+              balance        <= balance_code;
               state          <= RAMP_DOWN;
+            end else if (crossing && kicking) begin
+              crossings <= crossings + 1'b1;
+              if (crossings == 5'd1) begin
+                balance    <= balance_code;
+                kicking    <= 1'b0;
+                seen_upper <= 1'b0;
+                seen_lower <= 1'b0;
+              end
             end else if (crossing && seen_upper && seen_lower) begin
               seen_upper <= 1'b0;
               seen_lower <= 1'b0;
@@ -188,12 +258,20 @@ module sscg_depth_servo #(
                 depth_code      <= depth_code + 1'b1;
                 depth           <= depth_code + 1'b1;
                 tracking_failed <= depth_code == 6'd62;
-              end else if (upper_beyond) begin
-                balance         <= balance + 1'b1;
-                tracking_failed <= balance == 4'd14;
               end else begin
-                balance         <= balance - 1'b1;
-                tracking_failed <= balance == 4'd1;
+                kicking   <= 1'b1;
+                kick_up   <= upper_beyond;
+                crossings <= '0;
+                balance   <= upper_beyond ? kicked_up : kicked_down;
+                if (kicks != '0 && kick_up != upper_beyond) begin
+                  kicks <= 4'd1;
+                end else if (int'(kicks) == KICKS_TO_STEP - 1) begin
+                  kicks           <= '0;
+                  balance_code    <= upper_beyond ? balance_code + 1'b1 : balance_code - 1'b1;
+                  tracking_failed <= upper_beyond ? balance_code == 4'd14 : balance_code == 4'd1;
+                end else begin
+                  kicks <= kicks + 1'b1;
+                end
               end
             end
           end

@@ -94,6 +94,7 @@ module sscg_logic (
   logic        recalibrate;
   logic [15:0] status;
   logic [ 5:0] depth_code;
+  logic [ 3:0] balance_code;
 
   sscg_registers #(
       .RATIO_RESET(RatioReset)
@@ -116,7 +117,8 @@ module sscg_logic (
       .trim(trim),
       .depth(depth),
       .depth_code(depth_code),
-      .balance(balance)
+      .balance(balance),
+      .balance_code(balance_code)
   );
 
   // SEQUENCER
@@ -338,6 +340,7 @@ module sscg_logic (
       .depth(depth),
       .balance(balance),
       .depth_code(depth_code),
+      .balance_code(balance_code),
       .search_done(servo_search_done),
       .search_failed(servo_search_failed),
       .tracking_failed(tracking_failed),

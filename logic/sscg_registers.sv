@@ -22,7 +22,8 @@ module sscg_registers #(
     input  logic [ 4:0] trim,
     input  logic [ 5:0] depth,
     input  logic [ 5:0] depth_code,
-    input  logic [ 3:0] balance
+    input  logic [ 3:0] balance,
+    input  logic [ 3:0] balance_code
 );
 
   // ADDRESS MAP
@@ -90,7 +91,7 @@ module sscg_registers #(
       AddressBand:    read_value = {11'd0, band};
       AddressTrim:    read_value = {11'd0, trim};
       AddressDepth:   read_value = {2'd0, depth_code, 2'd0, depth};
-      AddressBalance: read_value = {12'd0, balance};
+      AddressBalance: read_value = {4'd0, balance_code, 4'd0, balance};
       default:        read_value = 16'd0;
     endcase
   end

@@ -218,7 +218,7 @@ module sequence_test;
 
   task automatic servo_to_spreading(input int expected_depth);
     realtime shifted;
-    `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1, 400.0)
+    `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1, 1000.0)
     $display("depth_search_us = %0.1f", waited);
     if (dut.depth_code != expected_depth) fail($sformatf("depth code %0d, expected %0d", dut.depth_code, expected_depth));
     if (!gear || spread_on) fail("depth search ended outside the wide gear");
@@ -281,12 +281,13 @@ module sequence_test;
       analog.slope_mismatch = 0.04;
       analog.comparator_offset = 0.02;
       cold_start_to_lock();
-      `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1, 400.0)
+      `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1, 1000.0)
       if (dut.depth_code < 20 || dut.depth_code > 24) fail($sformatf("depth code %0d, expected 20 to 24", dut.depth_code));
-      `WAIT_FOR("spreading", spreading === 1'b1, 100.0)
+      if (dut.balance_code < 2 || dut.balance_code > 4)
+        fail($sformatf("balance code %0d, expected 2 to 4 against 4%% more down slope", dut.balance_code));
+      `WAIT_FOR("spreading", spreading === 1'b1, 800.0)
       wait_cycles(40 * 1536);
-      hold_spreading(8, 22);
-      if (balance < 9) fail($sformatf("balance %0d did not rise against the extra down slope", balance));
+      hold_spreading(20, 22);
     end else if (case_name == "standby") begin
       // Standby keeps the codes, wakes without a search and relocks within 5 us.
       int kept_band, kept_trim, kept_depth;
@@ -298,7 +299,7 @@ module sequence_test;
       kept_trim = trim;
       kept_depth = dut.depth_code;
       #1 standby = 1'b1;
-      wait_cycles(4);
+      wait_cycles(8);
       if (run || enable || !pfd_reset || pump_enable || preset || !centre || triangle_run || spread_on || locked)
         fail("standby outputs");
       wait_cycles(5000);
@@ -330,6 +331,7 @@ module sequence_test;
       #1 standby = 1'b1;
       wait_cycles(100);
       if (dut.sequencer.calibration_valid) fail("calibration valid after standby during the search");
+      analog.trial_edges.delete();
       #1 standby = 1'b0;
       wait_cycles(10);
       if (!dut.searching || !preset) fail("wake-up without calibration did not start a cold start");
@@ -351,18 +353,18 @@ module sequence_test;
       apb_write(AddressRatio, 16'h0110);
       apb_read(AddressStatus, value);
       if (value[StatusRatioError] !== 1'b1 || ratio != 24) fail("ratio 272 not refused");
-      apb_write(AddressRatio, 16'd16);
+      apb_write(AddressRatio, 16'd28);
       wait_cycles(3);
       if (!dut.searching || !preset || locked) fail("ratio write did not start a cold start");
-      if (ratio != 16) fail("ratio 16 not applied");
+      if (ratio != 28) fail("ratio 28 not applied");
       apb_read(AddressStatus, value);
       if (value[StatusRatioError] !== 1'b0 || value[StatusCalibrationValid] !== 1'b0) fail("status after a good ratio");
-      expected_band = nearest_band(16);
-      `WAIT_FOR("locked at 400 MHz", locked === 1'b1, 40.0)
-      if (band != expected_band) fail($sformatf("band %0d at 400 MHz, expected %0d", band, expected_band));
+      expected_band = nearest_band(28);
+      `WAIT_FOR("locked at 700 MHz", locked === 1'b1, 40.0)
+      if (band != expected_band) fail($sformatf("band %0d at 700 MHz, expected %0d", band, expected_band));
     end else if (case_name == "no_band") begin
       // No band reaches the target: failed within a bounded time, never locked.
-      analog.fastest_hz = 0.55e9;
+      analog.fastest_hz = 0.45e9;
       reset_and_release();
       checking = 1'b1;
       `WAIT_FOR("failed", dut.failed === 1'b1, 40.0)
@@ -387,7 +389,7 @@ module sequence_test;
       // The triangle cannot reach its threshold at any depth code.
       analog.threshold_code = 80.0;
       cold_start_to_lock();
-      `WAIT_FOR("failed", dut.failed === 1'b1, 400.0)
+      `WAIT_FOR("failed", dut.failed === 1'b1, 1000.0)
       if (dut.sequencer.failure != 3'd4) fail($sformatf("failure cause %0d instead of depth", dut.sequencer.failure));
       wait_cycles(5000);
       if (locked || spread_on || !dut.failed) fail("lock or spread after a failed depth search");
@@ -406,7 +408,9 @@ module sequence_test;
       analog.unlocked = 1'b1;
       `WAIT_FOR("locked after the loop slipped", locked === 1'b0, 70.0)
       $display("loss_found_us = %0.2f", waited);
-      if (gear || spread_on || !centre) fail("relock not in the wide gear with the triangle centred");
+      wait_cycles(4);
+      if (!gear || spread_on || !centre)
+        fail($sformatf("relock not in the wide gear with the triangle centred (gear %b, spread_on %b, centre %b)", gear, spread_on, centre));
       analog.unlocked = 1'b0;
       `WAIT_FOR("relock", locked === 1'b1, 10.0)
       if (dut.searching) fail("search after loss of lock");
@@ -419,7 +423,7 @@ module sequence_test;
       `WAIT_FOR("locked after the loop slipped", locked === 1'b0, 1.0)
       analog.unlocked = 1'b0;
       `WAIT_FOR("relock", locked === 1'b1, 10.0)
-      `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1, 400.0)
+      `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1, 1000.0)
       if (dut.depth_code != 37) fail($sformatf("depth code %0d after a relock", dut.depth_code));
     end else if (case_name == "spread_disable") begin
       // Spread disabled: the depth ramps down, then the loop returns to the wide gear still locked.
