@@ -1,4 +1,3 @@
-"""Icarus reset test of the logic: compile, run and report the outputs left unknown after reset."""
 import os
 import re
 import resource

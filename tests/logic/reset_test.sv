@@ -1,4 +1,4 @@
-// Reset test: every output must be known after reset while the inputs toggle at random.
+// Every output of the logic must be known after reset while its inputs toggle at random.
 `timescale 1ns / 1ps
 
 module reset_test;
