@@ -218,6 +218,8 @@ module sequence_test;
     wait_cycles(3);
     if (!(halver_reset && pfd_reset && preset && run && enable)) fail("cold start does not park with the halver and detector held");
     if (!dut.searching) fail("searching not shown at cold start");
+    `WAIT_FOR("search done", dut.searching === 1'b0, 40.0)
+    $display("park_and_search_us = %0.2f", ($realtime - start) / 1000.0);
     `WAIT_FOR("locked", locked === 1'b1, 40.0)
     cold_lock_us = ($realtime - start) / 1000.0;
     $display("cold_lock_us = %0.2f", cold_lock_us);
