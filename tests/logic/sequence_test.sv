@@ -248,6 +248,7 @@ module sequence_test;
   endtask
 
   task automatic hold_spreading(input int periods, input int expected_depth);
+    real margin;
     analog.highest_peak = 0.0;
     analog.lowest_peak = 0.0;
     repeat (periods) begin
@@ -257,7 +258,10 @@ module sequence_test;
         fail($sformatf("depth code wandered to %0d", dut.depth_code));
     end
     $display("spreading_peaks = %0.3f %0.3f (threshold units)", analog.highest_peak, analog.lowest_peak);
-    if (analog.highest_peak > 1.1 || analog.highest_peak < 0.9 || analog.lowest_peak < -1.1 || analog.lowest_peak > -0.9)
+    // one depth code of dither, and a little for the balance kicks
+    margin = 1.0 / expected_depth + 0.03;
+    if (analog.highest_peak > 1.0 + margin || analog.highest_peak < 1.0 - margin
+        || analog.lowest_peak < -1.0 - margin || analog.lowest_peak > -1.0 + margin)
       fail("triangle peaks not on the thresholds while spreading");
   endtask
 
@@ -300,6 +304,14 @@ module sequence_test;
       `WAIT_FOR("spreading", spreading === 1'b1, 800.0)
       wait_cycles(40 * 1536);
       hold_spreading(20, 22);
+    end else if (case_name == "servo_low" || case_name == "servo_high") begin
+      // The servo at the low and high ends of the depth range, judged through the spread itself.
+      int target;
+      target = case_name == "servo_low" ? 9 : 58;
+      analog.threshold_code = target;
+      cold_start_to_lock();
+      servo_to_spreading(target);
+      hold_spreading(6, target);
     end else if (case_name == "standby") begin
       // Standby keeps the codes, wakes without a search and relocks within 5 us.
       int kept_band, kept_trim, kept_depth;
