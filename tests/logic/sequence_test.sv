@@ -110,6 +110,7 @@ module sequence_test;
   // MONITORS
   // Sampled just after each clock edge, so every logic output has its new value.
   logic last_gear = 1'b1, last_spread_on = 1'b0, last_centre = 1'b1, last_ramp_up = 1'b1;
+  logic last_pump_enable = 1'b1;
   logic last_divider_run = 1'b0, last_pfd_reset = 1'b1, last_ref_half = 1'b0, last_strobe = 1'b0;
   logic [5:0] last_depth = '0;
   logic [3:0] last_balance = 4'd8;
@@ -145,6 +146,8 @@ module sequence_test;
         if (!pump_enable) fail("detector released with the pump open");
         if (preset) fail("detector released with the filter parked");
       end
+      if (!last_pump_enable && pump_enable && !preset && !(last_pfd_reset && !pfd_reset))
+        fail("pump closed on vctrl apart from the detector release");
       if (!pfd_reset && (!pump_enable || !divider_run)) fail("detector running with the pump open or the divider stopped");
 
       // triangle timing
@@ -175,6 +178,7 @@ module sequence_test;
     last_ramp_up = ramp_up;
     last_divider_run = divider_run;
     last_pfd_reset = pfd_reset;
+    last_pump_enable = pump_enable;
     last_ref_half = ref_half;
     last_strobe = triangle_strobe;
     last_depth = depth;
