@@ -65,52 +65,52 @@ module sscg_frequency_counter #(
         waited <= '0;
         state  <= REST;
       end else begin
-      case (state)
-        IDLE: begin
-          if (start) begin
-            window           <= 1'b1;
-            remaining        <= window_cycles - 1'b1;
-            acknowledge_seen <= 1'b0;
-            acknowledge_low  <= 1'b0;
-            state            <= OPEN;
+        case (state)
+          IDLE: begin
+            if (start) begin
+              window           <= 1'b1;
+              remaining        <= window_cycles - 1'b1;
+              acknowledge_seen <= 1'b0;
+              acknowledge_low  <= 1'b0;
+              state            <= OPEN;
+            end
           end
-        end
 
-        OPEN: begin
-          if (remaining == '0) begin
-            window <= 1'b0;
-            waited <= '0;
-            state  <= DRAIN;
-          end else begin
-            remaining <= remaining - 1'b1;
+          OPEN: begin
+            if (remaining == '0) begin
+              window <= 1'b0;
+              waited <= '0;
+              state  <= DRAIN;
+            end else begin
+              remaining <= remaining - 1'b1;
+            end
           end
-        end
 
-        // The count is read only after the feedback side has dropped its acknowledge, so every bit
-        // has been still for two reference cycles. A stopped ring never answers and reads as invalid.
-        DRAIN: begin
-          waited <= waited + 1'b1;
-          if (acknowledge_seen && !acknowledge_sync) begin
-            count <= feedback_count;
-            valid <= 1'b1;
-            done  <= 1'b1;
-            state <= IDLE;
-          end else if (int'(waited) == TIMEOUT - 1) begin
-            count  <= '0;
-            valid  <= 1'b0;
-            done   <= 1'b1;
-            waited <= '0;
-            state  <= REST;
+          // The count is read only after the feedback side has dropped its acknowledge, so every bit
+          // has been still for two reference cycles. A stopped ring never answers and reads as invalid.
+          DRAIN: begin
+            waited <= waited + 1'b1;
+            if (acknowledge_seen && !acknowledge_sync) begin
+              count <= feedback_count;
+              valid <= 1'b1;
+              done  <= 1'b1;
+              state <= IDLE;
+            end else if (int'(waited) == TIMEOUT - 1) begin
+              count  <= '0;
+              valid  <= 1'b0;
+              done   <= 1'b1;
+              waited <= '0;
+              state  <= REST;
+            end
           end
-        end
 
-        REST: begin
-          waited <= waited + 1'b1;
-          if (int'(waited) == GAP - 1) state <= IDLE;
-        end
+          REST: begin
+            waited <= waited + 1'b1;
+            if (int'(waited) == GAP - 1) state <= IDLE;
+          end
 
-        default: state <= IDLE;
-      endcase
+          default: state <= IDLE;
+        endcase
       end
     end
   end
