@@ -46,33 +46,76 @@ controls and status lines, listed in the block table below.
 | triangle_generator | i_copy, ramp_up, run, centre, depth[5:0], balance[3:0], strobe, mod_p, mod_n, beyond | integrator, degenerated pair, replica threshold and comparator |
 | bias | bias_in, enable, bias_pump, bias_vi, preset_level | mirrors and the preset level |
 
+## Registers
+
+The register port is APB3 in the ref clock domain, with no wait states. Addresses are word addresses on
+paddr[3:0]; other addresses read 0 and ignore writes.
+
+| paddr | name | access | bits |
+|---|---|---|---|
+| 0 | RATIO | rw | [5:0] divide ratio, reset 24 |
+| 1 | CONTROL | rw | [0] spread enable (reset 1), [1] recalibrate (write 1, reads 0) |
+| 2 | STATUS | ro, bit 4 write-1-to-clear | see below |
+| 3 | BAND | ro | [4:0] band code, 0 fastest |
+| 4 | TRIM | ro | [4:0] pump trim code, 16 at centre |
+| 5 | DEPTH | ro | [5:0] depth driven to the triangle generator, [13:8] the servo's depth code |
+| 6 | BALANCE | ro | [3:0] balance driven, [11:8] the servo's balance code |
+
+| STATUS bit | name | meaning |
+|---|---|---|
+| 0 | locked | lock in the wide gear, held while spreading until loss of lock |
+| 1 | spreading | spreading gear on and modulation reaching the ring |
+| 2 | searching | band search or pump trim running |
+| 3 | failed | a calibration that cannot succeed; cleared by recalibrate or reset |
+| 4 | ratio error | the last ratio write was outside 16 to 32 and was refused |
+| 5 | calibration valid | band and trim found since the last reset or ratio write |
+| 6 | depth valid | the depth and balance search has finished |
+| 7 | standby | standby is in force |
+| 8 | lead | the detector's lead flag, synchronised |
+| 11:9 | failure cause | 0 none, 1 band, 2 trim, 3 lock time-out, 4 depth or balance search at an end code, 5 depth or balance at an end code while spreading |
+
+A ratio write outside 16 to 32 is refused. The old ratio stays and the ratio error bit is set. A good write
+clears that bit and runs the whole cold start. A calibration that cannot succeed sets failed with its cause
+within a bounded time, never claims lock, and waits for recalibrate or reset.
+
 ## Sequences
 
-The logic that runs these sequences is not built yet. The benches drive its signals, and the rules below are
-the ones it must follow.
+Times are in reference cycles of 20 ns.
 
-Cold start resets the halver and the PFD, parks both filter capacitors at preset_level, and runs a five-step
-binary band search by counting `feedback` against the reference (64 reference cycles in the first three steps,
-128 in the last two). The pump trim runs during the search with both branches on in calibrate mode. Each trial
-holds the trial node at vctrl while the strobe is high, integrates the net current for about 160 ns after the
-strobe falls, and is decided on the strobe's rise; `high` means the up current is the larger, and a higher trim
-code means more down current. The loop then closes in the wide gear, and lock means `in_window` for 32 detector
-cycles in a row.
+Cold start holds the halver in reset for 4 cycles, parks both filter capacitors at preset_level for 64 cycles
+and runs a five-step binary band search from band 0, most significant bit first. Each trial counts `feedback`
+against the reference, 64 cycles in the first three steps and 128 in the last two, and keeps its bit when the
+count reaches the target, since a higher band is slower. The search ends by counting the found band and its
+slower neighbour on 128 cycles, and the count nearest the target wins. A band whose count is more than 9.4 %
+from the target, or zero, fails the calibration.
 
-The divider's `run` is retimed on a rising ref_half edge, and the first feedback edge comes one full count after
-that edge plus the divider's latency. The PFD and the pump are released on the falling ref_half edge in between,
-so the first edges that the PFD compares are the next ref_half rise and the first counted feedback edge. This
-order holds at cold start and at wake-up.
+The pump trim runs during the search. Each of its five trials sets the code for 4 cycles, holds `pump_strobe`
+low for 4 detector cycles with `calibrate` high, and reads `pump_high` on the third edge after the strobe rises.
+`pump_high` high keeps the bit. An end code (0 or 31) fails the calibration.
+
+The divider's `run` is raised where ref_half falls and is retimed on the next ref_half rise, and the first feedback
+edge comes one full count after that rise plus the divider's latency. The PFD and the pump are released on the
+falling ref_half edge in between, so the first edges that the PFD compares are the next ref_half rise and the first
+counted feedback edge. This order holds at cold start and at wake-up. Lock means `in_window` for 32 detector cycles
+in a row, and 2 detector cycles in a row outside the window lose it in the wide gear. Lock must come within
+4096 cycles of the release or the calibration fails.
 
 Calibration is valid once the band search and the pump trim have finished. Reset and every write of the ratio
 clear it, and so does standby asserted while a search runs. While it is clear, a wake-up or a ratio write runs
 the whole cold start, parking the filter and searching again, instead of relocking on the held codes.
 
-The depth servo searches with `spread_on` low, so the ring never sees the modulation in the wide gear. Each trial
-starts from the centre with a 384-cycle segment and is judged at the peaks of a whole period. The gear shifts with
-the triangle held at its centre, `spread_on` goes high, and the depth ramps to its code over about ten periods.
+The depth servo searches with `spread_on` low, so the ring never sees the modulation in the wide gear. Each of
+its six trials holds the triangle at the centre for 32 cycles, runs a 384-cycle segment and then a whole period,
+and drops its bit only when both peaks of that period are beyond the threshold. Four balance trials of 4 periods
+each follow. The gear then shifts with the triangle held at its centre, `spread_on` rises 64 cycles later, and
+the depth ramps from zero to its code over 20 centre crossings. While spreading, the servo steps the depth by one
+at a centre crossing when both peaks or neither are beyond, and a one-sided peak gives a one-period balance kick.
+Loss of lock while spreading is a feedback count over a whole modulation period (1536 cycles) that leaves
+768 ±4.
 
-Standby stops the ring, holds the PFD in reset, opens the pump, and keeps vctrl and the codes.
+Standby stops the ring, holds the PFD in reset, opens the pump, keeps vctrl and the codes, and holds the
+triangle at its centre. Wake-up restarts the bias for 32 cycles and releases the divider, PFD and pump in the
+order above, then relocks in the wide gear before the gear shift.
 
 ## Results
 
