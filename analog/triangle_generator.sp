@@ -16,8 +16,34 @@ XMhold_p hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * local strobe
 XMstrobe_bn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMstrobe_bp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMstrobe_n strobe_local strobe_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same sharp edge whatever drives the port
-XMstrobe_p strobe_local strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The comparator's strobe comes two slow stages after the select gates open, so the inputs are held
+* before its first kick.
+XMstrobe_mid_n strobe_mid strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for delay
+XMstrobe_mid_p strobe_mid strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstrobe_late_n strobe_late_b strobe_mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for delay
+XMstrobe_late_p strobe_late_b strobe_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstrobe_n strobe_local strobe_late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same sharp edge whatever drives the port
+XMstrobe_p strobe_local strobe_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* select gates, open from the port's strobe until the comparator has reset
+XMstrobe_after_n strobe_after_b strobe_local vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMstrobe_after_p strobe_after_b strobe_local vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_n1 up_track_b ramp_up up_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_n2 up_stack1 strobe_b up_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_n3 up_stack2 strobe_after_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_p1 up_track_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_p2 up_track_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_p3 up_track_b strobe_after_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_in up_track up_track_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMup_track_ip up_track up_track_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_n1 down_track_b ramp_b down_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_n2 down_stack1 strobe_b down_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_n3 down_stack2 strobe_after_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_p1 down_track_b ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_p2 down_track_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_p3 down_track_b strobe_after_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_in down_track down_track_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdown_track_ip down_track down_track_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp direction
 XMramp_n ramp_b ramp_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -150,14 +176,16 @@ XMcentre_p triangle hold_b centre_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad
 XCtriangle triangle vss sky130_fd_pr__cap_mim_m3_1 w=50.3 l=50.3 m=4 ; 20.4 pF puts depth code 32 on the threshold at tt
 
 * COMPARATOR INPUT SELECT
-XMselect_pn compare_p ramp_up source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_pp compare_p ramp_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_ln compare_p ramp_b threshold_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_lp compare_p ramp_up threshold_low vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_hn compare_n ramp_up threshold_high vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_hp compare_n ramp_b threshold_high vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_sn compare_n ramp_b source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_sp compare_n ramp_up source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both inputs are held on equal capacitors while the comparator decides. Its kick then moves them
+* alike, where connected it met 150 kohm on the threshold side and a slewing follower on the pair side.
+XMselect_pn compare_p up_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_pp compare_p up_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_ln compare_p down_track threshold_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_lp compare_p down_track_b threshold_low vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_hn compare_n up_track threshold_high vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_hp compare_n up_track_b threshold_high vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_sn compare_n down_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_sp compare_n down_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcompare_p compare_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, more would load the pair source with its ramp current
 XCcompare_n compare_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -171,6 +199,13 @@ Cw_hold_b hold_b vss 3f ; wire estimate
 Cw_ramp_b ramp_b vss 3f ; wire estimate
 Cw_strobe_b strobe_b vss 2f ; wire estimate
 Cw_strobe_local strobe_local vss 4f ; wire estimate
+Cw_strobe_mid strobe_mid vss 1f ; wire estimate
+Cw_strobe_late_b strobe_late_b vss 1f ; wire estimate
+Cw_strobe_after_b strobe_after_b vss 1f ; wire estimate
+Cw_up_track up_track vss 2f ; wire estimate
+Cw_up_track_b up_track_b vss 2f ; wire estimate
+Cw_down_track down_track vss 2f ; wire estimate
+Cw_down_track_b down_track_b vss 2f ; wire estimate
 Cw_charge_gate charge_gate vss 2f ; wire estimate
 Cw_discharge_on discharge_on vss 2f ; wire estimate
 Cw_discharge_off discharge_off vss 2f ; wire estimate
