@@ -63,12 +63,14 @@ XMdischarge_off_n discharge_off discharge_on vss vss sky130_fd_pr__nfet_01v8 w=0
 XMdischarge_off_p discharge_off discharge_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONTROL COPY AND FEEDS
-XMcopy i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 ; 32 units, so every feed is a whole-unit ratio
-XMtail_feed tail_feed i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-XMcentre_feed centre_level i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-XMdac_feed dac_ref i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMcascode_feed cascode i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMthreshold_feed threshold_high i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, i_copy/32, sets the spread with the resistor ratio
+* Units of 32 um2 in strong inversion hold a one-unit feed to 1% sigma against the diode.
+XMcopy i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; 32 units, so every feed is a whole-unit ratio
+XMtail_feed tail_feed i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+XMcentre_feed centre_level i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+XMdac_feed dac_ref i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XMcascode_feed cascode i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMthreshold_feed threshold_high i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, i_copy/32, sets the spread with the resistor ratio
+XMsink_feed sink_reference i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * TAIL BIAS
 XMrun_feed bias_n run_b tail_feed vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,43 +92,46 @@ XMtail_n tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 p
 
 * The pair's current difference is twice the current in this resistor, so the comparator reads the
 * sources and not the gates. Sixteen units against nine in each threshold string give 3.516% of i_copy.
-XRdegen1 source_p degen1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen2 degen1 degen2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen3 degen2 degen3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen4 degen3 degen4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen5 degen4 degen5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen6 degen5 degen6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen7 degen6 degen7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen8 degen7 degen8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen9 degen8 degen9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen10 degen9 degen10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen11 degen10 degen11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen12 degen11 degen12 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen13 degen12 degen13 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen14 degen13 degen14 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen15 degen14 degen15 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen16 degen15 source_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
+* Units of 15 um2 hold the resistor ratios to 0.4% sigma.
+XRdegen1 source_p degen1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen2 degen1 degen2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen3 degen2 degen3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen4 degen3 degen4 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen5 degen4 degen5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen6 degen5 degen6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen7 degen6 degen7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen8 degen7 degen8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen9 degen8 degen9 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen10 degen9 degen10 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen11 degen10 degen11 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen12 degen11 degen12 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen13 degen12 degen13 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen14 degen13 degen14 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen15 degen14 degen15 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen16 degen15 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 
 * THRESHOLD STRINGS
-XRhigh1 threshold_high high1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh2 high1 high2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh3 high2 high3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh4 high3 high4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh5 high4 high5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh9 high8 source_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow4 low3 low4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow5 low4 low5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow6 low5 low6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow7 low6 low7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow8 low7 low8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow9 low8 threshold_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XMthreshold_sink threshold_low bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one tail unit, i_copy/32
+XRhigh1 threshold_high high1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh2 high1 high2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh3 high2 high3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh4 high3 high4 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh5 high4 high5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh9 high8 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow4 low3 low4 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow5 low4 low5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow6 low5 low6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow7 low6 low7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow8 low7 low8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow9 low8 threshold_low vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+* The sink has its own reference of long units, since a weakly inverted tail unit matches to only 2%.
+XMsink_reference sink_reference sink_reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthreshold_sink threshold_low sink_reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; i_copy/32
 XCthreshold_high threshold_high vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF against the comparator's kickback
 XCthreshold_low threshold_low vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -220,6 +225,7 @@ Cw_tail_p tail_p vss 2f ; wire estimate
 Cw_tail_n tail_n vss 2f ; wire estimate
 Cw_threshold_high threshold_high vss 3f ; wire estimate
 Cw_threshold_low threshold_low vss 3f ; wire estimate
+Cw_sink_reference sink_reference vss 2f ; wire estimate
 Cw_dac_ref dac_ref vss 4f ; wire estimate
 Cw_dac_sum dac_sum vss 5f ; wire estimate
 Cw_charge_drain charge_drain vss 2f ; wire estimate
