@@ -34,7 +34,7 @@ XMS2 dummy spread_off mod_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 a
 XMS3 sum spread_on mirrored_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS4 dummy spread_off mirrored_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU dummy i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lets mod_n sink into the dummy
-XMDM dummy dummy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; near the sum's level, so mod_n barely moves when steered
+XMDM dummy dummy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; near the sum's level, so mod_n barely moves when steered
 
 * SUM AND COPY
 * I_ctrl is summed into a diode of large units, and i_copy and the ring's current are taken from it,

@@ -84,15 +84,13 @@ Xstrobe strobe_in 0 0 vbench vbench strobe sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 5n 10u 0 5n uic
-let nodes = 12
-let at_end = 10e-6
+tran 5n 40u 0 5n uic
 let unset = 1e3
 let missing = 0
-* final values of every bias and the time each one settles within 1% of its span, or 2 mV
+* final value of every bias, its range over the run, and when i_copy and the centre level settle
 let copy_ua = unset
 let copy_current = -1e6 * i(vcopy_probe)
-meas tran copy_ua avg copy_current from=9.5e-6 to=10e-6
+meas tran copy_ua avg copy_current from=39.5e-6 to=40e-6
 echo "i_copy_ua = $&copy_ua"
 if abs(copy_ua) > 100
   let missing = missing + 1
@@ -106,7 +104,7 @@ foreach node bias_vi i_vi bias_n bias_p mod_p mod_n i_copy xsummer.sum xsummer.s
   let final = unset
   let lowest = unset
   let highest = unset
-  meas tran final avg v($node) from=9.5e-6 to=10e-6
+  meas tran final avg v($node) from=39.5e-6 to=40e-6
   meas tran lowest min v($node)
   meas tran highest max v($node)
   if abs(final) > 10
@@ -115,10 +113,16 @@ foreach node bias_vi i_vi bias_n bias_p mod_p mod_n i_copy xsummer.sum xsummer.s
   echo "final_v_$node = $&final"
   echo "range_v_$node = $&lowest $&highest"
 end
+let centre_final = unset
+let centre_settled = unset
+meas tran centre_final avg v(xtriangle.centre_level) from=39.5e-6 to=40e-6
+let centre_target = centre_final - 0.002
+meas tran centre_settled when v(xtriangle.centre_level)=$&centre_target cross=last
+let centre_settled_us = 1e6 * centre_settled
+echo "centre_settled_us = $&centre_settled_us"
+if abs(centre_settled) > 1
+  let missing = missing + 1
+end
 echo "missing_measures = $&missing"
-
-* operating point for comparison
-op
-print v(xsummer.sum) v(bias_n) v(bias_p) v(i_copy) v(xtriangle.bias_n) v(xtriangle.source_p) v(xtriangle.centre_level) i(vcopy_probe)
 .endc
 .end
