@@ -14,7 +14,7 @@ spread under mismatch from the ratio chain of the summer and the triangle genera
 * read again with mc_source. The same seed gives the same draw.
 .param MC_MM_SWITCH=1
 
-* The spread is a difference of 1% between two operating points, so the tolerances are tightened.
+* The spread is a difference of 1% between two points of a sweep, so the tolerances are tightened.
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 * SUPPLIES AND BIAS INPUT
@@ -84,42 +84,43 @@ Xbalance1 balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
 Xbalance0 balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 
 * INTEGRATOR FORCED
-* The depth code is zero, so the integrator's own currents are off, and the bench sweeps its node.
-Vforce xtriangle.triangle 0 1.15
+* The depth code is zero, so the integrator's own currents are off, and the bench sweeps its node in a slow
+* transient, up 150 mV and down to 150 mV below the centre. Separate operating points near the lower
+* extreme sometimes land on a false solution, and a transient stays on the real one.
+Vforce xtriangle.triangle 0 pwl(0 1.15 1u 1.15)
+.option method=gear
 
-.save v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level)
+.save v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(xtriangle.triangle)
 .save @m.xsummer.xmdp.msky130_fd_pr__pfet_01v8_lvt[id] i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe)
 .save @m.xtriangle.xmthreshold_feed.msky130_fd_pr__pfet_01v8[id] @m.xtriangle.xmthreshold_sink.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
 let seeds = 20
-let steps = 8
 let spread = vector(seeds)
 let copy_ratio = vector(seeds)
 let feed_ratio = vector(seeds)
 let sink_ratio = vector(seeds)
 let modulation_gain = vector(seeds)
-let mod_p_high = 0
-let mod_n_high = 0
 let missing = 0
+let spread_min = 0
+let spread_max = 0
 * Vectors made before the first analysis live in the constant plot and survive every later one.
 let seed = 1
-let side = 0
-let step = 0
 let index = 0
 let centre = 0
-let x0 = 0
-let x1 = 0
-let x2 = 0
-let f0 = 0
-let f1 = 0
-let residual = 0
-let residual_uv = 0
+let unset = 1e3
+let top = 0
+let bottom = 0
 let high_current = 0
 let low_current = 0
 let high_level = 0
 let low_level = 0
+let high_modulation = 0
+let low_modulation = 0
+let feed_value = 0
+let sink_value = 0
+let copy_value = 0
 let value = 0
 let control_ua = 0
 let high_mv = 0
@@ -129,69 +130,50 @@ while seed <= seeds
   mc_source
   op
   let centre = v(xtriangle.centre_level)
-
-* Secant search of the forced integrator level where the pair's source meets each threshold
-  let side = 0
-  while side < 2
-    let x0 = centre + 0.05
-    let x1 = centre + 0.09
-    if side = 1
-      let x0 = centre - 0.05
-      let x1 = centre - 0.09
-    end
-    alter vforce dc = $&x0
-    op
-    let f0 = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-    if side = 1
-      let f0 = v(xtriangle.source_p) - v(xtriangle.threshold_low)
-    end
-    let step = 0
-    while step < steps
-      alter vforce dc = $&x1
-      op
-      let f1 = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-      if side = 1
-        let f1 = v(xtriangle.source_p) - v(xtriangle.threshold_low)
-      end
-      let x2 = x1
-      if f1 ne f0
-        let x2 = x1 - f1 * (x1 - x0) / (f1 - f0)
-      end
-      let x0 = x1
-      let f0 = f1
-      let x1 = x2
-      let step = step + 1
-    end
-    alter vforce dc = $&x1
-    op
-    let residual = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-    if side = 1
-      let residual = v(xtriangle.source_p) - v(xtriangle.threshold_low)
-    end
-* A search that has not met its threshold within 10 uV, or left the pair's range, is counted as missing.
-    if abs(residual) > 1e-5 or abs(x1 - centre) > 0.3
-      let missing = missing + 1
-      let residual_uv = 1e6 * residual
-      echo "unresolved search at seed $&seed side $&side, residual $&residual_uv uV"
-    end
-    if side = 0
-      let high_current = @m.xsummer.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
-      let high_level = x1 - centre
-      let mod_p_high = i(vmod_p_probe)
-      let mod_n_high = i(vmod_n_probe)
-    else
-      let low_current = @m.xsummer.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
-      let low_level = x1 - centre
-    end
-    let side = side + 1
+  let top = centre + 0.15
+  let bottom = centre - 0.15
+  alter @vforce[pwl] = [ 0 $&centre 1e-6 $&centre 51e-6 $&top 151e-6 $&bottom ]
+  tran 0.5u 151u 0 0.2u
+  let ictrl = @m.xsummer.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
+  let upper_difference = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+  let lower_difference = v(xtriangle.source_p) - v(xtriangle.threshold_low)
+  let level = v(xtriangle.triangle) - v(xtriangle.centre_level)
+  let feed_copy = abs(@m.xtriangle.xmthreshold_feed.msky130_fd_pr__pfet_01v8[id] / i(vcopy_probe))
+  let sink_copy = abs(@m.xtriangle.xmthreshold_sink.msky130_fd_pr__nfet_01v8[id] / i(vcopy_probe))
+  let copy_control = abs(i(vcopy_probe)) / ictrl
+  let modulation = i(vmod_p_probe) - i(vmod_n_probe)
+* A failed measure keeps its old value, so each starts from an impossible one.
+  let high_current = unset
+  let low_current = unset
+  let high_level = unset
+  let low_level = unset
+  let high_modulation = unset
+  let low_modulation = unset
+  let feed_value = unset
+  let sink_value = unset
+  let copy_value = unset
+  meas tran high_current find ictrl when upper_difference=0 rise=1
+  meas tran low_current find ictrl when lower_difference=0 fall=1
+  meas tran high_level find level when upper_difference=0 rise=1
+  meas tran low_level find level when lower_difference=0 fall=1
+  meas tran high_modulation find modulation when upper_difference=0 rise=1
+  meas tran low_modulation find modulation when lower_difference=0 fall=1
+  meas tran feed_value find feed_copy at=1e-6
+  meas tran sink_value find sink_copy at=1e-6
+  meas tran copy_value find copy_control at=1e-6
+  if abs(high_current) > 1 or abs(low_current) > 1 or abs(high_level) > 1 or abs(low_level) > 1
+    let missing = missing + 1
+  end
+  if abs(high_modulation) > 1 or abs(low_modulation) > 1 or feed_value > 1 or sink_value > 1 or copy_value > 1
+    let missing = missing + 1
   end
 
   let index = seed - 1
   let spread[index] = 200 * (high_current - low_current) / (high_current + low_current)
-  let copy_ratio[index] = 2 * abs(i(vcopy_probe)) / (high_current + low_current)
-  let feed_ratio[index] = abs(@m.xtriangle.xmthreshold_feed.msky130_fd_pr__pfet_01v8[id] / i(vcopy_probe))
-  let sink_ratio[index] = abs(@m.xtriangle.xmthreshold_sink.msky130_fd_pr__nfet_01v8[id] / i(vcopy_probe))
-  let modulation_gain[index] = (high_current - low_current) / (mod_p_high - i(vmod_p_probe) - mod_n_high + i(vmod_n_probe))
+  let copy_ratio[index] = copy_value
+  let feed_ratio[index] = feed_value
+  let sink_ratio[index] = sink_value
+  let modulation_gain[index] = (high_current - low_current) / (high_modulation - low_modulation)
   let value = spread[index]
   let control_ua = 1e6 * (high_current + low_current) / 2
   let high_mv = 1000 * high_level
@@ -209,8 +191,10 @@ let copy_sigma_pct = 100 * sqrt(mean((copy_ratio - copy_mean) * (copy_ratio - co
 echo "spread_mean_pct = $&spread_mean"
 echo "spread_sigma_pct = $&spread_sigma"
 echo "sigma_of_spread_pct = $&sigma_of_spread_pct"
-echo "spread_min_pct = $&vecmin(spread)"
-echo "spread_max_pct = $&vecmax(spread)"
+let spread_min = vecmin(spread)
+let spread_max = vecmax(spread)
+echo "spread_min_pct = $&spread_min"
+echo "spread_max_pct = $&spread_max"
 echo "copy_ratio_mean = $&copy_mean"
 echo "copy_ratio_sigma_pct = $&copy_sigma_pct"
 let feed_mean = mean(feed_ratio)
