@@ -66,7 +66,7 @@ XMdischarge_off_p discharge_off discharge_on vdd vdd sky130_fd_pr__pfet_01v8 w=1
 * Units of 32 um2 in strong inversion hold a one-unit feed to 1% sigma against the diode.
 XMcopy i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; 32 units, so every feed is a whole-unit ratio
 XMtail_feed tail_feed i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-XMcentre_feed centre_level i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+XMcentre_feed centre_level i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 ; i_copy/2 charges the held integrator from zero in a few microseconds
 XMdac_feed dac_ref i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XMcascode_feed cascode i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMthreshold_feed threshold_high i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, i_copy/32, sets the spread with the resistor ratio
@@ -79,8 +79,8 @@ XMbias bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 XMcascode cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long and narrow to leave the tails about 0.25 V
 
 * CENTRE LEVEL
-XMcentre centre_level centre_level centre_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one pair unit at i_copy/8, same density as the pair
-XMfoot centre_foot centre_foot vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the pair sources near 0.59 V inside the comparator's range
+XMcentre centre_level centre_level centre_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four pair units at i_copy/8 each, same density as the pair
+XMfoot centre_foot centre_foot vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the pair sources near 0.59 V inside the comparator's range
 
 * DEGENERATED PAIR
 XMpair_p mod_p triangle source_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; lvt for headroom under the summer's 0.9 V
