@@ -36,40 +36,40 @@ Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
 
 * STATIC LEVELS
 * Each level comes from a kit inverter whose input follows a rail, so it ramps with the supply.
-Eenable_in enable_in 0 vbench 0 {(0)/vdd}
+Eenable_in enable_in 0 vbench 0 0
 Xenable enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
 Espread_in spread_in 0 vbench 0 0
 Xspread spread_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
-Erun_in run_in 0 vbench 0 {({vdd})/vdd}
+Erun_in run_in 0 vbench 0 1
 Xrun run_in 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
-Etriangle_run_in triangle_run_in 0 vbench 0 {(0)/vdd}
+Etriangle_run_in triangle_run_in 0 vbench 0 0
 Xtriangle_run triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_hd__inv_1
-Eband4 band4_in 0 vbench 0 {({vdd*(1 - floor(band_code/16) + 2*floor(band_code/32))})/vdd}
-Eband3 band3_in 0 vbench 0 {({vdd*(1 - floor(band_code/8) + 2*floor(band_code/16))})/vdd}
-Eband2 band2_in 0 vbench 0 {({vdd*(1 - floor(band_code/4) + 2*floor(band_code/8))})/vdd}
-Eband1 band1_in 0 vbench 0 {({vdd*(1 - floor(band_code/2) + 2*floor(band_code/4))})/vdd}
-Eband0 band0_in 0 vbench 0 {({vdd*(1 - band_code + 2*floor(band_code/2))})/vdd}
+Eband4 band4_in 0 vbench 0 {(1 - floor(band_code/16) + 2*floor(band_code/32))}
+Eband3 band3_in 0 vbench 0 {(1 - floor(band_code/8) + 2*floor(band_code/16))}
+Eband2 band2_in 0 vbench 0 {(1 - floor(band_code/4) + 2*floor(band_code/8))}
+Eband1 band1_in 0 vbench 0 {(1 - floor(band_code/2) + 2*floor(band_code/4))}
+Eband0 band0_in 0 vbench 0 {(1 - band_code + 2*floor(band_code/2))}
 Xband4 band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
 Xband3 band3_in 0 0 vbench vbench band3 sky130_fd_sc_hd__inv_1
 Xband2 band2_in 0 0 vbench vbench band2 sky130_fd_sc_hd__inv_1
 Xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
 Xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
-Edepth5 depth5_in 0 vbench 0 {({vdd*(1 - floor(depth_code/32) + 2*floor(depth_code/64))})/vdd}
-Edepth4 depth4_in 0 vbench 0 {({vdd*(1 - floor(depth_code/16) + 2*floor(depth_code/32))})/vdd}
-Edepth3 depth3_in 0 vbench 0 {({vdd*(1 - floor(depth_code/8) + 2*floor(depth_code/16))})/vdd}
-Edepth2 depth2_in 0 vbench 0 {({vdd*(1 - floor(depth_code/4) + 2*floor(depth_code/8))})/vdd}
-Edepth1 depth1_in 0 vbench 0 {({vdd*(1 - floor(depth_code/2) + 2*floor(depth_code/4))})/vdd}
-Edepth0 depth0_in 0 vbench 0 {({vdd*(1 - depth_code + 2*floor(depth_code/2))})/vdd}
+Edepth5 depth5_in 0 vbench 0 {(1 - floor(depth_code/32) + 2*floor(depth_code/64))}
+Edepth4 depth4_in 0 vbench 0 {(1 - floor(depth_code/16) + 2*floor(depth_code/32))}
+Edepth3 depth3_in 0 vbench 0 {(1 - floor(depth_code/8) + 2*floor(depth_code/16))}
+Edepth2 depth2_in 0 vbench 0 {(1 - floor(depth_code/4) + 2*floor(depth_code/8))}
+Edepth1 depth1_in 0 vbench 0 {(1 - floor(depth_code/2) + 2*floor(depth_code/4))}
+Edepth0 depth0_in 0 vbench 0 {(1 - depth_code + 2*floor(depth_code/2))}
 Xdepth5 depth5_in 0 0 vbench vbench depth5 sky130_fd_sc_hd__inv_1
 Xdepth4 depth4_in 0 0 vbench vbench depth4 sky130_fd_sc_hd__inv_1
 Xdepth3 depth3_in 0 0 vbench vbench depth3 sky130_fd_sc_hd__inv_1
 Xdepth2 depth2_in 0 0 vbench vbench depth2 sky130_fd_sc_hd__inv_1
 Xdepth1 depth1_in 0 0 vbench vbench depth1 sky130_fd_sc_hd__inv_1
 Xdepth0 depth0_in 0 0 vbench vbench depth0 sky130_fd_sc_hd__inv_1
-Ebalance3 balance3_in 0 vbench 0 {(0)/vdd}
-Ebalance2 balance2_in 0 vbench 0 {({vdd})/vdd}
-Ebalance1 balance1_in 0 vbench 0 {({vdd})/vdd}
-Ebalance0 balance0_in 0 vbench 0 {({vdd})/vdd}
+Ebalance3 balance3_in 0 vbench 0 0
+Ebalance2 balance2_in 0 vbench 0 1
+Ebalance1 balance1_in 0 vbench 0 1
+Ebalance0 balance0_in 0 vbench 0 1
 Xbalance3 balance3_in 0 0 vbench vbench balance3 sky130_fd_sc_hd__inv_1
 Xbalance2 balance2_in 0 0 vbench vbench balance2 sky130_fd_sc_hd__inv_1
 Xbalance1 balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
@@ -100,6 +100,9 @@ let copy_target = 0.99 * copy_ua
 meas tran copy_settled when copy_current=$&copy_target cross=last
 let copy_settled_us = 1e6 * copy_settled
 echo "i_copy_settled_us = $&copy_settled_us"
+if abs(copy_settled) > 1
+  let missing = missing + 1
+end
 foreach node bias_vi i_vi bias_n bias_p mod_p mod_n i_copy xsummer.sum xsummer.source_cascode xsummer.cascode xtriangle.bias_n xtriangle.cascode xtriangle.centre_level xtriangle.source_p xtriangle.source_n xtriangle.threshold_high xtriangle.threshold_low xtriangle.sink_reference xtriangle.dac_sum xtriangle.discharge_top xtriangle.triangle xbias.mirror_gate xbias.cascode_gate preset_level
   let final = unset
   let lowest = unset
