@@ -16,8 +16,34 @@ XMhold_p hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * local strobe
 XMstrobe_bn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMstrobe_bp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMstrobe_n strobe_local strobe_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same sharp edge whatever drives the port
-XMstrobe_p strobe_local strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The comparator's strobe comes two slow stages after the select gates open, so the inputs are held
+* before its first kick.
+XMstrobe_mid_n strobe_mid strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for delay
+XMstrobe_mid_p strobe_mid strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstrobe_late_n strobe_late_b strobe_mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long for delay
+XMstrobe_late_p strobe_late_b strobe_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstrobe_n strobe_local strobe_late_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same sharp edge whatever drives the port
+XMstrobe_p strobe_local strobe_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* select gates, open from the port's strobe until the comparator has reset
+XMstrobe_after_n strobe_after_b strobe_local vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMstrobe_after_p strobe_after_b strobe_local vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_n1 up_track_b ramp_up up_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_n2 up_stack1 strobe_b up_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_n3 up_stack2 strobe_after_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_p1 up_track_b ramp_up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_p2 up_track_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_p3 up_track_b strobe_after_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMup_track_in up_track up_track_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMup_track_ip up_track up_track_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_n1 down_track_b ramp_b down_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_n2 down_stack1 strobe_b down_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_n3 down_stack2 strobe_after_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_p1 down_track_b ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_p2 down_track_b strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_p3 down_track_b strobe_after_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdown_track_in down_track down_track_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdown_track_ip down_track down_track_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ramp direction
 XMramp_n ramp_b ramp_up vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -37,12 +63,14 @@ XMdischarge_off_n discharge_off discharge_on vss vss sky130_fd_pr__nfet_01v8 w=0
 XMdischarge_off_p discharge_off discharge_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONTROL COPY AND FEEDS
-XMcopy i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 ; 32 units, so every feed is a whole-unit ratio
-XMtail_feed tail_feed i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-XMcentre_feed centre_level i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-XMdac_feed dac_ref i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMcascode_feed cascode i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMthreshold_feed threshold_high i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, i_copy/32, sets the spread with the resistor ratio
+* Units of 32 um2 in strong inversion hold a one-unit feed to 1% sigma against the diode.
+XMcopy i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; 32 units, so every feed is a whole-unit ratio
+XMtail_feed tail_feed i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+XMcentre_feed centre_level i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 ; i_copy/2 charges the held integrator from zero in a few microseconds
+XMdac_feed dac_ref i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XMcascode_feed cascode i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMthreshold_feed threshold_high i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, i_copy/32, sets the spread with the resistor ratio
+XMsink_feed sink_reference i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * TAIL BIAS
 XMrun_feed bias_n run_b tail_feed vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,8 +79,8 @@ XMbias bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=
 XMcascode cascode cascode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long and narrow to leave the tails about 0.25 V
 
 * CENTRE LEVEL
-XMcentre centre_level centre_level centre_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one pair unit at i_copy/8, same density as the pair
-XMfoot centre_foot centre_foot vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the pair sources near 0.59 V inside the comparator's range
+XMcentre centre_level centre_level centre_foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four pair units at i_copy/8 each, same density as the pair
+XMfoot centre_foot centre_foot vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the pair sources near 0.59 V inside the comparator's range
 
 * DEGENERATED PAIR
 XMpair_p mod_p triangle source_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; lvt for headroom under the summer's 0.9 V
@@ -64,43 +92,46 @@ XMtail_n tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 p
 
 * The pair's current difference is twice the current in this resistor, so the comparator reads the
 * sources and not the gates. Sixteen units against nine in each threshold string give 3.516% of i_copy.
-XRdegen1 source_p degen1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen2 degen1 degen2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen3 degen2 degen3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen4 degen3 degen4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen5 degen4 degen5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen6 degen5 degen6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen7 degen6 degen7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen8 degen7 degen8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen9 degen8 degen9 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen10 degen9 degen10 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen11 degen10 degen11 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen12 degen11 degen12 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen13 degen12 degen13 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen14 degen13 degen14 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen15 degen14 degen15 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRdegen16 degen15 source_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
+* Units of 15 um2 hold the resistor ratios to 0.4% sigma.
+XRdegen1 source_p degen1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen2 degen1 degen2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen3 degen2 degen3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen4 degen3 degen4 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen5 degen4 degen5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen6 degen5 degen6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen7 degen6 degen7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen8 degen7 degen8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen9 degen8 degen9 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen10 degen9 degen10 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen11 degen10 degen11 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen12 degen11 degen12 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen13 degen12 degen13 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen14 degen13 degen14 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen15 degen14 degen15 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRdegen16 degen15 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 
 * THRESHOLD STRINGS
-XRhigh1 threshold_high high1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh2 high1 high2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh3 high2 high3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh4 high3 high4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh5 high4 high5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRhigh9 high8 source_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow4 low3 low4 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow5 low4 low5 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow6 low5 low6 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow7 low6 low7 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow8 low7 low8 vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XRlow9 low8 threshold_low vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.6
-XMthreshold_sink threshold_low bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one tail unit, i_copy/32
+XRhigh1 threshold_high high1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh2 high1 high2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh3 high2 high3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh4 high3 high4 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh5 high4 high5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh9 high8 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow4 low3 low4 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow5 low4 low5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow6 low5 low6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow7 low6 low7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow8 low7 low8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow9 low8 threshold_low vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+* The sink has its own reference of long units, since a weakly inverted tail unit matches to only 2%.
+XMsink_reference sink_reference sink_reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthreshold_sink threshold_low sink_reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; i_copy/32
 XCthreshold_high threshold_high vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF against the comparator's kickback
 XCthreshold_low threshold_low vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -150,14 +181,16 @@ XMcentre_p triangle hold_b centre_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad
 XCtriangle triangle vss sky130_fd_pr__cap_mim_m3_1 w=50.3 l=50.3 m=4 ; 20.4 pF puts depth code 32 on the threshold at tt
 
 * COMPARATOR INPUT SELECT
-XMselect_pn compare_p ramp_up source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_pp compare_p ramp_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_ln compare_p ramp_b threshold_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_lp compare_p ramp_up threshold_low vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_hn compare_n ramp_up threshold_high vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_hp compare_n ramp_b threshold_high vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_sn compare_n ramp_b source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_sp compare_n ramp_up source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both inputs are held on equal capacitors while the comparator decides. Its kick then moves them
+* alike, where connected it met 150 kohm on the threshold side and a slewing follower on the pair side.
+XMselect_pn compare_p up_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_pp compare_p up_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_ln compare_p down_track threshold_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_lp compare_p down_track_b threshold_low vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_hn compare_n up_track threshold_high vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_hp compare_n up_track_b threshold_high vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_sn compare_n down_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_sp compare_n down_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcompare_p compare_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, more would load the pair source with its ramp current
 XCcompare_n compare_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
@@ -171,6 +204,13 @@ Cw_hold_b hold_b vss 3f ; wire estimate
 Cw_ramp_b ramp_b vss 3f ; wire estimate
 Cw_strobe_b strobe_b vss 2f ; wire estimate
 Cw_strobe_local strobe_local vss 4f ; wire estimate
+Cw_strobe_mid strobe_mid vss 1f ; wire estimate
+Cw_strobe_late_b strobe_late_b vss 1f ; wire estimate
+Cw_strobe_after_b strobe_after_b vss 1f ; wire estimate
+Cw_up_track up_track vss 2f ; wire estimate
+Cw_up_track_b up_track_b vss 2f ; wire estimate
+Cw_down_track down_track vss 2f ; wire estimate
+Cw_down_track_b down_track_b vss 2f ; wire estimate
 Cw_charge_gate charge_gate vss 2f ; wire estimate
 Cw_discharge_on discharge_on vss 2f ; wire estimate
 Cw_discharge_off discharge_off vss 2f ; wire estimate
@@ -185,6 +225,7 @@ Cw_tail_p tail_p vss 2f ; wire estimate
 Cw_tail_n tail_n vss 2f ; wire estimate
 Cw_threshold_high threshold_high vss 3f ; wire estimate
 Cw_threshold_low threshold_low vss 3f ; wire estimate
+Cw_sink_reference sink_reference vss 2f ; wire estimate
 Cw_dac_ref dac_ref vss 4f ; wire estimate
 Cw_dac_sum dac_sum vss 5f ; wire estimate
 Cw_charge_drain charge_drain vss 2f ; wire estimate
