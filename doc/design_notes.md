@@ -144,3 +144,35 @@ the block decks in `benches/blocks/` at the corner named, on schematics with est
 - **Settling-run time step.** With a 1 ns maximum step the behavioural divider's edge could fall inside one step,
   and the error came down in irregular pairs of cycles. The settling run keeps 1 ns for CI time; a 50 ps run of the
   first 1.2 µs differed by up to 30 ps during the transient.
+
+## Spread path, second pass
+
+Figures from the block decks `benches/blocks/servo_decisions.sp`, `spread_mismatch.sp` and `power_up.sp` on
+schematics with estimated wire loads.
+
+- **Wrong servo decisions.** The comparator kicks its inputs by 60 to 70 mV at the strobe. The pair side is a
+  slewing follower and the threshold side is a 150 kΩ string, so they recovered differently and left about 8 mV
+  of differential error during the decision, against margins of 2 to 5 mV. The select gates now hold both inputs
+  on their equal 0.3 pF capacitors from the strobe until the comparator has reset, and the comparator's strobe
+  comes two slow inverter stages after the gates open. At tt, ss and ff the decisions 2 codes below and above
+  the threshold code (31, 40 and 23) are all right, the smallest margin decided correctly being 0.15 mV at ss.
+  The summer's mod_n level was not the cause.
+- **Latch left balanced in simulation.** With a 10 ns maximum step, ngspice held the regenerating latch balanced
+  until the strobe fell, and the decision was set by the kick at its end. Decks force 50 ps steps around each
+  strobe with a breakpoint grid.
+- **Spread sigma near 10 to 14 %.** i_copy came from one 0.245 µm² ring unit, the threshold feed and sink were
+  single weakly inverted units, and `m=` hid the true sigma. I_ctrl is now summed into a diode of eight large
+  nfet units (w=6 l=3, `mult`), with i_copy from one unit and the ring's P reference from eight. The P bank unit
+  is w=4 l=8, the threshold sink has its own reference, the mod_p mirror is four lvt units a side and the
+  resistor units doubled in both dimensions, all with `mult`. Twenty seeds at tt give a spread of 0.879 % with a
+  sigma of 0.94 % of its value (13.5 % before), 0.89 % at ss and 1.03 % at ff. The comparator's offset adds
+  about 1.7 % of the spread per mV and is budgeted apart.
+- **Copy gain set by drain voltage.** The large mirror units sat at the edge of saturation and gave 5 % of
+  incremental gain error. A smaller overdrive (w=6 l=3) and wide cascodes leave 0.43 V across them.
+- **Centre level slow from power-up.** 1.5 µA charging the 20 pF integrator took 25 to 29 µs to reach the
+  centre, later than the 24 µs cold-lock budget. The centre diode is now four pair units at i_copy/2, and the
+  centre settles in 11.5 µs.
+- **False operating point (F10).** The bias_n -0.49 V and source_p 2.93 V point at ss is a DC solution that the
+  xhigh_po model admits with the pair's sources above the supply, not a zero-current state. A power-up transient
+  from 0 V at tt, ss and ff reaches every bias point (i_copy 12.13 µA at ss, within 1 % by 3.2 to 5.3 µs).
+  Benches that need the operating point start from a transient or a `.nodeset`.
