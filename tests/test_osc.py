@@ -1,13 +1,18 @@
+import math
+
 import numpy as np
 import pytest
 
-from benches.sscg import osc
+from benches.sscg import osc, path
+from benches.sscg.measure import MeasurementError
 
 
 def bands(low_ends, span=1.35):
     low_ends = np.asarray(low_ends, dtype=float)
     return np.column_stack([low_ends, low_ends * span])
 
+
+# TUNING TABLE AND COVERAGE
 
 def test_margin_of_a_centred_band():
     # A band from 500 to 700 MHz around 600 MHz +-0.5%: 597 MHz and 603 MHz lie 16.1% and 16.3% inside.
@@ -36,17 +41,40 @@ def test_coverage_does_not_depend_on_band_order():
     assert osc.coverage_margin(table)[0] == pytest.approx(osc.coverage_margin(table[::-1])[0])
 
 
-def test_nearest_band_by_centre():
-    table = np.array([[700e6, 900e6], [550e6, 650e6], [380e6, 420e6]])
-    assert osc.nearest_band(table, 600e6) == 1
-    assert osc.nearest_band(table, 810e6) == 0
+def tuning_trials(frequencies, top=1.2e9):
+    trials = []
+    for column in (0, 1):
+        for band, row in enumerate(frequencies):
+            trials.append({"band": band, "column": column, "frequency": row[column]})
+    trials.append({"band": 0, "column": 2, "frequency": top})
+    return trials
 
+
+def test_table_from_trials_in_any_order():
+    rows = [[800e6, 1.05e9], [740e6, 1.0e9], [700e6, 0.93e9]]
+    trials = tuning_trials(rows)
+    table, top = osc.table_from_trials(trials[::-1], 0, 2, 3)
+    assert np.allclose(table, rows) and top == 1.2e9
+
+
+def test_table_with_a_repeated_or_missing_trial_fails():
+    rows = [[800e6, 1.05e9], [740e6, 1.0e9]]
+    trials = tuning_trials(rows)
+    with pytest.raises(MeasurementError):
+        osc.table_from_trials(trials + [trials[0]], 0, 1, 3)
+    with pytest.raises(MeasurementError):
+        osc.table_from_trials(trials[1:], 0, 1, 3)
+    with pytest.raises(MeasurementError):
+        osc.table_from_trials(trials[:-1], 0, 1, 3)
+
+
+# DIVIDER
 
 def test_division_counted_from_edges():
     clocks = np.arange(200) * 1.25e-9
     assert osc.correct_division(clocks, clocks[5::32], 32)
     assert not osc.correct_division(clocks, clocks[5::31], 32)
-    assert not osc.correct_division(clocks, clocks[5:70:32], 32)
+    assert not osc.correct_division(clocks, clocks[5:40:32], 32)
 
 
 def test_a_skipped_feedback_edge_is_wrong_division():
@@ -55,32 +83,130 @@ def test_a_skipped_feedback_edge_is_wrong_division():
     assert not osc.correct_division(clocks, feedback, 32)
 
 
-def test_crossing_interpolates_a_rising_difference():
-    levels = (1.0, 1.1, 1.2, 1.3)
-    assert osc.crossing(levels, (-0.2, -0.1, 0.1, 0.3), 1.15) == pytest.approx(1.15)
+def test_highest_correct_stops_at_the_first_failure_in_either_order():
+    results = [(1.3e9, True), (1.6e9, False), (2.0e9, True), (1.1e9, True)]
+    assert osc.highest_correct(results) == (1.3e9, 1.6e9)
+    assert osc.highest_correct(results[::-1]) == (1.3e9, 1.6e9)
+    assert osc.highest_correct([(1.1e9, True), (2.0e9, True)]) == (2.0e9, None)
 
 
-def test_crossing_nearest_the_centre_is_taken():
-    # The pair clips at the low end and gives a second, spurious rise there.
-    levels = (0.9, 1.0, 1.1, 1.2, 1.3)
-    differences = (-0.05, 0.02, -0.04, -0.01, 0.03)
-    assert osc.crossing(levels, differences, 1.2) == pytest.approx(1.225)
-    assert osc.crossing(levels, differences, 0.95) == pytest.approx(0.9 + 0.1 * 0.05 / 0.07)
-
-
-def test_crossing_that_never_happens_fails():
-    from benches.sscg.measure import MeasurementError
+def test_highest_correct_fails_when_the_lowest_fails():
     with pytest.raises(MeasurementError):
-        osc.crossing((1.0, 1.1), (0.1, 0.2), 1.05)
+        osc.highest_correct([(1.1e9, False), (1.3e9, True)])
 
 
-def test_triangle_run_with_sane_peaks_is_valid():
-    figures = {"upper_peak": 0.0577, "upper_threshold": 0.0615, "lower_peak": 0.0604, "lower_threshold": 0.0658}
-    assert osc.triangle_valid(figures)
+# HELD BAND
+
+def test_held_margin_known_answer():
+    # Band held at 380 to 430 MHz against 400 MHz +-0.5%: 402 MHz lies 6.97% under 430, 398 MHz 4.52% over 380.
+    assert osc.held_margin((380e6, 430e6), 400e6) == pytest.approx(100 * (1 - 380 / 398), rel=1e-9)
+    assert osc.held_margin((410e6, 430e6), 400e6) < 0
 
 
-def test_triangle_run_that_ran_away_is_not_valid():
-    figures = {"upper_peak": -44.35, "upper_threshold": -47.88, "lower_peak": 44.38, "lower_threshold": 44.19}
-    assert not osc.triangle_valid(figures)
-    figures = {"upper_peak": 0.0577, "upper_threshold": 0.0615, "lower_peak": 0.0604, "lower_threshold": 0.9}
-    assert not osc.triangle_valid(figures)
+def test_worst_held_in_both_orders():
+    rows = [{"margin": 3.2}, {"margin": -1.5}, {"margin": 7.0}]
+    assert osc.worst_held(rows) == -1.5
+    assert osc.worst_held(rows[::-1]) == -1.5
+    with pytest.raises(MeasurementError):
+        osc.worst_held([])
+
+
+# DECK OUTPUT
+
+def test_records_parse_keys_values_and_file():
+    text = "noise\ntrial 3 phase 0 target 4E+08 band 15 vctrl 0.820318 frequency 4.4205E+08 file search_3.txt\n"
+    (trial,) = path.records(text, "trial")
+    assert trial == {"index": 3, "phase": 0, "target": 4e8, "band": 15, "vctrl": 0.820318,
+                     "frequency": 4.4205e8, "file": "search_3.txt"}
+
+
+def test_garbled_records_fail():
+    with pytest.raises(MeasurementError):
+        path.records("trial 3 band 15 vctrl\n", "trial")
+    with pytest.raises(MeasurementError):
+        path.records("trial 3 band 15 frequency nan\n", "trial")
+    with pytest.raises(MeasurementError):
+        path.records("trial 3 band 15 frequency  file a.txt\n", "trial")
+
+
+def write_clock(folder, name, frequency, stop, vdd=1.8, start=1.3e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    voltage = np.where(((time - start) * frequency) % 1 < 0.5, vdd, 0.0)
+    voltage[time < start] = 0.0
+    np.savetxt(folder / name, np.column_stack([time, voltage]))
+
+
+def test_clock_frequency_known_answer(tmp_path):
+    write_clock(tmp_path, "clk.txt", 625e6, 25e-9)
+    assert path.clock_frequency(tmp_path / "clk.txt", 1.8) == pytest.approx(625e6, rel=2e-3)
+
+
+def test_clock_frequency_with_too_few_edges_fails(tmp_path):
+    write_clock(tmp_path, "clk.txt", 300e6, 12e-9)
+    with pytest.raises(MeasurementError):
+        path.clock_frequency(tmp_path / "clk.txt", 1.8)
+    with pytest.raises(MeasurementError):
+        path.clock_frequency(tmp_path / "missing.txt", 1.8)
+
+
+def test_deck_count_must_agree_with_the_waveform(tmp_path):
+    write_clock(tmp_path, "clk.txt", 625e6, 25e-9)
+    trials = [{"index": 0, "frequency": 625e6, "file": "clk.txt"}]
+    assert path.checked_frequencies(trials, tmp_path, 1.8)[0]["frequency"] == pytest.approx(625e6, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        path.checked_frequencies([{"index": 0, "frequency": 312.5e6, "file": "clk.txt"}], tmp_path, 1.8)
+
+
+# BAND SEARCH
+
+def ladder(fastest=1.0e9, step=0.93):
+    """Band 0 fastest, each band 7% slower than the one before."""
+    return {band: fastest * step ** band for band in range(32)}
+
+
+def test_search_picks_the_band_nearest_the_target():
+    frequencies = ladder()
+    for target in (420e6, 600e6, 800e6, 930e6):
+        found = path.search_band(frequencies.get, target)
+        nearest = min(frequencies, key=lambda band: abs(math.log(frequencies[band] / target)))
+        assert found == nearest
+
+
+def test_search_compares_with_the_faster_neighbour_both_ways():
+    # 600 MHz between bands 7 (601.7) and 8 (559.6): the faster one is nearer.
+    frequencies = ladder()
+    assert path.search_band(frequencies.get, 600e6) == 7
+    # Just above band 8: band 8 is nearer than its faster neighbour.
+    assert path.search_band(frequencies.get, 565e6) == 8
+
+
+def test_search_at_the_ends_of_the_range():
+    frequencies = ladder()
+    assert path.search_band(frequencies.get, 2e9) == 0
+    assert path.search_band(frequencies.get, 50e6) == 31
+
+
+def test_search_runs_five_binary_steps_then_the_neighbour():
+    frequencies = ladder()
+    asked = []
+    path.search_band(lambda band: asked.append(band) or frequencies[band], 600e6)
+    assert asked == [15, 7, 11, 9, 8, 8, 7]
+
+
+def test_replay_needs_every_band_the_search_asks_for():
+    frequencies = ladder()
+    trials = [{"phase": 0, "band": band, "frequency": frequencies[band]} for band in (15, 7, 11, 9, 8)]
+    trials.append({"phase": 2, "band": 7, "frequency": frequencies[7]})
+    assert path.replay_search(trials, 600e6) == 7
+    with pytest.raises(MeasurementError):
+        path.replay_search([trial for trial in trials if trial["band"] != 11], 600e6)
+
+
+def test_secant_result_takes_the_trial_nearest_the_target():
+    trials = [{"phase": 0, "vctrl": 0.82, "frequency": 600.1e6},
+              {"phase": 3, "vctrl": 0.5, "frequency": 520e6}, {"phase": 4, "vctrl": 1.2, "frequency": 690e6},
+              {"phase": 5, "vctrl": 0.79, "frequency": 598.7e6}, {"phase": 5, "vctrl": 0.80, "frequency": 600.4e6}]
+    assert path.secant_result(trials, 600e6) == (0.80, 600.4e6)
+    assert path.secant_result(trials[::-1], 600e6) == (0.80, 600.4e6)
+    with pytest.raises(MeasurementError):
+        path.secant_result(trials[:1], 600e6)

@@ -1,38 +1,71 @@
+import resource
 import time
 
 import numpy as np
 
 from . import measure, path, spice
-from .stimulus import bits, clock, edge_train, levels, steps
 
-BANDS = 32
 RATIOS = range(16, 33)
 DETECTOR_FREQUENCY = 25e6
 TARGET_TOLERANCE = 0.005
 SPREAD_TARGETS = (400e6, 600e6, 800e6)
-DIVIDER_RATIOS = (16, 32)
-DIVIDER_SEARCH_STEPS = 5
-MODULATION_HALF_PERIOD = 768 * 20e-9
-STROBE_LEAD = 40e-9
 HELD_TARGETS = (400e6, 800e6)
-FORCED_LEVELS = (0.9, 1.0, 1.1, 1.15, 1.2, 1.25, 1.3, 1.4, 1.5)
 COLD_HIGH_SUPPLY = (-40, 1.89)
 HOT_LOW_SUPPLY = (125, 1.71)
+DIVIDER_RATIOS = (16, 32)
+DIVIDER_FACTORS = (1.1, 1.3, 1.6, 2.0)
+DIVIDER_PERIODS = 2
+DIVIDER_LOAD_LIMIT_PCT = 0.05
+COPY_RATIO = 8
+
+
+class Groups:
+    """CPU seconds of each group of ngspice runs, for the log."""
+
+    def __init__(self):
+        self.spent = {}
+        self.name = None
+
+    def start(self, name):
+        self.name, self.before = name, self._children()
+
+    def stop(self):
+        self.spent[self.name] = self._children() - self.before
+        print(f"group {self.name}: {self.spent[self.name]:.1f} s CPU")
+
+    @staticmethod
+    def _children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
 
 
 # TUNING TABLE
 
-def tuning_table(corner):
-    """Frequency of every band at both ends of the vctrl range."""
-    table = np.zeros((BANDS, 2))
-    expected = (1.6e9, 1.6e9)
-    for band in range(BANDS):
-        for column, vctrl in enumerate((path.VCTRL_LOW, path.VCTRL_HIGH)):
-            table[band, column] = path.frequency(corner, f"tune_{band}_{column}", band, vctrl, lean=True,
-                                                 expected=0.9 * expected[column])
-        expected = table[band]
-        print(f"band {band}: {table[band, 0] / 1e6:.1f} to {table[band, 1] / 1e6:.1f} MHz")
-    return table
+def tuning_table(corner, name="tuning", first=0, last=path.BANDS - 1, columns=3, deck="osc_tuning.sp"):
+    """Frequency of each band at vctrl 0.5 and 1.2 V, and of band 0 at the supply, in one start."""
+    parameters = {"vctrl_low": path.VCTRL_LOW, "vctrl_high": path.VCTRL_HIGH, "vctrl_top": corner.vdd,
+                  "first_band": first, "last_band": last, "columns": columns,
+                  "settle_time": path.SETTLE_TIME, "periods": path.PERIODS}
+    values, folder, log = path.deck_run(name, deck, corner, parameters, ("park_level", "missing"))
+    trials = path.checked_frequencies(path.records(log, "trial"), folder, corner.vdd)
+    return table_from_trials(trials, first, last, columns), values["park_level"]
+
+
+def table_from_trials(trials, first, last, columns):
+    """The table rows first to last, columns 0 and 1, and band 0 at the supply; every entry exactly once."""
+    table = np.full((last - first + 1, 2), np.nan)
+    top = None
+    for trial in trials:
+        band, column = int(trial["band"]), int(trial["column"])
+        if column == 2 and band == 0 and top is None:
+            top = trial["frequency"]
+        elif column in (0, 1) and first <= band <= last and np.isnan(table[band - first, column]):
+            table[band - first, column] = trial["frequency"]
+        else:
+            raise measure.MeasurementError(f"tuning trial band {band}, column {column} is out of place or repeated")
+    if np.any(np.isnan(table[:, :min(columns, 2)])) or (columns > 2 and top is None):
+        raise measure.MeasurementError("the tuning table is incomplete")
+    return table, top
 
 
 def band_margin(table, target):
@@ -48,193 +81,16 @@ def coverage_margin(table):
     return min(margins.values()), margins
 
 
-def nearest_band(table, target):
-    """The band whose centre (geometric mean of its ends) is nearest the target, as the plan's search is to pick it;
-    the loop bench's search, like the first cut's logic, takes the slowest band still above the target."""
-    centres = np.sqrt(table[:, 0] * table[:, 1])
-    return int(np.argmin(np.abs(np.log(centres / target))))
-
-
-def find_vctrl(corner, band, target, table, count=5):
-    """vctrl for the target in one band, by the secant method from the band's two ends."""
-    points = [(path.VCTRL_LOW, table[band, 0]), (path.VCTRL_HIGH, table[band, 1])]
-    for step in range(count):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-        vctrl = min(max(vctrl, 0.3), corner.vdd - 0.3)
-        f = path.frequency(corner, f"find_{target / 1e6:.0f}_{step}", band, vctrl, expected=target)
-        points.append((vctrl, f))
-        if abs(f / target - 1) < 5e-4:
-            break
-    return min(points, key=lambda point: abs(point[1] - target))
-
-
-# SPREAD
-
-TRIANGLE_RUNNING = [("ramp_up", 1), ("triangle_run", 1), ("centre", 0), ("triangle_strobe", 0)]
-TRIANGLE_RUNNING += bits("depth", 0, 6) + bits("balance", path.BALANCE_CENTRE, 4)
-
-
-def servo_extremes(corner, band, vctrl):
-    """Integrator voltages at which the pair's source difference meets the replica thresholds.
-
-    The integrator is forced by the bench with the depth code at zero, so its own currents are off, and the
-    ring is stopped, which leaves I_ctrl as it is. Operating points at FORCED_LEVELS are interpolated.
-    """
-    triangle = levels(TRIANGLE_RUNNING) + "\nVforce xtriangle.triangle 0 1.2"
-    lines = [".control"]
-    names = []
-    for index, level in enumerate(FORCED_LEVELS):
-        lines += [f"alter vforce dc = {level}", "op",
-                  f"let above_{index} = v(xtriangle.source_p) - v(xtriangle.threshold_high)",
-                  f"let below_{index} = v(xtriangle.source_p) - v(xtriangle.threshold_low)",
-                  f"print above_{index} below_{index}"]
-        names += [f"above_{index}", f"below_{index}"]
-    lines += ["let centre = v(xtriangle.centre_level)", "print centre", ".endc"]
-    names.append("centre")
-    figures, _ = spice.run(f"extremes_{band}", f"servo extremes, band {band}", corner,
-                           path.oscillator_deck(band, vctrl, spread_on=1, triangle=triangle,
-                                                analysis="\n".join(lines), ring_run=0),
-                           names, minutes=10)
-    above = [figures[f"above_{index}"] for index in range(len(FORCED_LEVELS))]
-    below = [figures[f"below_{index}"] for index in range(len(FORCED_LEVELS))]
-    upper = crossing(FORCED_LEVELS, above, figures["centre"])
-    lower = crossing(FORCED_LEVELS, below, figures["centre"])
-    if not lower < figures["centre"] < upper:
-        raise measure.MeasurementError(f"servo extremes {lower:.4f} and {upper:.4f} V do not straddle the centre "
-                                       f"{figures['centre']:.4f} V")
-    return upper, lower
-
-
-def crossing(levels_forced, differences, near):
-    """Where a rising difference crosses zero, interpolated between the two points around it; of several
-    crossings, the one nearest the triangle's centre level, since the pair clips far from it."""
-    found = []
-    for (x0, d0), (x1, d1) in zip(zip(levels_forced, differences), zip(levels_forced[1:], differences[1:])):
-        if d0 <= 0 < d1:
-            found.append(x0 - d0 * (x1 - x0) / (d1 - d0))
-    if not found:
-        raise measure.MeasurementError("the pair's source never crosses the threshold over the forced range")
-    return min(found, key=lambda level: abs(level - near))
-
-
-def held_extreme(corner, name, band, vctrl, level, stop=50e-9):
-    """Frequency, i_copy and modulation current with the integrator held at one extreme."""
-    triangle = levels(TRIANGLE_RUNNING) + f"\nVforce xtriangle.triangle 0 {level:.5f}"
-    analysis = f"""
-.tran 10p {stop:.4e} 0 10p
-.control
-run
-wrdata clk.txt v(clk)
-meas tran supply avg i(vdd) from={stop / 2:.4e} to={stop:.4e}
-meas tran copy avg i(vcopy_probe) from={stop / 2:.4e} to={stop:.4e}
-meas tran mod_p avg i(vmod_p_probe) from={stop / 2:.4e} to={stop:.4e}
-meas tran mod_n avg i(vmod_n_probe) from={stop / 2:.4e} to={stop:.4e}
-print supply copy mod_p mod_n
-.endc"""
-    f, values = path.frequency(corner, name, band, vctrl, figures=("copy", "mod_p", "mod_n"), spread_on=1,
-                               triangle=triangle, analysis=analysis, probes=True, stop=stop)
-    return f, values
-
-
-def spread(corner, table, target):
-    band = nearest_band(table, target)
-    vctrl, f_centre = find_vctrl(corner, band, target, table)
-    upper, lower = servo_extremes(corner, band, vctrl)
-    f_high, high = held_extreme(corner, f"high_{target / 1e6:.0f}", band, vctrl, upper)
-    f_low, low = held_extreme(corner, f"low_{target / 1e6:.0f}", band, vctrl, lower)
-    control = 8 * (high["copy"] + low["copy"]) / 2
-    gain = measure.incremental_gain(f_high, f_low, control + high["mod_p"] - high["mod_n"],
-                                    control + low["mod_p"] - low["mod_n"])
-    return {"band": band, "vctrl": vctrl, "f_centre": f_centre, "upper": upper, "lower": lower,
-            "spread": measure.centre_spread_pct(f_high, f_low), "gain": gain, "copy": control / 8}
-
-
-# TRIANGLE OVER ONE PERIOD
-
-def triangle_deck(band, vctrl, code, release=1e-6):
-    """The triangle generator over one modulation period after a centre phase, with its V-I converter
-    and summer at the band's vctrl and the ring stopped; ramp_up and strobe come from bench clocks
-    through kit inverters, with the strobe 40 ns ahead of each reversal."""
-    half = MODULATION_HALF_PERIOD
-    first_reversal = release + half / 2
-    reversals = [first_reversal, first_reversal + half, first_reversal + 2 * half]
-    stop = release + 2 * half + half / 2 + 0.2e-6
-    strobe_edges = [edge - STROBE_LEAD for edge in reversals]
-    codes = [("triangle_run", 1)] + bits("depth", code, 6) + bits("balance", path.BALANCE_CENTRE, 4)
-    triangle = "\n".join([levels(codes), steps("ramp_up", reversals, 1), steps("centre", [release], 1),
-                          edge_train("triangle_strobe", strobe_edges, 10e-9),
-                          "Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1"])
-    analysis = f"""
-.tran 2n {stop:.4e} 0 10n
-.control
-run
-let difference = v(xtriangle.source_p) - v(xtriangle.source_n)
-let above = v(xtriangle.threshold_high) - v(xtriangle.source_n)
-let below = v(xtriangle.source_n) - v(xtriangle.threshold_low)
-meas tran upper_peak find difference at={reversals[0]:.5e}
-meas tran upper_threshold find above at={reversals[0]:.5e}
-meas tran lower_peak find difference at={reversals[1]:.5e}
-meas tran lower_threshold find below at={reversals[1]:.5e}
-meas tran decision_high find v(beyond) at={reversals[0] + 20e-9:.5e}
-meas tran decision_low find v(beyond) at={reversals[1] + 20e-9:.5e}
-print upper_peak upper_threshold lower_peak lower_threshold decision_high decision_low
-.endc"""
-    return path.oscillator_deck(band, vctrl, triangle=triangle, analysis=analysis, ring_run=0)
-
-
-def triangle_valid(figures, limit=0.5):
-    """A period run is taken as valid when every peak and threshold lies within limit volts of the centre."""
-    return all(abs(figures[name]) < limit for name in
-               ("upper_peak", "upper_threshold", "lower_peak", "lower_threshold"))
-
-
-def triangle_period(corner, band, vctrl, code):
-    figures, _ = spice.run(f"triangle_{code}", f"triangle generator, depth {code}", corner,
-                           triangle_deck(band, vctrl, code),
-                           ["upper_peak", "upper_threshold", "lower_peak", "lower_threshold",
-                            "decision_high", "decision_low"], minutes=10)
-    figures["lower_peak"] = -figures["lower_peak"]
-    return figures
+def divider_load_shift(corner, table):
+    """Shift in % of band 0's frequency at vctrl 0.5 V when the whole divider, held still, loads clk in place of
+    its input devices."""
+    (full, _), _ = tuning_table(corner, "divider_load", first=0, last=0, columns=1, deck="osc_divider_load.sp")
+    return 100 * abs(full[0, 0] / table[0, 0] - 1)
 
 
 # DIVIDER MARGIN
 
-def divider_deck(frequency, ratio, stop):
-    codes = bits("ratio", ratio, 6)
-    return f"""
-.option method=trap
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-{levels(codes)}
-{clock("clk", 1 / frequency, 0.2e-9, edge=min(60e-12, 0.15 / frequency))}
-{clock("ref_half", 40e-9, 5e-9)}
-{steps("divider_run_request", [15e-9], 0)}
-Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run_request feedback vdd 0 divider
-Xfeedback_load feedback 0 0 vbench vbench feedback_b sky130_fd_sc_hd__inv_1
-.tran 5p {stop:.4e} 0 {0.03 / frequency:.3e}
-.control
-run
-wrdata divider.txt v(clk) v(feedback)
-meas tran supply avg i(vdd) from=0 to={stop:.4e}
-print supply
-.endc
-"""
-
-
-def divides(corner, frequency, ratio, periods=2):
-    """True when periods feedback periods after release each hold ratio clock edges."""
-    stop = 45e-9 + (periods + 1.2) * ratio / frequency
-    name = f"divider_{ratio}_{frequency / 1e6:.0f}"
-    _, folder = spice.run(name, f"divider at {frequency / 1e6:.0f} MHz, N = {ratio}", corner,
-                          divider_deck(frequency, ratio, stop), ["supply"], minutes=5)
-    data = measure.read_columns(folder / "divider.txt", 4)
-    clocks = measure.rising_edges(data[:, 0], data[:, 1], corner.vdd / 2)
-    feedback = measure.rising_edges(data[:, 0], data[:, 3], corner.vdd / 2)
-    return correct_division(clocks, feedback, ratio, periods)
-
-
-def correct_division(clocks, feedback, ratio, periods=3):
+def correct_division(clocks, feedback, ratio, periods=DIVIDER_PERIODS):
     """True when at least periods feedback periods were seen and each spans ratio clock edges."""
     if feedback.size < periods + 1:
         return False
@@ -242,47 +98,200 @@ def correct_division(clocks, feedback, ratio, periods=3):
     return all(count == ratio for count in counts)
 
 
-def divider_limit(corner, start):
-    """Highest input frequency at which the divider divides correctly: searched at the shortest ratio
-    from start, by steps of 20% up or down and then halving, and confirmed at the longest ratio."""
+def division_results(trials, folder, vdd, ratio):
+    """Each swept frequency and whether the divider divided it correctly."""
+    results = []
+    for trial in trials:
+        if int(trial["ratio"]) != ratio:
+            raise measure.MeasurementError(f"divider trial {trial['index']:.0f} ran at N = {trial['ratio']:.0f}")
+        data = measure.read_columns(folder / trial["file"], 4)
+        clocks = measure.rising_edges(data[:, 0], data[:, 1], vdd / 2)
+        feedback = measure.rising_edges(data[:, 2], data[:, 3], vdd / 2)
+        results.append((trial["frequency"], correct_division(clocks, feedback, ratio)))
+    return results
+
+
+def highest_correct(results):
+    """The highest frequency below which every swept frequency divided correctly, and the first that failed."""
     good, bad = None, None
-    frequency = start
-    for step in range(DIVIDER_SEARCH_STEPS):
-        ok = divides(corner, frequency, DIVIDER_RATIOS[0])
-        print(f"divider at {frequency / 1e6:.0f} MHz, N = {DIVIDER_RATIOS[0]}: {'correct' if ok else 'wrong'}")
-        if ok:
-            good = frequency
-        else:
+    for frequency, ok in sorted(results):
+        if not ok:
             bad = frequency
-        if bad is None:
-            frequency *= 1.2
-        elif good is None:
-            frequency /= 1.2
-        else:
-            frequency = (good + bad) / 2
+            break
+        good = frequency
     if good is None:
-        raise measure.MeasurementError(f"the divider never divided correctly from {start / 1e6:.0f} MHz down")
-    for ratio in DIVIDER_RATIOS[1:]:
-        while not divides(corner, good, ratio):
-            print(f"divider at {good / 1e6:.0f} MHz, N = {ratio}: wrong")
-            good /= 1.05
-            if good < start / 2:
-                raise measure.MeasurementError(f"the divider fails at N = {ratio} far below the N = 16 limit")
-        print(f"divider at {good / 1e6:.0f} MHz, N = {ratio}: correct")
+        raise measure.MeasurementError("the divider failed at the lowest swept frequency")
     return good, bad
+
+
+def divider_limit(corner, fastest):
+    """Highest correct input frequency: a sweep at the shortest ratio, confirmed at the longest."""
+    parameters = {"fastest": fastest, "ratio": DIVIDER_RATIOS[0], "confirm": 0, "periods": DIVIDER_PERIODS}
+    _, folder, log = path.deck_run("divider", "osc_divider.sp", corner, parameters, ())
+    results = division_results(path.records(log, "trial"), folder, corner.vdd, DIVIDER_RATIOS[0])
+    if len(results) != len(DIVIDER_FACTORS):
+        raise measure.MeasurementError(f"the divider sweep ran {len(results)} of {len(DIVIDER_FACTORS)} frequencies")
+    for frequency, ok in results:
+        print(f"divider at {frequency / 1e6:.0f} MHz, N = {DIVIDER_RATIOS[0]}: {'correct' if ok else 'wrong'}")
+    good, _ = highest_correct(results)
+    parameters.update(ratio=DIVIDER_RATIOS[1], confirm=good)
+    _, folder, log = path.deck_run("divider_confirm", "osc_divider.sp", corner, parameters, ())
+    confirmed = division_results(path.records(log, "trial"), folder, corner.vdd, DIVIDER_RATIOS[1])
+    if len(confirmed) != 1 or not confirmed[0][1]:
+        raise measure.MeasurementError(f"the divider fails at N = {DIVIDER_RATIOS[1]} at {good / 1e6:.0f} MHz, "
+                                       f"where N = {DIVIDER_RATIOS[0]} divides")
+    print(f"divider at {good / 1e6:.0f} MHz, N = {DIVIDER_RATIOS[1]}: correct")
+    return good
 
 
 # BAND HELD OVER TEMPERATURE AND SUPPLY
 
-def held_band_margin(corner, target):
-    """Margin of the band found cold at high supply, once the die is hot at low supply; same process."""
+def held_band(corner, targets=HELD_TARGETS):
+    """Each target's band found at one end of temperature and supply and held at the other, both ways round.
+
+    Three starts: the search cold at high supply; hot at low supply the cold bands' ends and the hot search;
+    cold again the hot bands' ends.
+    """
     cold = corner.at(*COLD_HIGH_SUPPLY)
     hot = corner.at(*HOT_LOW_SUPPLY)
-    band = path.band_search(cold, target)
-    label = f"held_{target / 1e6:.0f}_{band}"
-    ends = [path.frequency(hot, f"{label}_{index}", band, vctrl, lean=True, expected=target)
-            for index, vctrl in enumerate((path.VCTRL_LOW, path.VCTRL_HIGH))]
-    return band, float(band_margin(np.array([ends]), target)[0])
+    cold_search = path.band_searches(cold, "held_cold", targets, secant=False)
+    cold_bands = [result["found"] for result in cold_search]
+    hot_search = path.band_searches(hot, "held_hot", targets, givens=cold_bands, secant=False)
+    hot_bands = [result["found"] for result in hot_search]
+    cold_ends = path.band_searches(cold, "held_cold_ends", targets, givens=hot_bands, search=False, secant=False)
+    rows = []
+    for target, found_cold, held_hot, found_hot, held_cold in zip(targets, cold_search, hot_search, hot_search,
+                                                                  cold_ends):
+        rows.append({"target": target, "direction": "cold_to_hot", "band": found_cold["found"],
+                     "park": found_cold["park"], "margin": held_margin(held_hot["ends"], target)})
+        rows.append({"target": target, "direction": "hot_to_cold", "band": found_hot["found"],
+                     "park": found_hot["park"], "margin": held_margin(held_cold["ends"], target)})
+    return rows
+
+
+def held_margin(ends, target):
+    return float(band_margin(np.array([ends]), target)[0])
+
+
+def worst_held(rows):
+    if not rows:
+        raise measure.MeasurementError("no held-band result")
+    return min(row["margin"] for row in rows)
+
+
+# SERVO WITH TRANSISTOR DECISIONS, THEN THE SPREAD WITH THE EXTREMES HELD
+
+def servo_and_spread(corner, searches, name="spread"):
+    """For each searched band and vctrl: the depth code's binary search over period runs of the triangle
+    generator with its comparator, then the frequency and i_copy with the integrator held at that code's
+    extremes. One start, so a mismatch sample is the same die throughout."""
+    parameters = {"settle_time": path.HELD_SETTLE_TIME, "periods": path.HELD_PERIODS}
+    for slot in range(3):
+        used = slot < len(searches)
+        parameters[f"target_{slot + 1}"] = searches[slot]["target"] if used else 0
+        parameters[f"band_{slot + 1}"] = searches[slot]["band"] if used else -1
+        parameters[f"vctrl_{slot + 1}"] = searches[slot]["vctrl"] if used else 0
+    _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=40)
+    trials = path.records(log, "trial")
+    held = path.checked_frequencies(path.records(log, "held"), folder, corner.vdd, path.HELD_SETTLE_TIME,
+                                    path.HELD_PERIODS)
+    converged = {int(entry["index"]): int(entry["code"]) for entry in path.records(log, "converged")}
+    results = []
+    for slot in range(len(searches)):
+        own = [trial for trial in trials if int(trial["target"]) == slot]
+        if slot not in converged:
+            raise measure.MeasurementError(f"the depth search of target {slot} did not finish")
+        code = replay_depth(own)
+        if code != converged[slot]:
+            raise measure.MeasurementError(f"the deck converged to code {converged[slot]}, its decisions give {code}")
+        upper, lower, centre = extremes_at(own, code)
+        sides = [trial for trial in held if int(trial["target"]) == slot]
+        result = spread_figures(sides, upper, lower)
+        result.update(code=code, upper=upper, lower=lower, centre=centre, wrong=wrong_decisions(own))
+        results.append(result)
+    return results
+
+
+def replay_depth(trials):
+    """The depth code from the trials' decisions: each bit from the top kept when neither check was beyond."""
+    if len(trials) != 6:
+        raise measure.MeasurementError(f"a depth search of {len(trials)} trials, 6 expected")
+    code = 0
+    for bit, trial in zip(reversed(range(6)), trials):
+        if int(trial["code"]) != code + (1 << bit):
+            raise measure.MeasurementError(f"trial code {trial['code']:.0f} does not follow the search")
+        if trial["beyond_upper"] not in (0, 1) or trial["beyond_lower"] not in (0, 1):
+            raise measure.MeasurementError("a decision is neither 0 nor 1")
+        if not (trial["beyond_upper"] or trial["beyond_lower"]):
+            code += 1 << bit
+    return code
+
+
+def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
+    """Decisions that contradict the sampled inputs by more than the comparator's offset limit.
+
+    upper_difference is source_p minus threshold_high and lower_difference threshold_low minus source_p, both
+    just before the strobe, so a positive difference is beyond the threshold.
+    """
+    wrong = []
+    for trial in trials:
+        for side in ("upper", "lower"):
+            difference = trial[f"{side}_difference"]
+            decided = trial[f"beyond_{side}"]
+            if abs(difference) > dead_band and decided != (difference > 0):
+                wrong.append((int(trial["code"]), side, difference, int(decided)))
+    return wrong
+
+
+def extremes_at(trials, code):
+    """The triangle's voltage at both reversals of the period run at code, and the centre level."""
+    for trial in trials:
+        if int(trial["code"]) == code:
+            upper, lower, centre = trial["upper_level"], trial["lower_level"], trial["centre_level"]
+            if not lower < centre < upper:
+                raise measure.MeasurementError(f"at code {code} the extremes {lower:.4f} and {upper:.4f} V do not "
+                                               f"straddle the centre {centre:.4f} V")
+            return upper, lower, centre
+    raise measure.MeasurementError(f"no period run at the converged code {code}")
+
+
+def spread_figures(trials, upper, lower, tolerance=1e-4):
+    """Centre spread and the ring's incremental gain from the two held extremes; I_ctrl is 8 times i_copy."""
+    sides = {int(trial["side"]): trial for trial in trials}
+    if len(trials) != 2 or set(sides) != {0, 1}:
+        raise measure.MeasurementError("a spread needs one trial at each extreme")
+    high, low = sides[0], sides[1]
+    for trial, level in ((high, upper), (low, lower)):
+        if abs(trial["forced"] - level) > tolerance:
+            raise measure.MeasurementError(f"the integrator was held at {trial['forced']:.5f} V, not at {level:.5f} V")
+        if trial["copy"] <= 0:
+            raise measure.MeasurementError(f"i_copy reads {trial['copy']:.3g} A")
+    spread = measure.centre_spread_pct(high["frequency"], low["frequency"])
+    gain = measure.incremental_gain(high["frequency"], low["frequency"], COPY_RATIO * high["copy"],
+                                    COPY_RATIO * low["copy"])
+    return {"spread": spread, "gain": gain, "f_high": high["frequency"], "f_low": low["frequency"],
+            "copy": (high["copy"] + low["copy"]) / 2}
+
+
+def report_spread(corner, search, result):
+    label = f"{search['target'] / 1e6:.0f}"
+    print(f"band_{label} = {search['band']}")
+    print(f"vctrl_{label} = {search['vctrl']:.4f}")
+    print(f"depth_code_{label} = {result['code']}")
+    for code, side, difference, decided in result["wrong"]:
+        print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, input "
+              f"{difference * 1e3:+.2f} mV beyond the threshold, comparator said {decided}")
+    print(f"f_centre_{label}_mhz = {(result['f_high'] + result['f_low']) / 2e6:.2f}")
+    print(f"spread_{label}_pct = {result['spread']:.4f}")
+    print(f"ring_gain_{label} = {result['gain']:.3f}")
+
+
+def report_decisions(results):
+    right = all(not result["wrong"] for result in results)
+    if not right:
+        print("The comparator's decisions in the depth search contradict its inputs (listed above); the spreads "
+              "are at the code that those decisions give, and no threshold was forced in their place.")
+    print(f"servo_decisions_right = {int(right)}")
 
 
 # MAIN
@@ -290,58 +299,56 @@ def held_band_margin(corner, target):
 def main():
     corner = spice.Corner.from_environment()
     start = time.monotonic()
+    groups = Groups()
     print(f"osc bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C")
 
-    table = tuning_table(corner)
+    groups.start("tuning")
+    (table, fastest), park = tuning_table(corner)
+    groups.stop()
     np.savetxt(corner.folder / "tuning.txt", table, header="band, f at vctrl 0.5 V (Hz), f at 1.2 V (Hz)")
+    for band, (low, high) in enumerate(table):
+        print(f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
     coverage, margins = coverage_margin(table)
-    worst_ratio = min(margins, key=margins.get)
-    print(f"coverage_worst_ratio = {worst_ratio}")
+    print(f"park_level_v = {park:.4f}")
+    print(f"coverage_worst_ratio = {min(margins, key=margins.get)}")
     print(f"coverage_margin_pct = {coverage:.2f}")
 
-    fastest = path.frequency(corner, "fastest", 0, corner.vdd, lean=True, expected=1.5e9)
-    good, bad = divider_limit(corner, 1.1 * fastest)
+    groups.start("divider_load")
+    shift = divider_load_shift(corner, table)
+    groups.stop()
+    print(f"divider_load_shift_pct = {shift:.4f}")
+    if shift > DIVIDER_LOAD_LIMIT_PCT:
+        raise measure.MeasurementError(f"the divider's input devices stand for the whole divider only within "
+                                       f"{DIVIDER_LOAD_LIMIT_PCT}%, and they move band 0 by {shift:.3f}%")
+
+    groups.start("divider")
+    good = divider_limit(corner, fastest)
+    groups.stop()
     print(f"fastest_mhz = {fastest / 1e6:.1f}")
     print(f"divider_limit_mhz = {good / 1e6:.1f}")
     print(f"divider_margin_pct = {100 * (good / fastest - 1):.2f}")
 
-    held = []
-    for target in HELD_TARGETS:
-        band, margin = held_band_margin(corner, target)
-        print(f"held_band_{target / 1e6:.0f} = {band}")
-        print(f"held_band_{target / 1e6:.0f}_margin_pct = {margin:.2f}")
-        held.append(margin)
-    print(f"held_band_margin_pct = {min(held):.2f}")
+    groups.start("held_band")
+    rows = held_band(corner)
+    groups.stop()
+    for row in rows:
+        label = f"{row['target'] / 1e6:.0f}_{row['direction']}"
+        print(f"held_band_{label} = {row['band']}")
+        print(f"held_band_{label}_park_v = {row['park']:.4f}")
+        print(f"held_band_{label}_margin_pct = {row['margin']:.2f}")
+    print(f"held_band_margin_pct = {worst_held(rows):.2f}")
 
-    for target in SPREAD_TARGETS:
-        result = spread(corner, table, target)
-        label = f"{target / 1e6:.0f}"
-        print(f"band_{label} = {result['band']}")
-        print(f"vctrl_{label} = {result['vctrl']:.4f}")
-        print(f"spread_{label}_pct = {result['spread']:.4f}")
-        print(f"ring_gain_{label} = {result['gain']:.3f}")
-        if target == SPREAD_TARGETS[1]:
-            middle = result
+    groups.start("spread_search")
+    searches = path.band_searches(corner, "spread_search", SPREAD_TARGETS)
+    groups.stop()
+    groups.start("servo_and_spread")
+    results = servo_and_spread(corner, searches)
+    groups.stop()
+    for search, result in zip(searches, results):
+        report_spread(corner, search, result)
+    report_decisions(results)
 
-    # Triangle over one period, at the depth code that puts its peaks on the threshold
-    first = triangle_period(corner, middle["band"], middle["vctrl"], 32)
-    swing = (first["upper_peak"] + first["lower_peak"]) / 2
-    threshold = (first["upper_threshold"] + first["lower_threshold"]) / 2
-    code = int(round(32 * threshold / swing))
-    if not 1 <= code <= 63:
-        raise measure.MeasurementError(f"the depth code at the threshold would be {code}, outside 1 to 63")
-    print(f"depth_code_at_threshold = {code}")
-    for trial in (code - 2, code + 2):
-        figures = triangle_period(corner, middle["band"], middle["vctrl"], trial)
-        tag = "below" if trial < code else "above"
-        print(f"triangle_{tag}_upper_peak_mv = {figures['upper_peak'] * 1e3:.2f}")
-        print(f"triangle_{tag}_upper_threshold_mv = {figures['upper_threshold'] * 1e3:.2f}")
-        print(f"triangle_{tag}_lower_peak_mv = {figures['lower_peak'] * 1e3:.2f}")
-        print(f"triangle_{tag}_lower_threshold_mv = {figures['lower_threshold'] * 1e3:.2f}")
-        print(f"decision_{tag}_high = {int(figures['decision_high'] > corner.vdd / 2)}")
-        print(f"decision_{tag}_low = {int(figures['decision_low'] > corner.vdd / 2)}")
-        print(f"triangle_{tag}_valid = {int(triangle_valid(figures))}")
-
+    print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in groups.spent.items()))
     spice.close("osc", corner, start)
 
 

@@ -1,0 +1,341 @@
+kimber-spread oscillator path with the triangle generator: depth search over period runs, then the spread
+.include corner.spice
+.option method=trap
+
+* VALUES SET BY THE BENCH
+* A band of -1 skips that target.
+.param target_1 = 400e6
+.param target_2 = 600e6
+.param target_3 = 800e6
+.param band_1 = 17
+.param band_2 = 8
+.param band_3 = 2
+.param vctrl_1 = 0.79
+.param vctrl_2 = 0.85
+.param vctrl_3 = 0.85
+.param release = 1u
+.param segment = 15.36u
+.param strobe_lead = 40n
+.param max_step = 40n
+.param settle_time = 8e-9
+.param periods = 12
+.param steps_per_period = 50
+.param first_reversal = {release + segment/2}
+.param second_reversal = {release + 3*segment/2}
+.csparam target_1 = {target_1}
+.csparam target_2 = {target_2}
+.csparam target_3 = {target_3}
+.csparam band_1 = {band_1}
+.csparam band_2 = {band_2}
+.csparam band_3 = {band_3}
+.csparam vctrl_1 = {vctrl_1}
+.csparam vctrl_2 = {vctrl_2}
+.csparam vctrl_3 = {vctrl_3}
+.csparam release = {release}
+.csparam first_reversal = {first_reversal}
+.csparam second_reversal = {second_reversal}
+.csparam strobe_lead = {strobe_lead}
+.csparam max_step = {max_step}
+.csparam settle_time = {settle_time}
+.csparam periods = {periods}
+.csparam steps_per_period = {steps_per_period}
+.csparam supply = {vdd}
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Ibias vbench bias_in 10u
+Vvctrl vctrl 0 {vctrl_1}
+
+* LOGIC LEVELS
+* Each bench source drives a kit inverter, so a code bit is the inverse of its source.
+Venable_in enable_in 0 0
+Xenable_drive enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
+Vin_spread_on spread_on_in 0 0
+Xspread_on_drive spread_on_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
+Vin_band4 band4_in 0 {vdd}
+Xband4_drive band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
+Vin_band3 band3_in 0 {vdd}
+Xband3_drive band3_in 0 0 vbench vbench band3 sky130_fd_sc_hd__inv_1
+Vin_band2 band2_in 0 {vdd}
+Xband2_drive band2_in 0 0 vbench vbench band2 sky130_fd_sc_hd__inv_1
+Vin_band1 band1_in 0 {vdd}
+Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
+Vin_band0 band0_in 0 {vdd}
+Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
+Vin_depth5 depth5_in 0 {vdd}
+Xdepth5_drive depth5_in 0 0 vbench vbench depth5 sky130_fd_sc_hd__inv_1
+Vin_depth4 depth4_in 0 {vdd}
+Xdepth4_drive depth4_in 0 0 vbench vbench depth4 sky130_fd_sc_hd__inv_1
+Vin_depth3 depth3_in 0 {vdd}
+Xdepth3_drive depth3_in 0 0 vbench vbench depth3 sky130_fd_sc_hd__inv_1
+Vin_depth2 depth2_in 0 {vdd}
+Xdepth2_drive depth2_in 0 0 vbench vbench depth2 sky130_fd_sc_hd__inv_1
+Vin_depth1 depth1_in 0 {vdd}
+Xdepth1_drive depth1_in 0 0 vbench vbench depth1 sky130_fd_sc_hd__inv_1
+Vin_depth0 depth0_in 0 {vdd}
+Xdepth0_drive depth0_in 0 0 vbench vbench depth0 sky130_fd_sc_hd__inv_1
+Vbalance3_in balance3_in 0 {0}
+Xbalance3_drive balance3_in 0 0 vbench vbench balance3 sky130_fd_sc_hd__inv_1
+Vbalance2_in balance2_in 0 {vdd}
+Xbalance2_drive balance2_in 0 0 vbench vbench balance2 sky130_fd_sc_hd__inv_1
+Vbalance1_in balance1_in 0 {vdd}
+Xbalance1_drive balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
+Vbalance0_in balance0_in 0 {vdd}
+Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
+
+* TIMER EDGES AND RING RELEASE
+* Each comes from a bench source behind 100 ohm and two kit inverters. In a period run ramp_up reverses at
+* each peak, centre releases the triangle at 1 us, the strobe rises strobe_lead ahead of each reversal, and the
+* ring stays stopped. With an extreme held, centre is low from the start and the ring is released at 1 ns from
+* rest, because an open band's plate keeps the level a start leaves; ramp_up and the strobe do not move before
+* the first reversal.
+Vramp_up_source ramp_up_source 0 pulse({vdd} 0 {first_reversal} 100p 100p {segment} {2*segment})
+Rramp_up_source ramp_up_source ramp_up_r 100
+Xramp_up_first ramp_up_r 0 0 vbench vbench ramp_up_b sky130_fd_sc_hd__inv_1
+Xramp_up_second ramp_up_b 0 0 vbench vbench ramp_up sky130_fd_sc_hd__inv_1
+Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
+Rcentre_source centre_source centre_r 100
+Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
+Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
+Vstrobe_source strobe_source 0 pulse(0 {vdd} {first_reversal - strobe_lead} 100p 100p 10n {segment})
+Rstrobe_source strobe_source strobe_r 100
+Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
+Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
+Vrun_source run_source 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+Rrun_source run_source run_r 100
+Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
+Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
+Vtriangle_run_in triangle_run_in 0 0
+Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_hd__inv_1
+
+* OSCILLATOR PATH
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Rpump_load vdd bias_pump 50k
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Vcopy_probe i_copy_t i_copy 0
+Vmod_p_probe mod_p mod_p_t 0
+Vmod_n_probe mod_n mod_n_t 0
+Xtriangle i_copy_t ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0
++ balance3 balance2 balance1 balance0 triangle_strobe mod_p_t mod_n_t beyond vdd 0 triangle_generator
+Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
+
+* FORCED INTEGRATOR
+* With an extreme held, the depth code is 0, so the integrator's own currents are off, and the bench holds it
+* through 1 ohm. In a period run the resistor is 1e15 ohm, so the integrator runs free, and the circuit and
+* its mismatch stay the same across both kinds of trial.
+Vforce force 0 1.2
+Rforce force xtriangle.triangle 1e15
+Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
+
+* DIVIDER HELD STILL
+* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
+* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
+* osc_divider_load.sp checks that they move the frequency by under 0.01%.
+XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.control
+save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond)
+setplot const
+let mid = supply / 2
+set mid_text = $&mid
+set settle_text = $&settle_time
+let period_stop = second_reversal + 0.2e-6
+let upper_at = first_reversal - strobe_lead - 2e-9
+let lower_at = second_reversal - strobe_lead - 2e-9
+let first_at = first_reversal
+let second_at = second_reversal
+let decide_upper_at = first_reversal + 20e-9
+let decide_lower_at = second_reversal + 20e-9
+let missing = 0
+let trial = 0
+let held_trial = 0
+let beyond_upper = 0
+let beyond_lower = 0
+let copy = 0
+let mod_p = 0
+let mod_n = 0
+let trial_upper = 0
+let trial_lower = 0
+let kept_upper = 0
+let kept_lower = 0
+let targets = vector(3)
+let bands = vector(3)
+let levels = vector(3)
+let targets[0] = target_1
+let bands[0] = band_1
+let levels[0] = vctrl_1
+let targets[1] = target_2
+let bands[1] = band_2
+let levels[1] = vctrl_2
+let targets[2] = target_3
+let bands[2] = band_3
+let levels[2] = vctrl_3
+
+let k = 0
+while k lt 3
+  let band = bands[k]
+  if band ge 0
+    let level = levels[k]
+    alter vvctrl dc = $&level
+    let bit = 4
+    while bit ge 0
+      let weight = 2^bit
+      let input = supply * (1 - floor(band/weight) + 2*floor(band/(2*weight)))
+      alter vin_band$&bit dc = $&input
+      let bit = bit - 1
+    end
+
+*   DEPTH SEARCH
+*   Spread off, ring stopped, integrator free. From code 0, each bit from the top is kept when neither
+*   reversal check says that the peak went beyond its threshold. Trapezoidal steps ring undamped in capacitors
+*   held by the bench sources over these long runs, so xmu takes a little damping.
+    option xmu=0.49
+    alter vin_spread_on dc = $&supply
+    alter rforce = 1e15
+    alter @vcentre_source[pulse] = [ $&supply 0 $&release 100p 100p 1 2 ]
+    alter @vrun_source[pulse] = [ 0 0 1n 100p 100p 1 2 ]
+    let code = 0
+    let bit = 5
+    while bit ge 0
+      let candidate = code + 2^bit
+      let index = 5
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
+        alter vin_depth$&index dc = $&input
+        let index = index - 1
+      end
+      tran 2n $&period_stop 0 $&max_step
+      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
+      let peak = v(xtriangle.triangle)
+      let centre = v(xtriangle.centre_level)
+      meas tran upper_difference find upper_margin at=$&const.upper_at
+      meas tran lower_difference find lower_margin at=$&const.lower_at
+      meas tran upper_level find peak at=$&const.first_at
+      meas tran lower_level find peak at=$&const.second_at
+      meas tran centre_level find centre at=$&const.first_at
+      meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
+      meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
+      let const.beyond_upper = decision_upper gt const.mid
+      let const.beyond_lower = decision_lower gt const.mid
+      let const.trial_upper = upper_level
+      let const.trial_lower = lower_level
+      set line = "trial $&const.trial target $&const.k vctrl $&const.level code $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+      set finished = $curplot
+      setplot const
+      destroy $finished
+      echo "$line beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+      if beyond_upper eq 0 and beyond_lower eq 0
+        let code = candidate
+        let kept_upper = trial_upper
+        let kept_lower = trial_lower
+      end
+      let trial = trial + 1
+      let bit = bit - 1
+    end
+    echo "converged $&k code $&code"
+
+*   EXTREMES HELD
+*   Spread on, depth code 0, centre low, ring released at 1 ns, integrator held at the converged code's
+*   voltage at each reversal.
+    option xmu=0.5
+    alter vin_spread_on dc = 0
+    alter rforce = 1
+    alter @vcentre_source[pulse] = [ 0 0 $&release 100p 100p 1 2 ]
+    alter @vrun_source[pulse] = [ 0 $&supply 1n 100p 100p 1 2 ]
+    let index = 5
+    while index ge 0
+      alter vin_depth$&index dc = $&supply
+      let index = index - 1
+    end
+    let side = 0
+    if code eq 0
+      let side = 2
+    end
+    while side lt 2
+      let forced = kept_upper
+      if side eq 1
+        let forced = kept_lower
+      end
+      alter vforce dc = $&forced
+      let expected = targets[k]
+
+    *   FREQUENCY OF ONE TRIAL
+    *   Rising edges of clk after the settling time. A run is sized for 0.8 times the expected frequency, with
+    *   steps_per_period at the expected one, and repeated from its own estimate when it held too few edges or ran
+    *   more than 1.25 times faster.
+        let counted = 0
+        let frequency = 0
+        let accepted = 0
+        let attempt = 0
+        while attempt lt 4
+          let stop = settle_time + (periods + 2) / (0.8 * expected)
+          let step = 1 / (expected * steps_per_period)
+          tran 10p $&stop 0 $&step
+          let x = v(clk) - const.mid
+          let n = length(x)
+          let above = x gt 0
+          let rises = above[1,n-1] * (1 - above[0,n-2])
+          let t = time[1,n-1]
+          let t_last = 0
+          meas tran t_last when v(clk)=$mid_text rise=last
+          let const.counted = 0
+          if t_last gt const.settle_time
+            meas tran t_first when v(clk)=$mid_text rise=1 td=$settle_text
+            let const.counted = mean(rises * (t ge t_first)) * length(rises)
+            if const.counted ge 3
+              let const.frequency = (const.counted - 1) / (t_last - t_first)
+            end
+          end
+          set file = held_{$&held_trial}.txt
+          wrdata $file v(clk)
+          let copy = 0
+          let mod_p = 0
+          let mod_n = 0
+          meas tran copy avg i(vcopy_probe) from=$settle_text to=$&stop
+          meas tran mod_p avg i(vmod_p_probe) from=$settle_text to=$&stop
+          meas tran mod_n avg i(vmod_n_probe) from=$settle_text to=$&stop
+          let const.copy = copy
+          let const.mod_p = mod_p
+          let const.mod_n = mod_n
+          set finished = $curplot
+          setplot const
+          destroy $finished
+          if counted gt periods and frequency lt 1.25 * expected
+            let accepted = 1
+            let attempt = 4
+          else
+            if counted ge 3
+              let expected = frequency
+            else
+              let expected = expected / 2
+            end
+            let attempt = attempt + 1
+          end
+        end
+      if accepted eq 0
+        let missing = missing + 1
+      end
+      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n file $file"
+      let held_trial = held_trial + 1
+      let side = side + 1
+    end
+  end
+  let k = k + 1
+end
+echo "missing = $&missing"
+.endc
+.end

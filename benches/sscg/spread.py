@@ -1,0 +1,44 @@
+import os
+import time
+
+from . import measure, osc, path, spice
+
+TARGET = 800e6
+CENTRE_TOLERANCE = 0.01
+
+
+def check_centre(result, target=TARGET, tolerance=CENTRE_TOLERANCE):
+    """The held extremes' mean frequency must lie within tolerance of the target."""
+    centre = (result["f_high"] + result["f_low"]) / 2
+    if abs(centre / target - 1) > tolerance:
+        raise measure.MeasurementError(f"the spread ran at {centre / 1e6:.1f} MHz, more than "
+                                       f"{100 * tolerance:.0f}% from {target / 1e6:.0f} MHz")
+    return centre
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    start = time.monotonic()
+    groups = osc.Groups()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    print(f"spread bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C, seed {seed or 'none'}")
+
+    # The band and vctrl come from a start of their own without the triangle generator, so under mismatch they
+    # are those of another draw of the path; the spread's own start measures the centre it runs at.
+    groups.start("search")
+    (search,) = path.band_searches(corner, "search", [TARGET])
+    groups.stop()
+    groups.start("servo_and_spread")
+    (result,) = osc.servo_and_spread(corner, [search])
+    groups.stop()
+
+    osc.report_spread(corner, search, result)
+    check_centre(result)
+    osc.report_decisions([result])
+    print(f"spread_800_mismatch_pct = {result['spread']:.4f}")
+    print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in groups.spent.items()))
+    spice.close("spread", corner, start)
+
+
+if __name__ == "__main__":
+    spice.guarded("spread", main)

@@ -1,0 +1,120 @@
+import pytest
+
+from benches.sscg import osc, spread
+from benches.sscg.measure import MeasurementError
+
+
+def depth_trials(decisions, start=32):
+    """Period runs of a depth search whose checks say beyond (1) or inside (0) at each step."""
+    trials, code = [], 0
+    for bit, (upper, lower) in zip(reversed(range(6)), decisions):
+        candidate = code + (1 << bit)
+        trials.append({"code": candidate, "beyond_upper": upper, "beyond_lower": lower,
+                       "upper_difference": 0.01 if upper else -0.01, "lower_difference": 0.01 if lower else -0.01,
+                       "upper_level": 1.15 + candidate * 2e-3, "lower_level": 1.15 - candidate * 2e-3,
+                       "centre_level": 1.15})
+        if not (upper or lower):
+            code = candidate
+    return trials
+
+
+# DEPTH SEARCH
+
+def test_depth_replay_known_answer():
+    # 32 beyond, 16 inside, 24 inside, 28 beyond, 26 inside, 27 inside: code 27.
+    trials = depth_trials([(1, 0), (0, 0), (0, 0), (0, 1), (0, 0), (0, 0)])
+    assert osc.replay_depth(trials) == 27
+
+
+def test_depth_replay_either_check_beyond_rejects_the_bit():
+    upper_only = depth_trials([(1, 0)] + [(0, 0)] * 5)
+    lower_only = depth_trials([(0, 1)] + [(0, 0)] * 5)
+    assert osc.replay_depth(upper_only) == osc.replay_depth(lower_only) == 31
+
+
+def test_depth_replay_of_a_broken_sequence_fails():
+    trials = depth_trials([(0, 0)] * 6)
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials[:5])
+    trials[3]["code"] += 1
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials)
+    trials = depth_trials([(0, 0)] * 6)
+    trials[0]["beyond_upper"] = 0.5
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials)
+
+
+def test_wrong_decisions_outside_the_offset_limit_only():
+    trials = [{"code": 32, "upper_difference": -1.2e-3, "beyond_upper": 1, "lower_difference": 1e-3,
+               "beyond_lower": 0},
+              {"code": 28, "upper_difference": -8.4e-3, "beyond_upper": 0, "lower_difference": -6.1e-3,
+               "beyond_lower": 1}]
+    assert osc.wrong_decisions(trials) == [(28, "lower", -6.1e-3, 1)]
+
+
+def test_wrong_decisions_catch_a_swapped_sign_on_either_side():
+    right = {"code": 40, "upper_difference": 0.02, "beyond_upper": 1, "lower_difference": -0.02,
+             "beyond_lower": 0}
+    assert osc.wrong_decisions([right]) == []
+    swapped = dict(right, upper_difference=-0.02, lower_difference=0.02)
+    assert [(side, decided) for _, side, _, decided in osc.wrong_decisions([swapped])] == [("upper", 1),
+                                                                                          ("lower", 0)]
+
+
+def test_extremes_at_the_converged_code():
+    trials = depth_trials([(1, 0), (0, 0), (0, 0), (0, 1), (0, 0), (0, 0)])
+    upper, lower, centre = osc.extremes_at(trials, 27)
+    assert (upper, lower, centre) == pytest.approx((1.15 + 0.054, 1.15 - 0.054, 1.15))
+    with pytest.raises(MeasurementError):
+        osc.extremes_at(trials, 29)
+    trials[-1]["lower_level"] = 1.16
+    with pytest.raises(MeasurementError):
+        osc.extremes_at(trials, 27)
+
+
+# SPREAD
+
+def held_pair(f_high=803.52e6, f_low=796.48e6, copy_high=12.0352e-6, copy_low=11.9648e-6):
+    return [{"side": 0, "forced": 1.21, "frequency": f_high, "copy": copy_high},
+            {"side": 1, "forced": 1.09, "frequency": f_low, "copy": copy_low}]
+
+
+def test_spread_known_answer():
+    # 803.52 and 796.48 MHz: 7.04 MHz over an 800 MHz centre is 0.88%; i_copy moves by 0.5867%, gain 1.5.
+    result = osc.spread_figures(held_pair(), 1.21, 1.09)
+    assert result["spread"] == pytest.approx(0.88, rel=1e-9)
+    assert result["gain"] == pytest.approx(0.88 / (100 * 0.0704 / 12.0), rel=1e-6)
+
+
+def test_spread_catches_a_factor_of_two_and_swapped_extremes():
+    doubled = osc.spread_figures(held_pair(807.04e6, 792.96e6), 1.21, 1.09)
+    assert doubled["spread"] == pytest.approx(1.76, rel=1e-3)
+    pair = held_pair()
+    pair[0]["side"], pair[1]["side"] = 1, 0
+    pair[0]["forced"], pair[1]["forced"] = 1.09, 1.21
+    assert osc.spread_figures(pair, 1.21, 1.09)["spread"] == pytest.approx(-0.88, rel=1e-9)
+
+
+def test_ring_gain_of_one_when_frequency_follows_current():
+    result = osc.spread_figures(held_pair(copy_high=12.0528e-6, copy_low=11.9472e-6), 1.21, 1.09)
+    assert result["gain"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_spread_with_a_missing_side_or_wrong_level_fails():
+    with pytest.raises(MeasurementError):
+        osc.spread_figures(held_pair()[:1], 1.21, 1.09)
+    with pytest.raises(MeasurementError):
+        osc.spread_figures(held_pair(), 1.25, 1.09)
+    pair = held_pair()
+    pair[1]["copy"] = 0.0
+    with pytest.raises(MeasurementError):
+        osc.spread_figures(pair, 1.21, 1.09)
+
+
+def test_centre_check():
+    assert spread.check_centre({"f_high": 803e6, "f_low": 797e6}) == pytest.approx(800e6)
+    with pytest.raises(MeasurementError):
+        spread.check_centre({"f_high": 813e6, "f_low": 807e6})
+    with pytest.raises(MeasurementError):
+        spread.check_centre({"f_high": 793e6, "f_low": 787e6})
