@@ -87,6 +87,8 @@ let mid = supply / 2
 set mid_text = $&mid
 set settle_text = $&settle_time
 let missing = 0
+let edge_first = 0
+let edge_last = 0
 let trial = 0
 
 * BANDS AT BOTH ENDS, THEN BAND 0 AT THE TOP OF THE CONTROL RANGE
@@ -145,6 +147,8 @@ while column lt columns
         let const.counted = mean(rises * (t ge t_first)) * length(rises)
         if const.counted ge 3
           let const.frequency = (const.counted - 1) / (t_last - t_first)
+          let const.edge_first = t_first
+          let const.edge_last = t_last
         end
       end
       set file = tune_{$&band}_{$&column}.txt
@@ -167,7 +171,7 @@ while column lt columns
     if accepted eq 0
       let missing = missing + 1
     end
-    echo "trial $&trial band $&band column $&column vctrl $&level frequency $&frequency file $file"
+    echo "trial $&trial band $&band column $&column vctrl $&level frequency $&frequency first $&edge_first last $&edge_last file $file"
     if band eq first_band
       let column_start = frequency
     end

@@ -102,6 +102,8 @@ let mid = supply / 2
 set mid_text = $&mid
 set settle_text = $&settle_time
 let missing = 0
+let edge_first = 0
+let edge_last = 0
 let trial = 0
 
 * TRIALS
@@ -200,6 +202,8 @@ while k lt 3 and trial lt 60
           let const.counted = mean(rises * (t ge t_first)) * length(rises)
           if const.counted ge 3
             let const.frequency = (const.counted - 1) / (t_last - t_first)
+            let const.edge_first = t_first
+            let const.edge_last = t_last
           end
         end
         set file = search_{$&trial}.txt
@@ -222,7 +226,7 @@ while k lt 3 and trial lt 60
     if accepted eq 0
       let missing = missing + 1
     end
-    echo "trial $&trial phase $&phase target $&target band $&trial_band vctrl $&level frequency $&frequency file $file"
+    echo "trial $&trial phase $&phase target $&target band $&trial_band vctrl $&level frequency $&frequency first $&edge_first last $&edge_last file $file"
     let trial = trial + 1
     let expected = frequency
 

@@ -159,6 +159,8 @@ let second_at = second_reversal
 let decide_upper_at = first_reversal + 20e-9
 let decide_lower_at = second_reversal + 20e-9
 let missing = 0
+let edge_first = 0
+let edge_last = 0
 let trial = 0
 let held_trial = 0
 let beyond_upper = 0
@@ -298,6 +300,8 @@ while k lt 3
             let const.counted = mean(rises * (t ge t_first)) * length(rises)
             if const.counted ge 3
               let const.frequency = (const.counted - 1) / (t_last - t_first)
+              let const.edge_first = t_first
+              let const.edge_last = t_last
             end
           end
           set file = held_{$&held_trial}.txt
@@ -329,7 +333,7 @@ while k lt 3
       if accepted eq 0
         let missing = missing + 1
       end
-      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n file $file"
+      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n first $&edge_first last $&edge_last file $file"
       let held_trial = held_trial + 1
       let side = side + 1
     end

@@ -129,10 +129,15 @@ def test_garbled_records_fail():
         path.records("trial 3 band 15 frequency  file a.txt\n", "trial")
 
 
-def write_clock(folder, name, frequency, stop, vdd=1.8, start=1.3e-9, step=5e-12):
+def write_clock(folder, name, frequency, stop, vdd=1.8, start=1.3e-9, step=5e-12, edge=50e-12):
+    """A clock whose rising edges cross vdd/2 at start + k/frequency, with straight 50 ps edges."""
     time = np.arange(0, stop, step)
-    voltage = np.where(((time - start) * frequency) % 1 < 0.5, vdd, 0.0)
-    voltage[time < start] = 0.0
+    phase = (time - start) * frequency % 1 / frequency
+    rising = np.clip((phase + edge / 2) / edge, 0, 1)
+    falling = np.clip((phase - 0.5 / frequency + edge / 2) / edge, 0, 1)
+    late = np.clip((phase - 1 / frequency + edge / 2) / edge, 0, 1)
+    voltage = vdd * (rising - falling + late)
+    voltage[time < start - edge] = 0.0
     np.savetxt(folder / name, np.column_stack([time, voltage]))
 
 
@@ -149,12 +154,27 @@ def test_clock_frequency_with_too_few_edges_fails(tmp_path):
         path.clock_frequency(tmp_path / "missing.txt", 1.8)
 
 
-def test_deck_count_must_agree_with_the_waveform(tmp_path):
-    write_clock(tmp_path, "clk.txt", 625e6, 25e-9)
-    trials = [{"index": 0, "frequency": 625e6, "file": "clk.txt"}]
-    assert path.checked_frequencies(trials, tmp_path, 1.8)[0]["frequency"] == pytest.approx(625e6, rel=2e-3)
+def test_clock_frequency_over_the_deck_span(tmp_path):
+    write_clock(tmp_path, "clk.txt", 625e6, 25e-9, start=1.3e-9)
+    # Edges at 1.3 + 1.6 k ns; the deck counted from 4.5 to 20.5 ns, ten periods.
+    assert path.clock_frequency(tmp_path / "clk.txt", 1.8, span=(4.5e-9, 20.5e-9)) == pytest.approx(625e6, rel=1e-3)
     with pytest.raises(MeasurementError):
-        path.checked_frequencies([{"index": 0, "frequency": 312.5e6, "file": "clk.txt"}], tmp_path, 1.8)
+        path.clock_frequency(tmp_path / "clk.txt", 1.8, span=(4.6e-9, 20.5e-9))
+    with pytest.raises(MeasurementError):
+        path.clock_frequency(tmp_path / "clk.txt", 1.8, span=(20.5e-9, 4.5e-9))
+
+
+def test_deck_count_must_agree_with_the_waveform(tmp_path):
+    write_clock(tmp_path, "clk.txt", 625e6, 25e-9, start=1.3e-9)
+    measured = path.clock_frequency(tmp_path / "clk.txt", 1.8, span=(4.5e-9, 20.5e-9))
+    trial = {"index": 0, "frequency": measured, "file": "clk.txt", "first": 4.5e-9, "last": 20.5e-9}
+    assert path.checked_frequencies([dict(trial)], tmp_path, 1.8)[0]["frequency"] == pytest.approx(measured)
+    with pytest.raises(MeasurementError):
+        path.checked_frequencies([dict(trial, frequency=measured / 2)], tmp_path, 1.8)
+    with pytest.raises(MeasurementError):
+        path.checked_frequencies([dict(trial, frequency=measured * 1.001)], tmp_path, 1.8)
+    with pytest.raises(MeasurementError):
+        path.checked_frequencies([{"index": 0, "frequency": measured, "file": "clk.txt"}], tmp_path, 1.8)
 
 
 # BAND SEARCH

@@ -12,7 +12,8 @@ SETTLE_TIME = 4e-9
 PERIODS = 6
 HELD_SETTLE_TIME = 10e-9
 HELD_PERIODS = 16
-DECK_AGREEMENT = 1e-3
+DECK_AGREEMENT = 1e-4
+EDGE_MATCH = 2e-12
 COMPARATOR_OFFSET = 5e-3
 
 
@@ -53,11 +54,23 @@ def _number(value, line):
 
 # FREQUENCY OF ONE TRIAL
 
-def clock_frequency(path, vdd, settle=SETTLE_TIME, periods=PERIODS):
-    """Mean frequency of clk from its first rising edge after settle to its last, as the decks count it."""
+def clock_frequency(path, vdd, settle=SETTLE_TIME, periods=PERIODS, span=None):
+    """Mean frequency of clk from its first rising edge after settle to its last, as the decks count it.
+
+    span, the first and last edge that the deck counted, replaces that window, because the deck misses an
+    edge that falls between settle and the time step after it.
+    """
     data = measure.read_columns(path, 2)
     edges = measure.rising_edges(data[:, 0], data[:, 1], vdd / 2)
-    edges = edges[edges >= settle]
+    if span is None:
+        edges = edges[edges >= settle]
+    else:
+        first, last = span
+        if not settle <= first < last:
+            raise measure.MeasurementError(f"{path.name}: the deck counted from {first:.4g} to {last:.4g} s")
+        edges = edges[(edges >= first - EDGE_MATCH) & (edges <= last + EDGE_MATCH)]
+        if edges.size < 2 or abs(edges[0] - first) > EDGE_MATCH or abs(edges[-1] - last) > EDGE_MATCH:
+            raise measure.MeasurementError(f"{path.name}: no edges at the deck's {first:.4g} and {last:.4g} s")
     if edges.size < periods + 1:
         raise measure.MeasurementError(f"{path.name}: {edges.size} edges after {settle * 1e9:g} ns, "
                                        f"{periods + 1} needed")
@@ -65,11 +78,12 @@ def clock_frequency(path, vdd, settle=SETTLE_TIME, periods=PERIODS):
 
 
 def checked_frequencies(trials, folder, vdd, settle=SETTLE_TIME, periods=PERIODS):
-    """Each trial's frequency recomputed from its waveform, which must agree with the deck's own count."""
+    """Each trial's frequency recomputed from its waveform over the edges that the deck counted, which must
+    agree with the deck's own figure."""
     for trial in trials:
-        if "file" not in trial or "frequency" not in trial:
-            raise measure.MeasurementError(f"trial {trial.get('index')} names no file or frequency")
-        f = clock_frequency(folder / trial["file"], vdd, settle, periods)
+        if any(key not in trial for key in ("file", "frequency", "first", "last")):
+            raise measure.MeasurementError(f"trial {trial.get('index')} names no file, frequency or edges")
+        f = clock_frequency(folder / trial["file"], vdd, settle, periods, (trial["first"], trial["last"]))
         if abs(f / trial["frequency"] - 1) > DECK_AGREEMENT:
             raise measure.MeasurementError(f"trial {trial['index']:.0f}: the deck counted {trial['frequency']:.6g} Hz, "
                                            f"its waveform gives {f:.6g} Hz")
