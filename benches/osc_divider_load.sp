@@ -123,7 +123,8 @@ while column lt columns
     end
 
 *   FREQUENCY OF ONE TRIAL
-*   Rising edges of clk after the settling time. A run is sized for 0.8 times the expected frequency, with
+*   Rising edges of clk from the second after the settling time, because meas interpolates an edge that
+*   straddles td differently from wrdata's samples. A run is sized for 0.8 times the expected frequency, with
 *   steps_per_period at the expected one, and repeated from its own estimate when it held too few edges or ran
 *   more than 1.25 times faster.
     let counted = 0
@@ -131,7 +132,7 @@ while column lt columns
     let accepted = 0
     let attempt = 0
     while attempt lt 4
-      let stop = settle_time + (periods + 2) / (0.8 * expected)
+      let stop = settle_time + (periods + 3) / (0.8 * expected)
       let step = 1 / (expected * steps_per_period)
       tran 10p $&stop 0 $&step
       let x = v(clk) - const.mid
@@ -142,8 +143,9 @@ while column lt columns
       let t_last = 0
       meas tran t_last when v(clk)=$mid_text rise=last
       let const.counted = 0
-      if t_last gt const.settle_time
-        meas tran t_first when v(clk)=$mid_text rise=1 td=$settle_text
+      let after = mean(rises * (t ge const.settle_time)) * length(rises)
+      if t_last gt const.settle_time and after ge 3
+        meas tran t_first when v(clk)=$mid_text rise=2 td=$settle_text
         let const.counted = mean(rises * (t ge t_first)) * length(rises)
         if const.counted ge 3
           let const.frequency = (const.counted - 1) / (t_last - t_first)
