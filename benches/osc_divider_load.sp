@@ -126,7 +126,7 @@ while column lt columns
 *   Rising edges of clk from the second after the settling time, because meas interpolates an edge that
 *   straddles td differently from wrdata's samples. A run is sized for 0.8 times the expected frequency, with
 *   steps_per_period at the expected one, and repeated from its own estimate when it held too few edges or ran
-*   more than 1.25 times faster.
+*   more than 1.25 times faster. A count comes from a mean times a length, so it is rounded before it is compared.
     let counted = 0
     let frequency = 0
     let accepted = 0
@@ -143,10 +143,10 @@ while column lt columns
       let t_last = 0
       meas tran t_last when v(clk)=$mid_text rise=last
       let const.counted = 0
-      let after = mean(rises * (t ge const.settle_time)) * length(rises)
+      let after = floor(mean(rises * (t ge const.settle_time)) * length(rises) + 0.5)
       if t_last gt const.settle_time and after ge 3
         meas tran t_first when v(clk)=$mid_text rise=2 td=$settle_text
-        let const.counted = mean(rises * (t ge t_first)) * length(rises)
+        let const.counted = floor(mean(rises * (t ge t_first)) * length(rises) + 0.5)
         if const.counted ge 3
           let const.frequency = (const.counted - 1) / (t_last - t_first)
           let const.edge_first = t_first
