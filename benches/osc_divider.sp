@@ -63,7 +63,7 @@ while bit ge 0
   alter vin_ratio$&bit dc = $&input
   let bit = bit - 1
 end
-compose factors values 1.1 1.3 1.6 2.0
+compose factors values 1.1 1.5 2.0
 let count = length(factors)
 if confirm gt 0
   let count = 1

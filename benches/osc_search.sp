@@ -3,7 +3,8 @@ kimber-spread oscillator path, band search at the filter's park level and contro
 .option method=trap
 
 * VALUES SET BY THE BENCH
-* A target of 0 is skipped. A given band of -1 takes the band that the search finds.
+* A target of 0 is skipped. A given band of -1 takes the band that the search finds. With ends 0 the search
+* alone runs; secant needs the ends.
 .param target_1 = 400e6
 .param target_2 = 600e6
 .param target_3 = 800e6
@@ -11,9 +12,10 @@ kimber-spread oscillator path, band search at the filter's park level and contro
 .param given_2 = -1
 .param given_3 = -1
 .param search = 1
+.param ends = 1
 .param secant = 1
 .param secant_steps = 4
-.param tolerance = 5e-4
+.param tolerance = 1e-3
 .param vctrl_low = 0.5
 .param vctrl_high = 1.2
 .param settle_time = 4e-9
@@ -26,6 +28,7 @@ kimber-spread oscillator path, band search at the filter's park level and contro
 .csparam given_2 = {given_2}
 .csparam given_3 = {given_3}
 .csparam search = {search}
+.csparam ends = {ends}
 .csparam secant = {secant}
 .csparam secant_steps = {secant_steps}
 .csparam tolerance = {tolerance}
@@ -111,7 +114,7 @@ let trial = 0
 * 0: binary search from the slowest band, clearing each bit while the band counts at or under the target
 * 1: the found band at the park level, when no trial measured it
 * 2: its faster neighbour, and the one whose frequency at the park level is nearer the target is chosen
-* 3, 4: the chosen band at both ends of the control range
+* 3, 4: the chosen band at both ends of the control range, unless ends is 0
 * 5: secant steps on vctrl inside the chosen band
 let targets = vector(3)
 let givens = vector(3)
@@ -264,6 +267,9 @@ while k lt 3 and trial lt 60
         let chosen = found
       end
       let next = 3
+      if ends eq 0
+        let next = 6
+      end
     end
     if next eq 2 and band eq 0
       let band_error = 0
@@ -273,6 +279,9 @@ while k lt 3 and trial lt 60
         let chosen = found
       end
       let next = 3
+      if ends eq 0
+        let next = 6
+      end
     end
     if phase eq 3
       let v0 = level

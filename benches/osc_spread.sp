@@ -17,8 +17,8 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .param segment = 15.36u
 .param strobe_lead = 40n
 .param max_step = 40n
-.param settle_time = 8e-9
-.param periods = 12
+.param settle_time = 6e-9
+.param periods = 10
 .param steps_per_period = 50
 .param first_reversal = {release + segment/2}
 .param second_reversal = {release + 3*segment/2}

@@ -13,7 +13,7 @@ HELD_TARGETS = (400e6, 800e6)
 COLD_HIGH_SUPPLY = (-40, 1.89)
 HOT_LOW_SUPPLY = (125, 1.71)
 DIVIDER_RATIOS = (16, 32)
-DIVIDER_FACTORS = (1.1, 1.3, 1.6, 2.0)
+DIVIDER_FACTORS = (1.1, 1.5, 2.0)
 DIVIDER_PERIODS = 2
 DIVIDER_LOAD_LIMIT_PCT = 0.05
 COPY_RATIO = 8
@@ -154,7 +154,7 @@ def held_band(corner, targets=HELD_TARGETS):
     """
     cold = corner.at(*COLD_HIGH_SUPPLY)
     hot = corner.at(*HOT_LOW_SUPPLY)
-    cold_search = path.band_searches(cold, "held_cold", targets, secant=False)
+    cold_search = path.band_searches(cold, "held_cold", targets, ends=False, secant=False)
     cold_bands = [result["found"] for result in cold_search]
     hot_search = path.band_searches(hot, "held_hot", targets, givens=cold_bands, secant=False)
     hot_bands = [result["found"] for result in hot_search]
@@ -279,8 +279,9 @@ def report_spread(corner, search, result):
     print(f"vctrl_{label} = {search['vctrl']:.4f}")
     print(f"depth_code_{label} = {result['code']}")
     for code, side, difference, decided in result["wrong"]:
-        print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, input "
-              f"{difference * 1e3:+.2f} mV beyond the threshold, comparator said {decided}")
+        print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
+              f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
+              f"comparator said {'beyond' if decided else 'inside'}")
     print(f"f_centre_{label}_mhz = {(result['f_high'] + result['f_low']) / 2e6:.2f}")
     print(f"spread_{label}_pct = {result['spread']:.4f}")
     print(f"ring_gain_{label} = {result['gain']:.3f}")

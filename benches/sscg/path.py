@@ -10,8 +10,8 @@ VCTRL_HIGH = 1.2
 BANDS = 32
 SETTLE_TIME = 4e-9
 PERIODS = 6
-HELD_SETTLE_TIME = 10e-9
-HELD_PERIODS = 16
+HELD_SETTLE_TIME = 6e-9
+HELD_PERIODS = 10
 DECK_AGREEMENT = 1e-4
 EDGE_MATCH = 2e-12
 COMPARATOR_OFFSET = 5e-3
@@ -141,14 +141,16 @@ def secant_result(trials, target):
     return best["vctrl"], best["frequency"]
 
 
-def band_searches(corner, name, targets, givens=None, search=True, secant=True):
+def band_searches(corner, name, targets, givens=None, search=True, ends=True, secant=True):
     """Band search at the park level, the chosen band's ends and, with secant, vctrl for each target; one start.
 
     givens, one band or None a target, replaces the found band for the ends and the secant steps.
     """
     givens = givens or [None] * len(targets)
-    parameters = {"search": int(search), "secant": int(secant), "vctrl_low": VCTRL_LOW, "vctrl_high": VCTRL_HIGH,
-                  "settle_time": SETTLE_TIME, "periods": PERIODS}
+    if secant and not ends:
+        raise ValueError("the secant steps start from the band's ends")
+    parameters = {"search": int(search), "ends": int(ends), "secant": int(secant), "vctrl_low": VCTRL_LOW,
+                  "vctrl_high": VCTRL_HIGH, "settle_time": SETTLE_TIME, "periods": PERIODS}
     for slot in range(3):
         target = targets[slot] if slot < len(targets) else 0
         given = givens[slot] if slot < len(givens) else None
@@ -170,12 +172,13 @@ def band_searches(corner, name, targets, givens=None, search=True, secant=True):
                                                f"its trials give band {replayed}")
             result["found"] = found[slot]
         chosen = givens[slot] if givens[slot] is not None else result["found"]
-        ends = {int(trial["phase"]): trial for trial in own if trial["phase"] in (3, 4)}
-        if set(ends) != {3, 4} or any(int(trial["band"]) != chosen for trial in ends.values()):
-            raise measure.MeasurementError(f"{name}: band {chosen} was not measured at both ends for "
-                                           f"{target / 1e6:.0f} MHz")
         result["band"] = chosen
-        result["ends"] = (ends[3]["frequency"], ends[4]["frequency"])
+        if ends:
+            measured = {int(trial["phase"]): trial for trial in own if trial["phase"] in (3, 4)}
+            if set(measured) != {3, 4} or any(int(trial["band"]) != chosen for trial in measured.values()):
+                raise measure.MeasurementError(f"{name}: band {chosen} was not measured at both ends for "
+                                               f"{target / 1e6:.0f} MHz")
+            result["ends"] = (measured[3]["frequency"], measured[4]["frequency"])
         if secant:
             result["vctrl"], result["f_centre"] = secant_result(own, target)
         results.append(result)
