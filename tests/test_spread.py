@@ -118,3 +118,11 @@ def test_centre_check():
         spread.check_centre({"f_high": 813e6, "f_low": 807e6})
     with pytest.raises(MeasurementError):
         spread.check_centre({"f_high": 793e6, "f_low": 787e6})
+
+
+def test_runaway_runs_by_either_difference():
+    trials = [{"code": 32, "upper_difference": -0.018, "lower_difference": 0.002},
+              {"code": 16, "upper_difference": -0.03, "lower_difference": -0.662},
+              {"code": 29, "upper_difference": 1.10, "lower_difference": 0.01}]
+    assert osc.runaway_runs(trials) == [16, 29]
+    assert osc.runaway_runs(trials[:1]) == []

@@ -17,6 +17,7 @@ DIVIDER_FACTORS = (1.1, 1.5, 2.0)
 DIVIDER_PERIODS = 2
 DIVIDER_LOAD_LIMIT_PCT = 0.05
 COPY_RATIO = 8
+RUNAWAY_LIMIT = 0.5
 
 
 class Groups:
@@ -207,7 +208,8 @@ def servo_and_spread(corner, searches, name="spread"):
         upper, lower, centre = extremes_at(own, code)
         sides = [trial for trial in held if int(trial["target"]) == slot]
         result = spread_figures(sides, upper, lower)
-        result.update(code=code, upper=upper, lower=lower, centre=centre, wrong=wrong_decisions(own))
+        result.update(code=code, upper=upper, lower=lower, centre=centre, wrong=wrong_decisions(own),
+                      runaway=runaway_runs(own))
         results.append(result)
     return results
 
@@ -241,6 +243,13 @@ def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
             if abs(difference) > dead_band and decided != (difference > 0):
                 wrong.append((int(trial["code"]), side, difference, int(decided)))
     return wrong
+
+
+def runaway_runs(trials, limit=RUNAWAY_LIMIT):
+    """Codes of period runs whose source sits more than limit volts from a threshold at either strobe, where
+    the triangle has left the pair's range."""
+    return [int(trial["code"]) for trial in trials
+            if abs(trial["upper_difference"]) > limit or abs(trial["lower_difference"]) > limit]
 
 
 def extremes_at(trials, code):
@@ -282,6 +291,9 @@ def report_spread(corner, search, result):
         print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
               f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
               f"comparator said {'beyond' if decided else 'inside'}")
+    if result["runaway"]:
+        print(f"period runs that ran away at {corner.name}, {label} MHz: codes "
+              + ", ".join(str(code) for code in result["runaway"]))
     print(f"f_centre_{label}_mhz = {(result['f_high'] + result['f_low']) / 2e6:.2f}")
     print(f"spread_{label}_pct = {result['spread']:.4f}")
     print(f"ring_gain_{label} = {result['gain']:.3f}")
@@ -293,6 +305,7 @@ def report_decisions(results):
         print("The comparator's decisions in the depth search contradict its inputs (listed above); the spreads "
               "are at the code that those decisions give, and no threshold was forced in their place.")
     print(f"servo_decisions_right = {int(right)}")
+    print(f"servo_runs_valid = {int(all(not result['runaway'] for result in results))}")
 
 
 # MAIN
