@@ -87,9 +87,7 @@ Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 * TIMER EDGES AND RING RELEASE
 * Each comes from a bench source behind 100 ohm and two kit inverters. In a period run ramp_up reverses at
 * each peak, centre releases the triangle at 1 us, the strobe rises strobe_lead ahead of each reversal, and the
-* ring stays stopped. A first strobe halfway through the centre phase, where the source sits about 60 mV inside
-* the upper threshold, sets the comparator's output latch, because the operating point leaves that latch in
-* whichever state the previous trial's solution suggests. With an extreme held, centre is low from the start and the ring is released at 1 ns from
+* ring stays stopped. With an extreme held, centre is low from the start and the ring is released at 1 ns from
 * rest, because an open band's plate keeps the level a start leaves; ramp_up and the strobe do not move before
 * the first reversal.
 Vramp_up_source ramp_up_source 0 pulse({vdd} 0 {first_reversal} 100p 100p {segment} {2*segment})
@@ -100,10 +98,7 @@ Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vstrobe_source strobe_source 0 pwl(0 0 {release/2} 0 {release/2 + 100p} {vdd} {release/2 + 10n} {vdd} {release/2 + 10.1n} 0
-+ {first_reversal - strobe_lead} 0 {first_reversal - strobe_lead + 100p} {vdd} {first_reversal - strobe_lead + 10n} {vdd}
-+ {first_reversal - strobe_lead + 10.1n} 0 {second_reversal - strobe_lead} 0 {second_reversal - strobe_lead + 100p} {vdd}
-+ {second_reversal - strobe_lead + 10n} {vdd} {second_reversal - strobe_lead + 10.1n} 0)
+Vstrobe_source strobe_source 0 pulse(0 {vdd} {first_reversal - strobe_lead} 100p 100p 10n {segment})
 Rstrobe_source strobe_source strobe_r 100
 Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
 Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
