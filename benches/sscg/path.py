@@ -1,7 +1,5 @@
 import math
-import re
 
-import numpy as np
 
 from . import measure, spice
 from .stimulus import bits, levels, steps
