@@ -1,6 +1,5 @@
 import math
 
-
 from . import measure, spice
 from .stimulus import bits, levels, steps
 
