@@ -1,0 +1,156 @@
+characterise: triangle slope per depth code, servo threshold, comparator offset and balance step
+.include corner.spice
+.param vctrl_level = 0.85
+.param depth_code = 60
+.param strobe_spacing = 200e-9
+.param strobes_before = 10
+.param strobes_after = 15
+.csparam supply = {vdd}
+.csparam depth = {depth_code}
+.csparam spacing = {strobe_spacing}
+.csparam before = {strobes_before}
+.csparam after = {strobes_after}
+* Trapezoidal steps ring undamped in capacitors held by the bench's vctrl source; xmu damps them.
+.option method=trap xmu=0.49
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Ibias vbench bias_in 10u
+Vvctrl vctrl 0 {vctrl_level}
+
+* STATIC CODES
+* Each code is a kit inverter driven by a bench source, so a source at 0 sets its bit. The ring is
+* stopped, spread_on is high and the integrator runs.
+Venable_in enable_in 0 0
+Xenable_drive enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
+Vspread_on_in spread_on_in 0 0
+Xspread_on_drive spread_on_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
+Vrun_in run_in 0 {vdd}
+Xrun_drive run_in 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
+Vtriangle_run_in triangle_run_in 0 0
+Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_hd__inv_1
+Vband4_in band4_in 0 {vdd}
+Xband4_drive band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
+Vband3_in band3_in 0 {vdd}
+Xband3_drive band3_in 0 0 vbench vbench band3 sky130_fd_sc_hd__inv_1
+Vband2_in band2_in 0 {vdd}
+Xband2_drive band2_in 0 0 vbench vbench band2 sky130_fd_sc_hd__inv_1
+Vband1_in band1_in 0 {vdd}
+Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
+Vband0_in band0_in 0 {vdd}
+Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
+Vdepth5_in depth5_in 0 {vdd * (1 - floor(depth_code / 32) + 2 * floor(depth_code / 64))}
+Xdepth5_drive depth5_in 0 0 vbench vbench depth5 sky130_fd_sc_hd__inv_1
+Vdepth4_in depth4_in 0 {vdd * (1 - floor(depth_code / 16) + 2 * floor(depth_code / 32))}
+Xdepth4_drive depth4_in 0 0 vbench vbench depth4 sky130_fd_sc_hd__inv_1
+Vdepth3_in depth3_in 0 {vdd * (1 - floor(depth_code / 8) + 2 * floor(depth_code / 16))}
+Xdepth3_drive depth3_in 0 0 vbench vbench depth3 sky130_fd_sc_hd__inv_1
+Vdepth2_in depth2_in 0 {vdd * (1 - floor(depth_code / 4) + 2 * floor(depth_code / 8))}
+Xdepth2_drive depth2_in 0 0 vbench vbench depth2 sky130_fd_sc_hd__inv_1
+Vdepth1_in depth1_in 0 {vdd * (1 - floor(depth_code / 2) + 2 * floor(depth_code / 4))}
+Xdepth1_drive depth1_in 0 0 vbench vbench depth1 sky130_fd_sc_hd__inv_1
+Vdepth0_in depth0_in 0 {vdd * (1 - depth_code + 2 * floor(depth_code / 2))}
+Xdepth0_drive depth0_in 0 0 vbench vbench depth0 sky130_fd_sc_hd__inv_1
+Vbalance3_in balance3_in 0 0
+Xbalance3_drive balance3_in 0 0 vbench vbench balance3 sky130_fd_sc_hd__inv_1
+Vbalance2_in balance2_in 0 {vdd}
+Xbalance2_drive balance2_in 0 0 vbench vbench balance2 sky130_fd_sc_hd__inv_1
+Vbalance1_in balance1_in 0 {vdd}
+Xbalance1_drive balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
+Vbalance0_in balance0_in 0 {vdd}
+Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
+
+* RAMP AND CENTRE
+* centre falls at 1 us; ramp_up falls a quarter period later (upper peak near 8.68 us) and rises a
+* half period after that (lower peak near 24.04 us). Both come through 100 ohm and two kit inverters.
+Vcentre_source centre_source 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+Rcentre_source centre_source centre_r 100
+Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
+Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
+Vramp_up_source ramp_up_source 0 pwl(0 {vdd} 8.68u {vdd} 8.6801u 0 24.04u 0 24.0401u {vdd})
+Rramp_up_source ramp_up_source ramp_up_r 100
+Xramp_up_first ramp_up_r 0 0 vbench vbench ramp_up_b sky130_fd_sc_hd__inv_1
+Xramp_up_second ramp_up_b 0 0 vbench vbench ramp_up sky130_fd_sc_hd__inv_1
+
+* STROBE
+* Two trains of 10 ns strobes, one around each threshold crossing, joined by a kit OR gate. The first
+* trial runs without them; the second places them from the crossings of the first.
+Vstrobe_upper_source strobe_upper_source 0 pulse(0 {vdd} 1 100p 100p 10n {strobe_spacing} 1)
+Rstrobe_upper_source strobe_upper_source strobe_upper_r 100
+Xstrobe_upper_first strobe_upper_r 0 0 vbench vbench strobe_upper_b sky130_fd_sc_hd__inv_1
+Xstrobe_upper_second strobe_upper_b 0 0 vbench vbench strobe_upper sky130_fd_sc_hd__inv_1
+Vstrobe_lower_source strobe_lower_source 0 pulse(0 {vdd} 1 100p 100p 10n {strobe_spacing} 1)
+Rstrobe_lower_source strobe_lower_source strobe_lower_r 100
+Xstrobe_lower_first strobe_lower_r 0 0 vbench vbench strobe_lower_b sky130_fd_sc_hd__inv_1
+Xstrobe_lower_second strobe_lower_b 0 0 vbench vbench strobe_lower sky130_fd_sc_hd__inv_1
+Xstrobe_join strobe_upper strobe_lower 0 0 vbench vbench strobe sky130_fd_sc_hd__or2_1
+
+* CONTROL CURRENT AND TRIANGLE GENERATOR
+* Ammeters sit in i_copy, mod_p and mod_n between the summer and the triangle generator.
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Rpump_load vdd bias_pump 50k
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Vcopy_probe i_copy_t i_copy 0
+Vmod_p_probe mod_p mod_p_t 0
+Vmod_n_probe mod_n mod_n_t 0
+Xtriangle i_copy_t ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0
++ balance3 balance2 balance1 balance0 strobe mod_p_t mod_n_t beyond vdd 0 triangle_generator
+Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
+Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+
+.control
+set wr_singlescale
+let crossing_upper = 0
+let crossing_lower = 0
+let first_upper = 0
+let first_lower = 0
+let count = 0
+save strobe beyond vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch
+save xtriangle.source_p xtriangle.threshold_high xtriangle.threshold_low
+
+* PERIOD WITHOUT STROBES
+tran 10n 24.3u 0 10n
+wrdata triangle.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
+let above_upper = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+let above_lower = v(xtriangle.source_p) - v(xtriangle.threshold_low)
+meas tran upper_time when above_upper=0 rise=1 td=1.2u
+meas tran lower_time when above_lower=0 fall=1 td=8.7u
+set upper_value = "$&upper_time"
+set lower_value = "$&lower_time"
+setplot const
+destroy all
+
+* PERIOD WITH STROBES AROUND EACH CROSSING
+let crossing_upper = $upper_value
+let crossing_lower = $lower_value
+let first_upper = crossing_upper - before * spacing
+let first_lower = crossing_lower - before * spacing
+let count = before + after
+alter @vstrobe_upper_source[pulse] = [ 0 $&supply $&first_upper 100p 100p 10n $&spacing $&count ]
+alter @vstrobe_lower_source[pulse] = [ 0 $&supply $&first_lower 100p 100p 10n $&spacing $&count ]
+tran 10n 24.3u 0 10n
+wrdata strobed.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
+setplot const
+destroy all
+
+* DOWN SLOPE AT BALANCE 12 AND 4
+* Released from the centre at 1 us straight into a falling ramp, with no strobes.
+alter @vstrobe_upper_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
+alter @vstrobe_lower_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
+alter @vramp_up_source[pwl] = [ 0 0 1 0 ]
+foreach balance 12 4
+  if $balance eq 12
+    alter vbalance2_in dc = 0
+  else
+    alter vbalance3_in dc = $&supply
+    alter vbalance2_in dc = 0
+  end
+  tran 10n 5u 0 10n
+  wrdata balance_{$balance}.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe)
+  setplot const
+  destroy all
+end
+.endc
+.end

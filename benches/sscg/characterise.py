@@ -1,0 +1,650 @@
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasurementError
+
+COMMAND = "python3 -m benches.sscg.characterise"
+FILE_NAME = "model_parameters.txt"
+
+BANDS = 32
+TRIM_CODES = 32
+VCTRL_LOW = 0.5
+VCTRL_HIGH = 1.2
+SPREAD_TARGET = 600e6
+GAIN_STEP = 0.02
+DIVIDER_LOAD_LIMIT = 1e-3
+EDGE_PERIODS = 4
+PARK_TOLERANCE = 0.01
+WAKE_TOLERANCE = 0.01
+HOT = 125.0
+WINDOW_LIMIT = 4e-9
+WINDOW_STEPS = 8
+LATENCY_PERIOD = 2.5e-9
+LATENCY_RATIO = 16
+HALF_PERIOD = 768 * 20e-9
+RELEASE = 1e-6
+UPPER_REVERSAL = RELEASE + HALF_PERIOD / 2
+LOWER_REVERSAL = UPPER_REVERSAL + HALF_PERIOD
+DEPTH_TRIAL = 60
+BALANCE_CENTRE = 8
+BALANCE_TRIALS = (12, 4)
+STROBE_SPACING = 200e-9
+STROBES_BEFORE = 10
+STROBES_AFTER = 15
+STROBE_DECISION_DELAY = 30e-9
+STROBE_SAMPLE_LEAD = 1e-9
+# The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
+COPY_RATIO = 8
+
+# Name and number of values of every key, in file order; None marks a single value, "K" the vctrl points.
+KEYS = [("corner", None), ("vdd_v", None), ("temp_c", None), ("vco_vctrl_v", "K")]
+KEYS += [(f"vco_band_{band}_hz", "K") for band in range(BANDS)]
+KEYS += [("ring_gain", None), ("preset_level_v", None), ("preset_settle_s", None),
+         ("filter_c1_f", None), ("filter_c2_f", None), ("filter_zero_wide_ohm", None),
+         ("filter_zero_spread_ohm", None), ("pump_wide_up_a", None), ("pump_wide_down_a", None),
+         ("pump_trim_step_a", None), ("pump_spread_up_a", None), ("pump_spread_down_a", None),
+         ("pump_net_charge_c", TRIM_CODES), ("pfd_reset_width_s", None), ("in_window_threshold_s", None),
+         ("halver_delay_s", None), ("divider_latency_s", None), ("vctrl_leakage_a", None),
+         ("vctrl_leakage_hot_a", None), ("bias_wake_s", None), ("triangle_fraction_per_code", None),
+         ("triangle_threshold_fraction", None), ("triangle_comparator_offset_fraction", None),
+         ("triangle_balance_step", None)]
+
+NOTES = [
+    "Frequencies are the shaper's, ring started from rest, from the third to the seventh rising clk edge.",
+    "The table leaves out the divider held still; the ring group checks its load at each corner.",
+    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, I from the summer's copy output.",
+    "preset_level_v is the level at which both capacitors park (bias block's level through the park buffer).",
+    "preset_settle_s: slower of the parks from 0 V and from vdd, to within 10 mV of that level.",
+    "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
+    "Pump currents are magnitudes at the parked level: up into vctrl, down out of it, less the idle current.",
+    "pump_net_charge_c: first detector cycle from the DC state at each code, positive into vctrl.",
+    "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
+    "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
+    "vctrl_leakage: spreading gear, pump open; the largest magnitude over the vctrl points, signed.",
+    "Triangle fractions use I_ctrl = 8 i_copy at depth code 60 with spread_on high; offset positive outward.",
+]
+
+
+# PARAMETER FILE
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return " ".join(f"{float(item):.6e}" for item in value)
+    return f"{float(value):.6e}"
+
+
+def check_parameters(values):
+    """Every key present once with its number of finite values, K >= 3 ascending vctrl points."""
+    missing = [name for name, _ in KEYS if name not in values]
+    if missing:
+        raise MeasurementError("parameters missing: " + ", ".join(missing))
+    unknown = sorted(set(values) - {name for name, _ in KEYS})
+    if unknown:
+        raise MeasurementError("unknown parameters: " + ", ".join(unknown))
+    if not isinstance(values["corner"], str) or not values["corner"] or " " in values["corner"]:
+        raise MeasurementError(f"corner {values['corner']!r} is not a name")
+    points = np.atleast_1d(np.asarray(values["vco_vctrl_v"], dtype=float))
+    if points.size < 3 or np.any(np.diff(points) <= 0):
+        raise MeasurementError("vco_vctrl_v needs at least 3 ascending points")
+    for name, count in KEYS:
+        if name == "corner":
+            continue
+        array = np.atleast_1d(np.asarray(values[name], dtype=float))
+        expected = points.size if count == "K" else (1 if count is None else count)
+        if array.size != expected or (count is None and np.ndim(values[name]) != 0):
+            raise MeasurementError(f"{name} has {array.size} values, {expected} expected")
+        if not np.all(np.isfinite(array)):
+            raise MeasurementError(f"{name} holds a value that is not a number")
+
+
+def write_parameters(path, values, generator, notes=()):
+    check_parameters(values)
+    lines = [f"# generated by {generator}"] + [f"# {note}" for note in notes]
+    lines += [f"{name} = {format_value(values[name])}" for name, _ in KEYS]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_parameters(path):
+    """The parameter file as a dict; a missing, repeated, unknown or garbled entry fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise MeasurementError(f"cannot read {path}: {problem}") from None
+    counts = dict(KEYS)
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        name, sign, rest = stripped.partition("=")
+        name, rest = name.strip(), rest.split()
+        if not sign or name not in counts or not rest:
+            raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        if name == "corner":
+            if len(rest) != 1:
+                raise MeasurementError(f"{path}:{number}: corner must be one word")
+            values[name] = rest[0]
+            continue
+        try:
+            numbers = [float(item) for item in rest]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {name} is not a list of numbers") from None
+        values[name] = numbers[0] if counts[name] is None and len(numbers) == 1 else numbers
+    check_parameters(values)
+    return values
+
+
+# OSCILLATOR
+
+def frequency_from_edges(first, last, periods=EDGE_PERIODS):
+    if not (math.isfinite(first) and math.isfinite(last)) or last <= first:
+        raise MeasurementError(f"edges at {first:.4e} and {last:.4e} s give no frequency")
+    return periods / (last - first)
+
+
+def tuning_table(figures, points, bands=BANDS):
+    table = np.zeros((bands, len(points)))
+    for column in range(len(points)):
+        for band in range(bands):
+            trial = bands * column + band
+            table[band, column] = frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"])
+    return table
+
+
+def nearest_band(table, target):
+    """The band whose centre, the geometric mean of its ends, is nearest the target."""
+    centres = np.sqrt(table[:, 0] * table[:, -1])
+    return int(np.argmin(np.abs(np.log(centres / target))))
+
+
+def vctrl_for(points, frequencies, target):
+    """vctrl at which a band runs at the target, by linear interpolation in its row of the table."""
+    points, frequencies = np.asarray(points, float), np.asarray(frequencies, float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("the band's frequency does not rise with vctrl")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasurementError(f"{target / 1e6:.1f} MHz lies outside the band's "
+                               f"{frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz")
+    return float(np.interp(target, frequencies, points))
+
+
+# FILTER
+
+def filter_from_admittance(omega_1, admittance_1, omega_2, admittance_2, tolerance=0.02):
+    """C1, C2 and R of Y = jwC2 + 1/(R + 1/(jwC1)) from the admittance at two frequencies.
+
+    At each frequency Re(1/(Y - jwC2)) = R, so 1/R = G + (B - wC2)^2 / G; equating 1/R between the two
+    frequencies leaves a quadratic in C2, whose two roots meet for an exact fit. Of its roots and its vertex,
+    the C2 for which C1 and R agree best between the two frequencies is kept, and they must agree.
+    """
+    pairs = [(omega_1, admittance_1.real, admittance_1.imag), (omega_2, admittance_2.real, admittance_2.imag)]
+    if min(value for pair in pairs for value in pair) <= 0:
+        raise MeasurementError("the filter's admittance needs positive real and imaginary parts")
+    (w1, g1, b1), (w2, g2, b2) = pairs
+    a = w1 ** 2 / g1 - w2 ** 2 / g2
+    b = -2 * (b1 * w1 / g1 - b2 * w2 / g2)
+    c = b1 ** 2 / g1 - b2 ** 2 / g2 + g1 - g2
+    candidates = [root.real for root in np.roots([a, b, c])] + ([-b / (2 * a)] if a != 0 else [])
+    best = None
+    for c2 in candidates:
+        rests = [susceptance - w * c2 for w, _, susceptance in pairs]
+        if c2 <= 0 or min(rests) <= 0:
+            continue
+        c1 = [(g ** 2 + rest ** 2) / (w * rest) for (w, g, _), rest in zip(pairs, rests)]
+        resistance = [g / (g ** 2 + rest ** 2) for (_, g, _), rest in zip(pairs, rests)]
+        mismatch = max(abs(c1[0] / c1[1] - 1), abs(resistance[0] / resistance[1] - 1))
+        if best is None or mismatch < best[0]:
+            best = (mismatch, float(np.mean(c1)), float(c2), float(np.mean(resistance)))
+    if best is None or best[0] > tolerance:
+        raise MeasurementError("the filter's admittance fits no single C1, C2 and R at both frequencies")
+    return best[1:]
+
+
+def settle_time(time, waves, level, start, tolerance=PARK_TOLERANCE, settled_fraction=0.2):
+    """Time from start until every wave stays within tolerance of level; the run's last part must be settled."""
+    time = np.asarray(time, float)
+    outside = np.zeros(time.shape, dtype=bool)
+    for wave in waves:
+        outside |= np.abs(np.asarray(wave, float) - level) > tolerance
+    if not np.any(outside):
+        raise MeasurementError("the waves start inside the tolerance, so no settling was seen")
+    last = time[np.nonzero(outside)[0][-1]]
+    if last > time[-1] - settled_fraction * (time[-1] - start):
+        raise MeasurementError(f"not settled within {tolerance * 1e3:.0f} mV by {time[-1] * 1e6:.2f} us")
+    return float(last - start)
+
+
+def trim_step(codes, currents):
+    """Least-squares slope of a current over the trim codes."""
+    codes, currents = np.asarray(codes, float), np.asarray(currents, float)
+    if codes.size < 2 or codes.size != currents.size:
+        raise MeasurementError("a trim step needs two codes or more")
+    return float(np.polyfit(codes, currents, 1)[0])
+
+
+def worst_leakage(currents):
+    """The leakage of largest magnitude, with its sign."""
+    currents = np.asarray(currents, float)
+    return float(currents[np.argmax(np.abs(currents))])
+
+
+# DETECTOR
+
+def window_charge(time, current):
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("the charge window needs a rising time axis")
+    return float(np.trapezoid(current, time))
+
+
+def pulse_width(time, wave, threshold):
+    """Width of the first pulse above threshold: first rising crossing to the next falling one."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    above = wave >= threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size == 0:
+        raise MeasurementError("no pulse found")
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError("the pulse does not end")
+
+    def crossing(index):
+        t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+        return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+    return float(crossing(falls[0]) - crossing(rises[0]))
+
+
+def window_threshold(skews, inside):
+    """Skew below which in_window is high: on each side, halfway between the widest skew read inside and
+    the narrowest read outside; the mean of the two sides' magnitudes, and both sides."""
+    skews, inside = np.asarray(skews, float), np.asarray(inside, bool)
+    sides = []
+    for sign in (1, -1):
+        side = sign * skews > 0
+        widest_inside = np.abs(skews[side & inside])
+        narrowest_outside = np.abs(skews[side & ~inside])
+        if widest_inside.size == 0 or narrowest_outside.size == 0:
+            raise MeasurementError("a side of the window was not bracketed")
+        if widest_inside.max() >= narrowest_outside.min():
+            raise MeasurementError("in_window is not monotonic in the skew")
+        sides.append((widest_inside.max() + narrowest_outside.min()) / 2)
+    return float(np.mean(sides)), sides[0], sides[1]
+
+
+# TIMING
+
+def halver_delay(reference_edges, half_edges):
+    """Mean delay from each ref rising edge to the ref_half rising edge it causes."""
+    reference_edges = np.asarray(reference_edges, float)
+    delays = []
+    for edge in half_edges:
+        before = reference_edges[reference_edges < edge]
+        if before.size == 0:
+            raise MeasurementError("a ref_half edge comes before any ref edge")
+        delays.append(edge - before[-1])
+    if not delays:
+        raise MeasurementError("no ref_half edges")
+    return float(np.mean(delays))
+
+
+def divider_latency(clock_edges, feedback_edges, period):
+    """First feedback rising edge less the last clk rising edge before it, which must be well inside a period."""
+    clock_edges = np.asarray(clock_edges, float)
+    if len(feedback_edges) == 0:
+        raise MeasurementError("no feedback edge")
+    before = clock_edges[clock_edges < feedback_edges[0]]
+    if before.size == 0:
+        raise MeasurementError("no clk edge before the feedback edge")
+    latency = float(feedback_edges[0] - before[-1])
+    if latency > 0.8 * period:
+        raise MeasurementError(f"latency {latency * 1e12:.0f} ps is too near the clk period to name its edge")
+    return latency
+
+
+def wake_time(time, current, start, tolerance=WAKE_TOLERANCE, settled_fraction=0.2):
+    """Time from start until a current stays within tolerance of its final value (the mean of the last 5%)."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    final = float(np.mean(current[time >= time[-1] - 0.05 * (time[-1] - start)]))
+    if final == 0:
+        raise MeasurementError("the current never rises")
+    outside = np.abs(current - final) > tolerance * abs(final)
+    if not np.any(outside[time >= start]):
+        raise MeasurementError("the current is at its final value before the wake")
+    last = time[np.nonzero(outside)[0][-1]]
+    if last > time[-1] - settled_fraction * (time[-1] - start):
+        raise MeasurementError("the current has not settled by the end of the run")
+    return float(last - start)
+
+
+# TRIANGLE
+
+def line_slope(time, values, start, stop):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 5:
+        raise MeasurementError("too few points for a slope")
+    return float(np.polyfit(time[inside], values[inside], 1)[0])
+
+
+def first_crossing(time, values, after, rising):
+    """Time at which values first cross zero after a time, upwards or downwards, interpolated."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    for index in np.nonzero(time[:-1] >= after)[0]:
+        v0, v1 = values[index], values[index + 1]
+        if (rising and v0 < 0 <= v1) or (not rising and v0 > 0 >= v1):
+            return float(time[index] + (0 - v0) * (time[index + 1] - time[index]) / (v1 - v0))
+    raise MeasurementError("no threshold crossing found")
+
+
+def triangle_slopes(time, modulation, margin=0.5e-6):
+    """Modulation slope of the rising and the falling ramp of the period trial."""
+    rising = line_slope(time, modulation, RELEASE + margin, UPPER_REVERSAL - margin / 2)
+    falling = line_slope(time, modulation, UPPER_REVERSAL + margin, LOWER_REVERSAL - margin / 2)
+    if not rising > 0 > falling:
+        raise MeasurementError("the triangle's ramps do not rise and fall")
+    return rising, falling
+
+
+def fraction_per_code(rising, falling, control, depth):
+    """Peak-to-peak modulation of one half period per depth code, as a fraction of I_ctrl, from the mean of
+    the two ramps' slopes."""
+    return float((rising - falling) / 2 * HALF_PERIOD / control / depth)
+
+
+def threshold_fractions(time, modulation, upper_difference, lower_difference, control):
+    """Modulation at the upper and lower threshold crossings, from the centre, as fractions of I_ctrl."""
+    time, modulation = np.asarray(time, float), np.asarray(modulation, float)
+    centre = float(np.mean(modulation[(time > RELEASE - 0.3e-6) & (time < RELEASE - 0.05e-6)]))
+    upper_time = first_crossing(time, upper_difference, RELEASE, True)
+    lower_time = first_crossing(time, lower_difference, UPPER_REVERSAL, False)
+    if not upper_time < UPPER_REVERSAL or not lower_time < LOWER_REVERSAL:
+        raise MeasurementError("the ramps do not reach the thresholds")
+    upper = (np.interp(upper_time, time, modulation) - centre) / control
+    lower = (centre - np.interp(lower_time, time, modulation)) / control
+    return float(upper), float(lower), centre
+
+
+def strobe_times(time, strobe, threshold):
+    return measure.rising_edges(time, strobe, threshold)
+
+
+def decision_offset(time, modulation, difference, beyond, strobes, threshold, control, rising):
+    """Comparator offset at one threshold as a fraction of I_ctrl, positive when it reads beyond only past it.
+
+    Each strobe's decision is read after it, and the analog difference (pair source less threshold) just
+    before it, clear of the kickback. The decisions must switch once; the offset is the modulation between
+    the last strobe read inside and the first read beyond, less the modulation where the difference crosses zero.
+    """
+    time, modulation = np.asarray(time, float), np.asarray(modulation, float)
+    strobes = np.asarray(strobes, float)
+    decisions = np.interp(strobes + STROBE_DECISION_DELAY, time, beyond) > threshold
+    before = np.interp(strobes - STROBE_SAMPLE_LEAD, time, difference)
+    switches = np.nonzero(decisions[1:] != decisions[:-1])[0]
+    if decisions[0] or not decisions[-1] or switches.size != 1:
+        raise MeasurementError(f"the comparator's decisions {decisions.astype(int).tolist()} do not switch once "
+                               "from inside to beyond")
+    index = switches[0] + 1
+    flip = (strobes[index - 1] + strobes[index]) / 2
+    crossing = first_crossing(strobes - STROBE_SAMPLE_LEAD, before, strobes[0] - 1, rising)
+    shift = np.interp(flip, time, modulation) - np.interp(crossing, time, modulation)
+    return float((shift if rising else -shift) / control)
+
+
+def balance_step(slope_high, slope_low, slope_centre, codes=(BALANCE_TRIALS[0], BALANCE_TRIALS[1])):
+    """Relative change of the falling slope per balance code."""
+    if slope_centre == 0:
+        raise MeasurementError("no falling slope at the centre code")
+    return float((abs(slope_high) - abs(slope_low)) / ((codes[0] - codes[1]) * abs(slope_centre)))
+
+
+# GROUPS
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def columns(path, count):
+    data = measure.read_columns(path, count)
+    return [data[:, index] for index in range(count)]
+
+
+def filter_group(corner):
+    """Park, leakage, pump branches, trim and filter admittance: bias, pump, filter and the V-I input."""
+    names = ["parked_level"] + [f"leakage_{index}" for index in range(3)]
+    names += [f"pump_{gear}_{branch}" for gear in ("wide", "spread") for branch in ("idle", "up", "down")]
+    names += [f"trim_down_{code}" for code in range(TRIM_CODES)]
+    names += [f"admittance_{gear}_{part}_{index}" for gear in ("wide", "spread")
+              for part in ("frequency", "real", "imag") for index in range(2)]
+    figures, folder = spice.run_deck("filter", "characterise_filter.sp", corner,
+                                     {"vctrl_low": VCTRL_LOW, "vctrl_middle": 0.85, "vctrl_high": VCTRL_HIGH,
+                                      "leakage_only": 0}, names, minutes=10)
+    level = figures["parked_level"]
+    settles = []
+    for start in (0, 1):
+        time, vctrl, c1, preset_level, preset = columns(folder / f"park_{start}.txt", 5)
+        edge = measure.rising_edges(time, preset, corner.vdd / 2)
+        if edge.size != 1:
+            raise MeasurementError("the park trial has no single preset edge")
+        settles.append(settle_time(time, [vctrl, c1], level, edge[0]))
+    print(f"park from 0 V: {settles[0] * 1e9:.0f} ns, from vdd: {settles[1] * 1e9:.0f} ns; "
+          f"bias block's preset_level {preset_level[-1]:.4f} V, parked {level:.4f} V")
+
+    values = {"preset_level_v": level, "preset_settle_s": max(settles)}
+    leakage = [figures[f"leakage_{index}"] for index in range(3)]
+    print("leakage at vctrl " + ", ".join(f"{point:.3f} V: {current * 1e12:.2f} pA"
+                                          for point, current in zip((VCTRL_LOW, level, VCTRL_HIGH), leakage)))
+    values["vctrl_leakage_a"] = worst_leakage(leakage)
+    for gear in ("wide", "spread"):
+        idle = figures[f"pump_{gear}_idle"]
+        values[f"pump_{gear}_up_a"] = figures[f"pump_{gear}_up"] - idle
+        values[f"pump_{gear}_down_a"] = idle - figures[f"pump_{gear}_down"]
+    idle = figures["pump_wide_idle"]
+    down = [idle - figures[f"trim_down_{code}"] for code in range(TRIM_CODES)]
+    values["pump_trim_step_a"] = trim_step(range(TRIM_CODES), down)
+    for gear, key in (("wide", "filter_zero_wide_ohm"), ("spread", "filter_zero_spread_ohm")):
+        points = [(2 * math.pi * figures[f"admittance_{gear}_frequency_{index}"],
+                   complex(figures[f"admittance_{gear}_real_{index}"], figures[f"admittance_{gear}_imag_{index}"]))
+                  for index in range(2)]
+        c1, c2, resistance = filter_from_admittance(*points[0], *points[1])
+        print(f"filter, {gear} gear: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, R {resistance / 1e3:.2f} kohm")
+        values[key] = resistance
+        if gear == "wide":
+            values["filter_c1_f"], values["filter_c2_f"] = c1, c2
+    return values
+
+
+def hot_leakage_group(corner, level):
+    hot = corner.at(HOT, corner.vdd)
+    names = [f"leakage_{index}" for index in range(3)]
+    figures, _ = spice.run_deck("filter_hot", "characterise_filter.sp", hot,
+                                {"vctrl_low": VCTRL_LOW, "vctrl_middle": level, "vctrl_high": VCTRL_HIGH,
+                                 "leakage_only": 1}, names, minutes=5)
+    leakage = [figures[name] for name in names]
+    print("leakage at 125 C, vctrl " + ", ".join(f"{point:.3f} V: {current * 1e12:.2f} pA"
+                                                 for point, current in zip((VCTRL_LOW, level, VCTRL_HIGH), leakage)))
+    return {"vctrl_leakage_hot_a": worst_leakage(leakage)}
+
+
+def vco_group(corner, points):
+    names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in range(BANDS * len(points))]
+    figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner,
+                                {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
+                                 "band_count": BANDS}, names, minutes=20)
+    table = tuning_table(figures, points)
+    for band in (0, BANDS // 2, BANDS - 1):
+        print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
+    values = {"vco_vctrl_v": list(points)}
+    values.update({f"vco_band_{band}_hz": list(table[band]) for band in range(BANDS)})
+    return values, table
+
+
+def ring_group(corner, points, table):
+    """Ring gain at 600 MHz in the nearest band, the divider's load at a table point, and the bias wake."""
+    band = nearest_band(table, SPREAD_TARGET)
+    vctrl = vctrl_for(points, table[band], SPREAD_TARGET)
+    check = int(np.argmin(np.abs(np.asarray(points) - vctrl)))
+    slowest = min(table[band, check], SPREAD_TARGET * (1 - 0.03))
+    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "copy") for trial in range(3)]
+    figures, folder = spice.run_deck("ring", "characterise_ring.sp", corner,
+                                     {"band": band, "vctrl_low": vctrl - GAIN_STEP, "vctrl_high": vctrl + GAIN_STEP,
+                                      "vctrl_check": points[check], "expected_period": 1.1 / slowest},
+                                     names, minutes=10)
+    f_low, f_high, f_check = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"])
+                              for trial in range(3))
+    gain = measure.incremental_gain(f_high, f_low, figures["copy_1"], figures["copy_0"])
+    load = f_check / table[band, check] - 1
+    print(f"ring gain at {vctrl:.4f} V in band {band}: {gain:.4f} ({f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz)")
+    print(f"divider load at band {band}, {points[check]:.3f} V: {load * 1e6:.0f} ppm of the table's frequency")
+    if abs(load) > DIVIDER_LOAD_LIMIT:
+        raise MeasurementError(f"the held divider moves the frequency by {load * 100:.3f}%, so the table "
+                               "cannot leave it out")
+    time, copy = columns(folder / "wake.txt", 2)
+    wake = wake_time(time, copy, 50e-9 + 0.2e-9)
+    return {"ring_gain": gain, "bias_wake_s": wake}, band, vctrl
+
+
+def pfd_group(corner, level):
+    names = [f"window_{kind}_{trial}" for kind in ("skew", "level") for trial in range(2 * WINDOW_STEPS)]
+    figures, folder = spice.run_deck("pfd", "characterise_pfd.sp", corner,
+                                     {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS},
+                                     names, minutes=20)
+    charges = []
+    for code in range(TRIM_CODES):
+        time, up, down, current = columns(folder / f"charge_{code}.txt", 4)
+        charges.append(window_charge(time, current))
+        if code == TRIM_CODES // 2:
+            widths = (pulse_width(time, up, corner.vdd / 2), pulse_width(time, down, corner.vdd / 2))
+    skews = [figures[f"window_skew_{trial}"] for trial in range(2 * WINDOW_STEPS)]
+    inside = [figures[f"window_level_{trial}"] > corner.vdd / 2 for trial in range(2 * WINDOW_STEPS)]
+    threshold, late, early = window_threshold(skews, inside)
+    print(f"net charge at trim 0, 16, 31: {charges[0] * 1e15:.4f}, {charges[16] * 1e15:.4f}, "
+          f"{charges[31] * 1e15:.4f} fC")
+    print(f"pulse widths at trim 16: up {widths[0] * 1e12:.1f} ps, down {widths[1] * 1e12:.1f} ps")
+    print(f"in_window threshold: late {late * 1e12:.0f} ps, early {early * 1e12:.0f} ps")
+    return {"pump_net_charge_c": charges, "pfd_reset_width_s": float(np.mean(widths)),
+            "in_window_threshold_s": threshold}
+
+
+def timing_group(corner):
+    stop = 50e-9 + (LATENCY_RATIO + 2) * LATENCY_PERIOD + 1e-9
+    _, folder = spice.run_deck("timing", "characterise_timing.sp", corner,
+                               {"clock_period": LATENCY_PERIOD, "stop_time": stop}, [], minutes=10)
+    time, reference, half, clock, feedback = columns(folder / "timing.txt", 5)
+    threshold = corner.vdd / 2
+    half_edges = measure.rising_edges(time, half, threshold)
+    delay = halver_delay(measure.rising_edges(time, reference, threshold), half_edges)
+    feedback_edges = measure.rising_edges(time, feedback, threshold)
+    clock_edges = measure.rising_edges(time, clock, threshold)
+    latency = divider_latency(clock_edges, feedback_edges, LATENCY_PERIOD)
+    counted = np.count_nonzero((clock_edges > half_edges[half_edges < feedback_edges[0]][-1])
+                               & (clock_edges < feedback_edges[0]))
+    print(f"halver delay {delay * 1e12:.1f} ps; divider latency {latency * 1e12:.1f} ps, "
+          f"{counted} clk edges from the starting ref_half edge to feedback at N = {LATENCY_RATIO}")
+    return {"halver_delay_s": delay, "divider_latency_s": latency}
+
+
+def triangle_group(corner, vctrl):
+    _, folder = spice.run_deck("triangle", "characterise_triangle.sp", corner,
+                               {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL, "strobe_spacing": STROBE_SPACING,
+                                "strobes_before": STROBES_BEFORE, "strobes_after": STROBES_AFTER}, [], minutes=20)
+    threshold = corner.vdd / 2
+
+    time, _, _, copy, mod_p, mod_n, source_p, high, low = columns(folder / "triangle.txt", 9)
+    modulation = mod_p - mod_n
+    control = COPY_RATIO * float(np.mean(copy[(time > RELEASE - 0.3e-6) & (time < RELEASE - 0.05e-6)]))
+    rising, falling = triangle_slopes(time, modulation)
+    fraction = fraction_per_code(rising, falling, control, DEPTH_TRIAL)
+    upper, lower, _ = threshold_fractions(time, modulation, source_p - high, source_p - low, control)
+    copy_slope = line_slope(time, copy, RELEASE + 0.5e-6, UPPER_REVERSAL - 0.25e-6)
+    print(f"triangle: I_ctrl {control * 1e6:.2f} uA, modulation per copy current {rising / copy_slope:.3f}, "
+          f"thresholds upper {upper * 100:.4f}%, lower {lower * 100:.4f}%, depth at threshold "
+          f"{(upper + lower) / fraction:.1f}")
+
+    time, strobe, beyond, copy, mod_p, mod_n, source_p, high, low = columns(folder / "strobed.txt", 9)
+    modulation = mod_p - mod_n
+    strobes = strobe_times(time, strobe, threshold)
+    upper_strobes = strobes[strobes < UPPER_REVERSAL - 40e-9]
+    lower_strobes = strobes[(strobes > UPPER_REVERSAL) & (strobes < LOWER_REVERSAL - 40e-9)]
+    offsets = [decision_offset(time, modulation, source_p - high, beyond, upper_strobes, threshold, control, True),
+               decision_offset(time, modulation, source_p - low, beyond, lower_strobes, threshold, control, False)]
+    print(f"comparator offset outward: upper {offsets[0] * 100:.4f}%, lower {offsets[1] * 100:.4f}% of I_ctrl")
+
+    slopes = []
+    for code in BALANCE_TRIALS:
+        balance_time, balance_p, balance_n, _ = columns(folder / f"balance_{code}.txt", 4)
+        slopes.append(line_slope(balance_time, balance_p - balance_n, RELEASE + 1e-6, balance_time[-1] - 0.1e-6))
+    step = balance_step(slopes[0], slopes[1], falling)
+    print(f"falling slopes at balance {BALANCE_TRIALS[0]}, {BALANCE_CENTRE}, {BALANCE_TRIALS[1]}: "
+          + ", ".join(f"{abs(slope) * 1e6:.4f}" for slope in (slopes[0], falling, slopes[1])) + " uA/s")
+    return {"triangle_fraction_per_code": fraction, "triangle_threshold_fraction": (upper + lower) / 2,
+            "triangle_comparator_offset_fraction": float(np.mean(offsets)), "triangle_balance_step": step}
+
+
+# MAIN
+
+def characterise(corner, generator=COMMAND):
+    """Measure every key of the parameter file at the corner and write it in the corner's folder."""
+    values = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp}
+    spent = {}
+
+    def group(name, work, *arguments):
+        before = cpu_seconds()
+        result = work(*arguments)
+        spent[name] = cpu_seconds() - before
+        print(f"characterise_{name}_cpu_s = {spent[name]:.1f}")
+        return result
+
+    values.update(group("filter", filter_group, corner))
+    level = values["preset_level_v"]
+    if not VCTRL_LOW < level < VCTRL_HIGH:
+        raise MeasurementError(f"the parked level {level:.3f} V lies outside {VCTRL_LOW} to {VCTRL_HIGH} V")
+    points = [VCTRL_LOW, level, VCTRL_HIGH]
+    values.update(group("hot_leakage", hot_leakage_group, corner, level))
+    vco, table = group("vco", vco_group, corner, points)
+    values.update(vco)
+    ring, band, vctrl = group("ring", ring_group, corner, points, table)
+    values.update(ring)
+    values.update(group("pfd", pfd_group, corner, level))
+    values.update(group("timing", timing_group, corner))
+    values.update(group("triangle", triangle_group, corner, vctrl))
+
+    path = write_parameters(corner.folder / FILE_NAME, values, f"{generator} at corner {corner.name}", NOTES)
+    print(f"characterise_cpu_s = {sum(spent.values()):.1f}")
+    return path
+
+
+def main(arguments):
+    corner = spice.Corner.from_environment()
+    start = time.monotonic()
+    generator = " ".join([COMMAND] + arguments)
+    if arguments and (len(arguments) != 2 or arguments[0] != "--write"):
+        raise SystemExit("usage: python3 -m benches.sscg.characterise [--write PATH]")
+    print(f"characterise at corner {corner.name}: {corner.vdd} V, {corner.temp} C")
+    path = characterise(corner, generator)
+    values = read_parameters(path)
+    for name, _ in KEYS:
+        print(f"parameter {name}: {format_value(values[name])}")
+    if arguments:
+        target = spice.ROOT / arguments[1]
+        target.write_text(path.read_text())
+        print(f"parameters written to {target}")
+    print(f"characterise at corner {corner.name} done in {time.monotonic() - start:.0f} s wall")
+
+
+if __name__ == "__main__":
+    spice.guarded("characterise", lambda: main(sys.argv[1:]))
