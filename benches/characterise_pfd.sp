@@ -1,8 +1,8 @@
 characterise: net pump charge at every trim code with aligned edges, reset width and in_window threshold
 .include corner.spice
 .param vctrl_level = 0.85
-.param skew_limit = 4e-9
-.param window_steps = 8
+.param skew_limit = 3e-9
+.param window_steps = 6
 .csparam supply = {vdd}
 .csparam limit = {skew_limit}
 .csparam steps = {window_steps}
@@ -113,7 +113,7 @@ foreach sign 1 -1
     let skew = (inside + outside) / 2
     let delay = 19.8e-9 + $sign * skew
     alter @vfeedback_source[pulse] = [ 0 $&supply $&delay 100p 100p 19.9n 40n ]
-    tran 10p 38n 0 0.2n
+    tran 10p 38n 0 0.5n
     meas tran ref_edge when v(ref_half)=$&half rise=1
     meas tran feedback_edge when v(feedback)=$&half rise=1
     meas tran level find v(in_window) at=35n

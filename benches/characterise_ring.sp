@@ -76,6 +76,7 @@ Cload clk_out 0 100f
 Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run feedback vdd 0 divider
 
 .control
+set wr_singlescale
 let half = supply / 2
 let points = vector(3)
 let points[0] = point_0
@@ -88,18 +89,18 @@ foreach bit 4 3 2 1 0
   let source = supply * (1 - set)
   alter vband{$bit}_in dc = $&source
 end
-save clk vcopy_probe#branch
+save clk enable vcopy_probe#branch
 
 * FREQUENCY AND COPY CURRENT
 * Two trials on either side of the operating point for the gain, and one at a table point.
-let stop = 1e-9 + 12 * expected
+let stop = 1e-9 + 10 * expected
 let tmax = expected / 50
 while trial lt 3
   let level = points[trial]
   alter vvctrl dc = $&level
   tran 10p $&stop 0 $&tmax
   meas tran edge_first when v(clk)=$&half rise=3
-  meas tran edge_last when v(clk)=$&half rise=7
+  meas tran edge_last when v(clk)=$&half rise=6
   meas tran copy avg i(vcopy_probe) from=$&edge_first to=$&edge_last
   echo "edge_first_$&trial = $&edge_first"
   echo "edge_last_$&trial = $&edge_last"
@@ -114,6 +115,6 @@ alter vvctrl dc = $&point_2
 alter @vrun_source[pwl] = [ 0 0 1 0 ]
 alter @venable_source[pwl] = [ 0 0 50n 0 50.1n $&supply ]
 tran 1n 2.05u 0 2n
-wrdata wake.txt i(vcopy_probe)
+wrdata wake.txt i(vcopy_probe) v(enable)
 .endc
 .end

@@ -61,7 +61,7 @@ Xpfd ref_half feedback pfd_reset up up_b down down_b lead in_window vdd 0 pfd
 .control
 set wr_singlescale
 save ref ref_half clk feedback
-let tmax = period / 50
+let tmax = period / 25
 tran 5p $&stop 0 $&tmax
 wrdata timing.txt v(ref) v(ref_half) v(clk) v(feedback)
 .endc

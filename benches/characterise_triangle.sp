@@ -3,8 +3,8 @@ characterise: triangle slope per depth code, servo threshold, comparator offset 
 .param vctrl_level = 0.85
 .param depth_code = 60
 .param strobe_spacing = 200e-9
-.param strobes_before = 10
-.param strobes_after = 15
+.param strobes_before = 8
+.param strobes_after = 12
 .csparam supply = {vdd}
 .csparam depth = {depth_code}
 .csparam spacing = {strobe_spacing}
@@ -111,7 +111,7 @@ save strobe beyond vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch
 save xtriangle.source_p xtriangle.threshold_high xtriangle.threshold_low
 
 * PERIOD WITHOUT STROBES
-tran 10n 24.3u 0 10n
+tran 10n 24.3u 0 50n
 wrdata triangle.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
 let above_upper = v(xtriangle.source_p) - v(xtriangle.threshold_high)
 let above_lower = v(xtriangle.source_p) - v(xtriangle.threshold_low)
@@ -130,24 +130,25 @@ let first_lower = crossing_lower - before * spacing
 let count = before + after
 alter @vstrobe_upper_source[pulse] = [ 0 $&supply $&first_upper 100p 100p 10n $&spacing $&count ]
 alter @vstrobe_lower_source[pulse] = [ 0 $&supply $&first_lower 100p 100p 10n $&spacing $&count ]
-tran 10n 24.3u 0 10n
+tran 10n 24.3u 0 20n
 wrdata strobed.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
 setplot const
 destroy all
 
-* DOWN SLOPE AT BALANCE 12 AND 4
+* DOWN SLOPE AT BALANCE 8, 12 AND 4
 * Released from the centre at 1 us straight into a falling ramp, with no strobes.
 alter @vstrobe_upper_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
 alter @vstrobe_lower_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
 alter @vramp_up_source[pwl] = [ 0 0 1 0 ]
-foreach balance 12 4
+foreach balance 8 12 4
   if $balance eq 12
     alter vbalance2_in dc = 0
-  else
+  end
+  if $balance eq 4
     alter vbalance3_in dc = $&supply
     alter vbalance2_in dc = 0
   end
-  tran 10n 5u 0 10n
+  tran 10n 5u 0 50n
   wrdata balance_{$balance}.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe)
   setplot const
   destroy all

@@ -63,7 +63,7 @@ let points[2] = point_2
 save clk
 
 * TUNING TABLE
-* Frequency from the third to the seventh rising clk edge after release, at 50 time steps a period.
+* Frequency from the third to the sixth rising clk edge after release, at about 45 time steps a period.
 * A trial with too few edges runs again, longer, so that no measure is left unfound. Results pass
 * through strings because every vector made after a run is destroyed with it.
 let expected = 1.6e-9
@@ -81,10 +81,10 @@ while point lt 3
       alter vband{$bit}_in dc = $&source
     end
     let trial = 32 * point + band
-    let stop = 1e-9 + 10 * expected
+    let stop = 1e-9 + 8.5 * expected
     let attempt = 0
     let rises = 0
-    while (rises lt 8) and (attempt lt 3)
+    while (rises lt 7) and (attempt lt 3)
       let tmax = expected / 50
       tran 10p $&stop 0 $&tmax
       let samples = length(time)
@@ -92,19 +92,19 @@ while point lt 3
       let change = digital[1,samples-1] - digital[0,samples-2]
       let found = mean(change gt 0.5) * (samples - 1)
       set period_value = 0
-      if found ge 8
+      if found ge 7
         meas tran edge_first when v(clk)=$&half rise=3
-        meas tran edge_last when v(clk)=$&half rise=7
+        meas tran edge_last when v(clk)=$&half rise=6
         echo "edge_first_$&trial = $&edge_first"
         echo "edge_last_$&trial = $&edge_last"
-        let period = (edge_last - edge_first) / 4
+        let period = (edge_last - edge_first) / 3
         set period_value = "$&period"
       end
       set found_value = "$&found"
       setplot const
       destroy all
       let rises = $found_value
-      if rises lt 8
+      if rises lt 7
         let stop = 1e-9 + 2.5 * (stop - 1e-9)
         let expected = 2.5 * expected
       else

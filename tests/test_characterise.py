@@ -79,7 +79,7 @@ def test_writing_a_wrong_count_fails(tmp_path):
 # OSCILLATOR
 
 def test_frequency_from_edges():
-    assert ch.frequency_from_edges(6e-9, 6e-9 + 4 * 1.25e-9) == pytest.approx(800e6)
+    assert ch.frequency_from_edges(6e-9, 6e-9 + ch.EDGE_PERIODS * 1.25e-9) == pytest.approx(800e6)
     with pytest.raises(MeasurementError):
         ch.frequency_from_edges(11e-9, 6e-9)
 
@@ -91,7 +91,7 @@ def test_tuning_table_reads_its_trials_by_column():
         for band in range(2):
             period = 1e-9 * (1 + band) / (1 + column)
             figures[f"edge_first_{2 * column + band}"] = 5e-9
-            figures[f"edge_last_{2 * column + band}"] = 5e-9 + 4 * period
+            figures[f"edge_last_{2 * column + band}"] = 5e-9 + ch.EDGE_PERIODS * period
     table = ch.tuning_table(figures, points, bands=2)
     assert table[0] == pytest.approx([1e9, 2e9, 3e9])
     assert table[1] == pytest.approx([0.5e9, 1e9, 1.5e9])
@@ -295,3 +295,21 @@ def test_decision_offset_fails_when_decisions_do_not_switch_once():
 def test_balance_step():
     assert ch.balance_step(-1.04 * 2e-3, -0.96 * 2e-3, -2e-3) == pytest.approx(0.01)
     assert ch.balance_step(-0.96 * 2e-3, -1.04 * 2e-3, -2e-3) == pytest.approx(-0.01)
+
+
+def test_an_unmeasured_key_is_named_in_a_comment_and_the_file_then_fails_to_read(tmp_path):
+    values = full_values()
+    del values["triangle_comparator_offset_fraction"]
+    path = ch.write_parameters(tmp_path / "model.txt", values, "test",
+                               unmeasured={"triangle_comparator_offset_fraction": "decisions do not switch once"})
+    text = path.read_text()
+    assert "# triangle_comparator_offset_fraction is not measured: decisions do not switch once" in text
+    assert "\ntriangle_comparator_offset_fraction =" not in text
+    with pytest.raises(MeasurementError):
+        ch.read_parameters(path)
+
+
+def test_an_unmeasured_key_with_a_value_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        ch.write_parameters(tmp_path / "model.txt", full_values(), "test",
+                            unmeasured={"triangle_comparator_offset_fraction": "reason"})
