@@ -92,15 +92,16 @@ end
 save clk enable vcopy_probe#branch
 
 * FREQUENCY AND COPY CURRENT
-* Two trials on either side of the operating point for the gain, and one at a table point.
-let stop = 1e-9 + 10 * expected
+* Two trials on either side of the operating point for the gain, and one at a table point. Eight
+* periods from the fourth rising clk edge hold the gain's frequency step to about 0.01%.
+let stop = 1e-9 + 15 * expected
 let tmax = expected / 50
 while trial lt 3
   let level = points[trial]
   alter vvctrl dc = $&level
   tran 10p $&stop 0 $&tmax
-  meas tran edge_first when v(clk)=$&half rise=3
-  meas tran edge_last when v(clk)=$&half rise=6
+  meas tran edge_first when v(clk)=$&half rise=4
+  meas tran edge_last when v(clk)=$&half rise=12
   meas tran copy avg i(vcopy_probe) from=$&edge_first to=$&edge_last
   echo "edge_first_$&trial = $&edge_first"
   echo "edge_last_$&trial = $&edge_last"

@@ -20,6 +20,7 @@ SPREAD_TARGET = 600e6
 GAIN_STEP = 0.02
 DIVIDER_LOAD_LIMIT = 1e-3
 EDGE_PERIODS = 3
+RING_PERIODS = 8
 PARK_TOLERANCE = 0.01
 WAKE_TOLERANCE = 0.01
 HOT = 125.0
@@ -59,7 +60,7 @@ KEYS += [("ring_gain", None), ("preset_level_v", None), ("preset_settle_s", None
 NOTES = [
     "Frequencies are the shaper's, ring started from rest, from the third to the sixth rising clk edge.",
     "The table leaves out the divider held still; the ring group checks its load at each corner.",
-    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, I from the summer's copy output.",
+    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, 8 periods, I from the summer's copy output.",
     "preset_level_v is the level at which both capacitors park (bias block's level through the park buffer).",
     "preset_settle_s: slower of the parks from 0 V and from vdd, to within 10 mV of that level.",
     "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
@@ -517,8 +518,8 @@ def ring_group(corner, points, table):
                                      {"band": band, "vctrl_low": vctrl - GAIN_STEP, "vctrl_high": vctrl + GAIN_STEP,
                                       "vctrl_check": points[check], "expected_period": 1.1 / slowest},
                                      names, minutes=10)
-    f_low, f_high, f_check = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"])
-                              for trial in range(3))
+    f_low, f_high, f_check = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"],
+                                                   RING_PERIODS) for trial in range(3))
     gain = measure.incremental_gain(f_high, f_low, figures["copy_1"], figures["copy_0"])
     load = f_check / table[band, check] - 1
     print(f"ring gain at {vctrl:.4f} V in band {band}: {gain:.4f} ({f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz)")
