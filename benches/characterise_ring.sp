@@ -93,7 +93,8 @@ save clk enable vcopy_probe#branch
 
 * FREQUENCY AND COPY CURRENT
 * Two trials on either side of the operating point for the gain, and one at a table point. Eight
-* periods from the fourth rising clk edge hold the gain's frequency step to about 0.01%.
+* periods from the fourth rising clk edge hold the gain's frequency step to about 0.01%; the table's
+* own edges are read too, since the ring's first periods run about 0.05% fast.
 let stop = 1e-9 + 15 * expected
 let tmax = expected / 50
 while trial lt 3
@@ -103,8 +104,12 @@ while trial lt 3
   meas tran edge_first when v(clk)=$&half rise=4
   meas tran edge_last when v(clk)=$&half rise=12
   meas tran copy avg i(vcopy_probe) from=$&edge_first to=$&edge_last
+  meas tran table_first when v(clk)=$&half rise=3
+  meas tran table_last when v(clk)=$&half rise=6
   echo "edge_first_$&trial = $&edge_first"
   echo "edge_last_$&trial = $&edge_last"
+  echo "table_first_$&trial = $&table_first"
+  echo "table_last_$&trial = $&table_last"
   echo "copy_$&trial = $&copy"
   setplot const
   destroy all

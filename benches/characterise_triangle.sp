@@ -3,8 +3,8 @@ characterise: triangle slope per depth code, servo threshold, comparator offset 
 .param vctrl_level = 0.85
 .param depth_code = 60
 .param strobe_spacing = 200e-9
-.param strobes_before = 8
-.param strobes_after = 12
+.param strobes_before = 6
+.param strobes_after = 6
 .csparam supply = {vdd}
 .csparam depth = {depth_code}
 .csparam spacing = {strobe_spacing}
@@ -107,6 +107,7 @@ let crossing_lower = 0
 let first_upper = 0
 let first_lower = 0
 let count = 0
+let stop = 0
 save strobe beyond vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch
 save xtriangle.source_p xtriangle.threshold_high xtriangle.threshold_low
 
@@ -130,7 +131,8 @@ let first_lower = crossing_lower - before * spacing
 let count = before + after
 alter @vstrobe_upper_source[pulse] = [ 0 $&supply $&first_upper 100p 100p 10n $&spacing $&count ]
 alter @vstrobe_lower_source[pulse] = [ 0 $&supply $&first_lower 100p 100p 10n $&spacing $&count ]
-tran 10n 24.3u 0 20n
+let stop = crossing_lower + (after + 1) * spacing
+tran 10n $&stop 0 50n
 wrdata strobed.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
 setplot const
 destroy all

@@ -37,8 +37,8 @@ DEPTH_TRIAL = 60
 BALANCE_CENTRE = 8
 BALANCE_TRIALS = (12, 4)
 STROBE_SPACING = 200e-9
-STROBES_BEFORE = 8
-STROBES_AFTER = 12
+STROBES_BEFORE = 6
+STROBES_AFTER = 6
 STROBE_DECISION_DELAY = 30e-9
 STROBE_SAMPLE_LEAD = 1e-9
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
@@ -513,13 +513,15 @@ def ring_group(corner, points, table):
     vctrl = vctrl_for(points, table[band], SPREAD_TARGET)
     check = int(np.argmin(np.abs(np.asarray(points) - vctrl)))
     slowest = min(table[band, check], SPREAD_TARGET * (1 - 0.03))
-    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "copy") for trial in range(3)]
+    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "table_first", "table_last", "copy")
+             for trial in range(3)]
     figures, folder = spice.run_deck("ring", "characterise_ring.sp", corner,
                                      {"band": band, "vctrl_low": vctrl - GAIN_STEP, "vctrl_high": vctrl + GAIN_STEP,
                                       "vctrl_check": points[check], "expected_period": 1.1 / slowest},
                                      names, minutes=10)
-    f_low, f_high, f_check = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"],
-                                                   RING_PERIODS) for trial in range(3))
+    f_low, f_high = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"], RING_PERIODS)
+                     for trial in range(2))
+    f_check = frequency_from_edges(figures["table_first_2"], figures["table_last_2"])
     gain = measure.incremental_gain(f_high, f_low, figures["copy_1"], figures["copy_0"])
     load = f_check / table[band, check] - 1
     print(f"ring gain at {vctrl:.4f} V in band {band}: {gain:.4f} ({f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz)")
