@@ -11,6 +11,9 @@ characterise: preset, pump currents, trim, filter admittance and vctrl leakage
 .csparam only_leakage = {leakage_only}
 * Leakage is a few pA at the typical corner, so currents converge to 1 fA.
 .option method=trap abstol=1e-15
+* At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
+* so an operating point that plain Newton misses is found by source stepping.
+.option gminsteps=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -9,6 +9,9 @@ characterise: net pump charge at every trim code with aligned edges, reset width
 * Trapezoidal steps ring in the filter's capacitor current behind the ammeter; xmu damps that, and a
 * tight truncation tolerance holds the charge of a 300 ps pulse to about 0.01 fC.
 .option method=trap xmu=0.49 trtol=1
+* At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
+* so an operating point that plain Newton misses is found by source stepping.
+.option gminsteps=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

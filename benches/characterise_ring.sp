@@ -12,6 +12,9 @@ characterise: ring gain at the spread's operating point, the divider's load, and
 .csparam point_2 = {vctrl_check}
 .csparam expected = {expected_period}
 .option method=trap
+* At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
+* so an operating point that plain Newton misses is found by source stepping.
+.option gminsteps=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

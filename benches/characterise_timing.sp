@@ -5,6 +5,9 @@ characterise: halver delay and divider latency, from the release sequence to the
 .csparam stop = {stop_time}
 .csparam period = {clock_period}
 .option method=trap
+* At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
+* so an operating point that plain Newton misses is found by source stepping.
+.option gminsteps=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

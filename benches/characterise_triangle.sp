@@ -12,6 +12,9 @@ characterise: triangle slope per depth code, servo threshold, comparator offset 
 .csparam after = {strobes_after}
 * Trapezoidal steps ring undamped in capacitors held by the bench's vctrl source; xmu damps them.
 .option method=trap xmu=0.49
+* At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
+* so an operating point that plain Newton misses is found by source stepping.
+.option gminsteps=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
