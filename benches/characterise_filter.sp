@@ -9,8 +9,9 @@ characterise: preset, pump currents, trim, filter admittance and vctrl leakage
 .csparam point_1 = {vctrl_middle}
 .csparam point_2 = {vctrl_high}
 .csparam only_leakage = {leakage_only}
-* Leakage is a few pA at the typical corner, so currents converge to 1 fA.
-.option method=trap abstol=1e-15
+* Leakage is tens of fA at the typical corner, so currents converge to 1 fA, and gmin is 1e-15 S: at its
+* default of 1e-12 S across every junction it alone put 10 to 25 pA on vctrl.
+.option method=trap abstol=1e-15 gmin=1e-15
 * At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
 * so an operating point that plain Newton misses is found by source stepping.
 .option gminsteps=0

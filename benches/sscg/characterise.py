@@ -68,7 +68,7 @@ NOTES = [
     "pump_net_charge_c: first detector cycle from the DC state at each code, positive into vctrl.",
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
-    "vctrl_leakage: spreading gear, pump open; the largest magnitude over the vctrl points, signed.",
+    "vctrl_leakage: spreading gear, pump open, gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
     "Triangle fractions use I_ctrl = 8 i_copy at depth code 60 with spread_on high; offset positive outward.",
 ]
 
