@@ -141,7 +141,8 @@ setplot const
 destroy all
 
 * DOWN SLOPE AT BALANCE 8, 12 AND 4
-* Released from the centre at 1 us straight into a falling ramp, with no strobes.
+* Released from the centre at 1 us straight into a falling ramp, with no strobes; the slope is taken after
+* 5 us, once the release's slow recovery in the pair's cascode bias has died away.
 alter @vstrobe_upper_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
 alter @vstrobe_lower_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
 alter @vramp_up_source[pwl] = [ 0 0 1 0 ]
@@ -153,7 +154,7 @@ foreach balance 8 12 4
     alter vbalance3_in dc = $&supply
     alter vbalance2_in dc = 0
   end
-  tran 10n 5u 0 50n
+  tran 10n 9u 0 50n
   wrdata balance_{$balance}.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe)
   setplot const
   destroy all

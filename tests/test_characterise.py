@@ -229,33 +229,39 @@ def triangle(time, slope_up, slope_down, centre=2e-9):
                                       + slope_down * (time - ch.UPPER_REVERSAL)))
 
 
-def test_triangle_slopes_and_fraction():
+def test_triangle_slopes():
     time = np.linspace(0, 24.3e-6, 24301)
     modulation = triangle(time, 1.0, -1.1)
     rising, falling = ch.triangle_slopes(time, modulation)
     assert rising == pytest.approx(1.0)
     assert falling == pytest.approx(-1.1)
-    control = 100e-6
-    fraction = ch.fraction_per_code(rising, falling, control, 60)
-    assert fraction == pytest.approx(1.05 * ch.HALF_PERIOD / control / 60)
     with pytest.raises(MeasurementError):
         ch.triangle_slopes(time, -modulation)
+
+
+def test_fraction_per_code_from_the_falling_slope():
+    slope = -0.8e-6 / ch.HALF_PERIOD
+    assert ch.fraction_per_code(slope, 100e-6, 60) == pytest.approx(0.8e-6 / 100e-6 / 60)
+    with pytest.raises(MeasurementError):
+        ch.fraction_per_code(-slope, 100e-6, 60)
 
 
 def test_threshold_fractions_from_the_centre():
     time = np.linspace(0, 24.3e-6, 24301)
     slope = 1e-7 / 7.68e-6
     modulation = triangle(time, slope, -slope)
-    upper_time = ch.RELEASE + 4e-6
+    upper_time = ch.UPPER_REVERSAL + 3e-6
     lower_time = ch.UPPER_REVERSAL + 11e-6
-    upper_difference = time - upper_time
+    upper_difference = upper_time - time
     lower_difference = lower_time - time
     control = 100e-6
     upper, lower, centre = ch.threshold_fractions(time, modulation, upper_difference, lower_difference, control)
+    peak = slope * (ch.UPPER_REVERSAL - ch.RELEASE)
     assert centre == pytest.approx(2e-9)
-    assert upper == pytest.approx(slope * 4e-6 / control, rel=1e-4)
-    expected_lower = -(slope * (ch.UPPER_REVERSAL - ch.RELEASE) - slope * 11e-6) / control
-    assert lower == pytest.approx(expected_lower, rel=1e-4)
+    assert upper == pytest.approx((peak - slope * 3e-6) / control, rel=1e-4)
+    assert lower == pytest.approx(-(peak - slope * 11e-6) / control, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        ch.threshold_fractions(time, modulation, lower_difference, upper_difference, control)
 
 
 def decision_case(offset_time, rising=True):

@@ -69,7 +69,7 @@ NOTES = [
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
     "vctrl_leakage: spreading gear, pump open, gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
-    "Triangle fractions use I_ctrl = 8 i_copy at depth code 60 with spread_on high; offset positive outward.",
+    "Triangle figures from the falling half period at depth code 60, spread_on high, I_ctrl = 8 i_copy.",
 ]
 
 
@@ -373,20 +373,24 @@ def triangle_slopes(time, modulation, margin=0.5e-6):
     return rising, falling
 
 
-def fraction_per_code(rising, falling, control, depth):
-    """Peak-to-peak modulation of one half period per depth code, as a fraction of I_ctrl, from the mean of
-    the two ramps' slopes."""
-    return float((rising - falling) / 2 * HALF_PERIOD / control / depth)
+def fraction_per_code(falling, control, depth):
+    """Peak-to-peak modulation of one half period per depth code, as a fraction of I_ctrl, from the falling
+    ramp's slope. The rising ramp after the release is left out: the release's slow recovery in the pair's
+    cascode bias still bends it by a few percent, and the reversals carry switching spikes."""
+    if not falling < 0:
+        raise MeasurementError("the falling ramp does not fall")
+    return float(-falling * HALF_PERIOD / control / depth)
 
 
 def threshold_fractions(time, modulation, upper_difference, lower_difference, control):
-    """Modulation at the upper and lower threshold crossings, from the centre, as fractions of I_ctrl."""
+    """Modulation where the falling ramp crosses the upper and then the lower threshold, from the held centre,
+    as fractions of I_ctrl."""
     time, modulation = np.asarray(time, float), np.asarray(modulation, float)
     centre = float(np.mean(modulation[(time > RELEASE - 0.3e-6) & (time < RELEASE - 0.05e-6)]))
-    upper_time = first_crossing(time, upper_difference, RELEASE, True)
+    upper_time = first_crossing(time, upper_difference, UPPER_REVERSAL, False)
     lower_time = first_crossing(time, lower_difference, UPPER_REVERSAL, False)
-    if not upper_time < UPPER_REVERSAL or not lower_time < LOWER_REVERSAL:
-        raise MeasurementError("the ramps do not reach the thresholds")
+    if not upper_time < lower_time < LOWER_REVERSAL:
+        raise MeasurementError("the falling ramp does not cross both thresholds in turn")
     upper = (np.interp(upper_time, time, modulation) - centre) / control
     lower = (centre - np.interp(lower_time, time, modulation)) / control
     return float(upper), float(lower), centre
@@ -589,7 +593,7 @@ def triangle_group(corner, vctrl):
     modulation = mod_p - mod_n
     control = COPY_RATIO * float(np.mean(copy[(time > RELEASE - 0.3e-6) & (time < RELEASE - 0.05e-6)]))
     rising, falling = triangle_slopes(time, modulation)
-    fraction = fraction_per_code(rising, falling, control, DEPTH_TRIAL)
+    fraction = fraction_per_code(falling, control, DEPTH_TRIAL)
     upper, lower, _ = threshold_fractions(time, modulation, source_p - high, source_p - low, control)
     copy_slope = line_slope(time, copy, RELEASE + 0.5e-6, UPPER_REVERSAL - 0.25e-6)
     print(f"triangle: I_ctrl {control * 1e6:.2f} uA, modulation per copy current {rising / copy_slope:.3f}, "
@@ -622,7 +626,7 @@ def triangle_group(corner, vctrl):
     slopes = []
     for code in (BALANCE_CENTRE,) + BALANCE_TRIALS:
         balance_time, balance_p, balance_n, _ = columns(folder / f"balance_{code}.txt", 4)
-        slopes.append(line_slope(balance_time, balance_p - balance_n, RELEASE + 1e-6, balance_time[-1] - 0.1e-6))
+        slopes.append(line_slope(balance_time, balance_p - balance_n, RELEASE + 4e-6, balance_time[-1] - 0.1e-6))
     step = balance_step(slopes[1], slopes[2], slopes[0])
     print(f"falling slopes from the centre at balance {BALANCE_CENTRE}, {BALANCE_TRIALS[0]}, {BALANCE_TRIALS[1]}: "
           + ", ".join(f"{abs(slope) * 1e6:.3f}" for slope in slopes) + " uA/s")
