@@ -176,3 +176,22 @@ schematics with estimated wire loads.
   xhigh_po model admits with the pair's sources above the supply, not a zero-current state. A power-up transient
   from 0 V at tt, ss and ff reaches every bias point (i_copy 12.13 µA at ss, within 1 % by 3.2 to 5.3 µs).
   Benches that need the operating point start from a transient or a `.nodeset`.
+
+## Characterisation for the model
+
+- **False operating point of the PFD under gmin stepping.** At ss the PFD's window ramp sat at 13 V with its top
+  at -103 V and 3 mA flowing, so in_window never rose. The characterisation decks use source stepping
+  (`.option gminsteps=0`).
+- **Default gmin put false leakage on vctrl.** At 1e-12 S it put 10 to 25 pA on vctrl at tt, where the real figure
+  is 0.03 pA (4.5 pA at 125 °C). The filter deck uses gmin 1e-15 S. The leakage figures of the first cut's
+  filter and pump block decks still carry this gmin leakage.
+- **Bent first ramp of the triangle.** After the centre is released, the pair's cascode bias recovers over about
+  5 µs and bends the first rising ramp by a few percent. The triangle's figures come from the falling half period,
+  and the balance slopes are taken after 5 µs.
+- **Ringing behind the pump ammeter.** Trapezoidal integration showed ±21 µA of alternating current and misread
+  the charge by 0.07 fC. The net-charge deck uses `xmu=0.49` and `trtol=1`.
+- **Trim change disturbs the pump.** A trim-code change puts -0.15 fC on vctrl, and the next pulse is 0.21 fC off
+  35 ns later. Each net-charge trial therefore starts from the operating point at its code.
+- **Divider left out of the tuning table.** With the held divider as the shaper's load each ring trial costs about
+  3.5 times the CPU and moves the frequency by under 0.01 %. Its clock-facing devices stand in for it in the ring
+  decks, and every run checks the stand-in against the whole divider.
