@@ -31,6 +31,10 @@ vband2 band2 0 {b2*vdd}
 vband1 band1 0 {b1*vdd}
 vband0 band0 0 {b0*vdd}
 
+* KICK
+* A noiseless ring can rest on its operating point for ever, so both starts get the same 1 fC kick.
+ikick 0 phase1 pulse(0 20u 2n 20p 20p 30p 1)
+
 * BIAS AND TRIANGLE STAND-INS
 ibias bias_vi 0 10u
 imod_p mod_p 0 3.4u

@@ -34,5 +34,31 @@ alter venable dc = 0
 op
 let off = i(vsense)*1e9
 echo "ivi_na_disabled = $&off"
+destroy all
+
+* DRIFT FROM -40 C AT 1.89 V TO 125 C AT 1.71 V
+alter venable dc = 1.89
+alter vsupply dc = 1.89
+option temp = -40
+dc vctrl 0.5 1.2 0.35
+let cold = i(vsense)*1e6
+alter venable dc = 1.71
+alter vsupply dc = 1.71
+option temp = 125
+dc vctrl 0.5 1.2 0.35
+let hot = i(vsense)*1e6
+let drift = 100*(hot/dc1.cold - 1)
+let cold050 = dc1.cold[0]
+let cold085 = dc1.cold[1]
+let cold120 = dc1.cold[2]
+let drift050 = drift[0]
+let drift085 = drift[1]
+let drift120 = drift[2]
+echo "ivi_ua_cold_v050 = $&cold050"
+echo "ivi_ua_cold_v085 = $&cold085"
+echo "ivi_ua_cold_v120 = $&cold120"
+echo "drift_pct_cold_to_hot_v050 = $&drift050"
+echo "drift_pct_cold_to_hot_v085 = $&drift085"
+echo "drift_pct_cold_to_hot_v120 = $&drift120"
 .endc
 .end
