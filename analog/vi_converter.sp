@@ -9,12 +9,12 @@ XMNF fixed fixed vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58
 XMNO summed fixed vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * DEGENERATED INPUT
-* A native pair near its zero-temperature-coefficient density keeps the source level, and with it the
-* current, within 0.3% from -40 C at 1.89 V to 125 C at 1.71 V. A low-Vt input in weak inversion lost
-* 100 mV of Vgs over that span, which moved the current by 7%.
+* A native pair near its zero-temperature-coefficient density holds I_vi at vctrl 0.85 V within 0.4%
+* from -40 C at 1.89 V to 125 C at 1.71 V. A low-Vt input in weak inversion lost 100 mV of Vgs over
+* that span, which moved the current by 7% at the park level.
 XMIN summed vctrl middle vss sky130_fd_pr__nfet_03v3_nvt w=1.3 l=0.9 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; the native model stops at l 0.9, so two in series
 XMIS middle vctrl source vss sky130_fd_pr__nfet_03v3_nvt w=1.3 l=0.9 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRDG source vss vss sky130_fd_pr__res_high_po w=0.35 l=70 ; about 120 kohm, its small positive coefficient offsets what is left of the pair's
+XRDG source vss vss sky130_fd_pr__res_high_po w=0.35 l=70 ; about 120 kohm; high_po because ngspice drops xhigh_po's -0.25%/K coefficient, and this one's small positive coefficient offsets what is left of the pair's
 
 * ENABLE
 XMEN i_vi enable summed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -46,6 +46,8 @@ xvi vctrl i_vi enable bias_vi supply_vi 0 vi_converter
 xsum i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable supply_sum 0 current_summer
 xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 supply_ring 0 ring_oscillator
 xshaper phase1 phase2 phase3 clk supply_shaper 0 edge_shaper
+* The held divider costs three quarters of each run's time, and at 800 MHz it moved the frequency by
+* under 0.01% against this capacitor, so the capacitor stands in for its clk input here.
 cdivider clk 0 15f
 xbuffer clk clk_out supply_buffer 0 output_buffer
 cload clk_out 0 100f
