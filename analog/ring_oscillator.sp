@@ -14,7 +14,7 @@ XMRU gate_p run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMRS phase1 run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STAGE 1
-XMPS1 phase1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.75x the summer's reference, 15% above the first cut for speed headroom
+XMPS1 phase1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.75x the summer's reference, with speed to spare for the drawn ring's wiring
 XMNW1 phase1 phase3 bottom1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide and low Vt, so its turn-on is short against the slew
 XMNS1 bottom1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=30 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 3.75x the summer's reference; short unit, small junction to share at switch-on
 
