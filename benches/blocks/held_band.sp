@@ -50,7 +50,7 @@ cload clk_out 0 100f
 
 * DIVIDER INPUT
 * The held divider costs three quarters of each run's time, and at 800 MHz it moved the frequency by
-* under 0.01% against this capacitor, so the capacitor stands in for it here (ring_start keeps the divider).
+* under 0.01% against this capacitor, so the capacitor stands in for it here; the start deck keeps the divider.
 cdivider clk 0 15f
 
 .control
@@ -251,6 +251,9 @@ foreach way 0 1
     end
 
     * MARGIN AND DRIFT SPLIT
+    * The ring's part is the change at equal control current, with i_copy standing for I_ctrl. The rest is
+    * shared between the V-I input, its fixed current and the summer's ratio by their current changes,
+    * each weighted by the ring's gain over that change.
     let above = 100*(f_hold[2]/(1.005*$target) - 1)
     let below = 100*(1 - f_hold[1]/(0.995*$target))
     let margin = above
@@ -269,7 +272,6 @@ foreach way 0 1
     let summer = 100*ring_gain*((ctrl_hold/vi_hold)/(ctrl_search/vi_search) - 1)
     let f_low = f_hold[1]
     let f_high = f_hold[2]
-    let park_hold = park
     let ua_fixed_search = 1e6*fixed_search
     let ua_vi_search = 1e6*vi_search
     let ua_fixed_hold = 1e6*fixed_hold

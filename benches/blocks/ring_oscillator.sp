@@ -92,7 +92,7 @@ while c < 32
   foreach vm 050 120
     let vc = $vm/100
     alter vctrl dc = $&vc
-    tran 10p 72n 0 10p
+    tran 10p 90n 0 10p
     let tper = 0
     meas tran tper trig v(clk) val=$half td=16n rise=1 targ v(clk) val=$half td=16n rise=11
     if tper = 0
