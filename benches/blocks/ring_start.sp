@@ -83,14 +83,14 @@ foreach band 2 16
       alterparam run_low = $vsup
     end
     reset
-    tran 5p 60n 0 5p
+    tran 5p 80n 0 5p
     let tper = 0
-    meas tran tper trig v(clk) val=$half td=30n rise=1 targ v(clk) val=$half td=30n rise=11
+    meas tran tper trig v(clk) val=$half td=30n rise=1 targ v(clk) val=$half td=30n rise=9
     if tper = 0
       let const.missing = const.missing + 1
     else
       set kk = $&k
-      let const.f_start[$kk] = 10/tper/1e6
+      let const.f_start[$kk] = 8/tper/1e6
     end
     destroy tran1
     setplot const
@@ -105,6 +105,9 @@ foreach band 2 16
   if abs(difference) > worst
     let worst = abs(difference)
   end
+end
+if missing gt 0
+  let worst = 100
 end
 echo "start_difference_worst_pct = $&worst"
 echo "missing_measures = $&missing"
