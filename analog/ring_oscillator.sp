@@ -33,7 +33,7 @@ XMNS3 bottom3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=30 ad=0.203 
 * whatever the start. The tie conducts only in the upper part of the swing, which is enough to set the level.
 XC10 phase1 plate10 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; 5.6 fF unit, so the slowest band reaches 400 MHz at the fast corner
 XMB10 plate10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 11 ps on-resistance time constant per unit
-XMT10 plate10 band0 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, its junctions are all it adds to the node
+XMT10 plate10 band0 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum size, the ties together cost band 0 about 6% of its speed
 XC11 phase1 plate11 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
 XMB11 plate11 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT11 plate11 band1 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
