@@ -195,3 +195,36 @@ schematics with estimated wire loads.
 - **Divider left out of the tuning table.** With the held divider as the shaper's load each ring trial costs about
   3.5 times the CPU and moves the frequency by under 0.01 %. Its clock-facing devices stand in for it in the ring
   decks, and every run checks the stand-in against the whole divider.
+
+## Ring and V-I converter, second pass
+
+Figures from the block decks `benches/blocks/ring_oscillator.sp`, `ring_start.sp`, `held_band.sp` and
+`vi_converter.sp` on schematics with estimated wire loads.
+
+- **Speed headroom.** Band 0 reached 976 MHz at ss at vctrl 1.2 V, because the ring's current was low against
+  its parasitics. The ring now sources 1.75 times and sinks 3.75 times the summer's reference, and the V-I
+  converter gives more current at the top of its range. Band 0 reaches 1141 MHz at 1.2 V and 1203 MHz at vdd at
+  ss. The ring's gain is 0.95 to 0.997 at 400, 600 and 800 MHz over the corners, and the shaper's duty 47 to 48 %.
+- **Frequency depended on how the ring started.** Open band plates took their level from junction clamping and
+  leakage history (2.07 % at band 2). A minimum PMOS from each plate to its own node, gated by the band bit, now
+  holds an open plate at its node's level. Started from the operating point or from rest, bands 2 and 16 now
+  agree within 0.0002 % at tt, ss and ff. The tie costs band 0 about 6 % of its speed.
+- **Ring never left its operating point at ss.** A noiseless simulation sat on the balanced point. The start deck
+  gives both starts the same 1 fC kick.
+- **V-I drift of +5 to +7 % from cold to hot.** The low-Vt input ran in weak inversion and lost about 100 mV of
+  Vgs. The input is now one native device near its zero-temperature-coefficient density on high_po, and the drift
+  at 0.85 V is -0.6 % (tt). A series native pair left only 0.21 V across it at ss, so it is a single device with a
+  wider enable switch. The native device needs its implant and thick oxide in the layout.
+- **Slowest band above 400 MHz at the ff park level.** The native converter spreads ±8 % over process against
+  ±2.4 % before, so the band unit grew to 5.6 fF.
+- **Held band.** A band found at one end of temperature and supply and held at the other, both ways round,
+  at 400 and 800 MHz now keeps at least 3.80 % (tt), 6.00 % (ss) and 0.83 % (ff) of margin in `held_band.sp`.
+  The drift from cold at 1.89 V to hot at 1.71 V splits at tt into ring +5.9 %, V-I input +0.3 %, its fixed
+  current +0.9 % and summer +3.4 % (input +6.9 % before). The ring's part is mostly supply, because the node
+  ceiling is vdd less about 0.18 V. The summer's k ratio moves 4.2 % at tt and 7 to 9 % at ff, since its input
+  cascode nears triode at 1.71 V.
+- **xhigh_po has no temperature coefficient in ngspice.** ngspice turns the resistor's voltage dependence into a
+  behavioural source and drops tc1 and tc2: a test deck gave the same current at 27 and 125 °C, where silicon
+  falls about 33 % from -40 to 125 °C. high_po keeps its coefficient, which is one reason the V-I converter now
+  uses it. Every other xhigh_po user (bias lift and preset string, triangle generator, loop filter zero) is
+  simulated without its coefficient, so the held-band and spread figures over temperature miss that part.
