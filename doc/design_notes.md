@@ -224,7 +224,8 @@ Figures from the block decks `benches/blocks/ring_oscillator.sp`, `ring_start.sp
   ceiling is vdd less about 0.18 V. The summer's k ratio moves 4.2 % at tt and 7 to 9 % at ff, since its input
   cascode nears triode at 1.71 V.
 - **xhigh_po has no temperature coefficient in ngspice.** ngspice turns the resistor's voltage dependence into a
-  behavioural source and drops tc1 and tc2: a test deck gave the same current at 27 and 125 °C, where silicon
-  falls about 33 % from -40 to 125 °C. high_po keeps its coefficient, which is one reason the V-I converter now
+  behavioural source and drops tc1 and tc2. An operating point of a 10 µm xhigh_po resistor at 1 V at tt gave
+  31.73, 31.73 and 31.76 µA at -40, 27 and 125 °C, where the kit's figure is a fall of about 22 % in resistance
+  from 25 to 125 °C; a high_po resistor in the same deck moved from 94.1 to 86.7 µA. high_po keeps its coefficient, which is one reason the V-I converter now
   uses it. Every other xhigh_po user (bias lift and preset string, triangle generator, loop filter zero) is
   simulated without its coefficient, so the held-band and spread figures over temperature miss that part.
