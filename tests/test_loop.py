@@ -41,10 +41,86 @@ def test_corner_without_a_temperature_line_fails(tmp_path):
         corner(tmp_path, "* ss\n.param vdd=1.71\n").at(-40, 1.89)
 
 
-def test_reference_shift_moves_only_later_edges():
-    text = loop.sequence(200e-9, 0.3e-9)
-    assert "1.000000e-08" in text and "9.030000e-08" in text and "9.000000e-08 " not in text
+# BAND SEARCH
 
+TARGET = 800e6
+
+
+def ladder(first=1000e6, ratio=0.97):
+    """Band frequencies falling by 3% a code from band 0."""
+    return {code: first * ratio ** code for code in range(32)}
+
+
+def search_trials(frequencies, target=TARGET):
+    band, trials = 0, []
+    for bit in reversed(range(5)):
+        code = band | (1 << bit)
+        trials.append((float(code), frequencies[code]))
+        if frequencies[code] >= target:
+            band = code
+    return trials
+
+
+def test_search_keeps_the_slowest_band_at_or_above_the_target():
+    frequencies = ladder()
+    found = loop.searched_band(search_trials(frequencies), TARGET)
+    assert frequencies[found] >= TARGET > frequencies[found + 1] and found == 7
+
+
+def test_search_out_of_order_fails():
+    trials = search_trials(ladder())
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.searched_band(trials[1:] + trials[:1], TARGET)
+
+
+def test_nearest_band_takes_the_slower_neighbour_when_nearer():
+    # Band 7 runs 2.5% above the target and band 8 0.5% below it.
+    assert loop.nearest_band([(7.0, 820e6), (8.0, 796e6)], 7, TARGET) == 8
+
+
+def test_nearest_band_keeps_the_found_band_when_nearer():
+    assert loop.nearest_band([(7.0, 804e6), (8.0, 780e6)], 7, TARGET) == 7
+
+
+def test_nearest_band_takes_the_faster_neighbour_of_a_band_below_the_target():
+    assert loop.nearest_band([(0.0, 790e6), (1.0, 760e6)], 1, TARGET) == 0
+    assert loop.nearest_band([(0.0, 830e6), (1.0, 790e6)], 1, TARGET) == 1
+
+
+def test_nearest_band_compares_ratios():
+    # 10% above and 9.5% below: the lower band is nearer in hertz, the upper one in ratio (ln 1.1 < -ln 0.905).
+    assert loop.nearest_band([(7.0, 880e6), (8.0, 724e6)], 7, TARGET) == 7
+
+
+def test_nearest_band_without_its_neighbour_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.nearest_band([(7.0, 820e6)], 7, TARGET)
+
+
+def test_slowest_band_has_no_slower_neighbour():
+    assert loop.nearest_band([(31.0, 820e6)], 31, TARGET) == 31
+
+
+# DECK OUTPUT
+
+def test_pairs_of_a_log():
+    text = "band_trial = 16 4.16743E+08\nother = 3\nband_trial = 8 5.73906E+08\n"
+    assert loop.pairs(text, "band_trial") == [(16.0, 416.743e6), (8.0, 573.906e6)]
+
+
+def test_garbled_pair_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.pairs("secant_point =  8.07951E+08\n", "secant_point")
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.pairs("secant_point = 0.82 nan\n", "secant_point")
+
+
+def test_missing_pairs_fail():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.pairs("band = 2\n", "band_trial")
+
+
+# CORRECTION
 
 def test_late_feedback_corrected_upwards():
     assert loop.correction_right_sign(np.array([1.0e-9, 0.6e-9, 0.2e-9]), 0.5e-3)

@@ -113,6 +113,7 @@ def test_settled_error_is_locked():
     errors = np.concatenate([np.linspace(500e-12, 40e-12, 30), np.full(20, 40e-12)])
     figures = measure.lock_figures(errors)
     assert figures["locked"] and figures["static_phase_error"] == pytest.approx(40e-12)
+    assert figures["spread"] == pytest.approx(0.0, abs=1e-18)
 
 
 def test_static_error_is_absolute_mean():
@@ -120,19 +121,58 @@ def test_static_error_is_absolute_mean():
     assert figures["static_phase_error"] == pytest.approx(70e-12)
 
 
-def test_drifting_error_is_not_locked():
-    errors = np.linspace(0, 20e-12, 20)
-    assert not measure.lock_figures(errors)["locked"]
+def test_swinging_error_is_not_locked():
+    # A swing of +-250 ps whose first and last errors are equal, so only the spread shows it.
+    swing = 250e-12 * np.sin(2 * np.pi * np.arange(20) / 19)
+    for errors in (swing, -swing):
+        figures = measure.lock_figures(errors)
+        assert not figures["locked"]
+        assert figures["drift"] == pytest.approx(0.0, abs=1e-15) and figures["spread"] > 490e-12
+        assert figures["worst"] < 300e-12
+
+
+def test_drift_of_6_ps_is_not_locked():
+    for errors in (np.linspace(40e-12, 46e-12, 20), np.linspace(46e-12, 40e-12, 20)):
+        figures = measure.lock_figures(errors)
+        assert not figures["locked"] and figures["spread"] == pytest.approx(6e-12)
+
+
+def test_spread_of_4_ps_is_locked_in_both_orders():
+    for errors in (np.linspace(40e-12, 44e-12, 20), np.linspace(44e-12, 40e-12, 20)):
+        figures = measure.lock_figures(errors)
+        assert figures["locked"] and figures["spread"] == pytest.approx(4e-12)
+        assert figures["static_phase_error"] == pytest.approx(42e-12)
+
+
+def test_excursion_between_equal_ends_is_not_locked():
+    errors = np.full(20, 40e-12)
+    errors[9] = 52e-12
+    figures = measure.lock_figures(errors)
+    assert not figures["locked"] and figures["drift"] == 0.0 and figures["spread"] == pytest.approx(12e-12)
+
+
+def test_only_the_last_20_cycles_count():
+    errors = np.concatenate([250e-12 * np.array([1, -1] * 10), np.full(20, -30e-12)])
+    assert measure.lock_figures(errors)["locked"]
+    assert not measure.lock_figures(errors[::-1])["locked"]
 
 
 def test_error_beyond_window_is_not_locked():
-    errors = np.full(20, 350e-12)
-    assert not measure.lock_figures(errors)["locked"]
+    assert not measure.lock_figures(np.full(20, 350e-12))["locked"]
+    assert not measure.lock_figures(np.full(20, -350e-12))["locked"]
+    assert measure.lock_figures(np.full(20, 290e-12))["locked"]
 
 
 def test_too_few_cycles_fail():
     with pytest.raises(MeasurementError):
         measure.lock_figures(np.zeros(19))
+
+
+def test_garbled_errors_fail():
+    errors = np.full(20, 40e-12)
+    errors[5] = float("nan")
+    with pytest.raises(MeasurementError):
+        measure.lock_figures(errors)
 
 
 # FREQUENCY AND SPREAD

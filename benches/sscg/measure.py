@@ -6,7 +6,7 @@ import numpy as np
 DETECTOR_PERIOD = 40e-9
 LOCK_CYCLES = 20
 LOCK_WINDOW = 300e-12
-LOCK_DRIFT = 5e-12
+LOCK_SPREAD = 5e-12
 
 
 class MeasurementError(Exception):
@@ -71,16 +71,23 @@ def phase_errors(reference_edges, feedback_edges, period=DETECTOR_PERIOD):
     return np.array(errors)
 
 
-def lock_figures(errors, cycles=LOCK_CYCLES, window=LOCK_WINDOW, drift=LOCK_DRIFT):
-    """Static phase error and lock over the last cycles detector errors."""
+def lock_figures(errors, cycles=LOCK_CYCLES, window=LOCK_WINDOW, spread=LOCK_SPREAD):
+    """Static phase error and lock over the last cycles detector errors.
+
+    Locked needs every one of them inside the window and all of them within spread of one another
+    (largest minus smallest), so a loop that still swings or drifts is not locked.
+    """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < cycles:
+    if errors.ndim != 1 or errors.size < cycles:
         raise MeasurementError(f"{errors.size} detector cycles, {cycles} needed")
     last = errors[-cycles:]
+    if not np.all(np.isfinite(last)):
+        raise MeasurementError("a detector error is not a number")
     static = abs(float(np.mean(last)))
-    wander = float(last[-1] - last[0])
-    locked = bool(np.all(np.abs(last) <= window) and abs(wander) < drift)
-    return {"static_phase_error": static, "drift": wander, "worst": float(np.max(np.abs(last))), "locked": locked}
+    width = float(np.max(last) - np.min(last))
+    locked = bool(np.all(np.abs(last) <= window) and width <= spread)
+    return {"static_phase_error": static, "drift": float(last[-1] - last[0]), "spread": width,
+            "worst": float(np.max(np.abs(last))), "locked": locked}
 
 
 # FREQUENCY AND SPREAD

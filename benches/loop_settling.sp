@@ -1,0 +1,127 @@
+loop bench: settling run with a behavioural oscillator and divider fitted at the corner
+.include corner.spice
+.option method=trap
+
+.param band = 0
+.param trim = 16
+.param vctrl = 0.85
+.param frequency = 800e6
+.param gain = 350e6
+.param curvature = 0
+.param ratio = 32
+.param run_time = 8u
+.param step = 1n
+.param initial_error = 0.5n
+.param shift = 0
+.csparam supply = {vdd}
+.csparam run_time = {run_time}
+.csparam step = {step}
+.csparam initial_error = {initial_error}
+
+* SUPPLIES AND BIAS INPUT
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Ibias vbench bias_in 10u
+
+* LOGIC LEVELS
+* Each code bit comes from a kit inverter, so its bench source sits at 0 V for a 1.
+Vgear_in gear_in 0 0
+Xgear_drive gear_in 0 0 vbench vbench gear sky130_fd_sc_hd__inv_1
+Vcalibrate_in calibrate_in 0 {vdd}
+Xcalibrate_drive calibrate_in 0 0 vbench vbench calibrate sky130_fd_sc_hd__inv_1
+Vpump_strobe_in pump_strobe_in 0 {vdd}
+Xpump_strobe_drive pump_strobe_in 0 0 vbench vbench pump_strobe sky130_fd_sc_hd__inv_1
+Vpump_enable_in pump_enable_in 0 0
+Xpump_enable_drive pump_enable_in 0 0 vbench vbench pump_enable sky130_fd_sc_hd__inv_1
+Vpreset_in preset_in 0 {vdd}
+Xpreset_drive preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__inv_1
+Venable_in enable_in 0 0
+Xenable_drive enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
+Vspread_on_in spread_on_in 0 {vdd}
+Xspread_on_drive spread_on_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
+Vtrim4_in trim4_in 0 {vdd * (1 - floor(trim / 16) + 2 * floor(trim / 32))}
+Xtrim4_drive trim4_in 0 0 vbench vbench trim4 sky130_fd_sc_hd__inv_1
+Vtrim3_in trim3_in 0 {vdd * (1 - floor(trim / 8) + 2 * floor(trim / 16))}
+Xtrim3_drive trim3_in 0 0 vbench vbench trim3 sky130_fd_sc_hd__inv_1
+Vtrim2_in trim2_in 0 {vdd * (1 - floor(trim / 4) + 2 * floor(trim / 8))}
+Xtrim2_drive trim2_in 0 0 vbench vbench trim2 sky130_fd_sc_hd__inv_1
+Vtrim1_in trim1_in 0 {vdd * (1 - floor(trim / 2) + 2 * floor(trim / 4))}
+Xtrim1_drive trim1_in 0 0 vbench vbench trim1 sky130_fd_sc_hd__inv_1
+Vtrim0_in trim0_in 0 {vdd * (1 - trim + 2 * floor(trim / 2))}
+Xtrim0_drive trim0_in 0 0 vbench vbench trim0 sky130_fd_sc_hd__inv_1
+
+* REFERENCE AND RELEASE
+* Reference edges from 90 ns on move by shift, which sets the phase error that the loop starts from.
+* The PFD leaves reset on the falling ref_half edge at 70 ns.
+Vref_early ref_source ref_late pulse(0 {vdd} 10n 100p 100p 9.9n 20n 4)
+Vref_late ref_late 0 pulse(0 {vdd} {90n + shift} 100p 100p 9.9n 20n)
+Rref_source ref_source ref_r 100
+Xref_first ref_r 0 0 vbench vbench ref_b sky130_fd_sc_hd__inv_2
+Xref_second ref_b 0 0 vbench vbench ref sky130_fd_sc_hd__inv_4
+Vhalver_reset_source halver_reset_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Rhalver_reset_source halver_reset_source halver_reset_r 100
+Xhalver_reset_first halver_reset_r 0 0 vbench vbench halver_reset_b sky130_fd_sc_hd__inv_1
+Xhalver_reset_second halver_reset_b 0 0 vbench vbench halver_reset sky130_fd_sc_hd__inv_1
+Vpfd_reset_source pfd_reset_source 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)
+Rpfd_reset_source pfd_reset_source pfd_reset_r 100
+Xpfd_reset_first pfd_reset_r 0 0 vbench vbench pfd_reset_b sky130_fd_sc_hd__inv_1
+Xpfd_reset_second pfd_reset_b 0 0 vbench vbench pfd_reset sky130_fd_sc_hd__inv_1
+
+* TRANSISTOR BLOCKS
+Xhalver ref halver_reset ref_half vdd 0 ref_halver
+Xpfd ref_half feedback pfd_reset up up_b down down_b lead in_window vdd 0 pfd
+Xpump up up_b down down_b vctrl gear trim4 trim3 trim2 trim1 trim0 calibrate pump_strobe pump_high
++ pump_enable bias_pump vdd 0 charge_pump
+Xfilter vctrl gear preset preset_level vdd 0 loop_filter
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the triangle generator's input diode
+Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
+Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
+Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
+Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
+.ic v(vctrl)={vctrl} v(xfilter.c1_top)={vctrl} v(xfilter.zero_mid)={vctrl}
+
+* BEHAVIOURAL OSCILLATOR AND DIVIDER
+* Only the deviation from the settled frequency is integrated, so the phase node keeps its precision.
+* The divider's rising edges fall where (frequency (t - 90 ns) + deviation) / ratio is whole, one count
+* after the divider's release on the ref_half rise at 50 ns, and it drives the PFD through kit inverters.
+Bdeviation 0 deviation i = {gain} * (v(vctrl) - {vctrl}) + {curvature} * (v(vctrl) - {vctrl})^2
+Cdeviation deviation 0 1
+.ic v(deviation)=0
+Bdivided divided 0 v = {vdd} / 2 * (1 + tanh(250 * sin(6.283185307 * ({frequency} * (time - 90n) + v(deviation)) / {ratio})))
+Xdivided_first divided 0 0 vbench vbench divided_b sky130_fd_sc_hd__inv_2
+Xdivided_second divided_b 0 0 vbench vbench feedback sky130_fd_sc_hd__inv_2
+
+.control
+setplot const
+let half = supply / 2
+
+* START
+* A short run gives the error that the divider's latency leaves at the first counted ref_half edge; the
+* reference is then moved so that the loop starts from the initial error.
+save v(ref_half) v(feedback)
+tran 20p 140n 0 $&step
+meas tran reference_first when v(ref_half)=$&half rise=1 from=80n
+let window = reference_first - 20n
+meas tran feedback_first when v(feedback)=$&half rise=1 from=$&window
+let error_now = feedback_first - reference_first
+set error_value = "$&error_now"
+destroy all
+setplot const
+let start_error = $error_value
+let shift = start_error - initial_error
+echo "start_error = $&start_error"
+echo "shift = $&shift"
+alterparam shift = $&shift
+reset
+
+* SETTLING
+save v(ref_half) v(feedback) v(vctrl) v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
+tran 20p $&run_time 0 $&step
+wrdata edges.txt v(ref_half) v(feedback) v(vctrl)
+wrdata nodes.txt v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
+echo "settling_done = 1"
+.endc
+.end
