@@ -1,6 +1,6 @@
 loop bench: band search at the preset level and settled vctrl of the oscillator path
 .include corner.spice
-.option method=trap
+.option method=trap klu
 
 .param target = 800e6
 .csparam target = {target}
@@ -80,12 +80,14 @@ save v(clk)
 * BAND SEARCH
 * Five binary steps from band 0 (fastest) keep each bit whose band still runs at or above the target.
 * The band found is then compared with its neighbour across the target, and the one whose frequency
-* lies nearer the target in ratio is kept. Band 0 is measured if no step kept a bit.
+* lies nearer the target in ratio is kept. Band 0 is measured if no step kept a bit, and a slower
+* neighbour that the last step measured is not measured again.
 alter vvctrl dc = $&preset
 let band = 0
 let band_frequency = 0
 let neighbour = -1
 let neighbour_frequency = 0
+let slower_frequency = 0
 let stage = 0
 while stage lt 7
   let code = -1
@@ -104,6 +106,12 @@ while stage lt 7
     end
     if neighbour le 31
       let code = neighbour
+    end
+    if neighbour eq band + 1
+      if slower_frequency gt 0
+        let neighbour_frequency = slower_frequency
+        let code = -1
+      end
     end
   end
   if code ge 0
@@ -133,6 +141,10 @@ while stage lt 7
       if frequency ge target
         let band = code
         let band_frequency = frequency
+      else
+        if stage eq 4
+          let slower_frequency = frequency
+        end
       end
     end
     if stage eq 5

@@ -1,6 +1,8 @@
 loop bench: settling run with a behavioural oscillator and divider fitted at the corner
 .include corner.spice
-.option method=trap
+* At the default trtol, single edges late in the run moved by 2 to 4 ps with the step pattern, against the
+* lock test's 5 ps. trtol=1 leaves them within about 0.5 ps of a smooth tail.
+.option method=trap trtol=1 klu
 
 .param band = 0
 .param trim = 16

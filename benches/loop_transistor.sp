@@ -1,6 +1,6 @@
 loop bench: whole transistor loop from the release sequence
 .include corner.spice
-.option method=trap
+.option method=trap klu
 
 .param band = 0
 .param trim = 16

@@ -1,6 +1,6 @@
 loop bench: pump trim search at the settled vctrl
 .include corner.spice
-.option method=trap
+.option method=trap klu
 
 .param vctrl = 0.85
 .csparam supply = {vdd}

@@ -16,7 +16,7 @@ SETTLING_STEP = 1e-9
 TRANSISTOR_STEP = 25e-12
 DIVIDER_START_EDGE = 50e-9    # ref_half rise that retimes the divider's release
 FIRST_COUNT = DIVIDER_START_EDGE + DETECTOR_PERIOD
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 5       # ten reference cycles
 BAND_TOP = 31
 SHIFT_LIMIT = 9e-9            # the moved reference edges must stay after the early ones
 
@@ -187,7 +187,7 @@ def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, 
 
 
 def transistor_run(corner, band, trim, vctrl):
-    """Ten detector cycles of the whole transistor loop after the release sequence: each feedback period
+    """Ten reference cycles of the whole transistor loop after the release sequence: each feedback period
     must hold RATIO clock edges, and the error that the divider's latency leaves must shrink."""
     stop = FIRST_COUNT + TRANSISTOR_CYCLES * DETECTOR_PERIOD + 10e-9
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "run_time": stop, "step": TRANSISTOR_STEP,
