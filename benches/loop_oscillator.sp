@@ -80,14 +80,14 @@ save v(clk)
 * BAND SEARCH
 * Five binary steps from band 0 (fastest) keep each bit whose band still runs at or above the target.
 * The band found is then compared with its neighbour across the target, and the one whose frequency
-* lies nearer the target in ratio is kept. Band 0 is measured if no step kept a bit, and a slower
-* neighbour that the last step measured is not measured again.
+* lies nearer the target in ratio is kept. Band 0 is measured if no step kept a bit, and a band that a
+* step has measured already is not measured again.
 alter vvctrl dc = $&preset
 let band = 0
 let band_frequency = 0
 let neighbour = -1
 let neighbour_frequency = 0
-let slower_frequency = 0
+let measured = vector(32) * 0
 let stage = 0
 while stage lt 7
   let code = -1
@@ -107,9 +107,9 @@ while stage lt 7
     if neighbour le 31
       let code = neighbour
     end
-    if neighbour eq band + 1
-      if slower_frequency gt 0
-        let neighbour_frequency = slower_frequency
+    if code ge 0
+      if measured[code] gt 0
+        let neighbour_frequency = measured[code]
         let code = -1
       end
     end
@@ -137,14 +137,11 @@ while stage lt 7
     let frequency = $frequency_value
     let trials = trials + 1
     echo "band_trial = $&code $&frequency"
+    let measured[code] = frequency
     if stage lt 5
       if frequency ge target
         let band = code
         let band_frequency = frequency
-      else
-        if stage eq 4
-          let slower_frequency = frequency
-        end
       end
     end
     if stage eq 5

@@ -1,8 +1,9 @@
 loop bench: settling run with a behavioural oscillator and divider fitted at the corner
 .include corner.spice
-* At the default trtol, single edges late in the run moved by 2 to 4 ps with the step pattern, against the
-* lock test's 5 ps. trtol=1 leaves them within about 0.5 ps of a smooth tail.
-.option method=trap trtol=1 klu
+* At the default tolerances single reference edges moved by 1 to 3 ps with the step pattern, against the
+* lock test's 5 ps, and with either trtol=1 or reltol=1e-4 alone some still did at the fast corner.
+* Both together leave the last 20 errors on a smooth tail, at about twice the CPU time.
+.option method=trap trtol=1 reltol=1e-4 klu
 
 .param band = 0
 .param trim = 16
