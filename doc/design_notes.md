@@ -229,3 +229,20 @@ Figures from the block decks `benches/blocks/ring_oscillator.sp`, `ring_start.sp
   from 25 to 125 °C; a high_po resistor in the same deck moved from 94.1 to 86.7 µA. high_po keeps its coefficient, which is one reason the V-I converter now
   uses it. Every other xhigh_po user (bias lift and preset string, triangle generator, loop filter zero) is
   simulated without its coefficient, so the held-band and spread figures over temperature miss that part.
+
+## Loop bench, second pass
+
+- **Reference edges moved by the simulator.** At default tolerances the settling run's ref_half edges moved by 1 to
+  3 ps with the step pattern, at the same times in several runs, and the lock spread at ff read 5.62 ps against
+  the 5 ps of the lock test. The settling deck runs at `trtol=1` with `reltol=1e-4` (ff spread 1.20 ps).
+- **Creep of the settling run.** The first cut's creep from -110 to -46 ps between 2 and 8 µs is the loop's own
+  slow pole. From 3 µs the error fits -33.5 ps plus an exponential with a time constant of 2.2 to 2.45 µs (0.4 ps
+  rms residual), against poles of 2.0, 0.73 and 0.14 µs computed from 353 MHz/V, 10 µA, 14.7 kΩ, 195 pF and
+  8 pF. C1's plate sits 297, 180, 75 and 30 µV above vctrl at 2, 4, 6 and 8 µs, which drives up to 20 nA through
+  the zero resistor that the pump must cancel. Mean vctrl holds within 0.05 mV after 2 µs and the replica's dummy
+  node sits 1.31 to 1.38 mV above vctrl throughout, so neither the replica nor the pump's slope causes it. The
+  static error printed at 8 µs still holds about 7 ps of this tail at tt. The first cut's step near 4.5 µs was
+  numerical and is gone at `trtol=1`.
+- **Step size.** Halving the settling run's maximum step from 1 ns to 0.5 ns moved the static error by 0.05 ps at
+  tt (40.31 to 40.36 ps, `benches/run_bench loop tt --half-step`) and by 0.50 ps at ss (53.09 to 53.59 ps, with
+  `trtol=1` alone).
