@@ -1,0 +1,88 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+
+#include "loop.h"
+#include "parameters.h"
+#include "scenarios.h"
+
+namespace {
+
+std::map<std::string, std::string> options(int argc, char** argv, int first) {
+    std::map<std::string, std::string> found;
+    for (int k = first; k < argc; ++k) {
+        std::string word = argv[k];
+        if (word.rfind("--", 0) != 0 || k + 1 >= argc) throw std::runtime_error("bad option " + word);
+        found[word.substr(2)] = argv[++k];
+    }
+    return found;
+}
+
+double number(const std::map<std::string, std::string>& found, const std::string& name, double fallback = NAN) {
+    const auto it = found.find(name);
+    if (it == found.end()) {
+        if (std::isnan(fallback)) throw std::runtime_error("--" + name + " is required");
+        return fallback;
+    }
+    size_t used = 0;
+    const double value = std::stod(it->second, &used);
+    if (used != it->second.size() || !std::isfinite(value))
+        throw std::runtime_error("--" + name + " reads '" + it->second + "'");
+    return value;
+}
+
+int usage() {
+    std::fprintf(stderr,
+                 "usage: sscg_model COMMAND --parameters FILE [options]\n"
+                 "  step       --band B --vctrl V --trim T --step S --cycles C [--ratio N]\n"
+                 "  cold       --ratio N --parity P\n"
+                 "  relock     --ratio N --parity P [--standby-cycles C]\n"
+                 "  bandwidth  --ratio N --band B\n"
+                 "  spread     --ratio N --parity P --periods K --phase-file F\n"
+                 "  case       --name NAME\n");
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) return usage();
+    const std::string command = argv[1];
+    try {
+        const auto found = options(argc, argv, 2);
+        if (!found.count("parameters")) throw std::runtime_error("--parameters is required");
+        const Parameters parameters = read_parameters(found.at("parameters"));
+        const int ratio = static_cast<int>(number(found, "ratio", 32));
+        const int parity = static_cast<int>(number(found, "parity", 0));
+        std::printf("logic = %s\n", logic_name());
+
+        if (command == "step") {
+            step_response(parameters, static_cast<int>(number(found, "band")), number(found, "vctrl"),
+                          static_cast<int>(number(found, "trim")), number(found, "step"),
+                          static_cast<int>(number(found, "cycles")), ratio);
+        } else if (command == "cold") {
+            cold_start(parameters, ratio, parity);
+        } else if (command == "relock") {
+            relock(parameters, ratio, parity, static_cast<long>(number(found, "standby-cycles", 50000)));
+        } else if (command == "bandwidth") {
+            spread_bandwidth(parameters, ratio, static_cast<int>(number(found, "band")));
+        } else if (command == "spread") {
+            if (!found.count("phase-file")) throw std::runtime_error("--phase-file is required");
+            spreading(parameters, ratio, parity, static_cast<int>(number(found, "periods")), found.at("phase-file"));
+        } else if (command == "case") {
+            if (!found.count("name")) throw std::runtime_error("--name is required");
+            return bench_case(parameters, found.at("name")) ? 0 : 3;
+        } else {
+            return usage();
+        }
+    } catch (const std::exception& problem) {
+        std::fprintf(stderr, "sscg_model: %s\n", problem.what());
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+constexpr int BAND_COUNT = 32;
+constexpr int TRIM_COUNT = 32;
+
+struct Parameters {
+    std::string corner;
+    double vdd_v = 0, temp_c = 0;
+
+    std::vector<double> vco_vctrl_v;
+    std::array<std::vector<double>, BAND_COUNT> vco_band_hz;
+    double ring_gain = 0;
+
+    double preset_level_v = 0, preset_settle_s = 0;
+    double filter_c1_f = 0, filter_c2_f = 0;
+    double filter_zero_wide_ohm = 0, filter_zero_spread_ohm = 0;
+
+    double pump_wide_up_a = 0, pump_wide_down_a = 0, pump_trim_step_a = 0;
+    double pump_spread_up_a = 0, pump_spread_down_a = 0;
+    std::array<double, TRIM_COUNT> pump_net_charge_c{};
+
+    double pfd_reset_width_s = 0, in_window_threshold_s = 0;
+    double halver_delay_s = 0, divider_latency_s = 0;
+    double vctrl_leakage_a = 0, vctrl_leakage_hot_a = 0;
+    double bias_wake_s = 0;
+
+    double triangle_fraction_per_code = 0, triangle_threshold_fraction = 0;
+    double triangle_comparator_offset_fraction = 0, triangle_balance_step = 0;
+
+    // Frequency of one band at one control voltage, linear between table points and beyond its ends
+    double frequency(int band, double vctrl) const;
+    double frequency_slope(int band, double vctrl) const;
+    // Control voltage at which a band runs at a frequency, or NaN when the table's ends do not bracket it
+    double vctrl_for(int band, double frequency) const;
+    double pump_wide_down(int trim) const;
+};
+
+// Reads and checks a parameter file; throws std::runtime_error naming the file and line on any fault
+Parameters read_parameters(const std::string& path);

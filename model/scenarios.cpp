@@ -1,0 +1,262 @@
+#include "scenarios.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+#include <vector>
+
+#include "loop.h"
+
+namespace {
+
+constexpr double RESET_CYCLES = 8;
+constexpr long COLD_LIMIT_CYCLES = 10000;          // 200 us
+constexpr long SPREAD_LIMIT_CYCLES = 100000;       // 2 ms
+constexpr int MODULATION_CYCLES = 2 * 768;
+constexpr double TONE_AMPLITUDE = 1e-9;
+
+double cycles(long count) { return count * REFERENCE_PERIOD; }
+
+LogicOutputs held_levels(int band, int trim, int ratio, bool wide) {
+    LogicOutputs levels;
+    levels.halver_reset = false;
+    levels.pfd_reset = false;
+    levels.gear = wide;
+    levels.trim = trim;
+    levels.pump_enable = true;
+    levels.enable = true;
+    levels.run = true;
+    levels.band = band;
+    levels.ratio = ratio;
+    levels.divider_run = true;
+    return levels;
+}
+
+// Reset held for a few cycles, then released just after a rising clk edge, and the ratio written
+double release(Loop& loop, int ratio) {
+    loop.set_reset_n(false);
+    loop.run_until(cycles(RESET_CYCLES) + REFERENCE_PERIOD / 2);
+    loop.set_reset_n(true);
+    const double released = loop.time();
+    loop.apb(true, RATIO_ADDRESS, ratio);
+    return released;
+}
+
+double worst_error(const Loop& loop, double start, int& missing) {
+    double worst = 0;
+    missing = 0;
+    for (const auto& [edge, error] : loop.detector_errors(start)) {
+        if (std::isnan(error))
+            ++missing;
+        else
+            worst = std::max(worst, std::fabs(error));
+    }
+    return worst;
+}
+
+void report_state(const Loop& loop) {
+    std::printf("band = %d\ntrim = %d\nvctrl_v = %.5f\nevents = %llu\ntable_excursions = %d\n", loop.pins().band,
+                loop.pins().trim, loop.vctrl(), static_cast<unsigned long long>(loop.events),
+                loop.table_excursions);
+}
+
+// Least-squares fit of a sine and cosine at one frequency, with an offset and a drift, to samples at times
+std::pair<double, double> tone_fit(const std::vector<double>& times, const std::vector<double>& values, double hz) {
+    double normal[4][5] = {};
+    for (size_t k = 0; k < times.size(); ++k) {
+        const double t = times[k] - times.front();
+        const double basis[4] = {std::sin(2 * M_PI * hz * times[k]), std::cos(2 * M_PI * hz * times[k]), 1.0,
+                                 t * 1e3};
+        for (int row = 0; row < 4; ++row) {
+            for (int column = 0; column < 4; ++column) normal[row][column] += basis[row] * basis[column];
+            normal[row][4] += basis[row] * values[k];
+        }
+    }
+    for (int pivot = 0; pivot < 4; ++pivot)
+        for (int row = 0; row < 4; ++row) {
+            if (row == pivot) continue;
+            const double factor = normal[row][pivot] / normal[pivot][pivot];
+            for (int column = 0; column < 5; ++column) normal[row][column] -= factor * normal[pivot][column];
+        }
+    return {normal[0][4] / normal[0][0], normal[1][4] / normal[1][1]};
+}
+
+double tone_gain(const Parameters& p, int ratio, int band, double vctrl, double hz) {
+    FixedLogic logic(held_levels(band, 16, ratio, false));
+    Reference reference;
+    reference.tone_hz = hz;
+    reference.tone_amplitude_s = TONE_AMPLITUDE;
+    Loop loop(p, logic, 0, reference);
+    loop.start_locked(vctrl, 0);
+    const double period = 1 / hz;
+    const double settle = std::max(2 * period, 300e-6);
+    const double stop = settle + 2 * period;
+    loop.run_until(stop);
+
+    std::vector<double> in_times, in_values, out_times, out_values;
+    const double first = loop.half_rises.front();
+    for (double edge : loop.half_rises)
+        if (edge > settle) {
+            in_times.push_back(edge);
+            in_values.push_back(edge - first - DETECTOR_PERIOD * std::round((edge - first) / DETECTOR_PERIOD));
+        }
+    for (double edge : loop.feedback_rises)
+        if (edge > settle) {
+            out_times.push_back(edge);
+            out_values.push_back(edge - first - DETECTOR_PERIOD * std::round((edge - first) / DETECTOR_PERIOD));
+        }
+    if (out_times.size() < 100) throw std::runtime_error("tone run left too few feedback edges");
+    const auto input = tone_fit(in_times, in_values, hz);
+    const auto output = tone_fit(out_times, out_values, hz);
+    return std::hypot(output.first, output.second) / std::hypot(input.first, input.second);
+}
+
+}  // namespace
+
+// STEP RESPONSE IN THE WIDE GEAR
+
+void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int count, int ratio) {
+    FixedLogic logic(held_levels(band, trim, ratio, true));
+    Loop loop(p, logic, 0);
+    loop.start_locked(vctrl, step);
+    loop.run_while_not([&] { return loop.half_rises.size() > static_cast<size_t>(count); },
+                       cycles(2L * count + 10));
+    const auto errors = loop.detector_errors();
+    if (errors.size() < static_cast<size_t>(count)) throw std::runtime_error("step run ended early");
+    for (int k = 0; k < count; ++k) {
+        if (std::isnan(errors[k].second)) throw std::runtime_error("a detector cycle has no feedback edge");
+        std::printf("error %d %.6e %.6e\n", k, errors[k].first, errors[k].second);
+    }
+    std::printf("vctrl_v = %.6f\n", loop.vctrl());
+}
+
+// COLD START
+
+void cold_start(const Parameters& p, int ratio, int parity) {
+    auto logic = make_logic();
+    Loop loop(p, *logic, parity);
+    const double released = release(loop, ratio);
+    const bool locked = loop.run_while_not([&] { return loop.pins().locked; }, cycles(COLD_LIMIT_CYCLES));
+    if (!locked) {
+        report_state(loop);
+        throw std::runtime_error("no lock within the cycle limit");
+    }
+    std::printf("cold_lock_us = %.4f\n", (loop.locked_time - released) * 1e6);
+    report_state(loop);
+}
+
+// RELOCK AFTER STANDBY
+
+void relock(const Parameters& p, int ratio, int parity, long standby_cycles) {
+    auto logic = make_logic();
+    Loop loop(p, *logic, parity);
+    loop.leakage = p.vctrl_leakage_hot_a;
+    release(loop, ratio);
+    if (!loop.run_while_not([&] { return loop.pins().spreading; }, cycles(SPREAD_LIMIT_CYCLES)))
+        throw std::runtime_error("not spreading within the cycle limit");
+    loop.run_until(loop.time() + cycles(MODULATION_CYCLES));
+
+    loop.set_standby(true);
+    const double entered = loop.time();
+    const double vctrl_before = loop.vctrl();
+    loop.run_until(entered + cycles(standby_cycles));
+    const double droop = loop.vctrl() - vctrl_before;
+    loop.set_standby(false);
+    const double woken = loop.time();
+    loop.locked_time = -1;
+    if (!loop.run_while_not([&] { return loop.locked_time > woken; }, woken + cycles(COLD_LIMIT_CYCLES)))
+        throw std::runtime_error("no relock within the cycle limit");
+    std::printf("relock_us = %.4f\n", (loop.locked_time - woken) * 1e6);
+    std::printf("standby_droop_mv = %.4f\n", droop * 1e3);
+    report_state(loop);
+}
+
+// SPREADING GEAR BANDWIDTH
+
+void spread_bandwidth(const Parameters& p, int ratio, int band) {
+    const double vctrl = p.vctrl_for(band, ratio * 0.5 / REFERENCE_PERIOD);
+    if (std::isnan(vctrl)) throw std::runtime_error("band " + std::to_string(band) + " cannot reach the target");
+    const double corner = 1 / std::sqrt(2.0);
+    double hz = 3e3;
+    double gain = tone_gain(p, ratio, band, vctrl, hz);
+    double below = 0, above = 0;
+    double peak = gain;
+    for (int k = 0; k < 16 && !(below > 0 && above > 0); ++k) {
+        if (gain >= corner) {
+            above = hz;
+            if (below > 0) break;
+            hz *= 1.3;
+        } else {
+            below = hz;
+            if (above > 0) break;
+            hz /= 1.3;
+        }
+        gain = tone_gain(p, ratio, band, vctrl, hz);
+        peak = std::max(peak, gain);
+        std::printf("tone %.1f Hz gain %.4f\n", hz, gain);
+    }
+    if (!(below > 0 && above > 0)) throw std::runtime_error("the -3 dB point was not bracketed");
+    for (int k = 0; k < 5; ++k) {
+        const double middle = std::sqrt(below * above);
+        gain = tone_gain(p, ratio, band, vctrl, middle);
+        peak = std::max(peak, gain);
+        (gain >= corner ? above : below) = middle;
+    }
+    std::printf("vctrl_v = %.5f\n", vctrl);
+    std::printf("bandwidth_khz = %.4f\n", std::sqrt(below * above) / 1e3);
+    std::printf("peaking_db = %.3f\n", 20 * std::log10(peak));
+}
+
+// SPREADING, SOFT START INCLUDED
+
+void spreading(const Parameters& p, int ratio, int parity, int periods, const std::string& phase_file) {
+    auto logic = make_logic();
+    Loop loop(p, *logic, parity);
+    release(loop, ratio);
+    if (!loop.run_while_not([&] { return loop.pins().locked; }, cycles(COLD_LIMIT_CYCLES)))
+        throw std::runtime_error("no lock within the cycle limit");
+    loop.record_phase = true;
+    const size_t lock_sample = 0;
+    double shift_time = -1;
+    if (!loop.run_while_not([&] {
+            if (shift_time < 0 && !loop.pins().gear) shift_time = loop.time();
+            return loop.pins().spreading;
+        }, loop.time() + cycles(SPREAD_LIMIT_CYCLES)))
+        throw std::runtime_error("not spreading within the cycle limit");
+    const double spreading_time = loop.time();
+    const size_t spread_start = loop.phase_samples.size();
+    loop.run_while_not([&] { return loop.phase_samples.size() >= spread_start + periods * MODULATION_CYCLES + 1; },
+                       loop.time() + cycles((periods + 1L) * MODULATION_CYCLES));
+    if (!loop.pins().spreading) throw std::runtime_error("spreading dropped during the recorded periods");
+
+    int missing = 0;
+    const double wander = worst_error(loop, shift_time, missing);
+    std::printf("gear_shift_us = %.3f\nspreading_us = %.3f\n", shift_time * 1e6, spreading_time * 1e6);
+    std::printf("missing_feedback_edges = %d\n", missing);
+    std::printf("spread_wander_cycles = %.5f\n", wander / DETECTOR_PERIOD);
+    std::printf("depth = %d\n", loop.pins().depth);
+
+    // Unspread: whole modulation periods locked in the wide gear before the shift
+    size_t unspread_end = lock_sample;
+    while (unspread_end < loop.phase_times.size() && loop.phase_times[unspread_end] < shift_time) ++unspread_end;
+    const size_t unspread_periods = std::min<size_t>(periods, (unspread_end - lock_sample) / MODULATION_CYCLES);
+    if (unspread_periods < 1) throw std::runtime_error("less than one modulation period locked before the shift");
+    std::ofstream out(phase_file);
+    out.precision(12);
+    auto write = [&](const char* label, size_t first, size_t count) {
+        for (size_t k = first; k < first + count; ++k) {
+            const double carrier = 0.5 * ratio * static_cast<double>(k - first);
+            out << label << ' ' << loop.phase_samples[k] - loop.phase_samples[first] - carrier << '\n';
+        }
+    };
+    write("unspread", unspread_end - unspread_periods * MODULATION_CYCLES, unspread_periods * MODULATION_CYCLES);
+    write("spread", spread_start, static_cast<size_t>(periods) * MODULATION_CYCLES);
+    if (!out) throw std::runtime_error("cannot write " + phase_file);
+    report_state(loop);
+}
+
+bool bench_case(const Parameters&, const std::string& name) {
+    throw std::runtime_error("unknown case " + name);
+}

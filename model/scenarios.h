@@ -1,0 +1,19 @@
+#pragma once
+
+#include <memory>
+#include <string>
+
+#include "logic.h"
+#include "parameters.h"
+
+// Provided by the logic that the model is built with
+std::unique_ptr<Logic> make_logic();
+const char* logic_name();
+extern const int RATIO_ADDRESS;
+
+void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int cycles, int ratio);
+void cold_start(const Parameters& p, int ratio, int parity);
+void relock(const Parameters& p, int ratio, int parity, long standby_cycles);
+void spread_bandwidth(const Parameters& p, int ratio, int band);
+void spreading(const Parameters& p, int ratio, int parity, int periods, const std::string& phase_file);
+bool bench_case(const Parameters& p, const std::string& name);
