@@ -2,20 +2,27 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 BUILD ?= build
 VERILATOR ?= verilator
-LOGIC_DIR ?= ../logic
+LOGIC ?= $(wildcard ../logic/*.sv)
 
-COMMON := parameters.cpp loop.cpp scenarios.cpp main.cpp
+MODEL := parameters.cpp loop.cpp scenarios.cpp main.cpp
 HEADERS := $(wildcard *.h)
 
-.PHONY: all standin verilated clean
+.PHONY: all standin clean
 
-all: verilated
+all: $(BUILD)/sscg_model
 
+# Model around the Verilated sscg_logic
+$(BUILD)/sscg_model: $(MODEL) verilated_logic.cpp $(HEADERS) $(LOGIC)
+	$(VERILATOR) --cc --exe --build -j 1 -O3 --top-module sscg_logic -Mdir $(BUILD)/verilated \
+		-CFLAGS "-O2 -std=c++17 -I$(CURDIR)" -o sscg_model $(LOGIC) $(addprefix $(CURDIR)/,$(MODEL) verilated_logic.cpp)
+	cp $(BUILD)/verilated/sscg_model $@
+
+# Model around the C++ stand-in sequencer, for development of the model alone
 standin: $(BUILD)/sscg_model_standin
 
-$(BUILD)/sscg_model_standin: $(COMMON) standin_logic.cpp standin_factory.cpp $(HEADERS)
+$(BUILD)/sscg_model_standin: $(MODEL) standin_logic.cpp standin_factory.cpp $(HEADERS)
 	mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -o $@ $(COMMON) standin_logic.cpp standin_factory.cpp
+	$(CXX) $(CXXFLAGS) -o $@ $(MODEL) standin_logic.cpp standin_factory.cpp
 
 clean:
 	rm -rf $(BUILD)

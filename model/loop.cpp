@@ -235,6 +235,17 @@ void Loop::apply(const LogicOutputs& next) {
         const double level = triangle_value_;
         inputs_.beyond = pins_.ramp_up ? level - threshold > offset : -threshold - level > offset;
     }
+    if (trace) {
+        std::fprintf(trace,
+                     "%.9e locked %d spreading %d halver_reset %d pfd_reset %d gear %d trim %d calibrate %d "
+                     "pump_strobe %d pump_enable %d preset %d enable %d spread_on %d band %d run %d ratio %d "
+                     "divider_run %d ramp_up %d triangle_run %d centre %d depth %d balance %d triangle_strobe %d "
+                     "vctrl %.5f\n",
+                     time_, pins_.locked, pins_.spreading, pins_.halver_reset, pins_.pfd_reset, pins_.gear,
+                     pins_.trim, pins_.calibrate, pins_.pump_strobe, pins_.pump_enable, pins_.preset, pins_.enable,
+                     pins_.spread_on, pins_.band, pins_.run, pins_.ratio, pins_.divider_run, pins_.ramp_up,
+                     pins_.triangle_run, pins_.centre, pins_.depth, pins_.balance, pins_.triangle_strobe, v2_);
+    }
     if (pins_.locked && !before.locked) locked_time = time_;
     if (!pins_.locked && before.locked) unlocked_time = time_;
     if (pins_.spreading && !before.spreading) spreading_time = time_;

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <cstdio>
 #include <deque>
 #include <queue>
 #include <vector>
@@ -64,6 +65,7 @@ public:
     std::vector<double> half_rises, feedback_rises, phase_samples, phase_times;
     double locked_time = -1, unlocked_time = -1, spreading_time = -1;
     uint64_t events = 0;
+    std::FILE* trace = nullptr;     // pin changes, one line each
     int table_excursions = 0;
 
     // Signed time from each ref_half rise to the nearest feedback rise within half a detector cycle,

@@ -43,8 +43,9 @@ int usage() {
                  "  cold       --ratio N --parity P\n"
                  "  relock     --ratio N --parity P [--standby-cycles C]\n"
                  "  bandwidth  --ratio N --band B\n"
-                 "  spread     --ratio N --parity P --periods K --phase-file F\n"
-                 "  case       --name NAME\n");
+                 "  spread     --ratio N --parity P --periods K --phase-file F [--settle-periods S]\n"
+                 "  case       --name NAME\n"
+                 "every command takes --trace FILE for a list of the logic's pin changes\n");
     return 2;
 }
 
@@ -60,6 +61,10 @@ int main(int argc, char** argv) {
         const int ratio = static_cast<int>(number(found, "ratio", 32));
         const int parity = static_cast<int>(number(found, "parity", 0));
         std::printf("logic = %s\n", logic_name());
+        if (found.count("trace")) {
+            pin_trace = std::fopen(found.at("trace").c_str(), "w");
+            if (!pin_trace) throw std::runtime_error("cannot write " + found.at("trace"));
+        }
 
         if (command == "step") {
             step_response(parameters, static_cast<int>(number(found, "band")), number(found, "vctrl"),
@@ -73,7 +78,8 @@ int main(int argc, char** argv) {
             spread_bandwidth(parameters, ratio, static_cast<int>(number(found, "band")));
         } else if (command == "spread") {
             if (!found.count("phase-file")) throw std::runtime_error("--phase-file is required");
-            spreading(parameters, ratio, parity, static_cast<int>(number(found, "periods")), found.at("phase-file"));
+            spreading(parameters, ratio, parity, static_cast<int>(number(found, "periods")),
+                      static_cast<int>(number(found, "settle-periods", 12)), found.at("phase-file"));
         } else if (command == "case") {
             if (!found.count("name")) throw std::runtime_error("--name is required");
             return bench_case(parameters, found.at("name")) ? 0 : 3;

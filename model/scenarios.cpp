@@ -9,6 +9,8 @@
 
 #include "loop.h"
 
+std::FILE* pin_trace = nullptr;
+
 namespace {
 
 constexpr double RESET_CYCLES = 8;
@@ -137,6 +139,7 @@ void step_response(const Parameters& p, int band, double vctrl, int trim, double
 void cold_start(const Parameters& p, int ratio, int parity) {
     auto logic = make_logic();
     Loop loop(p, *logic, parity);
+    loop.trace = pin_trace;
     const double released = release(loop, ratio);
     const bool locked = loop.run_while_not([&] { return loop.pins().locked; }, cycles(COLD_LIMIT_CYCLES));
     if (!locked) {
@@ -152,6 +155,7 @@ void cold_start(const Parameters& p, int ratio, int parity) {
 void relock(const Parameters& p, int ratio, int parity, long standby_cycles) {
     auto logic = make_logic();
     Loop loop(p, *logic, parity);
+    loop.trace = pin_trace;
     loop.leakage = p.vctrl_leakage_hot_a;
     release(loop, ratio);
     if (!loop.run_while_not([&] { return loop.pins().spreading; }, cycles(SPREAD_LIMIT_CYCLES)))
@@ -211,9 +215,11 @@ void spread_bandwidth(const Parameters& p, int ratio, int band) {
 
 // SPREADING, SOFT START INCLUDED
 
-void spreading(const Parameters& p, int ratio, int parity, int periods, const std::string& phase_file) {
+void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
+               const std::string& phase_file) {
     auto logic = make_logic();
     Loop loop(p, *logic, parity);
+    loop.trace = pin_trace;
     release(loop, ratio);
     if (!loop.run_while_not([&] { return loop.pins().locked; }, cycles(COLD_LIMIT_CYCLES)))
         throw std::runtime_error("no lock within the cycle limit");
@@ -226,6 +232,9 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, const st
         }, loop.time() + cycles(SPREAD_LIMIT_CYCLES)))
         throw std::runtime_error("not spreading within the cycle limit");
     const double spreading_time = loop.time();
+    const int ramp_depth = loop.pins().depth;
+    loop.run_until(loop.time() + cycles(static_cast<long>(settle_periods) * MODULATION_CYCLES));
+    const int settled_depth = loop.pins().depth;
     const size_t spread_start = loop.phase_samples.size();
     loop.run_while_not([&] { return loop.phase_samples.size() >= spread_start + periods * MODULATION_CYCLES + 1; },
                        loop.time() + cycles((periods + 1L) * MODULATION_CYCLES));
@@ -236,7 +245,8 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, const st
     std::printf("gear_shift_us = %.3f\nspreading_us = %.3f\n", shift_time * 1e6, spreading_time * 1e6);
     std::printf("missing_feedback_edges = %d\n", missing);
     std::printf("spread_wander_cycles = %.5f\n", wander / DETECTOR_PERIOD);
-    std::printf("depth = %d\n", loop.pins().depth);
+    std::printf("depth_at_spreading = %d\ndepth_at_record = %d\ndepth_at_end = %d\n", ramp_depth, settled_depth,
+                loop.pins().depth);
 
     // Unspread: whole modulation periods locked in the wide gear before the shift
     size_t unspread_end = lock_sample;

@@ -6,6 +6,10 @@
 #include "logic.h"
 #include "parameters.h"
 
+#include <cstdio>
+
+extern std::FILE* pin_trace;
+
 // Provided by the logic that the model is built with
 std::unique_ptr<Logic> make_logic();
 const char* logic_name();
@@ -15,5 +19,6 @@ void step_response(const Parameters& p, int band, double vctrl, int trim, double
 void cold_start(const Parameters& p, int ratio, int parity);
 void relock(const Parameters& p, int ratio, int parity, long standby_cycles);
 void spread_bandwidth(const Parameters& p, int ratio, int band);
-void spreading(const Parameters& p, int ratio, int parity, int periods, const std::string& phase_file);
+void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
+               const std::string& phase_file);
 bool bench_case(const Parameters& p, const std::string& name);

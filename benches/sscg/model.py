@@ -1,0 +1,201 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import spectrum
+from .measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL_SOURCE = ROOT / "model"
+RATIOS = (16, 24, 32)
+PARITIES = (0, 1)
+WANDER_RATIOS = (16, 32)
+PEAK_RATIO = 16
+SPREAD_PERIODS = 8
+STANDBY_CYCLES = 50000        # 1 ms of reference cycles
+RUN_MINUTES = 5
+
+
+# BUILD AND RUN
+
+def build(folder):
+    """Build the model around the Verilated logic in its own folder and return the binary."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["make", "-C", str(MODEL_SOURCE), f"BUILD={folder}"], capture_output=True, text=True)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    binary = folder / "sscg_model"
+    if result.returncode != 0 or not binary.is_file():
+        raise MeasurementError(f"the model did not build; see {folder / 'build.log'}")
+    return binary
+
+
+def run(binary, command, parameters, **options):
+    """Run one model command and return its 'name = value' figures and its other output lines."""
+    arguments = [str(binary), command, "--parameters", str(parameters)]
+    for name, value in options.items():
+        arguments += ["--" + name.replace("_", "-"), str(value)]
+    try:
+        result = subprocess.run(arguments, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"model {command} ran over {RUN_MINUTES} minutes") from None
+    if result.returncode != 0:
+        raise MeasurementError(f"model {command} {options} failed: {result.stderr.strip()}")
+    return parse(result.stdout)
+
+
+def parse(text):
+    figures, other = {}, []
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator and name.strip().isidentifier():
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                figures[name.strip()] = value.strip()
+        else:
+            other.append(line)
+    return figures, other
+
+
+def figure(figures, name):
+    value = figures.get(name)
+    if not isinstance(value, float) or not np.isfinite(value):
+        raise MeasurementError(f"the model printed no number for {name}")
+    return value
+
+
+def worst(results, name):
+    """The largest value of a figure over labelled results, and its label."""
+    if not results:
+        raise MeasurementError(f"no results for {name}")
+    label = max(results, key=lambda key: figure(results[key], name))
+    return figure(results[label], name), label
+
+
+# STEP RESPONSE FOR THE LOOP BENCH
+
+def model_step_response(parameters, band, vctrl, trim, step_s, cycles, ratio=32, binary=None):
+    """Phase error of each detector cycle (s, positive when feedback lags) after a wide-gear step of step_s,
+    from both filter capacitors at vctrl with the ring in band at trim."""
+    if binary is None:
+        binary = build(Path(parameters).resolve().parent / "model_build")
+    _, lines = run(binary, "step", parameters, band=band, vctrl=f"{vctrl:.6f}", trim=trim, step=f"{step_s:.6e}",
+                   cycles=cycles, ratio=ratio)
+    errors = [float(line.split()[3]) for line in lines if line.startswith("error ")]
+    if len(errors) != cycles:
+        raise MeasurementError(f"the model gave {len(errors)} detector errors, {cycles} expected")
+    return np.array(errors)
+
+
+# FIGURES
+
+def read_phases(path):
+    unspread, spread = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 or words[0] not in ("unspread", "spread"):
+            raise MeasurementError(f"{path}: line {number} is not a labelled phase")
+        (unspread if words[0] == "unspread" else spread).append(float(words[1]))
+    return np.array(unspread), np.array(spread)
+
+
+def peak_reduction(path):
+    unspread, spread = read_phases(path)
+    plain, spread_signal = spectrum.baseband(unspread), spectrum.baseband(spread)
+    band = spectrum.reduction_db(spectrum.band_peak(plain), spectrum.band_peak(spread_signal))
+    gaussian = spectrum.reduction_db(spectrum.gaussian_peak(plain), spectrum.gaussian_peak(spread_signal))
+    return band, gaussian
+
+
+def main():
+    arguments = argparse.ArgumentParser(description="model bench")
+    arguments.add_argument("--parameters", help="a parameter file in place of the characterisation, for development")
+    arguments.add_argument("--folder", default="build/model_bench", help="run folder with --parameters")
+    options = arguments.parse_args()
+    start = time.monotonic()
+
+    if options.parameters:
+        folder = Path(options.folder)
+        parameters = Path(options.parameters)
+        print(f"model bench on {parameters}, not on a characterisation")
+    else:
+        from . import spice
+        corner = spice.Corner.from_environment()
+        folder = corner.folder
+        try:
+            from .characterise import characterise
+        except ImportError as problem:
+            raise MeasurementError(f"the characterisation is not available: {problem}") from None
+        parameters = Path(characterise(corner))
+        print(f"model bench at corner {corner.name}: parameters {parameters}")
+    if not parameters.is_file():
+        raise MeasurementError(f"parameter file {parameters} is missing")
+    binary = build(folder / "model_build")
+
+    # Cold start and relock, both halver parities
+    cold, relocks, bands = {}, {}, {}
+    for ratio in RATIOS:
+        for parity in PARITIES:
+            label = f"n{ratio}_parity{parity}"
+            cold[label], _ = run(binary, "cold", parameters, ratio=ratio, parity=parity)
+            relocks[label], _ = run(binary, "relock", parameters, ratio=ratio, parity=parity,
+                                    standby_cycles=STANDBY_CYCLES)
+            bands.setdefault(ratio, set()).add(int(figure(cold[label], "band")))
+            print(f"cold_lock_{label}_us = {figure(cold[label], 'cold_lock_us'):.3f}")
+            print(f"band_{label} = {int(figure(cold[label], 'band'))}")
+            print(f"trim_{label} = {int(figure(cold[label], 'trim'))}")
+            print(f"relock_{label}_us = {figure(relocks[label], 'relock_us'):.3f}")
+            print(f"standby_droop_{label}_mv = {figure(relocks[label], 'standby_droop_mv'):.3f}")
+
+    # Spreading-gear bandwidth in the bands the search picked
+    bandwidths = {}
+    for ratio, picked in bands.items():
+        for band in sorted(picked):
+            label = f"n{ratio}_band{band}"
+            bandwidths[label], _ = run(binary, "bandwidth", parameters, ratio=ratio, band=band)
+            print(f"spread_bandwidth_{label}_khz = {figure(bandwidths[label], 'bandwidth_khz'):.3f}")
+            print(f"spread_peaking_{label}_db = {figure(bandwidths[label], 'peaking_db'):.3f}")
+
+    # Spreading with its soft start, and the spectrum at 400 MHz
+    wander = {}
+    for ratio in WANDER_RATIOS:
+        label = f"n{ratio}"
+        phase_file = folder / f"phase_{ratio}.txt"
+        wander[label], _ = run(binary, "spread", parameters, ratio=ratio, parity=0, periods=SPREAD_PERIODS,
+                               phase_file=phase_file)
+        print(f"spread_wander_{label}_cycles = {figure(wander[label], 'spread_wander_cycles'):.4f}")
+        print(f"depth_{label} = {int(figure(wander[label], 'depth_at_end'))}")
+        if figure(wander[label], "missing_feedback_edges") > 0:
+            raise MeasurementError(f"feedback edges went missing while spreading at N = {ratio}")
+        if ratio == PEAK_RATIO:
+            band_reduction, gaussian_reduction = peak_reduction(phase_file)
+
+    for name, results, key, unit in (("cold_lock", cold, "cold_lock_us", "us"),
+                                     ("relock", relocks, "relock_us", "us"),
+                                     ("spread_bandwidth", bandwidths, "bandwidth_khz", "khz"),
+                                     ("spread_wander", wander, "spread_wander_cycles", "cycles")):
+        value, label = worst(results, key)
+        print(f"{name}_worst_case = {label}")
+        print(f"{name}_{unit} = {value:.4f}")
+    print(f"peak_reduction_db = {band_reduction:.3f}")
+    print(f"peak_reduction_gaussian_db = {gaussian_reduction:.3f}")
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"model bench done in {time.monotonic() - start:.0f} s wall")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
