@@ -51,6 +51,7 @@ public:
 
     // Direct start in lock, logic outputs held fixed (steps and tones)
     void start_locked(double vctrl, double first_error);
+    void set_filter(double c1_voltage, double vctrl) { v1_ = c1_voltage; v2_ = vctrl; }
 
     // STATE AND RECORDS
     double time() const { return time_; }

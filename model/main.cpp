@@ -40,6 +40,7 @@ int usage() {
     std::fprintf(stderr,
                  "usage: sscg_model COMMAND --parameters FILE [options]\n"
                  "  step       --band B --vctrl V --trim T --step S --cycles C [--ratio N]\n"
+                 "  filter     --current I --gear G --start V --stop T [--samples K]\n"
                  "  cold       --ratio N --parity P\n"
                  "  relock     --ratio N --parity P [--standby-cycles C]\n"
                  "  bandwidth  --ratio N --band B\n"
@@ -70,6 +71,9 @@ int main(int argc, char** argv) {
             step_response(parameters, static_cast<int>(number(found, "band")), number(found, "vctrl"),
                           static_cast<int>(number(found, "trim")), number(found, "step"),
                           static_cast<int>(number(found, "cycles")), ratio);
+        } else if (command == "filter") {
+            filter_response(parameters, number(found, "current"), number(found, "gear") != 0, number(found, "start"),
+                            number(found, "stop"), static_cast<int>(number(found, "samples", 20)));
         } else if (command == "cold") {
             cold_start(parameters, ratio, parity);
         } else if (command == "relock") {

@@ -134,6 +134,22 @@ void step_response(const Parameters& p, int band, double vctrl, int trim, double
     std::printf("vctrl_v = %.6f\n", loop.vctrl());
 }
 
+// FILTER ALONE
+
+void filter_response(const Parameters& p, double current, bool wide, double start, double stop, int samples) {
+    LogicOutputs levels;
+    levels.gear = wide;
+    levels.halver_reset = true;
+    FixedLogic logic(levels);
+    Loop loop(p, logic, 0);
+    loop.leakage = current;
+    loop.set_filter(start, start);
+    for (int k = 1; k <= samples; ++k) {
+        loop.run_until(stop * k / samples);
+        std::printf("sample %.9e %.9e %.9e\n", loop.time(), loop.capacitor_c1(), loop.vctrl());
+    }
+}
+
 // COLD START
 
 void cold_start(const Parameters& p, int ratio, int parity) {

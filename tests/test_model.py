@@ -1,0 +1,162 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.sscg import model
+from benches.sscg.measure import MeasurementError
+
+CASE = Path(__file__).parent / "cases" / "model_tt.txt"
+
+
+@pytest.fixture(scope="session")
+def binary(tmp_path_factory):
+    """The model with the stand-in sequencer: the filter and step commands hold the logic's pins fixed."""
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(["make", "-C", str(model.MODEL_SOURCE), f"BUILD={folder}", "standin"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "sscg_model_standin"
+
+
+def values(path=CASE):
+    found = {}
+    for line in path.read_text().splitlines():
+        line = line.split("#")[0]
+        if "=" in line:
+            name, value = line.split("=", 1)
+            found[name.strip()] = value.split()
+    return found
+
+
+def rewritten(tmp_path, change):
+    lines = [change(line) for line in CASE.read_text().splitlines()]
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+    return path
+
+
+def model_run(binary, *arguments):
+    return subprocess.run([str(binary), *map(str, arguments)], capture_output=True, text=True)
+
+
+# FILTER
+
+@pytest.mark.parametrize("wide", [1, 0])
+def test_filter_step_against_its_closed_form(binary, wide):
+    # A constant current into C2 with the zero resistor and C1 behind it:
+    # vctrl = v0 + I t / (C1 + C2) + I R C1^2 / (C1 + C2)^2 (1 - exp(-t / tau)), tau = R C1 C2 / (C1 + C2)
+    found = values()
+    c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
+    r = float(found["filter_zero_wide_ohm" if wide else "filter_zero_spread_ohm"][0])
+    current, start = (10e-6, 0.5) if wide else (4e-9, 0.8)
+    tau = r * c1 * c2 / (c1 + c2)
+    stop = 5 * tau
+    result = model_run(binary, "filter", "--parameters", CASE, "--current", current, "--gear", wide,
+                       "--start", start, "--stop", stop, "--samples", 25)
+    assert result.returncode == 0, result.stderr
+    samples = np.array([[float(word) for word in line.split()[1:]] for line in result.stdout.splitlines()
+                        if line.startswith("sample")])
+    assert len(samples) == 25
+    time, vctrl = samples[:, 0], samples[:, 2]
+    expected = start + current * time / (c1 + c2) + current * r * c1 ** 2 / (c1 + c2) ** 2 * (1 - np.exp(-time / tau))
+    assert vctrl == pytest.approx(expected, rel=1e-7, abs=1e-9)
+    # Charge is conserved on the two capacitors
+    charge = c1 * (samples[:, 1] - start) + c2 * (vctrl - start)
+    assert charge == pytest.approx(current * time, rel=1e-7)
+
+
+# STEP RESPONSE
+
+def settled_vctrl(band=2, target=800e6):
+    found = values()
+    volts = [float(v) for v in found["vco_vctrl_v"]]
+    freqs = [float(f) for f in found[f"vco_band_{band}_hz"]]
+    return float(np.interp(target, freqs, volts))
+
+
+@pytest.mark.parametrize("step", [0.5e-9, -0.5e-9])
+def test_step_response_corrects_the_error(binary, step):
+    errors = model.model_step_response(CASE, 2, settled_vctrl(), 16, step, 120, ratio=32, binary=binary)
+    assert len(errors) == 120
+    assert errors[0] == pytest.approx(step, abs=2e-12)
+    # The error moves toward zero: a late feedback speeds the ring, an early one slows it
+    assert math.copysign(1, step) * errors[10] < 0.8 * abs(step)
+    assert np.max(np.abs(errors[-20:])) < 0.3 * abs(step)
+
+
+def test_steps_of_both_signs_mirror_each_other(binary):
+    late = model.model_step_response(CASE, 2, settled_vctrl(), 16, 0.4e-9, 60, binary=binary)
+    early = model.model_step_response(CASE, 2, settled_vctrl(), 16, -0.4e-9, 60, binary=binary)
+    # Only the small static error from the pump's net charge keeps the sum from zero
+    assert np.max(np.abs(late + early)) < 30e-12
+    assert late[5] > 0 > early[5]
+
+
+# PARAMETER FILE
+
+def test_missing_parameter_file_fails(binary, tmp_path):
+    result = model_run(binary, "filter", "--parameters", tmp_path / "absent.txt", "--current", 1e-6, "--gear", 1,
+                       "--start", 0.5, "--stop", 1e-6)
+    assert result.returncode != 0 and "cannot open" in result.stderr
+    with pytest.raises(MeasurementError):
+        model.model_step_response(tmp_path / "absent.txt", 2, 0.8, 16, 0.5e-9, 10, binary=binary)
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: "filter_c1_f = 195p" if line.startswith("filter_c1_f") else line,
+    lambda line: None if line.startswith("pump_trim_step_a") else line,
+    lambda line: line.rsplit(" ", 1)[0] if line.startswith("pump_net_charge_c") else line,
+    lambda line: line + " 1e9" if line.startswith("vco_band_7_hz") else line,
+    lambda line: "vco_vctrl_v = 0.3 0.85 0.5 1.2 1.5" if line.startswith("vco_vctrl_v") else line,
+    lambda line: line.replace("=", "") if line.startswith("ring_gain") else line,
+    lambda line: line + "\nring_gains = 0.9" if line.startswith("ring_gain") else line,
+    lambda line: line + "\nring_gain = 0.9" if line.startswith("ring_gain") else line,
+    lambda line: "filter_c2_f = nan" if line.startswith("filter_c2_f") else line,
+])
+def test_garbled_parameter_file_fails(binary, tmp_path, change):
+    path = rewritten(tmp_path, change)
+    result = model_run(binary, "filter", "--parameters", path, "--current", 1e-6, "--gear", 1, "--start", 0.5,
+                       "--stop", 1e-6)
+    assert result.returncode != 0
+    assert str(path) in result.stderr
+
+
+def test_unchanged_parameter_file_reads(binary, tmp_path):
+    path = rewritten(tmp_path, lambda line: line)
+    result = model_run(binary, "filter", "--parameters", path, "--current", 1e-6, "--gear", 1, "--start", 0.5,
+                       "--stop", 1e-6)
+    assert result.returncode == 0, result.stderr
+
+
+# WORST CASES AND OUTPUT
+
+def test_worst_is_the_largest_in_either_order():
+    first = {"a": {"cold_lock_us": 20.0}, "b": {"cold_lock_us": 31.5}}
+    second = {"b": {"cold_lock_us": 31.5}, "a": {"cold_lock_us": 20.0}}
+    assert model.worst(first, "cold_lock_us") == (31.5, "b")
+    assert model.worst(second, "cold_lock_us") == (31.5, "b")
+
+
+def test_worst_fails_on_a_missing_figure():
+    with pytest.raises(MeasurementError):
+        model.worst({"a": {"cold_lock_us": 20.0}, "b": {}}, "cold_lock_us")
+    with pytest.raises(MeasurementError):
+        model.worst({}, "cold_lock_us")
+
+
+def test_parse_keeps_numbers_and_lines():
+    figures, other = model.parse("logic = sscg_logic (Verilated)\ncold_lock_us = 18.5\nerror 0 1e-9 5e-10\n")
+    assert figures["cold_lock_us"] == 18.5
+    assert other == ["error 0 1e-9 5e-10"]
+    with pytest.raises(MeasurementError):
+        model.figure(figures, "logic")
+
+
+def test_garbled_phase_file_fails(tmp_path):
+    path = tmp_path / "phase.txt"
+    path.write_text("unspread 0.0\nspread 0.1\nspread\n")
+    with pytest.raises(MeasurementError):
+        model.read_phases(path)
