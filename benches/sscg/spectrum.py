@@ -50,7 +50,8 @@ def band_peak(signal, sample_rate=REFERENCE_RATE, period_samples=MODULATION_SAMP
 def gaussian_peak(signal, sample_rate=REFERENCE_RATE, period_samples=MODULATION_SAMPLES, band=BAND, steps=20,
                   reach=3.0):
     """Reading of a receiver with a Gaussian filter of the given -6 dB bandwidth and a peak detector,
-    tuned in steps of band/steps over the whole spectrum; a unit carrier reads 1.
+    tuned in steps of band/steps over the whole spectrum and then more finely around the largest; a unit carrier
+    reads 1.
 
     The filter's output is built from the bins within reach bandwidths of its centre (its response there
     is below 1e-10) and shifted down to zero frequency, which leaves the envelope that the detector reads.
@@ -63,17 +64,21 @@ def gaussian_peak(signal, sample_rate=REFERENCE_RATE, period_samples=MODULATION_
     occupied = frequencies[powers > 1e-9 * powers.max()]
     step = band / steps
     centres = step * np.arange(math.floor((occupied.min() - band) / step), math.ceil((occupied.max() + band) / step) + 1)
-    best = 0.0
-    for centre in centres:
+
+    def reading(centre):
         nearest = int(np.argmin(np.abs(frequencies - centre)))
         first, last = max(nearest - half_width, 0), min(nearest + half_width + 1, powers.size)
         offsets = np.arange(first, last) - nearest
         response = np.exp(-math.log(2) * (2 * (frequencies[first:last] - centre) / band) ** 2)
         shifted = np.zeros(points, dtype=complex)
         shifted[offsets % points] = spectrum[first:last] * response
-        output = np.fft.ifft(shifted) * points
-        best = max(best, float(np.max(np.abs(output) ** 2)))
-    return best
+        return float(np.max(np.abs(np.fft.ifft(shifted) * points) ** 2))
+
+    # Coarse tuning, then steps a tenth as long around the best centre
+    readings = [reading(centre) for centre in centres]
+    best = int(np.argmax(readings))
+    fine = centres[best] + step / 10 * np.arange(-10, 11)
+    return max(readings[best], max(reading(centre) for centre in fine))
 
 
 def reduction_db(unspread, spread):
