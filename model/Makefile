@@ -4,10 +4,10 @@ BUILD ?= build
 VERILATOR ?= verilator
 LOGIC ?= $(wildcard ../logic/*.sv)
 
-MODEL := parameters.cpp loop.cpp scenarios.cpp main.cpp
+MODEL := parameters.cpp loop.cpp scenarios.cpp cases.cpp main.cpp
 HEADERS := $(wildcard *.h)
 
-.PHONY: all standin clean
+.PHONY: all analog clean
 
 all: $(BUILD)/sscg_model
 
@@ -17,12 +17,12 @@ $(BUILD)/sscg_model: $(MODEL) verilated_logic.cpp $(HEADERS) $(LOGIC)
 		-CFLAGS "-O2 -std=c++17 -I$(CURDIR)" -o sscg_model $(LOGIC) $(addprefix $(CURDIR)/,$(MODEL) verilated_logic.cpp)
 	cp $(BUILD)/verilated/sscg_model $@
 
-# Model around the C++ stand-in sequencer, for development of the model alone
-standin: $(BUILD)/sscg_model_standin
+# Analog part alone, for its unit tests
+analog: $(BUILD)/sscg_model_analog
 
-$(BUILD)/sscg_model_standin: $(MODEL) standin_logic.cpp standin_factory.cpp $(HEADERS)
+$(BUILD)/sscg_model_analog: $(MODEL) analog_factory.cpp $(HEADERS)
 	mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -o $@ $(MODEL) standin_logic.cpp standin_factory.cpp
+	$(CXX) $(CXXFLAGS) -o $@ $(MODEL) analog_factory.cpp
 
 clean:
 	rm -rf $(BUILD)

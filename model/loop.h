@@ -52,6 +52,10 @@ public:
     // Direct start in lock, logic outputs held fixed (steps and tones)
     void start_locked(double vctrl, double first_error);
     void set_filter(double c1_voltage, double vctrl) { v1_ = c1_voltage; v2_ = vctrl; }
+    void set_reference_step(double time, double fraction) {
+        reference_.step_time = time;
+        reference_.step_fraction = fraction;
+    }
 
     // STATE AND RECORDS
     double time() const { return time_; }
@@ -65,6 +69,8 @@ public:
     bool record_phase = false;
     std::vector<double> half_rises, feedback_rises, phase_samples, phase_times;
     double locked_time = -1, unlocked_time = -1, spreading_time = -1;
+    int preset_rises = 0, calibrate_rises = 0, locked_rises = 0, locked_falls = 0, band_changes = 0;
+    double max_vctrl = 0, min_vctrl = 10;
     uint64_t events = 0;
     std::FILE* trace = nullptr;     // pin changes, one line each
     int table_excursions = 0;

@@ -45,7 +45,7 @@ int usage() {
                  "  relock     --ratio N --parity P [--standby-cycles C]\n"
                  "  bandwidth  --ratio N --band B\n"
                  "  spread     --ratio N --parity P --periods K --phase-file F [--settle-periods S]\n"
-                 "  case       --name NAME\n"
+                 "  case       --name NAME [--target-code C]\n"
                  "every command takes --trace FILE for a list of the logic's pin changes\n");
     return 2;
 }
@@ -86,7 +86,7 @@ int main(int argc, char** argv) {
                       static_cast<int>(number(found, "settle-periods", 12)), found.at("phase-file"));
         } else if (command == "case") {
             if (!found.count("name")) throw std::runtime_error("--name is required");
-            return bench_case(parameters, found.at("name")) ? 0 : 3;
+            return bench_case(parameters, found.at("name"), static_cast<int>(number(found, "target-code", 0))) ? 0 : 3;
         } else {
             return usage();
         }

@@ -283,6 +283,3 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
     report_state(loop);
 }
 
-bool bench_case(const Parameters&, const std::string& name) {
-    throw std::runtime_error("unknown case " + name);
-}

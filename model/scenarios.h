@@ -22,4 +22,4 @@ void relock(const Parameters& p, int ratio, int parity, long standby_cycles);
 void spread_bandwidth(const Parameters& p, int ratio, int band);
 void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
                const std::string& phase_file);
-bool bench_case(const Parameters& p, const std::string& name);
+bool bench_case(const Parameters& p, const std::string& name, int target);

@@ -13,12 +13,12 @@ CASE = Path(__file__).parent / "cases" / "model_tt.txt"
 
 @pytest.fixture(scope="session")
 def binary(tmp_path_factory):
-    """The model with the stand-in sequencer: the filter and step commands hold the logic's pins fixed."""
+    """The model's analog part alone: the filter and step commands hold the logic's pins fixed."""
     folder = tmp_path_factory.mktemp("model")
-    result = subprocess.run(["make", "-C", str(model.MODEL_SOURCE), f"BUILD={folder}", "standin"],
+    result = subprocess.run(["make", "-C", str(model.MODEL_SOURCE), f"BUILD={folder}", "analog"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    return folder / "sscg_model_standin"
+    return folder / "sscg_model_analog"
 
 
 def values(path=CASE):

@@ -1,0 +1,116 @@
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import model
+from .measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
+RUN_MINUTES = 5
+
+# Servo targets. The comparator is strobed 2 reference cycles before each reversal, when the triangle is
+# 4/768 of its half swing short of its peak, and its offset adds to the threshold; the threshold is set so that
+# the strobed peak of the target code sits half a code below it.
+STROBE_FRACTION = 1 - 4 / 768
+SERVO_CODES = {"servo_low": 12, "servo_middle": 32, "servo_high": 50}
+# Every band scaled down so that no band reaches 800 MHz
+SLOW_RING = 0.6
+
+CASES = ["cold_16", "cold_24", "cold_32", "standby_wake", "ratio_write", "standby_through_reset",
+         "standby_during_search", "refused_ratio", *SERVO_CODES, "reference_step", "no_band"]
+
+
+def rewrite(source, target, change):
+    """A copy of a parameter file with some of its lines changed; every changed name must be present."""
+    text = Path(source).read_text().splitlines()
+    seen = set()
+    lines = []
+    for line in text:
+        match = re.match(r"\s*([a-z0-9_]+)\s*=\s*(.*)$", line)
+        if match and match.group(1) in change:
+            seen.add(match.group(1))
+            line = f"{match.group(1)} = {change[match.group(1)](match.group(2))}"
+        lines.append(line)
+    missing = set(change) - seen
+    if missing:
+        raise MeasurementError(f"{source} lacks {', '.join(sorted(missing))}")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target)
+
+
+def case_parameters(case, folder):
+    """The parameter file and options of one case."""
+    if case in SERVO_CODES:
+        code = SERVO_CODES[case]
+        per_code = float(model_value(PARAMETERS, "triangle_fraction_per_code"))
+        offset = float(model_value(PARAMETERS, "triangle_comparator_offset_fraction"))
+        threshold = (code + 0.5) * per_code / 2 * STROBE_FRACTION - offset
+        path = rewrite(PARAMETERS, folder / f"{case}.txt",
+                       {"triangle_threshold_fraction": lambda value: f"{threshold:.6e}"})
+        return path, {"name": "servo", "target_code": code}
+    if case == "no_band":
+        scaled = {f"vco_band_{band}_hz": lambda value: " ".join(f"{float(f) * SLOW_RING:.6e}" for f in value.split())
+                  for band in range(32)}
+        return rewrite(PARAMETERS, folder / f"{case}.txt", scaled), {"name": case}
+    return PARAMETERS, {"name": case}
+
+
+def model_value(path, name):
+    for line in Path(path).read_text().splitlines():
+        match = re.match(rf"\s*{name}\s*=\s*(\S+)", line)
+        if match:
+            return match.group(1)
+    raise MeasurementError(f"{path} lacks {name}")
+
+
+def run_case(binary, case, folder):
+    """One case's verdict: it passes only when the model ran and printed a passing verdict."""
+    parameters, options = case_parameters(case, folder)
+    arguments = [str(binary), "case", "--parameters", str(parameters)]
+    for name, value in options.items():
+        arguments += ["--" + name.replace("_", "-"), str(value)]
+    try:
+        result = subprocess.run(arguments, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
+        output = result.stdout + result.stderr
+        verdicts = re.findall(r"^verdict = (pass|fail)$", result.stdout, re.MULTILINE)
+        passed = result.returncode == 0 and verdicts == ["pass"]
+    except subprocess.TimeoutExpired:
+        output, passed = f"ran over {RUN_MINUTES} minutes\n", False
+    (folder / f"{case}.log").write_text(output)
+    return passed, output
+
+
+def main():
+    start = time.monotonic()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = model.build(folder / "model_build")
+    print(f"logic bench: Verilated sscg_logic around the model with {PARAMETERS.relative_to(ROOT)}")
+
+    failed = 0
+    for case in CASES:
+        passed, output = run_case(binary, case, folder)
+        for line in output.splitlines():
+            if line.startswith("check ") and not passed:
+                print(f"  {case}: {line[6:]}")
+        print(f"case {case}: {'pass' if passed else 'FAIL'}")
+        failed += not passed
+    print(f"failed_cases = {failed}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"logic bench done in {time.monotonic() - start:.0f} s wall")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as problem:
+        print(f"logic bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
