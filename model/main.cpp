@@ -39,7 +39,8 @@ double number(const std::map<std::string, std::string>& found, const std::string
 int usage() {
     std::fprintf(stderr,
                  "usage: sscg_model COMMAND --parameters FILE [options]\n"
-                 "  step       --band B --vctrl V --trim T --step S --cycles C [--ratio N]\n"
+                 "  step       --band B --vctrl V --trim T --step S --cycles C [--ratio N] [--start given|settled]\n"
+                 "  frequency  --band B --vctrl V\n"
                  "  filter     --current I --gear G --start V --stop T [--samples K]\n"
                  "  cold       --ratio N --parity P\n"
                  "  relock     --ratio N --parity P [--standby-cycles C]\n"
@@ -68,9 +69,15 @@ int main(int argc, char** argv) {
         }
 
         if (command == "step") {
+            const std::string start = found.count("start") ? found.at("start") : "given";
+            if (start != "given" && start != "settled") throw std::runtime_error("--start is given or settled");
             step_response(parameters, static_cast<int>(number(found, "band")), number(found, "vctrl"),
                           static_cast<int>(number(found, "trim")), number(found, "step"),
-                          static_cast<int>(number(found, "cycles")), ratio);
+                          static_cast<int>(number(found, "cycles")), ratio, start == "settled");
+        } else if (command == "frequency") {
+            const int band = static_cast<int>(number(found, "band"));
+            if (band < 0 || band >= BAND_COUNT) throw std::runtime_error("--band must be 0 to 31");
+            std::printf("frequency_hz = %.9e\n", parameters.frequency(band, number(found, "vctrl")));
         } else if (command == "filter") {
             filter_response(parameters, number(found, "current"), number(found, "gear") != 0, number(found, "start"),
                             number(found, "stop"), static_cast<int>(number(found, "samples", 20)));

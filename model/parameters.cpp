@@ -51,20 +51,50 @@ std::vector<double> numbers(const std::string& path, const std::string& name, co
 
 double Parameters::frequency(int band, double vctrl) const {
     const auto& points = vco_band_hz.at(band);
+    const auto& slopes = vco_slopes.at(band);
     const auto& volts = vco_vctrl_v;
-    size_t segment = 0;
-    while (segment + 2 < volts.size() && vctrl > volts[segment + 1]) ++segment;
-    const double slope = (points[segment + 1] - points[segment]) / (volts[segment + 1] - volts[segment]);
-    return std::max(0.0, points[segment] + slope * (vctrl - volts[segment]));
+    const size_t last = volts.size() - 1;
+    if (vctrl <= volts.front()) return std::max(0.0, points.front() + slopes.front() * (vctrl - volts.front()));
+    if (vctrl >= volts.back()) return points.back() + slopes.back() * (vctrl - volts.back());
+    size_t k = 0;
+    while (k + 1 < last && vctrl > volts[k + 1]) ++k;
+    const double h = volts[k + 1] - volts[k];
+    const double s = (vctrl - volts[k]) / h;
+    const double h00 = (1 + 2 * s) * (1 - s) * (1 - s), h10 = s * (1 - s) * (1 - s);
+    const double h01 = s * s * (3 - 2 * s), h11 = s * s * (s - 1);
+    return h00 * points[k] + h10 * h * slopes[k] + h01 * points[k + 1] + h11 * h * slopes[k + 1];
 }
 
-double Parameters::frequency_slope(int band, double vctrl) const {
-    const auto& points = vco_band_hz.at(band);
-    const auto& volts = vco_vctrl_v;
-    size_t segment = 0;
-    while (segment + 2 < volts.size() && vctrl > volts[segment + 1]) ++segment;
-    return (points[segment + 1] - points[segment]) / (volts[segment + 1] - volts[segment]);
+namespace {
+
+// Fritsch-Carlson slopes, which keep the cubic monotone between monotone points
+std::vector<double> monotone_slopes(const std::vector<double>& x, const std::vector<double>& y) {
+    const size_t n = x.size();
+    std::vector<double> h(n - 1), delta(n - 1), d(n);
+    for (size_t k = 0; k + 1 < n; ++k) {
+        h[k] = x[k + 1] - x[k];
+        delta[k] = (y[k + 1] - y[k]) / h[k];
+    }
+    for (size_t k = 1; k + 1 < n; ++k) {
+        if (delta[k - 1] * delta[k] <= 0) {
+            d[k] = 0;
+        } else {
+            const double w1 = 2 * h[k] + h[k - 1], w2 = h[k] + 2 * h[k - 1];
+            d[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k]);
+        }
+    }
+    auto end = [](double h0, double h1, double d0, double d1) {
+        double slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+        if (slope * d0 <= 0) return 0.0;
+        if (d0 * d1 <= 0 && std::fabs(slope) > 3 * std::fabs(d0)) return 3 * d0;
+        return slope;
+    };
+    d[0] = end(h[0], h[1], delta[0], delta[1]);
+    d[n - 1] = end(h[n - 2], h[n - 3], delta[n - 2], delta[n - 3]);
+    return d;
 }
+
+}  // namespace
 
 double Parameters::vctrl_for(int band, double target) const {
     double low = vco_vctrl_v.front(), high = vco_vctrl_v.back();
@@ -135,8 +165,13 @@ Parameters read_parameters(const std::string& path) {
     for (int band = 0; band < BAND_COUNT; ++band) {
         const std::string name = "vco_band_" + std::to_string(band) + "_hz";
         p.vco_band_hz[band] = array(name, p.vco_vctrl_v.size());
-        for (double f : p.vco_band_hz[band])
-            if (!(f > 0)) fail(path, name + " holds a frequency that is not positive");
+        for (size_t k = 0; k < p.vco_band_hz[band].size(); ++k) {
+            if (!(p.vco_band_hz[band][k] > 0)) fail(path, name + " holds a frequency that is not positive");
+            // A clamped V-I converter may flatten the top, but a table that falls is garbled
+            if (k > 0 && p.vco_band_hz[band][k] < 0.995 * p.vco_band_hz[band][k - 1])
+                fail(path, name + " falls with vctrl");
+        }
+        p.vco_slopes[band] = monotone_slopes(p.vco_vctrl_v, p.vco_band_hz[band]);
     }
     p.ring_gain = positive("ring_gain");
 

@@ -31,9 +31,11 @@ struct Parameters {
     double triangle_fraction_per_code = 0, triangle_threshold_fraction = 0;
     double triangle_comparator_offset_fraction = 0, triangle_balance_step = 0;
 
-    // Frequency of one band at one control voltage, linear between table points and beyond its ends
+    // Frequency of one band at one control voltage: a monotone cubic through the table's points, and straight
+    // beyond its ends with the end points' slopes
     double frequency(int band, double vctrl) const;
-    double frequency_slope(int band, double vctrl) const;
+    // Slopes of the monotone cubic at the table's points, set by read_parameters
+    std::array<std::vector<double>, BAND_COUNT> vco_slopes;
     // Control voltage at which a band runs at a frequency, or NaN when the table's ends do not bracket it
     double vctrl_for(int band, double frequency) const;
     double pump_wide_down(int trim) const;

@@ -119,7 +119,16 @@ double tone_gain(const Parameters& p, int ratio, int band, double vctrl, double 
 
 // STEP RESPONSE IN THE WIDE GEAR
 
-void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int count, int ratio) {
+void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int count, int ratio,
+                   bool settled) {
+    const double target = ratio * 0.5 / REFERENCE_PERIOD;
+    const double own = p.vctrl_for(band, target);
+    std::printf("settled_vctrl_v = %.6f\n", own);
+    std::printf("frequency_offset_ppm = %.2f\n", (p.frequency(band, vctrl) / target - 1) * 1e6);
+    if (settled) {
+        if (std::isnan(own)) throw std::runtime_error("the band cannot reach the target inside the table");
+        vctrl = own;
+    }
     FixedLogic logic(held_levels(band, trim, ratio, true));
     Loop loop(p, logic, 0);
     loop.start_locked(vctrl, step);

@@ -15,7 +15,8 @@ std::unique_ptr<Logic> make_logic();
 const char* logic_name();
 extern const int RATIO_ADDRESS;
 
-void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int cycles, int ratio);
+void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int cycles, int ratio,
+                   bool settled);
 void filter_response(const Parameters& p, double current, bool wide, double start, double stop, int samples);
 void cold_start(const Parameters& p, int ratio, int parity);
 void relock(const Parameters& p, int ratio, int parity, long standby_cycles);

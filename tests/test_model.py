@@ -70,16 +70,36 @@ def test_filter_step_against_its_closed_form(binary, wide):
 
 # STEP RESPONSE
 
-def settled_vctrl(band=2, target=800e6):
+def frequency(binary, band, vctrl, path=CASE):
+    result = model_run(binary, "frequency", "--parameters", path, "--band", band, "--vctrl", vctrl)
+    assert result.returncode == 0, result.stderr
+    return float(result.stdout.split("frequency_hz = ")[1])
+
+
+def test_band_table_through_its_points_and_straight_beyond(binary):
     found = values()
     volts = [float(v) for v in found["vco_vctrl_v"]]
-    freqs = [float(f) for f in found[f"vco_band_{band}_hz"]]
-    return float(np.interp(target, freqs, volts))
+    for band in (0, 13, 31):
+        points = [float(f) for f in found[f"vco_band_{band}_hz"]]
+        assert [frequency(binary, band, v) for v in volts] == pytest.approx(points, rel=1e-9)
+        # Monotone between the points, and on the end segments' lines just beyond the ends
+        inside = [frequency(binary, band, v) for v in np.linspace(volts[0], volts[-1], 41)]
+        assert np.all(np.diff(inside) > 0)
+        outside = [frequency(binary, band, volts[-1] + d) for d in (0.05, 0.1)]
+        assert outside[1] - outside[0] == pytest.approx(outside[0] - points[-1], rel=1e-6)
+
+
+def test_band_table_lies_between_its_neighbours(binary):
+    found = values()
+    volts = [float(v) for v in found["vco_vctrl_v"]]
+    middle = (volts[1] + volts[2]) / 2
+    low, high = (float(f) for f in found["vco_band_5_hz"][1:3])
+    assert low < frequency(binary, 5, middle) < high
 
 
 @pytest.mark.parametrize("step", [0.5e-9, -0.5e-9])
 def test_step_response_corrects_the_error(binary, step):
-    errors = model.model_step_response(CASE, 2, settled_vctrl(), 16, step, 120, ratio=32, binary=binary)
+    errors = model.model_step_response(CASE, 2, 0.8, 16, step, 120, ratio=32, own_vctrl=True, binary=binary)
     assert len(errors) == 120
     assert errors[0] == pytest.approx(step, abs=2e-12)
     # The error moves toward zero: a late feedback speeds the ring, an early one slows it
@@ -88,8 +108,8 @@ def test_step_response_corrects_the_error(binary, step):
 
 
 def test_steps_of_both_signs_mirror_each_other(binary):
-    late = model.model_step_response(CASE, 2, settled_vctrl(), 16, 0.4e-9, 60, binary=binary)
-    early = model.model_step_response(CASE, 2, settled_vctrl(), 16, -0.4e-9, 60, binary=binary)
+    late = model.model_step_response(CASE, 2, 0.8, 16, 0.4e-9, 60, own_vctrl=True, binary=binary)
+    early = model.model_step_response(CASE, 2, 0.8, 16, -0.4e-9, 60, own_vctrl=True, binary=binary)
     # Only the small static error from the pump's net charge keeps the sum from zero
     assert np.max(np.abs(late + early)) < 30e-12
     assert late[5] > 0 > early[5]
@@ -111,6 +131,7 @@ def test_missing_parameter_file_fails(binary, tmp_path):
     lambda line: line.rsplit(" ", 1)[0] if line.startswith("pump_net_charge_c") else line,
     lambda line: line + " 1e9" if line.startswith("vco_band_7_hz") else line,
     lambda line: "vco_vctrl_v = 0.3 0.85 0.5 1.2 1.5" if line.startswith("vco_vctrl_v") else line,
+    lambda line: "vco_band_3_hz = 9e8 8e8 7e8 6e8 5e8" if line.startswith("vco_band_3_hz") else line,
     lambda line: line.replace("=", "") if line.startswith("ring_gain") else line,
     lambda line: line + "\nring_gains = 0.9" if line.startswith("ring_gain") else line,
     lambda line: line + "\nring_gain = 0.9" if line.startswith("ring_gain") else line,

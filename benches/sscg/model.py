@@ -81,13 +81,17 @@ def worst(results, name):
 
 # STEP RESPONSE FOR THE LOOP BENCH
 
-def model_step_response(parameters, band, vctrl, trim, step_s, cycles, ratio=32, binary=None):
+def model_step_response(parameters, band, vctrl, trim, step_s, cycles, ratio=32, own_vctrl=False, binary=None):
     """Phase error of each detector cycle (s, positive when feedback lags) after a wide-gear step of step_s,
-    from both filter capacitors at vctrl with the ring in band at trim."""
+    from both filter capacitors at vctrl with the ring in band at trim.
+
+    Where the model's table puts the ring off its target at vctrl, the response carries that frequency error
+    as a ramp; own_vctrl starts instead from the vctrl at which the model's ring runs at the target.
+    """
     if binary is None:
         binary = build(Path(parameters).resolve().parent / "model_build")
     _, lines = run(binary, "step", parameters, band=band, vctrl=f"{vctrl:.6f}", trim=trim, step=f"{step_s:.6e}",
-                   cycles=cycles, ratio=ratio)
+                   cycles=cycles, ratio=ratio, start="settled" if own_vctrl else "given")
     errors = [float(line.split()[3]) for line in lines if line.startswith("error ")]
     if len(errors) != cycles:
         raise MeasurementError(f"the model gave {len(errors)} detector errors, {cycles} expected")
