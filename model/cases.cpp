@@ -85,192 +85,192 @@ private:
 // COLD START
 
 bool cold(const Parameters& p, int ratio) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.write(RATIO_ADDRESS, ratio);
-    const bool locked = c.check("locks after reset", c.until_locked());
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, ratio);
+    const bool locked = run.check("locks after reset", run.until_locked());
     if (locked) {
-        std::printf("lock_us = %.3f\n", c.loop().locked_time * 1e6);
-        c.check("ratio on the divider", c.loop().pins().ratio == ratio);
-        c.check("ring within 0.1% of its target at lock", std::fabs(c.frequency_error()) < 1e-3);
-        c.check("vctrl inside the table", c.loop().vctrl() > p.vco_vctrl_v.front() &&
-                                               c.loop().vctrl() < p.vco_vctrl_v.back());
-        c.check("trim inside its range", c.loop().pins().trim > 0 && c.loop().pins().trim < 31);
-        c.check("reaches the spreading gear",
-                c.until([&] { return c.loop().pins().spreading; }, SPREAD_LIMIT));
-        c.check("status reads locked", c.read(STATUS_ADDRESS) & STATUS_LOCKED);
-        c.check("holds lock over four modulation periods", [&] {
-            const int falls = c.loop().locked_falls;
-            c.loop().run_until(c.loop().time() + cycles(4 * PERIOD));
-            return c.loop().locked_falls == falls && c.loop().pins().spreading;
+        std::printf("lock_us = %.3f\n", run.loop().locked_time * 1e6);
+        run.check("ratio on the divider", run.loop().pins().ratio == ratio);
+        run.check("ring within 0.1% of its target at lock", std::fabs(run.frequency_error()) < 1e-3);
+        run.check("vctrl inside the table", run.loop().vctrl() > p.vco_vctrl_v.front() &&
+                                               run.loop().vctrl() < p.vco_vctrl_v.back());
+        run.check("trim inside its range", run.loop().pins().trim > 0 && run.loop().pins().trim < 31);
+        run.check("reaches the spreading gear",
+                run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+        run.check("status reads locked", run.read(STATUS_ADDRESS) & STATUS_LOCKED);
+        run.check("holds lock over four modulation periods", [&] {
+            const int falls = run.loop().locked_falls;
+            run.loop().run_until(run.loop().time() + cycles(4 * PERIOD));
+            return run.loop().locked_falls == falls && run.loop().pins().spreading;
         }());
     }
-    c.report();
-    return c.passed();
+    run.report();
+    return run.passed();
 }
 
 // STANDBY AND WAKE
 
 bool standby_wake(const Parameters& p) {
-    Case c(p, 1);
-    c.reset_and_release();
-    c.check("locks after reset", c.until_locked());
-    c.check("reaches the spreading gear", c.until([&] { return c.loop().pins().spreading; }, SPREAD_LIMIT));
-    const int band = c.loop().pins().band, trim = c.loop().pins().trim;
-    const int presets = c.loop().preset_rises, calibrations = c.loop().calibrate_rises;
+    Case run(p, 1);
+    run.reset_and_release();
+    run.check("locks after reset", run.until_locked());
+    run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    const int band = run.loop().pins().band, trim = run.loop().pins().trim;
+    const int presets = run.loop().preset_rises, calibrations = run.loop().calibrate_rises;
 
-    c.loop().set_standby(true);
-    c.check("ring stops in standby", c.until([&] { return !c.loop().pins().run; }, 16));
-    c.check("loop held in standby", c.loop().pins().pfd_reset && !c.loop().pins().pump_enable);
-    c.check("not locked in standby", !c.loop().pins().locked);
-    c.loop().run_until(c.loop().time() + cycles(STANDBY_CYCLES));
-    c.loop().set_standby(false);
-    const double woken = c.loop().time();
-    c.check("relocks after wake", c.until_locked());
-    std::printf("relock_us = %.3f\n", (c.loop().locked_time - woken) * 1e6);
-    c.check("no park and no search on wake",
-            c.loop().preset_rises == presets && c.loop().calibrate_rises == calibrations);
-    c.check("band and trim kept", c.loop().pins().band == band && c.loop().pins().trim == trim);
-    c.check("spreads again", c.until([&] { return c.loop().pins().spreading; }, SPREAD_LIMIT));
-    c.report();
-    return c.passed();
+    run.loop().set_standby(true);
+    run.check("ring stops in standby", run.until([&] { return !run.loop().pins().run; }, 16));
+    run.check("loop held in standby", run.loop().pins().pfd_reset && !run.loop().pins().pump_enable);
+    run.check("not locked in standby", !run.loop().pins().locked);
+    run.loop().run_until(run.loop().time() + cycles(STANDBY_CYCLES));
+    run.loop().set_standby(false);
+    const double woken = run.loop().time();
+    run.check("relocks after wake", run.until_locked());
+    std::printf("relock_us = %.3f\n", (run.loop().locked_time - woken) * 1e6);
+    run.check("no park and no search on wake",
+            run.loop().preset_rises == presets && run.loop().calibrate_rises == calibrations);
+    run.check("band and trim kept", run.loop().pins().band == band && run.loop().pins().trim == trim);
+    run.check("spreads again", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    run.report();
+    return run.passed();
 }
 
 // RATIO WRITE WHILE LOCKED
 
 bool ratio_write(const Parameters& p) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.write(RATIO_ADDRESS, 24);
-    c.check("locks at N = 24", c.until_locked());
-    c.check("reaches the spreading gear", c.until([&] { return c.loop().pins().spreading; }, SPREAD_LIMIT));
-    const int presets = c.loop().preset_rises;
-    c.write(RATIO_ADDRESS, 32);
-    c.check("drops lock on the write", c.until([&] { return !c.loop().pins().locked; }, 64));
-    c.check("locks again", c.until_locked());
-    c.check("ran the cold start again", c.loop().preset_rises > presets);
-    c.check("ratio 32 on the divider", c.loop().pins().ratio == 32);
-    c.check("ring within 0.1% of 800 MHz", std::fabs(c.frequency_error()) < 1e-3);
-    c.report();
-    return c.passed();
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, 24);
+    run.check("locks at N = 24", run.until_locked());
+    run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    const int presets = run.loop().preset_rises;
+    run.write(RATIO_ADDRESS, 32);
+    run.check("drops lock on the write", run.until([&] { return !run.loop().pins().locked; }, 64));
+    run.check("locks again", run.until_locked());
+    run.check("ran the cold start again", run.loop().preset_rises > presets);
+    run.check("ratio 32 on the divider", run.loop().pins().ratio == 32);
+    run.check("ring within 0.1% of 800 MHz", std::fabs(run.frequency_error()) < 1e-3);
+    run.report();
+    return run.passed();
 }
 
 // REFUSED RATIO
 
 bool refused_ratio(const Parameters& p) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.write(RATIO_ADDRESS, 20);
-    c.check("locks at N = 20", c.until_locked());
-    const int presets = c.loop().preset_rises, falls = c.loop().locked_falls;
-    c.write(RATIO_ADDRESS, 40);
-    c.loop().run_until(c.loop().time() + cycles(2000));
-    c.check("ratio unchanged", c.loop().pins().ratio == 20);
-    c.check("lock kept, no restart", c.loop().locked_falls == falls && c.loop().preset_rises == presets &&
-                                         c.loop().pins().locked);
-    c.check("status flags the refused ratio", c.read(STATUS_ADDRESS) & STATUS_RATIO_ERROR);
-    c.check("ratio register reads 20", (c.read(RATIO_ADDRESS) & 0x3f) == 20);
-    c.report();
-    return c.passed();
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, 20);
+    run.check("locks at N = 20", run.until_locked());
+    const int presets = run.loop().preset_rises, falls = run.loop().locked_falls;
+    run.write(RATIO_ADDRESS, 40);
+    run.loop().run_until(run.loop().time() + cycles(2000));
+    run.check("ratio unchanged", run.loop().pins().ratio == 20);
+    run.check("lock kept, no restart", run.loop().locked_falls == falls && run.loop().preset_rises == presets &&
+                                         run.loop().pins().locked);
+    run.check("status flags the refused ratio", run.read(STATUS_ADDRESS) & STATUS_RATIO_ERROR);
+    run.check("ratio register reads 20", (run.read(RATIO_ADDRESS) & 0x3f) == 20);
+    run.report();
+    return run.passed();
 }
 
 // STANDBY HELD THROUGH RESET
 
 bool standby_through_reset(const Parameters& p) {
-    Case c(p, 1);
-    c.reset_and_release();
-    c.check("locks after reset", c.until_locked());
-    c.loop().set_standby(true);
-    c.loop().run_until(c.loop().time() + cycles(100));
-    c.reset_and_release();
-    c.loop().run_until(c.loop().time() + cycles(2000));
-    const auto& pins = c.loop().pins();
-    c.check("stays in standby after reset", !pins.run && !pins.pump_enable && pins.pfd_reset && !pins.locked);
-    const int presets = c.loop().preset_rises;
-    c.loop().set_standby(false);
-    c.check("locks after wake", c.until_locked());
-    c.check("wake after reset runs the cold start", c.loop().preset_rises > presets);
-    c.check("ring within 0.1% of its target", std::fabs(c.frequency_error()) < 1e-3);
-    c.report();
-    return c.passed();
+    Case run(p, 1);
+    run.reset_and_release();
+    run.check("locks after reset", run.until_locked());
+    run.loop().set_standby(true);
+    run.loop().run_until(run.loop().time() + cycles(100));
+    run.reset_and_release();
+    run.loop().run_until(run.loop().time() + cycles(2000));
+    const auto& pins = run.loop().pins();
+    run.check("stays in standby after reset", !pins.run && !pins.pump_enable && pins.pfd_reset && !pins.locked);
+    const int presets = run.loop().preset_rises;
+    run.loop().set_standby(false);
+    run.check("locks after wake", run.until_locked());
+    run.check("wake after reset runs the cold start", run.loop().preset_rises > presets);
+    run.check("ring within 0.1% of its target", std::fabs(run.frequency_error()) < 1e-3);
+    run.report();
+    return run.passed();
 }
 
 // STANDBY DURING A SEARCH
 
 bool standby_during_search(const Parameters& p) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.check("search starts", c.until([&] { return c.loop().pins().calibrate; }, 1000));
-    c.loop().run_until(c.loop().time() + cycles(150));
-    c.loop().set_standby(true);
-    c.loop().run_until(c.loop().time() + cycles(500));
-    c.check("ring stops in standby", !c.loop().pins().run && !c.loop().pins().locked);
-    const int presets = c.loop().preset_rises;
-    c.loop().set_standby(false);
-    c.check("locks after wake", c.until_locked());
-    c.check("parks and searches again", c.loop().preset_rises > presets);
-    c.check("ring within 0.1% of its target", std::fabs(c.frequency_error()) < 1e-3);
-    c.report();
-    return c.passed();
+    Case run(p, 0);
+    run.reset_and_release();
+    run.check("search starts", run.until([&] { return run.loop().pins().calibrate; }, 1000));
+    run.loop().run_until(run.loop().time() + cycles(150));
+    run.loop().set_standby(true);
+    run.loop().run_until(run.loop().time() + cycles(500));
+    run.check("ring stops in standby", !run.loop().pins().run && !run.loop().pins().locked);
+    const int presets = run.loop().preset_rises;
+    run.loop().set_standby(false);
+    run.check("locks after wake", run.until_locked());
+    run.check("parks and searches again", run.loop().preset_rises > presets);
+    run.check("ring within 0.1% of its target", std::fabs(run.frequency_error()) < 1e-3);
+    run.report();
+    return run.passed();
 }
 
 // DEPTH SERVO
 
 bool servo(const Parameters& p, int target) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.write(RATIO_ADDRESS, 24);
-    c.check("locks", c.until_locked());
-    c.check("reaches the spreading gear", c.until([&] { return c.loop().pins().spreading; }, SPREAD_LIMIT));
-    c.loop().run_until(c.loop().time() + cycles(12 * PERIOD));
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, 24);
+    run.check("locks", run.until_locked());
+    run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    run.loop().run_until(run.loop().time() + cycles(12 * PERIOD));
     int low = 64, high = -1;
     for (int k = 0; k < 4 * PERIOD; ++k) {
-        c.loop().run_until(c.loop().time() + REFERENCE_PERIOD);
-        low = std::min(low, c.loop().pins().depth);
-        high = std::max(high, c.loop().pins().depth);
+        run.loop().run_until(run.loop().time() + REFERENCE_PERIOD);
+        low = std::min(low, run.loop().pins().depth);
+        high = std::max(high, run.loop().pins().depth);
     }
     std::printf("target_code = %d\ndepth_low = %d\ndepth_high = %d\n", target, low, high);
-    c.check("depth settles within one code of the target", low >= target - 1 && high <= target + 1);
-    c.check("still spreading", c.loop().pins().spreading && c.loop().pins().locked);
-    c.report();
-    return c.passed();
+    run.check("depth settles within one code of the target", low >= target - 1 && high <= target + 1);
+    run.check("still spreading", run.loop().pins().spreading && run.loop().pins().locked);
+    run.report();
+    return run.passed();
 }
 
 // LOSS OF LOCK WHILE SPREADING
 
 bool reference_step(const Parameters& p) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.check("locks", c.until_locked());
-    c.check("reaches the spreading gear", c.until([&] { return c.loop().pins().spreading; }, SPREAD_LIMIT));
-    c.loop().run_until(c.loop().time() + cycles(4 * PERIOD));
-    const double stepped = c.loop().time();
-    c.loop().set_reference_step(stepped, 0.01);
-    const bool lost = c.check("loses lock within three modulation periods",
-                              c.until([&] { return !c.loop().pins().locked; }, 3 * PERIOD));
-    if (lost) std::printf("loss_us = %.3f\n", (c.loop().unlocked_time - stepped) * 1e6);
-    c.check("spreading dropped", !c.loop().pins().spreading);
-    c.check("locks again in the wide gear", c.until_locked(2 * LOCK_LIMIT));
-    c.check("ring follows the stepped reference", std::fabs(c.frequency_error() + 0.01 / 1.01) < 1e-3);
-    c.report();
-    return c.passed();
+    Case run(p, 0);
+    run.reset_and_release();
+    run.check("locks", run.until_locked());
+    run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    run.loop().run_until(run.loop().time() + cycles(4 * PERIOD));
+    const double stepped = run.loop().time();
+    run.loop().set_reference_step(stepped, 0.01);
+    const bool lost = run.check("loses lock within three modulation periods",
+                              run.until([&] { return !run.loop().pins().locked; }, 3 * PERIOD));
+    if (lost) std::printf("loss_us = %.3f\n", (run.loop().unlocked_time - stepped) * 1e6);
+    run.check("spreading dropped", !run.loop().pins().spreading);
+    run.check("locks again in the wide gear", run.until_locked(2 * LOCK_LIMIT));
+    run.check("ring follows the stepped reference", std::fabs(run.frequency_error() + 0.01 / 1.01) < 1e-3);
+    run.report();
+    return run.passed();
 }
 
 // CALIBRATION THAT CANNOT SUCCEED
 
 bool no_band(const Parameters& p) {
-    Case c(p, 0);
-    c.reset_and_release();
-    c.write(RATIO_ADDRESS, 32);
-    const bool locked = c.until_locked(3 * LOCK_LIMIT);
-    c.check("never locks", !locked);
-    const int status = c.read(STATUS_ADDRESS);
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, 32);
+    const bool locked = run.until_locked(3 * LOCK_LIMIT);
+    run.check("never locks", !locked);
+    const int status = run.read(STATUS_ADDRESS);
     std::printf("status = 0x%04x\n", status);
-    c.check("status flags the failure", status & STATUS_FAILED);
-    c.check("status does not read locked", !(status & STATUS_LOCKED));
-    c.check("not spreading", !c.loop().pins().spreading);
-    c.report();
-    return c.passed();
+    run.check("status flags the failure", status & STATUS_FAILED);
+    run.check("status does not read locked", !(status & STATUS_LOCKED));
+    run.check("not spreading", !run.loop().pins().spreading);
+    run.report();
+    return run.passed();
 }
 
 }  // namespace

@@ -1,7 +1,5 @@
 #pragma once
 
-// Pins of sscg_logic, as the model sees them
-
 struct LogicInputs {
     bool clk = false;
     bool reset_n = false;

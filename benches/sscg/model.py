@@ -142,59 +142,86 @@ def main():
     if not parameters.is_file():
         raise MeasurementError(f"parameter file {parameters} is missing")
     binary = build(folder / "model_build")
+    problems = []
+
+    def attempt(results, label, command, **options):
+        """One model run; a failed run is listed and the bench goes on, so the other figures still print."""
+        try:
+            results[label], _ = run(binary, command, parameters, **options)
+            return results[label]
+        except MeasurementError as problem:
+            problems.append(str(problem))
+            print(f"run {command} {label} failed: {problem}")
+            return None
 
     # Cold start and relock, both halver parities
     cold, relocks, bands = {}, {}, {}
     for ratio in RATIOS:
         for parity in PARITIES:
             label = f"n{ratio}_parity{parity}"
-            cold[label], _ = run(binary, "cold", parameters, ratio=ratio, parity=parity)
-            relocks[label], _ = run(binary, "relock", parameters, ratio=ratio, parity=parity,
-                                    standby_cycles=STANDBY_CYCLES)
-            bands.setdefault(ratio, set()).add(int(figure(cold[label], "band")))
-            print(f"cold_lock_{label}_us = {figure(cold[label], 'cold_lock_us'):.3f}")
-            print(f"band_{label} = {int(figure(cold[label], 'band'))}")
-            print(f"trim_{label} = {int(figure(cold[label], 'trim'))}")
-            print(f"relock_{label}_us = {figure(relocks[label], 'relock_us'):.3f}")
-            print(f"standby_droop_{label}_mv = {figure(relocks[label], 'standby_droop_mv'):.3f}")
+            found = attempt(cold, label, "cold", ratio=ratio, parity=parity)
+            if found:
+                bands.setdefault(ratio, set()).add(int(figure(found, "band")))
+                print(f"cold_lock_{label}_us = {figure(found, 'cold_lock_us'):.3f}")
+                print(f"band_{label} = {int(figure(found, 'band'))}")
+                print(f"trim_{label} = {int(figure(found, 'trim'))}")
+            found = attempt(relocks, label, "relock", ratio=ratio, parity=parity, standby_cycles=STANDBY_CYCLES)
+            if found:
+                print(f"relock_{label}_us = {figure(found, 'relock_us'):.3f}")
+                print(f"standby_droop_{label}_mv = {figure(found, 'standby_droop_mv'):.3f}")
+        if ratio not in bands:
+            problems.append(f"no band found at N = {ratio}, so its bandwidth was not measured")
 
     # Spreading-gear bandwidth in the bands the search picked
     bandwidths = {}
     for ratio, picked in bands.items():
         for band in sorted(picked):
             label = f"n{ratio}_band{band}"
-            bandwidths[label], _ = run(binary, "bandwidth", parameters, ratio=ratio, band=band)
-            print(f"spread_bandwidth_{label}_khz = {figure(bandwidths[label], 'bandwidth_khz'):.3f}")
-            print(f"spread_peaking_{label}_db = {figure(bandwidths[label], 'peaking_db'):.3f}")
+            found = attempt(bandwidths, label, "bandwidth", ratio=ratio, band=band)
+            if found:
+                print(f"spread_bandwidth_{label}_khz = {figure(found, 'bandwidth_khz'):.3f}")
+                print(f"spread_peaking_{label}_db = {figure(found, 'peaking_db'):.3f}")
 
     # Spreading with its soft start, and the spectrum at 400 MHz
     wander = {}
+    reductions = None
     for ratio in WANDER_RATIOS:
         label = f"n{ratio}"
         phase_file = folder / f"phase_{ratio}.txt"
-        wander[label], _ = run(binary, "spread", parameters, ratio=ratio, parity=0, periods=SPREAD_PERIODS,
-                               phase_file=phase_file)
-        print(f"spread_wander_{label}_cycles = {figure(wander[label], 'spread_wander_cycles'):.4f}")
-        print(f"depth_{label} = {int(figure(wander[label], 'depth_at_end'))}")
-        if figure(wander[label], "missing_feedback_edges") > 0:
-            raise MeasurementError(f"feedback edges went missing while spreading at N = {ratio}")
-        if ratio == PEAK_RATIO:
-            band_reduction, gaussian_reduction = peak_reduction(phase_file)
+        found = attempt(wander, label, "spread", ratio=ratio, parity=0, periods=SPREAD_PERIODS, phase_file=phase_file)
+        if not found:
+            continue
+        print(f"spread_wander_{label}_cycles = {figure(found, 'spread_wander_cycles'):.4f}")
+        print(f"depth_{label} = {int(figure(found, 'depth_at_end'))}")
+        if figure(found, "missing_feedback_edges") > 0:
+            problems.append(f"feedback edges went missing while spreading at N = {ratio}")
+            del wander[label]
+        elif ratio == PEAK_RATIO:
+            reductions = peak_reduction(phase_file)
 
+    planned_bandwidths = sum(len(picked) for picked in bands.values()) if len(bands) == len(RATIOS) else -1
+    expected = {"cold_lock": len(RATIOS) * len(PARITIES), "relock": len(RATIOS) * len(PARITIES),
+                "spread_bandwidth": planned_bandwidths, "spread_wander": len(WANDER_RATIOS)}
     for name, results, key, unit in (("cold_lock", cold, "cold_lock_us", "us"),
                                      ("relock", relocks, "relock_us", "us"),
                                      ("spread_bandwidth", bandwidths, "bandwidth_khz", "khz"),
                                      ("spread_wander", wander, "spread_wander_cycles", "cycles")):
+        # A worst case over fewer runs than planned would read better than it is, so it is not printed
+        if not results or len(results) != expected[name]:
+            continue
         value, label = worst(results, key)
         print(f"{name}_worst_case = {label}")
         print(f"{name}_{unit} = {value:.4f}")
-    print(f"peak_reduction_db = {band_reduction:.3f}")
-    print(f"peak_reduction_gaussian_db = {gaussian_reduction:.3f}")
+    if reductions:
+        print(f"peak_reduction_db = {reductions[0]:.3f}")
+        print(f"peak_reduction_gaussian_db = {reductions[1]:.3f}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     print(f"model bench done in {time.monotonic() - start:.0f} s wall")
+    if problems:
+        raise MeasurementError("; ".join(problems))
 
 
 if __name__ == "__main__":
