@@ -210,32 +210,41 @@ void spread_bandwidth(const Parameters& p, int ratio, int band) {
     const double corner = 1 / std::sqrt(2.0);
     double hz = 3e3;
     double gain = tone_gain(p, ratio, band, vctrl, hz);
-    double below = 0, above = 0;
-    double peak = gain;
+    double below = 0, above = 0, gain_below = 0, gain_above = 0;
     for (int k = 0; k < 16 && !(below > 0 && above > 0); ++k) {
         if (gain >= corner) {
             above = hz;
+            gain_above = gain;
             if (below > 0) break;
             hz *= 1.3;
         } else {
             below = hz;
+            gain_below = gain;
             if (above > 0) break;
             hz /= 1.3;
         }
         gain = tone_gain(p, ratio, band, vctrl, hz);
-        peak = std::max(peak, gain);
         std::printf("tone %.1f Hz gain %.4f\n", hz, gain);
     }
     if (!(below > 0 && above > 0)) throw std::runtime_error("the -3 dB point was not bracketed");
-    for (int k = 0; k < 5; ++k) {
+
+    // Halve the bracket, then interpolate the crossing on a log frequency scale
+    for (int k = 0; k < 4; ++k) {
         const double middle = std::sqrt(below * above);
         gain = tone_gain(p, ratio, band, vctrl, middle);
-        peak = std::max(peak, gain);
-        (gain >= corner ? above : below) = middle;
+        std::printf("tone %.1f Hz gain %.4f\n", middle, gain);
+        if (gain >= corner) {
+            above = middle;
+            gain_above = gain;
+        } else {
+            below = middle;
+            gain_below = gain;
+        }
     }
+    const double fraction = (gain_above - corner) / (gain_above - gain_below);
+    const double bandwidth = above * std::pow(below / above, fraction);
     std::printf("vctrl_v = %.5f\n", vctrl);
-    std::printf("bandwidth_khz = %.4f\n", std::sqrt(below * above) / 1e3);
-    std::printf("peaking_db = %.3f\n", 20 * std::log10(peak));
+    std::printf("bandwidth_khz = %.4f\n", bandwidth / 1e3);
 }
 
 // SPREADING, SOFT START INCLUDED

@@ -115,6 +115,29 @@ def test_steps_of_both_signs_mirror_each_other(binary):
     assert late[5] > 0 > early[5]
 
 
+# SPREADING-GEAR BANDWIDTH
+
+def test_spreading_bandwidth_against_the_continuous_loop(binary):
+    # Charge pump, C2 across C1 in series with the zero resistor, and the ring's gain at the settled vctrl
+    found = values()
+    c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
+    r = float(found["filter_zero_spread_ohm"][0])
+    pump = float(found["pump_spread_up_a"][0])
+    band, ratio = 2, 32
+    result = model_run(binary, "bandwidth", "--parameters", CASE, "--ratio", ratio, "--band", band)
+    assert result.returncode == 0, result.stderr
+    vctrl = float(result.stdout.split("vctrl_v = ")[1].split()[0])
+    measured = float(result.stdout.split("bandwidth_khz = ")[1].split()[0]) * 1e3
+    gain = (frequency(binary, band, vctrl + 1e-4) - frequency(binary, band, vctrl - 1e-4)) / 2e-4
+    f = np.logspace(2.5, 4.5, 20001)
+    s = 2j * np.pi * f
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    loop = pump * impedance * gain / (ratio * s)
+    closed = np.abs(loop / (1 + loop))
+    expected = f[np.nonzero(closed >= 1 / np.sqrt(2))[0][-1]]
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
 # PARAMETER FILE
 
 def test_missing_parameter_file_fails(binary, tmp_path):

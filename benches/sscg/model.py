@@ -180,7 +180,6 @@ def main():
             found = attempt(bandwidths, label, "bandwidth", ratio=ratio, band=band)
             if found:
                 print(f"spread_bandwidth_{label}_khz = {figure(found, 'bandwidth_khz'):.3f}")
-                print(f"spread_peaking_{label}_db = {figure(found, 'peaking_db'):.3f}")
 
     # Spreading with its soft start, and the spectrum at 400 MHz
     wander = {}
