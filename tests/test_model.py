@@ -204,3 +204,40 @@ def test_garbled_phase_file_fails(tmp_path):
     path.write_text("unspread 0.0\nspread 0.1\nspread\n")
     with pytest.raises(MeasurementError):
         model.read_phases(path)
+
+
+# LOGIC BENCH VERDICTS
+
+@pytest.mark.parametrize("script, passed", [
+    ("echo 'verdict = pass'", True),
+    ("echo 'verdict = pass'; exit 3", False),
+    ("echo 'verdict = fail'; exit 3", False),
+    ("echo 'check locks pass'", False),
+    ("echo 'verdict = pass'; echo 'verdict = pass'", False),
+    ("exit 0", False),
+])
+def test_case_passes_only_on_one_passing_verdict(tmp_path, script, passed):
+    from benches.sscg import logic_bench
+    fake = tmp_path / "fake_model"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    assert logic_bench.run_case(fake, "cold_16", tmp_path)[0] is passed
+
+
+def test_servo_threshold_sits_between_codes(tmp_path):
+    from benches.sscg import logic_bench
+    path, options = logic_bench.case_parameters("servo_middle", tmp_path)
+    found = values(path)
+    per_code = float(found["triangle_fraction_per_code"][0])
+    offset = float(found["triangle_comparator_offset_fraction"][0])
+    threshold = float(found["triangle_threshold_fraction"][0])
+    code = options["target_code"]
+    # The strobed half swing of the target code lies below threshold plus offset, that of the next code above
+    strobed = lambda depth: depth * per_code / 2 * logic_bench.STROBE_FRACTION
+    assert strobed(code) < threshold + offset < strobed(code + 1)
+
+
+def test_rewrite_fails_on_a_missing_name(tmp_path):
+    from benches.sscg import logic_bench
+    with pytest.raises(MeasurementError):
+        logic_bench.rewrite(CASE, tmp_path / "copy.txt", {"no_such_name": lambda value: value})

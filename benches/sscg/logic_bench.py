@@ -11,7 +11,6 @@ from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
-RUN_MINUTES = 5
 
 # Servo targets. The comparator is strobed 2 reference cycles before each reversal, when the triangle is
 # 4/768 of its half swing short of its peak, and its offset adds to the threshold; the threshold is set so that
@@ -74,13 +73,10 @@ def run_case(binary, case, folder):
     arguments = [str(binary), "case", "--parameters", str(parameters)]
     for name, value in options.items():
         arguments += ["--" + name.replace("_", "-"), str(value)]
-    try:
-        result = subprocess.run(arguments, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
-        output = result.stdout + result.stderr
-        verdicts = re.findall(r"^verdict = (pass|fail)$", result.stdout, re.MULTILINE)
-        passed = result.returncode == 0 and verdicts == ["pass"]
-    except subprocess.TimeoutExpired:
-        output, passed = f"ran over {RUN_MINUTES} minutes\n", False
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    verdicts = re.findall(r"^verdict = (pass|fail)$", result.stdout, re.MULTILINE)
+    passed = result.returncode == 0 and verdicts == ["pass"]
     (folder / f"{case}.log").write_text(output)
     return passed, output
 

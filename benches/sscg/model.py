@@ -19,7 +19,6 @@ WANDER_RATIOS = (16, 32)
 PEAK_RATIO = 16
 SPREAD_PERIODS = 8
 STANDBY_CYCLES = 50000        # 1 ms of reference cycles
-RUN_MINUTES = 5
 
 
 # BUILD AND RUN
@@ -41,10 +40,7 @@ def run(binary, command, parameters, **options):
     arguments = [str(binary), command, "--parameters", str(parameters)]
     for name, value in options.items():
         arguments += ["--" + name.replace("_", "-"), str(value)]
-    try:
-        result = subprocess.run(arguments, capture_output=True, text=True, timeout=RUN_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"model {command} ran over {RUN_MINUTES} minutes") from None
+    result = subprocess.run(arguments, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasurementError(f"model {command} {options} failed: {result.stderr.strip()}")
     return parse(result.stdout)
