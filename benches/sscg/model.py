@@ -181,22 +181,24 @@ def main():
     wander = {}
     reductions = None
     for ratio in WANDER_RATIOS:
-        label = f"n{ratio}"
-        phase_file = folder / f"phase_{ratio}.txt"
-        found = attempt(wander, label, "spread", ratio=ratio, parity=0, periods=SPREAD_PERIODS, phase_file=phase_file)
-        if not found:
-            continue
-        print(f"spread_wander_{label}_cycles = {figure(found, 'spread_wander_cycles'):.4f}")
-        print(f"depth_{label} = {int(figure(found, 'depth_at_end'))}")
-        if figure(found, "missing_feedback_edges") > 0:
-            problems.append(f"feedback edges went missing while spreading at N = {ratio}")
-            del wander[label]
-        elif ratio == PEAK_RATIO:
-            reductions = peak_reduction(phase_file)
+        for parity in PARITIES:
+            label = f"n{ratio}_parity{parity}"
+            phase_file = folder / f"phase_{label}.txt"
+            found = attempt(wander, label, "spread", ratio=ratio, parity=parity, periods=SPREAD_PERIODS,
+                            phase_file=phase_file)
+            if not found:
+                continue
+            print(f"spread_wander_{label}_cycles = {figure(found, 'spread_wander_cycles'):.4f}")
+            print(f"depth_{label} = {int(figure(found, 'depth_at_end'))}")
+            if figure(found, "missing_feedback_edges") > 0:
+                problems.append(f"feedback edges went missing while spreading at N = {ratio}, parity {parity}")
+                del wander[label]
+            elif ratio == PEAK_RATIO and parity == 0:
+                reductions = peak_reduction(phase_file)
 
     planned_bandwidths = sum(len(picked) for picked in bands.values()) if len(bands) == len(RATIOS) else -1
     expected = {"cold_lock": len(RATIOS) * len(PARITIES), "relock": len(RATIOS) * len(PARITIES),
-                "spread_bandwidth": planned_bandwidths, "spread_wander": len(WANDER_RATIOS)}
+                "spread_bandwidth": planned_bandwidths, "spread_wander": len(WANDER_RATIOS) * len(PARITIES)}
     for name, results, key, unit in (("cold_lock", cold, "cold_lock_us", "us"),
                                      ("relock", relocks, "relock_us", "us"),
                                      ("spread_bandwidth", bandwidths, "bandwidth_khz", "khz"),
