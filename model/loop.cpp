@@ -246,18 +246,13 @@ void Loop::apply(const LogicOutputs& next) {
                      pins_.spread_on, pins_.band, pins_.run, pins_.ratio, pins_.divider_run, pins_.ramp_up,
                      pins_.triangle_run, pins_.centre, pins_.depth, pins_.balance, pins_.triangle_strobe, v2_);
     }
-    if (pins_.locked && !before.locked) {
-        locked_time = time_;
-        ++locked_rises;
-    }
+    if (pins_.locked && !before.locked) locked_time = time_;
     if (!pins_.locked && before.locked) {
         unlocked_time = time_;
         ++locked_falls;
     }
     if (pins_.preset && !before.preset) ++preset_rises;
     if (pins_.calibrate && !before.calibrate) ++calibrate_rises;
-    if (pins_.band != before.band) ++band_changes;
-    if (pins_.spreading && !before.spreading) spreading_time = time_;
 }
 
 // DETECTOR, DIVIDER AND TRIAL NODE

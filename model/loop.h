@@ -40,7 +40,7 @@ public:
 
     // SCENARIO CONTROLS
     void run_until(double time);
-    // Runs until the condition holds after an event, or the event limit is used up; false on the limit
+    // Runs until the condition holds after a step, or until time_limit; false if it never held
     template <typename Condition>
     bool run_while_not(Condition condition, double time_limit);
     void set_reset_n(bool level);
@@ -61,16 +61,12 @@ public:
     double time() const { return time_; }
     double vctrl() const { return v2_; }
     double capacitor_c1() const { return v1_; }
-    double phase() const { return phase_; }
-    double modulation() const { return triangle_level(time_); }
     const LogicOutputs& pins() const { return pins_; }
-    const LogicInputs& inputs() const { return inputs_; }
     double leakage = 0;
     bool record_phase = false;
     std::vector<double> half_rises, feedback_rises, phase_samples, phase_times;
-    double locked_time = -1, unlocked_time = -1, spreading_time = -1;
-    int preset_rises = 0, calibrate_rises = 0, locked_rises = 0, locked_falls = 0, band_changes = 0;
-    double max_vctrl = 0, min_vctrl = 10;
+    double locked_time = -1, unlocked_time = -1;
+    int preset_rises = 0, calibrate_rises = 0, locked_falls = 0;
     uint64_t events = 0;
     std::FILE* trace = nullptr;     // pin changes, one line each
     int table_excursions = 0;

@@ -1,0 +1,53 @@
+# Loop model
+
+The model is an event-driven simulation of the loop around the Verilated `sscg_logic`. It runs from one parameter
+file a corner, which the characterisation writes from the block benches (tests/cases/model_tt.txt is a hand-made
+file of the same form). `make` builds `build/sscg_model` with Verilator, and `make analog` builds the analog part
+alone, with every logic pin held at its reset level, for the unit tests.
+
+## What it carries
+
+Events are the reference's edges, the halver's edges, the feedback edges, the end of each detector reset pulse and
+the logic's output changes. Between events the pump current is constant, and the two filter voltages follow the
+exact solution of C2 at vctrl with the zero resistor and C1 behind it, plus the leakage into vctrl. The ring's
+phase is the integral of its frequency, taken by four-point Gauss-Legendre quadrature of that exact vctrl over each
+interval. The frequency comes from the band table through a monotone cubic in vctrl, times (1 + ring_gain times
+the triangle's modulation fraction) while spread_on is high, times the bias wake-up after enable rises.
+
+- The detector is tri-state. Both branches stay on for the reset width once both edges have arrived, and lead and
+  in_window are set from that cycle's two edges. In the wide gear each cycle also adds the switching charge, which
+  is the measured net charge at the trim code less what the branch currents carry in the reset width.
+- In calibrate mode the pump leaves vctrl alone and adds its net charge to the trial node at every ref_half rise
+  while pump_strobe is low. The strobe's rise decides pump_high.
+- The divider starts or stops on a ref_half rise, counts the ratio in ring cycles and puts each feedback rise one
+  latency after its last counted cycle.
+- The halver toggles on every reference rise after its reset falls. Parity 1 misses the first rise.
+- The triangle is an integrator: depth sets the slope, balance the down slope, centre holds it at zero, and its
+  comparator decides beyond at each rise of triangle_strobe, with its offset. It clips at three times the threshold.
+- Preset pulls both capacitors to preset_level_v with the time constant that the parameter file's settling time
+  gives from the farther supply rail.
+
+The logic's outputs take effect 0.5 ns after the clock edge that makes them, later than the halver's edge, so a
+divider_run set on one edge is retimed on the next ref_half rise. Limits of every run are counts of reference
+cycles.
+
+## Commands
+
+Each command takes `--parameters FILE` and prints `name = value` lines. `--trace FILE` lists the logic's pin
+changes.
+
+| command | options | prints |
+|---|---|---|
+| cold | --ratio, --parity | cold_lock_us from reset release to locked, band, trim, vctrl |
+| relock | --ratio, --parity, --standby-cycles | relock_us from wake to locked after standby entered while spreading, with the hot leakage |
+| bandwidth | --ratio, --band | bandwidth_khz, the spreading gear's closed-loop -3 dB point from reference phase tones |
+| spread | --ratio, --parity, --periods, --phase-file | spread_wander_cycles from the gear shift on, and the ring's phase at each reference rise (unspread, then spread) |
+| step | --band, --vctrl, --trim, --step, --cycles, --ratio, --start | one line `error k time error` a detector cycle after a wide-gear phase step |
+| filter | --current, --gear, --start, --stop | both capacitor voltages under a constant current |
+| frequency | --band, --vctrl | the band table's frequency |
+| case | --name, --target-code | the logic bench's checks and a verdict |
+
+In `step` the loop starts with both capacitors at --vctrl and the first feedback edge --step after the first
+ref_half rise. With `--start settled` it starts instead at the vctrl where the model's ring runs at the target, so a
+table that misplaces the frequency at the given vctrl does not add a frequency step. The loop bench reads the same
+response through `model_step_response` in benches/sscg/model.py.
