@@ -107,6 +107,34 @@ def test_step_response_corrects_the_error(binary, step):
     assert np.max(np.abs(errors[-20:])) < 0.3 * abs(step)
 
 
+def test_step_response_against_the_averaged_loop(binary):
+    # The detector's pulses averaged over each cycle give a continuous loop: pump current I e / T into C2, C1
+    # behind the zero resistor, and the error falling at the ring's relative frequency change
+    found = values()
+    c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
+    r = float(found["filter_zero_wide_ohm"][0])
+    pump = float(found["pump_wide_up_a"][0])
+    band, ratio, cycles, step = 2, 32, 150, 0.5e-9
+    stepped = model.model_step_response(CASE, band, 0.8, 16, step, cycles, own_vctrl=True, binary=binary)
+    still = model.model_step_response(CASE, band, 0.8, 16, 0.0, cycles, own_vctrl=True, binary=binary)
+    result = model_run(binary, "step", "--parameters", CASE, "--band", band, "--vctrl", 0.8, "--trim", 16,
+                       "--step", 0, "--cycles", 1, "--start", "settled")
+    vctrl = float(result.stdout.split("settled_vctrl_v = ")[1].split()[0])
+    gain = (frequency(binary, band, vctrl + 1e-4) - frequency(binary, band, vctrl - 1e-4)) / 2e-4
+    carrier = ratio * 25e6
+    period, dt = 40e-9, 0.1e-9
+    v1 = v2 = 0.0
+    error = step
+    averaged = []
+    for k in range(int(cycles * period / dt)):
+        if k % int(period / dt) == 0:
+            averaged.append(error)
+        current = pump * error / period
+        v1, v2, error = (v1 + (v2 - v1) / r / c1 * dt, v2 + (current - (v2 - v1) / r) / c2 * dt,
+                         error - gain * v2 / carrier * dt)
+    assert np.max(np.abs((stepped - still) - np.array(averaged))) < 0.03 * step
+
+
 def test_steps_of_both_signs_mirror_each_other(binary):
     late = model.model_step_response(CASE, 2, 0.8, 16, 0.4e-9, 60, own_vctrl=True, binary=binary)
     early = model.model_step_response(CASE, 2, 0.8, 16, -0.4e-9, 60, own_vctrl=True, binary=binary)
