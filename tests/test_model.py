@@ -269,3 +269,12 @@ def test_rewrite_fails_on_a_missing_name(tmp_path):
     from benches.sscg import logic_bench
     with pytest.raises(MeasurementError):
         logic_bench.rewrite(CASE, tmp_path / "copy.txt", {"no_such_name": lambda value: value})
+
+
+def test_no_band_case_keeps_every_band_under_800_mhz(tmp_path):
+    from benches.sscg import logic_bench
+    path, options = logic_bench.case_parameters("no_band", tmp_path)
+    found = values(path)
+    fastest = max(float(f) for band in range(32) for f in found[f"vco_band_{band}_hz"])
+    assert fastest == pytest.approx(0.9 * 800e6, rel=1e-6)
+    assert options == {"name": "no_band"}

@@ -17,8 +17,9 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
 # the strobed peak of the target code sits half a code below it.
 STROBE_FRACTION = 1 - 4 / 768
 SERVO_CODES = {"servo_low": 12, "servo_middle": 32, "servo_high": 50}
-# Every band scaled down so that no band reaches 800 MHz
-SLOW_RING = 0.6
+# Every band scaled down so that the fastest point of the table lies this far under 800 MHz
+SLOW_RING_MARGIN = 0.9
+TOP_FREQUENCY = 800e6
 
 CASES = ["cold_16", "cold_24", "cold_32", "standby_wake", "ratio_write", "standby_through_reset",
          "standby_during_search", "refused_ratio", *SERVO_CODES, "reference_step", "no_band"]
@@ -53,7 +54,9 @@ def case_parameters(case, folder):
                        {"triangle_threshold_fraction": lambda value: f"{threshold:.6e}"})
         return path, {"name": "servo", "target_code": code}
     if case == "no_band":
-        scaled = {f"vco_band_{band}_hz": lambda value: " ".join(f"{float(f) * SLOW_RING:.6e}" for f in value.split())
+        fastest = max(float(f) for band in range(32) for f in model_value(PARAMETERS, f"vco_band_{band}_hz").split())
+        scale = SLOW_RING_MARGIN * TOP_FREQUENCY / fastest
+        scaled = {f"vco_band_{band}_hz": lambda value: " ".join(f"{float(f) * scale:.6e}" for f in value.split())
                   for band in range(32)}
         return rewrite(PARAMETERS, folder / f"{case}.txt", scaled), {"name": case}
     return PARAMETERS, {"name": case}
@@ -61,9 +64,9 @@ def case_parameters(case, folder):
 
 def model_value(path, name):
     for line in Path(path).read_text().splitlines():
-        match = re.match(rf"\s*{name}\s*=\s*(\S+)", line)
+        match = re.match(rf"\s*{name}\s*=\s*([^#]+)", line)
         if match:
-            return match.group(1)
+            return match.group(1).strip()
     raise MeasurementError(f"{path} lacks {name}")
 
 
