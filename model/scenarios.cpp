@@ -17,6 +17,7 @@ constexpr double RESET_CYCLES = 8;
 constexpr long COLD_LIMIT_CYCLES = 10000;          // 200 us
 constexpr long SPREAD_LIMIT_CYCLES = 100000;       // 2 ms
 constexpr int MODULATION_CYCLES = 2 * 768;
+constexpr long SETTLE_PERIODS = 12;
 constexpr double TONE_AMPLITUDE = 1e-9;
 
 double cycles(long count) { return count * REFERENCE_PERIOD; }
@@ -185,7 +186,8 @@ void relock(const Parameters& p, int ratio, int parity, long standby_cycles) {
     release(loop, ratio);
     if (!loop.run_while_not([&] { return loop.pins().spreading; }, cycles(SPREAD_LIMIT_CYCLES)))
         throw std::runtime_error("not spreading within the cycle limit");
-    loop.run_until(loop.time() + cycles(MODULATION_CYCLES));
+    // Standby comes once the depth ramp has ended and the loop spreads steadily
+    loop.run_until(loop.time() + cycles(SETTLE_PERIODS * MODULATION_CYCLES));
 
     loop.set_standby(true);
     const double entered = loop.time();
