@@ -22,7 +22,7 @@ double cycles(long count) { return count * REFERENCE_PERIOD; }
 
 class Case {
 public:
-    Case(const Parameters& p, int parity) : p_(p), logic_(make_logic()), loop_(p, *logic_, parity) {
+    Case(const Parameters& p, int parity) : logic_(make_logic()), loop_(p, *logic_, parity) {
         loop_.trace = pin_trace;
     }
 
@@ -53,12 +53,12 @@ public:
         return until([&] { return loop_.pins().locked; }, limit);
     }
 
-    // Ring frequency from the feedback edges of the last count detector cycles, against its target
+    // Relative error of the ring's frequency from the feedback edges of the last count detector cycles
     double frequency_error(int count = 32) {
         const auto& edges = loop_.feedback_rises;
         if (edges.size() < static_cast<size_t>(count + 1)) return NAN;
         const double span = edges.back() - edges[edges.size() - 1 - count];
-        return span / (count * DETECTOR_PERIOD) - 1;
+        return count * DETECTOR_PERIOD / span - 1;
     }
 
     bool check(const std::string& what, bool good) {
@@ -76,7 +76,6 @@ public:
     }
 
 private:
-    const Parameters& p_;
     std::unique_ptr<Logic> logic_;
     Loop loop_;
     bool passed_ = true;
@@ -251,7 +250,7 @@ bool reference_step(const Parameters& p) {
     if (lost) std::printf("loss_us = %.3f\n", (run.loop().unlocked_time - stepped) * 1e6);
     run.check("spreading dropped", !run.loop().pins().spreading);
     run.check("locks again in the wide gear", run.until_locked(2 * LOCK_LIMIT));
-    run.check("ring follows the stepped reference", std::fabs(run.frequency_error() + 0.01 / 1.01) < 1e-3);
+    run.check("ring follows the stepped reference", std::fabs(run.frequency_error() - 0.01) < 1e-3);
     run.report();
     return run.passed();
 }
