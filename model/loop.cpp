@@ -187,8 +187,6 @@ void Loop::process(const Event& event) {
             const double carried = (p_.pump_wide_up_a - p_.pump_wide_down(pins_.trim)) * p_.pfd_reset_width_s;
             v2_ += (p_.pump_net_charge_c[pins_.trim] - carried) / p_.filter_c2_f;
         }
-        inputs_.lead = up_time_ < down_time_;
-        inputs_.in_window = std::fabs(down_time_ - up_time_) < p_.in_window_threshold_s;
         up_ = down_ = false;
         clearing_ = false;
         break;
@@ -292,7 +290,10 @@ void Loop::on_feedback_rise() {
 }
 
 void Loop::pfd_check() {
+    // The flags are taken when the second edge arrives; a cycle without both edges leaves them as they were
     if (up_ && down_ && !clearing_) {
+        inputs_.lead = up_time_ < down_time_;
+        inputs_.in_window = std::fabs(down_time_ - up_time_) < p_.in_window_threshold_s;
         clearing_ = true;
         schedule(time_ + p_.pfd_reset_width_s, Kind::pfd_clear, pfd_epoch_);
     }
