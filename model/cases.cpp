@@ -70,6 +70,7 @@ public:
     bool passed() const { return passed_; }
 
     void report() {
+        std::printf("status = 0x%04x\n", read(STATUS_ADDRESS));
         std::printf("time_us = %.3f\nband = %d\ntrim = %d\nratio = %d\ndepth = %d\nvctrl_v = %.4f\n",
                     loop_.time() * 1e6, loop_.pins().band, loop_.pins().trim, loop_.pins().ratio,
                     loop_.pins().depth, loop_.vctrl());
@@ -264,7 +265,6 @@ bool no_band(const Parameters& p) {
     const bool locked = run.until_locked(3 * LOCK_LIMIT);
     run.check("never locks", !locked);
     const int status = run.read(STATUS_ADDRESS);
-    std::printf("status = 0x%04x\n", status);
     run.check("status flags the failure", status & STATUS_FAILED);
     run.check("status does not read locked", !(status & STATUS_LOCKED));
     run.check("not spreading", !run.loop().pins().spreading);

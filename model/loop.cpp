@@ -268,7 +268,9 @@ void Loop::on_half_rise() {
         if (feedback_) schedule(time_, Kind::feedback_fall);
     }
 
-    if (pins_.calibrate && pins_.pump_enable && !pins_.pump_strobe)
+    // In calibrate the detector takes ref_half on both flops, so each rise gives a pair of reset-width pulses
+    // into the trial node, and none while pfd_reset holds the detector
+    if (pins_.calibrate && pins_.pump_enable && !pins_.pump_strobe && !pins_.pfd_reset)
         trial_charge_ += p_.pump_net_charge_c[pins_.trim];
 
     if (pins_.pfd_reset) return;

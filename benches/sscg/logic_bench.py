@@ -94,9 +94,10 @@ def main():
     failed = 0
     for case in CASES:
         passed, output = run_case(binary, case, folder)
-        for line in output.splitlines():
-            if line.startswith("check ") and not passed:
-                print(f"  {case}: {line[6:]}")
+        if not passed:
+            for line in output.splitlines():
+                if line.startswith("check ") or " = " in line and not line.startswith(("logic", "verdict")):
+                    print(f"  {case}: {line[6:] if line.startswith('check ') else line}")
         print(f"case {case}: {'pass' if passed else 'FAIL'}")
         failed += not passed
     print(f"failed_cases = {failed}")
