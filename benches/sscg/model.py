@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -25,7 +24,7 @@ STANDBY_CYCLES = 50000        # 1 ms of reference cycles
 
 def build(folder):
     """Build the model around the Verilated logic in its own folder and return the binary."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["make", "-C", str(MODEL_SOURCE), f"BUILD={folder}"], capture_output=True, text=True)
     (folder / "build.log").write_text(result.stdout + result.stderr)
