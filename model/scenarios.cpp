@@ -260,7 +260,6 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
     if (!loop.run_while_not([&] { return loop.pins().locked; }, cycles(COLD_LIMIT_CYCLES)))
         throw std::runtime_error("no lock within the cycle limit");
     loop.record_phase = true;
-    const size_t lock_sample = 0;
     double shift_time = -1;
     if (!loop.run_while_not([&] {
             if (shift_time < 0 && !loop.pins().gear) shift_time = loop.time();
@@ -285,9 +284,9 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
                 loop.pins().depth);
 
     // Unspread: whole modulation periods locked in the wide gear before the shift
-    size_t unspread_end = lock_sample;
+    size_t unspread_end = 0;
     while (unspread_end < loop.phase_times.size() && loop.phase_times[unspread_end] < shift_time) ++unspread_end;
-    const size_t unspread_periods = std::min<size_t>(periods, (unspread_end - lock_sample) / MODULATION_CYCLES);
+    const size_t unspread_periods = std::min<size_t>(periods, unspread_end / MODULATION_CYCLES);
     if (unspread_periods < 1) throw std::runtime_error("less than one modulation period locked before the shift");
     std::ofstream out(phase_file);
     out.precision(12);
