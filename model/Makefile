@@ -13,6 +13,7 @@ all: $(BUILD)/sscg_model
 
 # Model around the Verilated sscg_logic
 $(BUILD)/sscg_model: $(MODEL) verilated_logic.cpp $(HEADERS) $(LOGIC)
+	mkdir -p $(BUILD)
 	$(VERILATOR) --cc --exe --build -j 1 -O3 --top-module sscg_logic -Mdir $(BUILD)/verilated \
 		-CFLAGS "-O2 -std=c++17 -I$(CURDIR)" -o sscg_model $(LOGIC) $(addprefix $(CURDIR)/,$(MODEL) verilated_logic.cpp)
 	cp $(BUILD)/verilated/sscg_model $@

@@ -17,6 +17,7 @@ constexpr long STANDBY_CYCLES = 50000;        // 1 ms
 constexpr long PERIOD = 2 * 768;
 constexpr int STATUS_ADDRESS = 2;
 constexpr int STATUS_LOCKED = 1 << 0, STATUS_FAILED = 1 << 3, STATUS_RATIO_ERROR = 1 << 4;
+constexpr int FAILURE_SHIFT = 9, FAILURE_BAND = 1;
 
 double cycles(long count) { return count * REFERENCE_PERIOD; }
 
@@ -266,6 +267,7 @@ bool no_band(const Parameters& p) {
     run.check("never locks", !locked);
     const int status = run.read(STATUS_ADDRESS);
     run.check("status flags the failure", status & STATUS_FAILED);
+    run.check("failure cause reads the band search", (status >> FAILURE_SHIFT & 7) == FAILURE_BAND);
     run.check("status does not read locked", !(status & STATUS_LOCKED));
     run.check("not spreading", !run.loop().pins().spreading);
     run.report();
