@@ -47,18 +47,6 @@ double release(Loop& loop, int ratio) {
     return released;
 }
 
-double worst_error(const Loop& loop, double start, int& missing) {
-    double worst = 0;
-    missing = 0;
-    for (const auto& [edge, error] : loop.detector_errors(start)) {
-        if (std::isnan(error))
-            ++missing;
-        else
-            worst = std::max(worst, std::fabs(error));
-    }
-    return worst;
-}
-
 void report_state(const Loop& loop) {
     std::printf("band = %d\ntrim = %d\nvctrl_v = %.5f\nevents = %llu\ntable_excursions = %d\n", loop.pins().band,
                 loop.pins().trim, loop.vctrl(), static_cast<unsigned long long>(loop.events),
@@ -252,7 +240,7 @@ void spread_bandwidth(const Parameters& p, int ratio, int band) {
 // SPREADING, SOFT START INCLUDED
 
 void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
-               const std::string& phase_file) {
+               const std::string& phase_file, const std::string& error_file) {
     auto logic = make_logic();
     Loop loop(p, *logic, parity);
     loop.trace = pin_trace;
@@ -275,11 +263,11 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
                        loop.time() + cycles((periods + 1L) * MODULATION_CYCLES));
     if (!loop.pins().spreading) throw std::runtime_error("spreading dropped during the recorded periods");
 
-    int missing = 0;
-    const double wander = worst_error(loop, shift_time, missing);
     std::printf("gear_shift_us = %.3f\nspreading_us = %.3f\n", shift_time * 1e6, spreading_time * 1e6);
-    std::printf("missing_feedback_edges = %d\n", missing);
-    std::printf("spread_wander_cycles = %.5f\n", wander / DETECTOR_PERIOD);
+    std::ofstream errors(error_file);
+    errors.precision(12);
+    for (const auto& [edge, error] : loop.detector_errors(shift_time)) errors << edge << ' ' << error << '\n';
+    if (!errors) throw std::runtime_error("cannot write " + error_file);
     std::printf("depth_at_spreading = %d\ndepth_at_record = %d\ndepth_at_end = %d\n", ramp_depth, settled_depth,
                 loop.pins().depth);
 

@@ -278,3 +278,27 @@ def test_no_band_case_keeps_every_band_under_800_mhz(tmp_path):
     fastest = max(float(f) for band in range(32) for f in found[f"vco_band_{band}_hz"])
     assert fastest == pytest.approx(0.9 * 800e6, rel=1e-6)
     assert options == {"name": "no_band"}
+
+
+# SPREAD WANDER
+
+@pytest.mark.parametrize("errors", [[0.1e-9, -12e-9, 5e-9], [5e-9, -12e-9, 0.1e-9], [-0.1e-9, 12e-9, -5e-9]])
+def test_wander_is_the_largest_error_of_either_sign(errors):
+    assert model.wander_cycles(errors) == pytest.approx(0.3)
+
+
+def test_wander_fails_on_a_missing_edge_or_no_errors():
+    with pytest.raises(MeasurementError):
+        model.wander_cycles([1e-9, float("nan")])
+    with pytest.raises(MeasurementError):
+        model.wander_cycles([])
+
+
+def test_error_file_reads_and_garbled_fails(tmp_path):
+    path = tmp_path / "errors.txt"
+    path.write_text("1e-6 2e-9\n1.04e-6 nan\n")
+    errors = model.read_errors(path)
+    assert errors[0] == 2e-9 and math.isnan(errors[1])
+    path.write_text("1e-6 2e-9\n1.04e-6\n")
+    with pytest.raises(MeasurementError):
+        model.read_errors(path)

@@ -18,6 +18,7 @@ WANDER_RATIOS = (16, 32)
 PEAK_RATIO = 16
 SPREAD_PERIODS = 8
 STANDBY_CYCLES = 50000        # 1 ms of reference cycles
+DETECTOR_PERIOD = 40e-9
 
 
 # BUILD AND RUN
@@ -94,6 +95,31 @@ def model_step_response(parameters, band, vctrl, trim, step_s, cycles, ratio=32,
 
 
 # FIGURES
+
+def read_errors(path):
+    """Detector errors (s) from a model error file of 'time error' lines; nan marks a cycle without feedback."""
+    errors = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            errors.append(float(words[1]))
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number} is not a time and an error") from None
+    return np.array(errors)
+
+
+def wander_cycles(errors):
+    """Largest detector error, either sign, in detector cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasurementError("no detector errors")
+    if np.any(np.isnan(errors)):
+        raise MeasurementError(f"{int(np.sum(np.isnan(errors)))} detector cycles had no feedback edge within "
+                               "half a cycle")
+    return float(np.max(np.abs(errors))) / DETECTOR_PERIOD
+
 
 def read_phases(path):
     unspread, spread = [], []
@@ -183,16 +209,19 @@ def main():
         for parity in PARITIES:
             label = f"n{ratio}_parity{parity}"
             phase_file = folder / f"phase_{label}.txt"
-            found = attempt(wander, label, "spread", ratio=ratio, parity=parity, periods=SPREAD_PERIODS,
-                            phase_file=phase_file)
+            error_file = folder / f"errors_{label}.txt"
+            found = attempt({}, label, "spread", ratio=ratio, parity=parity, periods=SPREAD_PERIODS,
+                            phase_file=phase_file, error_file=error_file)
             if not found:
                 continue
-            print(f"spread_wander_{label}_cycles = {figure(found, 'spread_wander_cycles'):.4f}")
+            try:
+                wander[label] = {"spread_wander_cycles": wander_cycles(read_errors(error_file))}
+            except MeasurementError as problem:
+                problems.append(f"spread wander at N = {ratio}, parity {parity}: {problem}")
+                continue
+            print(f"spread_wander_{label}_cycles = {wander[label]['spread_wander_cycles']:.4f}")
             print(f"depth_{label} = {int(figure(found, 'depth_at_end'))}")
-            if figure(found, "missing_feedback_edges") > 0:
-                problems.append(f"feedback edges went missing while spreading at N = {ratio}, parity {parity}")
-                del wander[label]
-            elif ratio == PEAK_RATIO and parity == 0:
+            if ratio == PEAK_RATIO and parity == 0:
                 reductions = peak_reduction(phase_file)
 
     planned_bandwidths = sum(len(picked) for picked in bands.values()) if len(bands) == len(RATIOS) else -1
