@@ -41,7 +41,7 @@ changes.
 | cold | --ratio, --parity | cold_lock_us from reset release to locked, band, trim, vctrl |
 | relock | --ratio, --parity, --standby-cycles | relock_us from wake to locked after standby entered while spreading, with the hot leakage |
 | bandwidth | --ratio, --band | bandwidth_khz, the spreading gear's closed-loop -3 dB point from reference phase tones |
-| spread | --ratio, --parity, --periods, --phase-file | spread_wander_cycles from the gear shift on, and the ring's phase at each reference rise (unspread, then spread) |
+| spread | --ratio, --parity, --periods, --phase-file, --error-file | the detector errors from the gear shift on, and the ring's phase at each reference rise (unspread, then spread) |
 | step | --band, --vctrl, --trim, --step, --cycles, --ratio, --start | one line `error k time error` a detector cycle after a wide-gear phase step |
 | filter | --current, --gear, --start, --stop | both capacitor voltages under a constant current |
 | frequency | --band, --vctrl | the band table's frequency |
