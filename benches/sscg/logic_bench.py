@@ -104,7 +104,7 @@ def main():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"model_cases_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     print(f"logic bench done in {time.monotonic() - start:.0f} s wall")
 
 
