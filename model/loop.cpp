@@ -144,7 +144,6 @@ void Loop::process(const Event& event) {
             phase_samples.push_back(phase_);
             phase_times.push_back(time_);
         }
-        ++reference_count_;
         double period = reference_.period;
         if (reference_base_ >= reference_.step_time) period /= 1 + reference_.step_fraction;
         const double fall_base = reference_base_ + period / 2;
@@ -175,7 +174,7 @@ void Loop::process(const Event& event) {
         evaluate_logic();
         break;
     case Kind::feedback_fall:
-        if (!feedback_) break;
+        if (event.tag != divider_epoch_ || !feedback_) break;
         feedback_ = false;
         inputs_.feedback = false;
         evaluate_logic();
@@ -265,7 +264,7 @@ void Loop::on_half_rise() {
     } else if (!pins_.divider_run && divider_running_) {
         divider_running_ = false;
         ++divider_epoch_;
-        if (feedback_) schedule(time_, Kind::feedback_fall);
+        if (feedback_) schedule(time_, Kind::feedback_fall, divider_epoch_);
     }
 
     // In calibrate the detector takes ref_half on both flops, so each rise gives a pair of reset-width pulses

@@ -121,7 +121,6 @@ private:
 
     double time_ = 0;
     double reference_base_ = 0;
-    uint64_t reference_count_ = 0;
     LogicInputs inputs_;
     LogicOutputs pins_;
     LogicOutputs last_seen_;
