@@ -267,12 +267,17 @@ void Loop::on_half_rise() {
         if (feedback_) schedule(time_, Kind::feedback_fall, divider_epoch_);
     }
 
-    // In calibrate the detector takes ref_half on both flops, so each rise gives a pair of reset-width pulses
-    // into the trial node, and none while pfd_reset holds the detector
-    if (pins_.calibrate && pins_.pump_enable && !pins_.pump_strobe && !pins_.pfd_reset)
-        trial_charge_ += p_.pump_net_charge_c[pins_.trim];
-
     if (pins_.pfd_reset) return;
+
+    // In calibrate the detector takes ref_half on both flops, so each rise gives a pair of reset-width pulses
+    // into the trial node, and the window flag sees two edges together
+    if (pins_.calibrate) {
+        if (pins_.pump_enable && !pins_.pump_strobe) trial_charge_ += p_.pump_net_charge_c[pins_.trim];
+        inputs_.in_window = true;
+        up_ = down_ = false;
+        return;
+    }
+
     if (!up_) {
         up_ = true;
         up_time_ = time_;
@@ -282,7 +287,7 @@ void Loop::on_half_rise() {
 
 void Loop::on_feedback_rise() {
     feedback_rises.push_back(time_);
-    if (pins_.pfd_reset) return;
+    if (pins_.pfd_reset || pins_.calibrate) return;
     if (!down_) {
         down_ = true;
         down_time_ = time_;
