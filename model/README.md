@@ -17,8 +17,10 @@ the triangle's modulation fraction) while spread_on is high, times the bias wake
 - The detector is tri-state. Both branches stay on for the reset width once both edges have arrived, and lead and
   in_window are set from that cycle's two edges. In the wide gear each cycle also adds the switching charge, which
   is the measured net charge at the trim code less what the branch currents carry in the reset width.
-- In calibrate mode the pump leaves vctrl alone and adds its net charge to the trial node at every ref_half rise
-  while pump_strobe is low. The strobe's rise decides pump_high.
+- In calibrate mode the detector takes ref_half on both flops, so every ref_half rise gives a pair of reset-width
+  pulses. The pump leaves vctrl alone and adds its net charge to the trial node at each of them while pump_strobe
+  is low. pfd_reset holds the detector, so no trial charge arrives while it is high. The strobe's rise decides
+  pump_high.
 - The divider starts or stops on a ref_half rise, counts the ratio in ring cycles and puts each feedback rise one
   latency after its last counted cycle.
 - The halver toggles on every reference rise after its reset falls. Parity 1 misses the first rise.
