@@ -72,7 +72,10 @@ def model_value(path, name):
 
 def run_case(binary, case, folder):
     """One case's verdict: it passes only when the model ran and printed a passing verdict."""
-    parameters, options = case_parameters(case, folder)
+    try:
+        parameters, options = case_parameters(case, folder)
+    except MeasurementError as problem:
+        return False, f"check parameters for the case                     FAIL\n{problem}\n"
     arguments = [str(binary), "case", "--parameters", str(parameters)]
     for name, value in options.items():
         arguments += ["--" + name.replace("_", "-"), str(value)]
@@ -96,7 +99,7 @@ def main():
         passed, output = run_case(binary, case, folder)
         if not passed:
             for line in output.splitlines():
-                if line.startswith("check ") or " = " in line and not line.startswith(("logic", "verdict")):
+                if not line.startswith(("logic = ", "verdict = ")):
                     print(f"  {case}: {line[6:] if line.startswith('check ') else line}")
         print(f"case {case}: {'pass' if passed else 'FAIL'}")
         failed += not passed
