@@ -1,0 +1,304 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.sscg import model
+from benches.sscg.measure import MeasurementError
+
+CASE = Path(__file__).parent / "cases" / "model_tt.txt"
+
+
+@pytest.fixture(scope="session")
+def binary(tmp_path_factory):
+    """The model's analog part alone: the filter and step commands hold the logic's pins fixed."""
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(["make", "-C", str(model.MODEL_SOURCE), f"BUILD={folder}", "analog"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "sscg_model_analog"
+
+
+def values(path=CASE):
+    found = {}
+    for line in path.read_text().splitlines():
+        line = line.split("#")[0]
+        if "=" in line:
+            name, value = line.split("=", 1)
+            found[name.strip()] = value.split()
+    return found
+
+
+def rewritten(tmp_path, change):
+    lines = [change(line) for line in CASE.read_text().splitlines()]
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(line for line in lines if line is not None) + "\n")
+    return path
+
+
+def model_run(binary, *arguments):
+    return subprocess.run([str(binary), *map(str, arguments)], capture_output=True, text=True)
+
+
+# FILTER
+
+@pytest.mark.parametrize("wide", [1, 0])
+def test_filter_step_against_its_closed_form(binary, wide):
+    # A constant current into C2 with the zero resistor and C1 behind it:
+    # vctrl = v0 + I t / (C1 + C2) + I R C1^2 / (C1 + C2)^2 (1 - exp(-t / tau)), tau = R C1 C2 / (C1 + C2)
+    found = values()
+    c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
+    r = float(found["filter_zero_wide_ohm" if wide else "filter_zero_spread_ohm"][0])
+    current, start = (10e-6, 0.5) if wide else (4e-9, 0.8)
+    tau = r * c1 * c2 / (c1 + c2)
+    stop = 5 * tau
+    result = model_run(binary, "filter", "--parameters", CASE, "--current", current, "--gear", wide,
+                       "--start", start, "--stop", stop, "--samples", 25)
+    assert result.returncode == 0, result.stderr
+    samples = np.array([[float(word) for word in line.split()[1:]] for line in result.stdout.splitlines()
+                        if line.startswith("sample")])
+    assert len(samples) == 25
+    time, vctrl = samples[:, 0], samples[:, 2]
+    expected = start + current * time / (c1 + c2) + current * r * c1 ** 2 / (c1 + c2) ** 2 * (1 - np.exp(-time / tau))
+    assert vctrl == pytest.approx(expected, rel=1e-7, abs=1e-9)
+    # Charge is conserved on the two capacitors
+    charge = c1 * (samples[:, 1] - start) + c2 * (vctrl - start)
+    assert charge == pytest.approx(current * time, rel=1e-7)
+
+
+# STEP RESPONSE
+
+def frequency(binary, band, vctrl, path=CASE):
+    result = model_run(binary, "frequency", "--parameters", path, "--band", band, "--vctrl", vctrl)
+    assert result.returncode == 0, result.stderr
+    return float(result.stdout.split("frequency_hz = ")[1])
+
+
+def test_band_table_through_its_points_and_straight_beyond(binary):
+    found = values()
+    volts = [float(v) for v in found["vco_vctrl_v"]]
+    for band in (0, 13, 31):
+        points = [float(f) for f in found[f"vco_band_{band}_hz"]]
+        assert [frequency(binary, band, v) for v in volts] == pytest.approx(points, rel=1e-9)
+        # Monotone between the points, and on the end segments' lines just beyond the ends
+        inside = [frequency(binary, band, v) for v in np.linspace(volts[0], volts[-1], 41)]
+        assert np.all(np.diff(inside) > 0)
+        outside = [frequency(binary, band, volts[-1] + d) for d in (0.05, 0.1)]
+        assert outside[1] - outside[0] == pytest.approx(outside[0] - points[-1], rel=1e-6)
+
+
+def test_band_table_lies_between_its_neighbours(binary):
+    found = values()
+    volts = [float(v) for v in found["vco_vctrl_v"]]
+    middle = (volts[1] + volts[2]) / 2
+    low, high = (float(f) for f in found["vco_band_5_hz"][1:3])
+    assert low < frequency(binary, 5, middle) < high
+
+
+@pytest.mark.parametrize("step", [0.5e-9, -0.5e-9])
+def test_step_response_corrects_the_error(binary, step):
+    errors = model.model_step_response(CASE, 2, 0.8, 16, step, 120, ratio=32, own_vctrl=True, binary=binary)
+    assert len(errors) == 120
+    assert errors[0] == pytest.approx(step, abs=2e-12)
+    # The error moves toward zero: a late feedback speeds the ring, an early one slows it
+    assert math.copysign(1, step) * errors[10] < 0.8 * abs(step)
+    assert np.max(np.abs(errors[-20:])) < 0.3 * abs(step)
+
+
+def test_step_response_against_the_averaged_loop(binary):
+    # The detector's pulses averaged over each cycle give a continuous loop: pump current I e / T into C2, C1
+    # behind the zero resistor, and the error falling at the ring's relative frequency change
+    found = values()
+    c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
+    r = float(found["filter_zero_wide_ohm"][0])
+    pump = float(found["pump_wide_up_a"][0])
+    band, ratio, cycles, step = 2, 32, 150, 0.5e-9
+    stepped = model.model_step_response(CASE, band, 0.8, 16, step, cycles, own_vctrl=True, binary=binary)
+    still = model.model_step_response(CASE, band, 0.8, 16, 0.0, cycles, own_vctrl=True, binary=binary)
+    result = model_run(binary, "step", "--parameters", CASE, "--band", band, "--vctrl", 0.8, "--trim", 16,
+                       "--step", 0, "--cycles", 1, "--start", "settled")
+    vctrl = float(result.stdout.split("settled_vctrl_v = ")[1].split()[0])
+    gain = (frequency(binary, band, vctrl + 1e-4) - frequency(binary, band, vctrl - 1e-4)) / 2e-4
+    carrier = ratio * 25e6
+    period, dt = 40e-9, 0.1e-9
+    v1 = v2 = 0.0
+    error = step
+    averaged = []
+    for k in range(int(cycles * period / dt)):
+        if k % int(period / dt) == 0:
+            averaged.append(error)
+        current = pump * error / period
+        v1, v2, error = (v1 + (v2 - v1) / r / c1 * dt, v2 + (current - (v2 - v1) / r) / c2 * dt,
+                         error - gain * v2 / carrier * dt)
+    assert np.max(np.abs((stepped - still) - np.array(averaged))) < 0.03 * step
+
+
+def test_steps_of_both_signs_mirror_each_other(binary):
+    late = model.model_step_response(CASE, 2, 0.8, 16, 0.4e-9, 60, own_vctrl=True, binary=binary)
+    early = model.model_step_response(CASE, 2, 0.8, 16, -0.4e-9, 60, own_vctrl=True, binary=binary)
+    # Only the small static error from the pump's net charge keeps the sum from zero
+    assert np.max(np.abs(late + early)) < 30e-12
+    assert late[5] > 0 > early[5]
+
+
+# SPREADING-GEAR BANDWIDTH
+
+def test_spreading_bandwidth_against_the_continuous_loop(binary):
+    # Charge pump, C2 across C1 in series with the zero resistor, and the ring's gain at the settled vctrl
+    found = values()
+    c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
+    r = float(found["filter_zero_spread_ohm"][0])
+    pump = float(found["pump_spread_up_a"][0])
+    band, ratio = 2, 32
+    result = model_run(binary, "bandwidth", "--parameters", CASE, "--ratio", ratio, "--band", band)
+    assert result.returncode == 0, result.stderr
+    vctrl = float(result.stdout.split("vctrl_v = ")[1].split()[0])
+    measured = float(result.stdout.split("bandwidth_khz = ")[1].split()[0]) * 1e3
+    gain = (frequency(binary, band, vctrl + 1e-4) - frequency(binary, band, vctrl - 1e-4)) / 2e-4
+    f = np.logspace(2.5, 4.5, 20001)
+    s = 2j * np.pi * f
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    loop = pump * impedance * gain / (ratio * s)
+    closed = np.abs(loop / (1 + loop))
+    expected = f[np.nonzero(closed >= 1 / np.sqrt(2))[0][-1]]
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+# PARAMETER FILE
+
+def test_missing_parameter_file_fails(binary, tmp_path):
+    result = model_run(binary, "filter", "--parameters", tmp_path / "absent.txt", "--current", 1e-6, "--gear", 1,
+                       "--start", 0.5, "--stop", 1e-6)
+    assert result.returncode != 0 and "cannot open" in result.stderr
+    with pytest.raises(MeasurementError):
+        model.model_step_response(tmp_path / "absent.txt", 2, 0.8, 16, 0.5e-9, 10, binary=binary)
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: "filter_c1_f = 195p" if line.startswith("filter_c1_f") else line,
+    lambda line: None if line.startswith("pump_trim_step_a") else line,
+    lambda line: line.rsplit(" ", 1)[0] if line.startswith("pump_net_charge_c") else line,
+    lambda line: line + " 1e9" if line.startswith("vco_band_7_hz") else line,
+    lambda line: "vco_vctrl_v = 0.3 0.85 0.5 1.2 1.5" if line.startswith("vco_vctrl_v") else line,
+    lambda line: "vco_band_3_hz = 9e8 8e8 7e8 6e8 5e8" if line.startswith("vco_band_3_hz") else line,
+    lambda line: line.replace("=", "") if line.startswith("ring_gain") else line,
+    lambda line: line + "\nring_gains = 0.9" if line.startswith("ring_gain") else line,
+    lambda line: line + "\nring_gain = 0.9" if line.startswith("ring_gain") else line,
+    lambda line: "filter_c2_f = nan" if line.startswith("filter_c2_f") else line,
+])
+def test_garbled_parameter_file_fails(binary, tmp_path, change):
+    path = rewritten(tmp_path, change)
+    result = model_run(binary, "filter", "--parameters", path, "--current", 1e-6, "--gear", 1, "--start", 0.5,
+                       "--stop", 1e-6)
+    assert result.returncode != 0
+    assert str(path) in result.stderr
+
+
+def test_unchanged_parameter_file_reads(binary, tmp_path):
+    path = rewritten(tmp_path, lambda line: line)
+    result = model_run(binary, "filter", "--parameters", path, "--current", 1e-6, "--gear", 1, "--start", 0.5,
+                       "--stop", 1e-6)
+    assert result.returncode == 0, result.stderr
+
+
+# WORST CASES AND OUTPUT
+
+def test_worst_is_the_largest_in_either_order():
+    first = {"a": {"cold_lock_us": 20.0}, "b": {"cold_lock_us": 31.5}}
+    second = {"b": {"cold_lock_us": 31.5}, "a": {"cold_lock_us": 20.0}}
+    assert model.worst(first, "cold_lock_us") == (31.5, "b")
+    assert model.worst(second, "cold_lock_us") == (31.5, "b")
+
+
+def test_worst_fails_on_a_missing_figure():
+    with pytest.raises(MeasurementError):
+        model.worst({"a": {"cold_lock_us": 20.0}, "b": {}}, "cold_lock_us")
+    with pytest.raises(MeasurementError):
+        model.worst({}, "cold_lock_us")
+
+
+def test_parse_keeps_numbers_and_lines():
+    figures, other = model.parse("logic = sscg_logic (Verilated)\ncold_lock_us = 18.5\nerror 0 1e-9 5e-10\n")
+    assert figures["cold_lock_us"] == 18.5
+    assert other == ["error 0 1e-9 5e-10"]
+    with pytest.raises(MeasurementError):
+        model.figure(figures, "logic")
+
+
+def test_garbled_phase_file_fails(tmp_path):
+    path = tmp_path / "phase.txt"
+    path.write_text("unspread 0.0\nspread 0.1\nspread\n")
+    with pytest.raises(MeasurementError):
+        model.read_phases(path)
+
+
+# LOGIC BENCH VERDICTS
+
+@pytest.mark.parametrize("script, passed", [
+    ("echo 'verdict = pass'", True),
+    ("echo 'verdict = pass'; exit 3", False),
+    ("echo 'verdict = fail'; exit 3", False),
+    ("echo 'check locks pass'", False),
+    ("echo 'verdict = pass'; echo 'verdict = pass'", False),
+    ("exit 0", False),
+])
+def test_case_passes_only_on_one_passing_verdict(tmp_path, script, passed):
+    from benches.sscg import logic_bench
+    fake = tmp_path / "fake_model"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    assert logic_bench.run_case(fake, "cold_16", tmp_path)[0] is passed
+
+
+def test_servo_threshold_sits_between_codes(tmp_path):
+    from benches.sscg import logic_bench
+    path, options = logic_bench.case_parameters("servo_middle", tmp_path)
+    found = values(path)
+    per_code = float(found["triangle_fraction_per_code"][0])
+    offset = float(found["triangle_comparator_offset_fraction"][0])
+    threshold = float(found["triangle_threshold_fraction"][0])
+    code = options["target_code"]
+    # The strobed half swing of the target code lies below threshold plus offset, that of the next code above
+    strobed = lambda depth: depth * per_code / 2 * logic_bench.STROBE_FRACTION
+    assert strobed(code) < threshold + offset < strobed(code + 1)
+
+
+def test_rewrite_fails_on_a_missing_name(tmp_path):
+    from benches.sscg import logic_bench
+    with pytest.raises(MeasurementError):
+        logic_bench.rewrite(CASE, tmp_path / "copy.txt", {"no_such_name": lambda value: value})
+
+
+def test_no_band_case_keeps_every_band_under_800_mhz(tmp_path):
+    from benches.sscg import logic_bench
+    path, options = logic_bench.case_parameters("no_band", tmp_path)
+    found = values(path)
+    fastest = max(float(f) for band in range(32) for f in found[f"vco_band_{band}_hz"])
+    assert fastest == pytest.approx(0.9 * 800e6, rel=1e-6)
+    assert options == {"name": "no_band"}
+
+
+# SPREAD WANDER
+
+@pytest.mark.parametrize("errors", [[0.1e-9, -12e-9, 5e-9], [5e-9, -12e-9, 0.1e-9], [-0.1e-9, 12e-9, -5e-9]])
+def test_wander_is_the_largest_error_of_either_sign(errors):
+    assert model.wander_cycles(errors) == pytest.approx(0.3)
+
+
+def test_wander_fails_on_a_missing_edge_or_no_errors():
+    with pytest.raises(MeasurementError):
+        model.wander_cycles([1e-9, float("nan")])
+    with pytest.raises(MeasurementError):
+        model.wander_cycles([])
+
+
+def test_error_file_reads_and_garbled_fails(tmp_path):
+    path = tmp_path / "errors.txt"
+    path.write_text("1e-6 2e-9\n1.04e-6 nan\n")
+    errors = model.read_errors(path)
+    assert errors[0] == 2e-9 and math.isnan(errors[1])
+    path.write_text("1e-6 2e-9\n1.04e-6\n")
+    with pytest.raises(MeasurementError):
+        model.read_errors(path)
