@@ -36,6 +36,16 @@ XMtrial_p2 trial_b calibrate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 XMtrial_in trial trial_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrial_ip trial trial_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* steer_b = not (enable and (gear or calibrate))
+XMsteer_n1 steer_b enable steer_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteer_n2 steer_x gear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteer_n3 steer_x calibrate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteer_p1 steer_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteer_p2 steer_b gear steer_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsteer_p3 steer_y calibrate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsteer_in steer steer_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsteer_ip steer steer_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * small_run_b = not (enable and not calibrate)
 XMsmall_run_n1 small_run_b enable small_run_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsmall_run_n2 small_run_x calibrate_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,40 +119,52 @@ XMsmall_up9 small_up_s8 small_p small_up_s9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 
 XMsmall_up10 small_up_s9 small_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIDE UP STEERING
+* The vctrl and trial gates are one gate design on one input, so a trial pulse carries the same
+* switching charge as a pulse on vctrl.
 * gate to vctrl = not (up and wide_run)
-XMwide_up_vn1 wide_up_to_vctrl up wide_up_vx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_up_vn2 wide_up_vx wide_run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_up_vp1 wide_up_to_vctrl up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_up_vp2 wide_up_to_vctrl wide_run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gate to dummy = not ((up_b and wide_run) or wide_park)
-XMwide_up_dn1 wide_up_to_dummy up_b wide_up_dx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_up_dn2 wide_up_dx wide_run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_up_dn3 wide_up_to_dummy wide_park vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMwide_up_dp1 wide_up_dy up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwide_up_dp2 wide_up_dy wide_run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwide_up_dp3 wide_up_to_dummy wide_park wide_up_dy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwide_up_vctrl_n1 wide_up_to_vctrl up wide_up_vctrl_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 ps edges on the switch
+XMwide_up_vctrl_n2 wide_up_vctrl_x wide_run vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_vctrl_p1 wide_up_to_vctrl up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_vctrl_p2 wide_up_to_vctrl wide_run vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* gate to trial = not (up and trial)
+XMwide_up_trial_n1 wide_up_to_trial up wide_up_trial_x vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_trial_n2 wide_up_trial_x trial vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_trial_p1 wide_up_to_trial up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_trial_p2 wide_up_to_trial trial vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* gate to dummy = not ((up_b and steer) or wide_park)
+XMwide_up_dn1 wide_up_to_dummy up_b wide_up_dx vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_dn2 wide_up_dx steer vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_up_dn3 wide_up_to_dummy wide_park vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwide_up_dp1 wide_up_dy up_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMwide_up_dp2 wide_up_dy steer vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMwide_up_dp3 wide_up_to_dummy wide_park wide_up_dy vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 XMwide_up_vctrl vctrl wide_up_to_vctrl wide_up vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt keeps 10 uA at vctrl 0.5
 XMwide_up_dummy dummy wide_up_to_dummy wide_up vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwide_up_trial trial_node trial_b wide_up vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwide_up_trial trial_node wide_up_to_trial wide_up vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of the vctrl switch
 
 * WIDE DOWN STEERING
-* gate to vctrl = down and wide_run
-XMwide_down_vn1 wide_down_to_vctrl down_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMwide_down_vn2 wide_down_to_vctrl wide_run_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMwide_down_vp1 wide_down_vy down_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwide_down_vp2 wide_down_to_vctrl wide_run_b wide_down_vy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate to dummy = not ((down or wide_run_b) and wide_park_b)
-XMwide_down_dn1 wide_down_to_dummy down wide_down_dx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_down_dn2 wide_down_to_dummy wide_run_b wide_down_dx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_down_dn3 wide_down_dx wide_park_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_down_dp1 wide_down_dy down vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwide_down_dp2 wide_down_to_dummy wide_run_b wide_down_dy vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMwide_down_dp3 wide_down_to_dummy wide_park_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate to vctrl = not (down_b or wide_run_b)
+XMwide_down_vctrl_n1 wide_down_to_vctrl down_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwide_down_vctrl_n2 wide_down_to_vctrl wide_run_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwide_down_vctrl_p1 wide_down_vctrl_y down_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 50 ps edges on the switch
+XMwide_down_vctrl_p2 wide_down_to_vctrl wide_run_b wide_down_vctrl_y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* gate to trial = not (down_b or trial_b)
+XMwide_down_trial_n1 wide_down_to_trial down_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwide_down_trial_n2 wide_down_to_trial trial_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwide_down_trial_p1 wide_down_trial_y down_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMwide_down_trial_p2 wide_down_to_trial trial_b wide_down_trial_y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* gate to dummy = not ((down or steer_b) and wide_park_b)
+XMwide_down_dn1 wide_down_to_dummy down wide_down_dx vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_down_dn2 wide_down_to_dummy steer_b wide_down_dx vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_down_dn3 wide_down_dx wide_park_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMwide_down_dp1 wide_down_dy down vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMwide_down_dp2 wide_down_to_dummy steer_b wide_down_dy vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMwide_down_dp3 wide_down_to_dummy wide_park_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-XMwide_down_vctrl vctrl wide_down_to_vctrl wide_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_down_dummy dummy wide_down_to_dummy wide_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMwide_down_trial trial_node trial wide_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMwide_down_vctrl vctrl wide_down_to_vctrl wide_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns on nearer its threshold than a 1 um switch
+XMwide_down_dummy dummy wide_down_to_dummy wide_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwide_down_trial trial_node wide_down_to_trial wide_down vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of the vctrl switch
 
 * SMALL UP STEERING
 XMsmall_up_vn1 small_up_to_vctrl up small_up_vx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -196,12 +218,15 @@ XMload_n_out dummy load_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds the dummy node through a steering edge
 
 * TRIAL NODE AND DECISION
-* The hold switch closes about 1 ns after strobe rises, so the comparator decides on the
-* integrated node before it is cleared.
+* The hold switch follows strobe by about 3 ns. At strobe rise the comparator decides before the
+* node is cleared; at strobe fall the comparator's reset kicks both inputs, and the hold opens
+* only once the dummy node has taken that kick, so the trial starts at the dummy's level.
 XMdelay1_n strobe_d1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long channel for delay
 XMdelay1_p strobe_d1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdelay2_n strobe_d2 strobe_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdelay2_p strobe_d2 strobe_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCdelay1 strobe_d1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 1.5 ns a stage
+XCdelay2 strobe_d2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMdelay3_n strobe_d3 strobe_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdelay3_p strobe_d3 strobe_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold = not (trial and strobe delayed low)
@@ -214,7 +239,7 @@ XMhold_bp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 
 XMhold_switch_n trial_node hold dummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhold_switch_p trial_node hold_b dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCtrial trial_node vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 1% of 10 uA for 160 ns gives 30 mV
+XCtrial trial_node vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.5 pF, one trim step over 16 pulses gives 0.9 mV
 
 * The comparator reads vctrl through a sampled twin of the trial node. Wired straight to
 * vctrl, its kickback lands on the trial node alone and costs about 70 mV of offset.
@@ -250,6 +275,10 @@ Cw_wide_park_b wide_park_b vss 2f ; wire estimate
 Cw_trial trial vss 3f ; wire estimate
 Cw_trial_b trial_b vss 3f ; wire estimate
 Cw_small_run small_run vss 2f ; wire estimate
+Cw_steer steer vss 3f ; wire estimate
+Cw_steer_b steer_b vss 3f ; wire estimate
+Cw_wide_up_to_trial wide_up_to_trial vss 2f ; wire estimate
+Cw_wide_down_to_trial wide_down_to_trial vss 2f ; wire estimate
 Cw_small_run_b small_run_b vss 2f ; wire estimate
 Cw_down_gate down_gate vss 5f ; wire estimate
 Cw_tail_gate tail_gate vss 2f ; wire estimate

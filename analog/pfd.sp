@@ -69,11 +69,25 @@ Cw_inverted inverted vss 1f ; wire estimate
 Cw_passed passed vss 1f ; wire estimate
 .ends
 
-.subckt pfd ref_half feedback reset up up_b down down_b lead in_window vdd vss
+.subckt pfd ref_half feedback reset calibrate up up_b down down_b lead in_window vdd vss
+
+* INPUT SELECT
+* In calibrate both flops take ref_half, so they set on one edge and the pump sees a pair of
+* reset-width pulses. The two paths are the same two-level select, each input on the same gate
+* pin in either mode, so the select adds no skew between the flops in lock or in calibrate.
+Xcalibrate_b calibrate calibrate_b vdd vss pfd_inverter
+Xref_pass ref_half calibrate_b ref_pass vdd vss pfd_nand2
+Xref_calibrate ref_half calibrate ref_calibrate vdd vss pfd_nand2
+Xref_select ref_pass ref_calibrate ref_clock vdd vss pfd_nand2 scale=2
+Xfeedback_pass feedback calibrate_b feedback_pass vdd vss pfd_nand2
+Xfeedback_calibrate ref_half calibrate feedback_calibrate vdd vss pfd_nand2
+Xfeedback_select feedback_pass feedback_calibrate feedback_clock vdd vss pfd_nand2 scale=2
+Xfeedback_balance1 feedback vss feedback_spare1 vdd vss pfd_nand2 ; feedback carries the three gate loads of ref_half
+Xfeedback_balance2 feedback vss feedback_spare2 vdd vss pfd_nand2
 
 * DETECTOR FLOPS
-Xref_flop ref_half vdd clear_b set_up set_up_b vdd vss pfd_flop scale=2 ; 2x gates to shorten the clear path
-Xfeedback_flop feedback vdd clear_b set_down set_down_b vdd vss pfd_flop scale=2
+Xref_flop ref_clock vdd clear_b set_up set_up_b vdd vss pfd_flop scale=2 ; 2x gates to shorten the clear path
+Xfeedback_flop feedback_clock vdd clear_b set_down set_down_b vdd vss pfd_flop scale=2
 
 * RESET PATH
 * One AND-OR-invert gate and the flops' own clear path give the reset delay against dead zone.
@@ -119,6 +133,16 @@ Cw_both both vss 2f ; wire estimate
 Cw_ref_half ref_half vss 15f ; wire estimate
 Cw_feedback feedback vss 15f ; wire estimate
 Cw_reset reset vss 10f ; wire estimate
+Cw_calibrate calibrate vss 10f ; wire estimate
+Cw_calibrate_b calibrate_b vss 2f ; wire estimate
+Cw_ref_pass ref_pass vss 2f ; wire estimate
+Cw_ref_calibrate ref_calibrate vss 2f ; wire estimate
+Cw_feedback_pass feedback_pass vss 2f ; wire estimate
+Cw_feedback_calibrate feedback_calibrate vss 2f ; wire estimate
+Cw_ref_clock ref_clock vss 3f ; wire estimate
+Cw_feedback_clock feedback_clock vss 3f ; wire estimate
+Cw_feedback_spare1 feedback_spare1 vss 1f ; wire estimate
+Cw_feedback_spare2 feedback_spare2 vss 1f ; wire estimate
 Cw_up up vss 15f ; wire estimate
 Cw_up_b up_b vss 15f ; wire estimate
 Cw_down down vss 15f ; wire estimate

@@ -9,7 +9,7 @@
 
 * REFERENCE AND DETECTOR
 Xhalver ref halver_reset ref_half vdd vss ref_halver
-Xpfd ref_half feedback pfd_reset up up_b down down_b lead in_window vdd vss pfd
+Xpfd ref_half feedback pfd_reset calibrate up up_b down down_b lead in_window vdd vss pfd
 
 * PUMP AND FILTER
 Xpump up up_b down down_b vctrl gear trim4 trim3 trim2 trim1 trim0 calibrate pump_strobe pump_high

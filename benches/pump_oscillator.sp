@@ -1,0 +1,178 @@
+oscillator gain at the settled vctrl of the band for the target
+.include corner.spice
+.option method=trap
+
+.param target = 800e6
+.param vctrl_start = 0.85
+.csparam supply = {vdd}
+.csparam goal = {target}
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Ibias vbench bias_in 10u
+Vvctrl vctrl 0 {vctrl_start}
+
+* LOGIC LEVELS
+* Each level is a kit inverter driven by a bench source, so a source at 0 V gives a high level.
+Venable_in enable_in 0 0
+Xenable enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
+Vspread_in spread_in 0 {vdd}
+Xspread spread_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
+Vdivider_in divider_in 0 {vdd}
+Xdivider_run divider_in 0 0 vbench vbench divider_run sky130_fd_sc_hd__inv_1
+Vhalf_in half_in 0 {vdd}
+Xhalf half_in 0 0 vbench vbench ref_half sky130_fd_sc_hd__inv_1
+Vband4_in band4_in 0 {vdd}
+Xband4 band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
+Vband3_in band3_in 0 {vdd}
+Xband3 band3_in 0 0 vbench vbench band3 sky130_fd_sc_hd__inv_1
+Vband2_in band2_in 0 {vdd}
+Xband2 band2_in 0 0 vbench vbench band2 sky130_fd_sc_hd__inv_1
+Vband1_in band1_in 0 {vdd}
+Xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
+Vband0_in band0_in 0 {vdd}
+Xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
+Vratio5_in ratio5_in 0 0
+Xratio5 ratio5_in 0 0 vbench vbench ratio5 sky130_fd_sc_hd__inv_1
+Vratio_low_in ratio_low_in 0 {vdd}
+Xratio_low ratio_low_in 0 0 vbench vbench ratio_low sky130_fd_sc_hd__inv_1
+
+* RING RELEASE
+* The ring leaves its stopped state at 1 ns, so it starts the same way every run.
+Vrun_source run_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Rrun_source run_source run_r 100
+Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
+Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
+
+* OSCILLATOR PATH
+* The idle triangle generator is its input diode alone, as in the loop bench, and the divider
+* is held still as the shaper's load.
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Rpump_load vdd bias_pump 50k
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32
+Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
+Xdivider clk ref_half ratio5 ratio_low ratio_low ratio_low ratio_low ratio_low divider_run feedback vdd 0 divider
+
+.control
+set num_threads=1
+save v(clk) v(preset_level)
+setplot const
+let high_level = supply
+let half_level = supply / 2
+set half = "$&half_level"
+let missing = 0
+
+* PARK LEVEL
+op
+let park_now = v(preset_level)
+set park_value = "$&park_now"
+setplot const
+let park = $park_value
+echo "park_level = $&park"
+alter vvctrl dc = $&park
+
+* BAND SEARCH
+* Five steps from the MSB at the park level; band 0 is fastest, so a bit stays while the
+* band still reaches the target.
+let band = 0
+let weight = 16
+let step = 0
+repeat 5
+  let trial = band + weight
+  let level4 = high_level * (1 - floor(trial / 16))
+  let level3 = high_level * (1 - (floor(trial / 8) - 2 * floor(trial / 16)))
+  let level2 = high_level * (1 - (floor(trial / 4) - 2 * floor(trial / 8)))
+  let level1 = high_level * (1 - (floor(trial / 2) - 2 * floor(trial / 4)))
+  let level0 = high_level * (1 - (trial - 2 * floor(trial / 2)))
+  alter vband4_in dc = $&level4
+  alter vband3_in dc = $&level3
+  alter vband2_in dc = $&level2
+  alter vband1_in dc = $&level1
+  alter vband0_in dc = $&level0
+  tran 10p 40n 0 25p
+  let first = -1
+  let last = -1
+  meas tran first when v(clk)=$half rise=4 td=5n
+  meas tran last when v(clk)=$half rise=14 td=5n
+  let frequency_now = 10 / (last - first)
+  if (first lt 0) or (last lt 0)
+    let frequency_now = 0
+  end
+  set frequency_value = "$&frequency_now"
+  setplot const
+  let frequency = $frequency_value
+  echo "band_trial_$&step = $&trial"
+  echo "band_frequency_$&step = $&frequency"
+  if frequency ge goal
+    let band = trial
+  end
+  let weight = weight / 2
+  let step = step + 1
+  destroy all
+end
+echo "band = $&band"
+let level4 = high_level * (1 - floor(band / 16))
+let level3 = high_level * (1 - (floor(band / 8) - 2 * floor(band / 16)))
+let level2 = high_level * (1 - (floor(band / 4) - 2 * floor(band / 8)))
+let level1 = high_level * (1 - (floor(band / 2) - 2 * floor(band / 4)))
+let level0 = high_level * (1 - (band - 2 * floor(band / 2)))
+alter vband4_in dc = $&level4
+alter vband3_in dc = $&level3
+alter vband2_in dc = $&level2
+alter vband1_in dc = $&level1
+alter vband0_in dc = $&level0
+
+* SETTLED VCTRL AND GAIN
+* Two points 0.1 V either side of the park level and two secant steps find the settled vctrl;
+* two points 20 mV either side of it give the gain, and the script interpolates between them.
+let points = vector(6)
+let freqs = vector(6)
+let points[0] = park - 0.1
+let points[1] = park + 0.1
+let index = 0
+repeat 6
+  if index eq 2
+    let points[2] = points[1] + (goal - freqs[1]) * (points[1] - points[0]) / (freqs[1] - freqs[0])
+  end
+  if index eq 3
+    let points[3] = points[2] + (goal - freqs[2]) * (points[2] - points[1]) / (freqs[2] - freqs[1])
+  end
+  if index eq 4
+    let points[4] = points[3] - 0.02
+    let points[5] = points[3] + 0.02
+  end
+  let vctrl_now = points[index]
+  if vctrl_now lt 0.3
+    let vctrl_now = 0.3
+  end
+  if vctrl_now gt high_level - 0.3
+    let vctrl_now = high_level - 0.3
+  end
+  let points[index] = vctrl_now
+  alter vvctrl dc = $&vctrl_now
+  tran 10p 40n 0 25p
+  let first = -1
+  let last = -1
+  meas tran first when v(clk)=$half rise=4 td=5n
+  meas tran last when v(clk)=$half rise=14 td=5n
+  let found = (first ge 0) and (last ge 0)
+  let frequency_now = 10 / (last - first)
+  set found_value = "$&found"
+  set frequency_value = "$&frequency_now"
+  setplot const
+  let missing = missing + 1 - $found_value
+  let freqs[index] = $frequency_value
+  echo "vctrl_$&index = $&vctrl_now"
+  echo "frequency_$&index = $frequency_value"
+  let index = index + 1
+  destroy all
+end
+echo "missing_measures = $&missing"
+.endc
+.end

@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.sscg import measure, pump
+
+CURRENT = 10e-6
+
+
+def linear_charges(skews, offset):
+    return [offset + CURRENT * skew for skew in skews]
+
+
+# ZERO-CHARGE SKEW
+
+def test_zero_charge_skew_with_net_up_charge_lies_early():
+    skews = [0.0, -40e-12, -20e-12]
+    skew = pump.zero_charge_skew(skews, linear_charges(skews, 0.3e-15))
+    assert skew == pytest.approx(-30e-12, abs=1e-16)
+
+
+def test_zero_charge_skew_with_net_down_charge_lies_late():
+    skews = [0.0, 40e-12, 20e-12]
+    skew = pump.zero_charge_skew(skews, linear_charges(skews, -0.3e-15))
+    assert skew == pytest.approx(30e-12, abs=1e-16)
+
+
+def test_zero_charge_skew_takes_the_tightest_bracket():
+    # A kink outside the bracket around the zero must not move the answer.
+    skews = [-100e-12, -32e-12, -28e-12, 50e-12]
+    charges = [-2e-15, -0.02e-15, 0.02e-15, 0.9e-15]
+    assert pump.zero_charge_skew(skews, charges) == pytest.approx(-30e-12, abs=1e-16)
+
+
+def test_zero_charge_skew_exact_zero():
+    assert pump.zero_charge_skew([0.0, 10e-12], [0.0, 0.1e-15]) == 0.0
+
+
+def test_zero_charge_skew_without_bracket_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.zero_charge_skew([0.0, 10e-12, 20e-12], [0.1e-15, 0.2e-15, 0.3e-15])
+
+
+def test_zero_charge_skew_with_reversed_pump_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.zero_charge_skew([0.0, 20e-12], [0.1e-15, -0.1e-15])
+
+
+@pytest.mark.parametrize("skews, charges", [([0.0], [0.1e-15]), ([0.0, 1e-12], [0.1e-15]),
+                                            ([0.0, math.nan], [0.1e-15, -0.1e-15]),
+                                            ([0.0, 1e-12], [0.1e-15, math.inf])])
+def test_zero_charge_skew_garbled_input_fails(skews, charges):
+    with pytest.raises(measure.MeasurementError):
+        pump.zero_charge_skew(skews, charges)
+
+
+# RIPPLE
+
+def ripple_wave(amplitude, frequency=25e6, phase=0.7, drift=2e3, points=3001):
+    # Uneven steps, an offset, a drift and a second harmonic, as a vctrl record has.
+    time = np.sort(np.concatenate([np.linspace(0, 170e-9, points), np.linspace(49e-9, 52e-9, 200)]))
+    wave = (0.8 + amplitude * np.sin(2 * math.pi * frequency * time + phase) + drift * time
+            + 0.5 * amplitude * np.sin(4 * math.pi * frequency * time))
+    return time, wave
+
+
+def test_ripple_amplitude_known_sine():
+    time, wave = ripple_wave(200e-6)
+    amplitude = pump.ripple_amplitude(time, wave, 25e6, 30e-9, 150e-9)
+    assert amplitude == pytest.approx(200e-6, rel=0.01)
+
+
+def test_ripple_amplitude_scales_with_the_ripple():
+    small = pump.ripple_amplitude(*ripple_wave(100e-6), 25e6, 30e-9, 150e-9)
+    large = pump.ripple_amplitude(*ripple_wave(200e-6), 25e6, 30e-9, 150e-9)
+    assert large / small == pytest.approx(2, rel=0.01)
+
+
+def test_ripple_needs_whole_periods():
+    with pytest.raises(measure.MeasurementError):
+        pump.ripple_amplitude(*ripple_wave(100e-6), 25e6, 30e-9, 140e-9)
+
+
+def test_ripple_window_outside_the_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.ripple_amplitude(*ripple_wave(100e-6), 25e6, 130e-9, 210e-9)
+
+
+def test_ripple_with_a_bad_value_fails():
+    time, wave = ripple_wave(100e-6)
+    wave[500] = math.nan
+    with pytest.raises(measure.MeasurementError):
+        pump.ripple_amplitude(time, wave, 25e6, 30e-9, 150e-9)
+
+
+def test_garbled_ripple_file_fails(tmp_path):
+    path = tmp_path / "ripple.txt"
+    path.write_text("1e-9 0.8\n2e-9 garbled\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(path, 2)
+
+
+# SPUR
+
+def test_spur_known_value():
+    # 400 MHz/V times 125 uV is 50 kHz of peak deviation; at 25 MHz the index is 2e-3, a sideband 1e-3.
+    assert pump.spur_dbc(400e6, 125e-6, 25e6) == pytest.approx(-60.0, abs=1e-9)
+
+
+def test_spur_doubles_by_six_db():
+    low = pump.spur_dbc(400e6, 125e-6, 25e6)
+    assert pump.spur_dbc(400e6, 250e-6, 25e6) - low == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert pump.spur_dbc(800e6, 125e-6, 25e6) - low == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(400e6, 0.0), (-400e6, 125e-6), (math.nan, 125e-6),
+                                             (400e6, math.inf)])
+def test_spur_bad_input_fails(kvco, amplitude):
+    with pytest.raises(measure.MeasurementError):
+        pump.spur_dbc(kvco, amplitude, 25e6)
+
+
+# SETTLED VCTRL AND GAIN
+
+def test_settled_point_on_a_known_line():
+    line = lambda v: 800e6 + 350e6 * (v - 0.7)
+    vctrl, gain = pump.settled_point((0.69, line(0.69)), (0.73, line(0.73)), 800e6)
+    assert vctrl == pytest.approx(0.7, abs=1e-9) and gain == pytest.approx(350e6, rel=1e-9)
+
+
+def test_settled_point_with_falling_frequency_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.settled_point((0.68, 810e6), (0.72, 790e6), 800e6)
+
+
+def test_settled_point_far_outside_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.settled_point((0.68, 700e6), (0.72, 710e6), 800e6)
