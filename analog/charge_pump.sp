@@ -218,17 +218,18 @@ XMload_n_out dummy load_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds the dummy node through a steering edge
 
 * TRIAL NODE AND DECISION
-* The hold switch follows strobe by about 3 ns. At strobe rise the comparator decides before the
-* node is cleared; at strobe fall the comparator's reset kicks both inputs, and the hold opens
-* only once the dummy node has taken that kick, so the trial starts at the dummy's level.
-XMdelay1_n strobe_d1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long channel for delay
-XMdelay1_p strobe_d1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdelay2_n strobe_d2 strobe_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdelay2_p strobe_d2 strobe_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCdelay1 strobe_d1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 1.5 ns a stage
-XCdelay2 strobe_d2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMdelay3_n strobe_d3 strobe_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdelay3_p strobe_d3 strobe_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The hold switch follows strobe by about 10 ns. At strobe rise the comparator decides before the
+* node is cleared. At strobe fall the comparator's reset kicks both inputs by tens of mV, and the
+* hold opens only once vctrl has taken that kick, so a trial starts at the level of vctrl, where
+* the pump's source nodes sit as in lock.
+XMdelay1_n strobe_d1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdelay1_p strobe_d1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRdelay strobe_d1 strobe_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.5 ; 60 kohm
+XCdelay strobe_slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, 10 ns to half swing
+XMdelay2_n strobe_d2 strobe_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdelay2_p strobe_d2 strobe_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdelay3_n strobe_d3 strobe_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdelay3_p strobe_d3 strobe_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold = not (trial and strobe delayed low)
 XMhold_n1 hold strobe_d3 hold_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhold_n2 hold_x trial vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -237,14 +238,15 @@ XMhold_p2 hold trial vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMhold_bn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhold_bp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XMhold_switch_n trial_node hold dummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhold_switch_p trial_node hold_b dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhold_switch_n trial_node hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhold_switch_p trial_node hold_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCtrial trial_node vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.5 pF, one trim step over 16 pulses gives 0.9 mV
 
 * The comparator reads vctrl through a sampled twin of the trial node. Wired straight to
-* vctrl, its kickback lands on the trial node alone and costs about 70 mV of offset.
-XMsample_switch_n trial_reference hold dummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsample_switch_p trial_reference hold_b dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vctrl, its kickback lands on the trial node alone and costs about 70 mV of offset. Outside
+* calibrate both twins rest on vctrl, a picofarad beside C2.
+XMsample_switch_n trial_reference hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsample_switch_p trial_reference hold_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCreference trial_reference vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 Xdecision trial_node trial_reference strobe high vdd vss comparator
@@ -302,6 +304,8 @@ Cw_load_p load_p vss 2f ; wire estimate
 Cw_load_n load_n vss 2f ; wire estimate
 Cw_tail_n tail_n vss 2f ; wire estimate
 Cw_tail_p tail_p vss 2f ; wire estimate
+Cw_strobe_d1 strobe_d1 vss 2f ; wire estimate
+Cw_strobe_d2 strobe_d2 vss 2f ; wire estimate
 Cw_strobe_d3 strobe_d3 vss 2f ; wire estimate
 Cw_hold hold vss 2f ; wire estimate
 Cw_hold_b hold_b vss 2f ; wire estimate

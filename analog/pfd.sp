@@ -75,15 +75,17 @@ Cw_passed passed vss 1f ; wire estimate
 * In calibrate both flops take ref_half, so they set on one edge and the pump sees a pair of
 * reset-width pulses. The two paths are the same two-level select, each input on the same gate
 * pin in either mode, so the select adds no skew between the flops in lock or in calibrate.
+* The inputs enter at the foot of the first gates: an input on the top device of a gate that is
+* held off shares charge onto its output and moved one flop's clock by 12 ps.
 Xcalibrate_b calibrate calibrate_b vdd vss pfd_inverter
-Xref_pass ref_half calibrate_b ref_pass vdd vss pfd_nand2
-Xref_calibrate ref_half calibrate ref_calibrate vdd vss pfd_nand2
+Xref_pass calibrate_b ref_half ref_pass vdd vss pfd_nand2
+Xref_calibrate calibrate ref_half ref_calibrate vdd vss pfd_nand2
 Xref_select ref_pass ref_calibrate ref_clock vdd vss pfd_nand2 scale=2
-Xfeedback_pass feedback calibrate_b feedback_pass vdd vss pfd_nand2
-Xfeedback_calibrate ref_half calibrate feedback_calibrate vdd vss pfd_nand2
+Xfeedback_pass calibrate_b feedback feedback_pass vdd vss pfd_nand2
+Xfeedback_calibrate calibrate ref_half feedback_calibrate vdd vss pfd_nand2
 Xfeedback_select feedback_pass feedback_calibrate feedback_clock vdd vss pfd_nand2 scale=2
-Xfeedback_balance1 feedback vss feedback_spare1 vdd vss pfd_nand2 ; feedback carries the three gate loads of ref_half
-Xfeedback_balance2 feedback vss feedback_spare2 vdd vss pfd_nand2
+Xfeedback_balance1 vss feedback feedback_spare1 vdd vss pfd_nand2 ; feedback carries the three gate loads of ref_half
+Xfeedback_balance2 vss feedback feedback_spare2 vdd vss pfd_nand2
 
 * DETECTOR FLOPS
 Xref_flop ref_clock vdd clear_b set_up set_up_b vdd vss pfd_flop scale=2 ; 2x gates to shorten the clear path

@@ -1,6 +1,7 @@
 pump trim search, zero-charge skew and vctrl ripple
 .include corner.spice
-.option method=trap
+* At the default relative tolerance the net charge a cycle is 0.18 fC off a run at a tenth of it.
+.option method=trap reltol=1e-4
 
 .param vctrl_settled = 0.85
 .param trim_cycles = 16
@@ -71,6 +72,13 @@ Xpfd ref_half feedback pfd_reset calibrate up up_b down down_b lead in_window vd
 Xpump up up_b down down_b pump_out gear trim4 trim3 trim2 trim1 trim0 calibrate pump_strobe pump_high
 + enable bias_pump vdd 0 charge_pump
 Vmeter pump_out vctrl 0
+
+* CHARGE INTEGRATOR
+* The pump's output current integrated on 1 pF, 1 mV a femtocoulomb. A trapezoidal integral of
+* the ammeter's samples is thrown off by the ringing of its current between steps.
+Fcharge 0 charge vmeter 1
+Ccharge charge 0 1p
+Rcharge charge 0 1e12
 Xfilter vctrl gear preset preset_level vdd 0 loop_filter
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
@@ -79,8 +87,7 @@ Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-option reltol=1e-4
-save v(pump_high) v(xpump.trial_node) v(xpump.trial_reference) i(vmeter) v(vctrl)
+save v(pump_high) v(xpump.trial_node) v(xpump.trial_reference) v(charge) v(vctrl)
 setplot const
 let high_level = supply
 let trial_stop = 30.4e-9 + 40e-9 * cycles + 40e-9
@@ -161,12 +168,14 @@ let charge_last = 0
 let point = 0
 repeat 3
   let delay = 10e-9 + skew_now
-  alter @vfeedback_source[pulse] = [ 0 $&high_level $&delay 100p 100p 19.9n 40n ]
+  alter @vfeedback_source[pulse] = [ 0 $&high_level $&delay 1e-10 1e-10 1.99e-08 4e-08 ]
   tran 1n 170n 0 1n
-  let charge = -1
-  meas tran charge integ i(vmeter) from=30n to=150n
-  let found = charge ne -1
-  let per_cycle_now = charge / 3
+  let charge_start = -1
+  let charge_stop = -1
+  meas tran charge_start find v(charge) at=30n
+  meas tran charge_stop find v(charge) at=150n
+  let found = (charge_start ne -1) and (charge_stop ne -1)
+  let per_cycle_now = (charge_stop - charge_start) * 1e-12 / 3
   set found_value = "$&found"
   set per_cycle_value = "$&per_cycle_now"
   if const.point eq 2

@@ -19,10 +19,6 @@ Venable_in enable_in 0 0
 Xenable enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
 Vspread_in spread_in 0 {vdd}
 Xspread spread_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
-Vdivider_in divider_in 0 {vdd}
-Xdivider_run divider_in 0 0 vbench vbench divider_run sky130_fd_sc_hd__inv_1
-Vhalf_in half_in 0 {vdd}
-Xhalf half_in 0 0 vbench vbench ref_half sky130_fd_sc_hd__inv_1
 Vband4_in band4_in 0 {vdd}
 Xband4 band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
 Vband3_in band3_in 0 {vdd}
@@ -33,21 +29,17 @@ Vband1_in band1_in 0 {vdd}
 Xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
 Vband0_in band0_in 0 {vdd}
 Xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
-Vratio5_in ratio5_in 0 0
-Xratio5 ratio5_in 0 0 vbench vbench ratio5 sky130_fd_sc_hd__inv_1
-Vratio_low_in ratio_low_in 0 {vdd}
-Xratio_low ratio_low_in 0 0 vbench vbench ratio_low sky130_fd_sc_hd__inv_1
 
 * RING RELEASE
 * The ring leaves its stopped state at 1 ns, so it starts the same way every run.
-Vrun_source run_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Vrun_source run_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Rrun_source run_source run_r 100
 Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
 * OSCILLATOR PATH
-* The idle triangle generator is its input diode alone, as in the loop bench, and the divider
-* is held still as the shaper's load.
+* The idle triangle generator is its input diode alone, as in the loop bench. A kit inverter
+* stands for the divider's clock input, which does not bear on the ring's frequency.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
@@ -57,7 +49,7 @@ Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0
 Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
-Xdivider clk ref_half ratio5 ratio_low ratio_low ratio_low ratio_low ratio_low divider_run feedback vdd 0 divider
+Xdivider_load clk 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1
@@ -79,7 +71,7 @@ alter vvctrl dc = $&park
 
 * BAND SEARCH
 * Five steps from the MSB at the park level; band 0 is fastest, so a bit stays while the
-* band still reaches the target.
+* band still reaches the target. Four periods suffice to tell bands about 6% apart.
 let band = 0
 let weight = 16
 let step = 0
@@ -95,18 +87,18 @@ repeat 5
   alter vband2_in dc = $&level2
   alter vband1_in dc = $&level1
   alter vband0_in dc = $&level0
-  tran 10p 40n 0 25p
+  tran 10p 25n 0 25p
   let first = -1
   let last = -1
-  meas tran first when v(clk)=$half rise=4 td=5n
-  meas tran last when v(clk)=$half rise=14 td=5n
-  let frequency_now = 10 / (last - first)
-  if (first lt 0) or (last lt 0)
-    let frequency_now = 0
-  end
+  meas tran first when v(clk)=$half rise=3 td=5n
+  meas tran last when v(clk)=$half rise=7 td=5n
+  let frequency_now = 4 / (last - first)
+  let found = (first ge 0) and (last ge 0)
+  set found_value = "$&found"
   set frequency_value = "$&frequency_now"
   setplot const
   let frequency = $frequency_value
+  let missing = missing + 1 - $found_value
   echo "band_trial_$&step = $&trial"
   echo "band_frequency_$&step = $&frequency"
   if frequency ge goal
@@ -156,13 +148,13 @@ repeat 6
   end
   let points[index] = vctrl_now
   alter vvctrl dc = $&vctrl_now
-  tran 10p 40n 0 25p
+  tran 10p 20n 0 25p
   let first = -1
   let last = -1
-  meas tran first when v(clk)=$half rise=4 td=5n
-  meas tran last when v(clk)=$half rise=14 td=5n
+  meas tran first when v(clk)=$half rise=3 td=5n
+  meas tran last when v(clk)=$half rise=11 td=5n
   let found = (first ge 0) and (last ge 0)
-  let frequency_now = 10 / (last - first)
+  let frequency_now = 8 / (last - first)
   set found_value = "$&found"
   set frequency_value = "$&frequency_now"
   setplot const

@@ -33,10 +33,10 @@ Xreset_quiet quiet_source reset_quiet vdd driver
 Xreset_fixed reset_source reset_fixed vdd driver
 
 * DETECTORS
-Xfine ref_fine feedback_fine reset_quiet up_fine up_b_fine down_fine down_b_fine lead_fine in_window_fine vdd 0 pfd
-Xlate ref_late feedback_late reset_quiet up_late up_b_late down_late down_b_late lead_late in_window_late vdd 0 pfd
-Xearly ref_early feedback_early reset_quiet up_early up_b_early down_early down_b_early lead_early in_window_early vdd 0 pfd
-Xfixed ref_fixed feedback_fixed reset_fixed up_fixed up_b_fixed down_fixed down_b_fixed lead_fixed in_window_fixed vdd 0 pfd
+Xfine ref_fine feedback_fine reset_quiet reset_quiet up_fine up_b_fine down_fine down_b_fine lead_fine in_window_fine vdd 0 pfd
+Xlate ref_late feedback_late reset_quiet reset_quiet up_late up_b_late down_late down_b_late lead_late in_window_late vdd 0 pfd
+Xearly ref_early feedback_early reset_quiet reset_quiet up_early up_b_early down_early down_b_early lead_early in_window_early vdd 0 pfd
+Xfixed ref_fixed feedback_fixed reset_fixed reset_quiet up_fixed up_b_fixed down_fixed down_b_fixed lead_fixed in_window_fixed vdd 0 pfd
 
 * PUMP SWITCH AND LOGIC LOADS
 .subckt loads up up_b down down_b lead in_window
