@@ -153,9 +153,10 @@ echo "trim_code = $&code"
 
 * ZERO-CHARGE SKEW
 * Net charge into the filter over three whole detector cycles after one settling cycle, at
-* the settled vctrl. The second point oversteps the zero by a quarter at the nominal 10 uA, so
-* the two bracket it, and the third is their interpolation; the script interpolates again, and
-* the vctrl of the third point is kept for the ripple.
+* the settled vctrl. The second point lies at twice the skew that 10 uA would need, so the two
+* bracket the zero while the branch current that sets the slope is above 5 uA; the third is
+* their interpolation. The script interpolates again, and keeps the vctrl of the third point
+* for the ripple.
 alterparam trim_code = $&code
 alterparam calibrate_level = 0
 alterparam preset_level_in = 0
@@ -186,7 +187,7 @@ repeat 3
   let per_cycle = $per_cycle_value
   echo "skew_$&point = $&skew_now"
   echo "charge_$&point = $&per_cycle"
-  let skew_next = skew_now - 1.25 * per_cycle / 10e-6
+  let skew_next = skew_now - 2 * per_cycle / 10e-6
   if (point gt 0) and (abs(skew_now - skew_last) gt 1e-13)
     let slope = (per_cycle - charge_last) / (skew_now - skew_last)
     if slope gt 1e-6

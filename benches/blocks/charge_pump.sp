@@ -12,7 +12,6 @@ XMbias_diode bias_in bias_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 XMbias_sink bias_pump bias_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CONTROL VOLTAGE
-* The feed resistor is raised to 1 Mohm for the trials, so the MIM then holds vctrl.
 Vcontrol vctrl_set 0 0.85
 Rfeed vctrl_set vctrl 1m
 XCfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
@@ -197,46 +196,7 @@ print standby
 alter venable dc = $high_level
 alter vgear dc = $high_level
 
-* CALIBRATION TRIALS
-* strobe high holds the trial node, falls at 20 ns, rises at 180 ns for the decision
-alter rfeed = 1e6
-alter vcalibrate dc = $high_level
-alter @vstrobe[pulse] = [ $high_level 0 20n 0.1n 0.1n 160n 400n ]
-setplot const
-let sar_code = 0
-let step_weight = 16
-let trial_volts = vector(5)
-let step = 0
-repeat 5
-  let try_code = sar_code + step_weight
-  let level4 = floor(try_code/16)*supply
-  let level3 = (floor(try_code/8) - 2*floor(try_code/16))*supply
-  let level2 = (floor(try_code/4) - 2*floor(try_code/8))*supply
-  let level1 = (floor(try_code/2) - 2*floor(try_code/4))*supply
-  let level0 = (try_code - 2*floor(try_code/2))*supply
-  alter vtrim4 dc = $&level4
-  alter vtrim3 dc = $&level3
-  alter vtrim2 dc = $&level2
-  alter vtrim1 dc = $&level1
-  alter vtrim0 dc = $&level0
-  tran 0.1n 190n
-  meas tran trial_end find v(xpump.trial_node) at=179n
-  meas tran vctrl_end find v(xpump.trial_reference) at=179n
-  meas tran decision find v(high) at=188n
-  let trial_now = trial_end - vctrl_end
-  set trial_value = "$&trial_now"
-  set decision_value = "$&decision"
-  setplot const
-  let trial_volts[step] = $trial_value
-  if $decision_value > supply/2
-    let sar_code = try_code
-  end
-  let step_weight = step_weight/2
-  let step = step + 1
-end
-echo "sar_code = $&sar_code"
-let sar_error_codes = abs(sar_code - best_code)
-echo "sar_error_codes = $&sar_error_codes"
-print trial_volts
+* CALIBRATION
+* The trim search runs on reset-width pulses from the detector, so it lives in the pump bench.
 .endc
 .end
