@@ -218,35 +218,38 @@ XMload_n_out dummy load_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.1
 XCdummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF holds the dummy node through a steering edge
 
 * TRIAL NODE AND DECISION
-* The hold switch follows strobe by about 10 ns. At strobe rise the comparator decides before the
+* In calibrate the trial node rests on vctrl while strobe is high and integrates while it is
+* low; outside calibrate it rests on the dummy node, so its switches leak nothing into vctrl.
+* The reset follows strobe by about 10 ns. At strobe rise the comparator decides before the
 * node is cleared. At strobe fall the comparator's reset kicks both inputs by tens of mV, and the
-* hold opens only once vctrl has taken that kick, so a trial starts at the level of vctrl, where
-* the pump's source nodes sit as in lock.
+* node is released only once vctrl has taken that kick, so a trial starts at the level of vctrl,
+* where the pump's source nodes sit as in lock.
 XMdelay1_n strobe_d1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdelay1_p strobe_d1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRdelay strobe_d1 strobe_slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=10.5 ; 60 kohm
 XCdelay strobe_slow vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, 10 ns to half swing
 XMdelay2_n strobe_d2 strobe_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdelay2_p strobe_d2 strobe_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdelay3_n strobe_d3 strobe_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdelay3_p strobe_d3 strobe_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold = not (trial and strobe delayed low)
-XMhold_n1 hold strobe_d3 hold_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhold_n2 hold_x trial vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhold_p1 hold strobe_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhold_p2 hold trial vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhold_bn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMhold_bp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset_b = not (trial and strobe delayed)
+XMreset_n1 reset_b strobe_d2 reset_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_n2 reset_x trial vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_p1 reset_b strobe_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_p2 reset_b trial vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_in reset reset_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMreset_ip reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XMhold_switch_n trial_node hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhold_switch_p trial_node hold_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_switch_n trial_node reset vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_switch_p trial_node reset_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrest_switch_n trial_node trial_b dummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrest_switch_p trial_node trial dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCtrial trial_node vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.5 pF, one trim step over 16 pulses gives 0.9 mV
 
 * The comparator reads vctrl through a sampled twin of the trial node. Wired straight to
-* vctrl, its kickback lands on the trial node alone and costs about 70 mV of offset. Outside
-* calibrate both twins rest on vctrl, a picofarad beside C2.
-XMsample_switch_n trial_reference hold vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsample_switch_p trial_reference hold_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vctrl, its kickback lands on the trial node alone and costs about 70 mV of offset.
+XMsample_switch_n trial_reference reset vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsample_switch_p trial_reference reset_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsample_rest_n trial_reference trial_b dummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsample_rest_p trial_reference trial dummy vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCreference trial_reference vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 Xdecision trial_node trial_reference strobe high vdd vss comparator
@@ -306,7 +309,6 @@ Cw_tail_n tail_n vss 2f ; wire estimate
 Cw_tail_p tail_p vss 2f ; wire estimate
 Cw_strobe_d1 strobe_d1 vss 2f ; wire estimate
 Cw_strobe_d2 strobe_d2 vss 2f ; wire estimate
-Cw_strobe_d3 strobe_d3 vss 2f ; wire estimate
-Cw_hold hold vss 2f ; wire estimate
-Cw_hold_b hold_b vss 2f ; wire estimate
+Cw_reset reset vss 2f ; wire estimate
+Cw_reset_b reset_b vss 2f ; wire estimate
 .ends
