@@ -112,11 +112,14 @@ Xlead_flop down up vdd lead lead_b vdd vss pfd_flop
 
 * WINDOW FLAG
 * The ramp starts on the first edge and the second edge samples it, so in_window is high when both edges fall inside one ramp time.
+* Both ends of the ramp resistor are pulled low between edges. With one end left to the resistor
+* alone, the operating point could settle with the resistor's nodes at tens of volts.
 Xfirst up down first_b vdd vss pfd_nor2
 XMramp_p ramp_top first_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRramp ramp_top ramp vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.6 ; 1 ns window with the MIM below
 XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMramp_n ramp first_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMramp_top_n ramp_top first_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the resistor rests grounded at both ends
 Xlate ramp late_b vdd vss pfd_inverter
 Xboth up down both_b vdd vss pfd_nand2
 Xboth_clock both_b both vdd vss pfd_inverter

@@ -71,7 +71,8 @@ alter vvctrl dc = $&park
 
 * BAND SEARCH
 * Five steps from the MSB at the park level; band 0 is fastest, so a bit stays while the
-* band still reaches the target. Four periods suffice to tell bands about 6% apart.
+* band still reaches the target. Four periods suffice to tell bands about 6% apart. A band
+* with fewer than seven edges after 5 ns runs below 280 MHz and counts as slow.
 let band = 0
 let weight = 16
 let step = 0
@@ -87,18 +88,23 @@ repeat 5
   alter vband2_in dc = $&level2
   alter vband1_in dc = $&level1
   alter vband0_in dc = $&level0
-  tran 10p 25n 0 25p
-  let first = -1
-  let last = -1
-  meas tran first when v(clk)=$half rise=3 td=5n
-  meas tran last when v(clk)=$half rise=7 td=5n
-  let frequency_now = 4 / (last - first)
-  let found = (first ge 0) and (last ge 0)
-  set found_value = "$&found"
+  tran 10p 30n 0 25p
+  let clock_high = v(clk) gt const.half_level
+  let last_index = length(clock_high) - 1
+  let before_last = length(clock_high) - 2
+  let rising = ((clock_high[1,$&last_index] - clock_high[0,$&before_last]) gt 0.5) * (time[1,$&last_index] gt 5e-9)
+  let edges = mean(rising) * length(rising)
+  let frequency_now = 0
+  if edges ge 7
+    let first = -1
+    let last = -1
+    meas tran first when v(clk)=$half rise=3 td=5n
+    meas tran last when v(clk)=$half rise=7 td=5n
+    let frequency_now = 4 / (last - first)
+  end
   set frequency_value = "$&frequency_now"
   setplot const
   let frequency = $frequency_value
-  let missing = missing + 1 - $found_value
   echo "band_trial_$&step = $&trial"
   echo "band_frequency_$&step = $&frequency"
   if frequency ge goal
@@ -148,13 +154,13 @@ repeat 6
   end
   let points[index] = vctrl_now
   alter vvctrl dc = $&vctrl_now
-  tran 10p 20n 0 25p
+  tran 10p 30n 0 25p
   let first = -1
   let last = -1
   meas tran first when v(clk)=$half rise=3 td=5n
-  meas tran last when v(clk)=$half rise=11 td=5n
+  meas tran last when v(clk)=$half rise=9 td=5n
   let found = (first ge 0) and (last ge 0)
-  let frequency_now = 8 / (last - first)
+  let frequency_now = 6 / (last - first)
   set found_value = "$&found"
   set frequency_value = "$&frequency_now"
   setplot const

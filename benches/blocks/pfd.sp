@@ -15,6 +15,7 @@ Vearly early_source 0 pulse({vdd} 0 10n 80p 80p 20n 37.5n)
 Vfixed fixed_source 0 pulse({vdd} 0 12n 80p 80p 20n 40n)
 Vreset reset_source 0 pwl(0 {vdd} 51n {vdd} 51.08n 0 245n 0 245.08n {vdd})
 Vquiet quiet_source 0 {vdd}
+Vnormal normal_source 0 {vdd}
 
 * DRIVERS
 .subckt driver source out vdd
@@ -30,13 +31,14 @@ Xfeedback_late late_source feedback_late vdd driver
 Xfeedback_early early_source feedback_early vdd driver
 Xfeedback_fixed fixed_source feedback_fixed vdd driver
 Xreset_quiet quiet_source reset_quiet vdd driver
+Xcalibrate_low normal_source calibrate_low vdd driver
 Xreset_fixed reset_source reset_fixed vdd driver
 
 * DETECTORS
-Xfine ref_fine feedback_fine reset_quiet reset_quiet up_fine up_b_fine down_fine down_b_fine lead_fine in_window_fine vdd 0 pfd
-Xlate ref_late feedback_late reset_quiet reset_quiet up_late up_b_late down_late down_b_late lead_late in_window_late vdd 0 pfd
-Xearly ref_early feedback_early reset_quiet reset_quiet up_early up_b_early down_early down_b_early lead_early in_window_early vdd 0 pfd
-Xfixed ref_fixed feedback_fixed reset_fixed reset_quiet up_fixed up_b_fixed down_fixed down_b_fixed lead_fixed in_window_fixed vdd 0 pfd
+Xfine ref_fine feedback_fine reset_quiet calibrate_low up_fine up_b_fine down_fine down_b_fine lead_fine in_window_fine vdd 0 pfd
+Xlate ref_late feedback_late reset_quiet calibrate_low up_late up_b_late down_late down_b_late lead_late in_window_late vdd 0 pfd
+Xearly ref_early feedback_early reset_quiet calibrate_low up_early up_b_early down_early down_b_early lead_early in_window_early vdd 0 pfd
+Xfixed ref_fixed feedback_fixed reset_fixed calibrate_low up_fixed up_b_fixed down_fixed down_b_fixed lead_fixed in_window_fixed vdd 0 pfd
 
 * PUMP SWITCH AND LOGIC LOADS
 .subckt loads up up_b down down_b lead in_window
