@@ -75,7 +75,9 @@ Vmeter pump_out vctrl 0
 
 * CHARGE INTEGRATOR
 * The pump's output current integrated on 1 pF, 1 mV a femtocoulomb. A trapezoidal integral of
-* the ammeter's samples is thrown off by the ringing of its current between steps.
+* the ammeter's samples is thrown off by the ringing of its current between steps. The node
+* starts at zero: left to the operating point, a microampere of solver residue in the ammeter
+* put it near a megavolt, where the tolerance swamps a femtocoulomb.
 Fcharge 0 charge vmeter 1
 Ccharge charge 0 1p
 Rcharge charge 0 1e12
@@ -83,7 +85,7 @@ Xfilter vctrl gear preset preset_level vdd 0 loop_filter
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
-.ic v(vctrl)={vic} v(xfilter.c1_top)={vic} v(xfilter.zero_mid)={vic}
+.ic v(vctrl)={vic} v(xfilter.c1_top)={vic} v(xfilter.zero_mid)={vic} v(charge)=0
 
 .control
 set num_threads=1

@@ -47,6 +47,17 @@ def test_zero_charge_skew_with_reversed_pump_fails():
         pump.zero_charge_skew([0.0, 20e-12], [0.1e-15, -0.1e-15])
 
 
+def test_zero_charge_skew_with_an_implausible_slope_fails():
+    # 100 fC over 2 ps is a slope of 50 mA, far above any branch current.
+    with pytest.raises(measure.MeasurementError):
+        pump.zero_charge_skew([0.0, 2e-12], [-33e-15, 67e-15])
+
+
+def test_zero_charge_skew_at_the_search_limit_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.zero_charge_skew([0.0, 2e-9, 2e-9], [-33e-15, 0.0, 0.0])
+
+
 @pytest.mark.parametrize("skews, charges", [([0.0], [0.1e-15]), ([0.0, 1e-12], [0.1e-15]),
                                             ([0.0, math.nan], [0.1e-15, -0.1e-15]),
                                             ([0.0, 1e-12], [0.1e-15, math.inf])])

@@ -9,6 +9,8 @@ TARGET = 800e6
 DETECTOR_FREQUENCY = 25e6
 TRIM_CYCLES = 16
 GAIN_POINTS = (4, 5)
+SKEW_LIMIT = 2e-9
+SLOPE_RANGE = (1e-6, 50e-6)
 RIPPLE_START = 30e-9
 RIPPLE_STOP = 150e-9
 
@@ -17,7 +19,8 @@ RIPPLE_STOP = 150e-9
 
 def zero_charge_skew(skews, charges):
     """Skew at which the net charge per detector cycle is zero, by linear interpolation between the
-    two neighbouring points that bracket it. Charge must rise with skew (feedback lagging gives up)."""
+    two neighbouring points that bracket it. Charge must rise with skew (feedback lagging gives up),
+    by about a branch current; a point at the deck's skew limit means the search ran away."""
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
@@ -26,6 +29,8 @@ def zero_charge_skew(skews, charges):
         raise measure.MeasurementError("a skew or charge is not a number")
     order = np.argsort(skews, kind="stable")
     skews, charges = skews[order], charges[order]
+    if np.any(np.abs(skews) >= SKEW_LIMIT):
+        raise measure.MeasurementError("the skew search ran to its 2 ns limit")
     exact = np.nonzero(charges == 0)[0]
     if exact.size:
         return float(skews[exact[0]])
@@ -37,6 +42,9 @@ def zero_charge_skew(skews, charges):
     if charges[k + 1] < charges[k]:
         raise measure.MeasurementError("net charge falls as feedback lags: the pump's sign is reversed")
     s0, s1, q0, q1 = skews[k], skews[k + 1], charges[k], charges[k + 1]
+    slope = (q1 - q0) / (s1 - s0)
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise measure.MeasurementError(f"net charge moves {slope * 1e6:.3g} uA with skew, not a branch current")
     return float(s0 - q0 * (s1 - s0) / (q1 - q0))
 
 
