@@ -49,7 +49,7 @@ module sscg_logic (
   localparam int BandSettle = 4;
   localparam int BandTolerance = 6;  // counts of the 128-cycle window
   localparam int TrimSettle = 4;
-  localparam int TrimCycles = 4;  // detector cycles a trial
+  localparam int TrimCycles = 16;  // detector cycles a trial
   localparam int LockCount = 32;  // detector cycles
   localparam int WideLossCount = 2;  // detector cycles
   localparam int LockTimeout = 4096;
@@ -92,6 +92,7 @@ module sscg_logic (
   logic        spread_enable;
   logic        ratio_write;
   logic        recalibrate;
+  logic        sequencer_pfd_reset;
   logic [15:0] status;
   logic [ 5:0] depth_code;
   logic [ 3:0] balance_code;
@@ -161,7 +162,7 @@ module sscg_logic (
       .tracking_failed(tracking_failed),
       .servo_stopped(servo_stopped),
       .halver_reset(halver_reset),
-      .pfd_reset(pfd_reset),
+      .pfd_reset(sequencer_pfd_reset),
       .gear(gear),
       .pump_enable(pump_enable),
       .preset(preset),
@@ -252,6 +253,9 @@ module sscg_logic (
       .count_valid(count_valid),
       .count(count)
   );
+
+  // The detector makes the trim's trial pulses from ref_half, so it leaves reset while calibrate is high.
+  assign pfd_reset = sequencer_pfd_reset && !calibrate;
 
   sscg_pump_trim #(
       .SETTLE_CYCLES(TrimSettle),

@@ -138,7 +138,8 @@ module sequence_test;
         since_divider_rise = 0;
         divider_rise_on_fall = last_ref_half && !ref_half;
       end
-      if (last_pfd_reset && !pfd_reset) begin
+      // the trim's trial pulses come from the detector in calibrate, which is no loop release
+      if (last_pfd_reset && !pfd_reset && !calibrate) begin
         releases++;
         if (since_divider_rise != 2) fail($sformatf("detector released %0d cycles after the divider", since_divider_rise));
         if (!divider_rise_on_fall) fail("divider run request not raised on a falling ref_half edge");
@@ -146,9 +147,9 @@ module sequence_test;
         if (!pump_enable) fail("detector released with the pump open");
         if (preset) fail("detector released with the filter parked");
       end
-      if (!last_pump_enable && pump_enable && !preset && !(last_pfd_reset && !pfd_reset))
+      if (!last_pump_enable && pump_enable && !preset && !(last_pfd_reset && !pfd_reset && !calibrate))
         fail("pump closed on vctrl apart from the detector release");
-      if (!pfd_reset && (!pump_enable || !divider_run)) fail("detector running with the pump open or the divider stopped");
+      if (!pfd_reset && !calibrate && (!pump_enable || !divider_run)) fail("detector running with the pump open or the divider stopped");
 
       // triangle timing
       since_reversal++;
@@ -210,7 +211,7 @@ module sequence_test;
   task automatic check_trim_trials(input int expected);
     if (analog.trial_edges.size() != 5) fail($sformatf("%0d trim trials instead of 5", analog.trial_edges.size()));
     for (int i = 0; i < analog.trial_edges.size(); i++)
-      if (analog.trial_edges[i] != 4) fail($sformatf("trim trial %0d spans %0d detector cycles", i, analog.trial_edges[i]));
+      if (analog.trial_edges[i] != 16) fail($sformatf("trim trial %0d spans %0d detector cycles", i, analog.trial_edges[i]));
     if (trim != expected) fail($sformatf("trim %0d, expected %0d", trim, expected));
   endtask
 

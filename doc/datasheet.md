@@ -89,9 +89,12 @@ count reaches the target, since a higher band is slower. The search ends by coun
 slower neighbour on 128 cycles, and the count nearest the target wins. A band whose count is more than 9.4 %
 from the target, or zero, fails the calibration.
 
-The pump trim runs during the search. Each of its five trials sets the code for 4 cycles, holds `pump_strobe`
-low for 4 detector cycles with `calibrate` high, and reads `pump_high` on the third edge after the strobe rises.
-`pump_high` high keeps the bit. An end code (0 or 31) fails the calibration.
+The pump trim runs during the search. In calibrate the PFD clocks both of its flops on ref_half and leaves
+reset, so each detector cycle gives both pump branches one reset-width pulse, as the loop sees them in lock, and
+the pump steers them into its trial node instead of vctrl. Each of the five trials sets the code for 4 cycles,
+holds `pump_strobe` low for 16 detector cycles from a falling ref_half edge, and reads `pump_high` on the third
+edge after the strobe rises. `pump_high` high means the up charge is the larger and keeps the bit. An end code
+(0 or 31) fails the calibration.
 
 The divider's `run` is raised where ref_half falls and is retimed on the next ref_half rise, and the first feedback
 edge comes one full count after that rise plus the divider's latency. The PFD and the pump are released on the
