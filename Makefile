@@ -2,19 +2,29 @@ CONFIG := signoff/sscg.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all benches table test signoff loop-whole plots clean
+.PHONY: all model benches table test logic-test signoff loop-whole plots clean
 
-all: benches table
+all: model benches table
+
+model:
+	$(MAKE) -C model
 
 benches:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) pump --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 table:
-	@cat build/signoff/sscg.sim.loop/spec/table.md build/signoff/sscg.sim.osc/spec/table.md
+	@cat build/signoff/sscg.sim.osc/spec/table.md build/signoff/sscg.sim.loop/spec/table.md \
+	     build/signoff/sscg.sim.pump/spec/table.md build/signoff/sscg.sim.model/spec/table.md
 
-test:
+test: logic-test
 	$(PYTHON) -m pytest -q tests
+
+logic-test:
+	tests/logic/run_cases
+	$(PYTHON) -m benches.sscg.logic_reset
 
 signoff:
 	signoff run $(CONFIG)
@@ -29,4 +39,4 @@ loop-whole:
 	benches/run_bench loop $(CORNER) --whole
 
 clean:
-	rm -rf build
+	rm -rf build model/build
