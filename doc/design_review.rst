@@ -116,3 +116,84 @@ No limit of the specification was eased by any fix.
      - divider block bench; the loop bench uses this sequence at every corner. The divider's latency leaves
        the first counted error at 0.8 ns plus up to one clock period (2.1 ns at 800 MHz), more than the
        relock budget's 1 ns; the relock row needs the model bench, not built yet
+
+Review of the first loop
+------------------------
+
+The first loop to land was reviewed by reading its netlists, benches, logs and plots, with a few short block
+simulations to confirm a suspicion. No limit was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - i_copy from one small nfet against eight and the threshold feed from one pfet unit give a spread sigma
+       near 10 %, so about a third of dice fall under 0.70 % at 800 MHz.
+     - serious
+     - I_ctrl summed into a diode of eight large units with the copy taken from one, a long P bank, a separate
+       threshold sink reference and larger resistor units, all with the kit's ``mult``.
+     - ``benches/blocks/spread_mismatch.sp``, 20 seeds at tt (sigma 0.94 % of the spread); the project's row
+       spread_mismatch, 10 seeds at tt in the sign-off
+   * - F2
+     - The trim nulls the DC current difference while the loop sees reset-width pulses, which leaves 51 ps of
+       static error at tt.
+     - serious
+     - Faster, matched switch drivers cut the switching charge from 0.51 to about 0.14 fC a cycle, and in
+       calibrate the PFD clocks both flops on ref_half so each trial integrates 16 reset-width pulse pairs.
+     - pump bench at every corner, nominal and 20 mismatch samples
+   * - F3
+     - Servo decisions wrong in 6 of 10 reversal checks, and a run away at ss.
+     - serious
+     - Comparator inputs held on equal capacitors from the strobe until the comparator has reset; decks
+       force fine steps around each strobe.
+     - ``benches/blocks/servo_decisions.sp`` at tt, ss and ff; the osc bench's depth search prints
+       servo_decisions_right
+   * - F4
+     - A band found cold at high supply misses its target hot at low supply by up to 5.76 %.
+     - serious
+     - Native V-I input near its zero-temperature-coefficient density on high_po, band search to the
+       nearest band at the park level.
+     - the project's row held_band, both ways round, at every corner; ``benches/blocks/held_band.sp``
+   * - F5
+     - Open band plates float, so frequency depends on how the ring started (3.7 %).
+     - serious
+     - A minimum PMOS from each plate to its own node, gated by the band bit.
+     - ``benches/blocks/ring_start.sp`` at tt, ss and ff (under 0.0002 %)
+   * - F6
+     - Band 0 reaches 976 MHz at ss, too little for a drawn ring's loss.
+     - serious
+     - More ring current: sources 1.75 and sinks 3.75 times the summer's reference.
+     - ``benches/blocks/ring_oscillator.sp`` (1141 MHz at 1.2 V, 1203 MHz at vdd, ss); divider_margin row
+   * - F7
+     - The lock test bounds only first-to-last drift, so a ±250 ps swing passes.
+     - serious
+     - The last 20 errors must lie within 5 ps of one another.
+     - unit tests of the lock measurement: swing, drift and excursion cases fail, both signs
+   * - F8
+     - A 1 ns maximum step may move the static error by up to 30 ps.
+     - minor
+     - The settling run's static error is shown to move by under 5 ps when the step is halved.
+     - ``benches/run_bench loop tt --half-step`` (0.05 ps) and ss (0.50 ps)
+   * - F9
+     - Benches search the band at 0.85 V while the bias block parks the filter elsewhere.
+     - minor
+     - Benches search at the bias block's preset level, measured at each corner.
+     - osc and loop benches at every corner
+   * - F10
+     - An operating point at ss converged to bias_n -0.49 V with 34 pA of i_copy.
+     - serious
+     - No zero-current state exists: the point is a false DC solution of the xhigh_po model. The triangle's
+       centre level was found slow from power-up and now settles in 11.5 µs.
+     - ``benches/blocks/power_up.sp`` at tt, ss and ff from every node at 0 V
+   * - F11
+     - The osc bench passed its 60-minute time-out on another machine, and CI took 291 CPU-minutes.
+     - serious
+     - Each group of trials in one ngspice start, simulating only the blocks a figure needs; every bench
+       logs its CPU and CI prints the total.
+     - the CPU figures that CI prints
