@@ -12,7 +12,7 @@ def depth_trials(decisions, start=32):
         trials.append({"code": candidate, "beyond_upper": upper, "beyond_lower": lower,
                        "upper_difference": 0.01 if upper else -0.01, "lower_difference": 0.01 if lower else -0.01,
                        "upper_level": 1.15 + candidate * 2e-3, "lower_level": 1.15 - candidate * 2e-3,
-                       "centre_level": 1.15})
+                       "centre_level": 1.15, "cleared": 1})
         if not (upper or lower):
             code = candidate
     return trials
@@ -41,6 +41,16 @@ def test_depth_replay_of_a_broken_sequence_fails():
         osc.replay_depth(trials)
     trials = depth_trials([(0, 0)] * 6)
     trials[0]["beyond_upper"] = 0.5
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials)
+
+
+def test_depth_replay_needs_every_run_to_start_cleared():
+    trials = depth_trials([(0, 0)] * 6)
+    trials[4]["cleared"] = 0
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials)
+    del trials[4]["cleared"]
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials)
 
@@ -76,8 +86,8 @@ def test_extremes_at_the_converged_code():
 # SPREAD
 
 def held_pair(f_high=803.52e6, f_low=796.48e6, copy_high=12.0352e-6, copy_low=11.9648e-6):
-    return [{"side": 0, "forced": 1.21, "frequency": f_high, "copy": copy_high},
-            {"side": 1, "forced": 1.09, "frequency": f_low, "copy": copy_low}]
+    return [{"side": 0, "forced": 1.21, "frequency": f_high, "copy": copy_high, "source_p": 0.65, "source_n": 0.59},
+            {"side": 1, "forced": 1.09, "frequency": f_low, "copy": copy_low, "source_p": 0.53, "source_n": 0.59}]
 
 
 def test_spread_known_answer():
@@ -110,6 +120,17 @@ def test_spread_with_a_missing_side_or_wrong_level_fails():
     pair[1]["copy"] = 0.0
     with pytest.raises(MeasurementError):
         osc.spread_figures(pair, 1.21, 1.09)
+
+
+def test_spread_rejects_a_false_operating_point():
+    above = held_pair()
+    above[1]["source_p"] = 1.95
+    with pytest.raises(MeasurementError):
+        osc.spread_figures(above, 1.21, 1.09)
+    missing = held_pair()
+    del missing[0]["source_n"]
+    with pytest.raises(MeasurementError):
+        osc.spread_figures(missing, 1.21, 1.09)
 
 
 def test_centre_check():

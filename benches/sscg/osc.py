@@ -224,6 +224,8 @@ def replay_depth(trials):
             raise measure.MeasurementError(f"trial code {trial['code']:.0f} does not follow the search")
         if trial["beyond_upper"] not in (0, 1) or trial["beyond_lower"] not in (0, 1):
             raise measure.MeasurementError("a decision is neither 0 nor 1")
+        if trial.get("cleared") != 1:
+            raise measure.MeasurementError(f"the comparator was not cleared before the period run at code {code + (1 << bit)}")
         if not (trial["beyond_upper"] or trial["beyond_lower"]):
             code += 1 << bit
     return code
@@ -265,7 +267,10 @@ def extremes_at(trials, code):
 
 
 def spread_figures(trials, upper, lower, tolerance=1e-4):
-    """Centre spread and the ring's incremental gain from the two held extremes; I_ctrl is 8 times i_copy."""
+    """Centre spread and the ring's incremental gain from the two held extremes; I_ctrl is 8 times i_copy.
+
+    Each pair source follows its gate, so it must lie between ground and the forced level.
+    """
     sides = {int(trial["side"]): trial for trial in trials}
     if len(trials) != 2 or set(sides) != {0, 1}:
         raise measure.MeasurementError("a spread needs one trial at each extreme")
@@ -275,6 +280,10 @@ def spread_figures(trials, upper, lower, tolerance=1e-4):
             raise measure.MeasurementError(f"the integrator was held at {trial['forced']:.5f} V, not at {level:.5f} V")
         if trial["copy"] <= 0:
             raise measure.MeasurementError(f"i_copy reads {trial['copy']:.3g} A")
+        if not all(0 < trial.get(source, -1) < trial["forced"] for source in ("source_p", "source_n")):
+            raise measure.MeasurementError(f"with the integrator held at {trial['forced']:.4f} V the pair's sources sit at "
+                                           f"{trial.get('source_p', float('nan')):.4f} and "
+                                           f"{trial.get('source_n', float('nan')):.4f} V, a false operating point")
     spread = measure.centre_spread_pct(high["frequency"], low["frequency"])
     gain = measure.incremental_gain(high["frequency"], low["frequency"], COPY_RATIO * high["copy"],
                                     COPY_RATIO * low["copy"])

@@ -1,4 +1,5 @@
 import math
+import os
 
 from . import measure, spice
 from .stimulus import bits, levels, steps
@@ -86,8 +87,23 @@ def checked_frequencies(trials, folder, vdd, settle=SETTLE_TIME, periods=PERIODS
     return trials
 
 
+def mismatch_seed():
+    """The sample's seed from SIGNOFF_SEED, 0 at the nominal run."""
+    text = os.environ.get("SIGNOFF_SEED", "0").strip() or "0"
+    if not text.isdigit():
+        raise measure.MeasurementError(f"SIGNOFF_SEED is {text!r}, not a whole number")
+    return int(text)
+
+
 def deck_run(name, deck, corner, parameters, figures=("missing",), minutes=30):
-    """A plain deck's run; every trial it was to size must have found its edges."""
+    """A plain deck's run; every trial it was to size must have found its edges.
+
+    The kit draws its mismatch when ngspice reads the netlist, so a deck that includes seed.spice gets the
+    sample's seed there as an option, which fixes the draw.
+    """
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "seed.spice").write_text(f".option seed={mismatch_seed()}\n")
     values, folder = spice.run_deck(name, deck, corner, parameters, list(figures), minutes)
     if values.get("missing", 0) != 0:
         raise measure.MeasurementError(f"{name}: {values['missing']:.0f} trials found too few clock edges")
@@ -214,7 +230,7 @@ def oscillator_deck(band, vctrl, spread_on=0, triangle="", stop=40e-9, ratio=32,
     # The ring is released from its stopped state at 1 ns, so it starts at once and the same way every run.
     run_line = steps("run", [RUN_RELEASE], 0) if ring_run else levels([("run", 0)])
     if lean:
-        triangle_block = f"XMcopy_diode {copy_net} {copy_net} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32"
+        triangle_block = f"XMcopy_diode {copy_net} {copy_net} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 m=32 mult=32"
     else:
         triangle_block = (f"Xtriangle {copy_net} ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0\n"
                           f"+ balance3 balance2 balance1 balance0 triangle_strobe {mod_nets} beyond vdd 0 triangle_generator")
