@@ -120,107 +120,60 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 
 * STEP GRID
 * A latch regenerates in tens of picoseconds, and a step of nanoseconds holds it balanced until the strobe
-* falls, so that whatever kick ends the strobe decides. These breakpoints keep the step at 50 ps from 2 ns
-* before each strobe to 4 ns after it falls. Their times follow release, segment and strobe_lead above.
+* falls, so that whatever kick ends the strobe decides. These breakpoints, 100 ps apart from 2 ns before each
+* strobe to 4 ns after it falls, hold the step between 10 and 40 ps, because ngspice restarts at a tenth of
+* the spacing after each breakpoint. Their times follow release, segment, strobe_lead and clear_strobe above.
 Vgrid grid 0 pwl(
-+ 0 0 498.00n 0.00 498.05n 0.01 498.10n 0.00 498.15n 0.01 498.20n 0.00 498.25n 0.01 498.30n 0.00 498.35n 0.01 498.40n 0.00
-+ 498.45n 0.01 498.50n 0.00 498.55n 0.01 498.60n 0.00 498.65n 0.01 498.70n 0.00 498.75n 0.01 498.80n 0.00 498.85n 0.01 498.90n 0.00
-+ 498.95n 0.01 499.00n 0.00 499.05n 0.01 499.10n 0.00 499.15n 0.01 499.20n 0.00 499.25n 0.01 499.30n 0.00 499.35n 0.01 499.40n 0.00
-+ 499.45n 0.01 499.50n 0.00 499.55n 0.01 499.60n 0.00 499.65n 0.01 499.70n 0.00 499.75n 0.01 499.80n 0.00 499.85n 0.01 499.90n 0.00
-+ 499.95n 0.01 500.00n 0.00 500.05n 0.01 500.10n 0.00 500.15n 0.01 500.20n 0.00 500.25n 0.01 500.30n 0.00 500.35n 0.01 500.40n 0.00
-+ 500.45n 0.01 500.50n 0.00 500.55n 0.01 500.60n 0.00 500.65n 0.01 500.70n 0.00 500.75n 0.01 500.80n 0.00 500.85n 0.01 500.90n 0.00
-+ 500.95n 0.01 501.00n 0.00 501.05n 0.01 501.10n 0.00 501.15n 0.01 501.20n 0.00 501.25n 0.01 501.30n 0.00 501.35n 0.01 501.40n 0.00
-+ 501.45n 0.01 501.50n 0.00 501.55n 0.01 501.60n 0.00 501.65n 0.01 501.70n 0.00 501.75n 0.01 501.80n 0.00 501.85n 0.01 501.90n 0.00
-+ 501.95n 0.01 502.00n 0.00 502.05n 0.01 502.10n 0.00 502.15n 0.01 502.20n 0.00 502.25n 0.01 502.30n 0.00 502.35n 0.01 502.40n 0.00
-+ 502.45n 0.01 502.50n 0.00 502.55n 0.01 502.60n 0.00 502.65n 0.01 502.70n 0.00 502.75n 0.01 502.80n 0.00 502.85n 0.01 502.90n 0.00
-+ 502.95n 0.01 503.00n 0.00 503.05n 0.01 503.10n 0.00 503.15n 0.01 503.20n 0.00 503.25n 0.01 503.30n 0.00 503.35n 0.01 503.40n 0.00
-+ 503.45n 0.01 503.50n 0.00 503.55n 0.01 503.60n 0.00 503.65n 0.01 503.70n 0.00 503.75n 0.01 503.80n 0.00 503.85n 0.01 503.90n 0.00
-+ 503.95n 0.01 504.00n 0.00 504.05n 0.01 504.10n 0.00 504.15n 0.01 504.20n 0.00 504.25n 0.01 504.30n 0.00 504.35n 0.01 504.40n 0.00
-+ 504.45n 0.01 504.50n 0.00 504.55n 0.01 504.60n 0.00 504.65n 0.01 504.70n 0.00 504.75n 0.01 504.80n 0.00 504.85n 0.01 504.90n 0.00
-+ 504.95n 0.01 505.00n 0.00 505.05n 0.01 505.10n 0.00 505.15n 0.01 505.20n 0.00 505.25n 0.01 505.30n 0.00 505.35n 0.01 505.40n 0.00
-+ 505.45n 0.01 505.50n 0.00 505.55n 0.01 505.60n 0.00 505.65n 0.01 505.70n 0.00 505.75n 0.01 505.80n 0.00 505.85n 0.01 505.90n 0.00
-+ 505.95n 0.01 506.00n 0.00 506.05n 0.01 506.10n 0.00 506.15n 0.01 506.20n 0.00 506.25n 0.01 506.30n 0.00 506.35n 0.01 506.40n 0.00
-+ 506.45n 0.01 506.50n 0.00 506.55n 0.01 506.60n 0.00 506.65n 0.01 506.70n 0.00 506.75n 0.01 506.80n 0.00 506.85n 0.01 506.90n 0.00
-+ 506.95n 0.01 507.00n 0.00 507.05n 0.01 507.10n 0.00 507.15n 0.01 507.20n 0.00 507.25n 0.01 507.30n 0.00 507.35n 0.01 507.40n 0.00
-+ 507.45n 0.01 507.50n 0.00 507.55n 0.01 507.60n 0.00 507.65n 0.01 507.70n 0.00 507.75n 0.01 507.80n 0.00 507.85n 0.01 507.90n 0.00
-+ 507.95n 0.01 508.00n 0.00 508.05n 0.01 508.10n 0.00 508.15n 0.01 508.20n 0.00 508.25n 0.01 508.30n 0.00 508.35n 0.01 508.40n 0.00
-+ 508.45n 0.01 508.50n 0.00 508.55n 0.01 508.60n 0.00 508.65n 0.01 508.70n 0.00 508.75n 0.01 508.80n 0.00 508.85n 0.01 508.90n 0.00
-+ 508.95n 0.01 509.00n 0.00 509.05n 0.01 509.10n 0.00 509.15n 0.01 509.20n 0.00 509.25n 0.01 509.30n 0.00 509.35n 0.01 509.40n 0.00
-+ 509.45n 0.01 509.50n 0.00 509.55n 0.01 509.60n 0.00 509.65n 0.01 509.70n 0.00 509.75n 0.01 509.80n 0.00 509.85n 0.01 509.90n 0.00
-+ 509.95n 0.01 510.00n 0.00 510.05n 0.01 510.10n 0.00 510.15n 0.01 510.20n 0.00 510.25n 0.01 510.30n 0.00 510.35n 0.01 510.40n 0.00
-+ 510.45n 0.01 510.50n 0.00 510.55n 0.01 510.60n 0.00 510.65n 0.01 510.70n 0.00 510.75n 0.01 510.80n 0.00 510.85n 0.01 510.90n 0.00
-+ 510.95n 0.01 511.00n 0.00 511.05n 0.01 511.10n 0.00 511.15n 0.01 511.20n 0.00 511.25n 0.01 511.30n 0.00 511.35n 0.01 511.40n 0.00
-+ 511.45n 0.01 511.50n 0.00 511.55n 0.01 511.60n 0.00 511.65n 0.01 511.70n 0.00 511.75n 0.01 511.80n 0.00 511.85n 0.01 511.90n 0.00
-+ 511.95n 0.01 512.00n 0.00 512.05n 0.01 512.10n 0.00 512.15n 0.01 512.20n 0.00 512.25n 0.01 512.30n 0.00 512.35n 0.01 512.40n 0.00
-+ 512.45n 0.01 512.50n 0.00 512.55n 0.01 512.60n 0.00 512.65n 0.01 512.70n 0.00 512.75n 0.01 512.80n 0.00 512.85n 0.01 512.90n 0.00
-+ 512.95n 0.01 513.00n 0.00 513.05n 0.01 513.10n 0.00 513.15n 0.01 513.20n 0.00 513.25n 0.01 513.30n 0.00 513.35n 0.01 513.40n 0.00
-+ 513.45n 0.01 513.50n 0.00 513.55n 0.01 513.60n 0.00 513.65n 0.01 513.70n 0.00 513.75n 0.01 513.80n 0.00 513.85n 0.01 513.90n 0.00
-+ 513.95n 0.01 514.00n 0.00 514.05n 0.01 514.10n 0.00 514.15n 0.01 514.20n 0.00 514.25n 0.01 8638.00n 0.00 8638.05n 0.01 8638.10n 0.00
-+ 8638.15n 0.01 8638.20n 0.00 8638.25n 0.01 8638.30n 0.00 8638.35n 0.01 8638.40n 0.00 8638.45n 0.01 8638.50n 0.00 8638.55n 0.01 8638.60n 0.00
-+ 8638.65n 0.01 8638.70n 0.00 8638.75n 0.01 8638.80n 0.00 8638.85n 0.01 8638.90n 0.00 8638.95n 0.01 8639.00n 0.00 8639.05n 0.01 8639.10n 0.00
-+ 8639.15n 0.01 8639.20n 0.00 8639.25n 0.01 8639.30n 0.00 8639.35n 0.01 8639.40n 0.00 8639.45n 0.01 8639.50n 0.00 8639.55n 0.01 8639.60n 0.00
-+ 8639.65n 0.01 8639.70n 0.00 8639.75n 0.01 8639.80n 0.00 8639.85n 0.01 8639.90n 0.00 8639.95n 0.01 8640.00n 0.00 8640.05n 0.01 8640.10n 0.00
-+ 8640.15n 0.01 8640.20n 0.00 8640.25n 0.01 8640.30n 0.00 8640.35n 0.01 8640.40n 0.00 8640.45n 0.01 8640.50n 0.00 8640.55n 0.01 8640.60n 0.00
-+ 8640.65n 0.01 8640.70n 0.00 8640.75n 0.01 8640.80n 0.00 8640.85n 0.01 8640.90n 0.00 8640.95n 0.01 8641.00n 0.00 8641.05n 0.01 8641.10n 0.00
-+ 8641.15n 0.01 8641.20n 0.00 8641.25n 0.01 8641.30n 0.00 8641.35n 0.01 8641.40n 0.00 8641.45n 0.01 8641.50n 0.00 8641.55n 0.01 8641.60n 0.00
-+ 8641.65n 0.01 8641.70n 0.00 8641.75n 0.01 8641.80n 0.00 8641.85n 0.01 8641.90n 0.00 8641.95n 0.01 8642.00n 0.00 8642.05n 0.01 8642.10n 0.00
-+ 8642.15n 0.01 8642.20n 0.00 8642.25n 0.01 8642.30n 0.00 8642.35n 0.01 8642.40n 0.00 8642.45n 0.01 8642.50n 0.00 8642.55n 0.01 8642.60n 0.00
-+ 8642.65n 0.01 8642.70n 0.00 8642.75n 0.01 8642.80n 0.00 8642.85n 0.01 8642.90n 0.00 8642.95n 0.01 8643.00n 0.00 8643.05n 0.01 8643.10n 0.00
-+ 8643.15n 0.01 8643.20n 0.00 8643.25n 0.01 8643.30n 0.00 8643.35n 0.01 8643.40n 0.00 8643.45n 0.01 8643.50n 0.00 8643.55n 0.01 8643.60n 0.00
-+ 8643.65n 0.01 8643.70n 0.00 8643.75n 0.01 8643.80n 0.00 8643.85n 0.01 8643.90n 0.00 8643.95n 0.01 8644.00n 0.00 8644.05n 0.01 8644.10n 0.00
-+ 8644.15n 0.01 8644.20n 0.00 8644.25n 0.01 8644.30n 0.00 8644.35n 0.01 8644.40n 0.00 8644.45n 0.01 8644.50n 0.00 8644.55n 0.01 8644.60n 0.00
-+ 8644.65n 0.01 8644.70n 0.00 8644.75n 0.01 8644.80n 0.00 8644.85n 0.01 8644.90n 0.00 8644.95n 0.01 8645.00n 0.00 8645.05n 0.01 8645.10n 0.00
-+ 8645.15n 0.01 8645.20n 0.00 8645.25n 0.01 8645.30n 0.00 8645.35n 0.01 8645.40n 0.00 8645.45n 0.01 8645.50n 0.00 8645.55n 0.01 8645.60n 0.00
-+ 8645.65n 0.01 8645.70n 0.00 8645.75n 0.01 8645.80n 0.00 8645.85n 0.01 8645.90n 0.00 8645.95n 0.01 8646.00n 0.00 8646.05n 0.01 8646.10n 0.00
-+ 8646.15n 0.01 8646.20n 0.00 8646.25n 0.01 8646.30n 0.00 8646.35n 0.01 8646.40n 0.00 8646.45n 0.01 8646.50n 0.00 8646.55n 0.01 8646.60n 0.00
-+ 8646.65n 0.01 8646.70n 0.00 8646.75n 0.01 8646.80n 0.00 8646.85n 0.01 8646.90n 0.00 8646.95n 0.01 8647.00n 0.00 8647.05n 0.01 8647.10n 0.00
-+ 8647.15n 0.01 8647.20n 0.00 8647.25n 0.01 8647.30n 0.00 8647.35n 0.01 8647.40n 0.00 8647.45n 0.01 8647.50n 0.00 8647.55n 0.01 8647.60n 0.00
-+ 8647.65n 0.01 8647.70n 0.00 8647.75n 0.01 8647.80n 0.00 8647.85n 0.01 8647.90n 0.00 8647.95n 0.01 8648.00n 0.00 8648.05n 0.01 8648.10n 0.00
-+ 8648.15n 0.01 8648.20n 0.00 8648.25n 0.01 8648.30n 0.00 8648.35n 0.01 8648.40n 0.00 8648.45n 0.01 8648.50n 0.00 8648.55n 0.01 8648.60n 0.00
-+ 8648.65n 0.01 8648.70n 0.00 8648.75n 0.01 8648.80n 0.00 8648.85n 0.01 8648.90n 0.00 8648.95n 0.01 8649.00n 0.00 8649.05n 0.01 8649.10n 0.00
-+ 8649.15n 0.01 8649.20n 0.00 8649.25n 0.01 8649.30n 0.00 8649.35n 0.01 8649.40n 0.00 8649.45n 0.01 8649.50n 0.00 8649.55n 0.01 8649.60n 0.00
-+ 8649.65n 0.01 8649.70n 0.00 8649.75n 0.01 8649.80n 0.00 8649.85n 0.01 8649.90n 0.00 8649.95n 0.01 8650.00n 0.00 8650.05n 0.01 8650.10n 0.00
-+ 8650.15n 0.01 8650.20n 0.00 8650.25n 0.01 8650.30n 0.00 8650.35n 0.01 8650.40n 0.00 8650.45n 0.01 8650.50n 0.00 8650.55n 0.01 8650.60n 0.00
-+ 8650.65n 0.01 8650.70n 0.00 8650.75n 0.01 8650.80n 0.00 8650.85n 0.01 8650.90n 0.00 8650.95n 0.01 8651.00n 0.00 8651.05n 0.01 8651.10n 0.00
-+ 8651.15n 0.01 8651.20n 0.00 8651.25n 0.01 8651.30n 0.00 8651.35n 0.01 8651.40n 0.00 8651.45n 0.01 8651.50n 0.00 8651.55n 0.01 8651.60n 0.00
-+ 8651.65n 0.01 8651.70n 0.00 8651.75n 0.01 8651.80n 0.00 8651.85n 0.01 8651.90n 0.00 8651.95n 0.01 8652.00n 0.00 8652.05n 0.01 8652.10n 0.00
-+ 8652.15n 0.01 8652.20n 0.00 8652.25n 0.01 8652.30n 0.00 8652.35n 0.01 8652.40n 0.00 8652.45n 0.01 8652.50n 0.00 8652.55n 0.01 8652.60n 0.00
-+ 8652.65n 0.01 8652.70n 0.00 8652.75n 0.01 8652.80n 0.00 8652.85n 0.01 8652.90n 0.00 8652.95n 0.01 8653.00n 0.00 8653.05n 0.01 8653.10n 0.00
-+ 8653.15n 0.01 8653.20n 0.00 8653.25n 0.01 8653.30n 0.00 8653.35n 0.01 8653.40n 0.00 8653.45n 0.01 8653.50n 0.00 8653.55n 0.01 8653.60n 0.00
-+ 8653.65n 0.01 8653.70n 0.00 8653.75n 0.01 8653.80n 0.00 8653.85n 0.01 8653.90n 0.00 8653.95n 0.01 8654.00n 0.00 8654.05n 0.01 8654.10n 0.00
-+ 8654.15n 0.01 8654.20n 0.00 8654.25n 0.01 23998.00n 0.00 23998.05n 0.01 23998.10n 0.00 23998.15n 0.01 23998.20n 0.00 23998.25n 0.01 23998.30n 0.00
-+ 23998.35n 0.01 23998.40n 0.00 23998.45n 0.01 23998.50n 0.00 23998.55n 0.01 23998.60n 0.00 23998.65n 0.01 23998.70n 0.00 23998.75n 0.01 23998.80n 0.00
-+ 23998.85n 0.01 23998.90n 0.00 23998.95n 0.01 23999.00n 0.00 23999.05n 0.01 23999.10n 0.00 23999.15n 0.01 23999.20n 0.00 23999.25n 0.01 23999.30n 0.00
-+ 23999.35n 0.01 23999.40n 0.00 23999.45n 0.01 23999.50n 0.00 23999.55n 0.01 23999.60n 0.00 23999.65n 0.01 23999.70n 0.00 23999.75n 0.01 23999.80n 0.00
-+ 23999.85n 0.01 23999.90n 0.00 23999.95n 0.01 24000.00n 0.00 24000.05n 0.01 24000.10n 0.00 24000.15n 0.01 24000.20n 0.00 24000.25n 0.01 24000.30n 0.00
-+ 24000.35n 0.01 24000.40n 0.00 24000.45n 0.01 24000.50n 0.00 24000.55n 0.01 24000.60n 0.00 24000.65n 0.01 24000.70n 0.00 24000.75n 0.01 24000.80n 0.00
-+ 24000.85n 0.01 24000.90n 0.00 24000.95n 0.01 24001.00n 0.00 24001.05n 0.01 24001.10n 0.00 24001.15n 0.01 24001.20n 0.00 24001.25n 0.01 24001.30n 0.00
-+ 24001.35n 0.01 24001.40n 0.00 24001.45n 0.01 24001.50n 0.00 24001.55n 0.01 24001.60n 0.00 24001.65n 0.01 24001.70n 0.00 24001.75n 0.01 24001.80n 0.00
-+ 24001.85n 0.01 24001.90n 0.00 24001.95n 0.01 24002.00n 0.00 24002.05n 0.01 24002.10n 0.00 24002.15n 0.01 24002.20n 0.00 24002.25n 0.01 24002.30n 0.00
-+ 24002.35n 0.01 24002.40n 0.00 24002.45n 0.01 24002.50n 0.00 24002.55n 0.01 24002.60n 0.00 24002.65n 0.01 24002.70n 0.00 24002.75n 0.01 24002.80n 0.00
-+ 24002.85n 0.01 24002.90n 0.00 24002.95n 0.01 24003.00n 0.00 24003.05n 0.01 24003.10n 0.00 24003.15n 0.01 24003.20n 0.00 24003.25n 0.01 24003.30n 0.00
-+ 24003.35n 0.01 24003.40n 0.00 24003.45n 0.01 24003.50n 0.00 24003.55n 0.01 24003.60n 0.00 24003.65n 0.01 24003.70n 0.00 24003.75n 0.01 24003.80n 0.00
-+ 24003.85n 0.01 24003.90n 0.00 24003.95n 0.01 24004.00n 0.00 24004.05n 0.01 24004.10n 0.00 24004.15n 0.01 24004.20n 0.00 24004.25n 0.01 24004.30n 0.00
-+ 24004.35n 0.01 24004.40n 0.00 24004.45n 0.01 24004.50n 0.00 24004.55n 0.01 24004.60n 0.00 24004.65n 0.01 24004.70n 0.00 24004.75n 0.01 24004.80n 0.00
-+ 24004.85n 0.01 24004.90n 0.00 24004.95n 0.01 24005.00n 0.00 24005.05n 0.01 24005.10n 0.00 24005.15n 0.01 24005.20n 0.00 24005.25n 0.01 24005.30n 0.00
-+ 24005.35n 0.01 24005.40n 0.00 24005.45n 0.01 24005.50n 0.00 24005.55n 0.01 24005.60n 0.00 24005.65n 0.01 24005.70n 0.00 24005.75n 0.01 24005.80n 0.00
-+ 24005.85n 0.01 24005.90n 0.00 24005.95n 0.01 24006.00n 0.00 24006.05n 0.01 24006.10n 0.00 24006.15n 0.01 24006.20n 0.00 24006.25n 0.01 24006.30n 0.00
-+ 24006.35n 0.01 24006.40n 0.00 24006.45n 0.01 24006.50n 0.00 24006.55n 0.01 24006.60n 0.00 24006.65n 0.01 24006.70n 0.00 24006.75n 0.01 24006.80n 0.00
-+ 24006.85n 0.01 24006.90n 0.00 24006.95n 0.01 24007.00n 0.00 24007.05n 0.01 24007.10n 0.00 24007.15n 0.01 24007.20n 0.00 24007.25n 0.01 24007.30n 0.00
-+ 24007.35n 0.01 24007.40n 0.00 24007.45n 0.01 24007.50n 0.00 24007.55n 0.01 24007.60n 0.00 24007.65n 0.01 24007.70n 0.00 24007.75n 0.01 24007.80n 0.00
-+ 24007.85n 0.01 24007.90n 0.00 24007.95n 0.01 24008.00n 0.00 24008.05n 0.01 24008.10n 0.00 24008.15n 0.01 24008.20n 0.00 24008.25n 0.01 24008.30n 0.00
-+ 24008.35n 0.01 24008.40n 0.00 24008.45n 0.01 24008.50n 0.00 24008.55n 0.01 24008.60n 0.00 24008.65n 0.01 24008.70n 0.00 24008.75n 0.01 24008.80n 0.00
-+ 24008.85n 0.01 24008.90n 0.00 24008.95n 0.01 24009.00n 0.00 24009.05n 0.01 24009.10n 0.00 24009.15n 0.01 24009.20n 0.00 24009.25n 0.01 24009.30n 0.00
-+ 24009.35n 0.01 24009.40n 0.00 24009.45n 0.01 24009.50n 0.00 24009.55n 0.01 24009.60n 0.00 24009.65n 0.01 24009.70n 0.00 24009.75n 0.01 24009.80n 0.00
-+ 24009.85n 0.01 24009.90n 0.00 24009.95n 0.01 24010.00n 0.00 24010.05n 0.01 24010.10n 0.00 24010.15n 0.01 24010.20n 0.00 24010.25n 0.01 24010.30n 0.00
-+ 24010.35n 0.01 24010.40n 0.00 24010.45n 0.01 24010.50n 0.00 24010.55n 0.01 24010.60n 0.00 24010.65n 0.01 24010.70n 0.00 24010.75n 0.01 24010.80n 0.00
-+ 24010.85n 0.01 24010.90n 0.00 24010.95n 0.01 24011.00n 0.00 24011.05n 0.01 24011.10n 0.00 24011.15n 0.01 24011.20n 0.00 24011.25n 0.01 24011.30n 0.00
-+ 24011.35n 0.01 24011.40n 0.00 24011.45n 0.01 24011.50n 0.00 24011.55n 0.01 24011.60n 0.00 24011.65n 0.01 24011.70n 0.00 24011.75n 0.01 24011.80n 0.00
-+ 24011.85n 0.01 24011.90n 0.00 24011.95n 0.01 24012.00n 0.00 24012.05n 0.01 24012.10n 0.00 24012.15n 0.01 24012.20n 0.00 24012.25n 0.01 24012.30n 0.00
-+ 24012.35n 0.01 24012.40n 0.00 24012.45n 0.01 24012.50n 0.00 24012.55n 0.01 24012.60n 0.00 24012.65n 0.01 24012.70n 0.00 24012.75n 0.01 24012.80n 0.00
-+ 24012.85n 0.01 24012.90n 0.00 24012.95n 0.01 24013.00n 0.00 24013.05n 0.01 24013.10n 0.00 24013.15n 0.01 24013.20n 0.00 24013.25n 0.01 24013.30n 0.00
-+ 24013.35n 0.01 24013.40n 0.00 24013.45n 0.01 24013.50n 0.00 24013.55n 0.01 24013.60n 0.00 24013.65n 0.01 24013.70n 0.00 24013.75n 0.01 24013.80n 0.00
-+ 24013.85n 0.01 24013.90n 0.00 24013.95n 0.01 24014.00n 0.00 24014.05n 0.01 24014.10n 0.00 24014.15n 0.01 24014.20n 0.00 24014.25n 0.01)
++ 0 0 498.0n 0.00 498.1n 0.01 498.2n 0.00 498.3n 0.01 498.4n 0.00 498.5n 0.01 498.6n 0.00 498.7n 0.01 498.8n 0.00
++ 498.9n 0.01 499.0n 0.00 499.1n 0.01 499.2n 0.00 499.3n 0.01 499.4n 0.00 499.5n 0.01 499.6n 0.00 499.7n 0.01 499.8n 0.00
++ 499.9n 0.01 500.0n 0.00 500.1n 0.01 500.2n 0.00 500.3n 0.01 500.4n 0.00 500.5n 0.01 500.6n 0.00 500.7n 0.01 500.8n 0.00
++ 500.9n 0.01 501.0n 0.00 501.1n 0.01 501.2n 0.00 501.3n 0.01 501.4n 0.00 501.5n 0.01 501.6n 0.00 501.7n 0.01 501.8n 0.00
++ 501.9n 0.01 502.0n 0.00 502.1n 0.01 502.2n 0.00 502.3n 0.01 502.4n 0.00 502.5n 0.01 502.6n 0.00 502.7n 0.01 502.8n 0.00
++ 502.9n 0.01 503.0n 0.00 503.1n 0.01 503.2n 0.00 503.3n 0.01 503.4n 0.00 503.5n 0.01 503.6n 0.00 503.7n 0.01 503.8n 0.00
++ 503.9n 0.01 504.0n 0.00 504.1n 0.01 504.2n 0.00 504.3n 0.01 504.4n 0.00 504.5n 0.01 504.6n 0.00 504.7n 0.01 504.8n 0.00
++ 504.9n 0.01 505.0n 0.00 505.1n 0.01 505.2n 0.00 505.3n 0.01 505.4n 0.00 505.5n 0.01 505.6n 0.00 505.7n 0.01 505.8n 0.00
++ 505.9n 0.01 506.0n 0.00 506.1n 0.01 506.2n 0.00 506.3n 0.01 506.4n 0.00 506.5n 0.01 506.6n 0.00 506.7n 0.01 506.8n 0.00
++ 506.9n 0.01 507.0n 0.00 507.1n 0.01 507.2n 0.00 507.3n 0.01 507.4n 0.00 507.5n 0.01 507.6n 0.00 507.7n 0.01 507.8n 0.00
++ 507.9n 0.01 508.0n 0.00 508.1n 0.01 508.2n 0.00 508.3n 0.01 508.4n 0.00 508.5n 0.01 508.6n 0.00 508.7n 0.01 508.8n 0.00
++ 508.9n 0.01 509.0n 0.00 509.1n 0.01 509.2n 0.00 509.3n 0.01 509.4n 0.00 509.5n 0.01 509.6n 0.00 509.7n 0.01 509.8n 0.00
++ 509.9n 0.01 510.0n 0.00 510.1n 0.01 510.2n 0.00 510.3n 0.01 510.4n 0.00 510.5n 0.01 510.6n 0.00 510.7n 0.01 510.8n 0.00
++ 510.9n 0.01 511.0n 0.00 511.1n 0.01 511.2n 0.00 511.3n 0.01 511.4n 0.00 511.5n 0.01 511.6n 0.00 511.7n 0.01 511.8n 0.00
++ 511.9n 0.01 512.0n 0.00 512.1n 0.01 512.2n 0.00 512.3n 0.01 512.4n 0.00 512.5n 0.01 512.6n 0.00 512.7n 0.01 512.8n 0.00
++ 512.9n 0.01 513.0n 0.00 513.1n 0.01 513.2n 0.00 513.3n 0.01 513.4n 0.00 513.5n 0.01 513.6n 0.00 513.7n 0.01 513.8n 0.00
++ 513.9n 0.01 514.0n 0.00 514.1n 0.01 514.2n 0.00 514.3n 0.01 8638.0n 0.00 8638.1n 0.01 8638.2n 0.00 8638.3n 0.01 8638.4n 0.00
++ 8638.5n 0.01 8638.6n 0.00 8638.7n 0.01 8638.8n 0.00 8638.9n 0.01 8639.0n 0.00 8639.1n 0.01 8639.2n 0.00 8639.3n 0.01 8639.4n 0.00
++ 8639.5n 0.01 8639.6n 0.00 8639.7n 0.01 8639.8n 0.00 8639.9n 0.01 8640.0n 0.00 8640.1n 0.01 8640.2n 0.00 8640.3n 0.01 8640.4n 0.00
++ 8640.5n 0.01 8640.6n 0.00 8640.7n 0.01 8640.8n 0.00 8640.9n 0.01 8641.0n 0.00 8641.1n 0.01 8641.2n 0.00 8641.3n 0.01 8641.4n 0.00
++ 8641.5n 0.01 8641.6n 0.00 8641.7n 0.01 8641.8n 0.00 8641.9n 0.01 8642.0n 0.00 8642.1n 0.01 8642.2n 0.00 8642.3n 0.01 8642.4n 0.00
++ 8642.5n 0.01 8642.6n 0.00 8642.7n 0.01 8642.8n 0.00 8642.9n 0.01 8643.0n 0.00 8643.1n 0.01 8643.2n 0.00 8643.3n 0.01 8643.4n 0.00
++ 8643.5n 0.01 8643.6n 0.00 8643.7n 0.01 8643.8n 0.00 8643.9n 0.01 8644.0n 0.00 8644.1n 0.01 8644.2n 0.00 8644.3n 0.01 8644.4n 0.00
++ 8644.5n 0.01 8644.6n 0.00 8644.7n 0.01 8644.8n 0.00 8644.9n 0.01 8645.0n 0.00 8645.1n 0.01 8645.2n 0.00 8645.3n 0.01 8645.4n 0.00
++ 8645.5n 0.01 8645.6n 0.00 8645.7n 0.01 8645.8n 0.00 8645.9n 0.01 8646.0n 0.00 8646.1n 0.01 8646.2n 0.00 8646.3n 0.01 8646.4n 0.00
++ 8646.5n 0.01 8646.6n 0.00 8646.7n 0.01 8646.8n 0.00 8646.9n 0.01 8647.0n 0.00 8647.1n 0.01 8647.2n 0.00 8647.3n 0.01 8647.4n 0.00
++ 8647.5n 0.01 8647.6n 0.00 8647.7n 0.01 8647.8n 0.00 8647.9n 0.01 8648.0n 0.00 8648.1n 0.01 8648.2n 0.00 8648.3n 0.01 8648.4n 0.00
++ 8648.5n 0.01 8648.6n 0.00 8648.7n 0.01 8648.8n 0.00 8648.9n 0.01 8649.0n 0.00 8649.1n 0.01 8649.2n 0.00 8649.3n 0.01 8649.4n 0.00
++ 8649.5n 0.01 8649.6n 0.00 8649.7n 0.01 8649.8n 0.00 8649.9n 0.01 8650.0n 0.00 8650.1n 0.01 8650.2n 0.00 8650.3n 0.01 8650.4n 0.00
++ 8650.5n 0.01 8650.6n 0.00 8650.7n 0.01 8650.8n 0.00 8650.9n 0.01 8651.0n 0.00 8651.1n 0.01 8651.2n 0.00 8651.3n 0.01 8651.4n 0.00
++ 8651.5n 0.01 8651.6n 0.00 8651.7n 0.01 8651.8n 0.00 8651.9n 0.01 8652.0n 0.00 8652.1n 0.01 8652.2n 0.00 8652.3n 0.01 8652.4n 0.00
++ 8652.5n 0.01 8652.6n 0.00 8652.7n 0.01 8652.8n 0.00 8652.9n 0.01 8653.0n 0.00 8653.1n 0.01 8653.2n 0.00 8653.3n 0.01 8653.4n 0.00
++ 8653.5n 0.01 8653.6n 0.00 8653.7n 0.01 8653.8n 0.00 8653.9n 0.01 8654.0n 0.00 8654.1n 0.01 8654.2n 0.00 8654.3n 0.01 23998.0n 0.00
++ 23998.1n 0.01 23998.2n 0.00 23998.3n 0.01 23998.4n 0.00 23998.5n 0.01 23998.6n 0.00 23998.7n 0.01 23998.8n 0.00 23998.9n 0.01 23999.0n 0.00
++ 23999.1n 0.01 23999.2n 0.00 23999.3n 0.01 23999.4n 0.00 23999.5n 0.01 23999.6n 0.00 23999.7n 0.01 23999.8n 0.00 23999.9n 0.01 24000.0n 0.00
++ 24000.1n 0.01 24000.2n 0.00 24000.3n 0.01 24000.4n 0.00 24000.5n 0.01 24000.6n 0.00 24000.7n 0.01 24000.8n 0.00 24000.9n 0.01 24001.0n 0.00
++ 24001.1n 0.01 24001.2n 0.00 24001.3n 0.01 24001.4n 0.00 24001.5n 0.01 24001.6n 0.00 24001.7n 0.01 24001.8n 0.00 24001.9n 0.01 24002.0n 0.00
++ 24002.1n 0.01 24002.2n 0.00 24002.3n 0.01 24002.4n 0.00 24002.5n 0.01 24002.6n 0.00 24002.7n 0.01 24002.8n 0.00 24002.9n 0.01 24003.0n 0.00
++ 24003.1n 0.01 24003.2n 0.00 24003.3n 0.01 24003.4n 0.00 24003.5n 0.01 24003.6n 0.00 24003.7n 0.01 24003.8n 0.00 24003.9n 0.01 24004.0n 0.00
++ 24004.1n 0.01 24004.2n 0.00 24004.3n 0.01 24004.4n 0.00 24004.5n 0.01 24004.6n 0.00 24004.7n 0.01 24004.8n 0.00 24004.9n 0.01 24005.0n 0.00
++ 24005.1n 0.01 24005.2n 0.00 24005.3n 0.01 24005.4n 0.00 24005.5n 0.01 24005.6n 0.00 24005.7n 0.01 24005.8n 0.00 24005.9n 0.01 24006.0n 0.00
++ 24006.1n 0.01 24006.2n 0.00 24006.3n 0.01 24006.4n 0.00 24006.5n 0.01 24006.6n 0.00 24006.7n 0.01 24006.8n 0.00 24006.9n 0.01 24007.0n 0.00
++ 24007.1n 0.01 24007.2n 0.00 24007.3n 0.01 24007.4n 0.00 24007.5n 0.01 24007.6n 0.00 24007.7n 0.01 24007.8n 0.00 24007.9n 0.01 24008.0n 0.00
++ 24008.1n 0.01 24008.2n 0.00 24008.3n 0.01 24008.4n 0.00 24008.5n 0.01 24008.6n 0.00 24008.7n 0.01 24008.8n 0.00 24008.9n 0.01 24009.0n 0.00
++ 24009.1n 0.01 24009.2n 0.00 24009.3n 0.01 24009.4n 0.00 24009.5n 0.01 24009.6n 0.00 24009.7n 0.01 24009.8n 0.00 24009.9n 0.01 24010.0n 0.00
++ 24010.1n 0.01 24010.2n 0.00 24010.3n 0.01 24010.4n 0.00 24010.5n 0.01 24010.6n 0.00 24010.7n 0.01 24010.8n 0.00 24010.9n 0.01 24011.0n 0.00
++ 24011.1n 0.01 24011.2n 0.00 24011.3n 0.01 24011.4n 0.00 24011.5n 0.01 24011.6n 0.00 24011.7n 0.01 24011.8n 0.00 24011.9n 0.01 24012.0n 0.00
++ 24012.1n 0.01 24012.2n 0.00 24012.3n 0.01 24012.4n 0.00 24012.5n 0.01 24012.6n 0.00 24012.7n 0.01 24012.8n 0.00 24012.9n 0.01 24013.0n 0.00
++ 24013.1n 0.01 24013.2n 0.00 24013.3n 0.01 24013.4n 0.00 24013.5n 0.01 24013.6n 0.00 24013.7n 0.01 24013.8n 0.00 24013.9n 0.01 24014.0n 0.00
++ 24014.1n 0.01 24014.2n 0.00 24014.3n 0.01)
 Rgrid grid 0 1meg
 
 * OSCILLATOR PATH
@@ -477,5 +430,8 @@ while k lt 3
   let k = k + 1
 end
 echo "missing = $&missing"
+
+* Batch mode would otherwise run the circuit once more after this section.
+quit
 .endc
 .end

@@ -103,7 +103,8 @@ def deck_run(name, deck, corner, parameters, figures=("missing",), minutes=30):
     """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "seed.spice").write_text(f".option seed={mismatch_seed()}\n")
+    seed = mismatch_seed()
+    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
     values, folder = spice.run_deck(name, deck, corner, parameters, list(figures), minutes)
     if values.get("missing", 0) != 0:
         raise measure.MeasurementError(f"{name}: {values['missing']:.0f} trials found too few clock edges")
