@@ -17,7 +17,6 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .param release = 1u
 .param segment = 15.36u
 .param strobe_lead = 40n
-.param clear_strobe = 0.5u
 .param max_step = 40n
 .param settle_time = 6e-9
 .param periods = 10
@@ -39,7 +38,7 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .csparam first_reversal = {first_reversal}
 .csparam second_reversal = {second_reversal}
 .csparam strobe_lead = {strobe_lead}
-.csparam clear_strobe = {clear_strobe}
+.csparam cleared_at = {release/2}
 .csparam max_step = {max_step}
 .csparam settle_time = {settle_time}
 .csparam periods = {periods}
@@ -92,8 +91,7 @@ Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 * TIMER EDGES AND RING RELEASE
 * Each comes from a bench source behind 100 ohm and two kit inverters. In a period run ramp_up reverses at
 * each peak, centre releases the triangle at 1 us, the strobe rises strobe_lead ahead of each reversal, and the
-* ring stays stopped. A first strobe at 0.5 us, with the triangle held at its centre, clears the comparator,
-* so every period run starts from the same state whatever the operating point left in its latch. With an extreme held, centre is low from the start and the ring is released at 1 ns from
+* ring stays stopped. With an extreme held, centre is low from the start and the ring is released at 1 ns from
 * rest, because an open band's plate keeps the level a start leaves; ramp_up and the strobe do not move before
 * the first reversal.
 Vramp_up_source ramp_up_source 0 pulse({vdd} 0 {first_reversal} 100p 100p {segment} {2*segment})
@@ -104,8 +102,7 @@ Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vstrobe_source strobe_source 0 pwl(0 0 {clear_strobe} 0 {clear_strobe + 100p} {vdd} {clear_strobe + 10.1n} {vdd}
-+ {clear_strobe + 10.2n} 0 {upper_strobe} 0 {upper_strobe + 100p} {vdd} {upper_strobe + 10.1n} {vdd}
+Vstrobe_source strobe_source 0 pwl(0 0 {upper_strobe} 0 {upper_strobe + 100p} {vdd} {upper_strobe + 10.1n} {vdd}
 + {upper_strobe + 10.2n} 0 {lower_strobe} 0 {lower_strobe + 100p} {vdd} {lower_strobe + 10.1n} {vdd}
 + {lower_strobe + 10.2n} 0)
 Rstrobe_source strobe_source strobe_r 100
@@ -122,58 +119,41 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 * A latch regenerates in tens of picoseconds, and a step of nanoseconds holds it balanced until the strobe
 * falls, so that whatever kick ends the strobe decides. These breakpoints, 100 ps apart from 2 ns before each
 * strobe to 4 ns after it falls, hold the step between 10 and 40 ps, because ngspice restarts at a tenth of
-* the spacing after each breakpoint. Their times follow release, segment, strobe_lead and clear_strobe above.
+* the spacing after each breakpoint. Their times follow release, segment and strobe_lead above.
 Vgrid grid 0 pwl(
-+ 0 0 498.0n 0.00 498.1n 0.01 498.2n 0.00 498.3n 0.01 498.4n 0.00 498.5n 0.01 498.6n 0.00 498.7n 0.01 498.8n 0.00
-+ 498.9n 0.01 499.0n 0.00 499.1n 0.01 499.2n 0.00 499.3n 0.01 499.4n 0.00 499.5n 0.01 499.6n 0.00 499.7n 0.01 499.8n 0.00
-+ 499.9n 0.01 500.0n 0.00 500.1n 0.01 500.2n 0.00 500.3n 0.01 500.4n 0.00 500.5n 0.01 500.6n 0.00 500.7n 0.01 500.8n 0.00
-+ 500.9n 0.01 501.0n 0.00 501.1n 0.01 501.2n 0.00 501.3n 0.01 501.4n 0.00 501.5n 0.01 501.6n 0.00 501.7n 0.01 501.8n 0.00
-+ 501.9n 0.01 502.0n 0.00 502.1n 0.01 502.2n 0.00 502.3n 0.01 502.4n 0.00 502.5n 0.01 502.6n 0.00 502.7n 0.01 502.8n 0.00
-+ 502.9n 0.01 503.0n 0.00 503.1n 0.01 503.2n 0.00 503.3n 0.01 503.4n 0.00 503.5n 0.01 503.6n 0.00 503.7n 0.01 503.8n 0.00
-+ 503.9n 0.01 504.0n 0.00 504.1n 0.01 504.2n 0.00 504.3n 0.01 504.4n 0.00 504.5n 0.01 504.6n 0.00 504.7n 0.01 504.8n 0.00
-+ 504.9n 0.01 505.0n 0.00 505.1n 0.01 505.2n 0.00 505.3n 0.01 505.4n 0.00 505.5n 0.01 505.6n 0.00 505.7n 0.01 505.8n 0.00
-+ 505.9n 0.01 506.0n 0.00 506.1n 0.01 506.2n 0.00 506.3n 0.01 506.4n 0.00 506.5n 0.01 506.6n 0.00 506.7n 0.01 506.8n 0.00
-+ 506.9n 0.01 507.0n 0.00 507.1n 0.01 507.2n 0.00 507.3n 0.01 507.4n 0.00 507.5n 0.01 507.6n 0.00 507.7n 0.01 507.8n 0.00
-+ 507.9n 0.01 508.0n 0.00 508.1n 0.01 508.2n 0.00 508.3n 0.01 508.4n 0.00 508.5n 0.01 508.6n 0.00 508.7n 0.01 508.8n 0.00
-+ 508.9n 0.01 509.0n 0.00 509.1n 0.01 509.2n 0.00 509.3n 0.01 509.4n 0.00 509.5n 0.01 509.6n 0.00 509.7n 0.01 509.8n 0.00
-+ 509.9n 0.01 510.0n 0.00 510.1n 0.01 510.2n 0.00 510.3n 0.01 510.4n 0.00 510.5n 0.01 510.6n 0.00 510.7n 0.01 510.8n 0.00
-+ 510.9n 0.01 511.0n 0.00 511.1n 0.01 511.2n 0.00 511.3n 0.01 511.4n 0.00 511.5n 0.01 511.6n 0.00 511.7n 0.01 511.8n 0.00
-+ 511.9n 0.01 512.0n 0.00 512.1n 0.01 512.2n 0.00 512.3n 0.01 512.4n 0.00 512.5n 0.01 512.6n 0.00 512.7n 0.01 512.8n 0.00
-+ 512.9n 0.01 513.0n 0.00 513.1n 0.01 513.2n 0.00 513.3n 0.01 513.4n 0.00 513.5n 0.01 513.6n 0.00 513.7n 0.01 513.8n 0.00
-+ 513.9n 0.01 514.0n 0.00 514.1n 0.01 514.2n 0.00 514.3n 0.01 8638.0n 0.00 8638.1n 0.01 8638.2n 0.00 8638.3n 0.01 8638.4n 0.00
-+ 8638.5n 0.01 8638.6n 0.00 8638.7n 0.01 8638.8n 0.00 8638.9n 0.01 8639.0n 0.00 8639.1n 0.01 8639.2n 0.00 8639.3n 0.01 8639.4n 0.00
-+ 8639.5n 0.01 8639.6n 0.00 8639.7n 0.01 8639.8n 0.00 8639.9n 0.01 8640.0n 0.00 8640.1n 0.01 8640.2n 0.00 8640.3n 0.01 8640.4n 0.00
-+ 8640.5n 0.01 8640.6n 0.00 8640.7n 0.01 8640.8n 0.00 8640.9n 0.01 8641.0n 0.00 8641.1n 0.01 8641.2n 0.00 8641.3n 0.01 8641.4n 0.00
-+ 8641.5n 0.01 8641.6n 0.00 8641.7n 0.01 8641.8n 0.00 8641.9n 0.01 8642.0n 0.00 8642.1n 0.01 8642.2n 0.00 8642.3n 0.01 8642.4n 0.00
-+ 8642.5n 0.01 8642.6n 0.00 8642.7n 0.01 8642.8n 0.00 8642.9n 0.01 8643.0n 0.00 8643.1n 0.01 8643.2n 0.00 8643.3n 0.01 8643.4n 0.00
-+ 8643.5n 0.01 8643.6n 0.00 8643.7n 0.01 8643.8n 0.00 8643.9n 0.01 8644.0n 0.00 8644.1n 0.01 8644.2n 0.00 8644.3n 0.01 8644.4n 0.00
-+ 8644.5n 0.01 8644.6n 0.00 8644.7n 0.01 8644.8n 0.00 8644.9n 0.01 8645.0n 0.00 8645.1n 0.01 8645.2n 0.00 8645.3n 0.01 8645.4n 0.00
-+ 8645.5n 0.01 8645.6n 0.00 8645.7n 0.01 8645.8n 0.00 8645.9n 0.01 8646.0n 0.00 8646.1n 0.01 8646.2n 0.00 8646.3n 0.01 8646.4n 0.00
-+ 8646.5n 0.01 8646.6n 0.00 8646.7n 0.01 8646.8n 0.00 8646.9n 0.01 8647.0n 0.00 8647.1n 0.01 8647.2n 0.00 8647.3n 0.01 8647.4n 0.00
-+ 8647.5n 0.01 8647.6n 0.00 8647.7n 0.01 8647.8n 0.00 8647.9n 0.01 8648.0n 0.00 8648.1n 0.01 8648.2n 0.00 8648.3n 0.01 8648.4n 0.00
-+ 8648.5n 0.01 8648.6n 0.00 8648.7n 0.01 8648.8n 0.00 8648.9n 0.01 8649.0n 0.00 8649.1n 0.01 8649.2n 0.00 8649.3n 0.01 8649.4n 0.00
-+ 8649.5n 0.01 8649.6n 0.00 8649.7n 0.01 8649.8n 0.00 8649.9n 0.01 8650.0n 0.00 8650.1n 0.01 8650.2n 0.00 8650.3n 0.01 8650.4n 0.00
-+ 8650.5n 0.01 8650.6n 0.00 8650.7n 0.01 8650.8n 0.00 8650.9n 0.01 8651.0n 0.00 8651.1n 0.01 8651.2n 0.00 8651.3n 0.01 8651.4n 0.00
-+ 8651.5n 0.01 8651.6n 0.00 8651.7n 0.01 8651.8n 0.00 8651.9n 0.01 8652.0n 0.00 8652.1n 0.01 8652.2n 0.00 8652.3n 0.01 8652.4n 0.00
-+ 8652.5n 0.01 8652.6n 0.00 8652.7n 0.01 8652.8n 0.00 8652.9n 0.01 8653.0n 0.00 8653.1n 0.01 8653.2n 0.00 8653.3n 0.01 8653.4n 0.00
-+ 8653.5n 0.01 8653.6n 0.00 8653.7n 0.01 8653.8n 0.00 8653.9n 0.01 8654.0n 0.00 8654.1n 0.01 8654.2n 0.00 8654.3n 0.01 23998.0n 0.00
-+ 23998.1n 0.01 23998.2n 0.00 23998.3n 0.01 23998.4n 0.00 23998.5n 0.01 23998.6n 0.00 23998.7n 0.01 23998.8n 0.00 23998.9n 0.01 23999.0n 0.00
-+ 23999.1n 0.01 23999.2n 0.00 23999.3n 0.01 23999.4n 0.00 23999.5n 0.01 23999.6n 0.00 23999.7n 0.01 23999.8n 0.00 23999.9n 0.01 24000.0n 0.00
-+ 24000.1n 0.01 24000.2n 0.00 24000.3n 0.01 24000.4n 0.00 24000.5n 0.01 24000.6n 0.00 24000.7n 0.01 24000.8n 0.00 24000.9n 0.01 24001.0n 0.00
-+ 24001.1n 0.01 24001.2n 0.00 24001.3n 0.01 24001.4n 0.00 24001.5n 0.01 24001.6n 0.00 24001.7n 0.01 24001.8n 0.00 24001.9n 0.01 24002.0n 0.00
-+ 24002.1n 0.01 24002.2n 0.00 24002.3n 0.01 24002.4n 0.00 24002.5n 0.01 24002.6n 0.00 24002.7n 0.01 24002.8n 0.00 24002.9n 0.01 24003.0n 0.00
-+ 24003.1n 0.01 24003.2n 0.00 24003.3n 0.01 24003.4n 0.00 24003.5n 0.01 24003.6n 0.00 24003.7n 0.01 24003.8n 0.00 24003.9n 0.01 24004.0n 0.00
-+ 24004.1n 0.01 24004.2n 0.00 24004.3n 0.01 24004.4n 0.00 24004.5n 0.01 24004.6n 0.00 24004.7n 0.01 24004.8n 0.00 24004.9n 0.01 24005.0n 0.00
-+ 24005.1n 0.01 24005.2n 0.00 24005.3n 0.01 24005.4n 0.00 24005.5n 0.01 24005.6n 0.00 24005.7n 0.01 24005.8n 0.00 24005.9n 0.01 24006.0n 0.00
-+ 24006.1n 0.01 24006.2n 0.00 24006.3n 0.01 24006.4n 0.00 24006.5n 0.01 24006.6n 0.00 24006.7n 0.01 24006.8n 0.00 24006.9n 0.01 24007.0n 0.00
-+ 24007.1n 0.01 24007.2n 0.00 24007.3n 0.01 24007.4n 0.00 24007.5n 0.01 24007.6n 0.00 24007.7n 0.01 24007.8n 0.00 24007.9n 0.01 24008.0n 0.00
-+ 24008.1n 0.01 24008.2n 0.00 24008.3n 0.01 24008.4n 0.00 24008.5n 0.01 24008.6n 0.00 24008.7n 0.01 24008.8n 0.00 24008.9n 0.01 24009.0n 0.00
-+ 24009.1n 0.01 24009.2n 0.00 24009.3n 0.01 24009.4n 0.00 24009.5n 0.01 24009.6n 0.00 24009.7n 0.01 24009.8n 0.00 24009.9n 0.01 24010.0n 0.00
-+ 24010.1n 0.01 24010.2n 0.00 24010.3n 0.01 24010.4n 0.00 24010.5n 0.01 24010.6n 0.00 24010.7n 0.01 24010.8n 0.00 24010.9n 0.01 24011.0n 0.00
-+ 24011.1n 0.01 24011.2n 0.00 24011.3n 0.01 24011.4n 0.00 24011.5n 0.01 24011.6n 0.00 24011.7n 0.01 24011.8n 0.00 24011.9n 0.01 24012.0n 0.00
-+ 24012.1n 0.01 24012.2n 0.00 24012.3n 0.01 24012.4n 0.00 24012.5n 0.01 24012.6n 0.00 24012.7n 0.01 24012.8n 0.00 24012.9n 0.01 24013.0n 0.00
-+ 24013.1n 0.01 24013.2n 0.00 24013.3n 0.01 24013.4n 0.00 24013.5n 0.01 24013.6n 0.00 24013.7n 0.01 24013.8n 0.00 24013.9n 0.01 24014.0n 0.00
-+ 24014.1n 0.01 24014.2n 0.00 24014.3n 0.01)
++ 0 0 8638.0n 0.00 8638.1n 0.01 8638.2n 0.00 8638.3n 0.01 8638.4n 0.00 8638.5n 0.01 8638.6n 0.00 8638.7n 0.01 8638.8n 0.00
++ 8638.9n 0.01 8639.0n 0.00 8639.1n 0.01 8639.2n 0.00 8639.3n 0.01 8639.4n 0.00 8639.5n 0.01 8639.6n 0.00 8639.7n 0.01 8639.8n 0.00
++ 8639.9n 0.01 8640.0n 0.00 8640.1n 0.01 8640.2n 0.00 8640.3n 0.01 8640.4n 0.00 8640.5n 0.01 8640.6n 0.00 8640.7n 0.01 8640.8n 0.00
++ 8640.9n 0.01 8641.0n 0.00 8641.1n 0.01 8641.2n 0.00 8641.3n 0.01 8641.4n 0.00 8641.5n 0.01 8641.6n 0.00 8641.7n 0.01 8641.8n 0.00
++ 8641.9n 0.01 8642.0n 0.00 8642.1n 0.01 8642.2n 0.00 8642.3n 0.01 8642.4n 0.00 8642.5n 0.01 8642.6n 0.00 8642.7n 0.01 8642.8n 0.00
++ 8642.9n 0.01 8643.0n 0.00 8643.1n 0.01 8643.2n 0.00 8643.3n 0.01 8643.4n 0.00 8643.5n 0.01 8643.6n 0.00 8643.7n 0.01 8643.8n 0.00
++ 8643.9n 0.01 8644.0n 0.00 8644.1n 0.01 8644.2n 0.00 8644.3n 0.01 8644.4n 0.00 8644.5n 0.01 8644.6n 0.00 8644.7n 0.01 8644.8n 0.00
++ 8644.9n 0.01 8645.0n 0.00 8645.1n 0.01 8645.2n 0.00 8645.3n 0.01 8645.4n 0.00 8645.5n 0.01 8645.6n 0.00 8645.7n 0.01 8645.8n 0.00
++ 8645.9n 0.01 8646.0n 0.00 8646.1n 0.01 8646.2n 0.00 8646.3n 0.01 8646.4n 0.00 8646.5n 0.01 8646.6n 0.00 8646.7n 0.01 8646.8n 0.00
++ 8646.9n 0.01 8647.0n 0.00 8647.1n 0.01 8647.2n 0.00 8647.3n 0.01 8647.4n 0.00 8647.5n 0.01 8647.6n 0.00 8647.7n 0.01 8647.8n 0.00
++ 8647.9n 0.01 8648.0n 0.00 8648.1n 0.01 8648.2n 0.00 8648.3n 0.01 8648.4n 0.00 8648.5n 0.01 8648.6n 0.00 8648.7n 0.01 8648.8n 0.00
++ 8648.9n 0.01 8649.0n 0.00 8649.1n 0.01 8649.2n 0.00 8649.3n 0.01 8649.4n 0.00 8649.5n 0.01 8649.6n 0.00 8649.7n 0.01 8649.8n 0.00
++ 8649.9n 0.01 8650.0n 0.00 8650.1n 0.01 8650.2n 0.00 8650.3n 0.01 8650.4n 0.00 8650.5n 0.01 8650.6n 0.00 8650.7n 0.01 8650.8n 0.00
++ 8650.9n 0.01 8651.0n 0.00 8651.1n 0.01 8651.2n 0.00 8651.3n 0.01 8651.4n 0.00 8651.5n 0.01 8651.6n 0.00 8651.7n 0.01 8651.8n 0.00
++ 8651.9n 0.01 8652.0n 0.00 8652.1n 0.01 8652.2n 0.00 8652.3n 0.01 8652.4n 0.00 8652.5n 0.01 8652.6n 0.00 8652.7n 0.01 8652.8n 0.00
++ 8652.9n 0.01 8653.0n 0.00 8653.1n 0.01 8653.2n 0.00 8653.3n 0.01 8653.4n 0.00 8653.5n 0.01 8653.6n 0.00 8653.7n 0.01 8653.8n 0.00
++ 8653.9n 0.01 8654.0n 0.00 8654.1n 0.01 8654.2n 0.00 8654.3n 0.01 23998.0n 0.00 23998.1n 0.01 23998.2n 0.00 23998.3n 0.01 23998.4n 0.00
++ 23998.5n 0.01 23998.6n 0.00 23998.7n 0.01 23998.8n 0.00 23998.9n 0.01 23999.0n 0.00 23999.1n 0.01 23999.2n 0.00 23999.3n 0.01 23999.4n 0.00
++ 23999.5n 0.01 23999.6n 0.00 23999.7n 0.01 23999.8n 0.00 23999.9n 0.01 24000.0n 0.00 24000.1n 0.01 24000.2n 0.00 24000.3n 0.01 24000.4n 0.00
++ 24000.5n 0.01 24000.6n 0.00 24000.7n 0.01 24000.8n 0.00 24000.9n 0.01 24001.0n 0.00 24001.1n 0.01 24001.2n 0.00 24001.3n 0.01 24001.4n 0.00
++ 24001.5n 0.01 24001.6n 0.00 24001.7n 0.01 24001.8n 0.00 24001.9n 0.01 24002.0n 0.00 24002.1n 0.01 24002.2n 0.00 24002.3n 0.01 24002.4n 0.00
++ 24002.5n 0.01 24002.6n 0.00 24002.7n 0.01 24002.8n 0.00 24002.9n 0.01 24003.0n 0.00 24003.1n 0.01 24003.2n 0.00 24003.3n 0.01 24003.4n 0.00
++ 24003.5n 0.01 24003.6n 0.00 24003.7n 0.01 24003.8n 0.00 24003.9n 0.01 24004.0n 0.00 24004.1n 0.01 24004.2n 0.00 24004.3n 0.01 24004.4n 0.00
++ 24004.5n 0.01 24004.6n 0.00 24004.7n 0.01 24004.8n 0.00 24004.9n 0.01 24005.0n 0.00 24005.1n 0.01 24005.2n 0.00 24005.3n 0.01 24005.4n 0.00
++ 24005.5n 0.01 24005.6n 0.00 24005.7n 0.01 24005.8n 0.00 24005.9n 0.01 24006.0n 0.00 24006.1n 0.01 24006.2n 0.00 24006.3n 0.01 24006.4n 0.00
++ 24006.5n 0.01 24006.6n 0.00 24006.7n 0.01 24006.8n 0.00 24006.9n 0.01 24007.0n 0.00 24007.1n 0.01 24007.2n 0.00 24007.3n 0.01 24007.4n 0.00
++ 24007.5n 0.01 24007.6n 0.00 24007.7n 0.01 24007.8n 0.00 24007.9n 0.01 24008.0n 0.00 24008.1n 0.01 24008.2n 0.00 24008.3n 0.01 24008.4n 0.00
++ 24008.5n 0.01 24008.6n 0.00 24008.7n 0.01 24008.8n 0.00 24008.9n 0.01 24009.0n 0.00 24009.1n 0.01 24009.2n 0.00 24009.3n 0.01 24009.4n 0.00
++ 24009.5n 0.01 24009.6n 0.00 24009.7n 0.01 24009.8n 0.00 24009.9n 0.01 24010.0n 0.00 24010.1n 0.01 24010.2n 0.00 24010.3n 0.01 24010.4n 0.00
++ 24010.5n 0.01 24010.6n 0.00 24010.7n 0.01 24010.8n 0.00 24010.9n 0.01 24011.0n 0.00 24011.1n 0.01 24011.2n 0.00 24011.3n 0.01 24011.4n 0.00
++ 24011.5n 0.01 24011.6n 0.00 24011.7n 0.01 24011.8n 0.00 24011.9n 0.01 24012.0n 0.00 24012.1n 0.01 24012.2n 0.00 24012.3n 0.01 24012.4n 0.00
++ 24012.5n 0.01 24012.6n 0.00 24012.7n 0.01 24012.8n 0.00 24012.9n 0.01 24013.0n 0.00 24013.1n 0.01 24013.2n 0.00 24013.3n 0.01 24013.4n 0.00
++ 24013.5n 0.01 24013.6n 0.00 24013.7n 0.01 24013.8n 0.00 24013.9n 0.01 24014.0n 0.00 24014.1n 0.01 24014.2n 0.00 24014.3n 0.01)
 Rgrid grid 0 1meg
 
 * OSCILLATOR PATH
@@ -196,9 +176,17 @@ Vforce force 0 1.2
 Rforce force xtriangle.triangle 1e15
 
 * The xhigh_po model admits a false operating point with the pair's sources above the supply when the
-* integrator is forced near an extreme. These node sets start every operating point near the real one, and
-* each held trial reports the sources so that the bench can check it.
-.nodeset v(xtriangle.source_p)=0.6 v(xtriangle.source_n)=0.6
+* integrator is forced near an extreme, and Newton steps from the end of a period run can leave the threshold
+* strings' range. These node sets start every operating point near the real one, and each held trial reports
+* the sources so that the bench can check it.
+.nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
+.nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
+
+* COMPARATOR STATE
+* The comparator's output latch holds either state at an operating point, and ngspice picks one from wherever
+* the last run ended. This node set starts every run with beyond low, so no target's search depends on the one
+* before it, and each period run reports beyond before its first strobe.
+.nodeset v(xtriangle.xcompare.state)=0 v(xtriangle.xcompare.state_b)=1.7
 Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
 Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
@@ -228,7 +216,7 @@ let upper_at = first_reversal - strobe_lead - 2e-9
 let lower_at = second_reversal - strobe_lead - 2e-9
 let first_at = first_reversal
 let second_at = second_reversal
-let decide_clear_at = clear_strobe + 20e-9
+let decide_clear_at = cleared_at
 let decide_upper_at = first_reversal + 20e-9
 let decide_lower_at = second_reversal + 20e-9
 let missing = 0

@@ -225,7 +225,7 @@ def replay_depth(trials):
         if trial["beyond_upper"] not in (0, 1) or trial["beyond_lower"] not in (0, 1):
             raise measure.MeasurementError("a decision is neither 0 nor 1")
         if trial.get("cleared") != 1:
-            raise measure.MeasurementError(f"the comparator was not cleared before the period run at code {code + (1 << bit)}")
+            raise measure.MeasurementError(f"beyond was not low before the first strobe at code {code + (1 << bit)}")
         if not (trial["beyond_upper"] or trial["beyond_lower"]):
             code += 1 << bit
     return code
