@@ -183,10 +183,10 @@ Rforce force xtriangle.triangle 1e15
 .nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
 
 * COMPARATOR STATE
-* The comparator's output latch holds either state at an operating point, and ngspice picks one from wherever
-* the last run ended. This node set starts every run with beyond low, so no target's search depends on the one
-* before it, and each period run reports beyond before its first strobe.
-.nodeset v(xtriangle.xcompare.state)=0 v(xtriangle.xcompare.state_b)=1.7
+* At an operating point the comparator's output latch rests on its balanced point, about half the supply.
+* Held low through the operating point and released at the start, it begins every run with beyond low, so no
+* target's search depends on the one before it, and each period run reports beyond before its first strobe.
+.ic v(xtriangle.xcompare.state)=0
 Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
 Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
