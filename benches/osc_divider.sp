@@ -1,5 +1,6 @@
 kimber-spread divider over a sweep of input frequencies above the oscillator's fastest
 .include corner.spice
+.include seed.spice
 .option method=trap
 
 * VALUES SET BY THE BENCH

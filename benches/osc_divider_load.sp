@@ -1,5 +1,6 @@
 kimber-spread oscillator path with the whole divider held still as the shaper's load, against osc_tuning.sp
 .include corner.spice
+.include seed.spice
 .option method=trap
 
 * VALUES SET BY THE BENCH

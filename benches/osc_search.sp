@@ -1,5 +1,6 @@
 kimber-spread oscillator path, band search at the filter's park level and control voltage for a target
 .include corner.spice
+.include seed.spice
 .option method=trap
 
 * VALUES SET BY THE BENCH

@@ -1,5 +1,6 @@
 kimber-spread oscillator path, tuning table of every band at both ends of the control range
 .include corner.spice
+.include seed.spice
 .option method=trap
 
 * VALUES SET BY THE BENCH
