@@ -17,7 +17,7 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .param release = 1u
 .param segment = 15.36u
 .param strobe_lead = 40n
-.param max_step = 40n
+.param max_step = 80n
 .param settle_time = 6e-9
 .param periods = 10
 .param steps_per_period = 50
@@ -117,43 +117,33 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 
 * STEP GRID
 * A latch regenerates in tens of picoseconds, and a step of nanoseconds holds it balanced until the strobe
-* falls, so that whatever kick ends the strobe decides. These breakpoints, 100 ps apart from 2 ns before each
-* strobe to 4 ns after it falls, hold the step between 10 and 40 ps, because ngspice restarts at a tenth of
+* falls, so that whatever kick ends the strobe decides. These breakpoints, 150 ps apart from 2 ns before each
+* strobe to 4 ns after it falls, hold the step between 15 and 60 ps, because ngspice restarts at a tenth of
 * the spacing after each breakpoint. Their times follow release, segment and strobe_lead above.
 Vgrid grid 0 pwl(
-+ 0 0 8638.0n 0.00 8638.1n 0.01 8638.2n 0.00 8638.3n 0.01 8638.4n 0.00 8638.5n 0.01 8638.6n 0.00 8638.7n 0.01 8638.8n 0.00
-+ 8638.9n 0.01 8639.0n 0.00 8639.1n 0.01 8639.2n 0.00 8639.3n 0.01 8639.4n 0.00 8639.5n 0.01 8639.6n 0.00 8639.7n 0.01 8639.8n 0.00
-+ 8639.9n 0.01 8640.0n 0.00 8640.1n 0.01 8640.2n 0.00 8640.3n 0.01 8640.4n 0.00 8640.5n 0.01 8640.6n 0.00 8640.7n 0.01 8640.8n 0.00
-+ 8640.9n 0.01 8641.0n 0.00 8641.1n 0.01 8641.2n 0.00 8641.3n 0.01 8641.4n 0.00 8641.5n 0.01 8641.6n 0.00 8641.7n 0.01 8641.8n 0.00
-+ 8641.9n 0.01 8642.0n 0.00 8642.1n 0.01 8642.2n 0.00 8642.3n 0.01 8642.4n 0.00 8642.5n 0.01 8642.6n 0.00 8642.7n 0.01 8642.8n 0.00
-+ 8642.9n 0.01 8643.0n 0.00 8643.1n 0.01 8643.2n 0.00 8643.3n 0.01 8643.4n 0.00 8643.5n 0.01 8643.6n 0.00 8643.7n 0.01 8643.8n 0.00
-+ 8643.9n 0.01 8644.0n 0.00 8644.1n 0.01 8644.2n 0.00 8644.3n 0.01 8644.4n 0.00 8644.5n 0.01 8644.6n 0.00 8644.7n 0.01 8644.8n 0.00
-+ 8644.9n 0.01 8645.0n 0.00 8645.1n 0.01 8645.2n 0.00 8645.3n 0.01 8645.4n 0.00 8645.5n 0.01 8645.6n 0.00 8645.7n 0.01 8645.8n 0.00
-+ 8645.9n 0.01 8646.0n 0.00 8646.1n 0.01 8646.2n 0.00 8646.3n 0.01 8646.4n 0.00 8646.5n 0.01 8646.6n 0.00 8646.7n 0.01 8646.8n 0.00
-+ 8646.9n 0.01 8647.0n 0.00 8647.1n 0.01 8647.2n 0.00 8647.3n 0.01 8647.4n 0.00 8647.5n 0.01 8647.6n 0.00 8647.7n 0.01 8647.8n 0.00
-+ 8647.9n 0.01 8648.0n 0.00 8648.1n 0.01 8648.2n 0.00 8648.3n 0.01 8648.4n 0.00 8648.5n 0.01 8648.6n 0.00 8648.7n 0.01 8648.8n 0.00
-+ 8648.9n 0.01 8649.0n 0.00 8649.1n 0.01 8649.2n 0.00 8649.3n 0.01 8649.4n 0.00 8649.5n 0.01 8649.6n 0.00 8649.7n 0.01 8649.8n 0.00
-+ 8649.9n 0.01 8650.0n 0.00 8650.1n 0.01 8650.2n 0.00 8650.3n 0.01 8650.4n 0.00 8650.5n 0.01 8650.6n 0.00 8650.7n 0.01 8650.8n 0.00
-+ 8650.9n 0.01 8651.0n 0.00 8651.1n 0.01 8651.2n 0.00 8651.3n 0.01 8651.4n 0.00 8651.5n 0.01 8651.6n 0.00 8651.7n 0.01 8651.8n 0.00
-+ 8651.9n 0.01 8652.0n 0.00 8652.1n 0.01 8652.2n 0.00 8652.3n 0.01 8652.4n 0.00 8652.5n 0.01 8652.6n 0.00 8652.7n 0.01 8652.8n 0.00
-+ 8652.9n 0.01 8653.0n 0.00 8653.1n 0.01 8653.2n 0.00 8653.3n 0.01 8653.4n 0.00 8653.5n 0.01 8653.6n 0.00 8653.7n 0.01 8653.8n 0.00
-+ 8653.9n 0.01 8654.0n 0.00 8654.1n 0.01 8654.2n 0.00 8654.3n 0.01 23998.0n 0.00 23998.1n 0.01 23998.2n 0.00 23998.3n 0.01 23998.4n 0.00
-+ 23998.5n 0.01 23998.6n 0.00 23998.7n 0.01 23998.8n 0.00 23998.9n 0.01 23999.0n 0.00 23999.1n 0.01 23999.2n 0.00 23999.3n 0.01 23999.4n 0.00
-+ 23999.5n 0.01 23999.6n 0.00 23999.7n 0.01 23999.8n 0.00 23999.9n 0.01 24000.0n 0.00 24000.1n 0.01 24000.2n 0.00 24000.3n 0.01 24000.4n 0.00
-+ 24000.5n 0.01 24000.6n 0.00 24000.7n 0.01 24000.8n 0.00 24000.9n 0.01 24001.0n 0.00 24001.1n 0.01 24001.2n 0.00 24001.3n 0.01 24001.4n 0.00
-+ 24001.5n 0.01 24001.6n 0.00 24001.7n 0.01 24001.8n 0.00 24001.9n 0.01 24002.0n 0.00 24002.1n 0.01 24002.2n 0.00 24002.3n 0.01 24002.4n 0.00
-+ 24002.5n 0.01 24002.6n 0.00 24002.7n 0.01 24002.8n 0.00 24002.9n 0.01 24003.0n 0.00 24003.1n 0.01 24003.2n 0.00 24003.3n 0.01 24003.4n 0.00
-+ 24003.5n 0.01 24003.6n 0.00 24003.7n 0.01 24003.8n 0.00 24003.9n 0.01 24004.0n 0.00 24004.1n 0.01 24004.2n 0.00 24004.3n 0.01 24004.4n 0.00
-+ 24004.5n 0.01 24004.6n 0.00 24004.7n 0.01 24004.8n 0.00 24004.9n 0.01 24005.0n 0.00 24005.1n 0.01 24005.2n 0.00 24005.3n 0.01 24005.4n 0.00
-+ 24005.5n 0.01 24005.6n 0.00 24005.7n 0.01 24005.8n 0.00 24005.9n 0.01 24006.0n 0.00 24006.1n 0.01 24006.2n 0.00 24006.3n 0.01 24006.4n 0.00
-+ 24006.5n 0.01 24006.6n 0.00 24006.7n 0.01 24006.8n 0.00 24006.9n 0.01 24007.0n 0.00 24007.1n 0.01 24007.2n 0.00 24007.3n 0.01 24007.4n 0.00
-+ 24007.5n 0.01 24007.6n 0.00 24007.7n 0.01 24007.8n 0.00 24007.9n 0.01 24008.0n 0.00 24008.1n 0.01 24008.2n 0.00 24008.3n 0.01 24008.4n 0.00
-+ 24008.5n 0.01 24008.6n 0.00 24008.7n 0.01 24008.8n 0.00 24008.9n 0.01 24009.0n 0.00 24009.1n 0.01 24009.2n 0.00 24009.3n 0.01 24009.4n 0.00
-+ 24009.5n 0.01 24009.6n 0.00 24009.7n 0.01 24009.8n 0.00 24009.9n 0.01 24010.0n 0.00 24010.1n 0.01 24010.2n 0.00 24010.3n 0.01 24010.4n 0.00
-+ 24010.5n 0.01 24010.6n 0.00 24010.7n 0.01 24010.8n 0.00 24010.9n 0.01 24011.0n 0.00 24011.1n 0.01 24011.2n 0.00 24011.3n 0.01 24011.4n 0.00
-+ 24011.5n 0.01 24011.6n 0.00 24011.7n 0.01 24011.8n 0.00 24011.9n 0.01 24012.0n 0.00 24012.1n 0.01 24012.2n 0.00 24012.3n 0.01 24012.4n 0.00
-+ 24012.5n 0.01 24012.6n 0.00 24012.7n 0.01 24012.8n 0.00 24012.9n 0.01 24013.0n 0.00 24013.1n 0.01 24013.2n 0.00 24013.3n 0.01 24013.4n 0.00
-+ 24013.5n 0.01 24013.6n 0.00 24013.7n 0.01 24013.8n 0.00 24013.9n 0.01 24014.0n 0.00 24014.1n 0.01 24014.2n 0.00 24014.3n 0.01)
++ 0 0 8638.05n 0.00 8638.20n 0.01 8638.35n 0.00 8638.50n 0.01 8638.65n 0.00 8638.80n 0.01 8638.95n 0.00 8639.10n 0.01 8639.25n 0.00
++ 8639.40n 0.01 8639.55n 0.00 8639.70n 0.01 8639.85n 0.00 8640.00n 0.01 8640.15n 0.00 8640.30n 0.01 8640.45n 0.00 8640.60n 0.01 8640.75n 0.00
++ 8640.90n 0.01 8641.05n 0.00 8641.20n 0.01 8641.35n 0.00 8641.50n 0.01 8641.65n 0.00 8641.80n 0.01 8641.95n 0.00 8642.10n 0.01 8642.25n 0.00
++ 8642.40n 0.01 8642.55n 0.00 8642.70n 0.01 8642.85n 0.00 8643.00n 0.01 8643.15n 0.00 8643.30n 0.01 8643.45n 0.00 8643.60n 0.01 8643.75n 0.00
++ 8643.90n 0.01 8644.05n 0.00 8644.20n 0.01 8644.35n 0.00 8644.50n 0.01 8644.65n 0.00 8644.80n 0.01 8644.95n 0.00 8645.10n 0.01 8645.25n 0.00
++ 8645.40n 0.01 8645.55n 0.00 8645.70n 0.01 8645.85n 0.00 8646.00n 0.01 8646.15n 0.00 8646.30n 0.01 8646.45n 0.00 8646.60n 0.01 8646.75n 0.00
++ 8646.90n 0.01 8647.05n 0.00 8647.20n 0.01 8647.35n 0.00 8647.50n 0.01 8647.65n 0.00 8647.80n 0.01 8647.95n 0.00 8648.10n 0.01 8648.25n 0.00
++ 8648.40n 0.01 8648.55n 0.00 8648.70n 0.01 8648.85n 0.00 8649.00n 0.01 8649.15n 0.00 8649.30n 0.01 8649.45n 0.00 8649.60n 0.01 8649.75n 0.00
++ 8649.90n 0.01 8650.05n 0.00 8650.20n 0.01 8650.35n 0.00 8650.50n 0.01 8650.65n 0.00 8650.80n 0.01 8650.95n 0.00 8651.10n 0.01 8651.25n 0.00
++ 8651.40n 0.01 8651.55n 0.00 8651.70n 0.01 8651.85n 0.00 8652.00n 0.01 8652.15n 0.00 8652.30n 0.01 8652.45n 0.00 8652.60n 0.01 8652.75n 0.00
++ 8652.90n 0.01 8653.05n 0.00 8653.20n 0.01 8653.35n 0.00 8653.50n 0.01 8653.65n 0.00 8653.80n 0.01 8653.95n 0.00 8654.10n 0.01 8654.25n 0.00
++ 8654.40n 0.01 23998.05n 0.00 23998.20n 0.01 23998.35n 0.00 23998.50n 0.01 23998.65n 0.00 23998.80n 0.01 23998.95n 0.00 23999.10n 0.01 23999.25n 0.00
++ 23999.40n 0.01 23999.55n 0.00 23999.70n 0.01 23999.85n 0.00 24000.00n 0.01 24000.15n 0.00 24000.30n 0.01 24000.45n 0.00 24000.60n 0.01 24000.75n 0.00
++ 24000.90n 0.01 24001.05n 0.00 24001.20n 0.01 24001.35n 0.00 24001.50n 0.01 24001.65n 0.00 24001.80n 0.01 24001.95n 0.00 24002.10n 0.01 24002.25n 0.00
++ 24002.40n 0.01 24002.55n 0.00 24002.70n 0.01 24002.85n 0.00 24003.00n 0.01 24003.15n 0.00 24003.30n 0.01 24003.45n 0.00 24003.60n 0.01 24003.75n 0.00
++ 24003.90n 0.01 24004.05n 0.00 24004.20n 0.01 24004.35n 0.00 24004.50n 0.01 24004.65n 0.00 24004.80n 0.01 24004.95n 0.00 24005.10n 0.01 24005.25n 0.00
++ 24005.40n 0.01 24005.55n 0.00 24005.70n 0.01 24005.85n 0.00 24006.00n 0.01 24006.15n 0.00 24006.30n 0.01 24006.45n 0.00 24006.60n 0.01 24006.75n 0.00
++ 24006.90n 0.01 24007.05n 0.00 24007.20n 0.01 24007.35n 0.00 24007.50n 0.01 24007.65n 0.00 24007.80n 0.01 24007.95n 0.00 24008.10n 0.01 24008.25n 0.00
++ 24008.40n 0.01 24008.55n 0.00 24008.70n 0.01 24008.85n 0.00 24009.00n 0.01 24009.15n 0.00 24009.30n 0.01 24009.45n 0.00 24009.60n 0.01 24009.75n 0.00
++ 24009.90n 0.01 24010.05n 0.00 24010.20n 0.01 24010.35n 0.00 24010.50n 0.01 24010.65n 0.00 24010.80n 0.01 24010.95n 0.00 24011.10n 0.01 24011.25n 0.00
++ 24011.40n 0.01 24011.55n 0.00 24011.70n 0.01 24011.85n 0.00 24012.00n 0.01 24012.15n 0.00 24012.30n 0.01 24012.45n 0.00 24012.60n 0.01 24012.75n 0.00
++ 24012.90n 0.01 24013.05n 0.00 24013.20n 0.01 24013.35n 0.00 24013.50n 0.01 24013.65n 0.00 24013.80n 0.01 24013.95n 0.00 24014.10n 0.01 24014.25n 0.00
++ 24014.40n 0.01)
 Rgrid grid 0 1meg
 
 * OSCILLATOR PATH
