@@ -166,11 +166,13 @@ Vforce force 0 1.2
 Rforce force xtriangle.triangle 1e15
 
 * The xhigh_po model admits a false operating point with the pair's sources above the supply when the
-* integrator is forced near an extreme, and Newton steps from the end of a period run can leave the threshold
-* strings' range. These node sets start every operating point near the real one, and each held trial reports
-* the sources so that the bench can check it.
+* integrator is forced near an extreme, and Newton steps from the end of a period run can reach one with the
+* summer's nodes below ground. These node sets start every operating point near the real one, each held trial
+* reports the sources so that the bench can check them, and a period run from a false point shows as a runaway.
 .nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
 .nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
+.nodeset v(xsummer.sum)=0.76 v(xsummer.mirrored_p)=0.79 v(mod_p)=0.98 v(mod_n)=0.78
+.nodeset v(xtriangle.bias_n)=0.57 v(xtriangle.cascode)=0.78
 
 * COMPARATOR STATE
 * At an operating point the comparator's output latch rests on its balanced point, about half the supply.
