@@ -46,6 +46,31 @@ Vbench vbench 0 {vdd}
 Ibias vbench bias_in 10u
 Vvctrl vctrl 0 {vctrl_low}
 
+* OSCILLATOR PATH
+* The instances that osc_spread.sp shares come first and in its order, so that a mismatch sample draws the
+* same values for them in both decks.
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Rpump_load vdd bias_pump 50k
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
+
+* DIVIDER HELD STILL
+* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
+* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
+* osc_divider_load.sp checks that they move the frequency by under 0.01%.
+XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * LOGIC LEVELS
 * Each bench source drives a kit inverter, so a code bit is the inverse of its source.
 Venable_in enable_in 0 0
@@ -70,29 +95,8 @@ Rrun_source run_source run_r 100
 Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
-* OSCILLATOR PATH
-Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
-Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+* TRIANGLE GENERATOR'S INPUT DIODE
 XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input diode
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
-Xbuffer clk clk_out vdd 0 output_buffer
-Cload clk_out 0 100f
-
-* DIVIDER HELD STILL
-* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
-* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
-* osc_divider_load.sp checks that they move the frequency by under 0.01%.
-XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .control
 op

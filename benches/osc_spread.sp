@@ -51,6 +51,31 @@ Vbench vbench 0 {vdd}
 Ibias vbench bias_in 10u
 Vvctrl vctrl 0 {vctrl_1}
 
+* OSCILLATOR PATH
+* The instances that osc_search.sp shares come first and in its order, so that a mismatch sample draws the
+* same values for them in both decks.
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Rpump_load vdd bias_pump 50k
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
+
+* DIVIDER HELD STILL
+* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
+* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
+* osc_divider_load.sp checks that they move the frequency by under 0.01%.
+XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * LOGIC LEVELS
 * Each bench source drives a kit inverter, so a code bit is the inverse of its source.
 Venable_in enable_in 0 0
@@ -67,6 +92,16 @@ Vin_band1 band1_in 0 {vdd}
 Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
 Vin_band0 band0_in 0 {vdd}
 Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
+
+* RING RELEASE
+* Each source drives two kit inverters behind 100 ohm. In a period run the ring stays stopped. With an extreme
+* held it is released at 1 ns from rest, because an open band's plate keeps the level a start leaves.
+Vrun_source run_source 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+Rrun_source run_source run_r 100
+Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
+Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
+
+* TRIANGLE GENERATOR CODES
 Vin_depth5 depth5_in 0 {vdd}
 Xdepth5_drive depth5_in 0 0 vbench vbench depth5 sky130_fd_sc_hd__inv_1
 Vin_depth4 depth4_in 0 {vdd}
@@ -88,12 +123,10 @@ Xbalance1_drive balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
 Vbalance0_in balance0_in 0 {vdd}
 Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 
-* TIMER EDGES AND RING RELEASE
+* TIMER EDGES
 * Each comes from a bench source behind 100 ohm and two kit inverters. In a period run ramp_up reverses at
-* each peak, centre releases the triangle at 1 us, the strobe rises strobe_lead ahead of each reversal, and the
-* ring stays stopped. With an extreme held, centre is low from the start and the ring is released at 1 ns from
-* rest, because an open band's plate keeps the level a start leaves; ramp_up and the strobe do not move before
-* the first reversal.
+* each peak, centre releases the triangle at 1 us and the strobe rises strobe_lead ahead of each reversal. With
+* an extreme held, centre is low from the start, and ramp_up and the strobe do not move before the first reversal.
 Vramp_up_source ramp_up_source 0 pulse({vdd} 0 {first_reversal} 100p 100p {segment} {2*segment})
 Rramp_up_source ramp_up_source ramp_up_r 100
 Xramp_up_first ramp_up_r 0 0 vbench vbench ramp_up_b sky130_fd_sc_hd__inv_1
@@ -108,10 +141,6 @@ Vstrobe_source strobe_source 0 pwl(0 0 {upper_strobe} 0 {upper_strobe + 100p} {v
 Rstrobe_source strobe_source strobe_r 100
 Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
 Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
-Vrun_source run_source 0 pulse(0 {vdd} 1n 100p 100p 1 2)
-Rrun_source run_source run_r 100
-Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
-Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 Vtriangle_run_in triangle_run_in 0 0
 Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_hd__inv_1
 
@@ -146,11 +175,7 @@ Vgrid grid 0 pwl(
 + 24014.40n 0.01)
 Rgrid grid 0 1meg
 
-* OSCILLATOR PATH
-Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
-Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+* TRIANGLE GENERATOR
 Vcopy_probe i_copy_t i_copy 0
 Vmod_p_probe mod_p mod_p_t 0
 Vmod_n_probe mod_n mod_n_t 0
@@ -179,23 +204,6 @@ Rforce force xtriangle.triangle 1e15
 * Held low through the operating point and released at the start, it begins every run with beyond low, so no
 * target's search depends on the one before it, and each period run reports beyond before its first strobe.
 .ic v(xtriangle.xcompare.state)=0
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
-Xbuffer clk clk_out vdd 0 output_buffer
-Cload clk_out 0 100f
-
-* DIVIDER HELD STILL
-* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
-* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
-* osc_divider_load.sp checks that they move the frequency by under 0.01%.
-XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .control
 save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond)
