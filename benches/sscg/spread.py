@@ -23,8 +23,8 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     print(f"spread bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C, seed {seed or 'none'}")
 
-    # The band and vctrl come from a start of their own without the triangle generator, so under mismatch they
-    # are those of another draw of the path; the spread's own start measures the centre it runs at.
+    # The band and vctrl come from a start of their own with the triangle generator's input diode alone. The decks
+    # list the shared path first, so a sample draws the same path in both, and the spread's start checks its centre.
     groups.start("search")
     (search,) = path.band_searches(corner, "search", [TARGET])
     groups.stop()
