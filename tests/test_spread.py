@@ -1,6 +1,6 @@
 import pytest
 
-from benches.sscg import osc, spread
+from benches.sscg import osc, spice, spread
 from benches.sscg.measure import MeasurementError
 
 
@@ -147,3 +147,20 @@ def test_runaway_runs_by_either_difference():
               {"code": 29, "upper_difference": 1.10, "lower_difference": 0.01}]
     assert osc.runaway_runs(trials) == [16, 29]
     assert osc.runaway_runs(trials[:1]) == []
+
+
+# MISMATCH DRAW
+
+def instance_names(deck):
+    text = (spice.ROOT / "benches" / deck).read_text()
+    return [line.split()[0].lower() for line in text.splitlines() if line[:1] in ("X", "x")]
+
+
+def test_search_and_spread_decks_draw_the_shared_path_alike():
+    # The kit draws mismatch instance by instance in netlist order, so the shared instances must lead both decks.
+    search = instance_names("osc_search.sp")
+    spread = instance_names("osc_spread.sp")
+    shared = [name for name in search if name != "xmcopy_diode"]
+    assert search[-1] == "xmcopy_diode"
+    assert spread[:len(shared)] == shared
+    assert "xtriangle" in spread[len(shared):]
