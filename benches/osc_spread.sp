@@ -1,5 +1,6 @@
 kimber-spread oscillator path with the triangle generator: depth search over period runs, then the spread
 .include corner.spice
+.include seed.spice
 .option method=trap
 
 * VALUES SET BY THE BENCH
@@ -16,12 +17,14 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .param release = 1u
 .param segment = 15.36u
 .param strobe_lead = 40n
-.param max_step = 40n
+.param max_step = 80n
 .param settle_time = 6e-9
 .param periods = 10
 .param steps_per_period = 50
 .param first_reversal = {release + segment/2}
 .param second_reversal = {release + 3*segment/2}
+.param upper_strobe = {first_reversal - strobe_lead}
+.param lower_strobe = {second_reversal - strobe_lead}
 .csparam target_1 = {target_1}
 .csparam target_2 = {target_2}
 .csparam target_3 = {target_3}
@@ -35,6 +38,7 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .csparam first_reversal = {first_reversal}
 .csparam second_reversal = {second_reversal}
 .csparam strobe_lead = {strobe_lead}
+.csparam cleared_at = {release/2}
 .csparam max_step = {max_step}
 .csparam settle_time = {settle_time}
 .csparam periods = {periods}
@@ -46,6 +50,31 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Ibias vbench bias_in 10u
 Vvctrl vctrl 0 {vctrl_1}
+
+* OSCILLATOR PATH
+* The instances that osc_search.sp shares come first and in its order, so that a mismatch sample draws the
+* same values for them in both decks.
+Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
+Rpump_load vdd bias_pump 50k
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
+
+* DIVIDER HELD STILL
+* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
+* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
+* osc_divider_load.sp checks that they move the frequency by under 0.01%.
+XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * LOGIC LEVELS
 * Each bench source drives a kit inverter, so a code bit is the inverse of its source.
@@ -63,6 +92,16 @@ Vin_band1 band1_in 0 {vdd}
 Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
 Vin_band0 band0_in 0 {vdd}
 Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
+
+* RING RELEASE
+* Each source drives two kit inverters behind 100 ohm. In a period run the ring stays stopped. With an extreme
+* held it is released at 1 ns from rest, because an open band's plate keeps the level a start leaves.
+Vrun_source run_source 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+Rrun_source run_source run_r 100
+Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
+Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
+
+* TRIANGLE GENERATOR CODES
 Vin_depth5 depth5_in 0 {vdd}
 Xdepth5_drive depth5_in 0 0 vbench vbench depth5 sky130_fd_sc_hd__inv_1
 Vin_depth4 depth4_in 0 {vdd}
@@ -84,12 +123,10 @@ Xbalance1_drive balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
 Vbalance0_in balance0_in 0 {vdd}
 Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 
-* TIMER EDGES AND RING RELEASE
+* TIMER EDGES
 * Each comes from a bench source behind 100 ohm and two kit inverters. In a period run ramp_up reverses at
-* each peak, centre releases the triangle at 1 us, the strobe rises strobe_lead ahead of each reversal, and the
-* ring stays stopped. With an extreme held, centre is low from the start and the ring is released at 1 ns from
-* rest, because an open band's plate keeps the level a start leaves; ramp_up and the strobe do not move before
-* the first reversal.
+* each peak, centre releases the triangle at 1 us and the strobe rises strobe_lead ahead of each reversal. With
+* an extreme held, centre is low from the start, and ramp_up and the strobe do not move before the first reversal.
 Vramp_up_source ramp_up_source 0 pulse({vdd} 0 {first_reversal} 100p 100p {segment} {2*segment})
 Rramp_up_source ramp_up_source ramp_up_r 100
 Xramp_up_first ramp_up_r 0 0 vbench vbench ramp_up_b sky130_fd_sc_hd__inv_1
@@ -98,22 +135,47 @@ Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vstrobe_source strobe_source 0 pulse(0 {vdd} {first_reversal - strobe_lead} 100p 100p 10n {segment})
+Vstrobe_source strobe_source 0 pwl(0 0 {upper_strobe} 0 {upper_strobe + 100p} {vdd} {upper_strobe + 10.1n} {vdd}
++ {upper_strobe + 10.2n} 0 {lower_strobe} 0 {lower_strobe + 100p} {vdd} {lower_strobe + 10.1n} {vdd}
++ {lower_strobe + 10.2n} 0)
 Rstrobe_source strobe_source strobe_r 100
 Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
 Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
-Vrun_source run_source 0 pulse(0 {vdd} 1n 100p 100p 1 2)
-Rrun_source run_source run_r 100
-Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
-Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 Vtriangle_run_in triangle_run_in 0 0
 Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_hd__inv_1
 
-* OSCILLATOR PATH
-Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
-Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+* STEP GRID
+* A latch regenerates in tens of picoseconds, and a step of nanoseconds holds it balanced until the strobe
+* falls, so that whatever kick ends the strobe decides. These breakpoints, 150 ps apart from 2 ns before each
+* strobe to 4 ns after it falls, hold the step between 15 and 60 ps, because ngspice restarts at a tenth of
+* the spacing after each breakpoint. Their times follow release, segment and strobe_lead above.
+Vgrid grid 0 pwl(
++ 0 0 8638.05n 0.00 8638.20n 0.01 8638.35n 0.00 8638.50n 0.01 8638.65n 0.00 8638.80n 0.01 8638.95n 0.00 8639.10n 0.01 8639.25n 0.00
++ 8639.40n 0.01 8639.55n 0.00 8639.70n 0.01 8639.85n 0.00 8640.00n 0.01 8640.15n 0.00 8640.30n 0.01 8640.45n 0.00 8640.60n 0.01 8640.75n 0.00
++ 8640.90n 0.01 8641.05n 0.00 8641.20n 0.01 8641.35n 0.00 8641.50n 0.01 8641.65n 0.00 8641.80n 0.01 8641.95n 0.00 8642.10n 0.01 8642.25n 0.00
++ 8642.40n 0.01 8642.55n 0.00 8642.70n 0.01 8642.85n 0.00 8643.00n 0.01 8643.15n 0.00 8643.30n 0.01 8643.45n 0.00 8643.60n 0.01 8643.75n 0.00
++ 8643.90n 0.01 8644.05n 0.00 8644.20n 0.01 8644.35n 0.00 8644.50n 0.01 8644.65n 0.00 8644.80n 0.01 8644.95n 0.00 8645.10n 0.01 8645.25n 0.00
++ 8645.40n 0.01 8645.55n 0.00 8645.70n 0.01 8645.85n 0.00 8646.00n 0.01 8646.15n 0.00 8646.30n 0.01 8646.45n 0.00 8646.60n 0.01 8646.75n 0.00
++ 8646.90n 0.01 8647.05n 0.00 8647.20n 0.01 8647.35n 0.00 8647.50n 0.01 8647.65n 0.00 8647.80n 0.01 8647.95n 0.00 8648.10n 0.01 8648.25n 0.00
++ 8648.40n 0.01 8648.55n 0.00 8648.70n 0.01 8648.85n 0.00 8649.00n 0.01 8649.15n 0.00 8649.30n 0.01 8649.45n 0.00 8649.60n 0.01 8649.75n 0.00
++ 8649.90n 0.01 8650.05n 0.00 8650.20n 0.01 8650.35n 0.00 8650.50n 0.01 8650.65n 0.00 8650.80n 0.01 8650.95n 0.00 8651.10n 0.01 8651.25n 0.00
++ 8651.40n 0.01 8651.55n 0.00 8651.70n 0.01 8651.85n 0.00 8652.00n 0.01 8652.15n 0.00 8652.30n 0.01 8652.45n 0.00 8652.60n 0.01 8652.75n 0.00
++ 8652.90n 0.01 8653.05n 0.00 8653.20n 0.01 8653.35n 0.00 8653.50n 0.01 8653.65n 0.00 8653.80n 0.01 8653.95n 0.00 8654.10n 0.01 8654.25n 0.00
++ 8654.40n 0.01 23998.05n 0.00 23998.20n 0.01 23998.35n 0.00 23998.50n 0.01 23998.65n 0.00 23998.80n 0.01 23998.95n 0.00 23999.10n 0.01 23999.25n 0.00
++ 23999.40n 0.01 23999.55n 0.00 23999.70n 0.01 23999.85n 0.00 24000.00n 0.01 24000.15n 0.00 24000.30n 0.01 24000.45n 0.00 24000.60n 0.01 24000.75n 0.00
++ 24000.90n 0.01 24001.05n 0.00 24001.20n 0.01 24001.35n 0.00 24001.50n 0.01 24001.65n 0.00 24001.80n 0.01 24001.95n 0.00 24002.10n 0.01 24002.25n 0.00
++ 24002.40n 0.01 24002.55n 0.00 24002.70n 0.01 24002.85n 0.00 24003.00n 0.01 24003.15n 0.00 24003.30n 0.01 24003.45n 0.00 24003.60n 0.01 24003.75n 0.00
++ 24003.90n 0.01 24004.05n 0.00 24004.20n 0.01 24004.35n 0.00 24004.50n 0.01 24004.65n 0.00 24004.80n 0.01 24004.95n 0.00 24005.10n 0.01 24005.25n 0.00
++ 24005.40n 0.01 24005.55n 0.00 24005.70n 0.01 24005.85n 0.00 24006.00n 0.01 24006.15n 0.00 24006.30n 0.01 24006.45n 0.00 24006.60n 0.01 24006.75n 0.00
++ 24006.90n 0.01 24007.05n 0.00 24007.20n 0.01 24007.35n 0.00 24007.50n 0.01 24007.65n 0.00 24007.80n 0.01 24007.95n 0.00 24008.10n 0.01 24008.25n 0.00
++ 24008.40n 0.01 24008.55n 0.00 24008.70n 0.01 24008.85n 0.00 24009.00n 0.01 24009.15n 0.00 24009.30n 0.01 24009.45n 0.00 24009.60n 0.01 24009.75n 0.00
++ 24009.90n 0.01 24010.05n 0.00 24010.20n 0.01 24010.35n 0.00 24010.50n 0.01 24010.65n 0.00 24010.80n 0.01 24010.95n 0.00 24011.10n 0.01 24011.25n 0.00
++ 24011.40n 0.01 24011.55n 0.00 24011.70n 0.01 24011.85n 0.00 24012.00n 0.01 24012.15n 0.00 24012.30n 0.01 24012.45n 0.00 24012.60n 0.01 24012.75n 0.00
++ 24012.90n 0.01 24013.05n 0.00 24013.20n 0.01 24013.35n 0.00 24013.50n 0.01 24013.65n 0.00 24013.80n 0.01 24013.95n 0.00 24014.10n 0.01 24014.25n 0.00
++ 24014.40n 0.01)
+Rgrid grid 0 1meg
+
+* TRIANGLE GENERATOR
 Vcopy_probe i_copy_t i_copy 0
 Vmod_p_probe mod_p mod_p_t 0
 Vmod_n_probe mod_n mod_n_t 0
@@ -127,26 +189,24 @@ Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
 * its mismatch stay the same across both kinds of trial.
 Vforce force 0 1.2
 Rforce force xtriangle.triangle 1e15
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
-Xbuffer clk clk_out vdd 0 output_buffer
-Cload clk_out 0 100f
 
-* DIVIDER HELD STILL
-* Held still, the divider shows clk its synchroniser clock inverter and its clock gate with enable low. Those
-* devices stand for it here, because its 250 idle devices cost three times the rest of the path in CPU;
-* osc_divider_load.sp checks that they move the frequency by under 0.01%.
-XMsync_p sync_clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsync_n sync_clock_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMsync_load_p sync_clock sync_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMsync_load_n sync_clock sync_clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMgate_clock_p gate_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgate_enable_p gate_b 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgate_clock_n gate_b clk gate_stack 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMgate_enable_n gate_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The xhigh_po model admits a false operating point with the pair's sources above the supply when the
+* integrator is forced near an extreme, and Newton steps from the end of a period run can reach one with the
+* summer's nodes below ground. These node sets start every operating point near the real one, each held trial
+* reports the sources so that the bench can check them, and a period run from a false point shows as a runaway.
+.nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
+.nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
+.nodeset v(xsummer.sum)=0.76 v(xsummer.mirrored_p)=0.79 v(mod_p)=0.98 v(mod_n)=0.78
+.nodeset v(xtriangle.bias_n)=0.57 v(xtriangle.cascode)=0.78
+
+* COMPARATOR STATE
+* At an operating point the comparator's output latch rests on its balanced point, about half the supply.
+* Held low through the operating point and released at the start, it begins every run with beyond low, so no
+* target's search depends on the one before it, and each period run reports beyond before its first strobe.
+.ic v(xtriangle.xcompare.state)=0
 
 .control
-save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond)
+save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond)
 setplot const
 let mid = supply / 2
 set mid_text = $&mid
@@ -156,6 +216,7 @@ let upper_at = first_reversal - strobe_lead - 2e-9
 let lower_at = second_reversal - strobe_lead - 2e-9
 let first_at = first_reversal
 let second_at = second_reversal
+let decide_clear_at = cleared_at
 let decide_upper_at = first_reversal + 20e-9
 let decide_lower_at = second_reversal + 20e-9
 let missing = 0
@@ -168,6 +229,9 @@ let beyond_lower = 0
 let copy = 0
 let mod_p = 0
 let mod_n = 0
+let source_p = 0
+let source_n = 0
+let cleared = 0
 let trial_upper = 0
 let trial_lower = 0
 let kept_upper = 0
@@ -209,6 +273,8 @@ while k lt 3
     alter @vcentre_source[pulse] = [ $&supply 0 $&release 100p 100p 1 2 ]
     alter @vrun_source[pulse] = [ 0 0 1n 100p 100p 1 2 ]
     let code = 0
+    let kept_upper = 0
+    let kept_lower = 0
     let bit = 5
     while bit ge 0
       let candidate = code + 2^bit
@@ -229,8 +295,11 @@ while k lt 3
       meas tran upper_level find peak at=$&const.first_at
       meas tran lower_level find peak at=$&const.second_at
       meas tran centre_level find centre at=$&const.first_at
+      let decision_clear = const.supply
+      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
       meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
       meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
+      let const.cleared = decision_clear lt const.mid
       let const.beyond_upper = decision_upper gt const.mid
       let const.beyond_lower = decision_lower gt const.mid
       let const.trial_upper = upper_level
@@ -239,7 +308,7 @@ while k lt 3
       set finished = $curplot
       setplot const
       destroy $finished
-      echo "$line beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
       if beyond_upper eq 0 and beyond_lower eq 0
         let code = candidate
         let kept_upper = trial_upper
@@ -311,12 +380,18 @@ while k lt 3
           let copy = 0
           let mod_p = 0
           let mod_n = 0
+          let source_p = 0
+          let source_n = 0
+          meas tran source_p avg v(xtriangle.source_p) from=$settle_text to=$&stop
+          meas tran source_n avg v(xtriangle.source_n) from=$settle_text to=$&stop
           meas tran copy avg i(vcopy_probe) from=$settle_text to=$&stop
           meas tran mod_p avg i(vmod_p_probe) from=$settle_text to=$&stop
           meas tran mod_n avg i(vmod_n_probe) from=$settle_text to=$&stop
           let const.copy = copy
           let const.mod_p = mod_p
           let const.mod_n = mod_n
+          let const.source_p = source_p
+          let const.source_n = source_n
           set finished = $curplot
           setplot const
           destroy $finished
@@ -335,7 +410,7 @@ while k lt 3
       if accepted eq 0
         let missing = missing + 1
       end
-      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n first $&edge_first last $&edge_last file $file"
+      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n source_p $&source_p source_n $&source_n first $&edge_first last $&edge_last file $file"
       let held_trial = held_trial + 1
       let side = side + 1
     end
@@ -343,5 +418,8 @@ while k lt 3
   let k = k + 1
 end
 echo "missing = $&missing"
+
+* Batch mode would otherwise run the circuit once more after this section.
+quit
 .endc
 .end
