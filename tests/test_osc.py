@@ -230,13 +230,3 @@ def test_secant_result_takes_the_trial_nearest_the_target():
     assert path.secant_result(trials[::-1], 600e6) == (0.80, 600.4e6)
     with pytest.raises(MeasurementError):
         path.secant_result(trials[:1], 600e6)
-
-
-def test_mismatch_seed_from_the_environment(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_SEED", "7")
-    assert path.mismatch_seed() == 7
-    monkeypatch.delenv("SIGNOFF_SEED")
-    assert path.mismatch_seed() == 0
-    monkeypatch.setenv("SIGNOFF_SEED", "seven")
-    with pytest.raises(MeasurementError):
-        path.mismatch_seed()

@@ -26,3 +26,13 @@ def test_a_missing_parameter_fails():
 def test_a_twice_declared_parameter_fails():
     with pytest.raises(MeasurementError):
         spice.set_parameters(DECK + ".param band = 3\n", {"band": 1})
+
+
+def test_mismatch_seed_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert spice.mismatch_seed() == 7
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert spice.mismatch_seed() == 0
+    monkeypatch.setenv("SIGNOFF_SEED", "seven")
+    with pytest.raises(MeasurementError):
+        spice.mismatch_seed()

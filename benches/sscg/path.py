@@ -87,24 +87,8 @@ def checked_frequencies(trials, folder, vdd, settle=SETTLE_TIME, periods=PERIODS
     return trials
 
 
-def mismatch_seed():
-    """The sample's seed from SIGNOFF_SEED, 0 at the nominal run."""
-    text = os.environ.get("SIGNOFF_SEED", "0").strip() or "0"
-    if not text.isdigit():
-        raise measure.MeasurementError(f"SIGNOFF_SEED is {text!r}, not a whole number")
-    return int(text)
-
-
 def deck_run(name, deck, corner, parameters, figures=("missing",), minutes=30):
-    """A plain deck's run; every trial it was to size must have found its edges.
-
-    The kit draws its mismatch when ngspice reads the netlist, so a deck that includes seed.spice gets the
-    sample's seed there as an option, which fixes the draw.
-    """
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    seed = mismatch_seed()
-    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
+    """A plain deck's run; every trial it was to size must have found its edges."""
     values, folder = spice.run_deck(name, deck, corner, parameters, list(figures), minutes)
     if values.get("missing", 0) != 0:
         raise measure.MeasurementError(f"{name}: {values['missing']:.0f} trials found too few clock edges")

@@ -107,10 +107,20 @@ def set_parameters(text, parameters):
     return text
 
 
+def mismatch_seed():
+    """The sample's seed from SIGNOFF_SEED, 0 at the nominal run."""
+    text = os.environ.get("SIGNOFF_SEED", "0").strip() or "0"
+    if not text.isdigit():
+        raise MeasurementError(f"SIGNOFF_SEED is {text!r}, not a whole number")
+    return int(text)
+
+
 def run_deck(name, deck, corner, parameters, figures, minutes=30):
     """Run a plain deck of benches/ in its own folder of the corner's run, with the script's .param values.
 
-    The deck includes corner.spice, which is written here from the sign-off's header and netlist.
+    The deck includes corner.spice, which is written here from the sign-off's header and netlist. The kit draws
+    its mismatch when ngspice reads the netlist, so a deck that includes seed.spice, also written here, gets the
+    sample's seed as an option, which fixes the draw.
     """
     text = (ROOT / "benches" / deck).read_text()
     if not re.search(r"^\.include\s+corner\.spice\s*$", text, re.MULTILINE):
@@ -118,6 +128,8 @@ def run_deck(name, deck, corner, parameters, figures, minutes=30):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_include(corner))
+    seed = mismatch_seed()
+    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
     return simulate(name, folder, set_parameters(text, parameters), figures, minutes)
 
 
