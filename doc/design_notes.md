@@ -246,3 +246,27 @@ Figures from the block decks `benches/blocks/ring_oscillator.sp`, `ring_start.sp
 - **Step size.** Halving the settling run's maximum step from 1 ns to 0.5 ns moved the static error by 0.05 ps at
   tt (40.31 to 40.36 ps, `benches/run_bench loop tt --half-step`) and by 0.50 ps at ss (53.09 to 53.59 ps, with
   `trtol=1` alone).
+
+## Oscillator bench, second pass
+
+Figures from `benches/run_bench osc CORNER` and `benches/run_bench spread tt` on schematics with estimated wire
+loads, after the repaired triangle generator, ring and V-I converter were merged.
+
+- **Comparator latch balanced at an operating point.** With its strobe low, the comparator's output latch solved
+  to its balanced point, `beyond` near half the supply, until the first strobe, and the search's first decision
+  depended on the order of the targets. Every period run now starts with `beyond` low from an `.ic`, and the bench
+  fails if it is not low before the first strobe. The logic reads `beyond` only after a strobe.
+- **False operating points in period runs.** A seeded run at code 31 started from a DC point with the summer's
+  sum at -0.59 V and source_p at 3.48 V, the F10 class of the xhigh_po model. The decks carry node sets on the
+  pair, thresholds, triangle and summer, and each held trial must show both pair sources between 0 and the
+  forced level.
+- **Servo one code under the threshold.** At tt, ss and ff every target converges to 30, 39 and 22, one below the
+  codes at which the peaks sit on the threshold, because there the peak lies 1.1 to 2.0 mV beyond it and the
+  comparator says beyond. The spread is 0.75 to 0.82 % against a design centre of 0.88 %.
+- **Comparator offset against the spread's margin.** With mismatch at seed 1 the comparator's offset of about
+  2 mV moves the servo from code 30 to 26, and the spread at 800 MHz falls from 0.785 % to 0.718 %.
+- **Held band at ff.** A band found at -40 °C and 1.89 V misses 400 and 800 MHz ±0.5 % at 125 °C and 1.71 V on
+  the ff process by 1.57 % and 0.53 % (bands 27 and 8); the other direction and the other corners hold.
+- **Divider held still is costly.** Keeping the whole divider as the shaper's load made each ring trial cost
+  3.5 times as much and moved the frequency by under 0.01 %. Its clock-facing devices stand in for it, and every
+  run checks the stand-in against the whole divider (0.0000 % at tt, 0.0012 % at ff).
