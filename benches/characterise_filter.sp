@@ -4,11 +4,13 @@ characterise: preset, pump currents, trim, filter admittance and vctrl leakage
 .param vctrl_middle = 0.85
 .param vctrl_high = 1.2
 .param leakage_only = 0
+.param lean = 0
 .csparam supply = {vdd}
 .csparam point_0 = {vctrl_low}
 .csparam point_1 = {vctrl_middle}
 .csparam point_2 = {vctrl_high}
 .csparam only_leakage = {leakage_only}
+.csparam lean_run = {lean}
 * Leakage is tens of fA at the typical corner, so currents converge to 1 fA, and gmin is 1e-15 S: at its
 * default of 1e-12 S across every junction it alone put 10 to 25 pA on vctrl.
 .option method=trap abstol=1e-15 gmin=1e-15
@@ -80,6 +82,7 @@ set wr_singlescale
 let point = 0
 let code = 0
 let index = 0
+let code_step = 1
 let level = point_1
 let points = vector(3)
 let points[0] = point_0
@@ -87,8 +90,9 @@ let points[1] = point_1
 let points[2] = point_2
 
 * PARK FROM BOTH RAILS
-* Wide gear, pump open. The parked level, read at the end, is the level of every later trial.
-if only_leakage lt 0.5
+* Wide gear, pump open. The parked level, read at the end, is the level of every later trial. A lean
+* run leaves out the park and the leakage, and works at the given level.
+if (only_leakage lt 0.5) and (lean_run lt 0.5)
   alter rforce = 1e8
   save v(vctrl) v(xfilter.c1_top) v(preset_level) v(preset) vforce#branch
   foreach start 0 1
@@ -112,6 +116,9 @@ end
 alter vgear_in dc = $&supply
 alter vpump_enable_in dc = $&supply
 let point = 0
+if lean_run gt 0.5
+  let point = 3
+end
 while point lt 3
   let level_now = points[point]
   alter vforce dc = $&level_now
@@ -159,10 +166,14 @@ if only_leakage lt 0.5
   end
 
 * DOWN CURRENT AT EVERY TRIM CODE
+* A lean run takes codes 0 and 31 only.
   alter vgear_in dc = 0
   alter vdown_in dc = 0
   alter vdown_b_in dc = $&supply
   let code = 0
+  if lean_run gt 0.5
+    let code_step = 31
+  end
   while code lt 32
     foreach bit 4 3 2 1 0
       let weight = 2 ^ $bit
@@ -175,7 +186,7 @@ if only_leakage lt 0.5
     echo "trim_down_$&code = $&branch"
     setplot const
     destroy all
-    let code = code + 1
+    let code = code + code_step
   end
   alter vdown_in dc = $&supply
   alter vdown_b_in dc = 0

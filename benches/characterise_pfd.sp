@@ -1,11 +1,13 @@
-characterise: net pump charge at every trim code with aligned edges, reset width and in_window threshold
+characterise: net pump charge at chosen trim codes with aligned edges, reset width and in_window threshold
 .include corner.spice
 .param vctrl_level = 0.85
 .param skew_limit = 3e-9
 .param window_steps = 6
+.param charge_codes = 4294967295
 .csparam supply = {vdd}
 .csparam limit = {skew_limit}
 .csparam steps = {window_steps}
+.csparam code_set = {charge_codes}
 * Trapezoidal steps ring in the filter's capacitor current behind the ammeter; xmu damps that, and a
 * tight truncation tolerance holds the charge of a 300 ps pulse to about 0.01 fC.
 .option method=trap xmu=0.49 trtol=1
@@ -90,19 +92,23 @@ let outside = limit
 let skew = 0
 save ref_half feedback up down in_window vprobe#branch
 
-* NET CHARGE AT EVERY TRIM CODE
-* One detector cycle from the DC state at each code, edges at 20 ns, integrated over 0 to 40 ns.
+* NET CHARGE AT THE CHOSEN TRIM CODES
+* One detector cycle from the DC state at each code whose bit is set in code_set, edges at 20 ns,
+* integrated over 0 to 40 ns.
 while code lt 32
-  foreach bit 4 3 2 1 0
-    let weight = 2 ^ $bit
-    let set = floor(code / weight) - 2 * floor(code / (2 * weight))
-    let source = supply * (1 - set)
-    alter vtrim{$bit}_in dc = $&source
+  let chosen = floor(code_set / 2 ^ code) - 2 * floor(code_set / 2 ^ (code + 1))
+  if chosen gt 0.5
+    foreach bit 4 3 2 1 0
+      let weight = 2 ^ $bit
+      let set = floor(code / weight) - 2 * floor(code / (2 * weight))
+      let source = supply * (1 - set)
+      alter vtrim{$bit}_in dc = $&source
+    end
+    tran 10p 40n 0 2n
+    wrdata charge_{$&code}.txt v(up) v(down) i(vprobe)
+    setplot const
+    destroy all
   end
-  tran 10p 40n 0 2n
-  wrdata charge_{$&code}.txt v(up) v(down) i(vprobe)
-  setplot const
-  destroy all
   let code = code + 1
 end
 

@@ -71,7 +71,7 @@ Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
 Vcopy_probe i_copy_t i_copy 0
-XMcopy_diode i_copy_t i_copy_t vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_diode i_copy_t i_copy_t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
 Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
 Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer

@@ -1,15 +1,9 @@
-characterise: triangle slope per depth code, servo threshold, comparator offset and balance step
+characterise: triangle slope per depth code, servo threshold, threshold crossings and balance step
 .include corner.spice
 .param vctrl_level = 0.85
 .param depth_code = 60
-.param strobe_spacing = 200e-9
-.param strobes_before = 6
-.param strobes_after = 6
 .csparam supply = {vdd}
 .csparam depth = {depth_code}
-.csparam spacing = {strobe_spacing}
-.csparam before = {strobes_before}
-.csparam after = {strobes_after}
 * Trapezoidal steps ring undamped in capacitors held by the bench's vctrl source; xmu damps them.
 .option method=trap xmu=0.49
 * At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
@@ -77,17 +71,9 @@ Xramp_up_first ramp_up_r 0 0 vbench vbench ramp_up_b sky130_fd_sc_hd__inv_1
 Xramp_up_second ramp_up_b 0 0 vbench vbench ramp_up sky130_fd_sc_hd__inv_1
 
 * STROBE
-* Two trains of 10 ns strobes, one around each threshold crossing, joined by a kit OR gate. The first
-* trial runs without them; the second places them from the crossings of the first.
-Vstrobe_upper_source strobe_upper_source 0 pulse(0 {vdd} 1 100p 100p 10n {strobe_spacing} 1)
-Rstrobe_upper_source strobe_upper_source strobe_upper_r 100
-Xstrobe_upper_first strobe_upper_r 0 0 vbench vbench strobe_upper_b sky130_fd_sc_hd__inv_1
-Xstrobe_upper_second strobe_upper_b 0 0 vbench vbench strobe_upper sky130_fd_sc_hd__inv_1
-Vstrobe_lower_source strobe_lower_source 0 pulse(0 {vdd} 1 100p 100p 10n {strobe_spacing} 1)
-Rstrobe_lower_source strobe_lower_source strobe_lower_r 100
-Xstrobe_lower_first strobe_lower_r 0 0 vbench vbench strobe_lower_b sky130_fd_sc_hd__inv_1
-Xstrobe_lower_second strobe_lower_b 0 0 vbench vbench strobe_lower sky130_fd_sc_hd__inv_1
-Xstrobe_join strobe_upper strobe_lower 0 0 vbench vbench strobe sky130_fd_sc_hd__or2_1
+* Held low: these trials make no decisions.
+Vstrobe_in strobe_in 0 {vdd}
+Xstrobe_drive strobe_in 0 0 vbench vbench strobe sky130_fd_sc_hd__inv_1
 
 * CONTROL CURRENT AND TRIANGLE GENERATOR
 * Ammeters sit in i_copy, mod_p and mod_n between the summer and the triangle generator.
@@ -105,46 +91,19 @@ Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0
 
 .control
 set wr_singlescale
-let crossing_upper = 0
-let crossing_lower = 0
-let first_upper = 0
-let first_lower = 0
-let count = 0
-let stop = 0
 save strobe beyond vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch
 save xtriangle.source_p xtriangle.threshold_high xtriangle.threshold_low
 
 * PERIOD WITHOUT STROBES
 tran 10n 24.3u 0 50n
 wrdata triangle.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
-let above_upper = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-let above_lower = v(xtriangle.source_p) - v(xtriangle.threshold_low)
-meas tran upper_time when above_upper=0 rise=1 td=1.2u
-meas tran lower_time when above_lower=0 fall=1 td=8.7u
-set upper_value = "$&upper_time"
-set lower_value = "$&lower_time"
-setplot const
-destroy all
-
-* PERIOD WITH STROBES AROUND EACH CROSSING
-let crossing_upper = $upper_value
-let crossing_lower = $lower_value
-let first_upper = crossing_upper - before * spacing
-let first_lower = crossing_lower - before * spacing
-let count = before + after
-alter @vstrobe_upper_source[pulse] = [ 0 $&supply $&first_upper 100p 100p 10n $&spacing $&count ]
-alter @vstrobe_lower_source[pulse] = [ 0 $&supply $&first_lower 100p 100p 10n $&spacing $&count ]
-let stop = crossing_lower + (after + 1) * spacing
-tran 10n $&stop 0 50n
-wrdata strobed.txt v(strobe) v(beyond) i(vcopy_probe) i(vmod_p_probe) i(vmod_n_probe) v(xtriangle.source_p) v(xtriangle.threshold_high) v(xtriangle.threshold_low)
 setplot const
 destroy all
 
 * DOWN SLOPE AT BALANCE 8, 12 AND 4
-* Released from the centre at 1 us straight into a falling ramp, with no strobes; the slope is taken after
-* 5 us, once the release's slow recovery in the pair's cascode bias has died away.
-alter @vstrobe_upper_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
-alter @vstrobe_lower_source[pulse] = [ 0 $&supply 1 100p 100p 10n $&spacing 1 ]
+* Released from the centre at 1 us straight into a falling ramp; the slope is taken after 5 us, once the
+* release's slow recovery in the pair's cascode bias has died away. The trial at balance 8 also gives
+* the time at which the falling ramp crosses the lower threshold.
 alter @vramp_up_source[pwl] = [ 0 0 1 0 ]
 foreach balance 8 12 4
   if $balance eq 12
@@ -155,7 +114,7 @@ foreach balance 8 12 4
     alter vbalance2_in dc = 0
   end
   tran 10n 9u 0 50n
-  wrdata balance_{$balance}.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe)
+  wrdata balance_{$balance}.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe) v(xtriangle.source_p) v(xtriangle.threshold_low)
   setplot const
   destroy all
 end

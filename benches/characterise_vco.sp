@@ -3,13 +3,15 @@ characterise: oscillator tuning table, every band started from rest at each vctr
 .param vctrl_low = 0.5
 .param vctrl_middle = 0.85
 .param vctrl_high = 1.2
+.param band_first = 0
 .param band_count = 32
 .csparam supply = {vdd}
 .csparam point_0 = {vctrl_low}
 .csparam point_1 = {vctrl_middle}
 .csparam point_2 = {vctrl_high}
+.csparam band_start = {band_first}
 .csparam bands = {band_count}
-.option method=trap
+.option method=trap klu
 * At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
 * so an operating point that plain Newton misses is found by source stepping.
 .option gminsteps=0
@@ -51,7 +53,7 @@ Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
-XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
 Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
 Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
@@ -75,8 +77,8 @@ let point = 0
 while point lt 3
   let level = points[point]
   alter vvctrl dc = $&level
-  let band = 0
-  while band lt bands
+  let band = band_start
+  while band lt band_start + bands
     foreach bit 4 3 2 1 0
       let weight = 2 ^ $bit
       let set = floor(band / weight) - 2 * floor(band / (2 * weight))
@@ -115,7 +117,7 @@ while point lt 3
       end
       let attempt = attempt + 1
     end
-    if band eq 0
+    if band eq band_start
       let band_zero = expected
     end
     let band = band + 1

@@ -168,6 +168,53 @@ def test_window_charge_of_two_pulses():
     assert ch.window_charge(time, -current) == pytest.approx(-0.3e-15, rel=1e-3)
 
 
+def bowed_charges(codes):
+    """A pump whose bits weigh 1, 2.2, 4.1, 8.3 and 16.6 steps of -0.03 fC, with a small bow over the code."""
+    codes = np.asarray(codes)
+    weights = np.array([1, 2.2, 4.1, 8.3, 16.6]) * -0.03e-15
+    bits = np.array([(codes >> bit) & 1 for bit in range(5)]).T
+    return 1e-15 + bits @ weights - 0.01e-15 * (codes / 32) ** 2
+
+
+def test_charge_curve_recovers_every_code_from_the_chosen_trials():
+    codes = list(ch.CHARGE_CODES)
+    curve, residual = ch.charge_curve(codes, bowed_charges(codes))
+    assert len(curve) == ch.TRIM_CODES
+    assert curve == pytest.approx(bowed_charges(np.arange(32)), abs=1e-21)
+    assert residual < 1e-21
+    reordered = codes[::-1]
+    assert ch.charge_curve(reordered, bowed_charges(reordered))[0] == pytest.approx(curve, abs=1e-21)
+
+
+def test_charge_curve_fails_on_a_trial_off_the_fit():
+    codes = list(ch.CHARGE_CODES)
+    charges = bowed_charges(codes)
+    charges[codes.index(23)] += 0.03e-15
+    with pytest.raises(MeasurementError):
+        ch.charge_curve(codes, charges)
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 2, 4, 8, 16, 31], [0, 1, 2, 4, 16, 17, 18, 20, 21], [0, 0, 1, 2, 4, 8, 16, 23, 31]])
+def test_charge_curve_fails_without_enough_codes(codes):
+    with pytest.raises(MeasurementError):
+        ch.charge_curve(codes, bowed_charges(codes))
+
+
+def test_charge_curve_fails_on_a_garbled_charge():
+    codes = list(ch.CHARGE_CODES)
+    charges = bowed_charges(codes)
+    charges[3] = float("nan")
+    with pytest.raises(MeasurementError):
+        ch.charge_curve(codes, charges)
+    with pytest.raises(MeasurementError):
+        ch.charge_curve(codes, charges[:-1])
+
+
+def test_code_mask():
+    assert ch.code_mask([0, 1, 31]) == 1 + 2 + 2 ** 31
+    assert ch.code_mask(range(32)) == 2 ** 32 - 1
+
+
 def test_pulse_width():
     time = np.linspace(0, 40e-9, 4001)
     wave = np.interp(time, [0, 20e-9, 20.1e-9, 20.4e-9, 20.5e-9, 40e-9], [0, 0, 1.8, 1.8, 0, 0])
@@ -264,38 +311,52 @@ def test_threshold_fractions_from_the_centre():
         ch.threshold_fractions(time, modulation, lower_difference, upper_difference, control)
 
 
-def decision_case(offset_time, rising=True):
-    time = np.linspace(0, 24.3e-6, 243001)
-    slope = 1e-7 / 7.68e-6
-    modulation = triangle(time, slope, -slope)
-    crossing = ch.RELEASE + 4e-6 if rising else ch.UPPER_REVERSAL + 11e-6
-    difference = (time - crossing) if rising else (crossing - time)
-    strobes = crossing - 1e-6 + 0.2e-6 * np.arange(25) + 0.05e-6
-    flip = crossing + offset_time
-    beyond = np.zeros_like(time)
-    for strobe in strobes:
-        if strobe >= flip:
-            beyond = np.where(time >= strobe + 5e-9, 1.8, beyond)
-    return time, modulation, difference, beyond, strobes, slope
+def bisection(offset, steps=5, span=12e-3):
+    """Margins and decision levels of the deck's bisection for a comparator that turns at offset."""
+    margins, decisions = [-span, span], []
+    inside, beyond = -span, span
+    for margin in margins:
+        decisions.append(1.8 if margin > offset else 0.0)
+    for _ in range(steps):
+        margin = (inside + beyond) / 2
+        margins.append(margin)
+        decisions.append(1.8 if margin > offset else 0.0)
+        if margin > offset:
+            beyond = margin
+        else:
+            inside = margin
+    return margins, decisions
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_decision_offset_sign_and_size(rising):
-    for offset_time in (0.5e-6, -0.5e-6):
-        time, modulation, difference, beyond, strobes, slope = decision_case(offset_time, rising)
-        offset = ch.decision_offset(time, modulation, difference, beyond, strobes, 0.9, 100e-6, rising)
-        # The flip lies between the strobes around the offset time, 0.2 us apart.
-        expected = slope * offset_time / 100e-6 * (1 if rising else 1)
-        assert offset == pytest.approx(expected, abs=slope * 0.1e-6 / 100e-6 + 1e-12)
+@pytest.mark.parametrize("offset", [2.3e-3, -4.1e-3])
+def test_bisected_offset_keeps_its_sign_and_size(offset):
+    margins, decisions = bisection(offset)
+    margin, width = ch.bisected_offset(margins, decisions, 0.9)
+    assert width == pytest.approx(24e-3 / 32)
+    assert abs(margin - offset) <= width / 2
+    assert ch.bisected_offset(margins[::-1], decisions[::-1], 0.9) == (margin, width)
 
 
-def test_decision_offset_fails_when_decisions_do_not_switch_once():
-    time, modulation, difference, beyond, strobes, _ = decision_case(0.3e-6)
-    noisy = np.where((time > strobes[2] + 5e-9) & (time < strobes[3]), 1.8, beyond)
+def test_bisected_offset_fails_when_not_bracketed_or_not_monotonic():
+    margins, decisions = bisection(2e-3)
     with pytest.raises(MeasurementError):
-        ch.decision_offset(time, modulation, difference, noisy, strobes, 0.9, 100e-6, True)
+        ch.bisected_offset(margins, [0.0] * len(margins), 0.9)
     with pytest.raises(MeasurementError):
-        ch.decision_offset(time, modulation, difference, np.zeros_like(time), strobes, 0.9, 100e-6, True)
+        ch.bisected_offset(margins, [1.8] * len(margins), 0.9)
+    noisy = list(decisions)
+    noisy[0] = 1.8
+    with pytest.raises(MeasurementError):
+        ch.bisected_offset(margins, noisy, 0.9)
+
+
+def test_bisected_offset_fails_on_a_missing_measure():
+    margins, decisions = bisection(2e-3)
+    with pytest.raises(MeasurementError):
+        ch.bisected_offset(margins[:-1] + [1e3], decisions, 0.9)
+    with pytest.raises(MeasurementError):
+        ch.bisected_offset(margins, decisions[:-1] + [1e3], 0.9)
+    with pytest.raises(MeasurementError):
+        ch.bisected_offset(margins, decisions[:-1], 0.9)
 
 
 def test_balance_step():
@@ -303,19 +364,51 @@ def test_balance_step():
     assert ch.balance_step(-0.96 * 2e-3, -1.04 * 2e-3, -2e-3) == pytest.approx(-0.01)
 
 
-def test_an_unmeasured_key_is_named_in_a_comment_and_the_file_then_fails_to_read(tmp_path):
-    values = full_values()
-    del values["triangle_comparator_offset_fraction"]
-    path = ch.write_parameters(tmp_path / "model.txt", values, "test",
-                               unmeasured={"triangle_comparator_offset_fraction": "decisions do not switch once"})
-    text = path.read_text()
-    assert "# triangle_comparator_offset_fraction is not measured: decisions do not switch once" in text
-    assert "\ntriangle_comparator_offset_fraction =" not in text
+# LEAN SUBSET
+
+def subset_values(band=9):
+    values = {"corner": "tt", "vdd_v": 1.8, "temp_c": 27.0, "vco_vctrl_v": [0.8, 0.9, 1.0],
+              f"vco_band_{band}_hz": [560e6, 600e6, 640e6]}
+    for name, _ in ch.subset_keys(band):
+        values.setdefault(name, 2.5e-6)
+    values["pump_trim_code"] = 17
+    return values
+
+
+def test_subset_file_round_trip(tmp_path):
+    path = ch.write_parameters(tmp_path / "lean.txt", subset_values(), "test", ch.SUBSET_NOTES, ch.subset_keys(9))
+    back = ch.read_parameters(path, ch.subset_keys(9))
+    assert back["vco_band_9_hz"] == pytest.approx([560e6, 600e6, 640e6])
+    assert back["pump_trim_code"] == 17
     with pytest.raises(MeasurementError):
         ch.read_parameters(path)
-
-
-def test_an_unmeasured_key_with_a_value_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        ch.write_parameters(tmp_path / "model.txt", full_values(), "test",
-                            unmeasured={"triangle_comparator_offset_fraction": "reason"})
+        ch.read_parameters(path, ch.subset_keys(10))
+
+
+def test_subset_file_fails_without_a_key(tmp_path):
+    values = subset_values()
+    del values["pump_net_charge_at_trim_c"]
+    with pytest.raises(MeasurementError):
+        ch.write_parameters(tmp_path / "lean.txt", values, "test", keys=ch.subset_keys(9))
+
+
+def test_subset_keys_name_one_band():
+    names = [name for name, _ in ch.subset_keys(4)]
+    assert [name for name in names if name.startswith("vco_band_")] == ["vco_band_4_hz"]
+    assert "pump_net_charge_c" not in names
+
+
+@pytest.mark.parametrize("arguments, expected", [
+    ([], (None, None)),
+    (["--write", "tests/cases/model_tt.txt"], (None, "tests/cases/model_tt.txt")),
+    (["--subset", "9", "17", "0.83"], ((9, 17, 0.83), None)),
+])
+def test_parse(arguments, expected):
+    assert ch.parse(arguments) == expected
+
+
+@pytest.mark.parametrize("arguments", [["--subset", "9", "17"], ["--subset", "9", "x", "0.8"], ["--write"], ["-x"]])
+def test_parse_rejects_garbled_arguments(arguments):
+    with pytest.raises(SystemExit):
+        ch.parse(arguments)

@@ -11,6 +11,7 @@ from .measure import MeasurementError
 
 COMMAND = "python3 -m benches.sscg.characterise"
 FILE_NAME = "model_parameters.txt"
+SUBSET_FILE_NAME = "model_parameters_subset.txt"
 
 BANDS = 32
 TRIM_CODES = 32
@@ -36,13 +37,13 @@ LOWER_REVERSAL = UPPER_REVERSAL + HALF_PERIOD
 DEPTH_TRIAL = 60
 BALANCE_CENTRE = 8
 BALANCE_TRIALS = (12, 4)
-STROBE_SPACING = 200e-9
-STROBES_BEFORE = 6
-STROBES_AFTER = 6
-STROBE_DECISION_DELAY = 30e-9
-STROBE_SAMPLE_LEAD = 1e-9
+OFFSET_RANGE = 10e-3
+OFFSET_STEPS = 5
+CHARGE_CODES = (0, 1, 2, 4, 8, 15, 16, 23, 31)
+CHARGE_FIT_LIMIT = 5e-18
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
 COPY_RATIO = 8
+SUBSET_SPAN = 0.1
 
 # Name and number of values of every key, in file order; None marks a single value, "K" the vctrl points.
 KEYS = [("corner", None), ("vdd_v", None), ("temp_c", None), ("vco_vctrl_v", "K")]
@@ -65,20 +66,38 @@ NOTES = [
     "preset_settle_s: slower of the parks from 0 V and from vdd, to within 10 mV of that level.",
     "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
     "Pump currents are magnitudes at the parked level: up into vctrl, down out of it, less the idle current.",
-    "pump_net_charge_c: first detector cycle from the DC state at each code, positive into vctrl.",
+    "pump_net_charge_c: first detector cycle from the DC state, positive into vctrl, at codes "
+    + ", ".join(str(code) for code in CHARGE_CODES) + ";",
+    "the rest from a fit of a constant, a weight per trim bit and a bow over the code, within "
+    f"{CHARGE_FIT_LIMIT * 1e15:.3f} fC of every trial.",
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
     "vctrl_leakage: spreading gear, pump open, gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
     "Triangle figures from the falling half period at depth code 60, spread_on high, I_ctrl = 8 i_copy.",
+    "triangle_comparator_offset_fraction: mean of the upper and lower thresholds, outward positive, each a",
+    f"bisection of {OFFSET_STEPS} steps on the margin held at one strobe a trial on the ramp from the centre.",
+]
+
+SUBSET_NOTES = [
+    "Lean file for a wide-gear phase step in one band at one trim code, around the loop's vctrl.",
+    "Frequencies are the shaper's, ring started from rest, from the third to the sixth rising clk edge.",
+    "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
+    "Pump currents are magnitudes at that vctrl: up into vctrl, down out of it, less the idle current;",
+    "pump_trim_step_a from the down currents at codes 0 and 31.",
+    "pump_net_charge_at_trim_c: first detector cycle from the DC state at pump_trim_code, positive into vctrl.",
+    "pfd_reset_width_s: mean of the up and down pulse widths in that cycle.",
 ]
 
 
-class IncompleteParameters(MeasurementError):
-    """The file was written, but without the keys that could not be measured."""
 
-    def __init__(self, message, path):
-        super().__init__(message)
-        self.path = path
+
+def subset_keys(band):
+    """Keys of the lean file for a wide-gear phase step in one band at one trim code."""
+    return [("corner", None), ("vdd_v", None), ("temp_c", None), ("vco_vctrl_v", "K"), (f"vco_band_{band}_hz", "K"),
+            ("filter_c1_f", None), ("filter_c2_f", None), ("filter_zero_wide_ohm", None),
+            ("filter_zero_spread_ohm", None), ("pump_wide_up_a", None), ("pump_wide_down_a", None),
+            ("pump_trim_step_a", None), ("pump_spread_up_a", None), ("pump_spread_down_a", None),
+            ("pump_trim_code", None), ("pump_net_charge_at_trim_c", None), ("pfd_reset_width_s", None)]
 
 
 # PARAMETER FILE
@@ -86,27 +105,28 @@ class IncompleteParameters(MeasurementError):
 def format_value(value):
     if isinstance(value, str):
         return value
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return str(int(value))
     if isinstance(value, (list, tuple, np.ndarray)):
         return " ".join(f"{float(item):.6e}" for item in value)
     return f"{float(value):.6e}"
 
 
-def check_parameters(values, unmeasured=()):
-    """Every key present once with its number of finite values, K >= 3 ascending vctrl points; keys named
-    unmeasured must be absent."""
-    missing = [name for name, _ in KEYS if name not in values and name not in unmeasured]
+def check_parameters(values, keys=KEYS):
+    """Every key present once with its number of finite values, K >= 3 ascending vctrl points."""
+    missing = [name for name, _ in keys if name not in values]
     if missing:
         raise MeasurementError("parameters missing: " + ", ".join(missing))
-    unknown = sorted((set(values) | set(unmeasured)) - {name for name, _ in KEYS})
-    if unknown or set(values) & set(unmeasured):
+    unknown = sorted(set(values) - {name for name, _ in keys})
+    if unknown:
         raise MeasurementError("unknown parameters: " + ", ".join(unknown))
     if not isinstance(values["corner"], str) or not values["corner"] or " " in values["corner"]:
         raise MeasurementError(f"corner {values['corner']!r} is not a name")
     points = np.atleast_1d(np.asarray(values["vco_vctrl_v"], dtype=float))
     if points.size < 3 or np.any(np.diff(points) <= 0):
         raise MeasurementError("vco_vctrl_v needs at least 3 ascending points")
-    for name, count in KEYS:
-        if name == "corner" or name in unmeasured:
+    for name, count in keys:
+        if name == "corner":
             continue
         array = np.atleast_1d(np.asarray(values[name], dtype=float))
         expected = points.size if count == "K" else (1 if count is None else count)
@@ -116,25 +136,22 @@ def check_parameters(values, unmeasured=()):
             raise MeasurementError(f"{name} holds a value that is not a number")
 
 
-def write_parameters(path, values, generator, notes=(), unmeasured=None):
-    """The parameter file; a key that could not be measured has no line, and a comment gives the reason."""
-    unmeasured = unmeasured or {}
-    check_parameters(values, unmeasured)
+def write_parameters(path, values, generator, notes=(), keys=KEYS):
+    check_parameters(values, keys)
     lines = [f"# generated by {generator}"] + [f"# {note}" for note in notes]
-    lines += [f"# {name} is not measured: {reason}" for name, reason in unmeasured.items()]
-    lines += [f"{name} = {format_value(values[name])}" for name, _ in KEYS if name not in unmeasured]
+    lines += [f"{name} = {format_value(values[name])}" for name, _ in keys]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def read_parameters(path):
+def read_parameters(path, keys=KEYS):
     """The parameter file as a dict; a missing, repeated, unknown or garbled entry fails."""
     try:
         text = Path(path).read_text()
     except OSError as problem:
         raise MeasurementError(f"cannot read {path}: {problem}") from None
-    counts = dict(KEYS)
+    counts = dict(keys)
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -156,7 +173,7 @@ def read_parameters(path):
         except ValueError:
             raise MeasurementError(f"{path}:{number}: {name} is not a list of numbers") from None
         values[name] = numbers[0] if counts[name] is None and len(numbers) == 1 else numbers
-    check_parameters(values)
+    check_parameters(values, keys)
     return values
 
 
@@ -261,6 +278,36 @@ def window_charge(time, current):
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise MeasurementError("the charge window needs a rising time axis")
     return float(np.trapezoid(current, time))
+
+
+def charge_terms(codes):
+    """Columns of the net-charge fit: a constant, each trim bit, and the square of the code."""
+    codes = np.asarray(codes, dtype=int)
+    bits = [(codes >> bit) & 1 for bit in range(5)]
+    return np.column_stack([np.ones(codes.size)] + bits + [(codes / TRIM_CODES) ** 2])
+
+
+def charge_curve(codes, charges, limit=CHARGE_FIT_LIMIT):
+    """Net charge at every trim code from trials at a few codes.
+
+    The trim bits are binary-weighted branches, so the charge is a constant plus a weight for each bit, with a
+    small bow over the code from the pump's output resistance. Two trials more than its seven terms check the
+    fit, which must come within limit at every trial.
+    """
+    codes, charges = np.asarray(codes, dtype=int), np.asarray(charges, float)
+    if codes.size != charges.size or np.unique(codes).size != codes.size:
+        raise MeasurementError("the net-charge trials need one charge at each of distinct codes")
+    if np.any((codes < 0) | (codes >= TRIM_CODES)) or not np.all(np.isfinite(charges)):
+        raise MeasurementError("a net-charge trial lies outside the trim codes or is not a number")
+    terms = charge_terms(codes)
+    if codes.size < terms.shape[1] + 2 or np.linalg.matrix_rank(terms) < terms.shape[1]:
+        raise MeasurementError(f"codes {codes.tolist()} do not fix every term of the net-charge fit with a check")
+    weights = np.linalg.lstsq(terms, charges, rcond=None)[0]
+    residual = float(np.max(np.abs(terms @ weights - charges)))
+    if residual > limit:
+        raise MeasurementError(f"the net-charge fit misses a trial by {residual * 1e15:.4f} fC, "
+                               f"more than {limit * 1e15:.4f} fC")
+    return charge_terms(np.arange(TRIM_CODES)) @ weights, residual
 
 
 def pulse_width(time, wave, threshold):
@@ -396,30 +443,25 @@ def threshold_fractions(time, modulation, upper_difference, lower_difference, co
     return float(upper), float(lower), centre
 
 
-def strobe_times(time, strobe, threshold):
-    return measure.rising_edges(time, strobe, threshold)
-
-
-def decision_offset(time, modulation, difference, beyond, strobes, threshold, control, rising):
-    """Comparator offset at one threshold as a fraction of I_ctrl, positive when it reads beyond only past it.
-
-    Each strobe's decision is read after it, and the analog difference (pair source less threshold) just
-    before it, clear of the kickback. The decisions must switch once; the offset is the modulation between
-    the last strobe read inside and the first read beyond, less the modulation where the difference crosses zero.
-    """
-    time, modulation = np.asarray(time, float), np.asarray(modulation, float)
-    strobes = np.asarray(strobes, float)
-    decisions = np.interp(strobes + STROBE_DECISION_DELAY, time, beyond) > threshold
-    before = np.interp(strobes - STROBE_SAMPLE_LEAD, time, difference)
-    switches = np.nonzero(decisions[1:] != decisions[:-1])[0]
-    if decisions[0] or not decisions[-1] or switches.size != 1:
-        raise MeasurementError(f"the comparator's decisions {decisions.astype(int).tolist()} do not switch once "
-                               "from inside to beyond")
-    index = switches[0] + 1
-    flip = (strobes[index - 1] + strobes[index]) / 2
-    crossing = first_crossing(strobes - STROBE_SAMPLE_LEAD, before, strobes[0] - 1, rising)
-    shift = np.interp(flip, time, modulation) - np.interp(crossing, time, modulation)
-    return float((shift if rising else -shift) / control)
+def bisected_offset(margins, decisions, threshold):
+    """Margin at which the comparator's decision turns from inside to beyond, from trials at held margins
+    (volts past the threshold): midway between the widest margin read inside and the narrowest read beyond,
+    with the bracket's width. Both ends must have been tried and the decisions must turn once."""
+    margins, levels = np.asarray(margins, float), np.asarray(decisions, float)
+    if margins.size < 2 or margins.size != levels.size or not np.all(np.isfinite(margins) & np.isfinite(levels)):
+        raise MeasurementError("the offset trials hold no usable margins and decisions")
+    if np.any(np.abs(margins) > 1) or np.any((levels < -0.5) | (levels > 2 * threshold + 0.5)):
+        raise MeasurementError("an offset trial's margin or decision was not found")
+    beyond = levels > threshold
+    if not np.any(beyond) or np.all(beyond):
+        raise MeasurementError("the offset trials were not bracketed: decisions "
+                               + ", ".join(f"{m * 1e3:.2f} mV {int(b)}" for m, b in zip(margins, beyond)))
+    widest_inside = margins[~beyond].max()
+    narrowest_beyond = margins[beyond].min()
+    if widest_inside >= narrowest_beyond:
+        raise MeasurementError(f"the comparator read beyond at {narrowest_beyond * 1e3:.2f} mV and inside at "
+                               f"{widest_inside * 1e3:.2f} mV")
+    return float((widest_inside + narrowest_beyond) / 2), float(narrowest_beyond - widest_inside)
 
 
 def balance_step(slope_high, slope_low, slope_centre, codes=(BALANCE_TRIALS[0], BALANCE_TRIALS[1])):
@@ -441,16 +483,41 @@ def columns(path, count):
     return [data[:, index] for index in range(count)]
 
 
-def filter_group(corner):
-    """Park, leakage, pump branches, trim and filter admittance: bias, pump, filter and the V-I input."""
-    names = ["parked_level"] + [f"leakage_{index}" for index in range(3)]
-    names += [f"pump_{gear}_{branch}" for gear in ("wide", "spread") for branch in ("idle", "up", "down")]
-    names += [f"trim_down_{code}" for code in range(TRIM_CODES)]
+def pump_and_filter(figures, codes):
+    """Pump branch currents, trim step and filter values from the filter deck's figures."""
+    values = {}
+    for gear in ("wide", "spread"):
+        idle = figures[f"pump_{gear}_idle"]
+        values[f"pump_{gear}_up_a"] = figures[f"pump_{gear}_up"] - idle
+        values[f"pump_{gear}_down_a"] = idle - figures[f"pump_{gear}_down"]
+    idle = figures["pump_wide_idle"]
+    values["pump_trim_step_a"] = trim_step(codes, [idle - figures[f"trim_down_{code}"] for code in codes])
+    for gear, key in (("wide", "filter_zero_wide_ohm"), ("spread", "filter_zero_spread_ohm")):
+        points = [(2 * math.pi * figures[f"admittance_{gear}_frequency_{index}"],
+                   complex(figures[f"admittance_{gear}_real_{index}"], figures[f"admittance_{gear}_imag_{index}"]))
+                  for index in range(2)]
+        c1, c2, resistance = filter_from_admittance(*points[0], *points[1])
+        print(f"filter, {gear} gear: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, R {resistance / 1e3:.2f} kohm")
+        values[key] = resistance
+        if gear == "wide":
+            values["filter_c1_f"], values["filter_c2_f"] = c1, c2
+    return values
+
+
+def pump_and_filter_names(codes):
+    names = [f"pump_{gear}_{branch}" for gear in ("wide", "spread") for branch in ("idle", "up", "down")]
+    names += [f"trim_down_{code}" for code in codes]
     names += [f"admittance_{gear}_{part}_{index}" for gear in ("wide", "spread")
               for part in ("frequency", "real", "imag") for index in range(2)]
+    return names
+
+
+def filter_group(corner):
+    """Park, leakage, pump branches, trim and filter admittance: bias, pump, filter and the V-I input."""
+    names = ["parked_level"] + [f"leakage_{index}" for index in range(3)] + pump_and_filter_names(range(TRIM_CODES))
     figures, folder = spice.run_deck("filter", "characterise_filter.sp", corner,
                                      {"vctrl_low": VCTRL_LOW, "vctrl_middle": 0.85, "vctrl_high": VCTRL_HIGH,
-                                      "leakage_only": 0}, names, minutes=10)
+                                      "leakage_only": 0, "lean": 0}, names, minutes=10)
     level = figures["parked_level"]
     settles = []
     for start in (0, 1):
@@ -467,22 +534,7 @@ def filter_group(corner):
     print("leakage at vctrl " + ", ".join(f"{point:.3f} V: {current * 1e12:.2f} pA"
                                           for point, current in zip((VCTRL_LOW, level, VCTRL_HIGH), leakage)))
     values["vctrl_leakage_a"] = worst_leakage(leakage)
-    for gear in ("wide", "spread"):
-        idle = figures[f"pump_{gear}_idle"]
-        values[f"pump_{gear}_up_a"] = figures[f"pump_{gear}_up"] - idle
-        values[f"pump_{gear}_down_a"] = idle - figures[f"pump_{gear}_down"]
-    idle = figures["pump_wide_idle"]
-    down = [idle - figures[f"trim_down_{code}"] for code in range(TRIM_CODES)]
-    values["pump_trim_step_a"] = trim_step(range(TRIM_CODES), down)
-    for gear, key in (("wide", "filter_zero_wide_ohm"), ("spread", "filter_zero_spread_ohm")):
-        points = [(2 * math.pi * figures[f"admittance_{gear}_frequency_{index}"],
-                   complex(figures[f"admittance_{gear}_real_{index}"], figures[f"admittance_{gear}_imag_{index}"]))
-                  for index in range(2)]
-        c1, c2, resistance = filter_from_admittance(*points[0], *points[1])
-        print(f"filter, {gear} gear: C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, R {resistance / 1e3:.2f} kohm")
-        values[key] = resistance
-        if gear == "wide":
-            values["filter_c1_f"], values["filter_c2_f"] = c1, c2
+    values.update(pump_and_filter(figures, range(TRIM_CODES)))
     return values
 
 
@@ -491,7 +543,7 @@ def hot_leakage_group(corner, level):
     names = [f"leakage_{index}" for index in range(3)]
     figures, _ = spice.run_deck("filter_hot", "characterise_filter.sp", hot,
                                 {"vctrl_low": VCTRL_LOW, "vctrl_middle": level, "vctrl_high": VCTRL_HIGH,
-                                 "leakage_only": 1}, names, minutes=5)
+                                 "leakage_only": 1, "lean": 0}, names, minutes=5)
     leakage = [figures[name] for name in names]
     print("leakage at 125 C, vctrl " + ", ".join(f"{point:.3f} V: {current * 1e12:.2f} pA"
                                                  for point, current in zip((VCTRL_LOW, level, VCTRL_HIGH), leakage)))
@@ -502,7 +554,7 @@ def vco_group(corner, points):
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in range(BANDS * len(points))]
     figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner,
                                 {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
-                                 "band_count": BANDS}, names, minutes=20)
+                                 "band_first": 0, "band_count": BANDS}, names, minutes=20)
     table = tuning_table(figures, points)
     for band in (0, BANDS // 2, BANDS - 1):
         print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
@@ -541,26 +593,35 @@ def ring_group(corner, points, table):
     return {"ring_gain": gain, "bias_wake_s": wake}, band, vctrl
 
 
+def code_mask(codes):
+    return sum(2 ** code for code in set(codes))
+
+
+def charge_trials(corner, folder, codes):
+    """Net charge of each trial, and the mean of the up and down pulse widths of each, by code."""
+    charges, widths = {}, {}
+    for code in codes:
+        time, up, down, current = columns(folder / f"charge_{code}.txt", 4)
+        charges[code] = window_charge(time, current)
+        widths[code] = float(np.mean((pulse_width(time, up, corner.vdd / 2), pulse_width(time, down, corner.vdd / 2))))
+    return charges, widths
+
+
 def pfd_group(corner, level):
     names = [f"window_{kind}_{trial}" for kind in ("skew", "level") for trial in range(2 * WINDOW_STEPS)]
     figures, folder = spice.run_deck("pfd", "characterise_pfd.sp", corner,
-                                     {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS},
-                                     names, minutes=20)
-    charges = []
-    for code in range(TRIM_CODES):
-        time, up, down, current = columns(folder / f"charge_{code}.txt", 4)
-        charges.append(window_charge(time, current))
-        if code == TRIM_CODES // 2:
-            widths = (pulse_width(time, up, corner.vdd / 2), pulse_width(time, down, corner.vdd / 2))
+                                     {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS,
+                                      "charge_codes": code_mask(CHARGE_CODES)}, names, minutes=20)
+    measured, widths = charge_trials(corner, folder, CHARGE_CODES)
+    charges, residual = charge_curve(list(measured), list(measured.values()))
     skews = [figures[f"window_skew_{trial}"] for trial in range(2 * WINDOW_STEPS)]
     inside = [figures[f"window_level_{trial}"] > corner.vdd / 2 for trial in range(2 * WINDOW_STEPS)]
     threshold, late, early = window_threshold(skews, inside)
-    print(f"net charge at trim 0, 16, 31: {charges[0] * 1e15:.4f}, {charges[16] * 1e15:.4f}, "
-          f"{charges[31] * 1e15:.4f} fC")
-    print(f"pulse widths at trim 16: up {widths[0] * 1e12:.1f} ps, down {widths[1] * 1e12:.1f} ps")
+    print("net charge measured at trim " + ", ".join(f"{code}: {charge * 1e15:.4f}" for code, charge in measured.items())
+          + f" fC; fit within {residual * 1e15:.4f} fC")
+    print(f"pulse width at trim 16: {widths[16] * 1e12:.1f} ps")
     print(f"in_window threshold: late {late * 1e12:.0f} ps, early {early * 1e12:.0f} ps")
-    return {"pump_net_charge_c": charges, "pfd_reset_width_s": float(np.mean(widths)),
-            "in_window_threshold_s": threshold}
+    return {"pump_net_charge_c": list(charges), "pfd_reset_width_s": widths[16], "in_window_threshold_s": threshold}
 
 
 def timing_group(corner):
@@ -583,11 +644,36 @@ def timing_group(corner):
     return {"halver_delay_s": delay, "divider_latency_s": latency}
 
 
+def offset_group(corner, vctrl, crossings, slopes, conversions, control):
+    """Comparator offset at the upper and lower thresholds, as outward fractions of I_ctrl, by a bisection on
+    the margin held at one strobe a trial. conversions are the modulation per volt of margin at each."""
+    figures, folder = spice.run_deck("offset", "characterise_offset.sp", corner,
+                                     {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
+                                      "crossing_upper": crossings[0], "slope_upper": slopes[0],
+                                      "crossing_lower": crossings[1], "slope_lower": slopes[1],
+                                      "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS},
+                                     ["offset_trials_0", "offset_trials_1"], minutes=20)
+    counts = [int(figures["offset_trials_0"]), int(figures["offset_trials_1"])]
+    names = [f"offset_{kind}_{trial}" for kind in ("margin", "decision") for trial in range(sum(counts))]
+    figures = measure.read_figures((folder / "run.log").read_text(), names)
+    offsets = []
+    for side, label in enumerate(("upper", "lower")):
+        trials = range(sum(counts[:side]), sum(counts[:side + 1]))
+        margins = [figures[f"offset_margin_{trial}"] for trial in trials]
+        decisions = [figures[f"offset_decision_{trial}"] for trial in trials]
+        print(f"{label} threshold, margin held (mV) and decision: "
+              + ", ".join(f"{margin * 1e3:.3f} {int(decision > corner.vdd / 2)}"
+                          for margin, decision in zip(margins, decisions)))
+        margin, width = bisected_offset(margins, decisions, corner.vdd / 2)
+        offsets.append(margin * conversions[side] / control)
+        print(f"{label} comparator offset {margin * 1e3:.3f} mV within {width * 1e3:.3f} mV, "
+              f"{offsets[-1] * 100:.4f}% of I_ctrl outward")
+    return offsets
+
+
 def triangle_group(corner, vctrl):
     _, folder = spice.run_deck("triangle", "characterise_triangle.sp", corner,
-                               {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL, "strobe_spacing": STROBE_SPACING,
-                                "strobes_before": STROBES_BEFORE, "strobes_after": STROBES_AFTER}, [], minutes=20)
-    threshold = corner.vdd / 2
+                               {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL}, [], minutes=20)
 
     time, _, _, copy, mod_p, mod_n, source_p, high, low = columns(folder / "triangle.txt", 9)
     modulation = mod_p - mod_n
@@ -599,42 +685,92 @@ def triangle_group(corner, vctrl):
     print(f"triangle: I_ctrl {control * 1e6:.2f} uA, modulation per copy current {rising / copy_slope:.3f}, "
           f"thresholds upper {upper * 100:.4f}%, lower {lower * 100:.4f}%, depth at threshold "
           f"{(upper + lower) / fraction:.1f}")
-
-    time, strobe, beyond, copy, mod_p, mod_n, source_p, high, low = columns(folder / "strobed.txt", 9)
-    modulation = mod_p - mod_n
-    strobes = strobe_times(time, strobe, threshold)
-    upper_strobes = strobes[strobes < UPPER_REVERSAL - 40e-9]
-    lower_strobes = strobes[(strobes > UPPER_REVERSAL) & (strobes < LOWER_REVERSAL - 40e-9)]
-    unmeasured = {}
-    offsets = []
-    for rising, strobes_now, difference in ((True, upper_strobes, source_p - high), (False, lower_strobes, source_p - low)):
-        decisions = np.interp(strobes_now + STROBE_DECISION_DELAY, time, beyond) > threshold
-        before = np.interp(strobes_now - STROBE_SAMPLE_LEAD, time, difference)
-        print(f"{'upper' if rising else 'lower'} strobes, difference before each (mV) and decision: "
-              + ", ".join(f"{value * 1e3:.1f} {int(decision)}" for value, decision in zip(before, decisions)))
-        try:
-            offsets.append(decision_offset(time, modulation, difference, beyond, strobes_now, threshold, control,
-                                           rising))
-        except MeasurementError as problem:
-            unmeasured["triangle_comparator_offset_fraction"] = (
-                f"at the {'upper' if rising else 'lower'} threshold {problem}, a strobe every "
-                f"{STROBE_SPACING * 1e9:.0f} ns at depth code {DEPTH_TRIAL}")
-            break
-    if not unmeasured:
-        print(f"comparator offset outward: upper {offsets[0] * 100:.4f}%, lower {offsets[1] * 100:.4f}% of I_ctrl")
+    upper_time = first_crossing(time, source_p - high, RELEASE, True)
+    if upper_time > UPPER_REVERSAL - 0.5e-6:
+        raise MeasurementError("the rising ramp crosses the upper threshold too near its reversal")
+    window = (upper_time - 0.3e-6, upper_time + 0.3e-6)
+    upper_slope = line_slope(time, source_p - high, *window)
+    upper_conversion = abs(line_slope(time, modulation, *window) / upper_slope)
 
     slopes = []
     for code in (BALANCE_CENTRE,) + BALANCE_TRIALS:
-        balance_time, balance_p, balance_n, _ = columns(folder / f"balance_{code}.txt", 4)
+        balance_time, balance_p, balance_n, _, balance_source, balance_low = columns(folder / f"balance_{code}.txt", 6)
         slopes.append(line_slope(balance_time, balance_p - balance_n, RELEASE + 4e-6, balance_time[-1] - 0.1e-6))
+        if code == BALANCE_CENTRE:
+            lower_time = first_crossing(balance_time, balance_source - balance_low, RELEASE, False)
+            window = (lower_time - 0.3e-6, min(lower_time + 0.3e-6, balance_time[-1]))
+            lower_slope = line_slope(balance_time, balance_source - balance_low, *window)
+            lower_conversion = abs(line_slope(balance_time, balance_p - balance_n, *window) / lower_slope)
     step = balance_step(slopes[1], slopes[2], slopes[0])
     print(f"falling slopes from the centre at balance {BALANCE_CENTRE}, {BALANCE_TRIALS[0]}, {BALANCE_TRIALS[1]}: "
           + ", ".join(f"{abs(slope) * 1e6:.3f}" for slope in slopes) + " uA/s")
-    values = {"triangle_fraction_per_code": fraction, "triangle_threshold_fraction": (upper + lower) / 2,
-              "triangle_balance_step": step}
-    if not unmeasured:
-        values["triangle_comparator_offset_fraction"] = float(np.mean(offsets))
-    return values, unmeasured
+    print(f"threshold crossings without strobes: upper {upper_time * 1e6:.3f} us at {upper_slope * 1e-3:.2f} mV/us, "
+          f"lower {lower_time * 1e6:.3f} us at {lower_slope * 1e-3:.2f} mV/us")
+
+    offsets = offset_group(corner, vctrl, (upper_time, lower_time), (upper_slope, lower_slope),
+                           (upper_conversion, lower_conversion), control)
+    print(f"comparator offset outward: upper {offsets[0] * 100:.4f}%, lower {offsets[1] * 100:.4f}% of I_ctrl")
+    return {"triangle_fraction_per_code": fraction, "triangle_threshold_fraction": (upper + lower) / 2,
+            "triangle_comparator_offset_fraction": float(np.mean(offsets)), "triangle_balance_step": step}
+
+
+# LEAN SUBSET
+
+def band_row(corner, band, points):
+    """One band's frequencies at the vctrl points, from the tuning deck run for that band alone."""
+    trials = [BANDS * column + band for column in range(len(points))]
+    names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in trials]
+    figures, _ = spice.run_deck("vco_band", "characterise_vco.sp", corner,
+                                {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
+                                 "band_first": band, "band_count": 1}, names, minutes=10)
+    row = [frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"]) for trial in trials]
+    print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in row) + " MHz")
+    return row
+
+
+def lean_pump_and_filter(corner, vctrl):
+    codes = (0, TRIM_CODES - 1)
+    figures, _ = spice.run_deck("filter_lean", "characterise_filter.sp", corner,
+                                {"vctrl_low": VCTRL_LOW, "vctrl_middle": vctrl, "vctrl_high": VCTRL_HIGH,
+                                 "leakage_only": 0, "lean": 1}, pump_and_filter_names(codes), minutes=5)
+    return pump_and_filter(figures, codes)
+
+
+def lean_detector(corner, vctrl, trim):
+    _, folder = spice.run_deck("pfd_lean", "characterise_pfd.sp", corner,
+                               {"vctrl_level": vctrl, "skew_limit": WINDOW_LIMIT, "window_steps": 0,
+                                "charge_codes": code_mask([trim])}, [], minutes=5)
+    charges, widths = charge_trials(corner, folder, [trim])
+    print(f"net charge at trim {trim}: {charges[trim] * 1e15:.4f} fC; pulse width {widths[trim] * 1e12:.1f} ps")
+    return {"pump_trim_code": trim, "pump_net_charge_at_trim_c": charges[trim], "pfd_reset_width_s": widths[trim]}
+
+
+def characterise_subset(corner, band, trim, vctrl, generator=COMMAND):
+    """Measure only what a wide-gear phase step in one band at one trim code needs, around the loop's vctrl,
+    and write the lean file in the corner's folder."""
+    if not 0 <= band < BANDS or not 0 <= trim < TRIM_CODES:
+        raise MeasurementError(f"band {band} or trim {trim} lies outside its codes")
+    points = [vctrl - SUBSET_SPAN, vctrl, vctrl + SUBSET_SPAN]
+    if not (0 < points[0] and points[2] < corner.vdd):
+        raise MeasurementError(f"vctrl {vctrl:.3f} V leaves no room for the points either side")
+    values = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp, "vco_vctrl_v": points}
+    spent = {}
+
+    def group(name, work, *arguments):
+        before = cpu_seconds()
+        result = work(*arguments)
+        spent[name] = cpu_seconds() - before
+        print(f"characterise_subset_{name}_cpu_s = {spent[name]:.1f}")
+        return result
+
+    values[f"vco_band_{band}_hz"] = group("vco", band_row, corner, band, points)
+    values.update(group("filter", lean_pump_and_filter, corner, vctrl))
+    values.update(group("pfd", lean_detector, corner, vctrl, trim))
+    path = write_parameters(corner.folder / SUBSET_FILE_NAME, values,
+                            f"{generator} --subset {band} {trim} {vctrl:.6g} at corner {corner.name}",
+                            SUBSET_NOTES, subset_keys(band))
+    print(f"characterise_subset_cpu_s = {sum(spent.values()):.1f}")
+    return path
 
 
 # MAIN
@@ -663,41 +799,51 @@ def characterise(corner, generator=COMMAND):
     values.update(ring)
     values.update(group("pfd", pfd_group, corner, level))
     values.update(group("timing", timing_group, corner))
-    triangle, unmeasured = group("triangle", triangle_group, corner, vctrl)
-    values.update(triangle)
+    values.update(group("triangle", triangle_group, corner, vctrl))
 
-    path = write_parameters(corner.folder / FILE_NAME, values, f"{generator} at corner {corner.name}", NOTES,
-                            unmeasured)
+    path = write_parameters(corner.folder / FILE_NAME, values, f"{generator} at corner {corner.name}", NOTES)
     print(f"characterise_cpu_s = {sum(spent.values()):.1f}")
-    if unmeasured:
-        raise IncompleteParameters("not measured: " + "; ".join(f"{name}: {reason}"
-                                                                for name, reason in unmeasured.items()), path)
     return path
 
 
+def parse(arguments):
+    """[--subset BAND TRIM VCTRL] [--write PATH]"""
+    usage = "usage: python3 -m benches.sscg.characterise [--subset BAND TRIM VCTRL] [--write PATH]"
+    subset, target, rest = None, None, list(arguments)
+    try:
+        while rest:
+            option = rest.pop(0)
+            if option == "--subset" and subset is None:
+                subset = (int(rest.pop(0)), int(rest.pop(0)), float(rest.pop(0)))
+            elif option == "--write" and target is None:
+                target = rest.pop(0)
+            else:
+                raise SystemExit(usage)
+    except (IndexError, ValueError):
+        raise SystemExit(usage) from None
+    return subset, target
+
+
 def main(arguments):
+    subset, target = parse(arguments)
     corner = spice.Corner.from_environment()
     start = time.monotonic()
-    generator = " ".join([COMMAND] + arguments)
-    if arguments and (len(arguments) != 2 or arguments[0] != "--write"):
-        raise SystemExit("usage: python3 -m benches.sscg.characterise [--write PATH]")
+    generator = " ".join([COMMAND] + (["--write", target] if target else []))
     print(f"characterise at corner {corner.name}: {corner.vdd} V, {corner.temp} C")
-    try:
+    if subset:
+        band, trim, vctrl = subset
+        path = characterise_subset(corner, band, trim, vctrl, generator)
+        keys = subset_keys(band)
+    else:
         path = characterise(corner, generator)
-    except IncompleteParameters as problem:
-        copy(problem.path, arguments)
-        raise
-    for name, _ in KEYS:
-        print(f"parameter {name}: {format_value(read_parameters(path)[name])}")
-    copy(path, arguments)
+        keys = KEYS
+    values = read_parameters(path, keys)
+    for name, _ in keys:
+        print(f"parameter {name}: {format_value(values[name])}")
+    if target:
+        (spice.ROOT / target).write_text(path.read_text())
+        print(f"parameters written to {spice.ROOT / target}")
     print(f"characterise at corner {corner.name} done in {time.monotonic() - start:.0f} s wall")
-
-
-def copy(path, arguments):
-    if arguments:
-        target = spice.ROOT / arguments[1]
-        target.write_text(path.read_text())
-        print(f"parameters written to {target}")
 
 
 if __name__ == "__main__":
