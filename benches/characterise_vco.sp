@@ -11,7 +11,7 @@ characterise: oscillator tuning table, every band started from rest at each vctr
 .csparam point_2 = {vctrl_high}
 .csparam band_start = {band_first}
 .csparam bands = {band_count}
-.option method=trap klu
+.option method=trap
 * At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
 * so an operating point that plain Newton misses is found by source stepping.
 .option gminsteps=0
