@@ -120,6 +120,9 @@ while trial lt 3
 end
 
 * BIAS WAKE
+* Trapezoidal steps ring undamped in the copy ammeter's current once the bias has settled, alternating
+* by 2% from one step to the next; xmu damps them here, and the frequency trials above stay undamped.
+option xmu=0.49
 alter vvctrl dc = $&point_2
 alter @vrun_source[pwl] = [ 0 0 1 0 ]
 alter @venable_source[pwl] = [ 0 0 50n 0 50.1n $&supply ]

@@ -412,3 +412,10 @@ def test_parse(arguments, expected):
 def test_parse_rejects_garbled_arguments(arguments):
     with pytest.raises(SystemExit):
         ch.parse(arguments)
+
+
+def test_format_value_keeps_a_code_whole():
+    assert ch.format_value(17) == "17"
+    assert ch.format_value(np.int64(3)) == "3"
+    assert ch.format_value(1.5e-3) == "1.500000e-03"
+    assert ch.format_value([0.5, 1.0]) == "5.000000e-01 1.000000e+00"

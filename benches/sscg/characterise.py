@@ -40,7 +40,7 @@ BALANCE_TRIALS = (12, 4)
 OFFSET_RANGE = 8e-3
 OFFSET_STEPS = 4
 CHARGE_CODES = (0, 1, 2, 4, 8, 15, 16, 23, 31)
-CHARGE_FIT_LIMIT = 5e-18
+CHARGE_FIT_LIMIT = 10e-18
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
 COPY_RATIO = 8
 SUBSET_SPAN = 0.1
