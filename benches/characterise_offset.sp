@@ -8,6 +8,7 @@ characterise: triangle comparator offset, a bisection on the margin held at one 
 .param slope_lower = -15e3
 .param offset_range = 12e-3
 .param offset_steps = 5
+.param grid_interval = 100e-12
 .csparam supply = {vdd}
 .csparam crossing_0 = {crossing_upper}
 .csparam slope_0 = {slope_upper}
@@ -15,6 +16,7 @@ characterise: triangle comparator offset, a bisection on the margin held at one 
 .csparam slope_1 = {slope_lower}
 .csparam range = {offset_range}
 .csparam steps = {offset_steps}
+.csparam grid_step = {grid_interval}
 * Trapezoidal steps ring undamped in capacitors held by the bench's vctrl source; xmu damps them. KLU
 * takes about a fifth off each trial.
 .option method=trap xmu=0.49 klu
@@ -96,6 +98,12 @@ Xstrobe_second strobe_b 0 0 vbench vbench strobe sky130_fd_sc_hd__inv_1
 Vgrid grid 0 pwl(0 0 1 0)
 Rgrid grid 0 1meg
 
+* NODE SETS
+* At ss, Newton found a false operating point with the pair's sources at 2.45 V, above the supply, once
+* ramp_up was low. These node sets start every operating point near the real one.
+.nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
+.nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
+
 * CONTROL CURRENT AND TRIANGLE GENERATOR
 * Ammeters sit in i_copy, mod_p and mod_n between the summer and the triangle generator.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
@@ -126,7 +134,7 @@ let margin = 0
 let held = 0
 let decision = 0
 let unset = 1e3
-let grid_count = 161
+let grid_count = 1 + floor(16e-9 / grid_step + 0.5)
 let grid = vector(2 * grid_count)
 let point = 0
 save strobe beyond xtriangle.source_p xtriangle.threshold_high xtriangle.threshold_low
@@ -171,7 +179,7 @@ while side lt 2
       alter @vstrobe_source[pulse] = [ 0 $&supply $&when 100p 100p 10n 1 1 ]
       let point = 0
       while point lt grid_count
-        let grid[2 * point] = grid_start + point * 100e-12
+        let grid[2 * point] = grid_start + point * grid_step
         let grid[2 * point + 1] = 0.01 * (point - 2 * floor(point / 2))
         let point = point + 1
       end

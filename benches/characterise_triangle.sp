@@ -75,6 +75,12 @@ Xramp_up_second ramp_up_b 0 0 vbench vbench ramp_up sky130_fd_sc_hd__inv_1
 Vstrobe_in strobe_in 0 {vdd}
 Xstrobe_drive strobe_in 0 0 vbench vbench strobe sky130_fd_sc_hd__inv_1
 
+* NODE SETS
+* At ss, Newton found a false operating point with the pair's sources at 2.45 V, above the supply, once
+* ramp_up was low. These node sets start every operating point near the real one.
+.nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
+.nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
+
 * CONTROL CURRENT AND TRIANGLE GENERATOR
 * Ammeters sit in i_copy, mod_p and mod_n between the summer and the triangle generator.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias

@@ -37,8 +37,9 @@ LOWER_REVERSAL = UPPER_REVERSAL + HALF_PERIOD
 DEPTH_TRIAL = 60
 BALANCE_CENTRE = 8
 BALANCE_TRIALS = (12, 4)
-OFFSET_RANGE = 8e-3
-OFFSET_STEPS = 4
+OFFSET_RANGE = 4e-3
+OFFSET_STEPS = 3
+GRID_INTERVAL = 100e-12
 CHARGE_CODES = (0, 1, 2, 4, 8, 15, 16, 23, 31)
 CHARGE_FIT_LIMIT = 10e-18
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
@@ -87,8 +88,6 @@ SUBSET_NOTES = [
     "pump_net_charge_at_trim_c: first detector cycle from the DC state at pump_trim_code, positive into vctrl.",
     "pfd_reset_width_s: mean of the up and down pulse widths in that cycle.",
 ]
-
-
 
 
 def subset_keys(band):
@@ -651,7 +650,8 @@ def offset_group(corner, vctrl, crossings, slopes, conversions, control):
                                      {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
                                       "crossing_upper": crossings[0], "slope_upper": slopes[0],
                                       "crossing_lower": crossings[1], "slope_lower": slopes[1],
-                                      "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS},
+                                      "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS,
+                                      "grid_interval": GRID_INTERVAL},
                                      ["offset_trials_0", "offset_trials_1"], minutes=20)
     counts = [int(figures["offset_trials_0"]), int(figures["offset_trials_1"])]
     names = [f"offset_{kind}_{trial}" for kind in ("margin", "decision") for trial in range(sum(counts))]
@@ -664,6 +664,9 @@ def offset_group(corner, vctrl, crossings, slopes, conversions, control):
         print(f"{label} threshold, margin held (mV) and decision: "
               + ", ".join(f"{margin * 1e3:.3f} {int(decision > corner.vdd / 2)}"
                           for margin, decision in zip(margins, decisions)))
+        if max(abs(margin) for margin in margins) > 2 * OFFSET_RANGE:
+            raise MeasurementError(f"at the {label} threshold a held margin lies far outside the bisection's range, "
+                                   "so the trial did not start from the right operating point")
         margin, width = bisected_offset(margins, decisions, corner.vdd / 2)
         offsets.append(margin * conversions[side] / control)
         print(f"{label} comparator offset {margin * 1e3:.3f} mV within {width * 1e3:.3f} mV, "
