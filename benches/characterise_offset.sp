@@ -142,7 +142,8 @@ save strobe beyond xtriangle.source_p xtriangle.threshold_high xtriangle.thresho
 * BISECTION ON EACH THRESHOLD
 * The margin is the held difference past the threshold; a strobe at the crossing plus margin/slope
 * holds about that margin. Each trial halves the bracket; an end of the range that no trial has read
-* is tried last, so both ends of the final bracket are decisions.
+* is tried last, so both ends of the final bracket are decisions. The range sits half a final bracket
+* below zero, so a comparator without offset ends in a bracket centred on zero.
 while side lt 2
   if side eq 1
     alter vramp_up_source dc = 0
@@ -153,8 +154,8 @@ while side lt 2
     let crossing = crossing_1
     let slope = slope_1
   end
-  let inside = -range
-  let beyond_end = range
+  let inside = -range - range / 2 ^ steps
+  let beyond_end = range - range / 2 ^ steps
   let inside_read = 0
   let beyond_read = 0
   let trials = 0

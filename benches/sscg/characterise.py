@@ -76,7 +76,8 @@ NOTES = [
     "vctrl_leakage: spreading gear, pump open, gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
     "Triangle figures from the falling half period at depth code 60, spread_on high, I_ctrl = 8 i_copy.",
     "triangle_comparator_offset_fraction: mean of the upper and lower thresholds, outward positive, each a",
-    f"bisection of {OFFSET_STEPS} steps on the margin held at one strobe a trial on the ramp from the centre.",
+    f"bisection of {OFFSET_STEPS} steps over {2 * OFFSET_RANGE * 1e3:.0f} mV on the margin held at one strobe a trial on the",
+    f"ramp from the centre, to {2 * OFFSET_RANGE / 2 ** OFFSET_STEPS * 1e3:.1f} mV; 50 ps steps or less around each strobe.",
 ]
 
 SUBSET_NOTES = [
