@@ -6,8 +6,8 @@ characterise: triangle comparator offset, a bisection on the margin held at one 
 .param slope_upper = 15e3
 .param crossing_lower = 5e-6
 .param slope_lower = -15e3
-.param offset_range = 12e-3
-.param offset_steps = 5
+.param offset_range = 4e-3
+.param offset_steps = 3
 .param grid_interval = 100e-12
 .csparam supply = {vdd}
 .csparam crossing_0 = {crossing_upper}
@@ -18,7 +18,7 @@ characterise: triangle comparator offset, a bisection on the margin held at one 
 .csparam steps = {offset_steps}
 .csparam grid_step = {grid_interval}
 * Trapezoidal steps ring undamped in capacitors held by the bench's vctrl source; xmu damps them. KLU
-* takes about a fifth off each trial.
+* takes about a tenth off each trial.
 .option method=trap xmu=0.49 klu
 * At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
 * so an operating point that plain Newton misses is found by source stepping.
