@@ -73,13 +73,14 @@ Vbalance0_in balance0_in 0 {vdd}
 Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 
 * RAMP AND CENTRE
-* centre falls at 1 us through 100 ohm and two kit inverters. ramp_up holds one level a trial, so the
-* ramp runs from the centre straight across the upper threshold, or the lower one.
+* centre falls at 1 us through 100 ohm and two kit inverters, and the ramp runs from the centre straight
+* across the upper threshold. For the lower one ramp_up falls at 0.5 us, while the integrator is held: with
+* ramp_up low at the operating point, Newton found a false one at ss and ff despite the node sets.
 Vcentre_source centre_source 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vramp_up_source ramp_up_source 0 {vdd}
+Vramp_up_source ramp_up_source 0 pwl(0 {vdd} 1 {vdd})
 Rramp_up_source ramp_up_source ramp_up_r 100
 Xramp_up_first ramp_up_r 0 0 vbench vbench ramp_up_b sky130_fd_sc_hd__inv_1
 Xramp_up_second ramp_up_b 0 0 vbench vbench ramp_up sky130_fd_sc_hd__inv_1
@@ -146,7 +147,7 @@ save strobe beyond xtriangle.source_p xtriangle.threshold_high xtriangle.thresho
 * below zero, so a comparator without offset ends in a bracket centred on zero.
 while side lt 2
   if side eq 1
-    alter vramp_up_source dc = 0
+    alter @vramp_up_source[pwl] = [ 0 $&supply 0.5u $&supply 0.5001u 0 ]
   end
   let crossing = crossing_0
   let slope = slope_0
