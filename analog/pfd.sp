@@ -69,11 +69,27 @@ Cw_inverted inverted vss 1f ; wire estimate
 Cw_passed passed vss 1f ; wire estimate
 .ends
 
-.subckt pfd ref_half feedback reset up up_b down down_b lead in_window vdd vss
+.subckt pfd ref_half feedback reset calibrate up up_b down down_b lead in_window vdd vss
+
+* INPUT SELECT
+* In calibrate both flops take ref_half, so they set on one edge and the pump sees a pair of
+* reset-width pulses. The two paths are the same two-level select, each input on the same gate
+* pin in either mode, so the select adds no skew between the flops in lock or in calibrate.
+* The inputs enter at the foot of the first gates: an input on the top device of a gate that is
+* held off shares charge onto its output and moved one flop's clock by 12 ps.
+Xcalibrate_b calibrate calibrate_b vdd vss pfd_inverter
+Xref_pass calibrate_b ref_half ref_pass vdd vss pfd_nand2
+Xref_calibrate calibrate ref_half ref_calibrate vdd vss pfd_nand2
+Xref_select ref_pass ref_calibrate ref_clock vdd vss pfd_nand2 scale=2
+Xfeedback_pass calibrate_b feedback feedback_pass vdd vss pfd_nand2
+Xfeedback_calibrate calibrate ref_half feedback_calibrate vdd vss pfd_nand2
+Xfeedback_select feedback_pass feedback_calibrate feedback_clock vdd vss pfd_nand2 scale=2
+Xfeedback_balance1 vss feedback feedback_spare1 vdd vss pfd_nand2 ; feedback carries the three gate loads of ref_half
+Xfeedback_balance2 vss feedback feedback_spare2 vdd vss pfd_nand2
 
 * DETECTOR FLOPS
-Xref_flop ref_half vdd clear_b set_up set_up_b vdd vss pfd_flop scale=2 ; 2x gates to shorten the clear path
-Xfeedback_flop feedback vdd clear_b set_down set_down_b vdd vss pfd_flop scale=2
+Xref_flop ref_clock vdd clear_b set_up set_up_b vdd vss pfd_flop scale=2 ; 2x gates to shorten the clear path
+Xfeedback_flop feedback_clock vdd clear_b set_down set_down_b vdd vss pfd_flop scale=2
 
 * RESET PATH
 * One AND-OR-invert gate and the flops' own clear path give the reset delay against dead zone.
@@ -96,11 +112,14 @@ Xlead_flop down up vdd lead lead_b vdd vss pfd_flop
 
 * WINDOW FLAG
 * The ramp starts on the first edge and the second edge samples it, so in_window is high when both edges fall inside one ramp time.
+* Both ends of the ramp resistor are pulled low between edges. With one end left to the resistor
+* alone, the operating point could settle with the resistor's nodes at tens of volts.
 Xfirst up down first_b vdd vss pfd_nor2
 XMramp_p ramp_top first_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRramp ramp_top ramp vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.6 ; 1 ns window with the MIM below
 XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XMramp_n ramp first_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMramp_top_n ramp_top first_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the resistor rests grounded at both ends
 Xlate ramp late_b vdd vss pfd_inverter
 Xboth up down both_b vdd vss pfd_nand2
 Xboth_clock both_b both vdd vss pfd_inverter
@@ -119,6 +138,16 @@ Cw_both both vss 2f ; wire estimate
 Cw_ref_half ref_half vss 15f ; wire estimate
 Cw_feedback feedback vss 15f ; wire estimate
 Cw_reset reset vss 10f ; wire estimate
+Cw_calibrate calibrate vss 10f ; wire estimate
+Cw_calibrate_b calibrate_b vss 2f ; wire estimate
+Cw_ref_pass ref_pass vss 2f ; wire estimate
+Cw_ref_calibrate ref_calibrate vss 2f ; wire estimate
+Cw_feedback_pass feedback_pass vss 2f ; wire estimate
+Cw_feedback_calibrate feedback_calibrate vss 2f ; wire estimate
+Cw_ref_clock ref_clock vss 3f ; wire estimate
+Cw_feedback_clock feedback_clock vss 3f ; wire estimate
+Cw_feedback_spare1 feedback_spare1 vss 1f ; wire estimate
+Cw_feedback_spare2 feedback_spare2 vss 1f ; wire estimate
 Cw_up up vss 15f ; wire estimate
 Cw_up_b up_b vss 15f ; wire estimate
 Cw_down down vss 15f ; wire estimate
