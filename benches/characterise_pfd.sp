@@ -69,7 +69,7 @@ Xpreset_drive preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__inv_1
 
 * DETECTOR, PUMP AND FILTER
 * The ammeter between the pump and the filter reads the charge that the loop sees.
-Xpfd ref_half feedback pfd_reset up up_b down down_b lead in_window vdd 0 pfd
+Xpfd ref_half feedback pfd_reset calibrate up up_b down down_b lead in_window vdd 0 pfd
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias

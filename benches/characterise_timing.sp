@@ -29,7 +29,7 @@ Xclk_second clk_b 0 0 vbench vbench clk sky130_fd_sc_hd__inv_4
 
 * RELEASE SEQUENCE
 * The halver leaves reset at 5 ns and the divider's run request rises at 35 ns, between ref_half edges,
-* so the divider starts on the ref_half rise near 50 ns. The detector stays in reset as their load.
+* so the divider starts on the ref_half rise near 50 ns. The detector stays in reset, calibrate low, as their load.
 Vhalver_reset_source halver_reset_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 Rhalver_reset_source halver_reset_source halver_reset_r 100
 Xhalver_reset_first halver_reset_r 0 0 vbench vbench halver_reset_b sky130_fd_sc_hd__inv_1
@@ -40,6 +40,8 @@ Xdivider_run_first divider_run_r 0 0 vbench vbench divider_run_b sky130_fd_sc_hd
 Xdivider_run_second divider_run_b 0 0 vbench vbench divider_run sky130_fd_sc_hd__inv_1
 Vpfd_reset_in pfd_reset_in 0 0
 Xpfd_reset_drive pfd_reset_in 0 0 vbench vbench pfd_reset sky130_fd_sc_hd__inv_1
+Vcalibrate_in calibrate_in 0 {vdd}
+Xcalibrate_drive calibrate_in 0 0 vbench vbench calibrate sky130_fd_sc_hd__inv_1
 
 * RATIO 16
 * A source at 0 sets its bit through the kit inverter.
@@ -59,7 +61,7 @@ Xratio0_drive ratio0_in 0 0 vbench vbench ratio0 sky130_fd_sc_hd__inv_1
 * HALVER, DIVIDER AND THE DETECTOR AS THEIR LOAD
 Xhalver ref halver_reset ref_half vdd 0 ref_halver
 Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run feedback vdd 0 divider
-Xpfd ref_half feedback pfd_reset up up_b down down_b lead in_window vdd 0 pfd
+Xpfd ref_half feedback pfd_reset calibrate up up_b down down_b lead in_window vdd 0 pfd
 
 .control
 set wr_singlescale
