@@ -186,6 +186,17 @@ def test_charge_curve_recovers_every_code_from_the_chosen_trials():
     assert ch.charge_curve(reordered, bowed_charges(reordered))[0] == pytest.approx(curve, abs=1e-21)
 
 
+def test_charge_curve_keeps_code_0_as_measured():
+    codes = list(ch.CHARGE_CODES)
+    charges = bowed_charges(codes)
+    charges[codes.index(0)] += 0.03e-15
+    curve, _ = ch.charge_curve(codes, charges)
+    assert curve[0] == pytest.approx(bowed_charges([0])[0] + 0.03e-15, abs=1e-21)
+    assert curve[1:] == pytest.approx(bowed_charges(np.arange(1, 32)), abs=1e-21)
+    with pytest.raises(MeasurementError):
+        ch.charge_curve(codes[1:], charges[1:])
+
+
 def test_charge_curve_fails_on_a_trial_off_the_fit():
     codes = list(ch.CHARGE_CODES)
     charges = bowed_charges(codes)
@@ -194,7 +205,8 @@ def test_charge_curve_fails_on_a_trial_off_the_fit():
         ch.charge_curve(codes, charges)
 
 
-@pytest.mark.parametrize("codes", [[0, 1, 2, 4, 8, 16, 31], [0, 1, 2, 4, 16, 17, 18, 20, 21], [0, 0, 1, 2, 4, 8, 16, 23, 31]])
+@pytest.mark.parametrize("codes", [[0, 1, 2, 4, 8, 16, 31, 15], [0, 1, 2, 4, 16, 17, 18, 20, 21, 22],
+                                   [0, 0, 1, 2, 4, 8, 16, 23, 24, 31]])
 def test_charge_curve_fails_without_enough_codes(codes):
     with pytest.raises(MeasurementError):
         ch.charge_curve(codes, bowed_charges(codes))

@@ -40,7 +40,7 @@ BALANCE_TRIALS = (12, 4)
 OFFSET_RANGE = 4e-3
 OFFSET_STEPS = 3
 GRID_INTERVAL = 100e-12
-CHARGE_CODES = (0, 1, 2, 4, 8, 15, 16, 23, 31)
+CHARGE_CODES = (0, 1, 2, 4, 8, 15, 16, 23, 24, 31)
 CHARGE_FIT_LIMIT = 10e-18
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
 COPY_RATIO = 8
@@ -69,8 +69,8 @@ NOTES = [
     "Pump currents are magnitudes at the parked level: up into vctrl, down out of it, less the idle current.",
     "pump_net_charge_c: first detector cycle from the DC state, positive into vctrl, at codes "
     + ", ".join(str(code) for code in CHARGE_CODES) + ";",
-    "the rest from a fit of a constant, a weight per trim bit and a bow over the code, within "
-    f"{CHARGE_FIT_LIMIT * 1e15:.3f} fC of every trial.",
+    "the rest from a fit over codes 1 to 31 of a constant, a weight per trim bit and a bow over the code,"
+    f" within {CHARGE_FIT_LIMIT * 1e15:.3f} fC of every trial.",
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
     "vctrl_leakage: spreading gear, pump open, gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
@@ -288,26 +288,33 @@ def charge_terms(codes):
 
 
 def charge_curve(codes, charges, limit=CHARGE_FIT_LIMIT):
-    """Net charge at every trim code from trials at a few codes.
+    """Net charge at every trim code from trials at a few codes: each trial's own charge at its code, and a fit
+    elsewhere.
 
     The trim bits are binary-weighted branches, so the charge is a constant plus a weight for each bit, with a
-    small bow over the code from the pump's output resistance. Two trials more than its seven terms check the
-    fit, which must come within limit at every trial.
+    small bow over the code from the pump's output resistance. With every branch off the pump sits 0.02 to
+    0.03 fC off that trend at ss and ff, so code 0 is a trial of its own and stays out of the fit. Two trials
+    more than the fit's seven terms check it, and it must come within limit at every one.
     """
     codes, charges = np.asarray(codes, dtype=int), np.asarray(charges, float)
     if codes.size != charges.size or np.unique(codes).size != codes.size:
         raise MeasurementError("the net-charge trials need one charge at each of distinct codes")
     if np.any((codes < 0) | (codes >= TRIM_CODES)) or not np.all(np.isfinite(charges)):
         raise MeasurementError("a net-charge trial lies outside the trim codes or is not a number")
-    terms = charge_terms(codes)
-    if codes.size < terms.shape[1] + 2 or np.linalg.matrix_rank(terms) < terms.shape[1]:
+    if 0 not in codes:
+        raise MeasurementError("the net-charge trials need code 0")
+    fitted = codes != 0
+    terms = charge_terms(codes[fitted])
+    if np.count_nonzero(fitted) < terms.shape[1] + 2 or np.linalg.matrix_rank(terms) < terms.shape[1]:
         raise MeasurementError(f"codes {codes.tolist()} do not fix every term of the net-charge fit with a check")
-    weights = np.linalg.lstsq(terms, charges, rcond=None)[0]
-    residual = float(np.max(np.abs(terms @ weights - charges)))
+    weights = np.linalg.lstsq(terms, charges[fitted], rcond=None)[0]
+    residual = float(np.max(np.abs(terms @ weights - charges[fitted])))
     if residual > limit:
         raise MeasurementError(f"the net-charge fit misses a trial by {residual * 1e15:.4f} fC, "
                                f"more than {limit * 1e15:.4f} fC")
-    return charge_terms(np.arange(TRIM_CODES)) @ weights, residual
+    curve = charge_terms(np.arange(TRIM_CODES)) @ weights
+    curve[codes] = charges
+    return curve, residual
 
 
 def pulse_width(time, wave, threshold):
