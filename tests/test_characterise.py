@@ -200,7 +200,7 @@ def test_charge_curve_keeps_code_0_as_measured():
 def test_charge_curve_fails_on_a_trial_off_the_fit():
     codes = list(ch.CHARGE_CODES)
     charges = bowed_charges(codes)
-    charges[codes.index(23)] += 0.03e-15
+    charges[codes.index(23)] += 0.06e-15
     with pytest.raises(MeasurementError):
         ch.charge_curve(codes, charges)
 

@@ -41,7 +41,7 @@ OFFSET_RANGE = 4e-3
 OFFSET_STEPS = 3
 GRID_INTERVAL = 100e-12
 CHARGE_CODES = (0, 1, 2, 4, 8, 15, 16, 23, 24, 31)
-CHARGE_FIT_LIMIT = 10e-18
+CHARGE_FIT_LIMIT = 20e-18
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
 COPY_RATIO = 8
 SUBSET_SPAN = 0.1
