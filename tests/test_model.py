@@ -31,6 +31,13 @@ def values(path=CASE):
     return found
 
 
+def band_800():
+    """The band of the case file whose middle point lies nearest 800 MHz, so the cases follow a regenerated file."""
+    found = values()
+    middles = [float(found[f"vco_band_{band}_hz"][len(found[f"vco_band_{band}_hz"]) // 2]) for band in range(32)]
+    return int(np.argmin(np.abs(np.log(np.array(middles) / 800e6))))
+
+
 def rewritten(tmp_path, change):
     lines = [change(line) for line in CASE.read_text().splitlines()]
     path = tmp_path / "parameters.txt"
@@ -99,7 +106,7 @@ def test_band_table_lies_between_its_neighbours(binary):
 
 @pytest.mark.parametrize("step", [0.5e-9, -0.5e-9])
 def test_step_response_corrects_the_error(binary, step):
-    errors = model.model_step_response(CASE, 2, 0.8, 16, step, 120, ratio=32, own_vctrl=True, binary=binary)
+    errors = model.model_step_response(CASE, band_800(), 0.8, 16, step, 120, ratio=32, own_vctrl=True, binary=binary)
     assert len(errors) == 120
     assert errors[0] == pytest.approx(step, abs=2e-12)
     # The error moves toward zero: a late feedback speeds the ring, an early one slows it
@@ -114,7 +121,7 @@ def test_step_response_against_the_averaged_loop(binary):
     c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
     r = float(found["filter_zero_wide_ohm"][0])
     pump = float(found["pump_wide_up_a"][0])
-    band, ratio, cycles, step = 2, 32, 150, 0.5e-9
+    band, ratio, cycles, step = band_800(), 32, 150, 0.5e-9
     stepped = model.model_step_response(CASE, band, 0.8, 16, step, cycles, own_vctrl=True, binary=binary)
     still = model.model_step_response(CASE, band, 0.8, 16, 0.0, cycles, own_vctrl=True, binary=binary)
     result = model_run(binary, "step", "--parameters", CASE, "--band", band, "--vctrl", 0.8, "--trim", 16,
@@ -135,10 +142,16 @@ def test_step_response_against_the_averaged_loop(binary):
     assert np.max(np.abs((stepped - still) - np.array(averaged))) < 0.03 * step
 
 
+def trim_nulling():
+    """The trim code whose net charge per cycle in the case file lies nearest zero."""
+    return int(np.argmin(np.abs(np.array(values()["pump_net_charge_c"], dtype=float))))
+
+
 def test_steps_of_both_signs_mirror_each_other(binary):
-    late = model.model_step_response(CASE, 2, 0.8, 16, 0.4e-9, 60, own_vctrl=True, binary=binary)
-    early = model.model_step_response(CASE, 2, 0.8, 16, -0.4e-9, 60, own_vctrl=True, binary=binary)
-    # Only the small static error from the pump's net charge keeps the sum from zero
+    trim = trim_nulling()
+    late = model.model_step_response(CASE, band_800(), 0.8, trim, 0.4e-9, 60, own_vctrl=True, binary=binary)
+    early = model.model_step_response(CASE, band_800(), 0.8, trim, -0.4e-9, 60, own_vctrl=True, binary=binary)
+    # Only the small static error from the pump's residual net charge keeps the sum from zero
     assert np.max(np.abs(late + early)) < 30e-12
     assert late[5] > 0 > early[5]
 
@@ -150,8 +163,9 @@ def test_spreading_bandwidth_against_the_continuous_loop(binary):
     found = values()
     c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
     r = float(found["filter_zero_spread_ohm"][0])
-    pump = float(found["pump_spread_up_a"][0])
-    band, ratio = 2, 32
+    # The tri-state detector's gain is the up current for a late feedback and the down current for an early one
+    pump = (float(found["pump_spread_up_a"][0]) + float(found["pump_spread_down_a"][0])) / 2
+    band, ratio = band_800(), 32
     result = model_run(binary, "bandwidth", "--parameters", CASE, "--ratio", ratio, "--band", band)
     assert result.returncode == 0, result.stderr
     vctrl = float(result.stdout.split("vctrl_v = ")[1].split()[0])
@@ -173,7 +187,7 @@ def test_missing_parameter_file_fails(binary, tmp_path):
                        "--start", 0.5, "--stop", 1e-6)
     assert result.returncode != 0 and "cannot open" in result.stderr
     with pytest.raises(MeasurementError):
-        model.model_step_response(tmp_path / "absent.txt", 2, 0.8, 16, 0.5e-9, 10, binary=binary)
+        model.model_step_response(tmp_path / "absent.txt", 4, 0.8, 16, 0.5e-9, 10, binary=binary)
 
 
 @pytest.mark.parametrize("change", [
