@@ -252,6 +252,7 @@ bool reference_step(const Parameters& p) {
     if (lost) std::printf("loss_us = %.3f\n", (run.loop().unlocked_time - stepped) * 1e6);
     run.check("spreading dropped", !run.loop().pins().spreading);
     run.check("locks again in the wide gear", run.until_locked(2 * LOCK_LIMIT));
+    std::printf("frequency_error = %.5f\n", run.frequency_error());
     run.check("ring follows the stepped reference", std::fabs(run.frequency_error() - 0.01) < 1e-3);
     run.report();
     return run.passed();

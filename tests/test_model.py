@@ -316,3 +316,16 @@ def test_error_file_reads_and_garbled_fails(tmp_path):
     path.write_text("1e-6 2e-9\n1.04e-6\n")
     with pytest.raises(MeasurementError):
         model.read_errors(path)
+
+
+def test_a_case_failing_only_on_a_listed_check_is_a_listed_miss():
+    from benches.sscg import logic_bench
+    output = ("check locks again in the wide gear                     pass\n"
+              "check ring follows the stepped reference               FAIL\nverdict = fail\n")
+    assert logic_bench.failing_checks(output) == ["ring follows the stepped reference"]
+    assert logic_bench.listed_miss("reference_step", output)
+    assert not logic_bench.listed_miss("cold_16", output)
+    other = output.replace("locks again in the wide gear                     pass",
+                           "locks again in the wide gear                     FAIL")
+    assert not logic_bench.listed_miss("reference_step", other)
+    assert not logic_bench.listed_miss("reference_step", output.replace("verdict = fail\n", ""))
