@@ -270,3 +270,21 @@ loads, after the repaired triangle generator, ring and V-I converter were merged
 - **Divider held still is costly.** Keeping the whole divider as the shaper's load made each ring trial cost
   3.5 times as much and moved the frequency by under 0.01 %. Its clock-facing devices stand in for it, and every
   run checks the stand-in against the whole divider (0.0000 % at tt, 0.0012 % at ff).
+
+## Logic around the model
+
+Figures from the logic bench (`python3 -m benches.sscg.logic_bench`) on the characterised parameters at tt in
+`tests/cases/model_tt.txt`.
+
+- **Balance tracking ran away.** Stepping the balance code on every one-sided peak drove it to 0 in the
+  mismatched servo case, because the triangle's centre integrates the balance steps twice. The servo now searches
+  the balance from the centre before the gear shift, and while spreading it gives one-period kicks and moves the
+  code only after 8 kicks the same way.
+- **Stale count after an abort.** A count window started soon after an aborted one could read a stale
+  acknowledge. The counter rests 16 cycles after an abort or time-out and starts only when it reports ready.
+- **Trim against a detector held in reset.** The pump's trial pulses come from the detector in calibrate, while
+  the first logic held the detector in reset through the whole search, so every trim ran to an end code in the
+  model. The detector now leaves reset while `calibrate` is high, and each trial lasts 16 detector cycles.
+- **Lock declared during the overshoot (listed miss).** After a 1 % reference step while spreading, the loop loses
+  lock, relocks in the wide gear, and at the moment of lock the feedback runs 1.152 % fast over the last 32
+  detector cycles against 1.0 ±0.1 %. The check stays in the bench as a listed miss.
