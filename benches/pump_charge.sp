@@ -1,7 +1,8 @@
 pump trim search, zero-charge skew and vctrl ripple
 .include corner.spice
 * At the default relative tolerance the net charge a cycle is 0.18 fC off a run at a tenth of it.
-.option method=trap reltol=1e-4
+* KLU gives the same time points as the default solver and factors faster.
+.option method=trap reltol=1e-4 klu
 
 .param vctrl_settled = 0.85
 .param trim_cycles = 16
@@ -92,9 +93,9 @@ set num_threads=1
 save v(pump_high) v(xpump.trial_node) v(xpump.trial_reference) v(charge) v(vctrl)
 setplot const
 let high_level = supply
-let trial_stop = 30.4e-9 + 40e-9 * cycles + 40e-9
+let trial_stop = 30.4e-9 + 40e-9 * cycles + 10e-9
 let decision_at = trial_stop - 0.5e-9
-let sample_at = trial_stop - 42e-9
+let sample_at = trial_stop - 12e-9
 
 * PARK LEVEL
 * The trim runs during the band search with both capacitors parked, so the trials start there.
@@ -125,7 +126,9 @@ repeat 5
   alter vtrim2_in dc = $&level2
   alter vtrim1_in dc = $&level1
   alter vtrim0_in dc = $&level0
-  tran 1n $&trial_stop 0 1n
+  * Steps stay under 5 ns between edges; each source edge is a breakpoint that restarts
+  * the step from a fraction of its rise time, so the pulses keep their fine steps.
+  tran 1n $&trial_stop 0 5n
   let decision = -1
   let trial_volts = -1
   let reference_volts = -1
@@ -172,7 +175,7 @@ let point = 0
 repeat 3
   let delay = 10e-9 + skew_now
   alter @vfeedback_source[pulse] = [ 0 $&high_level $&delay 1e-10 1e-10 1.99e-08 4e-08 ]
-  tran 1n 170n 0 1n
+  tran 1n 151n 0 2n
   let charge_start = -1
   let charge_stop = -1
   meas tran charge_start find v(charge) at=30n

@@ -148,3 +148,35 @@ def test_settled_point_with_falling_frequency_fails():
 def test_settled_point_far_outside_fails():
     with pytest.raises(measure.MeasurementError):
         pump.settled_point((0.68, 700e6), (0.72, 710e6), 800e6)
+
+
+# MISMATCH SAMPLE
+
+NOMINAL_HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.temp 27\n"
+SAMPLE_HEADER = "* tt sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.temp 27\n"
+
+
+def test_nominal_header_is_no_sample():
+    assert pump.mismatch_sample(NOMINAL_HEADER, "") is False
+    assert pump.mismatch_sample(NOMINAL_HEADER, "0") is False
+
+
+def test_mismatch_header_with_a_seed_is_a_sample():
+    assert pump.mismatch_sample(SAMPLE_HEADER, "2") is True
+
+
+def test_process_switch_alone_is_no_sample():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n"
+    assert pump.mismatch_sample(header, "") is False
+
+
+def test_mismatch_header_without_a_seed_fails():
+    with pytest.raises(measure.MeasurementError):
+        pump.mismatch_sample(SAMPLE_HEADER, " ")
+
+
+@pytest.mark.parametrize("header", ["* tt\n.temp 27\n", NOMINAL_HEADER + SAMPLE_HEADER,
+                                    "* tt\n.param MC_MM_SWITCH=yes\n"])
+def test_header_without_a_single_switch_fails(header):
+    with pytest.raises(measure.MeasurementError):
+        pump.mismatch_sample(header, "1")

@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import time
 
 import numpy as np
@@ -102,6 +104,17 @@ def settled_point(low, high, target):
     return vctrl, gain
 
 
+def mismatch_sample(header, seed):
+    """Whether the models header draws mismatch: its MC_MM_SWITCH is 1. The sign-off gives such a
+    run its sample number in SIGNOFF_SEED, so a mismatch header without a seed is refused."""
+    switches = re.findall(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header, re.IGNORECASE | re.MULTILINE)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise measure.MeasurementError("the models header has no single MC_MM_SWITCH line of 0 or 1")
+    if switches[0] == "1" and not seed.strip():
+        raise measure.MeasurementError("the models header draws mismatch but SIGNOFF_SEED names no sample")
+    return switches[0] == "1"
+
+
 # RUNS
 
 def oscillator(corner):
@@ -117,7 +130,7 @@ def oscillator(corner):
     return vctrl, gain
 
 
-def charge(corner, vctrl):
+def charge(corner, vctrl, ripple=True):
     names = ["park_level", "trim_code", "missing_measures"]
     names += [f"trim_{kind}_{k}" for k in range(5) for kind in ("trial", "up_above", "trial_mv")]
     names += [f"{kind}_{k}" for k in range(3) for kind in ("skew", "charge")]
@@ -128,8 +141,10 @@ def charge(corner, vctrl):
     skews = [figures[f"skew_{k}"] for k in range(3)]
     charges = [figures[f"charge_{k}"] for k in range(3)]
     skew = zero_charge_skew(skews, charges)
-    data = measure.read_columns(folder / "ripple.txt", 2)
-    amplitude = ripple_amplitude(data[:, 0], data[:, 1], DETECTOR_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
+    amplitude = None
+    if ripple:
+        data = measure.read_columns(folder / "ripple.txt", 2)
+        amplitude = ripple_amplitude(data[:, 0], data[:, 1], DETECTOR_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
     for k in range(5):
         print(f"trim trial {figures[f'trim_trial_{k}']:.0f}: trial node {figures[f'trim_trial_mv_{k}']:+.2f} mV, "
               f"{'up above down' if figures[f'trim_up_above_{k}'] else 'down above up'}")
@@ -138,18 +153,26 @@ def charge(corner, vctrl):
     print(f"park_level = {figures['park_level']:.5f}")
     print(f"trim_code = {figures['trim_code']:.0f}")
     print(f"zero_charge_skew_ps = {skew * 1e12:.2f}")
-    print(f"ripple_uv = {amplitude * 1e6:.3f}")
+    if ripple:
+        print(f"ripple_uv = {amplitude * 1e6:.3f}")
     return skew, amplitude
 
 
 def main():
     corner = spice.Corner.from_environment()
     start = time.monotonic()
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    sample = mismatch_sample(corner.header.read_text(), seed)
     print(f"pump bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C, target {TARGET / 1e6:.0f} MHz")
+
+    # A mismatch sample serves the static error row alone, so it leaves out the ripple and spur.
+    if sample:
+        print(f"mismatch sample {seed.strip()}: static error only")
     vctrl, gain = oscillator(corner)
-    skew, amplitude = charge(corner, vctrl)
+    skew, amplitude = charge(corner, vctrl, ripple=not sample)
     print(f"static_phase_error_ps = {abs(skew) * 1e12:.2f}")
-    print(f"reference_spur_dbc = {spur_dbc(gain, amplitude, DETECTOR_FREQUENCY):.2f}")
+    if not sample:
+        print(f"reference_spur_dbc = {spur_dbc(gain, amplitude, DETECTOR_FREQUENCY):.2f}")
     spice.close("pump", corner, start)
 
 
