@@ -135,7 +135,8 @@ repeat 5
   meas tran decision find v(pump_high) at=$&decision_at
   meas tran trial_volts find v(xpump.trial_node) at=$&sample_at
   meas tran reference_volts find v(xpump.trial_reference) at=$&sample_at
-  let found = (decision ge 0) and (trial_volts ge 0) and (reference_volts ge 0)
+  * The low decision level can read a few microvolts below ground, so found means off the sentinel.
+  let found = (decision gt -0.5) and (trial_volts gt -0.5) and (reference_volts gt -0.5)
   let up_above_now = decision gt const.high_level / 2
   let difference_now = (trial_volts - reference_volts) * 1000
   set found_value = "$&found"
