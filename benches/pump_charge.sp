@@ -1,8 +1,8 @@
 pump trim search, zero-charge skew and vctrl ripple
 .include corner.spice
 * At the default relative tolerance the net charge a cycle is 0.18 fC off a run at a tenth of it.
-* KLU gives the same time points as the default solver and factors faster.
-.option method=trap reltol=1e-4 klu
+* KLU factors faster, but under mismatch its operating point overflowed the resistor model.
+.option method=trap reltol=1e-4
 
 .param vctrl_settled = 0.85
 .param trim_cycles = 16
