@@ -288,3 +288,37 @@ Figures from the logic bench (`python3 -m benches.sscg.logic_bench`) on the char
 - **Lock declared during the overshoot (listed miss).** After a 1 % reference step while spreading, the loop loses
   lock, relocks in the wide gear, and at the moment of lock the feedback runs 1.152 % fast over the last 32
   detector cycles against 1.0 ±0.1 %. The check stays in the bench as a listed miss.
+
+## Charge pump and detector, second pass
+
+Figures from the pump bench (`benches/run_bench pump CORNER`) on schematics with estimated wire loads.
+
+- **Switching charge.** At trim 16 with aligned edges the pump put 0.513 fC of net up charge a cycle (51 ps of
+  static error), mostly switching charge. The four steering gate drivers are three times wider (about 50 ps
+  edges) and the down switches 2 µm wide, which brings it to about 0.14 fC.
+- **Trim on the charge the loop sees.** In calibrate the PFD clocks both flops on ref_half, through the same
+  two-level select as in lock, so both branches give one reset-width pulse each detector cycle. Trial switches
+  copied from the vctrl switches steer the pulses into a 0.5 pF trial node for 16 detector cycles. After trim the
+  static error is 4.6 ps at tt, 10.9 ps at ss and 1.8 ps at ff, and the spur is -93 dBc at tt.
+- **Trial node off vctrl.** Each pulse moved charge equal to the source node's capacitance (about 80 fF on the
+  down side) times the trial-to-dummy voltage, about -1 fC a cycle. The trial node resets to vctrl while the
+  strobe is high and is released 10 ns after it falls.
+- **Comparator reset kick.** The strobe's fall kicks both comparator inputs by about 30 mV, and a 3 ns hold
+  released them before they settled. The release follows a 60 kΩ and 0.25 pF delay.
+- **Select charge sharing.** An input on the top device of a gate that was held off shared charge onto its output
+  and moved one flop's clock by 12 ps in calibrate. The select inputs enter at the gate foot.
+- **Ramp operating point.** With the in_window ramp resistor's top end undriven, ngspice found an operating point
+  with it at -100 V. Both ends are pulled low between edges.
+- **Leakage of the trial node.** Resting on vctrl, the trial node raised standby leakage at ss to 97 pA. It rests
+  on the dummy node outside calibrate, for 52 pA (17.7 pA in the first cut, 250 pA budgeted).
+- **Tolerance.** The default tolerance misread the net charge by 0.18 fC a cycle, which also showed as a false
+  5 mV comparator offset. The decks run at `reltol=1e-4` on their `.option` line, because `reset` drops an option
+  set inside `.control`. A run at `reltol=1e-5` gave 3.88 ps at tt, within 1 ps of the bench's figure.
+- **Charge from the ammeter.** `meas integ` of the ammeter current read -2.5 fC for +0.19 fC because of
+  trapezoidal ringing. A current-copy integrator on 1 pF, started at zero, replaced it.
+- **Comparator offset sets the trim under mismatch.** Samples 1 and 2 at tt decide at about +4 and +2 mV, codes 13
+  and 20, for 22.1 and 8.4 ps, while one trim step is about 0.6 mV over 16 pulses.
+- **KLU under mismatch.** KLU's operating point moved the park level by 53 mV in one sample and overflowed the
+  filter resistor's model in another. The pump decks use the default solver.
+- **CPU.** A pump run costs 150 to 250 CPU-s, most of it Newton iterations on the pulse edges at the tighter
+  tolerance; the 20 mismatch samples alone need about an hour of CPU.
