@@ -72,7 +72,7 @@ Xpfd_reset_second pfd_reset_b 0 0 vbench vbench pfd_reset sky130_fd_sc_hd__inv_1
 
 * TRANSISTOR BLOCKS
 Xhalver ref halver_reset ref_half vdd 0 ref_halver
-Xpfd ref_half feedback pfd_reset up up_b down down_b lead in_window vdd 0 pfd
+Xpfd ref_half feedback pfd_reset calibrate up up_b down down_b lead in_window vdd 0 pfd
 Xpump up up_b down down_b vctrl gear trim4 trim3 trim2 trim1 trim0 calibrate pump_strobe pump_high
 + pump_enable bias_pump vdd 0 charge_pump
 Xfilter vctrl gear preset preset_level vdd 0 loop_filter

@@ -155,7 +155,12 @@ def charge(corner, vctrl, ripple=True):
     print(f"zero_charge_skew_ps = {skew * 1e12:.2f}")
     if ripple:
         print(f"ripple_uv = {amplitude * 1e6:.3f}")
-    return skew, amplitude
+    return skew, amplitude, int(figures["trim_code"])
+
+
+def trim_search(corner, vctrl):
+    """The trim code that the five-step search on transistors finds at vctrl, from pulsed trials."""
+    return charge(corner, vctrl, ripple=False)[2]
 
 
 def main():
@@ -169,7 +174,7 @@ def main():
     if sample:
         print(f"mismatch sample {seed.strip()}: static error only")
     vctrl, gain = oscillator(corner)
-    skew, amplitude = charge(corner, vctrl, ripple=not sample)
+    skew, amplitude, _ = charge(corner, vctrl, ripple=not sample)
     print(f"static_phase_error_ps = {abs(skew) * 1e12:.2f}")
     if not sample:
         print(f"reference_spur_dbc = {spur_dbc(gain, amplitude, DETECTOR_FREQUENCY):.2f}")
