@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, pump, spice
 
 RATIO = 32
 REFERENCE_PERIOD = 20e-9
@@ -104,25 +104,6 @@ def oscillator_search(corner, target):
     if abs(frequency / target - 1) > 1e-3:
         raise measure.MeasurementError(f"band {band} reaches only {frequency / 1e6:.2f} MHz of {target / 1e6:.1f}")
     return figures["preset_level"], found, band, vctrl, points
-
-
-# PUMP TRIM
-
-def trim_search(corner, vctrl):
-    """Five-step binary search on trim at vctrl, in one start; a decision high means up exceeds down."""
-    figures, folder = spice.run_deck("trim", "loop_trim.sp", corner, {"vctrl": vctrl}, ["trim"], minutes=10)
-    trials = pairs((folder / "run.log").read_text(), "trim_trial")
-    code = 0
-    for step, (trial, decision) in enumerate(trials):
-        if step > 4 or int(trial) != code + 2 ** (4 - step):
-            raise measure.MeasurementError(f"trim trial {int(trial)} does not follow the binary search")
-        high = decision > corner.vdd / 2
-        print(f"trim trial {int(trial)}: {'up above down' if high else 'down above up'}")
-        if high:
-            code = int(trial)
-    if len(trials) != 5 or code != int(figures["trim"]):
-        raise measure.MeasurementError(f"trim search gave {figures['trim']:.0f}, its trials {code}")
-    return code
 
 
 # RUNS
@@ -243,7 +224,8 @@ def main():
 
     preset, found, band, vctrl, points = oscillator_search(corner, target)
     _, gain, _ = settled_frequency_fit(points, vctrl)
-    trim = trim_search(corner, vctrl)
+    # The pump bench's pulsed trim search, as the loop sees the pump
+    trim = pump.trim_search(corner, vctrl)
     print(f"preset_level_v = {preset:.4f}")
     print(f"band_found = {found}")
     print(f"band = {band}")
