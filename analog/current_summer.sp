@@ -8,9 +8,9 @@ XMSN spread_off spread_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 
 * V-I INPUT MIRROR
 XMPI top_i i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low Vt leaves the V-I drain headroom
-XMCI i_vi source_cascode top_i vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCI i_vi k_cascode top_i vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, so it stays saturated on half the input's Vgs when hot at 1.71 V
 XMPK top_k i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; k = 5
-XMKC sum source_cascode top_k vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; else the conductance of k I_vi takes 3% of each modulation step
+XMKC sum k_cascode top_k vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long, else the conductance of k I_vi takes 3% of each modulation step
 XMPC cascode i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG sink_gate i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -18,6 +18,13 @@ XMPG sink_gate i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.5
 XMNG sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB source_cascode sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD source_cascode source_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; source drains near 1.5 V
+
+* K CASCODE BIAS
+* The k mirror's cascodes get their own bias, nearer the supply than the modulation mirror's. Its diode splits
+* the input's Vgs between the mirror and the cascode, so both sides stay saturated hot at 1.71 V and
+* top_k follows top_i. With the shared bias the input cascode fell into triode and k rose by 4 to 9%.
+XMNK k_cascode sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPE k_cascode k_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wide, for a small Vgs
 
 * MODULATION INPUTS
 * mod_n feeds the reference directly, and mod_p through a unit mirror whose diode and output drains
@@ -64,6 +71,7 @@ Cw1 enable_b vss 2f ; wire estimate
 Cw2 spread_off vss 2f ; wire estimate
 Cw3 sink_gate vss 3f ; wire estimate
 Cw4 source_cascode vss 3f ; wire estimate
+Cw25 k_cascode vss 3f ; wire estimate
 Cw5 top_i vss 2f ; wire estimate
 Cw6 top_k vss 2f ; wire estimate
 Cw7 top_q vss 2f ; wire estimate

@@ -91,7 +91,7 @@ XMtail_p tail_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 p
 XMtail_n tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 
 * The pair's current difference is twice the current in this resistor, so the comparator reads the
-* sources and not the gates. Sixteen units against nine in each threshold string give 3.516% of i_copy.
+* sources and not the gates. Sixteen units against ten in each threshold string give 3.906% of i_copy.
 * Units of 15 um2 hold the resistor ratios to 0.4% sigma.
 XRdegen1 source_p degen1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRdegen2 degen1 degen2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
@@ -119,7 +119,8 @@ XRhigh5 high4 high5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
-XRhigh9 high8 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh9 high8 high9 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRhigh10 high9 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
@@ -128,7 +129,8 @@ XRlow5 low4 low5 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow6 low5 low6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow7 low6 low7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow8 low7 low8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
-XRlow9 low8 threshold_low vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow9 low8 low9 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
+XRlow10 low9 threshold_low vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 * The sink has its own reference of long units, since a weakly inverted tail unit matches to only 2%.
 XMsink_reference sink_reference sink_reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMthreshold_sink threshold_low sink_reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; i_copy/32
@@ -178,7 +180,7 @@ XMdischarge_switch triangle discharge_on discharge_drain vss sky130_fd_pr__nfet_
 XMdischarge_switch_p triangle discharge_off discharge_drain vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the nfet alone drops 0.3 V near 1.3 V
 XMcentre_n triangle hold centre_level vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l=0.5 against leakage at 125 C
 XMcentre_p triangle hold_b centre_level vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCtriangle triangle vss sky130_fd_pr__cap_mim_m3_1 w=50.3 l=50.3 m=4 ; 20.4 pF puts depth code 32 on the threshold at tt
+XCtriangle triangle vss sky130_fd_pr__cap_mim_m3_1 w=50.3 l=50.3 m=4 ; 20.4 pF puts the threshold near depth code 34 at tt
 
 * COMPARATOR INPUT SELECT
 * Both inputs are held on equal capacitors while the comparator decides. Its kick then moves them

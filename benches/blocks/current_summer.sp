@@ -26,7 +26,8 @@ xring_n ring_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=26 ad=0.203 as=
 vring_p vdd ring_p 0.8
 xring_p ring_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+xvi vctrl i_vi_out enable bias_vi vdd 0 vi_converter
+vvi i_vi_out i_vi 0
 xsum i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
 
 .control
@@ -82,5 +83,32 @@ let dead = 1e9*i(vcopy)
 let dead_ring = -1e9*i(vring_n)
 echo "icopy_na_disabled = $&dead"
 echo "ring_n_na_disabled = $&dead_ring"
+alter venable dc = $&v(vdd)
+
+* K RATIO FROM COLD AT HIGH SUPPLY TO HOT AT LOW SUPPLY
+* Spread is off, as while the band is searched and held. The supply is set before the temperature,
+* because a reset restores the header's temperature.
+alterparam vdd = 1.89
+reset
+option temp = -40
+alter vspread dc = 0
+op
+let k_cold = 8*i(vcopy)/(-i(vvi))
+set cold = $&k_cold
+echo "k_cold = $&k_cold"
+let gap_cold = 1000*(v(xsum.top_i) - v(xsum.top_k))
+echo "top_gap_cold_mv = $&gap_cold"
+alterparam vdd = 1.71
+reset
+option temp = 125
+alter vspread dc = 0
+op
+let k_hot = 8*i(vcopy)/(-i(vvi))
+echo "k_hot = $&k_hot"
+let gap_hot = 1000*(v(xsum.top_i) - v(xsum.top_k))
+echo "top_gap_hot_mv = $&gap_hot"
+echo "i_vi_v_hot = $&v(i_vi)"
+let k_drift = 100*(k_hot/$cold - 1)
+echo "k_drift_pct = $&k_drift"
 .endc
 .end

@@ -103,7 +103,7 @@ echo "i_copy_settled_us = $&copy_settled_us"
 if abs(copy_settled) > 1
   let missing = missing + 1
 end
-foreach node bias_vi i_vi bias_n bias_p mod_p mod_n i_copy xsummer.sum xsummer.source_cascode xsummer.cascode xtriangle.bias_n xtriangle.cascode xtriangle.centre_level xtriangle.source_p xtriangle.source_n xtriangle.threshold_high xtriangle.threshold_low xtriangle.sink_reference xtriangle.dac_sum xtriangle.discharge_top xtriangle.triangle xbias.mirror_gate xbias.cascode_gate preset_level
+foreach node bias_vi i_vi bias_n bias_p mod_p mod_n i_copy xsummer.sum xsummer.source_cascode xsummer.k_cascode xsummer.cascode xtriangle.bias_n xtriangle.cascode xtriangle.centre_level xtriangle.source_p xtriangle.source_n xtriangle.threshold_high xtriangle.threshold_low xtriangle.sink_reference xtriangle.dac_sum xtriangle.discharge_top xtriangle.triangle xbias.mirror_gate xbias.cascode_gate preset_level
   let final = unset
   let lowest = unset
   let highest = unset
