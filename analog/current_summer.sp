@@ -24,7 +24,7 @@ XMPD source_cascode source_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2
 * the input's Vgs between the mirror and the cascode, so both sides stay saturated hot at 1.71 V and
 * top_k follows top_i. With the shared bias the input cascode fell into triode and k rose by 4 to 9%.
 XMNK k_cascode sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPE k_cascode k_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wide, for a small Vgs
+XMPE k_cascode k_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, for a small Vgs
 
 * MODULATION INPUTS
 * mod_n feeds the reference directly, and mod_p through a unit mirror whose diode and output drains
