@@ -322,3 +322,23 @@ Figures from the pump bench (`benches/run_bench pump CORNER`) on schematics with
   filter resistor's model in another. The pump decks use the default solver.
 - **CPU.** A pump run costs 150 to 250 CPU-s, most of it Newton iterations on the pulse edges at the tighter
   tolerance; the 20 mismatch samples alone need about an hour of CPU.
+
+## Spread centre and held band, third pass
+
+Figures from `benches/blocks/current_summer.sp`, `held_band.sp`, `spread_mismatch.sp` and `benches/run_bench osc`
+at tt and ff, on schematics with estimated wire loads.
+
+- **Summer k rose 4 to 9 % hot at 1.71 V.** The k mirror's input cascode shared its bias with the modulation
+  mirror and fell into triode at 1.71 V, so top_k sat 35 to 68 mV below top_i. Doubling the devices could not
+  help, since the headroom is set by the bias diode alone. The k cascodes now have their own bias (a sink copied
+  from the summer's bias and a w=4 l=1.25 diode) and are w=16 l=2, while the modulation mirror keeps the old bias.
+  k now moves 0.13 % (tt), 0.08 % (ss) and 0.36 % (ff) from cold at 1.89 V to hot at 1.71 V, and the held-band
+  margins at ff went from -1.70 and -0.66 % to +6.35 % and more in the osc bench.
+- **Spread centred low.** With 16 to 9 threshold strings and the servo one code under the threshold, the spread
+  sat at 0.75 to 0.82 %. Each threshold string is now ten units, and the osc bench gives 0.875, 0.858 and
+  0.861 % at tt (code 33) and 0.841, 0.820 and 0.821 % at ff (code 24) for 400, 600 and 800 MHz.
+- **False operating point with a narrow cascode diode.** With the new diode at w=3 one held trial at 600 MHz, tt,
+  landed on the xhigh_po false point (source_p 3.48 V, i_copy 0). At w=4 it does not. The bench's node sets do not
+  yet cover the new k cascode bias, and a trial that lands there fails the bench rather than being retried.
+- **Spread sigma.** Twenty seeds at tt give a sigma of 1.35 % of the spread with the ten-unit strings, against
+  0.94 % before; still under the 3 % budget, and not explained yet.
