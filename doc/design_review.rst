@@ -21,8 +21,8 @@ No limit of the specification was eased by any fix.
      - serious
      - Depth servo. A clocked comparator checks each peak against a copy of I_ctrl in a replica of the
        degeneration resistor, and the logic steps a 6-bit mirror ratio.
-     - osc bench spread rows at every corner; its triangle run prints the peaks against the threshold.
-       The servo logic is not built yet.
+     - osc bench spread rows at every corner at the depth code that the servo converges to on transistor
+       decisions; logic bench cases of the servo for low, middle and high target codes
    * - R2
      - Static error taken to the next feedback edge reads 39.94 ns when feedback leads by 60 ps.
      - serious
@@ -39,36 +39,38 @@ No limit of the specification was eased by any fix.
      - 5 nA, 500 kΩ and 180 pF peak 2.1 dB and reach 7.2 kHz at a band edge, over 6.5 kHz.
      - serious
      - 4 nA, about 400 kΩ, 195 pF, and the band search picks the band centre nearest the target.
-     - spreading-gear branch and 400 kΩ resistor are in the transistor pump and filter; the
-       spread_bandwidth row needs the model bench, not built yet
+     - spread_bandwidth row of the model bench at every corner, over ratios 16, 24 and 32 and the bands the
+       search picks
    * - R5
      - Searching the depth with the modulation on in the wide gear puts a 0.95 ns ramp error on the
        detector, and loss of lock fires mid-search.
      - serious
      - The summer's spread_on steers the modulation to a dummy load while the wide gear runs.
-     - current summer with spread_on; the logic bench case is not built yet
+     - current summer with spread_on; the logic bench's servo cases run the search with the lock monitor
+       on
    * - R6
      - A depth code changed at a reversal is judged from the previous extreme, so the triangle ends
        one-sided at 0.45 % or 1.08 %.
      - serious
      - Each search trial starts from the centre with a 384-cycle segment, and later steps are applied
        at centre crossings.
-     - the triangle generator's centre input; the logic and model cases are not built yet
+     - the triangle generator's centre input; logic bench cases of the servo for low, middle and high
+       target codes, and the sequence test's check that steps fall at centre crossings
    * - R7
      - The divider never sees ref_half and the halver's parity is unknown, so half the wake-ups start
        20 ns off.
      - serious
      - ref_half goes to the divider, which retimes run on its rising edge; the halver has a reset.
-     - loop bench releases the divider through the transistor halver and divider; the relock row
-       needs the model bench, not built yet
+     - loop bench releases the divider through the transistor halver and divider; the model's relock
+       and cold-lock rows run both halver parities
    * - R8
      - A 64-cycle count leaves 3.1 % error and the pump trim follows the settling tail, so cold lock
        nears 40 us.
      - serious
      - Park both capacitors, count 128 cycles in the last two steps, and trim the pump open-loop during
        the search with the comparator reading the net current.
-     - loop filter preset and pump calibrate mode; the loop bench runs the five-step trim search on
-       transistors. The cold_lock row needs the model bench, not built yet
+     - cold_lock row of the model bench at every corner; the pump bench runs the five-step pulsed trim
+       search on transistors
    * - R9
      - Repeated characterisation, relock runs at 125 °C and faults bring CI to about 40 minutes.
      - serious
@@ -92,7 +94,7 @@ No limit of the specification was eased by any fix.
        12.2 dB at 0.85 %.
      - serious
      - Design centre 0.88 %, stretch left to a shaped profile.
-     - needs the model bench, not built yet
+     - peak_reduction row of the model bench at the slow corner, with the Gaussian-filter reading beside it
    * - S1
      - A band found at -40 °C and 1.89 V must hold while the die warms to 125 °C and the supply falls
        to 1.71 V. Supply alone moves a starved ring about 10 %, which can leave a ±15 % band.
@@ -106,7 +108,8 @@ No limit of the specification was eased by any fix.
      - serious
      - A calibration-valid flag, set when search and trim finish and cleared by reset or a ratio
        write. While it is clear, wake-up or a ratio write runs the whole cold start.
-     - rule in the datasheet's sequences; the logic is not built yet
+     - logic bench cases of a ratio write while locked, standby during a search and standby held
+       through reset
    * - S3
      - Divider, PFD and pump released on one ref_half edge: release delay decides whether the PFD
        takes that edge, and the wrong reading costs a 40 ns error.
@@ -115,7 +118,7 @@ No limit of the specification was eased by any fix.
        released on the falling ref_half edge in between.
      - divider block bench; the loop bench uses this sequence at every corner. The divider's latency leaves
        the first counted error at 0.8 ns plus up to one clock period (2.1 ns at 800 MHz), more than the
-       relock budget's 1 ns; the relock row needs the model bench, not built yet
+       relock budget's 1 ns; the model's relock row carries that latency
 
 Review of the first loop
 ------------------------

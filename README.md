@@ -5,8 +5,10 @@ current-controlled three-stage ring multiplies a 50 MHz reference to 400 to 800 
 its output by a constant centre percentage with a 32.55 kHz triangle. The spread is a current added at the ring's
 input as a fixed fraction of the control current, and every band keeps frequency proportional to that current, so
 the percentage holds across bands and corners. A depth servo sets the triangle's amplitude against a replica of
-its own degeneration resistor. Circuits are hand-written SPICE on the kit's devices, the benches are ngspice decks
-driven by Python scripts, and the loop model (C++) and the logic (SystemVerilog) are still to be built.
+its own degeneration resistor. The IP calibrates itself: the logic searches the band by frequency count, trims
+the charge pump on the pulses that the loop sees in lock, and servoes the spread depth from the triangle's
+comparator. Circuits are hand-written SPICE on the kit's devices, the benches are plain ngspice decks driven by
+Python scripts, the logic is SystemVerilog, and the loop model is C++ around the Verilated logic.
 
 ```
                   logic (50 MHz): start-up, standby, band search, pump trim, lock, gear shift, triangle servo, registers
