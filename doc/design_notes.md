@@ -342,3 +342,16 @@ at tt and ff, on schematics with estimated wire loads.
   yet cover the new k cascode bias, and a trial that lands there fails the bench rather than being retried.
 - **Spread sigma.** Twenty seeds at tt give a sigma of 1.35 % of the spread with the ten-unit strings, against
   0.94 % before; still under the 3 % budget, and not explained yet.
+
+## Model at the corners
+
+Figures from the model bench of the sign-off run on the characterised parameters of each corner.
+
+- **Balance at its end code at ff.** At ff (-40 °C) the characterised thresholds sit 0.487 % above and 0.511 %
+  below the centre, and the balance search runs to code 15, which the logic takes as a servo that cannot
+  succeed. The spreading gear is never reached, so the relock, spread and wander runs at ff fail. At ff and
+  125 °C the same search succeeds. Not mended yet; the balance range or the lower threshold's offset must change.
+- **Cycle slips while spreading at ss.** With the ss parameters the spread runs at N = 16 and 32 have 3 to 5
+  detector cycles without a feedback edge within half a cycle, so the wander exceeds the detector's range and no
+  peak reduction is computed. The osc bench's spread at ss is 0.89 to 0.90 %, the highest of the corners, and
+  the spreading pump's up and down currents differ by about 10 %, which moves the wander's centre. Not mended yet.
