@@ -23,29 +23,47 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run, on schematics with estimated
-wire loads; nothing is drawn or extracted yet). The sign-off verdict is SIGNOFF OPEN: the specification's rows in
-the table are met, the project's own held_band row is not, and everything still open is listed in `signoff/pending`.
+Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run on a clean clone), on
+schematics with estimated wire loads; nothing is drawn or extracted yet. The verdict is SIGNOFF OPEN: the rows
+below marked pending are listed with their reasons in `signoff/pending`. "Model" figures come from the C++ loop
+model on parameters that the same bench measured on the schematic at that corner.
 
-| row | limit | tt | ss | ff | bench and run |
+| row | limit | tt | ss | ff | source and bench |
 |---|---|---|---|---|---|
-| lock_typical, lock_corners | locked | 1 | 1 | 1 | loop: settling run (8 µs, behavioural oscillator and divider fitted at the corner) and ten detector cycles of the whole transistor loop |
-| static_phase_error | ≤ 100 ps | 46.2 ps | 56.4 ps | 35.2 ps | loop: settling run, mean of the last 20 detector cycles |
-| power | ≤ 8 mW at tt | 2.68 mW | (2.47 mW) | (2.98 mW) | loop: whole transistor loop at 800 MHz into 100 fF, last 200 ns |
-| spread_400 | 0.70 to 1.00% | 0.856% | 0.845% | 0.859% | osc: triangle extremes at the replica threshold, held as DC |
-| spread_600 | 0.70 to 1.00% | 0.838% | 0.824% | 0.842% | osc |
-| spread_800 | 0.70 to 1.00% | 0.733% | 0.789% | 0.817% | osc |
-| tuning_coverage | ≥ 5% | 11.4% | 8.7% | 13.8% | osc: all 32 bands at vctrl 0.5 and 1.2 V |
-| divider_margin | ≥ 10% | 74.2% | 51.8% | 58.4% | osc: divider limit against band 0 at vctrl = vdd |
-| held_band (own row) | ≥ 0% | -3.49% | -1.94% | -5.76% | osc: band found at -40 °C and 1.89 V, measured at 125 °C and 1.71 V; unmet, pending |
+| spread_400 | 0.70 to 1.00 % | 0.875 % | 0.900 % | 0.841 % | schematic, osc: servo code from transistor decisions, extremes held |
+| spread_600 | 0.70 to 1.00 % | 0.858 % | 0.904 % | 0.820 % | schematic, osc |
+| spread_800 | 0.70 to 1.00 % | 0.861 % | 0.890 % | 0.821 % | schematic, osc |
+| tuning_coverage | ≥ 5 % | 10.38 % | 6.67 % | 12.57 % | schematic, osc |
+| divider_margin | ≥ 10 % | 50 % | 50 % | 50 % | schematic, osc: highest correct point of the sweep, 1.5 times the fastest clock (wrong at 2.0 times) |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic, loop: 8 µs settling run and ten reference cycles of the whole transistor loop |
+| static_phase_error | ≤ 100 ps | 4.38 ps | 11.15 ps | 3.72 ps | schematic, loop settling run after the pulsed trim |
+| static_phase_error_mismatch | ≤ 100 ps | 57.0 ps worst of 20 | | | schematic, pump: 20 mismatch samples at tt |
+| reference_spur | ≤ -35 dBc | -93.7 dBc | -91.4 dBc | -95.7 dBc | schematic, pump with Kvco from the same run |
+| power | ≤ 8 mW at tt | 3.36 mW | (2.91 mW) | (3.93 mW) | schematic, loop: whole transistor loop at 800 MHz into 100 fF |
+| cold_lock | ≤ 40 µs | 22.3 µs | pending | pending | model |
+| relock (125 °C) | ≤ 5 µs | 2.20 µs | pending | 2.20 µs | model |
+| spread_bandwidth | ≤ 6.5 kHz | 4.77 kHz | pending | pending | model |
+| spread_wander | ≤ 0.75 cycles | 0.449 | pending | pending | model |
+| peak_reduction | ≥ 11 dB at ss | (12.38 dB) | pending | | model |
+| model_agreement | ≤ 20 % | pending | pending | pending | loop bench does not run the model yet |
+| period_jitter | ≤ 5 ps at ss | | pending | | jitter bench not built |
+| logic_bench | 0 failed cases | 0 (1 listed miss) | | | model around the Verilated logic |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
+| logic slack and route rows | | pending | | | flow not built |
+| held_band (own) | ≥ 0 % | 6.96 % | 4.62 % | 6.35 % | schematic, osc: both ways round, 400 and 800 MHz |
+| spread_mismatch (own) | 0.70 to 1.00 % | 0.678 % worst of 10 | | | schematic, spread: pending |
+| trimmed_static_error (own) | ≤ 30 ps | 1.83 ps | 9.24 ps | 0.93 ps | schematic, pump without mismatch |
 
-Beside the rows, the benches print what they rest on. The ring's incremental gain (df/f)/(dI/I) is 0.97, 0.95 and
-0.93 at 400, 600 and 800 MHz at tt (0.895 at 800 MHz at ss to 0.977 at 400 MHz at ff, against a budget of 0.9 to 1.0), and Kvco at the settled vctrl is 349 MHz/V at
-tt, 339 at ss and 484 at ff. The model, pump, jitter, logic and flow benches are not built yet, so their rows
-(peak reduction, cold lock, relock, spreading-gear bandwidth and wander, model agreement, static error under
-mismatch, reference spur, period jitter and the logic's rows) stand open. The 8 µs run of the whole transistor
-loop (`make loop-whole`) was not run: at about 1.2 s of CPU per simulated ns it needs close to three hours a
-corner.
+Beside the rows, the benches print what they rest on. The servo converges to depth code 33 at tt and 24 at ff,
+and the ring's incremental gain beside the spreads is 0.89 to 0.92 at ff. Kvco at the settled vctrl for 800 MHz
+is 348, 321 and 363 MHz/V at tt, ss and ff, and the pulsed trim ends at code 21, 23 and 21. The model's cold lock
+at tt is 22.3 µs with the band search and trim, its relock after 1 ms of standby at 125 °C is 2.2 µs, and its peak
+reduction at tt is 12.38 dB (6.6 dB on a 120 kHz Gaussian filter with a peak detector). At ss the model's spread
+runs slip cycles, and at ff (-40 °C) the balance search ends at its end code, so the model bench has no figures
+there; the design notes carry both findings.
+
+The whole sign-off takes about four CPU-hours, against the 150 CPU-minutes that CI is budgeted; the pump bench's
+20 mismatch samples and the loop bench's settling run set it (`ci_cpu` in the pending list).
 
 ![Band tuning at tt, schematic](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)
@@ -53,8 +71,8 @@ corner.
 ## Set-up
 
 ```
-make        # typical-corner osc and loop benches, then the results table
-make test   # unit tests of the bench measurements
+make        # the model, then the typical-corner osc, loop, pump and model benches and their results tables
+make test   # the logic's lint, synthesis read, sequence cases and reset test, then the unit tests
 ```
 
 `make signoff` runs the whole sign-off, and `make plots` remakes the two figures above from fresh tt runs of the
@@ -64,15 +82,18 @@ corner, which takes hours of CPU and is kept out of CI.
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of the specification at the typical, slow and fast corners, and only SIGNOFF PASS is signed off. Rows that are
 not met yet, and benches, faults and parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints. The other tools are ngspice 45 with the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, and make.
+which CI prints. The other tools are ngspice 45 with the sky130A kit under `$PDK_ROOT`, Verilator, Icarus
+Verilog, Yosys, g++, Python 3 with numpy and pytest, and make. `benches/run_deck benches/DECK.sp CORNER NAME=VALUE`
+runs any sign-off deck by hand, and `benches/run_bench BENCH CORNER` runs a whole bench outside the sign-off.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `sscg_analog.sp`, the analog macro that wires them |
-| `benches/` | `sscg/`: the osc and loop benches and their measurement code; `blocks/`: development decks a block |
+| `benches/` | the plain decks that the sign-off benches run; `sscg/`: the bench scripts and their measurement code; `blocks/`: development decks a block |
+| `logic/` | the SystemVerilog logic, one module a file |
+| `model/` | the C++ event-driven loop model around the Verilated logic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements |
+| `tests/` | unit tests, the logic's tests, test cases and the planted faults |
 | `doc/` | datasheet, design notes and the design review table |
