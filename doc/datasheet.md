@@ -33,9 +33,9 @@ controls and status lines, listed in the block table below.
 | block | ports besides vdd, vss | job |
 |---|---|---|
 | ref_halver | ref, reset, ref_half | TSPC divide-by-2; reset holds ref_half low and fixes its parity |
-| pfd | ref_half, feedback, reset, up, up_b, down, down_b, lead, in_window | tri-state PFD with a reset delay against dead zone; reset holds both outputs low |
+| pfd | ref_half, feedback, reset, calibrate, up, up_b, down, down_b, lead, in_window | tri-state PFD with a reset delay against dead zone; reset holds both outputs low; in calibrate both flops take ref_half |
 | comparator | in_p, in_n, strobe, high | clocked latch, shared by the pump and the triangle generator |
-| charge_pump | up, up_b, down, down_b, vctrl, gear, trim[4:0], calibrate, strobe, high, enable, bias_pump | current steering with a unity-gain replica; 10 µA wide gear, 4 nA spreading gear; calibrate mode read by the comparator |
+| charge_pump | up, up_b, down, down_b, vctrl, gear, trim[4:0], calibrate, strobe, high, enable, bias_pump | current steering with a unity-gain replica; 10 µA wide gear, 4 nA spreading gear; in calibrate the pulses go to a 0.5 pF trial node that the comparator reads |
 | loop_filter | vctrl, gear, preset, preset_level | C1 195 pF, zero resistor 14 kΩ or 400 kΩ, C2 8 pF; preset parks both capacitors |
 | vi_converter | vctrl, i_vi, enable, bias_vi | degenerated NMOS with a fixed part |
 | current_summer | i_vi, mod_p, mod_n, spread_on, bias_p, bias_n, i_copy, enable | I_ctrl = 5·I_vi + (mod_p - mod_n); spread_on low steers the modulation to a dummy load; i_copy = I_ctrl/8 |
