@@ -42,6 +42,13 @@ def test_zero_charge_skew_without_bracket_fails():
         pump.zero_charge_skew([0.0, 10e-12, 20e-12], [0.1e-15, 0.2e-15, 0.3e-15])
 
 
+def test_zero_charge_skew_just_short_of_the_zero_is_extended():
+    # 5 uA of slope: 2.8 fC at 0 and 0.02 fC at -556 ps put the zero at -560 ps, in either order.
+    skews, charges = [0.0, -556e-12], [2.8e-15, 0.02e-15]
+    assert pump.zero_charge_skew(skews, charges) == pytest.approx(-560e-12, abs=0.1e-12)
+    assert pump.zero_charge_skew(skews[::-1], charges[::-1]) == pytest.approx(-560e-12, abs=0.1e-12)
+
+
 def test_zero_charge_skew_with_reversed_pump_fails():
     with pytest.raises(measure.MeasurementError):
         pump.zero_charge_skew([0.0, 20e-12], [0.1e-15, -0.1e-15])

@@ -19,6 +19,8 @@ RIPPLE_STOP = 150e-9
 
 # MEASUREMENTS
 
+NEAR_ZERO = 0.05  # of the largest charge, for a point taken as just short of the zero
+
 def zero_charge_skew(skews, charges):
     """Skew at which the net charge per detector cycle is zero, by linear interpolation between the
     two neighbouring points that bracket it. Charge must rise with skew (feedback lagging gives up),
@@ -38,9 +40,17 @@ def zero_charge_skew(skews, charges):
         return float(skews[exact[0]])
     brackets = [k for k in range(skews.size - 1)
                 if charges[k] * charges[k + 1] < 0 and skews[k + 1] > skews[k]]
-    if not brackets:
-        raise measure.MeasurementError("the skews do not bracket zero net charge")
-    k = min(brackets, key=lambda k: skews[k + 1] - skews[k])
+    if brackets:
+        k = min(brackets, key=lambda k: skews[k + 1] - skews[k])
+    else:
+        # A secant search may stop just short of the zero on one side; the line through the two points
+        # nearest it is then extended, but only over a short way.
+        nearest = np.argsort(np.abs(charges), kind="stable")[:2]
+        if np.abs(charges[nearest[0]]) > NEAR_ZERO * np.max(np.abs(charges)):
+            raise measure.MeasurementError("the skews do not bracket zero net charge")
+        k = int(min(nearest))
+        if nearest.max() != k + 1:
+            raise measure.MeasurementError("the two points nearest zero charge are not neighbours")
     if charges[k + 1] < charges[k]:
         raise measure.MeasurementError("net charge falls as feedback lags: the pump's sign is reversed")
     s0, s1, q0, q1 = skews[k], skews[k + 1], charges[k], charges[k + 1]
