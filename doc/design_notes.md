@@ -243,9 +243,9 @@ Figures from the block decks `benches/blocks/ring_oscillator.sp`, `ring_start.sp
   node sits 1.31 to 1.38 mV above vctrl throughout, so neither the replica nor the pump's slope causes it. The
   static error printed at 8 µs still holds about 7 ps of this tail at tt. The first cut's step near 4.5 µs was
   numerical and is gone at `trtol=1`.
-- **Step size.** Halving the settling run's maximum step from 1 ns to 0.5 ns moved the static error by 0.05 ps at
-  tt (40.31 to 40.36 ps, `benches/run_bench loop tt --half-step`) and by 0.50 ps at ss (53.09 to 53.59 ps, with
-  `trtol=1` alone).
+- **Step size.** On the first cut's pump and trim, halving the settling run's maximum step from 1 ns to 0.5 ns
+  moved the static error by 0.05 ps at tt (40.31 to 40.36 ps, `benches/run_bench loop tt --half-step`) and by
+  0.50 ps at ss (53.09 to 53.59 ps, with `trtol=1` alone). It was not run again on the repaired pump.
 
 ## Oscillator bench, second pass
 
