@@ -355,3 +355,20 @@ Figures from the model bench of the sign-off run on the characterised parameters
   detector cycles without a feedback edge within half a cycle, so the wander exceeds the detector's range and no
   peak reduction is computed. The osc bench's spread at ss is 0.89 to 0.90 %, the highest of the corners, and
   the spreading pump's up and down currents differ by about 10 %, which moves the wander's centre. Not mended yet.
+
+## CPU of the loop bench
+
+The settling run costs 13 to 15 CPU-minutes a corner and the ten-cycle transistor run 6 to 7, so the loop bench
+takes 26 to 30 CPU-minutes a corner in the sign-off run. Its 3005 equations spend 78 % of the time loading the
+matrix, about 2 ms a Newton iteration, and the whole run's cost follows its iteration count. Attempts made at 8 µs:
+
+- `trtol=1` alone at ff: half the CPU, but two ref_half edges among the last 20 cycles land 3 ps off, and the lock
+  spread reads 5.62 ps against 5 ps.
+- Default tolerances at ff: the 140 ns start run and the 8 µs run disagree by about 130 ps, so the start error
+  reads 630 ps instead of 500 ps.
+- A tanh-of-sine reference with no breakpoints: its edges wander by tens of ps and the loop loses lock, also with
+  unconnected pulse sources added for breakpoints.
+- `trtol=1` with `reltol=3e-4`: no cheaper than the deck as it stands (`trtol=1`, `reltol=1e-4`).
+
+Halving the maximum step changed nothing in CPU. The transistor run is held by its 25 ps maximum step; releasing
+the sequence one detector period earlier would save about 13 % and was not tried.
