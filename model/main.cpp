@@ -45,7 +45,7 @@ int usage() {
                  "  cold       --ratio N --parity P\n"
                  "  relock     --ratio N --parity P [--standby-cycles C]\n"
                  "  bandwidth  --ratio N --band B\n"
-                 "  spread     --ratio N --parity P --periods K --phase-file F --error-file F [--settle-periods S]\n"
+                 "  spread     --ratio N --parity P --periods K --phase-file F --edge-file F [--settle-periods S]\n"
                  "  case       --name NAME [--target-code C]\n"
                  "every command takes --trace FILE for a list of the logic's pin changes\n");
     return 2;
@@ -88,11 +88,11 @@ int main(int argc, char** argv) {
         } else if (command == "bandwidth") {
             spread_bandwidth(parameters, ratio, static_cast<int>(number(found, "band")));
         } else if (command == "spread") {
-            if (!found.count("phase-file") || !found.count("error-file"))
-                throw std::runtime_error("--phase-file and --error-file are required");
+            if (!found.count("phase-file") || !found.count("edge-file"))
+                throw std::runtime_error("--phase-file and --edge-file are required");
             spreading(parameters, ratio, parity, static_cast<int>(number(found, "periods")),
                       static_cast<int>(number(found, "settle-periods", 12)), found.at("phase-file"),
-                      found.at("error-file"));
+                      found.at("edge-file"));
         } else if (command == "case") {
             if (!found.count("name")) throw std::runtime_error("--name is required");
             return bench_case(parameters, found.at("name"), static_cast<int>(number(found, "target-code", 0))) ? 0 : 3;

@@ -240,7 +240,7 @@ void spread_bandwidth(const Parameters& p, int ratio, int band) {
 // SPREADING, SOFT START INCLUDED
 
 void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
-               const std::string& phase_file, const std::string& error_file) {
+               const std::string& phase_file, const std::string& edge_file) {
     auto logic = make_logic();
     Loop loop(p, *logic, parity);
     loop.trace = pin_trace;
@@ -264,10 +264,14 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
     if (!loop.pins().spreading) throw std::runtime_error("spreading dropped during the recorded periods");
 
     std::printf("gear_shift_us = %.3f\nspreading_us = %.3f\n", shift_time * 1e6, spreading_time * 1e6);
-    std::ofstream errors(error_file);
-    errors.precision(12);
-    for (const auto& [edge, error] : loop.detector_errors(shift_time)) errors << edge << ' ' << error << '\n';
-    if (!errors) throw std::runtime_error("cannot write " + error_file);
+    // Edges from the gear shift on; the bench pairs them by count, so a wander past half a cycle still reads
+    std::ofstream edges(edge_file);
+    edges.precision(15);
+    for (double edge : loop.half_rises)
+        if (edge >= shift_time) edges << "reference " << edge << '\n';
+    for (double edge : loop.feedback_rises)
+        if (edge >= shift_time - DETECTOR_PERIOD / 2) edges << "feedback " << edge << '\n';
+    if (!edges) throw std::runtime_error("cannot write " + edge_file);
     std::printf("depth_at_spreading = %d\ndepth_at_record = %d\ndepth_at_end = %d\n", ramp_depth, settled_depth,
                 loop.pins().depth);
 

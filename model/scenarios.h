@@ -22,5 +22,5 @@ void cold_start(const Parameters& p, int ratio, int parity);
 void relock(const Parameters& p, int ratio, int parity, long standby_cycles);
 void spread_bandwidth(const Parameters& p, int ratio, int band);
 void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
-               const std::string& phase_file, const std::string& error_file);
+               const std::string& phase_file, const std::string& edge_file);
 bool bench_case(const Parameters& p, const std::string& name, int target);

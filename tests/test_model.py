@@ -301,21 +301,61 @@ def test_wander_is_the_largest_error_of_either_sign(errors):
     assert model.wander_cycles(errors) == pytest.approx(0.3)
 
 
-def test_wander_fails_on_a_missing_edge_or_no_errors():
+def test_wander_fails_on_a_missing_error_or_no_errors():
     with pytest.raises(MeasurementError):
         model.wander_cycles([1e-9, float("nan")])
     with pytest.raises(MeasurementError):
         model.wander_cycles([])
 
 
-def test_error_file_reads_and_garbled_fails(tmp_path):
-    path = tmp_path / "errors.txt"
-    path.write_text("1e-6 2e-9\n1.04e-6 nan\n")
-    errors = model.read_errors(path)
-    assert errors[0] == 2e-9 and math.isnan(errors[1])
-    path.write_text("1e-6 2e-9\n1.04e-6\n")
+PERIOD = model.DETECTOR_PERIOD
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pairing_by_count_reads_errors_past_half_a_cycle(sign):
+    # The error ramps to 0.7 of a cycle and back; pairing by nearness would read 0.3 the other way.
+    errors = sign * PERIOD * np.array([0.0, 0.2, 0.45, 0.7, 0.45, 0.1])
+    reference = 1e-6 + PERIOD * np.arange(errors.size)
+    paired = model.paired_errors(reference, reference + errors)
+    assert paired == pytest.approx(errors, abs=1e-15)
+    assert model.wander_cycles(paired) == pytest.approx(0.7)
+
+
+def test_pairing_starts_at_the_nearest_edge_and_counts_a_slip():
+    reference = PERIOD * np.arange(1, 6)
+    feedback = np.concatenate([[0.02 * PERIOD], reference[:2] + 0.1 * PERIOD, reference[3:] + 0.1 * PERIOD])
+    # One feedback edge is missing after the second cycle, so the later errors grow by a whole cycle.
+    paired = model.paired_errors(reference, feedback)
+    assert paired[:2] / PERIOD == pytest.approx([0.1, 0.1])
+    assert paired[2] / PERIOD == pytest.approx(1.1)
+
+
+def test_pairing_allows_one_trailing_edge_and_no_more():
+    reference = PERIOD * np.arange(1, 7)
+    assert model.paired_errors(reference, reference[:-1] + 1e-9).size == 5
     with pytest.raises(MeasurementError):
-        model.read_errors(path)
+        model.paired_errors(reference, reference[:-2] + 1e-9)
+
+
+def test_pairing_fails_without_a_first_edge_near_or_without_edges():
+    reference = PERIOD * np.arange(1, 4)
+    with pytest.raises(MeasurementError):
+        model.paired_errors(reference, reference + 0.6 * PERIOD)
+    with pytest.raises(MeasurementError):
+        model.paired_errors([], reference)
+    with pytest.raises(MeasurementError):
+        model.paired_errors(reference, [])
+
+
+def test_edge_file_reads_and_garbled_fails(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("reference 1e-6\nreference 1.04e-6\nfeedback 1.001e-6\n")
+    reference, feedback = model.read_edges(path)
+    assert list(reference) == [1e-6, 1.04e-6] and list(feedback) == [1.001e-6]
+    for garbled in ("reference 1e-6\nfeedback\n", "reference 1e-6\nrise 1e-6\n", "reference x\n"):
+        path.write_text(garbled)
+        with pytest.raises(MeasurementError):
+            model.read_edges(path)
 
 
 def test_a_case_failing_only_on_a_listed_check_is_a_listed_miss():

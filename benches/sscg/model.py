@@ -96,18 +96,41 @@ def model_step_response(parameters, band, vctrl, trim, step_s, cycles, ratio=32,
 
 # FIGURES
 
-def read_errors(path):
-    """Detector errors (s) from a model error file of 'time error' lines; nan marks a cycle without feedback."""
-    errors = []
+def read_edges(path):
+    """Reference (ref_half) and feedback rising edges (s) from a model edge file of 'reference t' and
+    'feedback t' lines."""
+    edges = {"reference": [], "feedback": []}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         try:
-            if len(words) != 2:
+            if len(words) != 2 or words[0] not in edges:
                 raise ValueError
-            errors.append(float(words[1]))
+            edges[words[0]].append(float(words[1]))
         except ValueError:
-            raise MeasurementError(f"{path}: line {number} is not a time and an error") from None
-    return np.array(errors)
+            raise MeasurementError(f"{path}: line {number} is not a labelled edge time") from None
+    return np.array(edges["reference"]), np.array(edges["feedback"])
+
+
+def paired_errors(reference, feedback):
+    """Detector error of each reference edge (s, positive when feedback lags), pairing edges by count.
+
+    The first reference edge takes the nearest feedback edge, which must lie within half a cycle; each later one
+    takes the next feedback edge in turn, so an error past half a cycle, or a slipped cycle, reads as it is.
+    The run may end between the last reference edge and its feedback edge, so one trailing edge may go unpaired.
+    """
+    reference = np.sort(np.asarray(reference, dtype=float))
+    feedback = np.sort(np.asarray(feedback, dtype=float))
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasurementError("no reference or no feedback edges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasurementError("an edge time is not a number")
+    first = int(np.argmin(np.abs(feedback - reference[0])))
+    if abs(feedback[first] - reference[0]) > DETECTOR_PERIOD / 2:
+        raise MeasurementError("the first reference edge has no feedback edge within half a cycle")
+    count = min(reference.size, feedback.size - first)
+    if count < reference.size - 1:
+        raise MeasurementError(f"{reference.size - count} reference edges have no feedback edge")
+    return feedback[first:first + count] - reference[:count]
 
 
 def wander_cycles(errors):
@@ -116,8 +139,7 @@ def wander_cycles(errors):
     if errors.size == 0:
         raise MeasurementError("no detector errors")
     if np.any(np.isnan(errors)):
-        raise MeasurementError(f"{int(np.sum(np.isnan(errors)))} detector cycles had no feedback edge within "
-                               "half a cycle")
+        raise MeasurementError("a detector error is not a number")
     return float(np.max(np.abs(errors))) / DETECTOR_PERIOD
 
 
@@ -209,13 +231,13 @@ def main():
         for parity in PARITIES:
             label = f"n{ratio}_parity{parity}"
             phase_file = folder / f"phase_{label}.txt"
-            error_file = folder / f"errors_{label}.txt"
+            edge_file = folder / f"edges_{label}.txt"
             found = attempt({}, label, "spread", ratio=ratio, parity=parity, periods=SPREAD_PERIODS,
-                            phase_file=phase_file, error_file=error_file)
+                            phase_file=phase_file, edge_file=edge_file)
             if not found:
                 continue
             try:
-                wander[label] = {"spread_wander_cycles": wander_cycles(read_errors(error_file))}
+                wander[label] = {"spread_wander_cycles": wander_cycles(paired_errors(*read_edges(edge_file)))}
             except MeasurementError as problem:
                 problems.append(f"spread wander at N = {ratio}, parity {parity}: {problem}")
                 continue
