@@ -60,6 +60,10 @@ int main(int argc, char** argv) {
         const auto found = options(argc, argv, 2);
         if (!found.count("parameters")) throw std::runtime_error("--parameters is required");
         const Parameters parameters = read_parameters(found.at("parameters"));
+        if (parameters.lean && command != "step")
+            throw std::runtime_error("a lean parameter file serves the step command alone");
+        if (parameters.lean && static_cast<int>(number(found, "trim")) != parameters.lean_trim)
+            throw std::runtime_error("the lean parameter file holds the net charge of another trim code");
         const int ratio = static_cast<int>(number(found, "ratio", 32));
         const int parity = static_cast<int>(number(found, "parity", 0));
         std::printf("logic = %s\n", logic_name());

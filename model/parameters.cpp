@@ -51,6 +51,7 @@ std::vector<double> numbers(const std::string& path, const std::string& name, co
 
 double Parameters::frequency(int band, double vctrl) const {
     const auto& points = vco_band_hz.at(band);
+    if (points.empty()) throw std::runtime_error("band " + std::to_string(band) + " is not in the parameter file");
     const auto& slopes = vco_slopes.at(band);
     const auto& volts = vco_vctrl_v;
     const size_t last = volts.size() - 1;
@@ -162,8 +163,14 @@ Parameters read_parameters(const std::string& path) {
     if (p.vco_vctrl_v.size() < 3) fail(path, "vco_vctrl_v needs at least 3 points");
     for (size_t k = 1; k < p.vco_vctrl_v.size(); ++k)
         if (!(p.vco_vctrl_v[k] > p.vco_vctrl_v[k - 1])) fail(path, "vco_vctrl_v is not ascending");
+    // A lean file for one phase step holds only the step's band, one trim code's net charge, and the pump,
+    // filter and detector figures; the halver's delay and the divider's latency shift every edge alike
+    p.lean = entries.count("pump_trim_code") > 0;
+    int bands_read = 0;
     for (int band = 0; band < BAND_COUNT; ++band) {
         const std::string name = "vco_band_" + std::to_string(band) + "_hz";
+        if (p.lean && !entries.count(name)) continue;
+        ++bands_read;
         p.vco_band_hz[band] = array(name, p.vco_vctrl_v.size());
         for (size_t k = 0; k < p.vco_band_hz[band].size(); ++k) {
             if (!(p.vco_band_hz[band][k] > 0)) fail(path, name + " holds a frequency that is not positive");
@@ -173,10 +180,12 @@ Parameters read_parameters(const std::string& path) {
         }
         p.vco_slopes[band] = monotone_slopes(p.vco_vctrl_v, p.vco_band_hz[band]);
     }
-    p.ring_gain = positive("ring_gain");
-
-    p.preset_level_v = positive("preset_level_v");
-    p.preset_settle_s = positive("preset_settle_s");
+    if (bands_read == 0) fail(path, "no vco band is given");
+    if (!p.lean) {
+        p.ring_gain = positive("ring_gain");
+        p.preset_level_v = positive("preset_level_v");
+        p.preset_settle_s = positive("preset_settle_s");
+    }
     p.filter_c1_f = positive("filter_c1_f");
     p.filter_c2_f = positive("filter_c2_f");
     p.filter_zero_wide_ohm = positive("filter_zero_wide_ohm");
@@ -187,10 +196,21 @@ Parameters read_parameters(const std::string& path) {
     p.pump_trim_step_a = positive("pump_trim_step_a");
     p.pump_spread_up_a = positive("pump_spread_up_a");
     p.pump_spread_down_a = positive("pump_spread_down_a");
+    p.pfd_reset_width_s = positive("pfd_reset_width_s");
+    if (p.lean) {
+        const double code = scalar("pump_trim_code");
+        if (!(code >= 0 && code < TRIM_COUNT && code == std::floor(code))) fail(path, "pump_trim_code is not a code");
+        p.lean_trim = static_cast<int>(code);
+        p.pump_net_charge_c.fill(NAN);
+        p.pump_net_charge_c[p.lean_trim] = scalar("pump_net_charge_at_trim_c");
+        for (const auto& [name, entry] : entries)
+            if (!used.count(name)) fail(path, "line " + std::to_string(entry.line) + ": unknown name " + name);
+        if (p.pump_wide_down(0) <= 0) fail(path, "the wide-gear down current at trim 0 is not positive");
+        return p;
+    }
     const auto charge = array("pump_net_charge_c", TRIM_COUNT);
     std::copy(charge.begin(), charge.end(), p.pump_net_charge_c.begin());
 
-    p.pfd_reset_width_s = positive("pfd_reset_width_s");
     p.in_window_threshold_s = positive("in_window_threshold_s");
     p.halver_delay_s = positive("halver_delay_s");
     p.divider_latency_s = positive("divider_latency_s");

@@ -31,6 +31,10 @@ struct Parameters {
     double triangle_fraction_per_code = 0, triangle_threshold_fraction = 0;
     double triangle_comparator_offset_fraction = 0, triangle_balance_step = 0;
 
+    // Lean file for the step command: one band, the net charge at lean_trim alone
+    bool lean = false;
+    int lean_trim = -1;
+
     // Frequency of one band at one control voltage: a monotone cubic through the table's points, and straight
     // beyond its ends with the end points' slopes
     double frequency(int band, double vctrl) const;

@@ -156,6 +156,45 @@ def test_steps_of_both_signs_mirror_each_other(binary):
     assert late[5] > 0 > early[5]
 
 
+LEAN_KEYS = ("corner", "vdd_v", "temp_c", "vco_vctrl_v", "filter_c1_f", "filter_c2_f", "filter_zero_wide_ohm",
+             "filter_zero_spread_ohm", "pump_wide_up_a", "pump_wide_down_a", "pump_trim_step_a", "pump_spread_up_a",
+             "pump_spread_down_a", "pfd_reset_width_s")
+
+
+def lean_file(tmp_path, band, trim, extra=""):
+    """A lean step file cut from the case file: one band and one trim code's net charge."""
+    found = values()
+    lines = [f"{name} = {' '.join(found[name])}" for name in LEAN_KEYS + (f"vco_band_{band}_hz",)]
+    lines += [f"pump_trim_code = {trim}", f"pump_net_charge_at_trim_c = {found['pump_net_charge_c'][trim]}"]
+    path = tmp_path / "lean.txt"
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_lean_file_steps_like_the_whole_file(binary, tmp_path):
+    band, trim = band_800(), trim_nulling()
+    whole = model.model_step_response(CASE, band, 0.8, trim, 0.5e-9, 80, own_vctrl=True, binary=binary)
+    lean = model.model_step_response(lean_file(tmp_path, band, trim), band, 0.8, trim, 0.5e-9, 80, own_vctrl=True,
+                                     binary=binary)
+    # Only the leakage, absent from a lean file, parts them
+    assert np.max(np.abs(lean - whole)) < 1e-12
+    assert lean[10] < 0.8 * 0.5e-9
+
+
+def test_lean_file_refuses_other_commands_codes_bands_and_names(binary, tmp_path):
+    band, trim = band_800(), trim_nulling()
+    path = lean_file(tmp_path, band, trim)
+    assert model_run(binary, "frequency", "--parameters", path, "--band", band, "--vctrl", 0.8).returncode != 0
+    for other_band, other_trim in ((band, (trim + 1) % 32), ((band + 1) % 32, trim)):
+        result = model_run(binary, "step", "--parameters", path, "--band", other_band, "--vctrl", 0.8,
+                           "--trim", other_trim, "--step", 0.5e-9, "--cycles", 5)
+        assert result.returncode != 0
+    path = lean_file(tmp_path, band, trim, extra="ring_gain = 1.0\n")
+    result = model_run(binary, "step", "--parameters", path, "--band", band, "--vctrl", 0.8, "--trim", trim,
+                       "--step", 0.5e-9, "--cycles", 5)
+    assert result.returncode != 0 and "unknown name" in result.stderr
+
+
 # SPREADING-GEAR BANDWIDTH
 
 def test_spreading_bandwidth_against_the_continuous_loop(binary):

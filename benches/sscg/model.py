@@ -23,13 +23,16 @@ DETECTOR_PERIOD = 40e-9
 
 # BUILD AND RUN
 
-def build(folder):
-    """Build the model around the Verilated logic in its own folder and return the binary."""
+def build(folder, analog=False):
+    """Build the model around the Verilated logic in its own folder and return the binary; analog builds the
+    part that holds the logic's pins fixed, which serves the step and filter commands."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["make", "-C", str(MODEL_SOURCE), f"BUILD={folder}"], capture_output=True, text=True)
+    target, name = ("analog", "sscg_model_analog") if analog else ("all", "sscg_model")
+    result = subprocess.run(["make", "-C", str(MODEL_SOURCE), f"BUILD={folder}", target],
+                            capture_output=True, text=True)
     (folder / "build.log").write_text(result.stdout + result.stderr)
-    binary = folder / "sscg_model"
+    binary = folder / name
     if result.returncode != 0 or not binary.is_file():
         raise MeasurementError(f"the model did not build; see {folder / 'build.log'}")
     return binary
