@@ -351,10 +351,13 @@ Figures from the model bench of the sign-off run on the characterised parameters
   below the centre, and the balance search runs to code 15, which the logic takes as a servo that cannot
   succeed. The spreading gear is never reached, so the relock, spread and wander runs at ff fail. At ff and
   125 °C the same search succeeds. Not mended yet; the balance range or the lower threshold's offset must change.
-- **Cycle slips while spreading at ss.** With the ss parameters the spread runs at N = 16 and 32 have 3 to 5
-  detector cycles without a feedback edge within half a cycle, so the wander exceeds the detector's range and no
-  peak reduction is computed. The osc bench's spread at ss is 0.89 to 0.90 %, the highest of the corners, and
-  the spreading pump's up and down currents differ by about 10 %, which moves the wander's centre. Not mended yet.
+- **Cycle slips while spreading at ss.** With the ss parameters the spread runs at N = 16 and 32 had 3 to 5
+  detector cycles without a feedback edge within half a cycle, and the bench took that as a failed wander. The
+  loop did not slip. The measure paired each ref_half edge with the nearest feedback edge within half a cycle, so
+  it could not read an error between half a cycle and the detector's range of one. The model now writes both
+  edge lists and the bench pairs them by count from the first edge after the gear shift. On the same ss
+  parameters the wander reads 0.505 cycles at N = 16 and 32 and the peak reduction 12.68 dB, and tt is unchanged
+  at 0.449 cycles and 12.38 dB (model bench on the parameter files of the last sign-off run).
 
 ## CPU of the loop bench
 
