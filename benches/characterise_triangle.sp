@@ -49,9 +49,10 @@ Vdepth1_in depth1_in 0 {vdd * (1 - floor(depth_code / 2) + 2 * floor(depth_code 
 Xdepth1_drive depth1_in 0 0 vbench vbench depth1 sky130_fd_sc_hd__inv_1
 Vdepth0_in depth0_in 0 {vdd * (1 - depth_code + 2 * floor(depth_code / 2))}
 Xdepth0_drive depth0_in 0 0 vbench vbench depth0 sky130_fd_sc_hd__inv_1
-Vbalance3_in balance3_in 0 0
+* balance 8, stepped by the balance trial
+Vbalance3_in balance3_in 0 pwl(0 0 1 0)
 Xbalance3_drive balance3_in 0 0 vbench vbench balance3 sky130_fd_sc_hd__inv_1
-Vbalance2_in balance2_in 0 {vdd}
+Vbalance2_in balance2_in 0 pwl(0 {vdd} 1 {vdd})
 Xbalance2_drive balance2_in 0 0 vbench vbench balance2 sky130_fd_sc_hd__inv_1
 Vbalance1_in balance1_in 0 {vdd}
 Xbalance1_drive balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
@@ -107,22 +108,18 @@ setplot const
 destroy all
 
 * DOWN SLOPE AT BALANCE 8, 12 AND 4
-* Released from the centre at 1 us straight into a falling ramp; the slope is taken after 5 us, once the
-* release's slow recovery in the pair's cascode bias has died away. The trial at balance 8 also gives
-* the time at which the falling ramp crosses the lower threshold.
+* One transient holds three falls from the centre, released at 1, 19 and 37 us at balance 8, 12 and 4,
+* with the code stepped while the triangle is held. A fresh operating point for each code can land on a
+* false point of the xhigh_po model, with segments at gigavolts and i_copy near zero. Each hold lasts
+* 10 us, since the held triangle returns to the centre with a time constant of about 2 us. Each slope
+* is taken from 4 us after its release, once the release's slow recovery in the pair's cascode bias has
+* died away. The fall at balance 8 also gives the time at which the falling ramp crosses the lower
+* threshold.
 alter @vramp_up_source[pwl] = [ 0 0 1 0 ]
-foreach balance 8 12 4
-  if $balance eq 12
-    alter vbalance2_in dc = 0
-  end
-  if $balance eq 4
-    alter vbalance3_in dc = $&supply
-    alter vbalance2_in dc = 0
-  end
-  tran 10n 9u 0 50n
-  wrdata balance_{$balance}.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe) v(xtriangle.source_p) v(xtriangle.threshold_low)
-  setplot const
-  destroy all
-end
+alter @vcentre_source[pwl] = [ 0 $&supply 1e-6 $&supply 1.0001e-6 0 9e-6 0 9.0001e-6 $&supply 19e-6 $&supply 19.0001e-6 0 27e-6 0 27.0001e-6 $&supply 37e-6 $&supply 37.0001e-6 0 ]
+alter @vbalance2_in[pwl] = [ 0 $&supply 9.5e-6 $&supply 9.5001e-6 0 ]
+alter @vbalance3_in[pwl] = [ 0 0 27.5e-6 0 27.5001e-6 $&supply ]
+tran 10n 45u 0 50n
+wrdata balance.txt i(vmod_p_probe) i(vmod_n_probe) i(vcopy_probe) v(xtriangle.source_p) v(xtriangle.threshold_low)
 .endc
 .end

@@ -371,6 +371,52 @@ def test_bisected_offset_fails_on_a_missing_measure():
         ch.bisected_offset(margins, decisions[:-1], 0.9)
 
 
+def balance_trial(slopes, centre=3e-8, copy=16e-6, shift=0.0):
+    """Modulation and copy current of the balance trial: held at the centre, then one fall per release."""
+    time = np.linspace(0, 45e-6, 45001)
+    modulation = np.full(time.size, centre)
+    for index, (release, slope) in enumerate(zip(ch.BALANCE_RELEASES, slopes)):
+        falling = (time >= release) & (time < release + ch.BALANCE_FALL)
+        modulation[falling] = centre + slope * (time[falling] - release)
+        if index == 2:
+            modulation[(time > release - 1e-6) & (time < release)] += shift
+    return time, modulation, np.full(time.size, copy)
+
+
+@pytest.mark.parametrize("slopes", [(-0.18, -0.187, -0.177), (-0.18, -0.177, -0.187)])
+def test_balance_slopes_in_release_order(slopes):
+    time, modulation, copy = balance_trial(slopes)
+    assert ch.balance_slopes(time, modulation, copy, 16.05e-6) == pytest.approx(list(slopes))
+
+
+def test_balance_slopes_fail_off_the_operating_point():
+    time, modulation, copy = balance_trial((-0.18, -0.187, -0.177))
+    dead = copy.copy()
+    dead[time > 10e-6] = 9e-12
+    with pytest.raises(MeasurementError):
+        ch.balance_slopes(time, modulation, dead, 16e-6)
+    with pytest.raises(MeasurementError):
+        ch.balance_slopes(time, modulation, copy, 8e-6)
+    with pytest.raises(MeasurementError):
+        ch.balance_slopes(time, modulation, copy, 0.0)
+
+
+def test_balance_slopes_fail_when_not_back_at_the_centre():
+    time, modulation, copy = balance_trial((-0.18, -0.187, -0.177), shift=-0.1 * 0.18 * ch.BALANCE_FALL)
+    with pytest.raises(MeasurementError):
+        ch.balance_slopes(time, modulation, copy, 16e-6)
+
+
+def test_balance_slopes_fail_on_a_short_or_rising_trial():
+    time, modulation, copy = balance_trial((-0.18, -0.187, -0.177))
+    short = time < 40e-6
+    with pytest.raises(MeasurementError):
+        ch.balance_slopes(time[short], modulation[short], copy[short], 16e-6)
+    time, modulation, copy = balance_trial((-0.18, 0.187, -0.177))
+    with pytest.raises(MeasurementError):
+        ch.balance_slopes(time, modulation, copy, 16e-6)
+
+
 def test_balance_step():
     assert ch.balance_step(-1.04 * 2e-3, -0.96 * 2e-3, -2e-3) == pytest.approx(0.01)
     assert ch.balance_step(-0.96 * 2e-3, -1.04 * 2e-3, -2e-3) == pytest.approx(-0.01)

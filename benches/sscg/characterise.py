@@ -37,6 +37,11 @@ LOWER_REVERSAL = UPPER_REVERSAL + HALF_PERIOD
 DEPTH_TRIAL = 60
 BALANCE_CENTRE = 8
 BALANCE_TRIALS = (12, 4)
+BALANCE_RELEASES = (RELEASE, 19e-6, 37e-6)
+BALANCE_FALL = 8e-6
+BALANCE_SETTLED = 4e-6
+HELD_COPY_TOLERANCE = 0.01
+HELD_CENTRE_TOLERANCE = 0.02
 OFFSET_RANGE = 4e-3
 OFFSET_STEPS = 3
 GRID_INTERVAL = 100e-12
@@ -471,6 +476,36 @@ def bisected_offset(margins, decisions, threshold):
     return float((widest_inside + narrowest_beyond) / 2), float(narrowest_beyond - widest_inside)
 
 
+def balance_slopes(time, modulation, copy, reference_copy):
+    """Falling slope of each fall of the balance trial, in the order of BALANCE_RELEASES. Before each release
+    the copy current must match the period trial's and the modulation must be back at the first centre, or
+    the fall did not start from the operating point of the period trial."""
+    time, modulation, copy = (np.asarray(values, float) for values in (time, modulation, copy))
+    if not reference_copy > 0:
+        raise MeasurementError("no copy current in the period trial")
+    slopes, centre = [], None
+    for release in BALANCE_RELEASES:
+        held = (time > release - 0.3e-6) & (time < release - 0.05e-6)
+        if np.count_nonzero(held) < 2 or time[-1] < release + BALANCE_FALL - 0.1e-6:
+            raise MeasurementError(f"the balance trial does not cover its fall released at {release * 1e6:.0f} us")
+        held_copy = float(np.mean(copy[held]))
+        if abs(held_copy / reference_copy - 1) > HELD_COPY_TOLERANCE:
+            raise MeasurementError(f"before the release at {release * 1e6:.0f} us the copy current is "
+                                   f"{held_copy * 1e6:.4g} uA against {reference_copy * 1e6:.4g} uA in the "
+                                   "period trial, so the balance trial is not at its operating point")
+        slope = line_slope(time, modulation, release + BALANCE_SETTLED, release + BALANCE_FALL - 0.1e-6)
+        if not slope < 0:
+            raise MeasurementError(f"the fall released at {release * 1e6:.0f} us does not fall")
+        held_centre = float(np.mean(modulation[held]))
+        if centre is None:
+            centre = held_centre
+        elif abs(held_centre - centre) > HELD_CENTRE_TOLERANCE * abs(slopes[0]) * BALANCE_FALL:
+            raise MeasurementError(f"before the release at {release * 1e6:.0f} us the held modulation is "
+                                   f"{(held_centre - centre) * 1e9:.1f} nA from the first centre")
+        slopes.append(slope)
+    return slopes
+
+
 def balance_step(slope_high, slope_low, slope_centre, codes=(BALANCE_TRIALS[0], BALANCE_TRIALS[1])):
     """Relative change of the falling slope per balance code."""
     if slope_centre == 0:
@@ -703,15 +738,15 @@ def triangle_group(corner, vctrl):
     upper_slope = line_slope(time, source_p - high, *window)
     upper_conversion = abs(line_slope(time, modulation, *window) / upper_slope)
 
-    slopes = []
-    for code in (BALANCE_CENTRE,) + BALANCE_TRIALS:
-        balance_time, balance_p, balance_n, _, balance_source, balance_low = columns(folder / f"balance_{code}.txt", 6)
-        slopes.append(line_slope(balance_time, balance_p - balance_n, RELEASE + 4e-6, balance_time[-1] - 0.1e-6))
-        if code == BALANCE_CENTRE:
-            lower_time = first_crossing(balance_time, balance_source - balance_low, RELEASE, False)
-            window = (lower_time - 0.3e-6, min(lower_time + 0.3e-6, balance_time[-1]))
-            lower_slope = line_slope(balance_time, balance_source - balance_low, *window)
-            lower_conversion = abs(line_slope(balance_time, balance_p - balance_n, *window) / lower_slope)
+    balance_time, balance_p, balance_n, balance_copy, balance_source, balance_low = columns(folder / "balance.txt", 6)
+    slopes = balance_slopes(balance_time, balance_p - balance_n, balance_copy, control / COPY_RATIO)
+    fall_end = BALANCE_RELEASES[0] + BALANCE_FALL
+    lower_time = first_crossing(balance_time, balance_source - balance_low, BALANCE_RELEASES[0], False)
+    if lower_time > fall_end - 0.3e-6:
+        raise MeasurementError("the fall at balance 8 does not cross the lower threshold in time")
+    window = (lower_time - 0.3e-6, lower_time + 0.3e-6)
+    lower_slope = line_slope(balance_time, balance_source - balance_low, *window)
+    lower_conversion = abs(line_slope(balance_time, balance_p - balance_n, *window) / lower_slope)
     step = balance_step(slopes[1], slopes[2], slopes[0])
     print(f"falling slopes from the centre at balance {BALANCE_CENTRE}, {BALANCE_TRIALS[0]}, {BALANCE_TRIALS[1]}: "
           + ", ".join(f"{abs(slope) * 1e6:.3f}" for slope in slopes) + " uA/s")
