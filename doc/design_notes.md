@@ -347,10 +347,17 @@ at tt and ff, on schematics with estimated wire loads.
 
 Figures from the model bench of the sign-off run on the characterised parameters of each corner.
 
-- **Balance at its end code at ff.** At ff (-40 °C) the characterised thresholds sit 0.487 % above and 0.511 %
-  below the centre, and the balance search runs to code 15, which the logic takes as a servo that cannot
-  succeed. The spreading gear is never reached, so the relock, spread and wander runs at ff fail. At ff and
-  125 °C the same search succeeds. Not mended yet; the balance range or the lower threshold's offset must change.
+- **Balance at its end code at ff.** At ff (-40 °C) the balance search ran to code 15, which the logic takes as a
+  servo that cannot succeed, so the spreading gear was never reached. The characterisation had read the falling
+  slope at balance 12 as 1727 µA/s against 180000 at codes 8 and 4, a step of -0.121 a code. Each balance trial
+  took its own operating point by source stepping, and at ff the one for code 12 landed on a false point of the
+  xhigh_po model (segments at ±3e9 V, the copy current at 9 pA). The measure did not check the copy current, so
+  the dead generator's flat line passed as a slope. The three falls now run in one transient from one operating
+  point, with the code stepped while the triangle is held at its centre for 10 µs, and each fall must hold the
+  period trial's copy current within 1 %. The step reads 0.758 % a code at ff, 0.764 % at tt and 0.768 % at ss.
+  The model bench at ff then gives cold lock 20.5 µs, relock 2.2 µs at 125 °C, bandwidth 5.08 kHz, wander
+  0.453 cycles and peak reduction 12.41 dB (model, `signoff sim` at ff). The offset deck still takes an operating
+  point for each bisection trial; its held-margin check stops the bench if one lands on a false point.
 - **Cycle slips while spreading at ss.** With the ss parameters the spread runs at N = 16 and 32 had 3 to 5
   detector cycles without a feedback edge within half a cycle, and the bench took that as a failed wander. The
   loop did not slip. The measure paired each ref_half edge with the nearest feedback edge within half a cycle, so
