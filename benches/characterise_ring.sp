@@ -1,15 +1,15 @@
-characterise: ring gain at the spread's operating point, the divider's load, and the bias wake
+characterise: ring gain at the spread's operating point and the bias wake
 .include corner.spice
 .param band = 12
 .param vctrl_low = 0.83
 .param vctrl_high = 0.87
-.param vctrl_check = 0.85
+.param vctrl_wake = 0.85
 .param expected_period = 1.7e-9
 .csparam supply = {vdd}
 .csparam band_code = {band}
 .csparam point_0 = {vctrl_low}
 .csparam point_1 = {vctrl_high}
-.csparam point_2 = {vctrl_check}
+.csparam point_2 = {vctrl_wake}
 .csparam expected = {expected_period}
 .option method=trap
 * At ss, gmin stepping found a false operating point with a node of the detector's window ramp at 13 V,
@@ -20,15 +20,12 @@ characterise: ring gain at the spread's operating point, the divider's load, and
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Ibias vbench bias_in 10u
-Vvctrl vctrl 0 {vctrl_check}
-Vhalf ref_half 0 0
+Vvctrl vctrl 0 {vctrl_wake}
 
 * STATIC CODES
 * Each code is a kit inverter driven by a bench source, so a source at 0 sets its bit.
 Vspread_on_in spread_on_in 0 {vdd}
 Xspread_on_drive spread_on_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
-Vdivider_run_in divider_run_in 0 {vdd}
-Xdivider_run_drive divider_run_in 0 0 vbench vbench divider_run sky130_fd_sc_hd__inv_1
 Vband4_in band4_in 0 {vdd}
 Xband4_drive band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
 Vband3_in band3_in 0 {vdd}
@@ -39,19 +36,6 @@ Vband1_in band1_in 0 {vdd}
 Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
 Vband0_in band0_in 0 {vdd}
 Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
-Vratio5_in ratio5_in 0 0
-Xratio5_drive ratio5_in 0 0 vbench vbench ratio5 sky130_fd_sc_hd__inv_1
-Vratio4_in ratio4_in 0 {vdd}
-Xratio4_drive ratio4_in 0 0 vbench vbench ratio4 sky130_fd_sc_hd__inv_1
-Vratio3_in ratio3_in 0 {vdd}
-Xratio3_drive ratio3_in 0 0 vbench vbench ratio3 sky130_fd_sc_hd__inv_1
-Vratio2_in ratio2_in 0 {vdd}
-Xratio2_drive ratio2_in 0 0 vbench vbench ratio2 sky130_fd_sc_hd__inv_1
-Vratio1_in ratio1_in 0 {vdd}
-Xratio1_drive ratio1_in 0 0 vbench vbench ratio1 sky130_fd_sc_hd__inv_1
-Vratio0_in ratio0_in 0 {vdd}
-Xratio0_drive ratio0_in 0 0 vbench vbench ratio0 sky130_fd_sc_hd__inv_1
-
 * ENABLE AND RING RELEASE
 * Both come through 100 ohm and two kit inverters. run rises at 1 ns in the frequency trials, and
 * enable at 50 ns in the wake trial, where run stays low.
@@ -65,7 +49,9 @@ Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
 * OSCILLATOR PATH
-* The idle triangle generator is its input diode, behind an ammeter for the copy of I_ctrl.
+* The idle triangle generator is its input diode, behind an ammeter for the copy of I_ctrl. The divider
+* held still is left out as in the tuning table: it costs these trials about 3.5 times the CPU, and
+* its own deck checks its load at a table point.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
@@ -76,7 +62,6 @@ Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0
 Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
-Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run feedback vdd 0 divider
 
 .control
 set wr_singlescale
@@ -95,24 +80,21 @@ end
 save clk enable vcopy_probe#branch
 
 * FREQUENCY AND COPY CURRENT
-* Two trials on either side of the operating point for the gain, and one at a table point. Eight
-* periods from the fourth rising clk edge hold the gain's frequency step to about 0.01%; the table's
-* own edges are read too, since the ring's first periods run about 0.05% fast.
-let stop = 1e-9 + 15 * expected
-let tmax = expected / 50
-while trial lt 3
+* Two trials on either side of the operating point, eight periods from the fourth rising clk edge. At
+* 50 steps a period each frequency wanders by a few 0.01%, which moved the gain by up to 1.6% against a
+* run at 200 steps; 100 steps hold it within 0.1% of that. The twelfth edge comes about 12.7 periods
+* after the release.
+let stop = 1e-9 + 13.5 * expected
+let tmax = expected / 100
+while trial lt 2
   let level = points[trial]
   alter vvctrl dc = $&level
   tran 10p $&stop 0 $&tmax
   meas tran edge_first when v(clk)=$&half rise=4
   meas tran edge_last when v(clk)=$&half rise=12
   meas tran copy avg i(vcopy_probe) from=$&edge_first to=$&edge_last
-  meas tran table_first when v(clk)=$&half rise=3
-  meas tran table_last when v(clk)=$&half rise=6
   echo "edge_first_$&trial = $&edge_first"
   echo "edge_last_$&trial = $&edge_last"
-  echo "table_first_$&trial = $&table_first"
-  echo "table_last_$&trial = $&table_last"
   echo "copy_$&trial = $&copy"
   setplot const
   destroy all

@@ -59,6 +59,11 @@ Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
 
+* OPERATING POINT
+* Node sets from one operating point of this deck, written by the script, spare each trial the source
+* stepping that plain Newton needs otherwise.
+.include nodeset.spice
+
 .control
 let half = supply / 2
 let points = vector(3)
@@ -69,10 +74,14 @@ save clk
 
 * TUNING TABLE
 * Frequency from the third to the sixth rising clk edge after release, at about 45 time steps a period.
-* A trial with too few edges runs again, longer, so that no measure is left unfound. Results pass
-* through strings because every vector made after a run is destroyed with it.
+* A band's run stops 15% past the time its neighbour took to reach the sixth edge, since a band is at
+* most 12% slower than the one before it and its start from rest takes fewer of its own periods. The
+* first band of each point gets eight and a half expected periods. A trial with too few edges runs
+* again, longer, so that no measure is left unfound. Results pass through strings because every vector
+* made after a run is destroyed with it.
 let expected = 1.6e-9
 let band_zero = expected
+let reach = 0
 let point = 0
 while point lt 3
   let level = points[point]
@@ -87,9 +96,12 @@ while point lt 3
     end
     let trial = 32 * point + band
     let stop = 1e-9 + 8.5 * expected
+    if band gt band_start
+      let stop = 1e-9 + 1.15 * reach
+    end
     let attempt = 0
     let rises = 0
-    while (rises lt 7) and (attempt lt 3)
+    while (rises lt 6) and (attempt lt 3)
       let tmax = expected / 50
       tran 10p $&stop 0 $&tmax
       let samples = length(time)
@@ -97,23 +109,27 @@ while point lt 3
       let change = digital[1,samples-1] - digital[0,samples-2]
       let found = mean(change gt 0.5) * (samples - 1)
       set period_value = 0
-      if found ge 7
+      set reach_value = 0
+      if found ge 6
         meas tran edge_first when v(clk)=$&half rise=3
         meas tran edge_last when v(clk)=$&half rise=6
         echo "edge_first_$&trial = $&edge_first"
         echo "edge_last_$&trial = $&edge_last"
         let period = (edge_last - edge_first) / 3
         set period_value = "$&period"
+        let reached = edge_last - 1e-9
+        set reach_value = "$&reached"
       end
       set found_value = "$&found"
       setplot const
       destroy all
       let rises = $found_value
-      if rises lt 7
+      if rises lt 6
         let stop = 1e-9 + 2.5 * (stop - 1e-9)
         let expected = 2.5 * expected
       else
         let expected = 1.12 * $period_value
+        let reach = $reach_value
       end
       let attempt = attempt + 1
     end

@@ -477,3 +477,19 @@ def test_format_value_keeps_a_code_whole():
     assert ch.format_value(np.int64(3)) == "3"
     assert ch.format_value(1.5e-3) == "1.500000e-03"
     assert ch.format_value([0.5, 1.0]) == "5.000000e-01 1.000000e+00"
+
+
+def test_node_set_lines_take_node_voltages_only():
+    listing = ("bias_in = 9.0151140054e-01\n"
+               "vdd#branch = -1.2e-03\n"
+               "m.xbias.xmcascode_in.msky130_fd_pr__nfet_01v8#body = 1.0e-11\n"
+               "xpfd.ramp = -2.5e-03\n")
+    assert ch.node_set_lines(listing) == [".nodeset v(bias_in)=0.9015114005", ".nodeset v(xpfd.ramp)=-0.0025"]
+
+
+@pytest.mark.parametrize("listing", ["", "vdd#branch = 1e-3\n", "bias_in = high\n", "bias_in 0.9\n",
+                                     "bias_in = nan\n", "two words = 0.9\n"])
+def test_node_set_lines_fail_on_a_garbled_listing(listing):
+    with pytest.raises(MeasurementError):
+        ch.node_set_lines(listing)
+

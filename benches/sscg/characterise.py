@@ -12,6 +12,7 @@ from .measure import MeasurementError
 COMMAND = "python3 -m benches.sscg.characterise"
 FILE_NAME = "model_parameters.txt"
 SUBSET_FILE_NAME = "model_parameters_subset.txt"
+NODE_SETS = "nodeset.spice"
 
 BANDS = 32
 TRIM_CODES = 32
@@ -513,6 +514,71 @@ def balance_step(slope_high, slope_low, slope_centre, codes=(BALANCE_TRIALS[0], 
     return float((abs(slope_high) - abs(slope_low)) / ((codes[0] - codes[1]) * abs(slope_centre)))
 
 
+# OPERATING POINT
+
+def node_set_lines(text):
+    """A .nodeset line for every node voltage of an ngspice 'print all' listing of an operating point;
+    branch currents and device-internal values, whose names carry '#', are left out."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, sign, value = (part.strip() for part in line.partition("="))
+        if not sign or not name or " " in name:
+            raise MeasurementError(f"operating point line {number} cannot be read: {line!r}")
+        if "#" in name:
+            continue
+        try:
+            voltage = float(value)
+        except ValueError:
+            raise MeasurementError(f"operating point line {number}: {name} is not a number") from None
+        if not math.isfinite(voltage):
+            raise MeasurementError(f"operating point line {number}: {name} is {value}")
+        lines.append(f".nodeset v({name})={voltage:.10g}")
+    if not lines:
+        raise MeasurementError("the operating point holds no node voltage")
+    return lines
+
+
+def write_node_sets(name, deck, corner, parameters):
+    """Node sets for every trial of a deck, from one operating point at the deck's own parameters, written as
+    NODE_SETS in the folder where run_deck will run it.
+
+    Plain Newton misses the operating point of many trials, and source stepping then costs up to 3 CPU-s a
+    trial at ff. From these node sets Newton converges in a few iterations; ngspice releases them before it
+    takes the solution, so the operating point is the circuit's own. A deck whose trials move a latch's inputs
+    before the operating point keeps without them: in the detector deck at ff they set the pump's net charge
+    at 22 fC against 0.6 fC from source stepping.
+    """
+    text = spice.set_parameters((spice.ROOT / "benches" / deck).read_text(), parameters)
+    control = text.find("\n.control")
+    if control < 0:
+        raise MeasurementError(f"{deck} has no .control block")
+    folder = corner.folder / f"{name}_op"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(spice.corner_include(corner))
+    seed = spice.mismatch_seed()
+    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
+    (folder / NODE_SETS).write_text("* no node sets for the operating point they come from\n")
+    spice.simulate(f"{name}_op", folder, text[:control] + "\n.control\nop\nprint all > op_values.txt\n.endc\n.end\n",
+                   [], minutes=5)
+    listing = folder / "op_values.txt"
+    if not listing.is_file():
+        raise MeasurementError(f"{name}: the operating point run wrote no {listing.name}")
+    target = corner.folder / name
+    target.mkdir(parents=True, exist_ok=True)
+    lines = node_set_lines(listing.read_text())
+    (target / NODE_SETS).write_text(f"* from the operating point in {folder.name}\n" + "\n".join(lines) + "\n")
+    return len(lines)
+
+
+def write_no_node_sets(name, corner):
+    """An empty NODE_SETS for a deck of a few trials, where an operating point run would cost what it saves."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / NODE_SETS).write_text("* no node sets: each trial finds its operating point alone\n")
+
+
 # GROUPS
 
 def cpu_seconds():
@@ -594,9 +660,10 @@ def hot_leakage_group(corner, level):
 
 def vco_group(corner, points):
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in range(BANDS * len(points))]
-    figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner,
-                                {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
-                                 "band_first": 0, "band_count": BANDS}, names, minutes=20)
+    parameters = {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
+                  "band_first": 0, "band_count": BANDS}
+    write_node_sets("vco", "characterise_vco.sp", corner, parameters)
+    figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner, parameters, names, minutes=20)
     table = tuning_table(figures, points)
     for band in (0, BANDS // 2, BANDS - 1):
         print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
@@ -611,15 +678,17 @@ def ring_group(corner, points, table):
     vctrl = vctrl_for(points, table[band], SPREAD_TARGET)
     check = int(np.argmin(np.abs(np.asarray(points) - vctrl)))
     slowest = min(table[band, check], SPREAD_TARGET * (1 - 0.03))
-    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "table_first", "table_last", "copy")
-             for trial in range(3)]
+    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "copy") for trial in range(2)]
     figures, folder = spice.run_deck("ring", "characterise_ring.sp", corner,
                                      {"band": band, "vctrl_low": vctrl - GAIN_STEP, "vctrl_high": vctrl + GAIN_STEP,
-                                      "vctrl_check": points[check], "expected_period": 1.1 / slowest},
+                                      "vctrl_wake": points[check], "expected_period": 1.1 / slowest},
                                      names, minutes=10)
+    loaded, _ = spice.run_deck("divider_load", "characterise_divider_load.sp", corner,
+                               {"band": band, "vctrl_check": points[check], "expected_period": 1.1 / slowest},
+                               ["table_first", "table_last"], minutes=10)
     f_low, f_high = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"], RING_PERIODS)
                      for trial in range(2))
-    f_check = frequency_from_edges(figures["table_first_2"], figures["table_last_2"])
+    f_check = frequency_from_edges(loaded["table_first"], loaded["table_last"])
     gain = measure.incremental_gain(f_high, f_low, figures["copy_1"], figures["copy_0"])
     load = f_check / table[band, check] - 1
     print(f"ring gain at {vctrl:.4f} V in band {band}: {gain:.4f} ({f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz)")
@@ -651,9 +720,9 @@ def charge_trials(corner, folder, codes):
 
 def pfd_group(corner, level):
     names = [f"window_{kind}_{trial}" for kind in ("skew", "level") for trial in range(2 * WINDOW_STEPS)]
-    figures, folder = spice.run_deck("pfd", "characterise_pfd.sp", corner,
-                                     {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS,
-                                      "charge_codes": code_mask(CHARGE_CODES)}, names, minutes=20)
+    parameters = {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS,
+                  "charge_codes": code_mask(CHARGE_CODES)}
+    figures, folder = spice.run_deck("pfd", "characterise_pfd.sp", corner, parameters, names, minutes=20)
     measured, widths = charge_trials(corner, folder, CHARGE_CODES)
     charges, residual = charge_curve(list(measured), list(measured.values()))
     skews = [figures[f"window_skew_{trial}"] for trial in range(2 * WINDOW_STEPS)]
@@ -689,12 +758,12 @@ def timing_group(corner):
 def offset_group(corner, vctrl, crossings, slopes, conversions, control):
     """Comparator offset at the upper and lower thresholds, as outward fractions of I_ctrl, by a bisection on
     the margin held at one strobe a trial. conversions are the modulation per volt of margin at each."""
-    figures, folder = spice.run_deck("offset", "characterise_offset.sp", corner,
-                                     {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
-                                      "crossing_upper": crossings[0], "slope_upper": slopes[0],
-                                      "crossing_lower": crossings[1], "slope_lower": slopes[1],
-                                      "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS,
-                                      "grid_interval": GRID_INTERVAL},
+    parameters = {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
+                  "crossing_upper": crossings[0], "slope_upper": slopes[0],
+                  "crossing_lower": crossings[1], "slope_lower": slopes[1],
+                  "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS, "grid_interval": GRID_INTERVAL}
+    write_node_sets("offset", "characterise_offset.sp", corner, parameters)
+    figures, folder = spice.run_deck("offset", "characterise_offset.sp", corner, parameters,
                                      ["offset_trials_0", "offset_trials_1"], minutes=20)
     counts = [int(figures["offset_trials_0"]), int(figures["offset_trials_1"])]
     names = [f"offset_{kind}_{trial}" for kind in ("margin", "decision") for trial in range(sum(counts))]
@@ -766,9 +835,10 @@ def band_row(corner, band, points):
     """One band's frequencies at the vctrl points, from the tuning deck run for that band alone."""
     trials = [BANDS * column + band for column in range(len(points))]
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in trials]
-    figures, _ = spice.run_deck("vco_band", "characterise_vco.sp", corner,
-                                {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
-                                 "band_first": band, "band_count": 1}, names, minutes=10)
+    parameters = {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
+                  "band_first": band, "band_count": 1}
+    write_no_node_sets("vco_band", corner)
+    figures, _ = spice.run_deck("vco_band", "characterise_vco.sp", corner, parameters, names, minutes=10)
     row = [frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"]) for trial in trials]
     print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in row) + " MHz")
     return row
@@ -783,9 +853,9 @@ def lean_pump_and_filter(corner, vctrl):
 
 
 def lean_detector(corner, vctrl, trim):
-    _, folder = spice.run_deck("pfd_lean", "characterise_pfd.sp", corner,
-                               {"vctrl_level": vctrl, "skew_limit": WINDOW_LIMIT, "window_steps": 0,
-                                "charge_codes": code_mask([trim])}, [], minutes=5)
+    parameters = {"vctrl_level": vctrl, "skew_limit": WINDOW_LIMIT, "window_steps": 0,
+                  "charge_codes": code_mask([trim])}
+    _, folder = spice.run_deck("pfd_lean", "characterise_pfd.sp", corner, parameters, [], minutes=5)
     charges, widths = charge_trials(corner, folder, [trim])
     print(f"net charge at trim {trim}: {charges[trim] * 1e15:.4f} fC; pulse width {widths[trim] * 1e12:.1f} ps")
     return {"pump_trim_code": trim, "pump_net_charge_at_trim_c": charges[trim], "pfd_reset_width_s": widths[trim]}
