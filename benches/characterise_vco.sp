@@ -59,11 +59,6 @@ Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
 
-* OPERATING POINT
-* Node sets from one operating point of this deck, written by the script, spare each trial the source
-* stepping that plain Newton needs otherwise.
-.include nodeset.spice
-
 .control
 let half = supply / 2
 let points = vector(3)

@@ -68,7 +68,8 @@ KEYS += [("ring_gain", None), ("preset_level_v", None), ("preset_settle_s", None
 NOTES = [
     "Frequencies are the shaper's, ring started from rest, from the third to the sixth rising clk edge.",
     "The table leaves out the divider held still; the ring group checks its load at each corner.",
-    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, 8 periods, I from the summer's copy output.",
+    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, 8 periods at 100 steps a period, the held",
+    "divider left out, I from the summer's copy output.",
     "preset_level_v is the level at which both capacitors park (bias block's level through the park buffer).",
     "preset_settle_s: slower of the parks from 0 V and from vdd, to within 10 mV of that level.",
     "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
@@ -546,9 +547,10 @@ def write_node_sets(name, deck, corner, parameters):
 
     Plain Newton misses the operating point of many trials, and source stepping then costs up to 3 CPU-s a
     trial at ff. From these node sets Newton converges in a few iterations; ngspice releases them before it
-    takes the solution, so the operating point is the circuit's own. A deck whose trials move a latch's inputs
-    before the operating point keeps without them: in the detector deck at ff they set the pump's net charge
-    at 22 fC against 0.6 fC from source stepping.
+    takes the solution, so the operating point is the circuit's own. Only a deck whose trials all start from
+    the same circuit state uses them. In the detector deck at ff, where the trim code changes between trials,
+    they set the pump's net charge at 22 fC against 0.6 fC from source stepping; in the tuning deck the
+    slightly different operating points moved frequencies from rest by up to 0.1%.
     """
     text = spice.set_parameters((spice.ROOT / "benches" / deck).read_text(), parameters)
     control = text.find("\n.control")
@@ -570,13 +572,6 @@ def write_node_sets(name, deck, corner, parameters):
     lines = node_set_lines(listing.read_text())
     (target / NODE_SETS).write_text(f"* from the operating point in {folder.name}\n" + "\n".join(lines) + "\n")
     return len(lines)
-
-
-def write_no_node_sets(name, corner):
-    """An empty NODE_SETS for a deck of a few trials, where an operating point run would cost what it saves."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / NODE_SETS).write_text("* no node sets: each trial finds its operating point alone\n")
 
 
 # GROUPS
@@ -662,7 +657,6 @@ def vco_group(corner, points):
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in range(BANDS * len(points))]
     parameters = {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
                   "band_first": 0, "band_count": BANDS}
-    write_node_sets("vco", "characterise_vco.sp", corner, parameters)
     figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner, parameters, names, minutes=20)
     table = tuning_table(figures, points)
     for band in (0, BANDS // 2, BANDS - 1):
@@ -837,7 +831,6 @@ def band_row(corner, band, points):
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in trials]
     parameters = {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
                   "band_first": band, "band_count": 1}
-    write_no_node_sets("vco_band", corner)
     figures, _ = spice.run_deck("vco_band", "characterise_vco.sp", corner, parameters, names, minutes=10)
     row = [frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"]) for trial in trials]
     print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in row) + " MHz")
