@@ -72,7 +72,8 @@ save clk
 * A band's run stops 15% past the time its neighbour took to reach the sixth edge, since a band is at
 * most 12% slower than the one before it and its start from rest takes fewer of its own periods. The
 * first band of each point gets eight and a half expected periods. A trial with too few edges runs
-* again, longer, so that no measure is left unfound. Results pass through strings because every vector
+* again, longer, so that no measure is left unfound, and keeps its time step: a retry that also took
+* 2.5 times the step read two bands at ss 0.6% low. Results pass through strings because every vector
 * made after a run is destroyed with it.
 let expected = 1.6e-9
 let band_zero = expected
@@ -121,7 +122,6 @@ while point lt 3
       let rises = $found_value
       if rises lt 6
         let stop = 1e-9 + 2.5 * (stop - 1e-9)
-        let expected = 2.5 * expected
       else
         let expected = 1.12 * $period_value
         let reach = $reach_value
