@@ -114,8 +114,9 @@ end
 
 * IN_WINDOW THRESHOLD
 * A bisection on each side: feedback late by a positive skew, early by a negative one. These trials
-* read a level, not a charge, so they take the default truncation tolerance: it spares 38% of their time
-* steps and moves each side's threshold by under 1 ps.
+* read a level, not a charge, so they take the default truncation tolerance and the charge trials' 2 ns
+* step limit. Together these spare more than half of their time steps; the threshold moved by under 2 ps at ff and
+* under 0.5 ps at tt, and every decision stayed as it was.
 option trtol=7
 foreach sign 1 -1
   let inside = 0
@@ -125,7 +126,7 @@ foreach sign 1 -1
     let skew = (inside + outside) / 2
     let delay = 19.8e-9 + $sign * skew
     alter @vfeedback_source[pulse] = [ 0 $&supply $&delay 100p 100p 19.9n 40n ]
-    tran 10p 38n 0 0.5n
+    tran 10p 38n 0 2n
     meas tran ref_edge when v(ref_half)=$&half rise=1
     meas tran feedback_edge when v(feedback)=$&half rise=1
     meas tran level find v(in_window) at=35n
