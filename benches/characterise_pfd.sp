@@ -115,8 +115,8 @@ end
 * IN_WINDOW THRESHOLD
 * A bisection on each side: feedback late by a positive skew, early by a negative one. These trials
 * read a level, not a charge, so they take the default truncation tolerance and the charge trials' 2 ns
-* step limit. Together these spare more than half of their time steps; the threshold moved by under 2 ps at ff and
-* under 0.5 ps at tt, and every decision stayed as it was.
+* step limit. That spares more than half of their time steps, moved the threshold by under 2 ps at ff
+* and under 0.5 ps at tt, and left every decision as it was.
 option trtol=7
 foreach sign 1 -1
   let inside = 0
