@@ -655,9 +655,9 @@ def hot_leakage_group(corner, level):
 
 def vco_group(corner, points):
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in range(BANDS * len(points))]
-    parameters = {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
-                  "band_first": 0, "band_count": BANDS}
-    figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner, parameters, names, minutes=20)
+    figures, _ = spice.run_deck("vco", "characterise_vco.sp", corner,
+                                {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
+                                 "band_first": 0, "band_count": BANDS}, names, minutes=20)
     table = tuning_table(figures, points)
     for band in (0, BANDS // 2, BANDS - 1):
         print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in table[band]) + " MHz")
@@ -714,9 +714,9 @@ def charge_trials(corner, folder, codes):
 
 def pfd_group(corner, level):
     names = [f"window_{kind}_{trial}" for kind in ("skew", "level") for trial in range(2 * WINDOW_STEPS)]
-    parameters = {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS,
-                  "charge_codes": code_mask(CHARGE_CODES)}
-    figures, folder = spice.run_deck("pfd", "characterise_pfd.sp", corner, parameters, names, minutes=20)
+    figures, folder = spice.run_deck("pfd", "characterise_pfd.sp", corner,
+                                     {"vctrl_level": level, "skew_limit": WINDOW_LIMIT, "window_steps": WINDOW_STEPS,
+                                      "charge_codes": code_mask(CHARGE_CODES)}, names, minutes=20)
     measured, widths = charge_trials(corner, folder, CHARGE_CODES)
     charges, residual = charge_curve(list(measured), list(measured.values()))
     skews = [figures[f"window_skew_{trial}"] for trial in range(2 * WINDOW_STEPS)]
@@ -829,9 +829,9 @@ def band_row(corner, band, points):
     """One band's frequencies at the vctrl points, from the tuning deck run for that band alone."""
     trials = [BANDS * column + band for column in range(len(points))]
     names = [f"edge_{which}_{trial}" for which in ("first", "last") for trial in trials]
-    parameters = {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
-                  "band_first": band, "band_count": 1}
-    figures, _ = spice.run_deck("vco_band", "characterise_vco.sp", corner, parameters, names, minutes=10)
+    figures, _ = spice.run_deck("vco_band", "characterise_vco.sp", corner,
+                                {"vctrl_low": points[0], "vctrl_middle": points[1], "vctrl_high": points[2],
+                                 "band_first": band, "band_count": 1}, names, minutes=10)
     row = [frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"]) for trial in trials]
     print(f"band {band}: " + ", ".join(f"{f / 1e6:.1f}" for f in row) + " MHz")
     return row
@@ -846,9 +846,9 @@ def lean_pump_and_filter(corner, vctrl):
 
 
 def lean_detector(corner, vctrl, trim):
-    parameters = {"vctrl_level": vctrl, "skew_limit": WINDOW_LIMIT, "window_steps": 0,
-                  "charge_codes": code_mask([trim])}
-    _, folder = spice.run_deck("pfd_lean", "characterise_pfd.sp", corner, parameters, [], minutes=5)
+    _, folder = spice.run_deck("pfd_lean", "characterise_pfd.sp", corner,
+                               {"vctrl_level": vctrl, "skew_limit": WINDOW_LIMIT, "window_steps": 0,
+                                "charge_codes": code_mask([trim])}, [], minutes=5)
     charges, widths = charge_trials(corner, folder, [trim])
     print(f"net charge at trim {trim}: {charges[trim] * 1e15:.4f} fC; pulse width {widths[trim] * 1e12:.1f} ps")
     return {"pump_trim_code": trim, "pump_net_charge_at_trim_c": charges[trim], "pfd_reset_width_s": widths[trim]}
