@@ -12,6 +12,7 @@ from .measure import MeasurementError
 COMMAND = "python3 -m benches.sscg.characterise"
 FILE_NAME = "model_parameters.txt"
 SUBSET_FILE_NAME = "model_parameters_subset.txt"
+NODE_SETS = "nodeset.spice"
 
 BANDS = 32
 TRIM_CODES = 32
@@ -67,7 +68,8 @@ KEYS += [("ring_gain", None), ("preset_level_v", None), ("preset_settle_s", None
 NOTES = [
     "Frequencies are the shaper's, ring started from rest, from the third to the sixth rising clk edge.",
     "The table leaves out the divider held still; the ring group checks its load at each corner.",
-    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, 8 periods, I from the summer's copy output.",
+    "ring_gain: vctrl 20 mV either side of 600 MHz in the nearest band, 8 periods at 100 steps a period, the held",
+    "divider left out, I from the summer's copy output.",
     "preset_level_v is the level at which both capacitors park (bias block's level through the park buffer).",
     "preset_settle_s: slower of the parks from 0 V and from vdd, to within 10 mV of that level.",
     "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
@@ -513,6 +515,65 @@ def balance_step(slope_high, slope_low, slope_centre, codes=(BALANCE_TRIALS[0], 
     return float((abs(slope_high) - abs(slope_low)) / ((codes[0] - codes[1]) * abs(slope_centre)))
 
 
+# OPERATING POINT
+
+def node_set_lines(text):
+    """A .nodeset line for every node voltage of an ngspice 'print all' listing of an operating point;
+    branch currents and device-internal values, whose names carry '#', are left out."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, sign, value = (part.strip() for part in line.partition("="))
+        if not sign or not name or " " in name:
+            raise MeasurementError(f"operating point line {number} cannot be read: {line!r}")
+        if "#" in name:
+            continue
+        try:
+            voltage = float(value)
+        except ValueError:
+            raise MeasurementError(f"operating point line {number}: {name} is not a number") from None
+        if not math.isfinite(voltage):
+            raise MeasurementError(f"operating point line {number}: {name} is {value}")
+        lines.append(f".nodeset v({name})={voltage:.10g}")
+    if not lines:
+        raise MeasurementError("the operating point holds no node voltage")
+    return lines
+
+
+def write_node_sets(name, deck, corner, parameters):
+    """Node sets for every trial of a deck, from one operating point at the deck's own parameters, written as
+    NODE_SETS in the folder where run_deck will run it.
+
+    Plain Newton misses the operating point of many trials, and source stepping then costs up to 3 CPU-s a
+    trial at ff. From these node sets Newton converges in a few iterations; ngspice releases them before it
+    takes the solution, so the operating point is the circuit's own. Only a deck whose trials all start from
+    the same circuit state uses them. In the detector deck at ff, where the trim code changes between trials,
+    they set the pump's net charge at 22 fC against 0.6 fC from source stepping; in the tuning deck the
+    slightly different operating points moved frequencies from rest by up to 0.1%.
+    """
+    text = spice.set_parameters((spice.ROOT / "benches" / deck).read_text(), parameters)
+    control = text.find("\n.control")
+    if control < 0:
+        raise MeasurementError(f"{deck} has no .control block")
+    folder = corner.folder / f"{name}_op"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(spice.corner_include(corner))
+    seed = spice.mismatch_seed()
+    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
+    (folder / NODE_SETS).write_text("* no node sets for the operating point they come from\n")
+    spice.simulate(f"{name}_op", folder, text[:control] + "\n.control\nop\nprint all > op_values.txt\n.endc\n.end\n",
+                   [], minutes=5)
+    listing = folder / "op_values.txt"
+    if not listing.is_file():
+        raise MeasurementError(f"{name}: the operating point run wrote no {listing.name}")
+    target = corner.folder / name
+    target.mkdir(parents=True, exist_ok=True)
+    lines = node_set_lines(listing.read_text())
+    (target / NODE_SETS).write_text(f"* from the operating point in {folder.name}\n" + "\n".join(lines) + "\n")
+    return len(lines)
+
+
 # GROUPS
 
 def cpu_seconds():
@@ -611,15 +672,17 @@ def ring_group(corner, points, table):
     vctrl = vctrl_for(points, table[band], SPREAD_TARGET)
     check = int(np.argmin(np.abs(np.asarray(points) - vctrl)))
     slowest = min(table[band, check], SPREAD_TARGET * (1 - 0.03))
-    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "table_first", "table_last", "copy")
-             for trial in range(3)]
+    names = [f"{kind}_{trial}" for kind in ("edge_first", "edge_last", "copy") for trial in range(2)]
     figures, folder = spice.run_deck("ring", "characterise_ring.sp", corner,
                                      {"band": band, "vctrl_low": vctrl - GAIN_STEP, "vctrl_high": vctrl + GAIN_STEP,
-                                      "vctrl_check": points[check], "expected_period": 1.1 / slowest},
+                                      "vctrl_wake": points[check], "expected_period": 1.1 / slowest},
                                      names, minutes=10)
+    loaded, _ = spice.run_deck("divider_load", "characterise_divider_load.sp", corner,
+                               {"band": band, "vctrl_check": points[check], "expected_period": 1.1 / slowest},
+                               ["table_first", "table_last"], minutes=10)
     f_low, f_high = (frequency_from_edges(figures[f"edge_first_{trial}"], figures[f"edge_last_{trial}"], RING_PERIODS)
                      for trial in range(2))
-    f_check = frequency_from_edges(figures["table_first_2"], figures["table_last_2"])
+    f_check = frequency_from_edges(loaded["table_first"], loaded["table_last"])
     gain = measure.incremental_gain(f_high, f_low, figures["copy_1"], figures["copy_0"])
     load = f_check / table[band, check] - 1
     print(f"ring gain at {vctrl:.4f} V in band {band}: {gain:.4f} ({f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz)")
@@ -689,12 +752,12 @@ def timing_group(corner):
 def offset_group(corner, vctrl, crossings, slopes, conversions, control):
     """Comparator offset at the upper and lower thresholds, as outward fractions of I_ctrl, by a bisection on
     the margin held at one strobe a trial. conversions are the modulation per volt of margin at each."""
-    figures, folder = spice.run_deck("offset", "characterise_offset.sp", corner,
-                                     {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
-                                      "crossing_upper": crossings[0], "slope_upper": slopes[0],
-                                      "crossing_lower": crossings[1], "slope_lower": slopes[1],
-                                      "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS,
-                                      "grid_interval": GRID_INTERVAL},
+    parameters = {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
+                  "crossing_upper": crossings[0], "slope_upper": slopes[0],
+                  "crossing_lower": crossings[1], "slope_lower": slopes[1],
+                  "offset_range": OFFSET_RANGE, "offset_steps": OFFSET_STEPS, "grid_interval": GRID_INTERVAL}
+    write_node_sets("offset", "characterise_offset.sp", corner, parameters)
+    figures, folder = spice.run_deck("offset", "characterise_offset.sp", corner, parameters,
                                      ["offset_trials_0", "offset_trials_1"], minutes=20)
     counts = [int(figures["offset_trials_0"]), int(figures["offset_trials_1"])]
     names = [f"offset_{kind}_{trial}" for kind in ("margin", "decision") for trial in range(sum(counts))]
