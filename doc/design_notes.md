@@ -193,8 +193,26 @@ schematics with estimated wire loads.
 - **Trim change disturbs the pump.** A trim-code change puts -0.15 fC on vctrl, and the next pulse is 0.21 fC off
   35 ns later. Each net-charge trial therefore starts from the operating point at its code.
 - **Divider left out of the tuning table.** With the held divider as the shaper's load each ring trial costs about
-  3.5 times the CPU and moves the frequency by under 0.01 %. Its clock-facing devices stand in for it in the ring
-  decks, and every run checks the stand-in against the whole divider.
+  3.5 times the CPU and moves the frequency by under 0.01 %. The tuning and ring-gain decks leave it out, and
+  every characterisation checks that against the whole divider in its own deck (`characterise_divider_load.sp`,
+  within 1000 ppm; -138 ppm at tt and -122 ppm at ff in the runs below).
+- **Retried tuning trials at a coarser step.** A trial that missed its edges was retried at 2.5 times the step,
+  and in the last sign-off at ss two such retries read bands 1 and 2 at 1.2 V 0.53 % and 0.62 % low. A retry now
+  keeps its step, and each band's run stops 15 % past the time the band before took to its sixth edge, which also
+  removes most retries and cuts the tuning table's CPU by about a sixth with identical frequencies at tt and ff.
+- **Ring gain at 50 steps a period.** The incremental gain carried up to 1.5 % of numerical spread (ff 0.8252
+  against 0.8369 at 200 to 300 steps a period). It is now taken at 100 steps a period, within 0.1 % of the fine
+  run: 0.887 at tt and 0.836 at ff.
+- **Node sets and the detector deck's initial conditions.** Node sets from one operating point made every trial
+  after the first start with C1 at 2 mV instead of its parked level, and the net charge read 22 fC instead of
+  0.6 fC. Node sets serve only the offset deck, whose trials share one state.
+- **The tuning table reads low at 50 steps a period.** Ring frequencies read about 0.15 % below a run at 200 steps
+  a period (594.9 against 595.8 MHz near 600 MHz at tt). Left as it is: the band search and the model take the
+  same table, and a finer step doubles the table's cost.
+
+The characterisation's CPU fell from 221 to 172 s at tt and from 394 to 333 s at ff, run side by side with the
+previous deck on the same machine (shorter tuning runs, ring gain without the divider, a narrower step grid and
+node sets in the offset deck, the window trials at the default truncation tolerance).
 
 ## Ring and V-I converter, second pass
 
