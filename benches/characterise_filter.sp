@@ -111,10 +111,11 @@ if (only_leakage lt 0.5) and (lean_run lt 0.5)
   echo "parked_level = $&level"
 end
 
-* LEAKAGE WITH THE PUMP OPEN
-* Spreading gear, pump disabled, preset low; positive current flows into vctrl.
+* LEAKAGE IN STANDBY
+* Spreading gear, pump and bias off, preset low, as standby holds them; positive current flows into vctrl.
 alter vgear_in dc = $&supply
 alter vpump_enable_in dc = $&supply
+alter venable_in dc = $&supply
 let point = 0
 if lean_run gt 0.5
   let point = 3
@@ -129,6 +130,8 @@ while point lt 3
   destroy all
   let point = point + 1
 end
+
+alter venable_in dc = 0
 
 if only_leakage lt 0.5
   alter vforce dc = $&level

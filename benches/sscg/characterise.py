@@ -80,7 +80,7 @@ NOTES = [
     f" within {CHARGE_FIT_LIMIT * 1e15:.3f} fC of every trial.",
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
-    "vctrl_leakage: spreading gear, pump open, gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
+    "vctrl_leakage: standby (spreading gear, pump and bias off), gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
     "Triangle figures from the falling half period at depth code 60, spread_on high, I_ctrl = 8 i_copy.",
     "triangle_comparator_offset_fraction: mean of the upper and lower thresholds, outward positive, each a",
     f"bisection of {OFFSET_STEPS} steps over {2 * OFFSET_RANGE * 1e3:.0f} mV on the margin held at one strobe a trial on the",
