@@ -72,7 +72,7 @@ alter vvctrl dc = $&park
 * BAND SEARCH
 * Five steps from the MSB at the park level; band 0 is fastest, so a bit stays while the
 * band still reaches the target. Four periods suffice to tell bands about 6% apart. A band
-* with fewer than seven edges after 5 ns runs below 280 MHz and counts as slow.
+* with fewer than seven edges after 5 ns runs below 470 MHz and counts as slow.
 let band = 0
 let weight = 16
 let step = 0
@@ -88,7 +88,7 @@ repeat 5
   alter vband2_in dc = $&level2
   alter vband1_in dc = $&level1
   alter vband0_in dc = $&level0
-  tran 10p 30n 0 25p
+  tran 10p 20n 0 25p
   let clock_high = v(clk) gt const.half_level
   let last_index = length(clock_high) - 1
   let before_last = length(clock_high) - 2
@@ -154,7 +154,7 @@ repeat 6
   end
   let points[index] = vctrl_now
   alter vvctrl dc = $&vctrl_now
-  tran 10p 30n 0 25p
+  tran 10p 20n 0 25p
   let first = -1
   let last = -1
   meas tran first when v(clk)=$half rise=3 td=5n
