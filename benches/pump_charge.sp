@@ -13,7 +13,9 @@ pump trim search, zero-charge skew and vctrl ripple
 .param strobe_low = 0
 .param trim_code = 16
 .param skew = 0
+.param skew_search = 1
 .csparam supply = {vdd}
+.csparam search_skew = {skew_search}
 .csparam cycles = {trim_cycles}
 .csparam settled = {vctrl_settled}
 
@@ -163,54 +165,57 @@ echo "trim_code = $&code"
 * bracket the zero while the branch current that sets the slope is above 5 uA; the third is
 * their interpolation. The script interpolates again, and keeps the vctrl of the third point
 * for the ripple.
-alterparam trim_code = $&code
-alterparam calibrate_level = 0
-alterparam preset_level_in = 0
-alterparam strobe_high = 0
-alterparam vic = $&settled
-reset
-let skew_now = 0
-let skew_last = 0
-let charge_last = 0
-let point = 0
-repeat 3
-  let delay = 10e-9 + skew_now
-  alter @vfeedback_source[pulse] = [ 0 $&high_level $&delay 1e-10 1e-10 1.99e-08 4e-08 ]
-  tran 1n 151n 0 2n
-  let charge_start = -1
-  let charge_stop = -1
-  meas tran charge_start find v(charge) at=30n
-  meas tran charge_stop find v(charge) at=150n
-  let found = (charge_start ne -1) and (charge_stop ne -1)
-  let per_cycle_now = (charge_stop - charge_start) * 1e-12 / 3
-  set found_value = "$&found"
-  set per_cycle_value = "$&per_cycle_now"
-  if const.point eq 2
-    wrdata ripple.txt v(vctrl)
-  end
-  setplot const
-  let missing = missing + 1 - $found_value
-  let per_cycle = $per_cycle_value
-  echo "skew_$&point = $&skew_now"
-  echo "charge_$&point = $&per_cycle"
-  let skew_next = skew_now - 2 * per_cycle / 10e-6
-  if (point gt 0) and (abs(skew_now - skew_last) gt 1e-13)
-    let slope = (per_cycle - charge_last) / (skew_now - skew_last)
-    if slope gt 1e-6
-      let skew_next = skew_now - per_cycle / slope
+* A run that wants the trim code alone leaves the search out.
+if search_skew
+  alterparam trim_code = $&code
+  alterparam calibrate_level = 0
+  alterparam preset_level_in = 0
+  alterparam strobe_high = 0
+  alterparam vic = $&settled
+  reset
+  let skew_now = 0
+  let skew_last = 0
+  let charge_last = 0
+  let point = 0
+  repeat 3
+    let delay = 10e-9 + skew_now
+    alter @vfeedback_source[pulse] = [ 0 $&high_level $&delay 1e-10 1e-10 1.99e-08 4e-08 ]
+    tran 1n 151n 0 2n
+    let charge_start = -1
+    let charge_stop = -1
+    meas tran charge_start find v(charge) at=30n
+    meas tran charge_stop find v(charge) at=150n
+    let found = (charge_start ne -1) and (charge_stop ne -1)
+    let per_cycle_now = (charge_stop - charge_start) * 1e-12 / 3
+    set found_value = "$&found"
+    set per_cycle_value = "$&per_cycle_now"
+    if const.point eq 2
+      wrdata ripple.txt v(vctrl)
     end
+    setplot const
+    let missing = missing + 1 - $found_value
+    let per_cycle = $per_cycle_value
+    echo "skew_$&point = $&skew_now"
+    echo "charge_$&point = $&per_cycle"
+    let skew_next = skew_now - 2 * per_cycle / 10e-6
+    if (point gt 0) and (abs(skew_now - skew_last) gt 1e-13)
+      let slope = (per_cycle - charge_last) / (skew_now - skew_last)
+      if slope gt 1e-6
+        let skew_next = skew_now - per_cycle / slope
+      end
+    end
+    if skew_next gt 2e-9
+      let skew_next = 2e-9
+    end
+    if skew_next lt -2e-9
+      let skew_next = -2e-9
+    end
+    let skew_last = skew_now
+    let charge_last = per_cycle
+    let skew_now = skew_next
+    let point = point + 1
+    destroy all
   end
-  if skew_next gt 2e-9
-    let skew_next = 2e-9
-  end
-  if skew_next lt -2e-9
-    let skew_next = -2e-9
-  end
-  let skew_last = skew_now
-  let charge_last = per_cycle
-  let skew_now = skew_next
-  let point = point + 1
-  destroy all
 end
 echo "missing_measures = $&missing"
 .endc

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.sscg import measure, pump
+from benches.sscg import measure, pump, spice
 
 CURRENT = 10e-6
 
@@ -187,3 +187,38 @@ def test_mismatch_header_without_a_seed_fails():
 def test_header_without_a_single_switch_fails(header):
     with pytest.raises(measure.MeasurementError):
         pump.mismatch_sample(header, "1")
+
+
+# TRIM SEARCH ALONE
+
+def trim_log(code=21, missing=0):
+    figures = {"park_level": 0.828, "trim_code": code, "missing_measures": missing}
+    for k, (trial, up) in enumerate([(16, 1), (24, 0), (20, 1), (22, 0), (21, 1)]):
+        figures.update({f"trim_trial_{k}": trial, f"trim_up_above_{k}": up, f"trim_trial_mv_{k}": 0.1})
+    return figures
+
+
+def test_trim_search_leaves_out_the_skew_search(monkeypatch, tmp_path):
+    calls = []
+
+    def run_deck(name, deck, corner, parameters, names, minutes):
+        calls.append((parameters, names))
+        return trim_log(), tmp_path
+
+    monkeypatch.setattr(pump.spice, "run_deck", run_deck)
+    assert pump.trim_search(None, 0.8) == 21
+    parameters, names = calls[0]
+    assert parameters["skew_search"] == 0
+    assert not any(name.startswith(("skew_", "charge_")) for name in names)
+
+
+def test_trim_search_with_a_missing_measure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump.spice, "run_deck", lambda *arguments, **options: (trim_log(missing=1), tmp_path))
+    with pytest.raises(measure.MeasurementError):
+        pump.trim_search(None, 0.8)
+
+
+def test_charge_deck_takes_every_parameter_the_script_sets():
+    text = (spice.ROOT / "benches" / "pump_charge.sp").read_text()
+    text = spice.set_parameters(text, {"vctrl_settled": 0.8, "trim_cycles": pump.TRIM_CYCLES, "skew_search": 0})
+    assert ".param skew_search = 0" in text

@@ -140,14 +140,25 @@ def oscillator(corner):
     return vctrl, gain
 
 
-def charge(corner, vctrl, ripple=True):
-    names = ["park_level", "trim_code", "missing_measures"]
-    names += [f"trim_{kind}_{k}" for k in range(5) for kind in ("trial", "up_above", "trial_mv")]
-    names += [f"{kind}_{k}" for k in range(3) for kind in ("skew", "charge")]
+TRIM_NAMES = ["park_level", "trim_code", "missing_measures"] + [
+    f"trim_{kind}_{k}" for k in range(5) for kind in ("trial", "up_above", "trial_mv")]
+
+
+def run_charge(corner, vctrl, names, skew_search):
     figures, folder = spice.run_deck("pump_charge", "pump_charge.sp", corner,
-                                     {"vctrl_settled": vctrl, "trim_cycles": TRIM_CYCLES}, names, minutes=20)
+                                     {"vctrl_settled": vctrl, "trim_cycles": TRIM_CYCLES,
+                                      "skew_search": int(skew_search)}, names, minutes=20)
     if figures["missing_measures"] != 0:
         raise measure.MeasurementError(f"{figures['missing_measures']:.0f} charge measures not found")
+    for k in range(5):
+        print(f"trim trial {figures[f'trim_trial_{k}']:.0f}: trial node {figures[f'trim_trial_mv_{k}']:+.2f} mV, "
+              f"{'up above down' if figures[f'trim_up_above_{k}'] else 'down above up'}")
+    return figures, folder
+
+
+def charge(corner, vctrl, ripple=True):
+    names = TRIM_NAMES + [f"{kind}_{k}" for k in range(3) for kind in ("skew", "charge")]
+    figures, folder = run_charge(corner, vctrl, names, skew_search=True)
     skews = [figures[f"skew_{k}"] for k in range(3)]
     charges = [figures[f"charge_{k}"] for k in range(3)]
     skew = zero_charge_skew(skews, charges)
@@ -155,9 +166,6 @@ def charge(corner, vctrl, ripple=True):
     if ripple:
         data = measure.read_columns(folder / "ripple.txt", 2)
         amplitude = ripple_amplitude(data[:, 0], data[:, 1], DETECTOR_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
-    for k in range(5):
-        print(f"trim trial {figures[f'trim_trial_{k}']:.0f}: trial node {figures[f'trim_trial_mv_{k}']:+.2f} mV, "
-              f"{'up above down' if figures[f'trim_up_above_{k}'] else 'down above up'}")
     for k in range(3):
         print(f"skew {skews[k] * 1e12:+.2f} ps: net charge {charges[k] * 1e15:+.4f} fC a cycle")
     print(f"park_level = {figures['park_level']:.5f}")
@@ -169,8 +177,12 @@ def charge(corner, vctrl, ripple=True):
 
 
 def trim_search(corner, vctrl):
-    """The trim code that the five-step search on transistors finds at vctrl, from pulsed trials."""
-    return charge(corner, vctrl, ripple=False)[2]
+    """The trim code that the five-step search on transistors finds at vctrl, from pulsed trials.
+    The deck leaves out its skew search, whose figures the caller does not use."""
+    figures, _ = run_charge(corner, vctrl, TRIM_NAMES, skew_search=False)
+    print(f"park_level = {figures['park_level']:.5f}")
+    print(f"trim_code = {figures['trim_code']:.0f}")
+    return int(figures["trim_code"])
 
 
 def main():
