@@ -89,6 +89,10 @@ Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
 .ic v(vctrl)={vic} v(xfilter.c1_top)={vic} v(xfilter.zero_mid)={vic} v(charge)=0
+* The detector's flops start cleared, as in lock at the start of a cycle. Left to the operating
+* point, a flop could start set: its first pulse then moved vctrl by 10 mV and the net charge a
+* cycle was still drifting through the measured cycles.
+.ic v(xpfd.set_up)=0 v(xpfd.set_down)=0 v(lead)=0 v(in_window)=0
 
 .control
 set num_threads=1
