@@ -104,6 +104,9 @@ let sample_at = trial_stop - 12e-9
 
 * PARK LEVEL
 * The trim runs during the band search with both capacitors parked, so the trials start there.
+* The detector is held in reset for it: a flop set at the operating point drew the pump's
+* current from vctrl and parked it 55 mV low. The reset below restores the source.
+alter vreset_in dc = 0
 op
 let park_now = v(vctrl)
 set park_value = "$&park_now"
