@@ -115,9 +115,9 @@ let park = $park_value
 echo "park_level = $&park"
 alterparam vic = $&park
 reset
-* The trials factor with KLU, which takes about 15% off them; their trial nodes stay within
-* 5 uV of the default solver's. A reset goes back to the default, which the skew runs keep:
-* with KLU their third point at tt moved by 0.013 fC a cycle, about 1 ps.
+* The trials factor with KLU, about a fifth faster, and their trial nodes stay within 5 uV of
+* the default solver's. A reset goes back to the default, which the skew runs keep: with KLU
+* their third point at tt moved by 0.013 fC a cycle, about 1 ps.
 option klu
 
 * TRIM SEARCH
