@@ -1,6 +1,7 @@
 pump trim search, zero-charge skew and vctrl ripple
 .include corner.spice
 * At the default relative tolerance the net charge a cycle is 0.18 fC off a run at a tenth of it.
+* KLU factors faster, but under mismatch its operating point overflowed the resistor model.
 .option method=trap reltol=1e-4
 
 .param vctrl_settled = 0.85
@@ -115,10 +116,6 @@ let park = $park_value
 echo "park_level = $&park"
 alterparam vic = $&park
 reset
-* The trials factor with KLU, about a fifth faster, and their trial nodes stay within 5 uV of
-* the default solver's. A reset goes back to the default, which the skew runs keep: with KLU
-* their third point at tt moved by 0.013 fC a cycle, about 1 ps.
-option klu
 
 * TRIM SEARCH
 * Binary search from the MSB; a high decision means up charge exceeds down, so the bit stays.
