@@ -1,7 +1,8 @@
 pump trim search, zero-charge skew and vctrl ripple
 .include corner.spice
 * At the default relative tolerance the net charge a cycle is 0.18 fC off a run at a tenth of it.
-* KLU factors faster, but under mismatch its operating point overflowed the resistor model.
+* KLU takes about 15% off the trials but moves a trial node by 5 uV, which flipped a decision
+* that sat at the comparator's threshold in a mismatch sample.
 .option method=trap reltol=1e-4
 
 .param vctrl_settled = 0.85
