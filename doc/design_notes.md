@@ -400,3 +400,21 @@ matrix, about 2 ms a Newton iteration, and the whole run's cost follows its iter
 
 Halving the maximum step changed nothing in CPU. The transistor run is held by its 25 ps maximum step; releasing
 the sequence one detector period earlier would save about 13 % and was not tried.
+
+## Pump bench, third pass
+
+- **Detector state at the operating point.** The pump deck's operating point left the detector's flops to the
+  solver, which at five of the 20 mismatch samples of the last sign-off picked a set down flop. Its current
+  parked vctrl 55 mV low, and all five trims ended at code 31. In the skew runs a flop set at the start moved
+  vctrl by 10 mV with its first pulse, and at nine samples the net charge a cycle was still drifting through the
+  measured cycles. The detector is now held in reset for the park level, and `.ic` clears its flops for the
+  transients. Sample 17, the worst of the last sign-off at 57.0 ps with code 31, now trims to code 24 and reads
+  13.4 ps; sample 3 goes from code 31 and 25.7 ps to code 14 and -23.6 ps; unaffected samples move by under 1 ps.
+- **KLU on the trim trials.** It took about 15 % off the trials but moved a trial node by 5 µV, which flipped a
+  decision that sat at the comparator's threshold at one mismatch sample (code 19 to 20). The trials keep the
+  default solver.
+- **Tolerances of the trim trials.** Each trial's step count and its trial-node accuracy are both set by the
+  truncation error of the small nodes: trtol 14 moved the node by 79 µV, chgtol 1e-13 by 1.9 mV, bypass by 5 mV
+  at a mismatch sample, reltol 1e-3 by 1.5 mV. None is taken. The oscillator deck's band and gain runs now stop
+  at 20 ns, past the last edge they measure (identical figures, about 10 CPU-s less a run), and the loop bench's
+  trim search leaves out the deck's skew search.
