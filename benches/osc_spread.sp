@@ -17,7 +17,7 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .param release = 1u
 .param segment = 15.36u
 .param strobe_lead = 40n
-.param max_step = 80n
+.param max_step = 200n
 .param settle_time = 6e-9
 .param periods = 10
 .param steps_per_period = 50
@@ -146,34 +146,14 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 
 * STEP GRID
 * A latch regenerates in tens of picoseconds, and a step of nanoseconds holds it balanced until the strobe
-* falls, so that whatever kick ends the strobe decides. These breakpoints, 150 ps apart from 2 ns before each
-* strobe to 4 ns after it falls, hold the step between 15 and 60 ps, because ngspice restarts at a tenth of
-* the spacing after each breakpoint. Their times follow release, segment and strobe_lead above.
-Vgrid grid 0 pwl(
-+ 0 0 8638.05n 0.00 8638.20n 0.01 8638.35n 0.00 8638.50n 0.01 8638.65n 0.00 8638.80n 0.01 8638.95n 0.00 8639.10n 0.01 8639.25n 0.00
-+ 8639.40n 0.01 8639.55n 0.00 8639.70n 0.01 8639.85n 0.00 8640.00n 0.01 8640.15n 0.00 8640.30n 0.01 8640.45n 0.00 8640.60n 0.01 8640.75n 0.00
-+ 8640.90n 0.01 8641.05n 0.00 8641.20n 0.01 8641.35n 0.00 8641.50n 0.01 8641.65n 0.00 8641.80n 0.01 8641.95n 0.00 8642.10n 0.01 8642.25n 0.00
-+ 8642.40n 0.01 8642.55n 0.00 8642.70n 0.01 8642.85n 0.00 8643.00n 0.01 8643.15n 0.00 8643.30n 0.01 8643.45n 0.00 8643.60n 0.01 8643.75n 0.00
-+ 8643.90n 0.01 8644.05n 0.00 8644.20n 0.01 8644.35n 0.00 8644.50n 0.01 8644.65n 0.00 8644.80n 0.01 8644.95n 0.00 8645.10n 0.01 8645.25n 0.00
-+ 8645.40n 0.01 8645.55n 0.00 8645.70n 0.01 8645.85n 0.00 8646.00n 0.01 8646.15n 0.00 8646.30n 0.01 8646.45n 0.00 8646.60n 0.01 8646.75n 0.00
-+ 8646.90n 0.01 8647.05n 0.00 8647.20n 0.01 8647.35n 0.00 8647.50n 0.01 8647.65n 0.00 8647.80n 0.01 8647.95n 0.00 8648.10n 0.01 8648.25n 0.00
-+ 8648.40n 0.01 8648.55n 0.00 8648.70n 0.01 8648.85n 0.00 8649.00n 0.01 8649.15n 0.00 8649.30n 0.01 8649.45n 0.00 8649.60n 0.01 8649.75n 0.00
-+ 8649.90n 0.01 8650.05n 0.00 8650.20n 0.01 8650.35n 0.00 8650.50n 0.01 8650.65n 0.00 8650.80n 0.01 8650.95n 0.00 8651.10n 0.01 8651.25n 0.00
-+ 8651.40n 0.01 8651.55n 0.00 8651.70n 0.01 8651.85n 0.00 8652.00n 0.01 8652.15n 0.00 8652.30n 0.01 8652.45n 0.00 8652.60n 0.01 8652.75n 0.00
-+ 8652.90n 0.01 8653.05n 0.00 8653.20n 0.01 8653.35n 0.00 8653.50n 0.01 8653.65n 0.00 8653.80n 0.01 8653.95n 0.00 8654.10n 0.01 8654.25n 0.00
-+ 8654.40n 0.01 23998.05n 0.00 23998.20n 0.01 23998.35n 0.00 23998.50n 0.01 23998.65n 0.00 23998.80n 0.01 23998.95n 0.00 23999.10n 0.01 23999.25n 0.00
-+ 23999.40n 0.01 23999.55n 0.00 23999.70n 0.01 23999.85n 0.00 24000.00n 0.01 24000.15n 0.00 24000.30n 0.01 24000.45n 0.00 24000.60n 0.01 24000.75n 0.00
-+ 24000.90n 0.01 24001.05n 0.00 24001.20n 0.01 24001.35n 0.00 24001.50n 0.01 24001.65n 0.00 24001.80n 0.01 24001.95n 0.00 24002.10n 0.01 24002.25n 0.00
-+ 24002.40n 0.01 24002.55n 0.00 24002.70n 0.01 24002.85n 0.00 24003.00n 0.01 24003.15n 0.00 24003.30n 0.01 24003.45n 0.00 24003.60n 0.01 24003.75n 0.00
-+ 24003.90n 0.01 24004.05n 0.00 24004.20n 0.01 24004.35n 0.00 24004.50n 0.01 24004.65n 0.00 24004.80n 0.01 24004.95n 0.00 24005.10n 0.01 24005.25n 0.00
-+ 24005.40n 0.01 24005.55n 0.00 24005.70n 0.01 24005.85n 0.00 24006.00n 0.01 24006.15n 0.00 24006.30n 0.01 24006.45n 0.00 24006.60n 0.01 24006.75n 0.00
-+ 24006.90n 0.01 24007.05n 0.00 24007.20n 0.01 24007.35n 0.00 24007.50n 0.01 24007.65n 0.00 24007.80n 0.01 24007.95n 0.00 24008.10n 0.01 24008.25n 0.00
-+ 24008.40n 0.01 24008.55n 0.00 24008.70n 0.01 24008.85n 0.00 24009.00n 0.01 24009.15n 0.00 24009.30n 0.01 24009.45n 0.00 24009.60n 0.01 24009.75n 0.00
-+ 24009.90n 0.01 24010.05n 0.00 24010.20n 0.01 24010.35n 0.00 24010.50n 0.01 24010.65n 0.00 24010.80n 0.01 24010.95n 0.00 24011.10n 0.01 24011.25n 0.00
-+ 24011.40n 0.01 24011.55n 0.00 24011.70n 0.01 24011.85n 0.00 24012.00n 0.01 24012.15n 0.00 24012.30n 0.01 24012.45n 0.00 24012.60n 0.01 24012.75n 0.00
-+ 24012.90n 0.01 24013.05n 0.00 24013.20n 0.01 24013.35n 0.00 24013.50n 0.01 24013.65n 0.00 24013.80n 0.01 24013.95n 0.00 24014.10n 0.01 24014.25n 0.00
-+ 24014.40n 0.01)
-Rgrid grid 0 1meg
+* falls, so that whatever kick ends the strobe decides. Breakpoints 150 ps apart from 0.3 ns before each strobe
+* to 4.5 ns after it hold the step between 15 and 60 ps, because ngspice restarts at a tenth of the spacing after
+* each breakpoint. Each pulse gives four of them. A peak 0.5 mV beyond its threshold has its decision settled
+* 3.5 ns after the strobe at tt, and the latch holds it from there.
+Vgrid_upper grid_upper 0 pulse(0 0.01 {upper_strobe - 0.3n} 150p 150p 150p 600p 8)
+Rgrid_upper grid_upper 0 1meg
+Vgrid_lower grid_lower 0 pulse(0 0.01 {lower_strobe - 0.3n} 150p 150p 150p 600p 8)
+Rgrid_lower grid_lower 0 1meg
 
 * TRIANGLE GENERATOR
 Vcopy_probe i_copy_t i_copy 0
