@@ -2,6 +2,8 @@ kimber-spread oscillator path with the whole divider held still as the shaper's 
 .include corner.spice
 .include seed.spice
 .option method=trap
+* The tolerance and run sizing of osc_tuning.sp, so that the two decks differ by the divider alone.
+.option reltol=2e-3
 
 * VALUES SET BY THE BENCH
 .param vctrl_low = 0.5
@@ -125,7 +127,7 @@ while column lt columns
 
 *   FREQUENCY OF ONE TRIAL
 *   Rising edges of clk from the second after the settling time, because meas interpolates an edge that
-*   straddles td differently from wrdata's samples. A run is sized for 0.8 times the expected frequency, with
+*   straddles td differently from wrdata's samples. A run is sized for 0.9 times the expected frequency, with
 *   steps_per_period at the expected one, and repeated from its own estimate when it held too few edges or ran
 *   more than 1.25 times faster. A count comes from a mean times a length, so it is rounded before it is compared.
     let counted = 0
@@ -133,7 +135,7 @@ while column lt columns
     let accepted = 0
     let attempt = 0
     while attempt lt 4
-      let stop = settle_time + (periods + 3) / (0.8 * expected)
+      let stop = settle_time + (periods + 2.5) / (0.9 * expected)
       let step = 1 / (expected * steps_per_period)
       tran 10p $&stop 0 $&step
       let x = v(clk) - const.mid

@@ -2,6 +2,9 @@ kimber-spread oscillator path, tuning table of every band at both ends of the co
 .include corner.spice
 .include seed.spice
 .option method=trap
+* At reltol 2e-3 the table's frequencies move by 0.05% at most and its margins by 0.03%, for 11% fewer
+* iterations.
+.option reltol=2e-3
 
 * VALUES SET BY THE BENCH
 .param vctrl_low = 0.5
@@ -127,7 +130,7 @@ while column lt columns
 
 *   FREQUENCY OF ONE TRIAL
 *   Rising edges of clk from the second after the settling time, because meas interpolates an edge that
-*   straddles td differently from wrdata's samples. A run is sized for 0.8 times the expected frequency, with
+*   straddles td differently from wrdata's samples. A run is sized for 0.9 times the expected frequency, with
 *   steps_per_period at the expected one, and repeated from its own estimate when it held too few edges or ran
 *   more than 1.25 times faster. A count comes from a mean times a length, so it is rounded before it is compared.
     let counted = 0
@@ -135,7 +138,7 @@ while column lt columns
     let accepted = 0
     let attempt = 0
     while attempt lt 4
-      let stop = settle_time + (periods + 3) / (0.8 * expected)
+      let stop = settle_time + (periods + 2.5) / (0.9 * expected)
       let step = 1 / (expected * steps_per_period)
       tran 10p $&stop 0 $&step
       let x = v(clk) - const.mid
