@@ -5,7 +5,7 @@ kimber-spread oscillator path, band search at the filter's park level and contro
 
 * VALUES SET BY THE BENCH
 * A target of 0 is skipped. A given band of -1 takes the band that the search finds. With ends 0 the search
-* alone runs; secant needs the ends.
+* alone runs; secant needs the ends. With park_sizing 0 every trial is run and sized from the one before.
 .param target_1 = 400e6
 .param target_2 = 600e6
 .param target_3 = 800e6
@@ -16,6 +16,7 @@ kimber-spread oscillator path, band search at the filter's park level and contro
 .param ends = 1
 .param secant = 1
 .param secant_steps = 4
+.param park_sizing = 1
 .param tolerance = 1e-3
 .param vctrl_low = 0.5
 .param vctrl_high = 1.2
@@ -32,6 +33,7 @@ kimber-spread oscillator path, band search at the filter's park level and contro
 .csparam ends = {ends}
 .csparam secant = {secant}
 .csparam secant_steps = {secant_steps}
+.csparam park_sizing = {park_sizing}
 .csparam tolerance = {tolerance}
 .csparam vctrl_low = {vctrl_low}
 .csparam vctrl_high = {vctrl_high}
@@ -114,6 +116,20 @@ let edge_first = 0
 let edge_last = 0
 let trial = 0
 
+* BANDS MEASURED AT THE PARK LEVEL
+* With park_sizing 1, a band measured at the park level is not run again for a later step or target, and its
+* trial line names the first run's waveform. Its period, and the period per band step between the last two such
+* bands, size the next trial, because a run sized from the trial before misses the bands that the search jumps
+* to and is run again. Until a second band is known, a band step adds 4.2% of the first band's period, as in
+* the tuning tables at tt, ss and ff.
+let park_trials = vector(32) * 0 - 1
+let park_frequencies = vector(32) * 0
+let park_firsts = vector(32) * 0
+let park_lasts = vector(32) * 0
+let reference_band = -1
+let reference_period = 0
+let period_step = 0
+
 * TRIALS
 * One loop runs every trial; phase says which step of a target's sequence it is.
 * 0: binary search from the slowest band, clearing each bit while the band counts at or under the target
@@ -121,6 +137,9 @@ let trial = 0
 * 2: its faster neighbour, and the one whose frequency at the park level is nearer the target is chosen
 * 3, 4: the chosen band at both ends of the control range, unless ends is 0
 * 5: secant steps on vctrl inside the chosen band
+* With park_sizing 1, a first trial with nothing measured is sized for the target, the low end for 0.85 times the
+* chosen band's frequency at the park level, the high end for 1.35 times the low end's, and the secant steps for
+* the target.
 let targets = vector(3)
 let givens = vector(3)
 let targets[0] = target_1
@@ -185,6 +204,33 @@ while k lt 3 and trial lt 60
       let bit_index = bit_index - 1
     end
 
+*   EXPECTED FREQUENCY
+    let reused = -1
+    if phase le 2 and park_sizing eq 1
+      let reused = park_trials[trial_band]
+    end
+    let park_estimate = target
+    if reference_band ge 0
+      let park_estimate = 1 / (reference_period + period_step * (trial_band - reference_band))
+    end
+    if park_trials[trial_band] ge 0
+      let park_estimate = park_frequencies[trial_band]
+    end
+    if park_sizing eq 1
+      if phase le 2 and reference_band ge 0
+        let expected = park_estimate
+      end
+      if phase eq 3
+        let expected = 0.85 * park_estimate
+      end
+      if phase eq 4
+        let expected = 1.35 * frequency
+      end
+      if phase eq 5
+        let expected = target
+      end
+    end
+
   *   FREQUENCY OF ONE TRIAL
   *   Rising edges of clk from the second after the settling time, because meas interpolates an edge that
 *   straddles td differently from wrdata's samples. A run is sized for 0.8 times the expected frequency, with
@@ -194,6 +240,14 @@ while k lt 3 and trial lt 60
       let frequency = 0
       let accepted = 0
       let attempt = 0
+      if reused ge 0
+        let frequency = park_frequencies[trial_band]
+        let edge_first = park_firsts[trial_band]
+        let edge_last = park_lasts[trial_band]
+        set file = search_{$&reused}.txt
+        let accepted = 1
+        let attempt = 4
+      end
       while attempt lt 4
         let stop = settle_time + (periods + 3) / (0.8 * expected)
         let step = 1 / (expected * steps_per_period)
@@ -235,6 +289,20 @@ while k lt 3 and trial lt 60
       end
     if accepted eq 0
       let missing = missing + 1
+    end
+    if phase le 2 and accepted eq 1 and reused lt 0
+      let park_trials[$&trial_band] = trial
+      let park_frequencies[$&trial_band] = frequency
+      let park_firsts[$&trial_band] = edge_first
+      let park_lasts[$&trial_band] = edge_last
+      if reference_band ge 0 and reference_band ne trial_band
+        let period_step = (1 / frequency - reference_period) / (trial_band - reference_band)
+      end
+      if reference_band lt 0
+        let period_step = 0.042 / frequency
+      end
+      let reference_band = trial_band
+      let reference_period = 1 / frequency
     end
     echo "trial $&trial phase $&phase target $&target band $&trial_band vctrl $&level frequency $&frequency first $&edge_first last $&edge_last file $file"
     let trial = trial + 1

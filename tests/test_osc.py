@@ -222,6 +222,32 @@ def test_replay_needs_every_band_the_search_asks_for():
         path.replay_search([trial for trial in trials if trial["band"] != 11], 600e6)
 
 
+def search_trial(index, phase, band, vctrl=0.82, file=None):
+    return {"index": index, "phase": phase, "band": band, "vctrl": vctrl, "file": file or f"search_{index}.txt"}
+
+
+def test_a_trial_may_reuse_an_earlier_run_of_its_band_at_the_park_level():
+    trials = [search_trial(0, 0, 15), search_trial(1, 0, 7), search_trial(2, 2, 7, file="search_1.txt"),
+              search_trial(3, 0, 15, file="search_0.txt")]
+    assert path.checked_reuse(trials) is trials
+
+
+def test_reuse_of_another_band_level_phase_or_later_run_fails():
+    for wrong in (search_trial(2, 2, 8, file="search_1.txt"), search_trial(2, 3, 7, 0.5, file="search_1.txt"),
+                  search_trial(2, 2, 7, 0.5, file="search_1.txt")):
+        with pytest.raises(MeasurementError):
+            path.checked_reuse([search_trial(0, 0, 15), search_trial(1, 0, 7), wrong])
+    with pytest.raises(MeasurementError):
+        path.checked_reuse([search_trial(0, 0, 7, file="search_1.txt"), search_trial(1, 0, 7)])
+
+
+def test_a_trial_naming_a_run_that_never_happened_fails():
+    with pytest.raises(MeasurementError):
+        path.checked_reuse([search_trial(0, 0, 15), search_trial(1, 0, 7, file="search_5.txt")])
+    with pytest.raises(MeasurementError):
+        path.checked_reuse([search_trial(0, 0, 15, file=None) | {"file": "tune_0_0.txt"}])
+
+
 def test_secant_result_takes_the_trial_nearest_the_target():
     trials = [{"phase": 0, "vctrl": 0.82, "frequency": 600.1e6},
               {"phase": 3, "vctrl": 0.5, "frequency": 520e6}, {"phase": 4, "vctrl": 1.2, "frequency": 690e6},

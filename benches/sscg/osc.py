@@ -361,8 +361,11 @@ def main():
         print(f"held_band_{label}_margin_pct = {row['margin']:.2f}")
     print(f"held_band_margin_pct = {worst_held(rows):.2f}")
 
+    # Each run of the spread's searches is sized from the one before. Sized from the park bands, the searches
+    # end up to 1 mV away in vctrl, and the held runs' numerical noise then moves the spread at 400 MHz by
+    # 0.02 points.
     groups.start("spread_search")
-    searches = path.band_searches(corner, "spread_search", SPREAD_TARGETS)
+    searches = path.band_searches(corner, "spread_search", SPREAD_TARGETS, park_sizing=False)
     groups.stop()
     groups.start("servo_and_spread")
     results = servo_and_spread(corner, searches)

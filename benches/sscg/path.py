@@ -113,6 +113,20 @@ def search_band(frequency_of, target):
     return band - 1 if neighbour < own else band
 
 
+def checked_reuse(trials):
+    """Each trial names its own run's waveform, or that of an earlier trial at the park level in the same band."""
+    runs = {trial.get("file"): trial for trial in trials if trial.get("file") == f"search_{trial['index']:.0f}.txt"}
+    for trial in trials:
+        first = runs.get(trial.get("file"))
+        if first is None:
+            raise measure.MeasurementError(f"trial {trial['index']:.0f} names {trial.get('file')!r}, which no trial ran")
+        if first is not trial and (first["index"] > trial["index"] or max(first["phase"], trial["phase"]) > 2
+                                   or first["band"] != trial["band"] or first["vctrl"] != trial["vctrl"]):
+            raise measure.MeasurementError(f"trial {trial['index']:.0f} reuses the run of trial {first['index']:.0f}, "
+                                           f"which measured another band or level")
+    return trials
+
+
 def replay_search(trials, target):
     """The band search replayed on the frequencies that the deck's trials measured at the park level."""
     measured = {}
@@ -137,23 +151,25 @@ def secant_result(trials, target):
     return best["vctrl"], best["frequency"]
 
 
-def band_searches(corner, name, targets, givens=None, search=True, ends=True, secant=True):
+def band_searches(corner, name, targets, givens=None, search=True, ends=True, secant=True, park_sizing=True):
     """Band search at the park level, the chosen band's ends and, with secant, vctrl for each target; one start.
 
-    givens, one band or None a target, replaces the found band for the ends and the secant steps.
+    givens, one band or None a target, replaces the found band for the ends and the secant steps. With
+    park_sizing the deck runs each band at the park level once and sizes the runs from those bands.
     """
     givens = givens or [None] * len(targets)
     if secant and not ends:
         raise ValueError("the secant steps start from the band's ends")
     parameters = {"search": int(search), "ends": int(ends), "secant": int(secant), "vctrl_low": VCTRL_LOW,
-                  "vctrl_high": VCTRL_HIGH, "settle_time": SETTLE_TIME, "periods": PERIODS}
+                  "vctrl_high": VCTRL_HIGH, "settle_time": SETTLE_TIME, "periods": PERIODS,
+                  "park_sizing": int(park_sizing)}
     for slot in range(3):
         target = targets[slot] if slot < len(targets) else 0
         given = givens[slot] if slot < len(givens) else None
         parameters[f"target_{slot + 1}"] = target
         parameters[f"given_{slot + 1}"] = -1 if given is None else given
     values, folder, log = deck_run(name, "osc_search.sp", corner, parameters, ("park_level", "missing"))
-    trials = checked_frequencies(records(log, "trial"), folder, corner.vdd)
+    trials = checked_frequencies(checked_reuse(records(log, "trial")), folder, corner.vdd)
     found = {int(entry["index"]): int(entry["band"]) for entry in records(log, "found")}
     results = []
     for slot, target in enumerate(targets):
