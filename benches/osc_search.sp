@@ -118,10 +118,10 @@ let trial = 0
 
 * BANDS MEASURED AT THE PARK LEVEL
 * With park_sizing 1, a band measured at the park level is not run again for a later step or target, and its
-* trial line names the first run's waveform. Its period, and the period per band step between the last two such
-* bands, size the next trial, because a run sized from the trial before misses the bands that the search jumps
-* to and is run again. Until a second band is known, a band step adds 4.2% of the first band's period, as in
-* the tuning tables at tt, ss and ff.
+* trial line names the first run's waveform. The period of the last such band, and the period per band step
+* between the last two, size the next trial at the park level, because a run sized from the trial before misses
+* the bands that the search jumps to and is run again. Until a second band is known, a band step adds 4.2% of
+* the first band's period, as in the tuning tables at tt, ss and ff.
 let park_trials = vector(32) * 0 - 1
 let park_frequencies = vector(32) * 0
 let park_firsts = vector(32) * 0
@@ -137,9 +137,8 @@ let period_step = 0
 * 2: its faster neighbour, and the one whose frequency at the park level is nearer the target is chosen
 * 3, 4: the chosen band at both ends of the control range, unless ends is 0
 * 5: secant steps on vctrl inside the chosen band
-* With park_sizing 1, a first trial with nothing measured is sized for the target, the low end for 0.85 times the
-* chosen band's frequency at the park level, the high end for 1.35 times the low end's, and the secant steps for
-* the target.
+* The first trial is sized for the target, and the ends and the secant steps from the trial before them, whatever
+* park_sizing says. At the fast bands the ring has not settled after 4 ns, and an end sized otherwise moved by 0.16%.
 let targets = vector(3)
 let givens = vector(3)
 let targets[0] = target_1
@@ -209,26 +208,8 @@ while k lt 3 and trial lt 60
     if phase le 2 and park_sizing eq 1
       let reused = park_trials[trial_band]
     end
-    let park_estimate = target
-    if reference_band ge 0
-      let park_estimate = 1 / (reference_period + period_step * (trial_band - reference_band))
-    end
-    if park_trials[trial_band] ge 0
-      let park_estimate = park_frequencies[trial_band]
-    end
-    if park_sizing eq 1
-      if phase le 2 and reference_band ge 0
-        let expected = park_estimate
-      end
-      if phase eq 3
-        let expected = 0.85 * park_estimate
-      end
-      if phase eq 4
-        let expected = 1.35 * frequency
-      end
-      if phase eq 5
-        let expected = target
-      end
+    if park_sizing eq 1 and phase le 2 and reference_band ge 0
+      let expected = 1 / (reference_period + period_step * (trial_band - reference_band))
     end
 
   *   FREQUENCY OF ONE TRIAL
