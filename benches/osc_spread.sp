@@ -246,9 +246,10 @@ while k lt 3
 *   DEPTH SEARCH
 *   Spread off, ring stopped, integrator free. From code 0, each bit from the top is kept when neither
 *   reversal check says that the peak went beyond its threshold. Trapezoidal steps ring undamped in capacitors
-*   held by the bench sources over these long runs, so xmu takes a little damping. At reltol 1e-2 the
-*   decisions are the same and the levels move by 10 uV at most, for 20% fewer iterations.
-    option xmu=0.49 reltol=1e-2
+*   held by the bench sources over these long runs, so xmu takes a little damping. At reltol 3e-3 the
+*   decisions are the same and the levels move by 10 uV at most, for 11% fewer iterations. At 1e-2 they moved
+*   by 0.8 mV in a mismatch sample, and one decision changed.
+    option xmu=0.49 reltol=3e-3
     alter vin_spread_on dc = $&supply
     alter rforce = 1e15
     alter @vcentre_source[pulse] = [ $&supply 0 $&release 100p 100p 1 2 ]

@@ -361,9 +361,8 @@ def main():
         print(f"held_band_{label}_margin_pct = {row['margin']:.2f}")
     print(f"held_band_margin_pct = {worst_held(rows):.2f}")
 
-    # Each run of the spread's searches is sized from the one before. Sized from the park bands, the searches
-    # end up to 1 mV away in vctrl, and the held runs' numerical noise then moves the spread at 400 MHz by
-    # 0.02 points.
+    # The spread's searches run every trial and size each from the one before. Trials sized otherwise moved vctrl
+    # by up to 1 mV, and the held runs' numerical noise then moved the spread at 400 MHz by 0.02 points.
     groups.start("spread_search")
     searches = path.band_searches(corner, "spread_search", SPREAD_TARGETS, park_sizing=False)
     groups.stop()
