@@ -418,3 +418,22 @@ the sequence one detector period earlier would save about 13 % and was not tried
   at a mismatch sample, reltol 1e-3 by 1.5 mV. None is taken. The oscillator deck's band and gain runs now stop
   at 20 ns, past the last edge they measure (identical figures, about 10 CPU-s less a run), and the loop bench's
   trim search leaves out the deck's skew search.
+
+## Oscillator and spread benches, fourth pass
+
+- **Strobe grids.** In the spread deck's period runs 72 % of the points sat in the two strobe grids. The fine grid
+  now runs from 0.3 ns before each strobe to 4.5 ns after it, from pulse trains that follow the timer's
+  parameters, the period runs take a 200 ns maximum step and reltol 3e-3, and the held runs keep the default.
+  Decisions, bands and depth codes are unchanged at every corner and at the ten spread samples, and the spreads
+  move by under 0.006 points (run side by side with the previous decks; the spread bench fell from 1012 to 507
+  CPU-s and the osc bench by about 30 %).
+- **reltol 1e-2 in the period runs.** At mismatch sample 5 the triangle comparator's offset is about 4 mV, and a
+  0.6 mV level shift flipped a depth decision (code 32 to 33, spread 0.924 to 0.951 %). Reverted to 3e-3.
+- **KLU on the oscillator path.** A search trial at 600 MHz at tt ran at 251 MHz, a period of 4.0 ns instead of
+  1.66 ns. The path decks keep the default solver; only the divider deck uses KLU.
+- **Edge resolution of the slow bands.** Edges are interpolated from about 50 samples a period, about 10 ps at the
+  slowest bands, so a 0.9 mV shift of vctrl or another counting window moves the 400 and 600 MHz spreads by up to
+  0.02 points. The searches and held runs therefore keep their run lengths and step sizes. Not mended.
+- **Fast bands after release.** Band 0's period settles over about 8 ns (1153 to 1018 ps), so the fastest
+  entries and the held-band ends depend on the run's length by 0.1 to 0.3 %. Not mended; the coverage margin at
+  ss (6.62 %) carries it.
