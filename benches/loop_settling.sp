@@ -2,8 +2,10 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .include corner.spice
 * At the default tolerances single reference edges moved by 1 to 3 ps with the step pattern, against the
 * lock test's 5 ps, and with either trtol=1 or reltol=1e-4 alone some still did at the fast corner.
-* Both together leave the last 20 errors on a smooth tail, at about twice the CPU time.
+* Both together leave the last 20 errors on a smooth tail, at about twice the CPU time. They hold for the
+* start and the tail, and the control section eases them in between.
 .option method=trap trtol=1 reltol=1e-4 klu
+.tran 20p {run_time} 0 {step}
 
 .param band = 0
 .param trim = 16
@@ -16,8 +18,13 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param step = 1n
 .param initial_error = 0.5n
 .param shift = 0
+.param approach_from = 200n
+.param recovery_from = 2.5u
+.param tail_from = 7u
 .csparam supply = {vdd}
-.csparam run_time = {run_time}
+.csparam approach_from = {approach_from}
+.csparam recovery_from = {recovery_from}
+.csparam tail_from = {tail_from}
 .csparam step = {step}
 .csparam initial_error = {initial_error}
 
@@ -121,8 +128,29 @@ alterparam shift = $&shift
 reset
 
 * SETTLING
+* The run goes through run and resume, not tran, because only the deck's own .tran takes the option
+* changes between stops. The default tolerances of the approach bias the error by up to 20 ps, which the
+* loop's slow pole would carry into the tail, so the approach ends early and trtol=1 recovers from it.
 save v(ref_half) v(feedback) v(vctrl) v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
-tran 20p $&run_time 0 $&step
+stop when time > $&approach_from
+run
+let reached = time[length(time) - 1]
+echo "approach_reached = $&reached"
+option reltol=1e-3 trtol=7
+delete all
+stop when time > $&recovery_from
+resume
+let reached = time[length(time) - 1]
+echo "recovery_reached = $&reached"
+option reltol=1e-3 trtol=1
+delete all
+stop when time > $&tail_from
+resume
+let reached = time[length(time) - 1]
+echo "tail_reached = $&reached"
+option reltol=1e-4 trtol=1
+delete all
+resume
 wrdata edges.txt v(ref_half) v(feedback) v(vctrl)
 wrdata nodes.txt v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
 echo "settling_done = 1"

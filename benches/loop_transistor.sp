@@ -5,7 +5,7 @@ loop bench: whole transistor loop from the release sequence
 .param band = 0
 .param trim = 16
 .param vctrl = 0.85
-.param run_time = 500n
+.param run_time = 260n
 .param step = 25p
 .param whole = 0
 .param initial_error = 0.5n
@@ -100,10 +100,10 @@ Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 
 * REFERENCE AND RELEASE
 * The ring leaves its stopped state at 1 ns, as after the logic's start-up. The divider is released at
-* 35 ns and retimes that on the ref_half rise at 50 ns, so its first count ends at 90 ns; the PFD leaves
-* reset on the falling ref_half edge at 70 ns. Reference edges from 90 ns on move by shift.
-Vref_early ref_source ref_late pulse(0 {vdd} 10n 100p 100p 9.9n 20n 4)
-Vref_late ref_late 0 pulse(0 {vdd} {90n + shift} 100p 100p 9.9n 20n)
+* 7 ns and retimes that on the first ref_half rise at 10 ns, so its first count ends at 50 ns; the PFD leaves
+* reset on the falling ref_half edge at 30 ns. Reference edges from 50 ns on move by shift.
+Vref_early ref_source ref_late pulse(0 {vdd} 10n 100p 100p 9.9n 20n 2)
+Vref_late ref_late 0 pulse(0 {vdd} {50n + shift} 100p 100p 9.9n 20n)
 Rref_source ref_source ref_r 100
 Xref_first ref_r 0 0 vbench vbench ref_b sky130_fd_sc_hd__inv_2
 Xref_second ref_b 0 0 vbench vbench ref sky130_fd_sc_hd__inv_4
@@ -115,11 +115,11 @@ Vhalver_reset_source halver_reset_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 Rhalver_reset_source halver_reset_source halver_reset_r 100
 Xhalver_reset_first halver_reset_r 0 0 vbench vbench halver_reset_b sky130_fd_sc_hd__inv_1
 Xhalver_reset_second halver_reset_b 0 0 vbench vbench halver_reset sky130_fd_sc_hd__inv_1
-Vdivider_run_source divider_run_source 0 pwl(0 0 35n 0 35.1n {vdd})
+Vdivider_run_source divider_run_source 0 pwl(0 0 7n 0 7.1n {vdd})
 Rdivider_run_source divider_run_source divider_run_r 100
 Xdivider_run_first divider_run_r 0 0 vbench vbench divider_run_b sky130_fd_sc_hd__inv_1
 Xdivider_run_second divider_run_b 0 0 vbench vbench divider_run sky130_fd_sc_hd__inv_1
-Vpfd_reset_source pfd_reset_source 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)
+Vpfd_reset_source pfd_reset_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Rpfd_reset_source pfd_reset_source pfd_reset_r 100
 Xpfd_reset_first pfd_reset_r 0 0 vbench vbench pfd_reset_b sky130_fd_sc_hd__inv_1
 Xpfd_reset_second pfd_reset_b 0 0 vbench vbench pfd_reset sky130_fd_sc_hd__inv_1
@@ -151,8 +151,8 @@ let measure_from = run_time - 200n
 * counted ref_half edge, and the reference is moved so that the loop starts from the initial error.
 if whole eq 1
   save v(ref_half) v(feedback)
-  tran 20p 140n 0 $&step
-  meas tran reference_first when v(ref_half)=$&half rise=1 from=80n
+  tran 20p 100n 0 $&step
+  meas tran reference_first when v(ref_half)=$&half rise=1 from=40n
   let window = reference_first - 20n
   meas tran feedback_first when v(feedback)=$&half rise=1 from=$&window
   let error_now = feedback_first - reference_first

@@ -147,3 +147,73 @@ def test_clock_counts_from_a_saved_run():
     data = np.column_stack([time, np.zeros_like(time), time, feedback, time, np.zeros_like(time), time, clock])
     counts = loop.clock_counts(loop.spice.Corner("tt", 1.8, 27, None, None, None), data)
     assert counts == [32, 32, 32, 32]
+
+
+# TOLERANCE PHASES
+
+def test_tolerance_phases_in_order_and_covering_the_lock_test():
+    phases = loop.tolerance_phases()
+    assert list(phases) == ["approach", "recovery", "tail"]
+    assert phases["approach"] < phases["recovery"] < phases["tail"]
+    assert loop.RUN_TIME - phases["tail"] >= loop.measure.LOCK_CYCLES * loop.DETECTOR_PERIOD
+
+
+def test_tight_tail_too_short_for_the_lock_test_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.tolerance_phases(run_time=loop.TAIL_FROM + 10 * loop.DETECTOR_PERIOD)
+
+
+def test_phase_changes_at_their_stops_pass():
+    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
+    figures = {"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6, "tail_reached": 7.0009e-6}
+    loop.check_phases(figures, phases, 1e-9, "settling")
+
+
+def test_phase_change_before_its_stop_fails():
+    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
+    figures = {"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6, "tail_reached": 6.2e-6}
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.check_phases(figures, phases, 1e-9, "settling")
+
+
+def test_phase_change_long_after_its_stop_fails():
+    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
+    figures = {"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6, "tail_reached": 8e-6}
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.check_phases(figures, phases, 1e-9, "settling")
+
+
+def test_missing_phase_change_fails():
+    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
+    with pytest.raises(KeyError):
+        loop.check_phases({"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6}, phases, 1e-9, "settling")
+
+
+STOP_LOG = """settling_done = 1
+9 : condition met: stop  when time > 2e-07
+doAnalyses: pause requested
+
+run simulation interrupted
+10: condition met: stop  when time > 2.5e-06
+doAnalyses: pause requested
+
+simulation interrupted
+"""
+
+
+def test_planned_stops_leave_no_error():
+    text = loop.planned_stops_removed(STOP_LOG, [200e-9, 2.5e-6, 7e-6])
+    assert "interrupted" not in text and "settling_done = 1" in text
+    assert loop.measure.read_figures(text, ["settling_done"]) == {"settling_done": 1.0}
+
+
+def test_unplanned_stop_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.planned_stops_removed(STOP_LOG, [200e-9, 7e-6])
+
+
+def test_interruption_without_a_stop_stays_an_error():
+    text = loop.planned_stops_removed(STOP_LOG + "doAnalyses: TRAN:  Timestep too small\nsimulation interrupted\n",
+                                      [200e-9, 2.5e-6])
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.measure.read_figures(text, ["settling_done"])

@@ -1,5 +1,7 @@
 import math
 import re
+import resource
+import subprocess
 import sys
 import time
 
@@ -15,8 +17,14 @@ RUN_TIME = 8e-6
 SETTLING_STEP = 1e-9
 TRANSISTOR_STEP = 25e-12
 DIVIDER_START_EDGE = 50e-9    # ref_half rise that retimes the divider's release
-FIRST_COUNT = DIVIDER_START_EDGE + DETECTOR_PERIOD
+TRANSISTOR_START_EDGE = 10e-9
 TRANSISTOR_CYCLES = 5       # ten reference cycles
+
+# Tolerances of the settling run by phase: tight, default, trtol=1 alone, tight
+APPROACH_FROM = 200e-9
+RECOVERY_FROM = 2.5e-6
+TAIL_FROM = 7e-6
+TAIL_MARGIN = 5               # tight detector cycles ahead of those that the lock test reads
 BAND_TOP = 31
 SHIFT_LIMIT = 9e-9            # the moved reference edges must stay after the early ones
 
@@ -41,6 +49,66 @@ def pairs(text, name):
     if not found:
         raise measure.MeasurementError(f"no '{name}' lines in the log")
     return found
+
+
+def planned_stops_removed(text, stops):
+    """The log without the lines that ngspice prints at each planned stop of a run.
+
+    A stop at a planned time reads 'condition met: stop when time > T', then a doAnalyses line, then a line
+    that ends in 'simulation interrupted'. Any other interruption stays in the log as an error.
+    """
+    kept, expected = [], 0
+    for line in text.splitlines():
+        match = re.search(r"condition met: stop\s+when time > (\S+)\s*$", line)
+        if match:
+            try:
+                stop = float(match.group(1))
+            except ValueError:
+                raise measure.MeasurementError(f"garbled stop in the log: {line.strip()!r}") from None
+            if not any(math.isclose(stop, planned, rel_tol=1e-6) for planned in stops):
+                raise measure.MeasurementError(f"unplanned stop in the log: {line.strip()!r}")
+            expected = 2
+            continue
+        if expected == 2 and line.strip().startswith("doAnalyses:"):
+            expected = 1
+            continue
+        if expected == 1 and line.strip().endswith("simulation interrupted"):
+            expected = 0
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def run_in_phases(name, deck, corner, parameters, figures, stops, minutes):
+    """spice.run_deck for a deck that stops at planned times to change its tolerances, whose log reports each
+    planned stop as an interruption."""
+    text = (spice.ROOT / "benches" / deck).read_text()
+    if not re.search(r"^\.include\s+corner\.spice\s*$", text, re.MULTILINE):
+        raise measure.MeasurementError(f"{deck} does not include corner.spice")
+    text = spice.set_parameters(text, parameters)
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(spice.corner_include(corner))
+    seed = spice.mismatch_seed()
+    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise measure.MeasurementError(f"{name}: ngspice ran over {minutes} minutes")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"run {name}: {cpu:.1f} s CPU, {time.monotonic() - start:.1f} s wall, folder {folder}")
+    if result.returncode != 0:
+        raise measure.MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    return measure.read_figures(planned_stops_removed(log, stops), figures), folder
 
 
 # BAND AND VCTRL
@@ -108,12 +176,12 @@ def oscillator_search(corner, target):
 
 # RUNS
 
-def detector_errors(corner, folder, columns=6):
+def detector_errors(corner, folder, columns=6, start_edge=DIVIDER_START_EDGE):
     data = measure.read_columns(folder / "edges.txt", columns)
     time = data[:, 0]
     reference = measure.rising_edges(time, data[:, 1], corner.vdd / 2)
     feedback = measure.rising_edges(time, data[:, 3], corner.vdd / 2)
-    counted = reference[reference > DIVIDER_START_EDGE + DETECTOR_PERIOD / 2]
+    counted = reference[reference > start_edge + DETECTOR_PERIOD / 2]
     counted = counted[counted < time[-1] - DETECTOR_PERIOD / 2]
     return counted, measure.phase_errors(counted, feedback), data
 
@@ -143,15 +211,39 @@ def check_start(figures, errors, label):
                                        f"{INITIAL_ERROR * 1e12:.0f} ps intended")
 
 
+def tolerance_phases(run_time=RUN_TIME):
+    """The times at which the settling run changes its tolerances; the tight tail must cover the lock test."""
+    phases = {"approach": APPROACH_FROM, "recovery": RECOVERY_FROM, "tail": TAIL_FROM}
+    if not 0 < APPROACH_FROM < RECOVERY_FROM < TAIL_FROM:
+        raise measure.MeasurementError("the tolerance phases of the settling run are out of order")
+    if TAIL_FROM > run_time - (measure.LOCK_CYCLES + TAIL_MARGIN) * DETECTOR_PERIOD:
+        raise measure.MeasurementError(f"the tight tail from {TAIL_FROM * 1e6:.2f} us does not cover the lock test")
+    return phases
+
+
+def check_phases(figures, phases, step, label):
+    """Each tolerance change must have come at its stop, within one maximum step after it."""
+    for phase, planned in phases.items():
+        reached = figures[f"{phase}_reached"]
+        if not planned <= reached <= planned + step:
+            raise measure.MeasurementError(f"{label}: the {phase} tolerances began at {reached * 1e6:.4f} us, "
+                                           f"{planned * 1e6:.4f} us planned")
+
+
 def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, name="settling"):
     """The loop with a behavioural oscillator and divider fitted at this corner around transistor halver,
     PFD, pump, filter, bias and V-I converter, from a 0.5 ns error for 8 us."""
     _, gain, curvature = settled_frequency_fit(points, vctrl)
+    phases = tolerance_phases()
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
                   "curvature": curvature, "ratio": RATIO, "run_time": RUN_TIME, "step": step,
                   "initial_error": INITIAL_ERROR}
-    figures, folder = spice.run_deck(name, "loop_settling.sp", corner, parameters,
-                                     ["start_error", "shift", "settling_done"], minutes=30)
+    parameters.update({f"{phase}_from": time for phase, time in phases.items()})
+    reached = [f"{phase}_reached" for phase in phases]
+    figures, folder = run_in_phases(name, "loop_settling.sp", corner, parameters,
+                                    ["start_error", "shift", *reached, "settling_done"], list(phases.values()),
+                                    minutes=30)
+    check_phases(figures, phases, step, name)
     counted, errors, data = detector_errors(corner, folder)
     check_start(figures, errors, name)
     np.savetxt(folder / "phase_errors.txt", np.column_stack([counted, errors]), header="ref_half edge (s), error (s)")
@@ -170,11 +262,11 @@ def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, 
 def transistor_run(corner, band, trim, vctrl):
     """Ten reference cycles of the whole transistor loop after the release sequence: each feedback period
     must hold RATIO clock edges, and the error that the divider's latency leaves must shrink."""
-    stop = FIRST_COUNT + TRANSISTOR_CYCLES * DETECTOR_PERIOD + 10e-9
+    stop = TRANSISTOR_START_EDGE + (TRANSISTOR_CYCLES + 1) * DETECTOR_PERIOD + 10e-9
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "run_time": stop, "step": TRANSISTOR_STEP,
                   "whole": 0}
     figures, folder = spice.run_deck("transistor", "loop_transistor.sp", corner, parameters, ["supply"], minutes=40)
-    counted, errors, data = detector_errors(corner, folder, columns=8)
+    counted, errors, data = detector_errors(corner, folder, columns=8, start_edge=TRANSISTOR_START_EDGE)
     counts = clock_counts(corner, data)
     count_ok = len(counts) >= TRANSISTOR_CYCLES - 1 and all(count == RATIO for count in counts)
     vctrl_rise = data[-1, 5] - vctrl
@@ -196,7 +288,7 @@ def whole_run(corner, band, trim, vctrl):
                   "whole": 1, "initial_error": INITIAL_ERROR}
     figures, folder = spice.run_deck("whole", "loop_transistor.sp", corner, parameters,
                                      ["start_error", "shift", "supply"], minutes=600)
-    counted, errors, _ = detector_errors(corner, folder)
+    counted, errors, _ = detector_errors(corner, folder, start_edge=TRANSISTOR_START_EDGE)
     check_start(figures, errors, "whole")
     np.savetxt(folder / "phase_errors.txt", np.column_stack([counted, errors]), header="ref_half edge (s), error (s)")
     lock = measure.lock_figures(errors)
