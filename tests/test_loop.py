@@ -185,7 +185,7 @@ def test_phase_change_long_after_its_stop_fails():
 
 def test_missing_phase_change_fails():
     phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
-    with pytest.raises(KeyError):
+    with pytest.raises(loop.measure.MeasurementError):
         loop.check_phases({"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6}, phases, 1e-9, "settling")
 
 
