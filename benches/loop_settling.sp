@@ -20,7 +20,7 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param shift = 0
 .param approach_from = 200n
 .param recovery_from = 2.5u
-.param tail_from = 7u
+.param tail_from = 6.4u
 .csparam supply = {vdd}
 .csparam approach_from = {approach_from}
 .csparam recovery_from = {recovery_from}
@@ -131,6 +131,8 @@ reset
 * The run goes through run and resume, not tran, because only the deck's own .tran takes the option
 * changes between stops. The default tolerances of the approach bias the error by up to 20 ps, which the
 * loop's slow pole would carry into the tail, so the approach ends early and trtol=1 recovers from it.
+* The return to the tight tolerances moves the error by up to 2.3 ps, which decays in about 0.45 us, so
+* the tail begins 0.8 us ahead of the 20 cycles that the lock test reads.
 save v(ref_half) v(feedback) v(vctrl) v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
 stop when time > $&approach_from
 run
