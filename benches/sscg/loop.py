@@ -24,7 +24,7 @@ TRANSISTOR_CYCLES = 5       # ten reference cycles
 APPROACH_FROM = 200e-9
 RECOVERY_FROM = 2.5e-6
 TAIL_FROM = 6.4e-6
-TAIL_MARGIN = 5               # tight detector cycles ahead of those that the lock test reads
+TAIL_MARGIN = 5               # fewest tight detector cycles ahead of those that the lock test reads
 BAND_TOP = 31
 SHIFT_LIMIT = 9e-9            # the moved reference edges must stay after the early ones
 
