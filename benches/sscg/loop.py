@@ -1,7 +1,5 @@
 import math
 import re
-import resource
-import subprocess
 import sys
 import time
 
@@ -144,38 +142,6 @@ def oscillator_search(corner, target):
 
 # RUNS
 
-def run_in_phases(name, deck, corner, parameters, figures, stops, minutes):
-    """spice.run_deck for a deck that stops at planned times to change its tolerances, whose log reports each
-    planned stop as an interruption."""
-    text = (spice.ROOT / "benches" / deck).read_text()
-    if not re.search(r"^\.include\s+corner\.spice\s*$", text, re.MULTILINE):
-        raise measure.MeasurementError(f"{deck} does not include corner.spice")
-    text = spice.set_parameters(text, parameters)
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(spice.corner_include(corner))
-    seed = spice.mismatch_seed()
-    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise measure.MeasurementError(f"{name}: ngspice ran over {minutes} minutes")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"run {name}: {cpu:.1f} s CPU, {time.monotonic() - start:.1f} s wall, folder {folder}")
-    if result.returncode != 0:
-        raise measure.MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    return measure.read_figures(planned_stops_removed(log, stops), figures), folder
-
-
 def detector_errors(corner, folder, columns=6, start_edge=DIVIDER_START_EDGE):
     data = measure.read_columns(folder / "edges.txt", columns)
     time = data[:, 0]
@@ -242,9 +208,10 @@ def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, 
                   "initial_error": INITIAL_ERROR}
     parameters.update({f"{phase}_from": begin for phase, begin in phases.items()})
     reached = [f"{phase}_reached" for phase in phases]
-    figures, folder = run_in_phases(name, "loop_settling.sp", corner, parameters,
-                                    ["start_error", "shift", *reached, "settling_done"], list(phases.values()),
-                                    minutes=30)
+    stops = list(phases.values())
+    figures, folder = spice.run_deck(name, "loop_settling.sp", corner, parameters,
+                                     ["start_error", "shift", *reached, "settling_done"], minutes=30,
+                                     log_filter=lambda log: planned_stops_removed(log, stops))
     check_phases(figures, phases, step, name)
     counted, errors, data = detector_errors(corner, folder)
     check_start(figures, errors, name)

@@ -115,12 +115,13 @@ def mismatch_seed():
     return int(text)
 
 
-def run_deck(name, deck, corner, parameters, figures, minutes=30):
+def run_deck(name, deck, corner, parameters, figures, minutes=30, log_filter=None):
     """Run a plain deck of benches/ in its own folder of the corner's run, with the script's .param values.
 
     The deck includes corner.spice, which is written here from the sign-off's header and netlist. The kit draws
     its mismatch when ngspice reads the netlist, so a deck that includes seed.spice, also written here, gets the
-    sample's seed as an option, which fixes the draw.
+    sample's seed as an option, which fixes the draw. log_filter, where given, takes out of the log the lines
+    that a deck's own planned events print before the log is checked.
     """
     text = (ROOT / "benches" / deck).read_text()
     if not re.search(r"^\.include\s+corner\.spice\s*$", text, re.MULTILINE):
@@ -130,7 +131,7 @@ def run_deck(name, deck, corner, parameters, figures, minutes=30):
     (folder / "corner.spice").write_text(corner_include(corner))
     seed = mismatch_seed()
     (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
-    return simulate(name, folder, set_parameters(text, parameters), figures, minutes)
+    return simulate(name, folder, set_parameters(text, parameters), figures, minutes, log_filter)
 
 
 def run(name, title, corner, body, figures, minutes=30):
@@ -140,7 +141,7 @@ def run(name, title, corner, body, figures, minutes=30):
     return simulate(name, folder, deck_text(title, corner, body), figures, minutes)
 
 
-def simulate(name, folder, text, figures, minutes):
+def simulate(name, folder, text, figures, minutes, log_filter=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
 
@@ -158,7 +159,7 @@ def simulate(name, folder, text, figures, minutes):
     print(f"run {name}: {cpu:.1f} s CPU, {time.monotonic() - start:.1f} s wall, folder {folder}")
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    return read_figures(log, figures), folder
+    return read_figures(log_filter(log) if log_filter else log, figures), folder
 
 
 def close(bench, corner, start):
