@@ -95,6 +95,8 @@ SUBSET_NOTES = [
     "pump_trim_step_a from the down currents at codes 0 and 31.",
     "pump_net_charge_at_trim_c: first detector cycle from the DC state at pump_trim_code, positive into vctrl.",
     "pfd_reset_width_s: mean of the up and down pulse widths in that cycle.",
+    "The halver's delay and the divider's latency shift every edge of a step alike and are left out, and so is",
+    "the standby leakage, tens of pA against the 10 uA pump.",
 ]
 
 

@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from . import measure, pump, spice
+from . import agreement, characterise, measure, model, pump, spice
 
 RATIO = 32
 REFERENCE_PERIOD = 20e-9
@@ -277,6 +277,18 @@ def half_step_check(corner, band, trim, vctrl, points, target):
     print(f"half_step_change_ps = {change * 1e12:.2f}")
 
 
+def model_agreement(corner, band, trim, vctrl, errors):
+    """The model's wide-gear response to the settling run's step, on parameters measured here around the loop's
+    band, trim and vctrl, against the settling run's detector errors."""
+    parameters = characterise.characterise_subset(corner, band, trim, vctrl)
+    binary = model.build(corner.folder / "model_build", analog=True)
+    modelled = model.model_step_response(parameters, band, vctrl, trim, errors[0], len(errors), ratio=RATIO,
+                                         own_vctrl=True, binary=binary)
+    np.savetxt(corner.folder / "model_step.txt", np.column_stack([errors[:len(modelled)], modelled]),
+               header="settling run error (s), model error (s), by detector cycle")
+    print(f"model_error_pct = {agreement.model_error_pct(errors, modelled, errors[0]):.2f}")
+
+
 def main():
     corner = spice.Corner.from_environment()
     start = time.monotonic()
@@ -299,10 +311,11 @@ def main():
     elif "--half-step" in sys.argv:
         half_step_check(corner, band, trim, vctrl, points, target)
     else:
-        lock, _, _ = settling_run(corner, band, trim, vctrl, points, target)
+        lock, _, errors = settling_run(corner, band, trim, vctrl, points, target)
         transistor_ok = transistor_run(corner, band, trim, vctrl)
         print(f"locked = {int(lock['locked'] and transistor_ok)}")
         print(f"static_phase_error_ps = {lock['static_phase_error'] * 1e12:.2f}")
+        model_agreement(corner, band, trim, vctrl, errors)
 
     spice.close("loop", corner, start)
 
