@@ -401,6 +401,30 @@ matrix, about 2 ms a Newton iteration, and the whole run's cost follows its iter
 Halving the maximum step changed nothing in CPU. The transistor run is held by its 25 ps maximum step; releasing
 the sequence one detector period earlier would save about 13 % and was not tried.
 
+Fifth attempt, kept. The settling run now changes its tolerances by phase: tight (`trtol=1 reltol=1e-4`) to
+0.2 µs, the defaults to 2.5 µs, `trtol=1` alone to 6.4 µs and tight again to 8 µs, and the ten-cycle transistor
+run releases one detector period earlier. The settling run takes about half its former time points and Newton
+iterations, and the transistor run 13 % fewer steps. Static errors move from 4.38, 11.15 and 3.72 ps to 4.54,
+11.20 and 3.54 ps at tt, ss and ff, lock holds at all three, and a corner costs 1003 to 1316 CPU-s against 1555
+to 1868 (`signoff sim` runs on a loaded machine).
+
+- **Option changes ignored under the tran command.** An `option` between `stop` and `resume` never reaches a run
+  started with `tran`, which keeps the options it began with. The deck carries a `.tran` card started with `run`,
+  prints the time at which each phase began, and the bench checks each against its plan.
+- **Default tolerances through the middle.** Run to 5.5 µs they biased the error by up to 20 ps, and the 2.2 µs
+  pole carried 1.1 ps of it into the tail. They stop at 2.5 µs.
+- **Return to tight tolerances.** The change steps the error by up to 2.3 ps at ff, which decays in about
+  0.45 µs; with the tail from 7.0 µs ff's static error moved by 0.67 ps, so the tail starts at 6.4 µs.
+- **bypass on the transistor run** moved its last error from 1150 to 753 ps. Not taken.
+
+## Model agreement
+
+The loop bench measures a lean parameter file around its own band, trim code and settled vctrl (the band's
+tuning at three points, the pump and filter, the detector's net charge at the trim code; about 12 CPU-s), and
+runs the model's wide-gear step from the settling run's first error at the model's own settled vctrl. The
+largest difference over the 198 detector cycles is 5.7 % of the step at tt, 28 ps near cycle 74, where the model
+undershoots to -64 ps against -35 ps (the loop bench's functions on the last sign-off run's tt settling run).
+
 ## Pump bench, third pass
 
 - **Detector state at the operating point.** The pump deck's operating point left the detector's flops to the
