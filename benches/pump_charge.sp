@@ -206,6 +206,15 @@ if search_skew
     echo "skew_$&point = $&skew_now"
     echo "charge_$&point = $&per_cycle"
     let skew_next = skew_now - 2 * per_cycle / 10e-6
+    * A first point within the solver's noise of zero charge would put the second a fraction of a
+    * picosecond away, too near for a slope, so the second lies at least 20 ps from the first.
+    if (point eq 0) and (abs(skew_next - skew_now) lt 20e-12)
+      if per_cycle gt 0
+        let skew_next = skew_now - 20e-12
+      else
+        let skew_next = skew_now + 20e-12
+      end
+    end
     if (point gt 0) and (abs(skew_now - skew_last) gt 1e-13)
       let slope = (per_cycle - charge_last) / (skew_now - skew_last)
       if slope gt 1e-6

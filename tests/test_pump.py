@@ -33,6 +33,13 @@ def test_zero_charge_skew_takes_the_tightest_bracket():
     assert pump.zero_charge_skew(skews, charges) == pytest.approx(-30e-12, abs=1e-16)
 
 
+def test_zero_charge_skew_near_zero_takes_its_slope_from_all_points():
+    # Two points 0.3 ps apart bracket the zero, and the solver's 0.03 fC between them alone would read
+    # 100 uA; the line through all three points reads about 11 uA.
+    skews, charges = [0.0, -20e-12, -0.3e-12], [0.02e-15, -0.2e-15, -0.01e-15]
+    assert pump.zero_charge_skew(skews, charges) == pytest.approx(-0.2e-12, abs=1e-16)
+
+
 def test_zero_charge_skew_exact_zero():
     assert pump.zero_charge_skew([0.0, 10e-12], [0.0, 0.1e-15]) == 0.0
 

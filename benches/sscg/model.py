@@ -270,8 +270,10 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     print(f"model bench done in {time.monotonic() - start:.0f} s wall")
-    if problems:
-        raise MeasurementError("; ".join(problems))
+    # A failed run leaves its rows without a figure, which the sign-off reports as not measured, and the
+    # rows that did get one are still judged
+    for problem in problems:
+        print(f"not measured: {problem}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -24,7 +24,9 @@ NEAR_ZERO = 0.05  # of the largest charge, for a point taken as just short of th
 def zero_charge_skew(skews, charges):
     """Skew at which the net charge per detector cycle is zero, by linear interpolation between the
     two neighbouring points that bracket it. Charge must rise with skew (feedback lagging gives up),
-    by about a branch current; a point at the deck's skew limit means the search ran away."""
+    by about a branch current over the line through all the points, since two points a fraction of a
+    picosecond apart differ by little more than the solver's noise; a point at the deck's skew limit
+    means the search ran away."""
     skews = np.asarray(skews, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
@@ -35,6 +37,13 @@ def zero_charge_skew(skews, charges):
     skews, charges = skews[order], charges[order]
     if np.any(np.abs(skews) >= SKEW_LIMIT):
         raise measure.MeasurementError("the skew search ran to its 2 ns limit")
+    if np.ptp(skews) == 0:
+        raise measure.MeasurementError("the skews are all the same")
+    slope = np.polyfit(skews, charges, 1)[0]
+    if slope < 0:
+        raise measure.MeasurementError("net charge falls as feedback lags: the pump's sign is reversed")
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise measure.MeasurementError(f"net charge moves {slope * 1e6:.3g} uA with skew, not a branch current")
     exact = np.nonzero(charges == 0)[0]
     if exact.size:
         return float(skews[exact[0]])
@@ -51,12 +60,9 @@ def zero_charge_skew(skews, charges):
         k = int(min(nearest))
         if nearest.max() != k + 1:
             raise measure.MeasurementError("the two points nearest zero charge are not neighbours")
-    if charges[k + 1] < charges[k]:
-        raise measure.MeasurementError("net charge falls as feedback lags: the pump's sign is reversed")
     s0, s1, q0, q1 = skews[k], skews[k + 1], charges[k], charges[k + 1]
-    slope = (q1 - q0) / (s1 - s0)
-    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
-        raise measure.MeasurementError(f"net charge moves {slope * 1e6:.3g} uA with skew, not a branch current")
+    if q1 == q0:
+        raise measure.MeasurementError("the two points nearest zero charge hold the same charge")
     return float(s0 - q0 * (s1 - s0) / (q1 - q0))
 
 
