@@ -384,6 +384,11 @@ Figures from the model bench of the sign-off run on the characterised parameters
   parameters the wander reads 0.505 cycles at N = 16 and 32 and the peak reduction 12.68 dB, and tt is unchanged
   at 0.449 cycles and 12.38 dB (model bench on the parameter files of the last sign-off run).
 
+- **A failed model run hid the others.** With the wide up source's park device left out (the relock fault), the
+  spreading gear's bandwidth could not be bracketed at ff and 125 °C, and the bench's exit hid its relock figure
+  of 7.6 µs, so the fault was not caught. The bench now lists each failed run as not measured and goes on; the
+  sign-off reports a row without a figure as not measured, and the rows that have one are judged.
+
 ## CPU of the loop bench
 
 The settling run costs 13 to 15 CPU-minutes a corner and the ten-cycle transistor run 6 to 7, so the loop bench
@@ -442,6 +447,13 @@ undershoots to -64 ps against -35 ps (the loop bench's functions on the last sig
   at a mismatch sample, reltol 1e-3 by 1.5 mV. None is taken. The oscillator deck's band and gain runs now stop
   at 20 ns, past the last edge they measure (identical figures, about 10 CPU-s less a run), and the loop bench's
   trim search leaves out the deck's skew search.
+
+- **A first skew point at zero charge.** In a clean-clone CI run, mismatch sample 13 trimmed so well that the net
+  charge at zero skew was 0.003 fC a cycle. The search put its second point 0.55 ps away, and over that distance
+  the solver's noise of about 0.01 fC read as a slope of 71.5 µA, so the measure refused it and the row had no
+  value. The second point now lies at least 20 ps from the first, and the slope is checked over the line through
+  all the points, while the zero is still taken between the two points that bracket it. Sample 13 then reads
+  -0.61 ps (the deck of that run with the new search).
 
 ## Oscillator and spread benches, fourth pass
 
