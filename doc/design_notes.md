@@ -447,7 +447,6 @@ undershoots to -64 ps against -35 ps (the loop bench's functions on the last sig
   at a mismatch sample, reltol 1e-3 by 1.5 mV. None is taken. The oscillator deck's band and gain runs now stop
   at 20 ns, past the last edge they measure (identical figures, about 10 CPU-s less a run), and the loop bench's
   trim search leaves out the deck's skew search.
-
 - **A first skew point at zero charge.** In a clean-clone CI run, mismatch sample 13 trimmed so well that the net
   charge at zero skew was 0.003 fC a cycle. The search put its second point 0.55 ps away, and over that distance
   the solver's noise of about 0.01 fC read as a slope of 71.5 µA, so the measure refused it and the row had no
