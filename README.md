@@ -23,50 +23,53 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run on a clean clone), on
-schematics with estimated wire loads; nothing is drawn or extracted yet. The verdict is SIGNOFF OPEN: the rows
-below marked pending are listed with their reasons in `signoff/pending`. "Model" figures come from the C++ loop
-model on parameters that the same bench measured on the schematic at that corner.
+Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run on a clean clone of commit
+d5dc741), on schematics with estimated wire loads; nothing is drawn or extracted yet. The verdict is SIGNOFF
+OPEN: the rows below marked pending are listed with their reasons in `signoff/pending`. "Model" figures come from
+the C++ loop model on parameters that the same bench measured on the schematic at that corner.
 
 | row | limit | tt | ss | ff | source and bench |
 |---|---|---|---|---|---|
-| spread_400 | 0.70 to 1.00 % | 0.875 % | 0.900 % | 0.841 % | schematic, osc: servo code from transistor decisions, extremes held |
+| spread_400 | 0.70 to 1.00 % | 0.877 % | 0.902 % | 0.847 % | schematic, osc: servo code from transistor decisions, extremes held |
 | spread_600 | 0.70 to 1.00 % | 0.858 % | 0.904 % | 0.820 % | schematic, osc |
 | spread_800 | 0.70 to 1.00 % | 0.861 % | 0.890 % | 0.821 % | schematic, osc |
-| tuning_coverage | ≥ 5 % | 10.38 % | 6.67 % | 12.57 % | schematic, osc |
+| tuning_coverage | ≥ 5 % | 10.43 % | 6.62 % | 12.59 % | schematic, osc |
 | divider_margin | ≥ 10 % | 50 % | 50 % | 50 % | schematic, osc: highest correct point of the sweep, 1.5 times the fastest clock (wrong at 2.0 times) |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic, loop: 8 µs settling run and ten reference cycles of the whole transistor loop |
-| static_phase_error | ≤ 100 ps | 4.38 ps | 11.15 ps | 3.72 ps | schematic, loop settling run after the pulsed trim |
-| static_phase_error_mismatch | ≤ 100 ps | 57.0 ps worst of 20 | | | schematic, pump: 20 mismatch samples at tt |
-| reference_spur | ≤ -35 dBc | -93.7 dBc | -91.4 dBc | -95.7 dBc | schematic, pump with Kvco from the same run |
+| static_phase_error | ≤ 100 ps | 4.54 ps | 11.20 ps | 3.54 ps | schematic, loop settling run after the pulsed trim |
+| static_phase_error_mismatch | ≤ 100 ps | 30.9 ps worst of 20 | | | schematic, pump: 20 mismatch samples at tt |
+| reference_spur | ≤ -35 dBc | -93.8 dBc | -91.4 dBc | -95.7 dBc | schematic, pump with Kvco from the same run |
 | power | ≤ 8 mW at tt | 3.36 mW | (2.91 mW) | (3.93 mW) | schematic, loop: whole transistor loop at 800 MHz into 100 fF |
-| cold_lock | ≤ 40 µs | 22.3 µs | pending | pending | model |
-| relock (125 °C) | ≤ 5 µs | 2.20 µs | pending | 2.20 µs | model |
-| spread_bandwidth | ≤ 6.5 kHz | 4.77 kHz | pending | pending | model |
-| spread_wander | ≤ 0.75 cycles | 0.449 | pending | pending | model |
-| peak_reduction | ≥ 11 dB at ss | (12.38 dB) | pending | | model |
-| model_agreement | ≤ 20 % | pending | pending | pending | loop bench does not run the model yet |
+| model_agreement | ≤ 20 % | 6.29 % | 8.81 % | 7.09 % | model against the loop's settling run, on a lean characterisation in the loop bench |
+| cold_lock | ≤ 40 µs | 22.3 µs | 22.0 µs | 20.5 µs | model |
+| relock (125 °C) | ≤ 5 µs | 2.20 µs | 2.20 µs | 2.20 µs | model, each corner's process and supply at 125 °C |
+| spread_bandwidth | ≤ 6.5 kHz | 4.77 kHz | 4.39 kHz | 5.08 kHz | model |
+| spread_wander | ≤ 0.75 cycles | 0.451 | 0.507 | 0.459 | model |
+| peak_reduction | ≥ 11 dB at ss | (12.40 dB) | 12.70 dB | | model; 13 dB stretch missed |
 | period_jitter | ≤ 5 ps at ss | | pending | | jitter bench not built |
 | logic_bench | 0 failed cases | 0 (1 listed miss) | | | model around the Verilated logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
 | logic slack and route rows | | pending | | | flow not built |
-| held_band (own) | ≥ 0 % | 6.96 % | 4.62 % | 6.35 % | schematic, osc: both ways round, 400 and 800 MHz |
+| held_band (own) | ≥ 0 % | 6.97 % | 4.62 % | 6.35 % | schematic, osc: both ways round, 400 and 800 MHz |
 | spread_mismatch (own) | 0.70 to 1.00 % | 0.678 % worst of 10 | | | schematic, spread: pending |
-| trimmed_static_error (own) | ≤ 30 ps | 1.83 ps | 9.24 ps | 0.93 ps | schematic, pump without mismatch |
+| trimmed_static_error (own) | ≤ 30 ps | 2.52 ps | 9.24 ps | 0.96 ps | schematic, pump without mismatch |
 
-Beside the rows, the benches print what they rest on. The servo converges to depth code 33 at tt and 24 at ff,
-and the ring's incremental gain beside the spreads is 0.89 to 0.92 at ff. Kvco at the settled vctrl for 800 MHz
-is 348, 321 and 363 MHz/V at tt, ss and ff, and the pulsed trim ends at code 21, 23 and 21. The model's cold lock
-at tt is 22.3 µs with the band search and trim, its relock after 1 ms of standby at 125 °C is 2.2 µs, and its peak
-reduction at tt is 12.38 dB (6.6 dB on a 120 kHz Gaussian filter with a peak detector). At ss the model's spread
-runs slip cycles, and at ff (-40 °C) the balance search ends at its end code, so the model bench has no figures
-there; the design notes carry both findings.
+Beside the rows, the benches print what they rest on. The servo converges to depth code 33 at tt, 43 at ss and 24 at ff,
+and the ring's incremental gain beside the spreads is 0.89 to 0.96. Kvco at the settled vctrl for 800 MHz is 348, 321
+and 363 MHz/V at tt, ss and ff, and the pulsed trim ends at code 21, 23 and 21. The model's peak reduction at ss
+reads 6.97 dB on a 120 kHz Gaussian filter with a peak detector. The spread under mismatch misses its own row at
+one of ten samples: the triangle comparator's offset moves both servo thresholds outward, and the design notes
+say how we mean to remove that.
 
-The whole sign-off takes about four CPU-hours, against the 150 CPU-minutes that CI is budgeted; the pump bench's
-20 mismatch samples and the loop bench's settling run set it (`ci_cpu` in the pending list).
+That CI run took 226 user CPU-minutes in all and the benches' own figures 205 (pump 82, loop 61, model 27, osc 25,
+spread 9), against the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The pump bench's 20
+mismatch samples set it, at 160 to 220 CPU-s each, and the same decks' CPU varied by up to a quarter between two
+runs on this machine.
 
 ![Band tuning at tt, schematic](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)
+
+Both plots come from the tt folders of the osc and loop benches of the same CI run.
 
 ## Set-up
 

@@ -472,3 +472,14 @@ undershoots to -64 ps against -35 ps (the loop bench's functions on the last sig
 - **Fast bands after release.** Band 0's period settles over about 8 ns (1153 to 1018 ps), so the fastest
   entries and the held-band ends depend on the run's length by 0.1 to 0.3 %. Not mended; the coverage margin at
   ss (6.62 %) carries it.
+
+## Spread under mismatch
+
+The spread's own mismatch row misses at one sample of ten (0.678 % at sample 8; the ten read 0.678 to 0.982 %).
+The ratios of the copy, threshold and replica strings alone give a sigma of 1.35 % of the spread, but the triangle
+comparator's offset, up to about 4 mV in a sample, moves the servo's code by several steps, about 1.7 % of the
+spread per mV. The comparator takes the pair's source on its positive input at the upper peak and on its negative
+input at the lower one, so that its output means "beyond" at both, and an offset then moves both thresholds
+outward together and changes the depth. We mean to keep the inputs in one order at both peaks and invert the
+decision at the lower peak in the block's logic, so that an offset moves both thresholds the same way. The depth
+then no longer sees it, and the balance servo and the loop take up the small shift of the centre. Not built yet.
