@@ -558,11 +558,7 @@ def write_node_sets(name, deck, corner, parameters):
     control = text.find("\n.control")
     if control < 0:
         raise MeasurementError(f"{deck} has no .control block")
-    folder = corner.folder / f"{name}_op"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(spice.corner_include(corner))
-    seed = spice.mismatch_seed()
-    (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
+    folder = spice.deck_folder(corner, f"{name}_op")
     (folder / NODE_SETS).write_text("* no node sets for the operating point they come from\n")
     spice.simulate(f"{name}_op", folder, text[:control] + "\n.control\nop\nprint all > op_values.txt\n.endc\n.end\n",
                    [], minutes=5)

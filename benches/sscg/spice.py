@@ -126,12 +126,18 @@ def run_deck(name, deck, corner, parameters, figures, minutes=30, log_filter=Non
     text = (ROOT / "benches" / deck).read_text()
     if not re.search(r"^\.include\s+corner\.spice\s*$", text, re.MULTILINE):
         raise MeasurementError(f"{deck} does not include corner.spice")
+    folder = deck_folder(corner, name)
+    return simulate(name, folder, set_parameters(text, parameters), figures, minutes, log_filter)
+
+
+def deck_folder(corner, name):
+    """The run folder of a plain deck, with the corner.spice and seed.spice that the deck includes."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_include(corner))
     seed = mismatch_seed()
     (folder / "seed.spice").write_text(f".option seed={seed}\n" if seed else "* nominal run, no mismatch draw\n")
-    return simulate(name, folder, set_parameters(text, parameters), figures, minutes, log_filter)
+    return folder
 
 
 def run(name, title, corner, body, figures, minutes=30):
