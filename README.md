@@ -24,7 +24,7 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 ## Results
 
 Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run on a clean clone of commit
-d5dc741), on schematics with estimated wire loads; nothing is drawn or extracted yet. The verdict is SIGNOFF
+239e758), on schematics with estimated wire loads; nothing is drawn or extracted yet. The verdict is SIGNOFF
 OPEN: the rows below marked pending are listed with their reasons in `signoff/pending`. "Model" figures come from
 the C++ loop model on parameters that the same bench measured on the schematic at that corner.
 
@@ -61,10 +61,10 @@ reads 6.97 dB on a 120 kHz Gaussian filter with a peak detector. The spread unde
 one of ten samples: the triangle comparator's offset moves both servo thresholds outward, and the design notes
 say how we mean to remove that.
 
-That CI run took 226 user CPU-minutes in all and the benches' own figures 205 (pump 82, loop 61, model 27, osc 25,
-spread 9), against the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The pump bench's 20
-mismatch samples set it, at 160 to 220 CPU-s each, and the same decks' CPU varied by up to a quarter between two
-runs on this machine.
+That CI run took 198 user CPU-minutes in all and the benches' own figures 176 (pump 68, loop 53, model 22, osc 22,
+spread 11), against the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The pump bench's 20
+mismatch samples set it, and the same decks' CPU varied by up to a quarter between runs on this machine (226
+user-minutes in the run of d5dc741 before it, with the same figures).
 
 ![Band tuning at tt, schematic](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)
