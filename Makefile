@@ -2,12 +2,15 @@ CONFIG := signoff/sscg.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all model benches table test logic-test signoff loop-whole plots clean
+.PHONY: all model layout benches table test logic-test signoff loop-whole plots clean
 
-all: model benches table
+all: model layout benches table
 
 model:
 	$(MAKE) -C model
+
+layout:
+	$(PYTHON) layout/oscillator.py
 
 benches:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
@@ -26,7 +29,8 @@ logic-test:
 	tests/logic/run_cases
 	$(PYTHON) -m benches.sscg.logic_reset
 
-signoff:
+signoff: layout
+	signoff run signoff/oscillator.toml
 	signoff run $(CONFIG)
 
 plots:
