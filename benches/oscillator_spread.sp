@@ -9,7 +9,7 @@ kimber-spread oscillator cell alone: band and control current for the target, th
 * The held currents are ratios of the cell's own i_copy: centre_ratio at each input, and threshold_ratio the
 * difference between them at either extreme.
 .param target = 800e6
-.param start_current = 20e-6
+.param start_current = 22.8e-6
 .param centre_ratio = 0.5
 .param threshold_ratio = 0.0390625
 .param cascode_ratio = 0.03125

@@ -13,8 +13,9 @@ SERVO_STEPS = 3
 HELD_TOLERANCE = 0.005
 SIDES = {0: "centre", 1: "upper", -1: "lower"}
 
-# I_vi near the filter's park level at tt; the search starts its bands here.
-START_CURRENT = 20e-6
+# The search starts from the reference that sinks about I_vi at the filter's park level at tt (23.5 uA), where
+# the loop's band search runs; the V-I output's mirror gives 3% more than its reference.
+START_CURRENT = 22.8e-6
 
 # The triangle generator's currents as its fixed ratios to i_copy. Each pair tail has 16 units against a bias
 # diode of 8 fed by 8 of the 32 copy units, so the centre current at each input is i_copy/2. At the servo's
