@@ -119,7 +119,8 @@ let band_trials = vector(32) * 0 - 1
 *    under the target
 * 1: the found band, when no trial measured it
 * 2: its faster neighbour, and the one whose frequency is nearer the target is chosen
-* 3: secant steps on the control current inside the chosen band, the first one proportional
+* 3: secant steps on the control current inside the chosen band, the first one proportional, each kept within
+*    half and twice the start current
 * 4, 5: the best current held with the inputs at the upper and then the lower extreme
 * Phases 0 to 3 hold both inputs at the centre current. A band already measured at the start current is not run
 * again, and its first trial stands for it.
@@ -142,6 +143,12 @@ while phase lt 6 and trial lt 20
   end
   if phase ge 3
     let trial_band = chosen
+    if current lt start_current / 2
+      let current = start_current / 2
+    end
+    if current gt 2 * start_current
+      let current = 2 * start_current
+    end
   end
   if phase eq 4
     let side = 1
@@ -325,7 +332,11 @@ while phase lt 6 and trial lt 20
       let next = 4
     else
       let c1 = current
-      let current = c1 + (target - frequency) * (c1 - c0) / (frequency - f0)
+      if frequency eq f0
+        let current = c1 * target / frequency
+      else
+        let current = c1 + (target - frequency) * (c1 - c0) / (frequency - f0)
+      end
       let c0 = c1
       let f0 = frequency
     end

@@ -130,12 +130,18 @@ def main():
           f"{CENTRE_RATIO:.4f} at each input (pair tails of 16 units against a bias diode of 8 fed by 8 of 32 copy "
           f"units), difference {THRESHOLD_RATIO:.6f} at the servo's threshold (ten string units at i_copy/32 across "
           f"sixteen degeneration units, doubled by the pair), {THRESHOLD_RATIO / osc.COPY_RATIO:.6f} of I_ctrl")
+    print(f"band and control current from a binary band search at a reference of {START_CURRENT * 1e6:.1f} uA and "
+          f"secant steps on the reference, in one start; frequencies from clk's rising edges over at least "
+          f"{path.HELD_PERIODS} periods after {path.HELD_SETTLE_TIME * 1e9:.0f} ns, recounted from each waveform")
 
     trials, band, current = run_search_and_held(corner)
     replayed = path.replay_search(trials, TARGET)
     if replayed != band:
         raise measure.MeasurementError(f"the deck found band {band}, its trials give band {replayed}")
     best = chosen_trial(trials, band, START_CURRENT, TARGET)
+    if not (best["vi"] > 0 and best["copy"] > 0):
+        raise measure.MeasurementError(f"trial {best['index']:.0f} read i_vi {best['vi']:.3g} A and i_copy "
+                                       f"{best['copy']:.3g} A")
     if abs(best["current"] / current - 1) > 1e-9:
         raise measure.MeasurementError(f"the deck chose {current:.6g} A, its trials give {best['current']:.6g} A")
     held = [trial for trial in trials if trial["phase"] in (4, 5)]
