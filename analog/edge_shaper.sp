@@ -14,11 +14,4 @@ XMN4 sharp2 sharp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMP5 clk sharp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; divider and output buffer
 XMN5 clk sharp2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRES
-Cw1 sharp1 vss 2f ; wire estimate
-Cw2 spare2 vss 1f ; wire estimate
-Cw3 spare3 vss 1f ; wire estimate
-Cw4 sharp2 vss 2f ; wire estimate
-Cw5 clk vss 15f ; wire estimate
-
 .ends

@@ -81,37 +81,4 @@ XC34 phase3 plate34 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
 XMB34 plate34 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT34 plate34 band4 phase3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* WIRES
-Cw1 phase1 vss 10f ; wire estimate
-Cw2 bottom1 vss 2f ; wire estimate
-Cw3 plate10 vss 1f ; wire estimate
-Cw4 plate11 vss 1f ; wire estimate
-Cw5 plate12 vss 1f ; wire estimate
-Cw6 plate13 vss 1f ; wire estimate
-Cw7 plate14 vss 1f ; wire estimate
-Cw8 phase2 vss 10f ; wire estimate
-Cw9 bottom2 vss 2f ; wire estimate
-Cw10 plate20 vss 1f ; wire estimate
-Cw11 plate21 vss 1f ; wire estimate
-Cw12 plate22 vss 1f ; wire estimate
-Cw13 plate23 vss 1f ; wire estimate
-Cw14 plate24 vss 1f ; wire estimate
-Cw15 phase3 vss 10f ; wire estimate
-Cw16 bottom3 vss 2f ; wire estimate
-Cw17 plate30 vss 1f ; wire estimate
-Cw18 plate31 vss 1f ; wire estimate
-Cw19 plate32 vss 1f ; wire estimate
-Cw20 plate33 vss 1f ; wire estimate
-Cw21 plate34 vss 1f ; wire estimate
-Cw22 gate_p vss 3f ; wire estimate
-Cw23 run_b vss 2f ; wire estimate
-Cw24 bias_p vss 15f ; wire estimate
-Cw25 bias_n vss 15f ; wire estimate
-Cw26 run vss 10f ; wire estimate
-Cw27 band4 vss 10f ; wire estimate
-Cw28 band3 vss 10f ; wire estimate
-Cw29 band2 vss 10f ; wire estimate
-Cw30 band1 vss 10f ; wire estimate
-Cw31 band0 vss 10f ; wire estimate
-
 .ends

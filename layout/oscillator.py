@@ -193,23 +193,17 @@ def tap(cell, kind, x0, y0, x1, y1):
     rect(cell, PSDM if kind == "p" else NSDM, *grow((x0, y0, x1, y1), IMPLANT))
     cuts(cell, LICON, 0.17, 0.17, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
     cuts(cell, MCON, 0.17, 0.19, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
-    rect(cell, LI, x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
-    return rect(cell, MET1, x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    rect(cell, LI, x0, y0, x1, y1)
+    return rect(cell, MET1, x0, y0, x1, y1)
 
 
 def tap_ring(cell, kind, x0, y0, x1, y1, width=0.41):
     """Tap ring around the box (x0, y0, x1, y1), contacted up to met1; returns the ring's outer box."""
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
-    sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
-             (outer[0], outer[1], x0, outer[3]), (x1, outer[1], outer[2], outer[3])]
-    for box in sides:
-        rect(cell, TAP, *box)
-        rect(cell, PSDM if kind == "p" else NSDM, *grow(box, IMPLANT))
-        rect(cell, LI, *grow(box, -0.04))
-        rect(cell, MET1, *grow(box, -0.04))
-    for x_0, y_0, x_1, y_1 in sides[:2] + [(outer[0], y0 + 0.1, x0, y1 - 0.1), (x1, y0 + 0.1, outer[2], y1 - 0.1)]:
-        cuts(cell, LICON, 0.17, 0.17, x_0 + 0.12, y_0 + 0.12, x_1 - 0.12, y_1 - 0.12)
-        cuts(cell, MCON, 0.17, 0.19, x_0 + 0.12, y_0 + 0.12, x_1 - 0.12, y_1 - 0.12)
+    tap(cell, kind, outer[0], outer[1], outer[2], y0)
+    tap(cell, kind, outer[0], y1, outer[2], outer[3])
+    tap(cell, kind, outer[0], y0 - 0.03, x0, y1 + 0.03)
+    tap(cell, kind, x1, y0 - 0.03, outer[2], y1 + 0.03)
     return outer
 
 
@@ -228,3 +222,149 @@ def mim(cell, x, y, plate=True):
     if plate:
         rect(cell, MET3, *grow(box, 0.14))
     return box
+
+
+# ROUTING
+
+def strap(cell, xs, y, reach=()):
+    """met2 strap at height y over the met1 stripes at xs, with a via on each, reaching on to the points in reach."""
+    for x in xs:
+        via(cell, x, y, "met1", "met2")
+    ends = list(xs) + list(reach)
+    wire(cell, "met2", [(min(ends), y), (max(ends), y)], 0.32)
+
+
+def line(cell, x, y0, y1):
+    wire(cell, "met3", [(x, y0), (x, y1)], 0.3)
+
+
+def drop(cell, x, y):
+    """A met3 line's via down to a met2 strap or track."""
+    via(cell, x, y, "met2", "met3")
+
+
+def gate_via(cell, x, bar):
+    via(cell, x, (bar[1] + bar[3]) / 2, "met1", "met3")
+
+
+# RING STAGE
+# One stage with its band switches, ties and capacitors, drawn once and placed three times. Vertical met3
+# lines at fixed x carry its nets down to the channel below the ring; the ring cell draws the tap ring, the
+# n-well and its taps around the three stages.
+STAGE_WIDTH = 14.61
+LINE = {"band3": 1.0, "plate3": 1.8, "band4": 2.6, "plate4": 3.4, "bias_n": 4.2, "band2": 5.6, "plate2": 6.4,
+        "gate": 7.6, "band1": 8.5, "plate1": 10.3, "band0": 11.265, "plate0": 12.065, "input": 13.065,
+        "output": 13.865}
+NMOS_TOP = 7.82
+NWELL_BOTTOM = 8.4
+NTAPS = [(8.6, 9.01), (10.9, 11.31), (14.28, 14.69)]
+NWELL_TOP = 14.9
+PLATE_LEADS = 15.0
+MIM_BOTTOM = 16.5
+LINE_BOTTOM = -0.2
+
+
+def inner_tap(cell, y0, x1):
+    """p tap strip across the n zone from the ring's left side, which it joins."""
+    tap(cell, "p", 0, y0, x1, y0 + 0.41)
+
+
+def band_plate(cell, x, y, columns, rows):
+    """Shared met3 plate of one band with its MIM units; a via strip 0.74 high along its bottom."""
+    pitch = MIM_UNIT + 0.84
+    width = columns * pitch - 0.84 + 0.28
+    height = 0.74 + rows * pitch - 0.84 + 0.14
+    rect(cell, MET3, x, y, x + width, y + height)
+    for i in range(columns):
+        for j in range(rows):
+            mim(cell, x + 0.14 + i * pitch, y + 0.74 + j * pitch, plate=False)
+    return (x, y, x + width, y + height)
+
+
+def ring_stage(lib):
+    cell = lib.new_cell("ring_stage")
+    L = LINE
+
+    # SINK ROWS
+    # XMNS, 30 units in two rows; sources down to the taps below, drains to the switch's source
+    sinks = []
+    for y, tap_top in ((0.6, 0.0), (2.67, 2.4)):
+        sink = mos(cell, "nfet", 0.7, 0.35, 15, 0.5, y)
+        for x in sink["source"]:
+            wire(cell, MET1, [(x, y), (x, tap_top)], STRIPE)
+        strap(cell, sink["drain"], y + 0.35, reach=[12.845])
+        gate_via(cell, L["bias_n"], sink["gate"])
+        sinks.append(sink)
+    inner_tap(cell, 1.99, 12.2)
+    inner_tap(cell, 4.06, 12.2)
+    inner_tap(cell, 5.93, 12.2)
+
+    # SWITCH
+    # XMNW, one 6 um finger: source from the sinks, drain to the phase, gate from the previous phase
+    switch = mos(cell, "nfet_lvt", 6, 0.15, 1, 12.7, 0.6)
+    for y in (0.95, 3.02):
+        via(cell, switch["source"][0], y, "met1", "met2")
+    strap(cell, switch["drain"], 5.0, reach=[L["output"]])
+    drop(cell, L["output"], 5.0)
+    gate_via(cell, L["input"], switch["gate"])
+
+    # BAND SWITCHES
+    # XMB, 16 units in the lower row, 8, 4, 2 and 1 in the upper one; sources to the taps below
+    for band, fingers, x, y in [(4, 16, 0.5, 4.74), (3, 8, 0.5, 6.62), (2, 4, 5.3, 6.62),
+                                (1, 2, 8.1, 6.62), (0, 1, 10.9, 6.62)]:
+        device = mos(cell, "nfet", 0.5, 0.15, fingers, x, y)
+        for xs in device["source"]:
+            wire(cell, MET1, [(xs, y), (xs, y - 0.35)], STRIPE)
+        plate = L[f"plate{band}"]
+        strap(cell, device["drain"], y + 0.25, reach=[plate])
+        drop(cell, plate, y + 0.25)
+        gate_via(cell, L[f"band{band}"], device["gate"])
+    rect(cell, NSDM, 0.375, 6.495, 9.445, 7.245)
+
+    # TIES
+    # XMT, minimum pfets from each plate to the phase; sources down to an output strap below the row
+    ties = []
+    for band in (3, 4, 2, 1, 0):
+        x = L[f"band{band}"] - 0.365
+        tie = mos(cell, "pfet", 0.42, 0.15, 1, x, 9.8)
+        wire(cell, MET1, [(tie["source"][0], 9.8), (tie["source"][0], 9.19 + 0.13)], STRIPE)
+        via(cell, tie["source"][0], 9.35, "met1", "met2")
+        ties.append(tie["source"][0])
+        strap(cell, tie["drain"], 10.01, reach=[L[f"plate{band}"]])
+        drop(cell, L[f"plate{band}"], 10.01)
+        gate_via(cell, L[f"band{band}"], tie["gate"])
+    wire(cell, "met2", [(min(ties), 9.35), (L["output"], 9.35)], 0.32)
+    drop(cell, L["output"], 9.35)
+
+    # SOURCE
+    # XMPS, seven fingers; sources down to the n tap below
+    source = mos(cell, "pfet_lvt", 2, 0.5, 7, 6.9, 11.6)
+    for x in source["source"]:
+        wire(cell, MET1, [(x, 11.6), (x, 11.2)], STRIPE)
+    strap(cell, source["drain"], 12.6, reach=[L["output"]])
+    drop(cell, L["output"], 12.6)
+    gate_via(cell, L["gate"], source["gate"])
+
+    # BAND CAPACITORS
+    # Each band's plate is reached from below by a met2 lead under the plates, so no met3 comes near them.
+    plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 27.1, 4, 2),
+              2: band_plate(cell, 0, 33.02, 4, 1), 1: band_plate(cell, 10.0, MIM_BOTTOM, 1, 2),
+              0: band_plate(cell, 11.0, 22.42, 1, 1)}
+    for band, box in plates.items():
+        x = L[f"plate{band}"]
+        drop(cell, x, PLATE_LEADS)
+        wire(cell, "met2", [(x, PLATE_LEADS), (x, box[1] + 0.3)], 0.3)
+        drop(cell, x, box[1] + 0.3)
+    rect(cell, MET4, 0, 14.8, L["output"] + 0.25, 35.4)
+    via(cell, L["output"], 15.05, "met3", "met4")
+
+    # LINES
+    tops = {"bias_n": 3.715, "input": 6.965, "output": 15.05, "gate": 13.965}
+    for band in range(5):
+        tops[f"band{band}"] = 10.585
+        tops[f"plate{band}"] = PLATE_LEADS
+    bottoms = {f"plate{band}": 0 for band in range(5)}
+    bottoms.update({"plate4": 4.99, "plate3": 6.87, "plate2": 6.87, "plate1": 6.87, "plate0": 6.87})
+    for name, x in L.items():
+        line(cell, x, bottoms.get(name, LINE_BOTTOM), tops[name])
+    return cell
