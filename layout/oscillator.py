@@ -368,3 +368,173 @@ def ring_stage(lib):
     for name, x in L.items():
         line(cell, x, bottoms.get(name, LINE_BOTTOM), tops[name])
     return cell
+
+
+# CONTROL COLUMNS
+# The shaper and the run control stand right of the stages in the same n zone and n-well: nfets at N_ROW,
+# pfets at P_ROW, one column each, with the gate line 0.365 right of the column's left edge.
+N_ROW = 0.6
+P_ROW = 9.6
+
+
+def column(cell, x, nfet, pfet, gate, sources=("vss", "vdd")):
+    """An nfet and a pfet sharing one gate line; a source marked "vss" or "vdd" goes down to its tap."""
+    devices = []
+    for spec, y, tap_top, rail in ((nfet, N_ROW, 0.0, sources[0]), (pfet, P_ROW, 9.0, sources[1])):
+        if spec is None:
+            devices.append(None)
+            continue
+        kind, w, l, fingers = spec
+        device = mos(cell, kind, w, l, fingers, x if fingers > 1 or l < 0.3 else x - 0.1, y)
+        if rail in ("vss", "vdd"):
+            for xs in device["source"]:
+                wire(cell, MET1, [(xs, y), (xs, tap_top)], STRIPE)
+        gate_via(cell, gate, device["gate"])
+        devices.append(device)
+    return devices
+
+
+def edge_shaper(lib):
+    cell = lib.new_cell("edge_shaper")
+
+    # INPUT STAGES
+    # Three equal inverters, one on each phase; the second and third drive only their own drains.
+    for x in (0.6, 2.6):
+        n, p = column(cell, x, ("nfet_lvt", 1, 0.15, 1), ("pfet", 2, 0.15, 1), x + 0.365)
+        strap(cell, n["drain"], N_ROW + 0.16, reach=[x + 1.2])
+        strap(cell, p["drain"], P_ROW + 0.16, reach=[x + 1.2])
+        for y in (N_ROW + 0.16, P_ROW + 0.16):
+            drop(cell, x + 1.2, y)
+        line(cell, x + 1.2, N_ROW + 0.16, P_ROW + 0.16)
+    n, p = column(cell, 4.6, ("nfet_lvt", 1, 0.15, 1), ("pfet", 2, 0.15, 1), 4.965)
+
+    # DRIVERS
+    # Each stage's drains reach the next gate line on their own straps.
+    strap(cell, n["drain"], N_ROW + 0.16, reach=[6.965])
+    strap(cell, p["drain"], P_ROW + 0.16, reach=[6.965])
+    n, p = column(cell, 6.6, ("nfet", 2, 0.15, 1), ("pfet_lvt", 4, 0.35, 1), 6.965)
+    for y in (N_ROW + 0.16, P_ROW + 0.16):
+        drop(cell, 6.965, y)
+    strap(cell, n["drain"], N_ROW + 1.0, reach=[9.0])
+    strap(cell, p["drain"], P_ROW + 1.0, reach=[9.0])
+    n, p = column(cell, 8.6, ("nfet", 4, 0.15, 1), ("pfet_lvt", 4, 0.35, 2), 9.0)
+    for y in (N_ROW + 1.0, P_ROW + 1.0):
+        drop(cell, 9.0, y)
+    strap(cell, n["drain"], N_ROW + 1.9, reach=[10.6])
+    strap(cell, p["drain"], P_ROW + 2.0, reach=[10.6])
+    for y in (N_ROW + 1.9, P_ROW + 2.0):
+        drop(cell, 10.6, y)
+
+    # LINES
+    line(cell, 6.965, N_ROW + 0.16, P_ROW + 4.365)
+    line(cell, 9.0, N_ROW + 1.0, P_ROW + 4.365)
+    line(cell, 10.6, LINE_BOTTOM, P_ROW + 2.0)
+    for x in (0.965, 2.965, 4.965):
+        line(cell, x, LINE_BOTTOM, P_ROW + 2.365)
+    return cell
+
+
+SHAPER_LINES = {"phase2": 0.965, "phase3": 2.965, "phase1": 4.965, "clk": 10.6}
+
+
+# CHANNEL
+# Horizontal met2 tracks below the ring; the three phases lie between vss shields and run the ring's whole
+# width, so every phase carries the same wire.
+TRACKS = ["bias_n", "gate_p", "bias_p", "run", "band4", "band3", "band2", "band1", "band0",
+          "vss", "phase1", "vss", "phase2", "vss", "phase3", "vss"]
+
+
+def track_y(index):
+    return -1.0 - 0.7 * index
+
+
+def track(net, stage=None):
+    return track_y(TRACKS.index(net))
+
+
+# RING
+def ring_oscillator(lib):
+    cell = lib.new_cell("ring_oscillator")
+    stage = ring_stage(lib)
+    shaper_x = 3 * STAGE_WIDTH
+    run_x = shaper_x + 11.4
+    right = run_x + 7.0
+
+    # STAGES
+    for k in range(3):
+        x = k * STAGE_WIDTH
+        cell.add(gdstk.Reference(stage, (x, 0)))
+        nets = {"bias_n": "bias_n", "gate": "bias_p" if k == 1 else "gate_p", "input": f"phase{(k + 2) % 3 + 1}",
+                "output": f"phase{k + 1}"}
+        nets.update({f"band{b}": f"band{b}" for b in range(5)})
+        for name, net in nets.items():
+            y = track_y(TRACKS.index(net))
+            line(cell, x + LINE[name], y, LINE_BOTTOM)
+            drop(cell, x + LINE[name], y)
+    cell.add(gdstk.Reference(edge_shaper(lib), (shaper_x, 0)))
+    for net, x in SHAPER_LINES.items():
+        if net.startswith("phase"):
+            line(cell, shaper_x + x, track(net), LINE_BOTTOM)
+            drop(cell, shaper_x + x, track(net))
+
+    # RUN CONTROL
+    # XMRN and XMRP make run_b; XMRS holds phase1 low; XMRG, XMRH and XMRU hand gate_p from bias_p to vdd.
+    x = run_x
+    n, p = column(cell, x, ("nfet", 0.5, 0.15, 1), ("pfet", 1, 0.15, 1), x + 0.365)
+    strap(cell, n["drain"], N_ROW + 0.25, reach=[x + 1.2])
+    strap(cell, p["drain"], P_ROW + 0.5, reach=[x + 1.2])
+    for y in (N_ROW + 0.25, P_ROW + 0.5, 5.0):
+        drop(cell, x + 1.2, y)
+    line(cell, x + 1.2, N_ROW + 0.25, P_ROW + 0.5)
+    wire(cell, "met2", [(x + 1.2, 5.0), (x + 2.365, 5.0)], 0.32)
+    drop(cell, x + 2.365, 5.0)
+
+    x = run_x + 2.0
+    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet_lvt", 1, 0.35, 1), x + 0.365, sources=("vss", "bias_p"))
+    strap(cell, n["drain"], N_ROW + 0.84, reach=[x + 1.2])
+    strap(cell, p["source"], P_ROW + 0.16, reach=[x + 2.0])
+    strap(cell, p["drain"], P_ROW + 0.84, reach=[x + 4.0])
+    drop(cell, x + 1.2, N_ROW + 0.84)
+    drop(cell, x + 2.0, P_ROW + 0.16)
+    line(cell, x + 0.365, N_ROW + 1.365, P_ROW + 1.365)
+
+    x = run_x + 4.8
+    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet", 1, 0.15, 1), x + 0.365, sources=("bias_p", "vdd"))
+    strap(cell, n["source"], N_ROW + 0.16, reach=[x - 0.8])
+    strap(cell, n["drain"], N_ROW + 0.84, reach=[x + 1.2])
+    strap(cell, p["drain"], P_ROW + 0.84, reach=[x + 1.2])
+    drop(cell, x - 0.8, N_ROW + 0.16)
+    for y in (N_ROW + 0.84, P_ROW + 0.84):
+        drop(cell, x + 1.2, y)
+
+    runs = {"run": [run_x + 0.365, run_x + 5.165], "phase1": [run_x + 3.2], "bias_p": [run_x + 4.0],
+            "gate_p": [run_x + 6.0]}
+    tops = {"run": P_ROW + 1.365, "phase1": N_ROW + 0.84, "bias_p": P_ROW + 0.16, "gate_p": P_ROW + 0.84}
+    for net, xs in runs.items():
+        for x in xs:
+            line(cell, x, track(net), tops[net])
+            drop(cell, x, track(net))
+
+    # TAPS AND WELL
+    tap_ring(cell, "p", -0.41 + 0.41, 0, right, NMOS_TOP)
+    for k in (1, 2, 3):
+        tap(cell, "p", k * STAGE_WIDTH - 0.41, -0.03, k * STAGE_WIDTH, NMOS_TOP + 0.03)
+    nwell(cell, -0.6, NWELL_BOTTOM, right + 0.6, NWELL_TOP)
+    tap(cell, "n", -0.3, NTAPS[0][0], right + 0.3, NTAPS[0][1])
+    tap(cell, "n", -0.3, NTAPS[1][0], shaper_x - 0.3, NTAPS[1][1])
+    tap(cell, "n", -0.3, NTAPS[2][0], right + 0.3, NTAPS[2][1])
+    for x in (-0.3, right - 0.1):
+        rect(cell, MET1, x, NTAPS[0][0], x + 0.4, NTAPS[2][1])
+
+    # TRACKS
+    # Shields join the ring's vss at both ends through met3 risers.
+    for i, net in enumerate(TRACKS):
+        wire(cell, "met2", [(-3.0 if net in ("bias_n", "bias_p") else -1.0, track_y(i)), (right + 1.0, track_y(i))],
+             0.3)
+    for x in (-0.2, right + 0.2):
+        via(cell, x, -0.2, "met1", "met3")
+        line(cell, x, track_y(len(TRACKS) - 1), -0.2)
+        for i, net in enumerate(TRACKS):
+            if net == "vss":
+                drop(cell, x, track_y(i))
+    return cell
