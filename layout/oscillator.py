@@ -448,17 +448,20 @@ def track_y(index):
     return -1.0 - 0.7 * index
 
 
-def track(net, stage=None):
+def track(net):
     return track_y(TRACKS.index(net))
 
 
 # RING
+SHAPER_X = 3 * STAGE_WIDTH
+RUN_X = SHAPER_X + 11.4
+RING_RIGHT = RUN_X + 7.0
+
+
 def ring_oscillator(lib):
     cell = lib.new_cell("ring_oscillator")
     stage = ring_stage(lib)
-    shaper_x = 3 * STAGE_WIDTH
-    run_x = shaper_x + 11.4
-    right = run_x + 7.0
+    shaper_x, run_x, right = SHAPER_X, RUN_X, RING_RIGHT
 
     # STAGES
     for k in range(3):
@@ -538,3 +541,35 @@ def ring_oscillator(lib):
             if net == "vss":
                 drop(cell, x, track_y(i))
     return cell
+
+
+# TOP
+# The summer's block stands left of the ring with its bias outputs facing the channel.
+SUMMER_BOX = (-64.0, -12.0, -4.0, 48.0)
+PORTS = ["band4", "band3", "band2", "band1", "band0", "run", "phase1", "phase2", "phase3"]
+
+
+def oscillator(lib):
+    cell = lib.new_cell("oscillator")
+    cell.add(gdstk.Reference(ring_oscillator(lib), (0, 0)))
+    for net in ("bias_n", "bias_p"):
+        wire(cell, "met2", [(SUMMER_BOX[2], track(net)), (-3.0, track(net))], 0.3)
+
+    # LABELS
+    for net in PORTS:
+        label(cell, "met2", net, RING_RIGHT + 0.8, track(net))
+    label(cell, "met3", "clk", SHAPER_X + SHAPER_LINES["clk"], LINE_BOTTOM)
+    label(cell, "met1", "vdd", -0.1, NTAPS[0][0] + 0.2)
+    label(cell, "met1", "vss", -0.1, -0.2)
+    return cell
+
+
+def main():
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    oscillator(lib)
+    os.makedirs("build/layout", exist_ok=True)
+    lib.write_gds("build/layout/oscillator.gds")
+
+
+if __name__ == "__main__":
+    main()
