@@ -1,4 +1,3 @@
-import math
 import os
 
 import gdstk
@@ -270,7 +269,11 @@ def inner_tap(cell, y0, x1):
 
 
 def band_plate(cell, x, y, columns, rows):
-    """Shared met3 plate of one band with its MIM units; a via strip 0.74 high along its bottom."""
+    """Shared met3 plate of one band with its MIM units; a via strip 0.74 high along its bottom.
+
+    The units' top plates are joined row by row through their centres by thin met4, so that little met4 lies
+    over the plate outside the units: that overlap would add to each band's step.
+    """
     pitch = MIM_UNIT + 0.84
     width = columns * pitch - 0.84 + 0.28
     height = 0.74 + rows * pitch - 0.84 + 0.14
@@ -278,6 +281,9 @@ def band_plate(cell, x, y, columns, rows):
     for i in range(columns):
         for j in range(rows):
             mim(cell, x + 0.14 + i * pitch, y + 0.74 + j * pitch, plate=False)
+    for j in range(rows):
+        centre = y + 0.74 + MIM_UNIT / 2 + j * pitch
+        wire(cell, MET4, [(x + 0.14 + MIM_UNIT / 2, centre), (x + 0.14 + MIM_UNIT / 2 + (columns - 1) * pitch, centre)], 0.3)
     return (x, y, x + width, y + height)
 
 
@@ -349,14 +355,16 @@ def ring_stage(lib):
     # Each band's plate is reached from below by a met2 lead under the plates, so no met3 comes near them.
     plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 27.1, 4, 2),
               2: band_plate(cell, 0, 33.02, 4, 1), 1: band_plate(cell, 10.0, MIM_BOTTOM, 1, 2),
-              0: band_plate(cell, 11.0, 22.42, 1, 1)}
+              0: band_plate(cell, 11.3, 22.42, 1, 1)}
     for band, box in plates.items():
         x = L[f"plate{band}"]
         drop(cell, x, PLATE_LEADS)
         wire(cell, "met2", [(x, PLATE_LEADS), (x, box[1] + 0.3)], 0.3)
         drop(cell, x, box[1] + 0.3)
-    rect(cell, MET4, 0, 14.8, L["output"] + 0.25, 35.4)
     via(cell, L["output"], 15.05, "met3", "met4")
+    wire(cell, MET4, [(0.89, 15.05), (L["output"], 15.05)], 0.5)
+    for x, top in ((0.89, 34.51), (10.89, 20.33), (12.19, 23.91)):
+        wire(cell, MET4, [(x, 15.05), (x, top)], 0.3)
 
     # LINES
     tops = {"bias_n": 3.715, "input": 6.965, "output": 15.05, "gate": 13.965}
