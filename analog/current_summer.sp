@@ -66,31 +66,4 @@ XMOFFN bias_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMOFFS sum enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOFFP bias_p enable vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRES
-Cw1 enable_b vss 2f ; wire estimate
-Cw2 spread_off vss 2f ; wire estimate
-Cw3 sink_gate vss 3f ; wire estimate
-Cw4 source_cascode vss 3f ; wire estimate
-Cw25 k_cascode vss 3f ; wire estimate
-Cw5 top_i vss 2f ; wire estimate
-Cw6 top_k vss 2f ; wire estimate
-Cw7 top_q vss 2f ; wire estimate
-Cw8 top_o vss 2f ; wire estimate
-Cw9 mirrored_p vss 2f ; wire estimate
-Cw10 dummy vss 2f ; wire estimate
-Cw11 cascode vss 3f ; wire estimate
-Cw12 low_n vss 2f ; wire estimate
-Cw13 low_p vss 2f ; wire estimate
-Cw14 low_c vss 2f ; wire estimate
-Cw23 low_s vss 2f ; wire estimate
-Cw24 sum vss 10f ; wire estimate
-Cw15 i_vi vss 15f ; wire estimate
-Cw16 mod_p vss 15f ; wire estimate
-Cw17 mod_n vss 15f ; wire estimate
-Cw18 bias_n vss 20f ; wire estimate
-Cw19 bias_p vss 20f ; wire estimate
-Cw20 i_copy vss 15f ; wire estimate
-Cw21 spread_on vss 10f ; wire estimate
-Cw22 enable vss 10f ; wire estimate
-
 .ends
