@@ -264,6 +264,7 @@ def current_summer(library):
         ("source_cascode", 13.8, [s3, t5]),
         ("k_cascode", 16.2, [s3, t2, 60.665]),
         ("bias_p", 29.4, [s3, t5]),
+        ("bias_p", 55.0, [t5, 15.1]),
         ("enable_b", 34.2, [s4, g4, t2]),
         ("spread_off", 32.4, [s3, g4, t3]),
         ("spread_on", 33.3, [g2, q1]),
@@ -279,10 +280,10 @@ def current_summer(library):
         ("top_o", 28.2, [t2, 36.6, 41.7]),
     ]
 
-    # Ports: net, edge and track.
+    # Ports: net, edge and track. The bias ports face the ring 1.4 um apart, bias_n above, as its channel tracks.
     ports = [
         ("i_copy", "west", s2), ("mod_n", "west", s3), ("spread_on", "west", g2), ("enable", "west", g3),
-        ("i_vi", "west", q1), ("mod_p", "west", 38.765), ("bias_n", "east", s3), ("bias_p", "east", t5),
+        ("i_vi", "west", q1), ("mod_p", "west", 38.765), ("bias_n", "east", s3), ("bias_p", "east", 15.1),
     ]
 
     routes = wiring()
