@@ -10,7 +10,7 @@ TRACK_WIDTH = 0.32
 COLUMN_WIDTH = 0.5
 
 
-def strap(cell, stripe, span, bar):
+def bar_strap(cell, stripe, span, bar):
     """Joins a met1 stripe to the gate bar above it, for a diode or a dummy."""
     if stripe < bar[0]:
         left, right = stripe - 0.13, max(stripe + 0.13, bar[0] + 0.1)
@@ -47,7 +47,7 @@ def islands(cell, row, x, y, rail):
             rect(cell, MET1, centres[0] - 0.13, span[1] - 0.1, centres[-1] + 0.13, bar[3])
         diode = None if tie or gate not in nets else nets.index(gate)
         if diode is not None:
-            strap(cell, centres[diode], span, bar)
+            bar_strap(cell, centres[diode], span, bar)
         for index, (net, centre) in enumerate(zip(nets, centres)):
             stripes.append((net, centre, span, tie or index == diode))
 
@@ -101,7 +101,7 @@ def gate_to_track(cell, routes, net, bar, y):
     extend(routes, net, y, x)
 
 
-def column(cell, routes, net, x, ys):
+def track_column(cell, routes, net, x, ys):
     """Met3 column at x joining the net's tracks at each y."""
     for y in ys:
         via(cell, x, y, "met2", "met3")
@@ -323,7 +323,7 @@ def current_summer(library):
 
     # columns and ports
     for net, x, ys in columns:
-        column(cell, routes, net, x, ys)
+        track_column(cell, routes, net, x, ys)
     for net, edge, y in ports:
         x = 0.0 if edge == "west" else width
         extend(routes, net, y, x + (0.16 if edge == "west" else -0.16))
