@@ -552,18 +552,34 @@ def ring_oscillator(lib):
 
 
 # TOP
-# The summer's block stands left of the ring with its bias outputs facing the channel.
-SUMMER_BOX = (-64.0, -12.0, -4.0, 48.0)
+# The summer's block stands left of the ring with its bias outputs on the channel's bias tracks; its rails
+# reach the ring's vss tap ring below the channel and the ring's n taps above it in met1.
+SUMMER_EAST = -4.0
 PORTS = ["band4", "band3", "band2", "band1", "band0", "run", "phase1", "phase2", "phase3"]
+SUMMER_PORTS = ["i_vi", "mod_p", "mod_n", "spread_on", "enable", "i_copy"]
 
 
 def oscillator(lib):
+    from current_summer_drawing import current_summer
+
     cell = lib.new_cell("oscillator")
     cell.add(gdstk.Reference(ring_oscillator(lib), (0, 0)))
+
+    # SUMMER
+    summer = current_summer(lib)
+    pins = {text.text: text.origin for text in summer.labels}
+    x0 = SUMMER_EAST - summer.bounding_box()[1][0]
+    y0 = track("bias_n") - pins["bias_n"][1]
+    cell.add(gdstk.Reference(summer, (x0, y0)))
     for net in ("bias_n", "bias_p"):
-        wire(cell, "met2", [(SUMMER_BOX[2], track(net)), (-3.0, track(net))], 0.3)
+        wire(cell, "met2", [(SUMMER_EAST, track(net)), (-3.0, track(net))], 0.3)
+    vss_y, vdd_y = y0 + pins["vss"][1], y0 + pins["vdd"][1]
+    wire(cell, MET1, [(SUMMER_EAST - 0.6, vss_y), (-0.2, vss_y), (-0.2, -0.2)], 0.42)
+    wire(cell, MET1, [(SUMMER_EAST - 0.6, vdd_y), (-1.0, vdd_y), (-1.0, 11.105), (0.0, 11.105)], 0.42)
 
     # LABELS
+    for net in SUMMER_PORTS:
+        label(cell, "met2", net, x0 + pins[net][0], y0 + pins[net][1])
     for net in PORTS:
         label(cell, "met2", net, RING_RIGHT + 0.8, track(net))
     label(cell, "met3", "clk", SHAPER_X + SHAPER_LINES["clk"], LINE_BOTTOM)
