@@ -33,13 +33,11 @@ CUT = {"li": (MCON, 0.17, 0.19), "met1": (VIA, 0.15, 0.17), "met2": (VIA2, 0.2, 
 MARGIN = {"li": 0.08, "met1": 0.085, "met2": 0.085, "met3": 0.15, "met4": 0.15}
 
 # DEVICE RULES
-GATE_TO_CONTACT = 0.055
 CONTACT_REGION = 0.34     # diffusion between two gates, one licon column
 END_REGION = 0.29         # diffusion beyond the outer gates
 ENDCAP = 0.13
 BAR_GAP = 0.2             # diffusion to gate bar, so the bar's licons stay 0.19 from it
 IMPLANT = 0.125
-WELL = 0.18
 THRESHOLD = 0.18
 STRIPE = 0.26             # met1 over a contact column, wide enough for a via
 MIM_UNIT = 1.5
@@ -159,7 +157,7 @@ def mos(cell, kind, w, l, fingers, x, y, drains=None, dummies=False):
     # contact columns
     rows = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
     for cx in centres:
-        box = cuts(cell, LICON, 0.17, 0.17, cx - 0.085, y + 0.06, cx + 0.085, y + 0.06 + 0.17 + (rows - 1) * 0.34)
+        cuts(cell, LICON, 0.17, 0.17, cx - 0.085, y + 0.06, cx + 0.085, y + 0.06 + 0.17 + (rows - 1) * 0.34)
         rect(cell, LI, cx - 0.085, y - 0.02, cx + 0.085, y + max(w, 0.42) + 0.02)
         cuts(cell, MCON, 0.17, 0.19, cx - 0.085, y + 0.06, cx + 0.085, y + max(w, 0.42) - 0.06)
         rect(cell, MET1, cx - STRIPE / 2, y, cx + STRIPE / 2, y + max(w, 0.42))
@@ -269,11 +267,8 @@ def inner_tap(cell, y0, x1):
 
 
 def band_plate(cell, x, y, columns, rows):
-    """Shared met3 plate of one band with its MIM units; a via strip 0.74 high along its bottom.
-
-    The units' top plates are joined row by row through their centres by thin met4, so that little met4 lies
-    over the plate outside the units: that overlap would add to each band's step.
-    """
+    """Shared met3 plate of one band with its MIM units, a via strip 0.74 high along its bottom, and the
+    units' top plates joined row by row through their centres in thin met4."""
     pitch = MIM_UNIT + 0.84
     width = columns * pitch - 0.84 + 0.28
     height = 0.74 + rows * pitch - 0.84 + 0.14
@@ -281,9 +276,10 @@ def band_plate(cell, x, y, columns, rows):
     for i in range(columns):
         for j in range(rows):
             mim(cell, x + 0.14 + i * pitch, y + 0.74 + j * pitch, plate=False)
+    first = x + 0.14 + MIM_UNIT / 2
     for j in range(rows):
         centre = y + 0.74 + MIM_UNIT / 2 + j * pitch
-        wire(cell, MET4, [(x + 0.14 + MIM_UNIT / 2, centre), (x + 0.14 + MIM_UNIT / 2 + (columns - 1) * pitch, centre)], 0.3)
+        wire(cell, MET4, [(first, centre), (first + (columns - 1) * pitch, centre)], 0.3)
     return (x, y, x + width, y + height)
 
 
@@ -293,14 +289,12 @@ def ring_stage(lib):
 
     # SINK ROWS
     # XMNS, 30 units in two rows; sources down to the taps below, drains to the switch's source
-    sinks = []
     for y, tap_top in ((0.6, 0.0), (2.67, 2.4)):
         sink = mos(cell, "nfet", 0.7, 0.35, 15, 0.5, y)
         for x in sink["source"]:
             wire(cell, MET1, [(x, y), (x, tap_top)], STRIPE)
         strap(cell, sink["drain"], y + 0.35, reach=[12.845])
         gate_via(cell, L["bias_n"], sink["gate"])
-        sinks.append(sink)
     inner_tap(cell, 1.99, 12.2)
     inner_tap(cell, 4.06, 12.2)
     inner_tap(cell, 5.93, 12.2)
@@ -333,7 +327,7 @@ def ring_stage(lib):
     for band in (3, 4, 2, 1, 0):
         x = L[f"band{band}"] - 0.365
         tie = mos(cell, "pfet", 0.42, 0.15, 1, x, 9.8)
-        wire(cell, MET1, [(tie["source"][0], 9.8), (tie["source"][0], 9.19 + 0.13)], STRIPE)
+        wire(cell, MET1, [(tie["source"][0], 9.8), (tie["source"][0], 9.32)], STRIPE)
         via(cell, tie["source"][0], 9.35, "met1", "met2")
         ties.append(tie["source"][0])
         strap(cell, tie["drain"], 10.01, reach=[L[f"plate{band}"]])
@@ -371,8 +365,7 @@ def ring_stage(lib):
     for band in range(5):
         tops[f"band{band}"] = 10.585
         tops[f"plate{band}"] = PLATE_LEADS
-    bottoms = {f"plate{band}": 0 for band in range(5)}
-    bottoms.update({"plate4": 4.99, "plate3": 6.87, "plate2": 6.87, "plate1": 6.87, "plate0": 6.87})
+    bottoms = {"plate4": 4.99, "plate3": 6.87, "plate2": 6.87, "plate1": 6.87, "plate0": 6.87}
     for name, x in L.items():
         line(cell, x, bottoms.get(name, LINE_BOTTOM), tops[name])
     return cell
@@ -389,10 +382,8 @@ def column(cell, x, nfet, pfet, gate, sources=("vss", "vdd")):
     """An nfet and a pfet sharing one gate line; a source marked "vss" or "vdd" goes down to its tap."""
     devices = []
     for spec, y, tap_top, rail in ((nfet, N_ROW, 0.0, sources[0]), (pfet, P_ROW, 9.0, sources[1])):
-        if spec is None:
-            devices.append(None)
-            continue
         kind, w, l, fingers = spec
+        # a single long finger moves left, so that its gate contact stays on the line
         device = mos(cell, kind, w, l, fingers, x if fingers > 1 or l < 0.3 else x - 0.1, y)
         if rail in ("vss", "vdd"):
             for xs in device["source"]:
@@ -479,9 +470,8 @@ def ring_oscillator(lib):
                 "output": f"phase{k + 1}"}
         nets.update({f"band{b}": f"band{b}" for b in range(5)})
         for name, net in nets.items():
-            y = track_y(TRACKS.index(net))
-            line(cell, x + LINE[name], y, LINE_BOTTOM)
-            drop(cell, x + LINE[name], y)
+            line(cell, x + LINE[name], track(net), LINE_BOTTOM)
+            drop(cell, x + LINE[name], track(net))
     cell.add(gdstk.Reference(edge_shaper(lib), (shaper_x, 0)))
     for net, x in SHAPER_LINES.items():
         if net.startswith("phase"):
@@ -527,7 +517,7 @@ def ring_oscillator(lib):
             drop(cell, x, track(net))
 
     # TAPS AND WELL
-    tap_ring(cell, "p", -0.41 + 0.41, 0, right, NMOS_TOP)
+    tap_ring(cell, "p", 0, 0, right, NMOS_TOP)
     for k in (1, 2, 3):
         tap(cell, "p", k * STAGE_WIDTH - 0.41, -0.03, k * STAGE_WIDTH, NMOS_TOP + 0.03)
     nwell(cell, -0.6, NWELL_BOTTOM, right + 0.6, NWELL_TOP)
@@ -560,6 +550,7 @@ SUMMER_PORTS = ["i_vi", "mod_p", "mod_n", "spread_on", "enable", "i_copy"]
 
 
 def oscillator(lib):
+    # The summer's drawing imports this module's primitives, so it is imported here and not at the top.
     from current_summer_drawing import current_summer
 
     cell = lib.new_cell("oscillator")
