@@ -284,6 +284,7 @@ def current_summer(library):
     ports = [
         ("i_copy", "west", s2), ("mod_n", "west", s3), ("spread_on", "west", g2), ("enable", "west", g3),
         ("i_vi", "west", q1), ("mod_p", "west", 38.765), ("bias_n", "east", s3), ("bias_p", "east", 15.1),
+        ("vdd", "east", t1),
     ]
 
     routes = wiring()
