@@ -1,0 +1,590 @@
+import os
+
+import gdstk
+
+# LAYERS
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+METAL = {"li": LI, "met1": MET1, "met2": MET2, "met3": MET3, "met4": MET4}
+
+# Cut between a metal and the next one up: layer, size, spacing.
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUT = {"li": (MCON, 0.17, 0.19), "met1": (VIA, 0.15, 0.17), "met2": (VIA2, 0.2, 0.2), "met3": (VIA3, 0.2, 0.2)}
+
+# Landing pad margin around a cut array on each metal, large enough for every enclosure and minimum area.
+MARGIN = {"li": 0.08, "met1": 0.085, "met2": 0.085, "met3": 0.15, "met4": 0.15}
+
+# DEVICE RULES
+CONTACT_REGION = 0.34     # diffusion between two gates, one licon column
+END_REGION = 0.29         # diffusion beyond the outer gates
+ENDCAP = 0.13
+BAR_GAP = 0.2             # diffusion to gate bar, so the bar's licons stay 0.19 from it
+IMPLANT = 0.125
+THRESHOLD = 0.18
+STRIPE = 0.26             # met1 over a contact column, wide enough for a via
+MIM_UNIT = 1.5
+
+KINDS = {
+    "nfet": (NSDM, False),
+    "nfet_lvt": (NSDM, True),
+    "pfet": (PSDM, False),
+    "pfet_lvt": (PSDM, True),
+}
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+    return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+
+
+def grow(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def cuts(cell, layer, size, space, x0, y0, x1, y1):
+    """Centred array of square cuts inside a box; returns the cuts' outer box."""
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = snap((x0 + x1) / 2 - (nx * pitch - space) / 2)
+    bottom = snap((y0 + y1) / 2 - (ny * pitch - space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = left + i * pitch
+            y = bottom + j * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+    return (left, bottom, left + nx * pitch - space, bottom + ny * pitch - space)
+
+
+# CONTACT AND VIA STACKS
+
+def via(cell, x, y, bottom, top, nx=1, ny=1):
+    """Cuts from metal `bottom` up to metal `top` centred on (x, y), with a landing pad on every metal between."""
+    boxes = {}
+    for name in STACK[STACK.index(bottom):STACK.index(top)]:
+        layer, size, space = CUT[name]
+        width = nx * size + (nx - 1) * space
+        height = ny * size + (ny - 1) * space
+        box = cuts(cell, layer, size, space, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        for metal in (name, STACK[STACK.index(name) + 1]):
+            pad = grow(box, MARGIN[metal])
+            boxes[metal] = boxes.get(metal, pad)
+            boxes[metal] = (min(boxes[metal][0], pad[0]), min(boxes[metal][1], pad[1]),
+                            max(boxes[metal][2], pad[2]), max(boxes[metal][3], pad[3]))
+    for metal, box in boxes.items():
+        rect(cell, METAL[metal], *box)
+    return boxes
+
+
+def wire(cell, layer, points, width):
+    """Manhattan wire through the points, each segment a rectangle extended by half the width."""
+    if isinstance(layer, str):
+        layer = METAL[layer]
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+# TRANSISTORS
+
+def gate_bar(cell, x0, x1, y, columns):
+    """Poly bar from x0 to x1 with its lower edge at y, contacted at each column up to a met1 bar."""
+    left = min(x0, min(columns) - 0.135)
+    right = max(x1, max(columns) + 0.135)
+    rect(cell, POLY, left, y, right, y + 0.33)
+    for cx in columns:
+        rect(cell, LICON, cx - 0.085, y + 0.08, cx + 0.085, y + 0.25)
+        rect(cell, MCON, cx - 0.085, y + 0.08, cx + 0.085, y + 0.25)
+    rect(cell, NPC, min(columns) - 0.185, y - 0.02, max(columns) + 0.185, y + 0.35)
+    rect(cell, LI, min(columns) - 0.165, y + 0.08, max(columns) + 0.165, y + 0.25)
+    return rect(cell, MET1, min(columns) - 0.145, y + 0.005, max(columns) + 0.145, y + 0.325)
+
+
+def mos(cell, kind, w, l, fingers, x, y, drains=None, dummies=False):
+    """Fingers on one diffusion strip with its lower left corner at (x, y), the gates joined above it.
+
+    Stripes alternate source, drain, source from the left. `drains` names the net of each drain stripe, for
+    interdigitated devices. With `dummies`, one more finger at each end has its own gate, joined below.
+    Returns the met1 gate bar, the met1 stripes by net, the stripes' span in y and the device's box.
+    """
+    implant, low_threshold = KINDS[kind]
+    total = fingers + (2 if dummies else 0)
+    pitch = l + CONTACT_REGION
+    gates = [x + END_REGION + i * pitch for i in range(total)]
+    right = gates[-1] + l + END_REGION
+    centres = [x + END_REGION / 2] + [g + l + CONTACT_REGION / 2 for g in gates[:-1]] + [right - END_REGION / 2]
+
+    # diffusion and gates
+    rect(cell, DIFF, x, y, right, y + w)
+    active = gates[1:-1] if dummies else gates
+    for g in gates:
+        bottom = y - (ENDCAP if g in active else BAR_GAP + 0.33)
+        top = y + w + (BAR_GAP if g in active else ENDCAP)
+        rect(cell, POLY, g, bottom, g + l, top)
+    gate = gate_bar(cell, active[0], active[-1] + l, y + w + BAR_GAP, [g + l / 2 for g in active])
+    dummy_gates = []
+    if dummies:
+        for g in (gates[0], gates[-1]):
+            dummy_gates.append(gate_bar(cell, g, g + l, y - BAR_GAP - 0.33, [g + l / 2]))
+
+    # contact columns
+    rows = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    for cx in centres:
+        cuts(cell, LICON, 0.17, 0.17, cx - 0.085, y + 0.06, cx + 0.085, y + 0.06 + 0.17 + (rows - 1) * 0.34)
+        rect(cell, LI, cx - 0.085, y - 0.02, cx + 0.085, y + max(w, 0.42) + 0.02)
+        cuts(cell, MCON, 0.17, 0.19, cx - 0.085, y + 0.06, cx + 0.085, y + max(w, 0.42) - 0.06)
+        rect(cell, MET1, cx - STRIPE / 2, y, cx + STRIPE / 2, y + max(w, 0.42))
+
+    # implant and threshold
+    box = (x, y, right, y + w)
+    rect(cell, implant, *grow(box, IMPLANT))
+    if low_threshold:
+        rect(cell, LVTN, *grow(box, THRESHOLD))
+
+    outer = 1 if dummies else 0
+    inner = centres[outer:len(centres) - outer]
+    sources = inner[0::2] + ([centres[0], centres[-1]] if dummies else [])
+    drain_stripes = inner[1::2]
+    if drains is None:
+        drain_nets = drain_stripes
+    else:
+        drain_nets = {}
+        for net, cx in zip(drains, drain_stripes):
+            drain_nets.setdefault(net, []).append(cx)
+    return {"gate": gate, "dummy_gates": dummy_gates, "source": sources, "drain": drain_nets,
+            "span": (y, y + max(w, 0.42)), "box": grow(box, IMPLANT)}
+
+
+# TAPS AND WELLS
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """Tap strip with its implant ('p' for the substrate, 'n' for an n-well), contacted up to met1."""
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, PSDM if kind == "p" else NSDM, *grow((x0, y0, x1, y1), IMPLANT))
+    cuts(cell, LICON, 0.17, 0.17, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    cuts(cell, MCON, 0.17, 0.19, x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    rect(cell, LI, x0, y0, x1, y1)
+    return rect(cell, MET1, x0, y0, x1, y1)
+
+
+def tap_ring(cell, kind, x0, y0, x1, y1, width=0.41):
+    """Tap ring around the box (x0, y0, x1, y1), contacted up to met1; returns the ring's outer box."""
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    tap(cell, kind, outer[0], outer[1], outer[2], y0)
+    tap(cell, kind, outer[0], y1, outer[2], outer[3])
+    tap(cell, kind, outer[0], y0 - 0.03, x0, y1 + 0.03)
+    tap(cell, kind, x1, y0 - 0.03, outer[2], y1 + 0.03)
+    return outer
+
+
+def nwell(cell, x0, y0, x1, y1):
+    return rect(cell, NWELL, x0, y0, x1, y1)
+
+
+# MIM CAPACITOR
+
+def mim(cell, x, y, plate=True):
+    """One 1.5 x 1.5 um MIM unit at (x, y): capm, its via3 to a met4 top plate, and its own met3 plate."""
+    box = rect(cell, CAPM, x, y, x + MIM_UNIT, y + MIM_UNIT)
+    cx, cy = x + MIM_UNIT / 2, y + MIM_UNIT / 2
+    cuts(cell, VIA3, 0.2, 0.2, cx - 0.3, cy - 0.3, cx + 0.3, cy + 0.3)
+    rect(cell, MET4, *box)
+    if plate:
+        rect(cell, MET3, *grow(box, 0.14))
+    return box
+
+
+# ROUTING
+
+def strap(cell, xs, y, reach=()):
+    """met2 strap at height y over the met1 stripes at xs, with a via on each, reaching on to the points in reach."""
+    for x in xs:
+        via(cell, x, y, "met1", "met2")
+    ends = list(xs) + list(reach)
+    wire(cell, "met2", [(min(ends), y), (max(ends), y)], 0.32)
+
+
+def line(cell, x, y0, y1):
+    wire(cell, "met3", [(x, y0), (x, y1)], 0.3)
+
+
+def drop(cell, x, y):
+    """A met3 line's via down to a met2 strap or track."""
+    via(cell, x, y, "met2", "met3")
+
+
+def gate_via(cell, x, bar):
+    via(cell, x, (bar[1] + bar[3]) / 2, "met1", "met3")
+
+
+# RING STAGE
+# One stage with its band switches, ties and capacitors, drawn once and placed three times. Vertical met3
+# lines at fixed x carry its nets down to the channel below the ring; the ring cell draws the tap ring, the
+# n-well and its taps around the three stages.
+STAGE_WIDTH = 14.61
+LINE = {"band3": 1.0, "plate3": 1.8, "band4": 2.6, "plate4": 3.4, "bias_n": 4.2, "band2": 5.6, "plate2": 6.4,
+        "gate": 7.6, "band1": 8.5, "plate1": 10.3, "band0": 11.265, "plate0": 12.065, "input": 13.065,
+        "output": 13.865}
+NMOS_TOP = 7.82
+NWELL_BOTTOM = 8.4
+NTAPS = [(8.6, 9.01), (10.9, 11.31), (14.28, 14.69)]
+NWELL_TOP = 14.9
+PLATE_LEADS = 15.0
+MIM_BOTTOM = 16.5
+LINE_BOTTOM = -0.2
+
+
+def inner_tap(cell, y0, x1):
+    """p tap strip across the n zone from the ring's left side, which it joins."""
+    tap(cell, "p", 0, y0, x1, y0 + 0.41)
+
+
+def band_plate(cell, x, y, columns, rows):
+    """Shared met3 plate of one band with its MIM units, a via strip 0.74 high along its bottom, and the
+    units' top plates joined row by row through their centres in thin met4."""
+    pitch = MIM_UNIT + 0.84
+    width = columns * pitch - 0.84 + 0.28
+    height = 0.74 + rows * pitch - 0.84 + 0.14
+    rect(cell, MET3, x, y, x + width, y + height)
+    for i in range(columns):
+        for j in range(rows):
+            mim(cell, x + 0.14 + i * pitch, y + 0.74 + j * pitch, plate=False)
+    first = x + 0.14 + MIM_UNIT / 2
+    for j in range(rows):
+        centre = y + 0.74 + MIM_UNIT / 2 + j * pitch
+        wire(cell, MET4, [(first, centre), (first + (columns - 1) * pitch, centre)], 0.3)
+    return (x, y, x + width, y + height)
+
+
+def ring_stage(lib):
+    cell = lib.new_cell("ring_stage")
+    L = LINE
+
+    # SINK ROWS
+    # XMNS, 30 units in two rows; sources down to the taps below, drains to the switch's source
+    for y, tap_top in ((0.6, 0.0), (2.67, 2.4)):
+        sink = mos(cell, "nfet", 0.7, 0.35, 15, 0.5, y)
+        for x in sink["source"]:
+            wire(cell, MET1, [(x, y), (x, tap_top)], STRIPE)
+        strap(cell, sink["drain"], y + 0.35, reach=[12.845])
+        gate_via(cell, L["bias_n"], sink["gate"])
+    inner_tap(cell, 1.99, 12.2)
+    inner_tap(cell, 4.06, 12.2)
+    inner_tap(cell, 5.93, 12.2)
+
+    # SWITCH
+    # XMNW, one 6 um finger: source from the sinks, drain to the phase, gate from the previous phase
+    switch = mos(cell, "nfet_lvt", 6, 0.15, 1, 12.7, 0.6)
+    for y in (0.95, 3.02):
+        via(cell, switch["source"][0], y, "met1", "met2")
+    strap(cell, switch["drain"], 5.0, reach=[L["output"]])
+    drop(cell, L["output"], 5.0)
+    gate_via(cell, L["input"], switch["gate"])
+
+    # BAND SWITCHES
+    # XMB, 16 units in the lower row, 8, 4, 2 and 1 in the upper one; sources to the taps below
+    for band, fingers, x, y in [(4, 16, 0.5, 4.74), (3, 8, 0.5, 6.62), (2, 4, 5.3, 6.62),
+                                (1, 2, 8.1, 6.62), (0, 1, 10.9, 6.62)]:
+        device = mos(cell, "nfet", 0.5, 0.15, fingers, x, y)
+        for xs in device["source"]:
+            wire(cell, MET1, [(xs, y), (xs, y - 0.35)], STRIPE)
+        plate = L[f"plate{band}"]
+        strap(cell, device["drain"], y + 0.25, reach=[plate])
+        drop(cell, plate, y + 0.25)
+        gate_via(cell, L[f"band{band}"], device["gate"])
+    rect(cell, NSDM, 0.375, 6.495, 9.445, 7.245)
+
+    # TIES
+    # XMT, minimum pfets from each plate to the phase; sources down to an output strap below the row
+    ties = []
+    for band in (3, 4, 2, 1, 0):
+        x = L[f"band{band}"] - 0.365
+        tie = mos(cell, "pfet", 0.42, 0.15, 1, x, 9.8)
+        wire(cell, MET1, [(tie["source"][0], 9.8), (tie["source"][0], 9.32)], STRIPE)
+        via(cell, tie["source"][0], 9.35, "met1", "met2")
+        ties.append(tie["source"][0])
+        strap(cell, tie["drain"], 10.01, reach=[L[f"plate{band}"]])
+        drop(cell, L[f"plate{band}"], 10.01)
+        gate_via(cell, L[f"band{band}"], tie["gate"])
+    wire(cell, "met2", [(min(ties), 9.35), (L["output"], 9.35)], 0.32)
+    drop(cell, L["output"], 9.35)
+
+    # SOURCE
+    # XMPS, seven fingers; sources down to the n tap below
+    source = mos(cell, "pfet_lvt", 2, 0.5, 7, 6.9, 11.6)
+    for x in source["source"]:
+        wire(cell, MET1, [(x, 11.6), (x, 11.2)], STRIPE)
+    strap(cell, source["drain"], 12.6, reach=[L["output"]])
+    drop(cell, L["output"], 12.6)
+    gate_via(cell, L["gate"], source["gate"])
+
+    # BAND CAPACITORS
+    # Each band's plate is reached from below by a met2 lead under the plates, so no met3 comes near them.
+    plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 27.1, 4, 2),
+              2: band_plate(cell, 0, 33.02, 4, 1), 1: band_plate(cell, 10.0, MIM_BOTTOM, 1, 2),
+              0: band_plate(cell, 11.3, 22.42, 1, 1)}
+    for band, box in plates.items():
+        x = L[f"plate{band}"]
+        drop(cell, x, PLATE_LEADS)
+        wire(cell, "met2", [(x, PLATE_LEADS), (x, box[1] + 0.3)], 0.3)
+        drop(cell, x, box[1] + 0.3)
+    via(cell, L["output"], 15.05, "met3", "met4")
+    wire(cell, MET4, [(0.89, 15.05), (L["output"], 15.05)], 0.5)
+    for x, top in ((0.89, 34.51), (10.89, 20.33), (12.19, 23.91)):
+        wire(cell, MET4, [(x, 15.05), (x, top)], 0.3)
+
+    # LINES
+    tops = {"bias_n": 3.715, "input": 6.965, "output": 15.05, "gate": 13.965}
+    for band in range(5):
+        tops[f"band{band}"] = 10.585
+        tops[f"plate{band}"] = PLATE_LEADS
+    bottoms = {"plate4": 4.99, "plate3": 6.87, "plate2": 6.87, "plate1": 6.87, "plate0": 6.87}
+    for name, x in L.items():
+        line(cell, x, bottoms.get(name, LINE_BOTTOM), tops[name])
+    return cell
+
+
+# CONTROL COLUMNS
+# The shaper and the run control stand right of the stages in the same n zone and n-well: nfets at N_ROW,
+# pfets at P_ROW, one column each, with the gate line 0.365 right of the column's left edge.
+N_ROW = 0.6
+P_ROW = 9.6
+
+
+def column(cell, x, nfet, pfet, gate, sources=("vss", "vdd")):
+    """An nfet and a pfet sharing one gate line; a source marked "vss" or "vdd" goes down to its tap."""
+    devices = []
+    for spec, y, tap_top, rail in ((nfet, N_ROW, 0.0, sources[0]), (pfet, P_ROW, 9.0, sources[1])):
+        kind, w, l, fingers = spec
+        # a single long finger moves left, so that its gate contact stays on the line
+        device = mos(cell, kind, w, l, fingers, x if fingers > 1 or l < 0.3 else x - 0.1, y)
+        if rail in ("vss", "vdd"):
+            for xs in device["source"]:
+                wire(cell, MET1, [(xs, y), (xs, tap_top)], STRIPE)
+        gate_via(cell, gate, device["gate"])
+        devices.append(device)
+    return devices
+
+
+def edge_shaper(lib):
+    cell = lib.new_cell("edge_shaper")
+
+    # INPUT STAGES
+    # Three equal inverters, one on each phase; the second and third drive only their own drains.
+    for x in (0.6, 2.6):
+        n, p = column(cell, x, ("nfet_lvt", 1, 0.15, 1), ("pfet", 2, 0.15, 1), x + 0.365)
+        strap(cell, n["drain"], N_ROW + 0.16, reach=[x + 1.2])
+        strap(cell, p["drain"], P_ROW + 0.16, reach=[x + 1.2])
+        for y in (N_ROW + 0.16, P_ROW + 0.16):
+            drop(cell, x + 1.2, y)
+        line(cell, x + 1.2, N_ROW + 0.16, P_ROW + 0.16)
+    n, p = column(cell, 4.6, ("nfet_lvt", 1, 0.15, 1), ("pfet", 2, 0.15, 1), 4.965)
+
+    # DRIVERS
+    # Each stage's drains reach the next gate line on their own straps.
+    strap(cell, n["drain"], N_ROW + 0.16, reach=[6.965])
+    strap(cell, p["drain"], P_ROW + 0.16, reach=[6.965])
+    n, p = column(cell, 6.6, ("nfet", 2, 0.15, 1), ("pfet_lvt", 4, 0.35, 1), 6.965)
+    for y in (N_ROW + 0.16, P_ROW + 0.16):
+        drop(cell, 6.965, y)
+    strap(cell, n["drain"], N_ROW + 1.0, reach=[9.0])
+    strap(cell, p["drain"], P_ROW + 1.0, reach=[9.0])
+    n, p = column(cell, 8.6, ("nfet", 4, 0.15, 1), ("pfet_lvt", 4, 0.35, 2), 9.0)
+    for y in (N_ROW + 1.0, P_ROW + 1.0):
+        drop(cell, 9.0, y)
+    strap(cell, n["drain"], N_ROW + 1.9, reach=[10.6])
+    strap(cell, p["drain"], P_ROW + 2.0, reach=[10.6])
+    for y in (N_ROW + 1.9, P_ROW + 2.0):
+        drop(cell, 10.6, y)
+
+    # LINES
+    line(cell, 6.965, N_ROW + 0.16, P_ROW + 4.365)
+    line(cell, 9.0, N_ROW + 1.0, P_ROW + 4.365)
+    line(cell, 10.6, LINE_BOTTOM, P_ROW + 2.0)
+    for x in (0.965, 2.965, 4.965):
+        line(cell, x, LINE_BOTTOM, P_ROW + 2.365)
+    return cell
+
+
+SHAPER_LINES = {"phase2": 0.965, "phase3": 2.965, "phase1": 4.965, "clk": 10.6}
+
+
+# CHANNEL
+# Horizontal met2 tracks below the ring; the three phases lie between vss shields and run the ring's whole
+# width, so every phase carries the same wire.
+TRACKS = ["bias_n", "gate_p", "bias_p", "run", "band4", "band3", "band2", "band1", "band0",
+          "vss", "phase1", "vss", "phase2", "vss", "phase3", "vss"]
+
+
+def track_y(index):
+    return -1.0 - 0.7 * index
+
+
+def track(net):
+    return track_y(TRACKS.index(net))
+
+
+# RING
+SHAPER_X = 3 * STAGE_WIDTH
+RUN_X = SHAPER_X + 11.4
+RING_RIGHT = RUN_X + 7.0
+
+
+def ring_oscillator(lib):
+    cell = lib.new_cell("ring_oscillator")
+    stage = ring_stage(lib)
+    shaper_x, run_x, right = SHAPER_X, RUN_X, RING_RIGHT
+
+    # STAGES
+    for k in range(3):
+        x = k * STAGE_WIDTH
+        cell.add(gdstk.Reference(stage, (x, 0)))
+        nets = {"bias_n": "bias_n", "gate": "bias_p" if k == 1 else "gate_p", "input": f"phase{(k + 2) % 3 + 1}",
+                "output": f"phase{k + 1}"}
+        nets.update({f"band{b}": f"band{b}" for b in range(5)})
+        for name, net in nets.items():
+            line(cell, x + LINE[name], track(net), LINE_BOTTOM)
+            drop(cell, x + LINE[name], track(net))
+    cell.add(gdstk.Reference(edge_shaper(lib), (shaper_x, 0)))
+    for net, x in SHAPER_LINES.items():
+        if net.startswith("phase"):
+            line(cell, shaper_x + x, track(net), LINE_BOTTOM)
+            drop(cell, shaper_x + x, track(net))
+
+    # RUN CONTROL
+    # XMRN and XMRP make run_b; XMRS holds phase1 low; XMRG, XMRH and XMRU hand gate_p from bias_p to vdd.
+    x = run_x
+    n, p = column(cell, x, ("nfet", 0.5, 0.15, 1), ("pfet", 1, 0.15, 1), x + 0.365)
+    strap(cell, n["drain"], N_ROW + 0.25, reach=[x + 1.2])
+    strap(cell, p["drain"], P_ROW + 0.5, reach=[x + 1.2])
+    for y in (N_ROW + 0.25, P_ROW + 0.5, 5.0):
+        drop(cell, x + 1.2, y)
+    line(cell, x + 1.2, N_ROW + 0.25, P_ROW + 0.5)
+    wire(cell, "met2", [(x + 1.2, 5.0), (x + 2.365, 5.0)], 0.32)
+    drop(cell, x + 2.365, 5.0)
+
+    x = run_x + 2.0
+    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet_lvt", 1, 0.35, 1), x + 0.365, sources=("vss", "bias_p"))
+    strap(cell, n["drain"], N_ROW + 0.84, reach=[x + 1.2])
+    strap(cell, p["source"], P_ROW + 0.16, reach=[x + 2.0])
+    strap(cell, p["drain"], P_ROW + 0.84, reach=[x + 4.0])
+    drop(cell, x + 1.2, N_ROW + 0.84)
+    drop(cell, x + 2.0, P_ROW + 0.16)
+    line(cell, x + 0.365, N_ROW + 1.365, P_ROW + 1.365)
+
+    x = run_x + 4.8
+    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet", 1, 0.15, 1), x + 0.365, sources=("bias_p", "vdd"))
+    strap(cell, n["source"], N_ROW + 0.16, reach=[x - 0.8])
+    strap(cell, n["drain"], N_ROW + 0.84, reach=[x + 1.2])
+    strap(cell, p["drain"], P_ROW + 0.84, reach=[x + 1.2])
+    drop(cell, x - 0.8, N_ROW + 0.16)
+    for y in (N_ROW + 0.84, P_ROW + 0.84):
+        drop(cell, x + 1.2, y)
+
+    runs = {"run": [run_x + 0.365, run_x + 5.165], "phase1": [run_x + 3.2], "bias_p": [run_x + 4.0],
+            "gate_p": [run_x + 6.0]}
+    tops = {"run": P_ROW + 1.365, "phase1": N_ROW + 0.84, "bias_p": P_ROW + 0.16, "gate_p": P_ROW + 0.84}
+    for net, xs in runs.items():
+        for x in xs:
+            line(cell, x, track(net), tops[net])
+            drop(cell, x, track(net))
+
+    # TAPS AND WELL
+    tap_ring(cell, "p", 0, 0, right, NMOS_TOP)
+    for k in (1, 2, 3):
+        tap(cell, "p", k * STAGE_WIDTH - 0.41, -0.03, k * STAGE_WIDTH, NMOS_TOP + 0.03)
+    nwell(cell, -0.6, NWELL_BOTTOM, right + 0.6, NWELL_TOP)
+    tap(cell, "n", -0.3, NTAPS[0][0], right + 0.3, NTAPS[0][1])
+    tap(cell, "n", -0.3, NTAPS[1][0], shaper_x - 0.3, NTAPS[1][1])
+    tap(cell, "n", -0.3, NTAPS[2][0], right + 0.3, NTAPS[2][1])
+    for x in (-0.3, right - 0.1):
+        rect(cell, MET1, x, NTAPS[0][0], x + 0.4, NTAPS[2][1])
+
+    # TRACKS
+    # Shields join the ring's vss at both ends through met3 risers.
+    for i, net in enumerate(TRACKS):
+        wire(cell, "met2", [(-3.0 if net in ("bias_n", "bias_p") else -1.0, track_y(i)), (right + 1.0, track_y(i))],
+             0.3)
+    for x in (-0.2, right + 0.2):
+        via(cell, x, -0.2, "met1", "met3")
+        line(cell, x, track_y(len(TRACKS) - 1), -0.2)
+        for i, net in enumerate(TRACKS):
+            if net == "vss":
+                drop(cell, x, track_y(i))
+    return cell
+
+
+# TOP
+# The summer's block stands left of the ring with its bias outputs on the channel's bias tracks; its rails
+# reach the ring's vss tap ring below the channel and the ring's n taps above it in met1.
+SUMMER_EAST = -4.0
+PORTS = ["band4", "band3", "band2", "band1", "band0", "run", "phase1", "phase2", "phase3"]
+SUMMER_PORTS = ["i_vi", "mod_p", "mod_n", "spread_on", "enable", "i_copy"]
+
+
+def oscillator(lib):
+    # The summer's drawing imports this module's primitives, so it is imported here and not at the top.
+    from current_summer_drawing import current_summer
+
+    cell = lib.new_cell("oscillator")
+    cell.add(gdstk.Reference(ring_oscillator(lib), (0, 0)))
+
+    # SUMMER
+    summer = current_summer(lib)
+    pins = {text.text: text.origin for text in summer.labels}
+    x0 = SUMMER_EAST - summer.bounding_box()[1][0]
+    y0 = track("bias_n") - pins["bias_n"][1]
+    cell.add(gdstk.Reference(summer, (x0, y0)))
+    for net in ("bias_n", "bias_p"):
+        wire(cell, "met2", [(SUMMER_EAST, track(net)), (-3.0, track(net))], 0.3)
+    vss_y, vdd_y = y0 + pins["vss"][1], y0 + pins["vdd"][1]
+    wire(cell, MET1, [(SUMMER_EAST - 0.6, vss_y), (-0.2, vss_y), (-0.2, -0.2)], 0.42)
+    wire(cell, MET1, [(SUMMER_EAST - 0.6, vdd_y), (-1.0, vdd_y), (-1.0, 11.105), (0.0, 11.105)], 0.42)
+
+    # LABELS
+    for net in SUMMER_PORTS:
+        label(cell, "met2", net, x0 + pins[net][0], y0 + pins[net][1])
+    for net in PORTS:
+        label(cell, "met2", net, RING_RIGHT + 0.8, track(net))
+    label(cell, "met3", "clk", SHAPER_X + SHAPER_LINES["clk"], LINE_BOTTOM)
+    label(cell, "met1", "vdd", -0.1, NTAPS[0][0] + 0.2)
+    label(cell, "met1", "vss", -0.1, -0.2)
+    return cell
+
+
+def main():
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    oscillator(lib)
+    os.makedirs("build/layout", exist_ok=True)
+    lib.write_gds("build/layout/oscillator.gds")
+
+
+if __name__ == "__main__":
+    main()
