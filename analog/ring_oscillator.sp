@@ -14,19 +14,19 @@ XMRU gate_p run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMRS phase1 run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STAGE 1
-XMPS1 phase1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.75x the summer's reference, with speed to spare for the drawn ring's wiring
+XMPS1 phase1 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.75x the summer's reference, since about 50 fF of wiring a phase slowed the drawn ring to 0.64 of the schematic
 XMNW1 phase1 phase3 bottom1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; wide and low Vt, so its turn-on is short against the slew
-XMNS1 bottom1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=30 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 3.75x the summer's reference; short unit, small junction to share at switch-on
+XMNS1 bottom1 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=47 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 5.875x the summer's reference, scaled by 1.57 with the source; short unit, small junction to share at switch-on
 
 * STAGE 2
-XMPS2 phase2 bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS2 phase2 bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNW2 phase2 phase1 bottom2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNS2 bottom2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=30 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMNS2 bottom2 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=47 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * STAGE 3
-XMPS3 phase3 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS3 phase3 gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNW3 phase3 phase2 bottom3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNS3 bottom3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=30 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMNS3 bottom3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=47 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * BANDS ON PHASE1
 * An open band's plate is tied to its own node, so the MIM holds no charge and the plate stays inside the rails
