@@ -182,6 +182,18 @@ def mos(cell, kind, w, l, fingers, x, y, drains=None, dummies=False):
             "span": (y, y + max(w, 0.42)), "box": grow(box, IMPLANT)}
 
 
+def mos_below(cell, kind, w, l, fingers, x, y):
+    """`mos` mirrored about the strip's middle, so that its gates join below the strip."""
+    scratch = gdstk.Cell("scratch")
+    device = mos(scratch, kind, w, l, fingers, x, y)
+    axis = 2 * y + w
+    for polygon in scratch.polygons:
+        cell.add(polygon.mirror((0, axis / 2), (1, axis / 2)))
+    bar = device["gate"]
+    device["gate"] = (bar[0], snap(axis - bar[3]), bar[2], snap(axis - bar[1]))
+    return device
+
+
 # TAPS AND WELLS
 
 def tap(cell, kind, x0, y0, x1, y1):
@@ -252,12 +264,12 @@ STAGE_WIDTH = 14.61
 LINE = {"band3": 1.0, "plate3": 1.8, "band4": 2.6, "plate4": 3.4, "bias_n": 4.2, "band2": 5.6, "plate2": 6.4,
         "gate": 7.6, "band1": 8.5, "plate1": 10.3, "band0": 11.265, "plate0": 12.065, "input": 13.065,
         "output": 13.865}
-NMOS_TOP = 9.89
-NWELL_BOTTOM = 10.47
-NTAPS = [(10.67, 11.08), (12.97, 13.38), (16.35, 16.76)]
-NWELL_TOP = 16.97
-PLATE_LEADS = 17.07
-MIM_BOTTOM = 18.57
+NMOS_TOP = 8.83
+NWELL_BOTTOM = 9.41
+NTAPS = [(9.61, 10.02), (11.91, 12.32), (15.29, 15.7)]
+NWELL_TOP = 15.91
+PLATE_LEADS = 16.01
+MIM_BOTTOM = 17.51
 LINE_BOTTOM = -0.2
 
 
@@ -288,29 +300,33 @@ def ring_stage(lib):
     L = LINE
 
     # SINK ROWS
-    # XMNS, 47 units in three rows; sources down to the taps below, drains to the switch's source
-    for y, tap_top, fingers in ((0.6, 0.0, 16), (2.67, 2.4, 16), (4.74, 4.47, 15)):
-        sink = mos(cell, "nfet", 0.7, 0.35, fingers, 0.5, y)
+    # XMNS, 47 units in three rows; sources to the nearest tap, drains to the switch's source. The top row is
+    # mirrored onto the middle row's gate bar, which saves a tap and a bar in the height of every phase line.
+    rows = [(mos(cell, "nfet", 0.7, 0.35, 16, 0.5, 0.6), 0.0), (mos(cell, "nfet", 0.7, 0.35, 16, 0.5, 2.67), 2.4),
+            (mos_below(cell, "nfet", 0.7, 0.35, 15, 0.5, 4.1), 5.275)]
+    for sink, tap_edge in rows:
+        middle = (sink["span"][0] + sink["span"][1]) / 2
         for x in sink["source"]:
-            wire(cell, MET1, [(x, y), (x, tap_top)], STRIPE)
-        strap(cell, sink["drain"], y + 0.35, reach=[12.845])
+            wire(cell, MET1, [(x, middle), (x, tap_edge)], STRIPE)
+        strap(cell, sink["drain"], middle, reach=[12.845])
+    for sink, _ in rows[:2]:
         gate_via(cell, L["bias_n"], sink["gate"])
-    for y in (1.99, 4.06, 6.13, 8.0):
+    for y in (1.99, 5.07, 6.94):
         inner_tap(cell, y, 12.2)
 
     # SWITCH
     # XMNW, one 6 um finger: source from the sinks, drain to the phase, gate from the previous phase
     switch = mos(cell, "nfet_lvt", 6, 0.15, 1, 12.7, 0.6)
-    for y in (0.95, 3.02, 5.09):
+    for y in (0.95, 3.02, 4.45):
         via(cell, switch["source"][0], y, "met1", "met2")
-    strap(cell, switch["drain"], 4.05, reach=[L["output"]])
-    drop(cell, L["output"], 4.05)
+    strap(cell, switch["drain"], 5.6, reach=[L["output"]])
+    drop(cell, L["output"], 5.6)
     gate_via(cell, L["input"], switch["gate"])
 
     # BAND SWITCHES
     # XMB, 16 units in the lower row, 8, 4, 2 and 1 in the upper one; sources to the taps below
-    for band, fingers, x, y in [(4, 16, 0.5, 6.81), (3, 8, 0.5, 8.69), (2, 4, 5.3, 8.69),
-                                (1, 2, 8.1, 8.69), (0, 1, 10.9, 8.69)]:
+    for band, fingers, x, y in [(4, 16, 0.5, 5.75), (3, 8, 0.5, 7.63), (2, 4, 5.3, 7.63),
+                                (1, 2, 8.1, 7.63), (0, 1, 10.9, 7.63)]:
         device = mos(cell, "nfet", 0.5, 0.15, fingers, x, y)
         for xs in device["source"]:
             wire(cell, MET1, [(xs, y), (xs, y - 0.35)], STRIPE)
@@ -318,53 +334,53 @@ def ring_stage(lib):
         strap(cell, device["drain"], y + 0.25, reach=[plate])
         drop(cell, plate, y + 0.25)
         gate_via(cell, L[f"band{band}"], device["gate"])
-    rect(cell, NSDM, 0.375, 8.565, 9.445, 9.315)
+    rect(cell, NSDM, 0.375, 7.505, 9.445, 8.255)
 
     # TIES
     # XMT, minimum pfets from each plate to the phase; sources down to an output strap below the row
     ties = []
     for band in (3, 4, 2, 1, 0):
         x = L[f"band{band}"] - 0.365
-        tie = mos(cell, "pfet", 0.42, 0.15, 1, x, 11.87)
-        wire(cell, MET1, [(tie["source"][0], 11.87), (tie["source"][0], 11.39)], STRIPE)
-        via(cell, tie["source"][0], 11.42, "met1", "met2")
+        tie = mos(cell, "pfet", 0.42, 0.15, 1, x, 10.81)
+        wire(cell, MET1, [(tie["source"][0], 10.81), (tie["source"][0], 10.33)], STRIPE)
+        via(cell, tie["source"][0], 10.36, "met1", "met2")
         ties.append(tie["source"][0])
-        strap(cell, tie["drain"], 12.08, reach=[L[f"plate{band}"]])
-        drop(cell, L[f"plate{band}"], 12.08)
+        strap(cell, tie["drain"], 11.02, reach=[L[f"plate{band}"]])
+        drop(cell, L[f"plate{band}"], 11.02)
         gate_via(cell, L[f"band{band}"], tie["gate"])
-    wire(cell, "met2", [(min(ties), 11.42), (L["output"], 11.42)], 0.32)
-    drop(cell, L["output"], 11.42)
+    wire(cell, "met2", [(min(ties), 10.36), (L["output"], 10.36)], 0.32)
+    drop(cell, L["output"], 10.36)
 
     # SOURCE
     # XMPS, eleven fingers; sources down to the n tap below
-    source = mos(cell, "pfet_lvt", 2, 0.5, 11, 3.54, 13.67)
+    source = mos(cell, "pfet_lvt", 2, 0.5, 11, 3.54, 12.61)
     for x in source["source"]:
-        wire(cell, MET1, [(x, 13.67), (x, 13.27)], STRIPE)
-    strap(cell, source["drain"], 14.67, reach=[L["output"]])
-    drop(cell, L["output"], 14.67)
+        wire(cell, MET1, [(x, 12.61), (x, 12.21)], STRIPE)
+    strap(cell, source["drain"], 13.61, reach=[L["output"]])
+    drop(cell, L["output"], 13.61)
     gate_via(cell, L["gate"], source["gate"])
 
     # BAND CAPACITORS
     # Each band's plate is reached from below by a met2 lead under the plates, so no met3 comes near them.
-    plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 29.17, 4, 2),
-              2: band_plate(cell, 0, 35.09, 4, 1), 1: band_plate(cell, 10.0, MIM_BOTTOM, 1, 2),
-              0: band_plate(cell, 11.3, 24.49, 1, 1)}
+    plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 28.11, 4, 2),
+              2: band_plate(cell, 0, 34.03, 4, 1), 1: band_plate(cell, 10.0, MIM_BOTTOM, 1, 2),
+              0: band_plate(cell, 11.3, 23.43, 1, 1)}
     for band, box in plates.items():
         x = L[f"plate{band}"]
         drop(cell, x, PLATE_LEADS)
         wire(cell, "met2", [(x, PLATE_LEADS), (x, box[1] + 0.3)], 0.3)
         drop(cell, x, box[1] + 0.3)
-    via(cell, L["output"], 17.12, "met3", "met4")
-    wire(cell, MET4, [(0.89, 17.12), (L["output"], 17.12)], 0.5)
-    for x, top in ((0.89, 36.58), (10.89, 22.4), (12.19, 25.98)):
-        wire(cell, MET4, [(x, 17.12), (x, top)], 0.3)
+    via(cell, L["output"], 16.06, "met3", "met4")
+    wire(cell, MET4, [(0.89, 16.06), (L["output"], 16.06)], 0.5)
+    for x, top in ((0.89, 35.52), (10.89, 21.34), (12.19, 24.92)):
+        wire(cell, MET4, [(x, 16.06), (x, top)], 0.3)
 
     # LINES
-    tops = {"bias_n": 5.785, "input": 6.965, "output": 17.12, "gate": 16.035}
+    tops = {"bias_n": 3.715, "input": 6.965, "output": 16.06, "gate": 14.975}
     for band in range(5):
-        tops[f"band{band}"] = 12.655
+        tops[f"band{band}"] = 11.595
         tops[f"plate{band}"] = PLATE_LEADS
-    bottoms = {"plate4": 7.06, "plate3": 8.94, "plate2": 8.94, "plate1": 8.94, "plate0": 8.94}
+    bottoms = {"plate4": 6.0, "plate3": 7.88, "plate2": 7.88, "plate1": 7.88, "plate0": 7.88}
     for name, x in L.items():
         line(cell, x, bottoms.get(name, LINE_BOTTOM), tops[name])
     return cell
@@ -374,13 +390,13 @@ def ring_stage(lib):
 # The shaper and the run control stand right of the stages in the same n zone and n-well: nfets at N_ROW,
 # pfets at P_ROW, one column each, with the gate line 0.365 right of the column's left edge.
 N_ROW = 0.6
-P_ROW = 11.67
+P_ROW = 10.61
 
 
 def column(cell, x, nfet, pfet, gate, sources=("vss", "vdd")):
     """An nfet and a pfet sharing one gate line; a source marked "vss" or "vdd" goes down to its tap."""
     devices = []
-    for spec, y, tap_top, rail in ((nfet, N_ROW, 0.0, sources[0]), (pfet, P_ROW, 11.07, sources[1])):
+    for spec, y, tap_top, rail in ((nfet, N_ROW, 0.0, sources[0]), (pfet, P_ROW, 10.01, sources[1])):
         kind, w, l, fingers = spec
         # a single long finger moves left, so that its gate contact stays on the line
         device = mos(cell, kind, w, l, fingers, x if fingers > 1 or l < 0.3 else x - 0.1, y)
@@ -894,7 +910,7 @@ def oscillator(lib):
         wire(cell, "met2", [(SUMMER_EAST, track(net)), (-3.0, track(net))], 0.3)
     vss_y, vdd_y = y0 + pins["vss"][1], y0 + pins["vdd"][1]
     wire(cell, MET1, [(SUMMER_EAST - 0.6, vss_y), (-0.2, vss_y), (-0.2, -0.2)], 0.42)
-    wire(cell, MET1, [(SUMMER_EAST - 0.6, vdd_y), (-1.0, vdd_y), (-1.0, 13.175), (0.0, 13.175)], 0.42)
+    wire(cell, MET1, [(SUMMER_EAST - 0.6, vdd_y), (-1.0, vdd_y), (-1.0, 12.115), (0.0, 12.115)], 0.42)
 
     # LABELS
     for net in SUMMER_PORTS:
