@@ -544,9 +544,10 @@ def ring_oscillator(lib):
 
     # TRACKS
     # Shields join the ring's vss at both ends through met3 risers.
+    # The phase tracks start at the first stage's input line, their westmost tap, since a dead end is pure load.
     for i, net in enumerate(TRACKS):
-        wire(cell, "met2", [(-3.0 if net in ("bias_n", "bias_p") else -1.0, track_y(i)), (right + 1.0, track_y(i))],
-             0.3)
+        west = -3.0 if net in ("bias_n", "bias_p") else LINE["input"] if net.startswith("phase") else -1.0
+        wire(cell, "met2", [(west, track_y(i)), (right + 1.0, track_y(i))], 0.3)
     for x in (-0.2, right + 0.2):
         via(cell, x, -0.2, "met1", "met3")
         line(cell, x, track_y(len(TRACKS) - 1), -0.2)
