@@ -19,14 +19,15 @@ Xfilter vctrl gear preset preset_level vdd vss loop_filter
 * CONTROL CURRENT
 Xbias bias_in enable bias_pump bias_vi preset_level vdd vss bias
 Xvi vctrl i_vi enable bias_vi vdd vss vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd vss current_summer
-Xtriangle i_copy ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0
-+ balance3 balance2 balance1 balance0 triangle_strobe mod_p mod_n beyond vdd vss triangle_generator
 
 * OSCILLATOR AND OUTPUT
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd vss ring_oscillator
-Xshaper phase1 phase2 phase3 clk vdd vss edge_shaper
+Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3
++ vdd vss oscillator
 Xbuffer clk clk_out vdd vss output_buffer
+
+* TRIANGLE GENERATOR
+Xtriangle i_copy ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0
++ balance3 balance2 balance1 balance0 triangle_strobe mod_p mod_n beyond vdd vss triangle_generator
 
 * FEEDBACK
 Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run feedback vdd vss divider

@@ -112,19 +112,20 @@ Rgrid grid 0 1meg
 * each trial the source stepping that plain Newton needs otherwise.
 .include nodeset.spice
 
-* CONTROL CURRENT AND TRIANGLE GENERATOR
-* Ammeters sit in i_copy, mod_p and mod_n between the summer and the triangle generator.
+* OSCILLATOR AND TRIANGLE GENERATOR
+* Ammeters sit in i_copy, mod_p and mod_n between the oscillator and the triangle generator.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Vcopy_probe i_copy_t i_copy 0
 Vmod_p_probe mod_p mod_p_t 0
 Vmod_n_probe mod_n mod_n_t 0
 Xtriangle i_copy_t ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0
 + balance3 balance2 balance1 balance0 strobe mod_p_t mod_n_t beyond vdd 0 triangle_generator
 Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xbuffer clk clk_out vdd 0 output_buffer ; the stopped clock's next stage
+Cload clk_out 0 100f
 
 .control
 set wr_singlescale

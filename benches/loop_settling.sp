@@ -60,6 +60,22 @@ Xtrim1_drive trim1_in 0 0 vbench vbench trim1 sky130_fd_sc_hd__inv_1
 Vtrim0_in trim0_in 0 {vdd * (1 - trim + 2 * floor(trim / 2))}
 Xtrim0_drive trim0_in 0 0 vbench vbench trim0 sky130_fd_sc_hd__inv_1
 
+* STOPPED RING
+* The behavioural oscillator stands in for the ring, so the transistor ring is held stopped with run low
+* and loads the summer as it does in the chip, on the loop's band.
+Vrun_in run_in 0 {vdd}
+Xrun_drive run_in 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
+Vband4_in band4_in 0 {vdd * (1 - floor(band / 16) + 2 * floor(band / 32))}
+Xband4_drive band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
+Vband3_in band3_in 0 {vdd * (1 - floor(band / 8) + 2 * floor(band / 16))}
+Xband3_drive band3_in 0 0 vbench vbench band3 sky130_fd_sc_hd__inv_1
+Vband2_in band2_in 0 {vdd * (1 - floor(band / 4) + 2 * floor(band / 8))}
+Xband2_drive band2_in 0 0 vbench vbench band2 sky130_fd_sc_hd__inv_1
+Vband1_in band1_in 0 {vdd * (1 - floor(band / 2) + 2 * floor(band / 4))}
+Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
+Vband0_in band0_in 0 {vdd * (1 - band + 2 * floor(band / 2))}
+Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
+
 * REFERENCE AND RELEASE
 * Reference edges from 90 ns on move by shift, which sets the phase error that the loop starts from.
 * The PFD leaves reset on the falling ref_half edge at 70 ns.
@@ -85,7 +101,9 @@ Xpump up up_b down down_b vctrl gear trim4 trim3 trim2 trim1 trim0 calibrate pum
 Xfilter vctrl gear preset preset_level vdd 0 loop_filter
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
 XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the triangle generator's input diode
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1

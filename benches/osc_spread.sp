@@ -57,9 +57,7 @@ Vvctrl vctrl 0 {vctrl_1}
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
 
@@ -174,9 +172,10 @@ Rforce force xtriangle.triangle 1e15
 * integrator is forced near an extreme, and Newton steps from the end of a period run can reach one with the
 * summer's nodes below ground. These node sets start every operating point near the real one, each held trial
 * reports the sources so that the bench can check them, and a period run from a false point shows as a runaway.
+* Of the oscillator only the ports are set, because its inner nets take other names once it is extracted.
 .nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
 .nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
-.nodeset v(xsummer.sum)=0.76 v(xsummer.mirrored_p)=0.79 v(mod_p)=0.98 v(mod_n)=0.78
+.nodeset v(mod_p)=0.98 v(mod_n)=0.78
 .nodeset v(xtriangle.bias_n)=0.57 v(xtriangle.cascode)=0.78
 
 * COMPARATOR STATE

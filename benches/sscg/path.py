@@ -212,10 +212,10 @@ SKIPPED_EDGES = 4
 
 def oscillator_deck(band, vctrl, spread_on=0, triangle="", stop=40e-9, ratio=32, analysis=None, probes=False,
                     ring_run=1, step=25e-12, lean=False):
-    """The oscillator path with its real loads: bias, V-I, summer, triangle generator, ring, shaper,
-    buffer into 100 fF, and the divider held still as the shaper's load. vctrl is the filter's node,
-    forced by the bench. triangle replaces the idle triangle generator's codes when given. With probes,
-    zero-volt ammeters sit in i_copy, mod_p and mod_n between the summer and the triangle generator.
+    """The oscillator path with its real loads: bias, V-I, the oscillator, triangle generator, buffer into
+    100 fF, and the divider held still as the clock's load. vctrl is the filter's node, forced by the
+    bench. triangle replaces the idle triangle generator's codes when given. With probes, zero-volt
+    ammeters sit in i_copy, mod_p and mod_n between the oscillator and the triangle generator.
     lean replaces the idle triangle generator by its input diode alone, for the many tuning runs."""
     codes = [("enable", 1), ("spread_on", spread_on), ("divider_run", 0)]
     codes += bits("band", band, 5) + bits("ratio", ratio, 6)
@@ -258,11 +258,9 @@ Vhalf ref_half 0 0
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 {probe_lines}
 {triangle_block}
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-Xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 {LOAD_FARADS}
 Xdivider clk ref_half ratio5 ratio4 ratio3 ratio2 ratio1 ratio0 divider_run feedback vdd 0 divider
