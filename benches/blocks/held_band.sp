@@ -5,6 +5,7 @@ held band over temperature and supply, with the drift split into the V-I convert
 .include $ROOT/analog/current_summer.sp
 .include $ROOT/analog/ring_oscillator.sp
 .include $ROOT/analog/edge_shaper.sp
+.include $ROOT/analog/oscillator.sp
 .include $ROOT/analog/output_buffer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap
@@ -42,9 +43,7 @@ xcopy i_copy i_copy copy_top copy_top sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.
 xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 xvi vctrl i_vi_out enable bias_vi vdd 0 vi_converter
 vvi i_vi_out i_vi 0
-xsum i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
-xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 xbuffer clk clk_out vdd 0 output_buffer
 cload clk_out 0 100f
 

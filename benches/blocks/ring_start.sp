@@ -4,6 +4,7 @@ ring frequency started from the operating point and from rest
 .include $ROOT/analog/current_summer.sp
 .include $ROOT/analog/ring_oscillator.sp
 .include $ROOT/analog/edge_shaper.sp
+.include $ROOT/analog/oscillator.sp
 .include $ROOT/analog/output_buffer.sp
 .include $ROOT/analog/divider_cell.sp
 .include $ROOT/analog/divider.sp
@@ -44,9 +45,7 @@ xcopy i_copy i_copy supply_bench supply_bench sky130_fd_pr__pfet_01v8 w=2 l=1 m=
 
 * PATH
 xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-xsum i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
-xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
-xshaper phase1 phase2 phase3 clk vdd 0 edge_shaper
+xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 xbuffer clk clk_out vdd 0 output_buffer
 cload clk_out 0 100f
 

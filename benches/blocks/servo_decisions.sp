@@ -1,4 +1,4 @@
-servo decisions of the triangle generator between its V-I converter, summer and stopped ring
+servo decisions of the triangle generator between its V-I converter and stopped oscillator
 .include corner.spice
 .include $ROOT/analog/comparator.sp
 .include $ROOT/analog/triangle_generator.sp
@@ -6,6 +6,9 @@ servo decisions of the triangle generator between its V-I converter, summer and 
 .include $ROOT/analog/vi_converter.sp
 .include $ROOT/analog/current_summer.sp
 .include $ROOT/analog/ring_oscillator.sp
+.include $ROOT/analog/edge_shaper.sp
+.include $ROOT/analog/oscillator.sp
+.include $ROOT/analog/output_buffer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=trap xmu=0.49
 .param depth_code=32 vctrl_level=0.85 band_code=16
@@ -21,13 +24,14 @@ Vvctrl vctrl 0 {vctrl_level}
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xsummer i_vi mod_p mod_n spread_on bias_p bias_n i_copy enable vdd 0 current_summer
+Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Vcopy_probe i_copy i_copy_t 0
 Vmod_p_probe mod_p mod_p_t 0
 Vmod_n_probe mod_n mod_n_t 0
 Xtriangle i_copy_t ramp_up triangle_run centre depth5 depth4 depth3 depth2 depth1 depth0
 + balance3 balance2 balance1 balance0 strobe mod_p_t mod_n_t beyond vdd 0 triangle_generator
-Xring bias_p bias_n band4 band3 band2 band1 band0 run phase1 phase2 phase3 vdd 0 ring_oscillator
+Xbuffer clk clk_out vdd 0 output_buffer
+Cload clk_out 0 100f
 Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
 
 * STATIC LEVELS
