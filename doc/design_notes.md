@@ -483,3 +483,25 @@ input at the lower one, so that its output means "beyond" at both, and an offset
 outward together and changes the depth. We mean to keep the inputs in one order at both peaks and invert the
 decision at the lower peak in the block's logic, so that an offset moves both thresholds the same way. The depth
 then no longer sees it, and the balance servo and the loop take up the small shift of the centre. Not built yet.
+
+## Drawn oscillator
+
+The oscillator cell (current summer, ring and edge shaper) is drawn by `layout/oscillator.py`. The summer stands
+left of the ring with its bias outputs on the ring's channel tracks. The three ring stages are one drawn cell placed
+three times, each with its phase's 31 MIM units above its devices, and the phases run on met2 tracks between vss
+shields below the ring. The summer's matched mirrors are interdigitated in rows with dummies at the ends.
+
+- **Speed of the drawn ring.** Extracted, each phase node carries about 50 fF of wiring against the 10 fF that the
+  schematic estimated, and at ss band 0 reached only 638 MHz at the park current, where the schematic's band 3 gave
+  800 MHz (about 0.64 of the schematic). The ring's intrinsic capacitance rose from about 8 to about 13 band units.
+  The stage sources and sinks are scaled by 1.57 (m=7 to 11, m=30 to 47), with the top sink row mirrored onto the
+  middle row's gate bar to keep the stage short, and the phase tracks no longer run past the first stage's input.
+  The extracted ring then gives 800 MHz in band 3 at 22.8 µA at ss, as the schematic did (oscillator bench, ss).
+- **Metal notches.** 0.4 µm met3 columns under 0.5 µm via2 pads left notches narrower than the met3 spacing (m3.2).
+  The columns are now as wide as the pads.
+- **Latch-up spacing.** The middle of the summer's w=16 cascode row lay more than 15 µm from an n tap (Magic's
+  LU.3). An n-tap strip now runs between the unit mirror and the cascodes.
+- **Supplies through the wells.** The summer first reached vss only through the substrate, and the ring's n-tap
+  strips were joined only through the n-well, which LVS refuses. Both are joined in met1.
+- **Poly contact beside a p tap.** A poly contact must stand 0.235 µm from a p tap, more than from n diffusion, so
+  the tap strips between the ring's rows moved up by 0.02 to 0.04 µm.
