@@ -71,7 +71,10 @@ Vin_band0 band0_in 0 {vdd * (1 - floor(band) + 2 * floor(band / 2))}
 Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
 
 * RING RELEASE
-Vrun_source run_source 0 pwl(0 0 1n 0 1.1n {vdd})
+* An operating point takes the release at time 0, where the ring stands stopped, so run_hold adds the supply
+* to the release before the noise analyses.
+Vrun_source run_source run_offset pwl(0 0 1n 0 1.1n {vdd})
+Vrun_hold run_offset 0 0
 Rrun_source run_source run_r 100
 Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
@@ -127,6 +130,7 @@ set cycle_text = $&cycle
 alter rhold1 = 1e-3
 alter rhold2 = 1e-3
 alter rhold3 = 1e-3
+alter vrun_hold dc = $&supply
 setplot const
 let i = 0
 while i lt points
