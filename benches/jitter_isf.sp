@@ -15,6 +15,8 @@ kimber-spread oscillator cell, charge kicks on the phases and device noise at po
 .param per_decade = 2
 .param noise_start = 1e3
 .param noise_stop = 1e9
+.param gain_delta = 10e-3
+.param gain_stop = 38e-9
 .csparam vctrl = {vctrl}
 .csparam step = {step}
 .csparam stop = {stop}
@@ -24,6 +26,8 @@ kimber-spread oscillator cell, charge kicks on the phases and device noise at po
 .csparam per_decade = {per_decade}
 .csparam noise_start = {noise_start}
 .csparam noise_stop = {noise_stop}
+.csparam gain_delta = {gain_delta}
+.csparam gain_stop = {gain_stop}
 .csparam supply = {vdd}
 
 * SUPPLIES AND BIAS
@@ -197,5 +201,31 @@ while i lt points
   let i = i + 1
 end
 echo "noise_points = $&i"
+
+* GAIN WITH VCTRL
+* Two unkicked runs at vctrl - gain_delta and vctrl + gain_delta, stopped before the first kick, give the
+* ring's df/dvctrl over the same window as the kicked run's reference period.
+alter rhold1 = 1e12
+alter rhold2 = 1e12
+alter rhold3 = 1e12
+alter rhold4 = 1e12
+alter vrun_hold dc = 0
+save v(clk)
+let side = 0
+while side lt 2
+  let level = vctrl + (2 * side - 1) * gain_delta
+  alter vvctrl dc = $&level
+  set side_text = $&side
+  set level_text = $&level
+  tran $&step $&gain_stop 0 $&step
+  set file = gain_{$side_text}.txt
+  wrdata $file v(clk)
+  echo "gain $side_text vctrl $level_text file $file"
+  set finished = $curplot
+  setplot const
+  destroy $finished
+  let side = side + 1
+end
+echo "gain_runs = $&side"
 .endc
 .end

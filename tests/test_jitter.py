@@ -181,6 +181,9 @@ def test_truncated_or_unbalanced_raw_file_fails(tmp_path):
         jitter.device_spectra(jitter.read_raw(tmp_path / "unbalanced.raw"))
     with pytest.raises(MeasurementError):
         jitter.read_raw(tmp_path / "missing.raw")
+    raw_file(tmp_path / "negative.raw", names, np.array([[1e3, -1e-24, -1e-24], [1e6, 1e-24, 1e-24]]))
+    with pytest.raises(MeasurementError):
+        jitter.device_spectra(jitter.read_raw(tmp_path / "negative.raw"))
 
 
 def test_noise_tables_need_every_file(tmp_path):
@@ -206,3 +209,9 @@ def test_bias_points_reject_a_failed_measure():
     assert points[0]["gains"][1] / 1e-6 == pytest.approx(2)
     with pytest.raises(MeasurementError):
         jitter.bias_points("\n".join(lines[:-1]), data, 1.8, points=2)
+
+
+def test_missing_cells_names_each_absent_subcircuit():
+    netlist = ".subckt bias a b\n.ends\n.SUBCKT oscillator a\n.ends\n"
+    assert jitter.missing_cells(netlist) == ["vi_converter", "output_buffer"]
+    assert jitter.missing_cells("") == list(jitter.CELLS)

@@ -15,8 +15,7 @@ CENTRE_TOLERANCE = 0.01
 # BAND AND CONTROL VOLTAGE
 
 def band_search(corner, target=TARGET):
-    """Band and vctrl for the target from the oscillator cell's own search deck, in one start, and the
-    frequency's slope with vctrl in the chosen band from its two trials nearest the target."""
+    """Band and vctrl for the target from the oscillator cell's own search deck, in one start."""
     parameters = {"search": 1, "ends": 1, "secant": 1, "vctrl_low": path.VCTRL_LOW, "vctrl_high": path.VCTRL_HIGH,
                   "settle_time": path.SETTLE_TIME, "periods": path.PERIODS, "park_sizing": 1,
                   "target_1": target, "target_2": 0, "target_3": 0, "given_1": -1, "given_2": -1, "given_3": -1}
@@ -31,17 +30,7 @@ def band_search(corner, target=TARGET):
     vctrl, frequency = path.secant_result(trials, target)
     if abs(frequency / target - 1) > CENTRE_TOLERANCE:
         raise measure.MeasurementError(f"band {band} reached {frequency / 1e6:.1f} MHz, not {target / 1e6:.0f} MHz")
-    in_band = [trial for trial in trials if trial["phase"] in (3, 4, 5)]
-    return {"band": band, "vctrl": vctrl, "frequency": frequency, "gain": band_gain(in_band, target)}
-
-
-def band_gain(trials, target):
-    """df/dvctrl in Hz/V from the two trials of distinct vctrl nearest the target."""
-    ordered = sorted(trials, key=lambda trial: abs(trial["frequency"] - target))
-    for second in ordered[1:]:
-        if abs(second["vctrl"] - ordered[0]["vctrl"]) > 1e-6:
-            return (second["frequency"] - ordered[0]["frequency"]) / (second["vctrl"] - ordered[0]["vctrl"])
-    raise measure.MeasurementError("the chosen band has no two trials at distinct vctrl")
+    return {"band": band, "vctrl": vctrl, "frequency": frequency}
 
 
 # CHARGE KICKS
@@ -204,6 +193,9 @@ def device_spectra(vectors):
                 totals[device] = values
     if not totals:
         raise measure.MeasurementError("a noise file names no device")
+    negative = [device for device, total in totals.items() if np.any(total < 0)]
+    if negative:
+        raise measure.MeasurementError(f"{negative[0]} gives negative noise, which the ISF cannot weigh")
     spectra = {}
     for device, total in totals.items():
         flick = flicker.get(device, np.zeros_like(total))
@@ -235,6 +227,7 @@ VCTRL_DELTA = 5e-3
 NOISE_START = 1e3
 NOISE_STOP = 1e9
 PER_DECADE = 2
+GAIN_DELTA = 10e-3
 
 
 def isf_run(corner, search, per_node=KICKS_PER_NODE):
@@ -249,8 +242,10 @@ def isf_run(corner, search, per_node=KICKS_PER_NODE):
     parameters = {"band": search["band"], "vctrl": search["vctrl"], "step": period / STEPS_PER_CYCLE,
                   "stop": stop, "reference_time": reference_time, "points": BIAS_POINTS,
                   "vctrl_delta": VCTRL_DELTA, "per_decade": PER_DECADE, "noise_start": NOISE_START,
-                  "noise_stop": NOISE_STOP}
-    values, folder = spice.run_deck("isf", ISF_DECK, corner, parameters, ["noise_points"], minutes=20)
+                  "noise_stop": NOISE_STOP, "gain_delta": GAIN_DELTA, "gain_stop": start - period}
+    values, folder = spice.run_deck("isf", ISF_DECK, corner, parameters, ["noise_points", "gain_runs"], minutes=20)
+    if int(values["gain_runs"]) != 2:
+        raise measure.MeasurementError(f"the deck made {values['gain_runs']:.0f} gain runs, 2 planned")
     if int(values["noise_points"]) != BIAS_POINTS:
         raise measure.MeasurementError(f"the deck ran noise at {values['noise_points']:.0f} points, "
                                        f"{BIAS_POINTS} planned")
@@ -292,6 +287,24 @@ def reference_periods(edges, run):
         raise measure.MeasurementError(f"the unkicked period moved from {before * 1e12:.3f} to {after * 1e12:.3f} ps "
                                        "over the kicked run")
     return before, after
+
+
+def ring_gain(log, folder, vdd, run, centre):
+    """df/dvctrl in Hz/V from the two unkicked runs either side of vctrl, over the reference window; the
+    kicked run's own frequency must lie between theirs."""
+    entries = path.records(log, "gain")
+    if [int(entry["index"]) for entry in entries] != [0, 1]:
+        raise measure.MeasurementError(f"the deck reported {len(entries)} gain runs, 2 expected")
+    frequencies = []
+    for entry in entries:
+        data = measure.read_columns(folder / entry["file"], 2)
+        edges = measure.rising_edges(data[:, 0], data[:, 1], vdd / 2)
+        frequencies.append(1 / fitted_period(edges, run["reference_time"], run["start"] - run["period"]))
+    low, high = frequencies
+    if not low < centre < high:
+        raise measure.MeasurementError(f"the ring ran at {low / 1e6:.3f}, {centre / 1e6:.3f} and {high / 1e6:.3f} MHz "
+                                       "for a rising vctrl")
+    return (high - low) / (entries[1]["vctrl"] - entries[0]["vctrl"]), frequencies
 
 
 def linearity(responses, limit=LINEARITY_LIMIT):
@@ -552,6 +565,7 @@ def period_jitter(frequency, s_phi, carrier, low=LOW_BOUND):
 # REPORT
 
 JUDGED_CORNER = "ss"
+CELLS = ("bias", "vi_converter", "oscillator", "output_buffer")
 PLOT_OFFSETS = (LOW_BOUND, 400e6)
 REPORT_OFFSET = 1e6
 
@@ -568,8 +582,8 @@ def phase_noise_table(folder, frequency, sources):
 
 
 def report(corner, search, responses, periods, worst, gain_ratio, checked, sources, frequency, carrier):
-    print(f"band {search['band']}, vctrl {search['vctrl']:.4f} V, {search['frequency'] / 1e6:.2f} MHz, "
-          f"df/dvctrl {search['gain'] / 1e6:.1f} MHz/V")
+    print(f"band {search['band']}, vctrl {search['vctrl']:.4f} V, {search['frequency'] / 1e6:.2f} MHz in the search; "
+          f"df/dvctrl {search['gain'] / 1e6:.1f} MHz/V from unkicked runs {GAIN_DELTA * 1e3:g} mV either side")
     print(f"unkicked period {periods[0] * 1e12:.3f} ps before the kicks, {periods[1] * 1e12:.3f} ps after")
     singles = [r for r in responses if r["charge"] == KICK_CHARGE]
     print(f"{len(singles)} kicks of {KICK_CHARGE * 1e15:g} fC, {KICK_SPACING} cycles apart, trap at "
@@ -637,12 +651,24 @@ def plot(table, target, corner):
 
 # BENCH
 
+def missing_cells(netlist):
+    """The bench's cells that a netlist does not define."""
+    defined = {line.split()[1].lower() for line in netlist.splitlines()
+               if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    return [cell for cell in CELLS if cell not in defined]
+
+
 def main():
     corner = spice.Corner.from_environment()
     start = time.monotonic()
     print(f"jitter bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C")
     if corner.name != JUDGED_CORNER:
-        print(f"jitter bench runs at the slow corner alone; corner {corner.name} is not judged and nothing was run")
+        missing = missing_cells(corner.netlist.read_text())
+        if missing:
+            raise measure.MeasurementError("the netlist lacks " + ", ".join(missing))
+        print(f"jitter bench runs at the slow corner alone; at {corner.name} it checked that the netlist holds "
+              f"{', '.join(CELLS)} and ran nothing, because the row is judged at {JUDGED_CORNER} only")
+        spice.close("jitter", corner, start)
         return
 
     search = band_search(corner)
@@ -652,6 +678,8 @@ def main():
     responses = sensitivity(kick_responses(edges, run["kicks"], periods[0]), periods[0])
     worst = linearity(responses)
 
+    gain, sides = ring_gain(run["log"], run["folder"], corner.vdd, run, 1 / periods[0])
+    search["gain"] = gain
     points = bias_points(run["log"], data, corner.vdd)
     frequency, tables = noise_tables(run["log"], run["folder"])
     grid = cycle_grid()
