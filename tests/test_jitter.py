@@ -69,6 +69,15 @@ def test_linearity_check_passes_a_linear_ring_and_fails_a_doubled_response():
         jitter.linearity(responses)
 
 
+def test_settling_check_passes_a_settled_ring_and_fails_a_moving_one():
+    kicks = planned_kicks()
+    responses = jitter.kick_responses(kicked_edges(kicks, known_gamma), kicks, PERIOD)
+    assert jitter.settling(responses) < 1e-6
+    responses[3]["early"] = responses[3]["delay"] + 0.2 * max(abs(r["delay"]) for r in responses)
+    with pytest.raises(MeasurementError):
+        jitter.settling(responses)
+
+
 def test_kick_without_edges_after_it_fails():
     with pytest.raises(MeasurementError):
         jitter.kick_shift(np.arange(10) * PERIOD, 8.5 * PERIOD, PERIOD)
@@ -215,3 +224,13 @@ def test_missing_cells_names_each_absent_subcircuit():
     netlist = ".subckt bias a b\n.ends\n.SUBCKT oscillator a\n.ends\n"
     assert jitter.missing_cells(netlist) == ["vi_converter", "output_buffer"]
     assert jitter.missing_cells("") == list(jitter.CELLS)
+
+
+def test_cycle_of_bias_points_must_follow_the_reference_and_span_a_period():
+    assert jitter.check_cycle("cycle 0 start 2e-08 end 3e-08", 1.9e-8, 1.25e-9) == 2e-8
+    with pytest.raises(MeasurementError):
+        jitter.check_cycle("cycle 0 start -1 end -1", 1.9e-8, 1.25e-9)
+    with pytest.raises(MeasurementError):
+        jitter.check_cycle("cycle 0 start 2e-08 end 4e-08", 1.9e-8, 1.25e-9)
+    with pytest.raises(MeasurementError):
+        jitter.check_cycle("", 1.9e-8, 1.25e-9)

@@ -89,16 +89,18 @@ def kick_shift(edges, time, period, settle=SETTLE_CYCLES, window=WINDOW_EDGES):
 
 def kick_responses(edge_lists, kicks, period, reference="clk"):
     """Each kick's position in the cycle after the reference's rising edge, in cycles, and the delay of the
-    edges it caused, the mean over the signals; the signals' spread is returned as a check."""
+    edges it caused, the mean over the signals; the signals' spread, and the delay read one cycle earlier, are
+    returned as checks."""
     responses = []
     for kick in kicks:
         shifts = [kick_shift(edge_lists[name], kick["time"], period) for name in edge_lists]
+        early = [kick_shift(edge_lists[name], kick["time"], period, settle=SETTLE_CYCLES - 1) for name in edge_lists]
         clock = np.asarray(edge_lists[reference])
         previous = clock[clock < kick["time"]]
         if previous.size == 0:
             raise measure.MeasurementError(f"no {reference} edge before the kick at {kick['time'] * 1e9:.3f} ns")
         position = ((kick["time"] - previous[-1]) / period) % 1.0
-        responses.append({**kick, "x": position, "delay": float(np.mean(shifts)),
+        responses.append({**kick, "x": position, "delay": float(np.mean(shifts)), "early": float(np.mean(early)),
                           "spread": float(np.max(shifts) - np.min(shifts))})
     return responses
 
@@ -259,6 +261,7 @@ def isf_run(corner, search, per_node=KICKS_PER_NODE):
 LEVEL_AGREEMENT = 5e-3
 DRIFT_LIMIT = 2e-4
 LINEARITY_LIMIT = 0.1
+SETTLING_LIMIT = 0.05
 GRID = 480
 
 
@@ -307,6 +310,19 @@ def ring_gain(log, folder, vdd, run, centre):
     return (high - low) / (entries[1]["vctrl"] - entries[0]["vctrl"]), frequencies
 
 
+def settling(responses, limit=SETTLING_LIMIT):
+    """Worst change of a kick's delay between reading it one cycle early and on time, as a fraction of the
+    largest delay; a ring whose amplitude still moves fails."""
+    peak = max(abs(response["delay"]) for response in responses)
+    if peak <= 0:
+        raise measure.MeasurementError("no kick moved the edges")
+    worst = max(abs(response["early"] - response["delay"]) for response in responses) / peak
+    if worst > limit:
+        raise measure.MeasurementError(f"a kick's delay still moved by {100 * worst:.1f}% of the peak "
+                                       f"{SETTLE_CYCLES} cycles after it")
+    return worst
+
+
 def linearity(responses, limit=LINEARITY_LIMIT):
     """Worst difference between each doubled kick's response and twice the single kicks' at its position on
     node 1, as a fraction of the largest doubled single response."""
@@ -328,6 +344,18 @@ def linearity(responses, limit=LINEARITY_LIMIT):
 
 
 # BIAS POINTS
+
+def check_cycle(log, reference_time, period):
+    """The deck's cycle of bias points must start after reference_time and last one period within 1%."""
+    entries = path.records(log, "cycle")
+    if len(entries) != 1:
+        raise measure.MeasurementError(f"the deck reported {len(entries)} cycles of bias points, 1 expected")
+    start, end = entries[0]["start"], entries[0]["end"]
+    if start < reference_time or abs((end - start) / 8 / period - 1) > 0.01:
+        raise measure.MeasurementError(f"the bias points' cycle runs from {start * 1e9:.3f} to {end * 1e9:.3f} ns "
+                                       f"over 8 periods of {period * 1e12:.1f} ps")
+    return start
+
 
 def bias_points(log, data, vdd, points=BIAS_POINTS):
     """The deck's points of the cycle, checked against the waveform, and the held currents' gain with vctrl."""
@@ -623,6 +651,17 @@ def report(corner, search, responses, periods, worst, gain_ratio, checked, sourc
     return figure
 
 
+def largest_devices(found, frequency, carrier, count=8):
+    """The devices whose noise adds most to the period jitter, for the design notes."""
+    shares = {}
+    for entry in found:
+        key = (entry["device"], entry["route"])
+        shares[key] = shares.get(key, 0) + period_jitter(frequency, entry["omega"] / (2 * math.pi * frequency) ** 2,
+                                                         carrier) ** 2
+    for (device, route), variance in sorted(shares.items(), key=lambda item: -item[1])[:count]:
+        print(f"device {device} ({ROUTE_NAMES[route]}): {math.sqrt(variance) * 1e12:.3f} ps")
+
+
 def plot(table, target, corner):
     import matplotlib
     matplotlib.use("Agg")
@@ -633,14 +672,14 @@ def plot(table, target, corner):
     chosen = (data[:, 0] >= PLOT_OFFSETS[0] * 0.99) & (data[:, 0] <= PLOT_OFFSETS[1] * 1.01)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for column, name in enumerate(names, start=1):
-        if name != "total" and np.max(data[chosen, column]) < np.max(data[chosen, -1]) - 30:
+        if name != "total" and np.max(data[chosen, column] - data[chosen, -1]) < -20:
             continue
         style = {"color": "black", "linewidth": 1.4} if name == "total" else {"linewidth": 0.8}
         axes.semilogx(data[chosen, 0], data[chosen, column], label=name, **style)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="major", color="0.9", linewidth=0.5)
-    axes.legend(fontsize=5, loc="lower left")
+    axes.legend(fontsize=5, loc="upper right")
     axes.set_title(f"Ring phase noise by source at {corner}, 800 MHz, schematic; an estimate from ISF and .noise",
                    fontsize=8)
     figure.text(0.01, 0.005, "generated by python3 -m benches.sscg.jitter plot from the jitter bench's run folder",
@@ -677,9 +716,11 @@ def main():
     periods = reference_periods(edges, run)
     responses = sensitivity(kick_responses(edges, run["kicks"], periods[0]), periods[0])
     worst = linearity(responses)
+    settled = settling(responses)
 
     gain, sides = ring_gain(run["log"], run["folder"], corner.vdd, run, 1 / periods[0])
     search["gain"] = gain
+    check_cycle(run["log"], run["reference_time"], periods[0])
     points = bias_points(run["log"], data, corner.vdd)
     frequency, tables = noise_tables(run["log"], run["folder"])
     grid = cycle_grid()
@@ -688,7 +729,9 @@ def main():
     found, checked = contributions(tables, h, points, grid, search["gain"], frequency)
     sources = by_source(found, frequency)
     carrier = 1 / periods[0]
+    print(f"settling: a kick's delay read one cycle early differs by at most {100 * settled:.2f}% of the peak")
     report(corner, search, responses, periods, worst, gain_ratio, checked, sources, frequency, carrier)
+    largest_devices(found, frequency, carrier)
     table = phase_noise_table(run["folder"], frequency, sources)
     print(f"phase noise by source in {table}")
     spice.close("jitter", corner, start)
