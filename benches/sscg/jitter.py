@@ -134,15 +134,15 @@ def periodic_interpolation(x, values, grid):
 
 # NOISE FILES
 
-def read_raw(path):
+def read_raw(file):
     """The vectors of an ngspice binary raw file of real data, by name."""
     try:
-        data = path.read_bytes()
+        data = file.read_bytes()
     except OSError as problem:
-        raise measure.MeasurementError(f"cannot read {path}: {problem}") from None
+        raise measure.MeasurementError(f"cannot read {file}: {problem}") from None
     marker = data.find(b"Binary:\n")
     if marker < 0:
-        raise measure.MeasurementError(f"{path.name} is not a binary raw file")
+        raise measure.MeasurementError(f"{file.name} is not a binary raw file")
     header = data[:marker].decode("ascii", "replace").splitlines()
     fields = {}
     names = []
@@ -159,12 +159,12 @@ def read_raw(path):
     try:
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):
-        raise measure.MeasurementError(f"{path.name} has no variable or point count") from None
+        raise measure.MeasurementError(f"{file.name} has no variable or point count") from None
     if "complex" in fields.get("Flags", "") or len(names) != count:
-        raise measure.MeasurementError(f"{path.name}: {len(names)} names for {count} real variables expected")
+        raise measure.MeasurementError(f"{file.name}: {len(names)} names for {count} real variables expected")
     values = np.frombuffer(data[marker + 8:], dtype="<f8")
     if values.size != count * points or not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"{path.name} holds {values.size} numbers, {count * points} expected")
+        raise measure.MeasurementError(f"{file.name} holds {values.size} numbers, {count * points} expected")
     table = values.reshape(points, count)
     return {name: table[:, index] for index, name in enumerate(names)}
 
@@ -609,7 +609,7 @@ def phase_noise_table(folder, frequency, sources):
     return folder / "phase_noise.txt"
 
 
-def report(corner, search, responses, periods, worst, gain_ratio, checked, sources, frequency, carrier):
+def report(corner, search, responses, periods, checks, gain_ratio, checked, sources, frequency, carrier):
     print(f"band {search['band']}, vctrl {search['vctrl']:.4f} V, {search['frequency'] / 1e6:.2f} MHz in the search; "
           f"df/dvctrl {search['gain'] / 1e6:.1f} MHz/V from unkicked runs {GAIN_DELTA * 1e3:g} mV either side")
     print(f"unkicked period {periods[0] * 1e12:.3f} ps before the kicks, {periods[1] * 1e12:.3f} ps after")
@@ -617,7 +617,8 @@ def report(corner, search, responses, periods, worst, gain_ratio, checked, sourc
     print(f"{len(singles)} kicks of {KICK_CHARGE * 1e15:g} fC, {KICK_SPACING} cycles apart, trap at "
           f"{STEPS_PER_CYCLE} steps a cycle; largest edge delay {max(abs(r['delay']) for r in singles) * 1e12:.3f} ps, "
           f"largest spread over the ports {max(r['spread'] for r in singles) * 1e15:.1f} fs")
-    print(f"twice the charge: worst departure from twice the response {100 * worst:.1f}% of the peak")
+    print(f"twice the charge: worst departure from twice the response {100 * checks[0]:.1f}% of the peak")
+    print(f"settling: a kick's delay read one cycle early differs by at most {100 * checks[1]:.2f}% of the peak")
     for node in NODES:
         h = np.array([r["h"] for r in singles if r["node"] == node]) * 1e-15
         print(f"isf phase{node}: rms {np.sqrt(np.mean(h ** 2)):.4f} rad/fC, mean {np.mean(h):.4f} rad/fC, "
@@ -629,25 +630,33 @@ def report(corner, search, responses, periods, worst, gain_ratio, checked, sourc
     print(f"flicker bound {LOW_BOUND / 1e3:g} kHz, the spreading gear's loop bandwidth: the loop tracks the ring's "
           "phase below it, and the period weighting makes the figure move with the bound's logarithm only")
     at = np.argmin(np.abs(frequency - REPORT_OFFSET))
-    variances = {}
+    variances, groups = {}, {}
     for name in sorted(sources):
         jitter = period_jitter(frequency, sources[name], carrier)
         variances[name] = jitter ** 2
-        level = 10 * np.log10(max(sources[name][at], 1e-300) / 2)
-        print(f"source {name.replace(' ', '_')}: L({frequency[at] / 1e6:g} MHz) {level:.1f} dBc/Hz, "
+        group = " ".join(name.split()[:2] + name.split()[-1:])
+        groups[group] = groups.get(group, 0) + jitter ** 2
+        if sources[name][at] > 0:
+            level = f"{10 * np.log10(sources[name][at] / 2):.1f} dBc/Hz"
+        else:
+            level = "none"
+        print(f"source {name.replace(' ', '_')}: L({frequency[at] / 1e6:g} MHz) {level}, "
               f"period jitter {jitter * 1e12:.4f} ps")
     total = sum(sources.values())
-    figure = period_jitter(frequency, total, carrier)
-    lower = period_jitter(frequency, total, carrier, low=LOW_BOUND / 10)
-    by_source = math.sqrt(sum(variances.values()))
+    figure = math.sqrt(sum(variances.values()))
+    summed = period_jitter(frequency, total, carrier)
+    lower = math.sqrt(sum(period_jitter(frequency, spectrum, carrier, low=LOW_BOUND / 10) ** 2
+                          for spectrum in sources.values()))
     print(f"total L({frequency[at] / 1e6:g} MHz) {10 * np.log10(total[at] / 2):.1f} dBc/Hz")
     print(f"period_jitter_ps = {figure * 1e12:.4f}")
-    print(f"sum by source (root of the summed squares) = {by_source * 1e12:.4f} ps; with the flicker bound at "
-          f"{LOW_BOUND / 1e4:g} kHz {lower * 1e12:.4f} ps")
+    print("sum by source, root of the summed squares: " + ", ".join(
+        f"{group} {math.sqrt(variance) * 1e12:.3f} ps" for group, variance in sorted(groups.items())) +
+        f"; the summed spectrum gives {summed * 1e12:.4f} ps, and the flicker bound at {LOW_BOUND / 1e4:g} kHz "
+        f"{lower * 1e12:.4f} ps")
     print("period jitter is an estimate from simulated sensitivities (charge kicks in a noiseless transient) "
           "and device noise (.noise at held points of the cycle), not a noise simulation; schematic")
-    if abs(by_source / figure - 1) > 0.02:
-        raise measure.MeasurementError("the sources' jitter does not add up to the total's")
+    if abs(summed / figure - 1) > 0.02:
+        raise measure.MeasurementError("the sources' jitter does not add up to that of their summed spectrum")
     return figure
 
 
@@ -729,8 +738,7 @@ def main():
     found, checked = contributions(tables, h, points, grid, search["gain"], frequency)
     sources = by_source(found, frequency)
     carrier = 1 / periods[0]
-    print(f"settling: a kick's delay read one cycle early differs by at most {100 * settled:.2f}% of the peak")
-    report(corner, search, responses, periods, worst, gain_ratio, checked, sources, frequency, carrier)
+    report(corner, search, responses, periods, (worst, settled), gain_ratio, checked, sources, frequency, carrier)
     largest_devices(found, frequency, carrier)
     table = phase_noise_table(run["folder"], frequency, sources)
     print(f"phase noise by source in {table}")
