@@ -234,3 +234,13 @@ def test_cycle_of_bias_points_must_follow_the_reference_and_span_a_period():
         jitter.check_cycle("cycle 0 start 2e-08 end 4e-08", 1.9e-8, 1.25e-9)
     with pytest.raises(MeasurementError):
         jitter.check_cycle("", 1.9e-8, 1.25e-9)
+
+
+def test_gain_ratio_catches_a_scale_error_either_way():
+    assert jitter.checked_gain_ratio(2 * math.pi * 3.3e8, 3e8) == pytest.approx(1.1)
+    with pytest.raises(MeasurementError):
+        jitter.checked_gain_ratio(2 * 2 * math.pi * 3e8, 3e8)
+    with pytest.raises(MeasurementError):
+        jitter.checked_gain_ratio(0.5 * 2 * math.pi * 3e8, 3e8)
+    with pytest.raises(MeasurementError):
+        jitter.checked_gain_ratio(2 * math.pi * 3e8, -3e8)

@@ -252,6 +252,8 @@ def isf_run(corner, search, per_node=KICKS_PER_NODE):
         raise measure.MeasurementError(f"the deck ran noise at {values['noise_points']:.0f} points, "
                                        f"{BIAS_POINTS} planned")
     log = (folder / "run.log").read_text()
+    if "Using KLU" in log:
+        raise measure.MeasurementError("the noise analyses ran on KLU, which breaks .noise")
     return {"kicks": kicks, "folder": folder, "log": log, "period": period, "start": start, "stop": stop,
             "reference_time": reference_time}
 
@@ -441,6 +443,7 @@ def whitened(table, grid, offset=WHITE_OFFSET):
 
 REACH_FLOOR = 1e-2
 ROUTE_AGREEMENT = 10.0
+GAIN_AGREEMENT = 1.5
 KINDS = ("thermal", "flicker")
 
 
@@ -532,6 +535,17 @@ def isf_gain(h, points, grid):
         gains = periodic_interpolation(x, np.array([point["gains"][port] for point in points]), grid)
         total += float(np.mean(h[port] * gains))
     return total
+
+
+def checked_gain_ratio(predicted, gain, limit=GAIN_AGREEMENT):
+    """The ISF's predicted angular gain over 2 pi times the transient's df/dvctrl, which must agree within
+    limit either way, so that a scale error of the ISF or of the held currents fails."""
+    if gain <= 0:
+        raise measure.MeasurementError(f"the ring's df/dvctrl is {gain:.4g} Hz/V")
+    ratio = predicted / (2 * math.pi * gain)
+    if not 1 / limit <= ratio <= limit:
+        raise measure.MeasurementError(f"the ISF predicts {ratio:.3f} times the ring's measured gain with vctrl")
+    return ratio
 
 
 ROUTE_NAMES = {"ring": "ring node", "control": "control current", "current": "control current"}
@@ -734,7 +748,7 @@ def main():
     frequency, tables = noise_tables(run["log"], run["folder"])
     grid = cycle_grid()
     h = node_isf(responses, grid)
-    gain_ratio = isf_gain(h, points, grid) / (2 * math.pi * search["gain"])
+    gain_ratio = checked_gain_ratio(isf_gain(h, points, grid), search["gain"])
     found, checked = contributions(tables, h, points, grid, search["gain"], frequency)
     sources = by_source(found, frequency)
     carrier = 1 / periods[0]
