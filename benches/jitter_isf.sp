@@ -87,8 +87,8 @@ Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input diode
 
 * HOLDS FOR THE NOISE ANALYSES
-* Each port meets a held source through a noiseless resistor, open (1 Tohm) in the transient and closed
-* (1 mohm) at a bias point. The current in the source is the port's short-circuit noise current, which a unit
+* Each port meets a held source through a noiseless resistor, open (1e12 ohm) in the transient and closed
+* (1e-3 ohm) at a bias point. The current in the source is the port's short-circuit noise current, which a unit
 * transresistance turns into the analysis' output voltage.
 Rhold1 phase1 hold1 1e12 noisy=0
 Vhold1 hold1 0 0
@@ -116,7 +116,7 @@ wrdata isf.txt v(phase1) v(phase2) v(phase3) v(clk)
 save all
 
 * BIAS POINTS AND THEIR NOISE
-* Sixteen points of one unkicked cycle from the rising clk edge after reference_time. A failed meas keeps its
+* Points evenly spread over one unkicked cycle from the rising clk edge after reference_time. A failed meas keeps its
 * old value, so each is cleared first and checked by the bench. At each point the phases are held at the
 * point's levels, then i_copy at its own level, found with its hold open. Two operating points, at vctrl and
 * vctrl + vctrl_delta, give the held currents and their gain, and four noise analyses the noise current of
