@@ -8,29 +8,19 @@ import numpy as np
 from . import measure, path, spice
 
 TARGET = 800e6
-SEARCH_DECK = "jitter_search.sp"
 CENTRE_TOLERANCE = 0.01
 
 
 # BAND AND CONTROL VOLTAGE
 
 def band_search(corner, target=TARGET):
-    """Band and vctrl for the target from the oscillator cell's own search deck, in one start."""
-    parameters = {"search": 1, "ends": 1, "secant": 1, "vctrl_low": path.VCTRL_LOW, "vctrl_high": path.VCTRL_HIGH,
-                  "settle_time": path.SETTLE_TIME, "periods": path.PERIODS, "park_sizing": 1,
-                  "target_1": target, "target_2": 0, "target_3": 0, "given_1": -1, "given_2": -1, "given_3": -1}
-    values, folder, log = path.deck_run("search", SEARCH_DECK, corner, parameters, ("park_level", "missing"))
-    trials = path.checked_frequencies(path.checked_reuse(path.records(log, "trial")), folder, corner.vdd)
-    found = [int(entry["band"]) for entry in path.records(log, "found")]
-    if len(found) != 1:
-        raise measure.MeasurementError(f"the search deck reported {len(found)} bands for one target")
-    band = path.replay_search(trials, target)
-    if band != found[0]:
-        raise measure.MeasurementError(f"the search deck found band {found[0]}, its trials give band {band}")
-    vctrl, frequency = path.secant_result(trials, target)
+    """Band and vctrl for the target from the oscillator path's search deck, in one start."""
+    (search,) = path.band_searches(corner, "search", [target])
+    frequency = search["f_centre"]
     if abs(frequency / target - 1) > CENTRE_TOLERANCE:
-        raise measure.MeasurementError(f"band {band} reached {frequency / 1e6:.1f} MHz, not {target / 1e6:.0f} MHz")
-    return {"band": band, "vctrl": vctrl, "frequency": frequency}
+        raise measure.MeasurementError(f"band {search['band']} reached {frequency / 1e6:.1f} MHz, "
+                                       f"not {target / 1e6:.0f} MHz")
+    return {"band": search["band"], "vctrl": search["vctrl"], "frequency": frequency}
 
 
 # CHARGE KICKS
