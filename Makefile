@@ -11,6 +11,8 @@ model:
 
 layout:
 	$(PYTHON) layout/oscillator.py
+	signoff extract -D merged= signoff/oscillator.toml oscillator
+	$(PYTHON) layout/merge_parallel.py build/extracted/oscillator.spice build/layout/oscillator.spice
 
 benches:
 	signoff sim $(CONFIG) osc --corner $(CORNER)
