@@ -8,8 +8,8 @@
 * current and restarts with a rising phase1.
 XMRP run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRG gate_p run bias_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRH gate_p run_b bias_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG gate_p run bias_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, so gate_p's 250 fF follows bias_p within a few ns of release
+XMRH gate_p run_b bias_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as wide for the same reason
 XMRU gate_p run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS phase1 run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

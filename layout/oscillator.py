@@ -506,16 +506,16 @@ def ring_oscillator(lib):
     drop(cell, x + 2.365, 5.0)
 
     x = run_x + 2.0
-    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet_lvt", 1, 0.35, 1), x + 0.365, sources=("vss", "bias_p"))
+    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet_lvt", 2, 0.35, 2), x + 0.365, sources=("vss", "bias_p"))
     strap(cell, n["drain"], N_ROW + 0.84, reach=[x + 1.2])
     strap(cell, p["source"], P_ROW + 0.16, reach=[x + 2.0])
     strap(cell, p["drain"], P_ROW + 0.84, reach=[x + 4.0])
     drop(cell, x + 1.2, N_ROW + 0.84)
     drop(cell, x + 2.0, P_ROW + 0.16)
-    line(cell, x + 0.365, N_ROW + 1.365, P_ROW + 1.365)
+    line(cell, x + 0.365, N_ROW + 1.365, P_ROW + 2.365)
 
     x = run_x + 4.8
-    n, p = column(cell, x, ("nfet", 1, 0.15, 1), ("pfet", 1, 0.15, 1), x + 0.365, sources=("bias_p", "vdd"))
+    n, p = column(cell, x, ("nfet", 2, 0.15, 2), ("pfet", 1, 0.15, 1), x + 0.365, sources=("bias_p", "vdd"))
     strap(cell, n["source"], N_ROW + 0.16, reach=[x - 0.8])
     strap(cell, n["drain"], N_ROW + 0.84, reach=[x + 1.2])
     strap(cell, p["drain"], P_ROW + 0.84, reach=[x + 1.2])
