@@ -505,3 +505,28 @@ shields below the ring. The summer's matched mirrors are interdigitated in rows 
   strips were joined only through the n-well, which LVS refuses. Both are joined in met1.
 - **Poly contact beside a p tap.** A poly contact must stand 0.235 µm from a p tap, more than from n diffusion, so
   the tap strips between the ring's rows moved up by 0.02 to 0.04 µm.
+- **Release of the drawn ring.** On release, gate_p (the sources' gate line of stages 1 and 3, about 250 fF drawn)
+  came down from the supply to bias_p through a w=1 transmission gate. At ss the period then settled over about
+  20 ns (1570 ps at 5 ns, 1202 ps at 12 ns, 1172.7 ps from 20 ns on), so the search and held runs, which measure
+  from 6 ns after release, read up to 6 % slow and the held spread's centre landed at 836 MHz. gate_p also rode
+  18 mV off bias_p on the phases' coupling. XMRG and XMRH are now two fingers of w=2 each. In a trial on the
+  extracted netlist the period settled within 0.1 % by about 10 ns. The jitter bench's reference cycles now start
+  24 ns after release.
+- **Simulation cost of the extraction.** Magic writes each finger and unit as a device: 533 devices against the
+  schematic's 109, which made the osc bench's tuning run eight times as costly (434 against 54 CPU-s at ss).
+  `make layout` now merges parallel fingers of the same nets and size into one instance with m=N and mult=N (the
+  junctions summed at each net, shorted dummies left out), and the sign-off simulates that netlist through its
+  `extracted` key after matching it against the schematic. On the oscillator bench at tt both netlists gave the
+  same figures to every printed digit (band 4, 23.2430 µA, 0.8838 %) at 31 against 129 CPU-s.
+
+## Jitter
+
+- **Control-current noise sets the jitter.** On the schematic at ss the estimate was 3.53 ps, of which 3.3 ps comes
+  from noise in the ring's control current: the V-I converter's fixed 13.75 µA, about 80 % of I_vi at 0.70 V,
+  carries the bias mirror's and its own mirrors' noise into the ring at full weight. An RC filter on the V-I's
+  bias gate would remove about 1.9 ps. Not built, since the row is met.
+- **Gain from a short secant pair.** The search's nearest secant pair gave a ring gain 30 % high (426 against
+  323 MHz/V), because its short trials carry about 0.1 % frequency error. The bench takes df/dvctrl from its own
+  long runs 10 mV either side.
+- **Operating point after a transient.** The release source is 0 at t = 0, so `.op` and `.noise` saw a stopped
+  ring. A DC source in series brings it to the supply before the noise analyses.
