@@ -74,7 +74,7 @@ Both plots come from the tt folders of the osc and loop benches of the same CI r
 ## Set-up
 
 ```
-make        # the model, then the typical-corner osc, loop, pump and model benches and their results tables
+make        # the model, the drawn oscillator and its extraction, then the typical-corner osc, loop, pump and model benches and their results tables
 make test   # the logic's lint, synthesis read, sequence cases and reset test, then the unit tests
 ```
 
@@ -94,6 +94,7 @@ runs any sign-off deck by hand, and `benches/run_bench BENCH CORNER` runs a whol
 | folder | contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `sscg_analog.sp`, the analog macro that wires them |
+| `layout/` | the drawing script of the oscillator cell, the merge of its extracted netlist's parallel fingers, and the plot script |
 | `benches/` | the plain decks that the sign-off benches run; `sscg/`: the bench scripts and their measurement code; `blocks/`: development decks a block |
 | `logic/` | the SystemVerilog logic, one module a file |
 | `model/` | the C++ event-driven loop model around the Verilated logic |

@@ -38,9 +38,10 @@ controls and status lines, listed in the block table below.
 | charge_pump | up, up_b, down, down_b, vctrl, gear, trim[4:0], calibrate, strobe, high, enable, bias_pump | current steering with a unity-gain replica; 10 µA wide gear, 4 nA spreading gear; in calibrate the pulses go to a 0.5 pF trial node that the comparator reads |
 | loop_filter | vctrl, gear, preset, preset_level | C1 195 pF, zero resistor 14 kΩ or 400 kΩ, C2 8 pF; preset parks both capacitors |
 | vi_converter | vctrl, i_vi, enable, bias_vi | degenerated NMOS with a fixed part |
-| current_summer | i_vi, mod_p, mod_n, spread_on, bias_p, bias_n, i_copy, enable | I_ctrl = 5·I_vi + (mod_p - mod_n); spread_on low steers the modulation to a dummy load; i_copy = I_ctrl/8 |
-| ring_oscillator | bias_p, bias_n, band[4:0], run, phase1..3 | three current-starved stages with binary MIM bands |
-| edge_shaper | phase1..3, clk | rail-to-rail edges |
+| oscillator | i_vi, mod_p, mod_n, spread_on, enable, i_copy, band[4:0], run, clk, phase1..3 | the drawn block: current summer, ring and edge shaper |
+| current_summer (in oscillator) | i_vi, mod_p, mod_n, spread_on, bias_p, bias_n, i_copy, enable | I_ctrl = 5·I_vi + (mod_p - mod_n); spread_on low steers the modulation to a dummy load; i_copy = I_ctrl/8 |
+| ring_oscillator (in oscillator) | bias_p, bias_n, band[4:0], run, phase1..3 | three current-starved stages with binary MIM bands |
+| edge_shaper (in oscillator) | phase1..3, clk | rail-to-rail edges |
 | divider_cell, divider | clk, ref_half, ratio[5:0], run, feedback | 2/3 chain of TSPC cells with range extension, 16 to 32 |
 | output_buffer | clk, clk_out | tapered inverters into 100 fF |
 | triangle_generator | i_copy, ramp_up, run, centre, depth[5:0], balance[3:0], strobe, mod_p, mod_n, beyond | integrator, degenerated pair, replica threshold and comparator |
@@ -115,6 +116,12 @@ the depth ramps from zero to its code over 20 centre crossings. While spreading,
 at a centre crossing when both peaks or neither are beyond, and a one-sided peak gives a one-period balance kick.
 Loss of lock while spreading is a feedback count over a whole modulation period (1536 cycles) that leaves
 768 ±4.
+The oscillator is drawn (`layout/oscillator.py`, 7910 µm², about 127 by 62 µm) and every bench simulates its
+extracted netlist. The current summer stands left of the ring, and the ring's three stages are one drawn cell
+placed three times, each with its phase's 31 MIM units, so the phases carry equal wiring (about 50 fF each). The
+phase ports are brought out for the jitter bench's charge kicks and are otherwise left open.
+
+![Drawn oscillator](oscillator_layout.png)
 
 Standby stops the ring, holds the PFD in reset, opens the pump, keeps vctrl and the codes, and holds the
 triangle at its centre. Wake-up restarts the bias for 32 cycles and releases the divider, PFD and pump in the
