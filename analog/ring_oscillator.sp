@@ -31,53 +31,54 @@ XMNS3 bottom3 bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.35 m=47 ad=0.203 
 * BANDS ON PHASE1
 * An open band's plate is tied to its own node, so the MIM holds no charge and the plate stays inside the rails
 * whatever the start. The tie conducts only in the upper part of the swing, which is enough to set the level.
-XC10 phase1 plate10 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 ; 5.6 fF unit, so the slowest band reaches 400 MHz at the fast corner
+XC10 phase1 plate10 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 ; 7.9 fF unit, up from 1.5 um because the drawn ring's own load, about 13 units of that size,
+* narrowed the band range. The larger unit brings band 31 at the fast corner hot down by about 20%.
 XMB10 plate10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 11 ps on-resistance time constant per unit
 XMT10 plate10 band0 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum size, the ties together cost band 0 about 6% of its speed
-XC11 phase1 plate11 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XC11 phase1 plate11 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
 XMB11 plate11 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT11 plate11 band1 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC12 phase1 plate12 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XC12 phase1 plate12 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
 XMB12 plate12 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT12 plate12 band2 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC13 phase1 plate13 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XC13 phase1 plate13 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
 XMB13 plate13 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT13 plate13 band3 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC14 phase1 plate14 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
+XC14 phase1 plate14 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
 XMB14 plate14 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT14 plate14 band4 phase1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BANDS ON PHASE2
-XC20 phase2 plate20 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC20 phase2 plate20 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 XMB20 plate20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT20 plate20 band0 phase2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC21 phase2 plate21 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XC21 phase2 plate21 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
 XMB21 plate21 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT21 plate21 band1 phase2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC22 phase2 plate22 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XC22 phase2 plate22 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
 XMB22 plate22 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT22 plate22 band2 phase2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC23 phase2 plate23 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XC23 phase2 plate23 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
 XMB23 plate23 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT23 plate23 band3 phase2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC24 phase2 plate24 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
+XC24 phase2 plate24 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
 XMB24 plate24 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT24 plate24 band4 phase2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BANDS ON PHASE3
-XC30 phase3 plate30 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XC30 phase3 plate30 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 XMB30 plate30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT30 plate30 band0 phase3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC31 phase3 plate31 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XC31 phase3 plate31 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
 XMB31 plate31 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT31 plate31 band1 phase3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC32 phase3 plate32 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XC32 phase3 plate32 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
 XMB32 plate32 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT32 plate32 band2 phase3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC33 phase3 plate33 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XC33 phase3 plate33 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
 XMB33 plate33 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT33 plate33 band3 phase3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC34 phase3 plate34 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=16
+XC34 phase3 plate34 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
 XMB34 plate34 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMT34 plate34 band4 phase3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -40,7 +40,7 @@ BAR_GAP = 0.2             # diffusion to gate bar, so the bar's licons stay 0.19
 IMPLANT = 0.125
 THRESHOLD = 0.18
 STRIPE = 0.26             # met1 over a contact column, wide enough for a via
-MIM_UNIT = 1.5
+MIM_UNIT = 1.8
 
 KINDS = {
     "nfet": (NSDM, False),
@@ -223,7 +223,7 @@ def nwell(cell, x0, y0, x1, y1):
 # MIM CAPACITOR
 
 def mim(cell, x, y, plate=True):
-    """One 1.5 x 1.5 um MIM unit at (x, y): capm, its via3 to a met4 top plate, and its own met3 plate."""
+    """One 1.8 x 1.8 um MIM unit at (x, y): capm, its via3 to a met4 top plate, and its own met3 plate."""
     box = rect(cell, CAPM, x, y, x + MIM_UNIT, y + MIM_UNIT)
     cx, cy = x + MIM_UNIT / 2, y + MIM_UNIT / 2
     cuts(cell, VIA3, 0.2, 0.2, cx - 0.3, cy - 0.3, cx + 0.3, cy + 0.3)
@@ -362,17 +362,21 @@ def ring_stage(lib):
 
     # BAND CAPACITORS
     # Each band's plate is reached from below by a met2 lead under the plates, so no met3 comes near them.
-    plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 28.11, 4, 2),
-              2: band_plate(cell, 0, 34.03, 4, 1), 1: band_plate(cell, 10.0, MIM_BOTTOM, 1, 2),
-              0: band_plate(cell, 11.3, 23.43, 1, 1)}
+    # The one- and two-unit bands share a column right of the others, so the band 1 lead turns right under
+    # its own plate.
+    plates = {4: band_plate(cell, 0, MIM_BOTTOM, 4, 4), 3: band_plate(cell, 0, 29.31, 4, 2),
+              2: band_plate(cell, 0, 35.83, 4, 1), 1: band_plate(cell, 11.2, MIM_BOTTOM, 1, 2),
+              0: band_plate(cell, 11.2, 24.03, 1, 1)}
     for band, box in plates.items():
         x = L[f"plate{band}"]
+        y = box[1] + 0.3
         drop(cell, x, PLATE_LEADS)
-        wire(cell, "met2", [(x, PLATE_LEADS), (x, box[1] + 0.3)], 0.3)
-        drop(cell, x, box[1] + 0.3)
+        end = min(max(x, box[0] + 0.3), box[2] - 0.3)
+        wire(cell, "met2", [(x, PLATE_LEADS), (x, y), (end, y)], 0.3)
+        drop(cell, end, y)
     via(cell, L["output"], 16.06, "met3", "met4")
-    wire(cell, MET4, [(0.89, 16.06), (L["output"], 16.06)], 0.5)
-    for x, top in ((0.89, 35.52), (10.89, 21.34), (12.19, 24.92)):
+    wire(cell, MET4, [(1.04, 16.06), (L["output"], 16.06)], 0.5)
+    for x, top in ((1.04, 37.47), (12.24, 25.67)):
         wire(cell, MET4, [(x, 16.06), (x, top)], 0.3)
 
     # LINES
