@@ -372,7 +372,7 @@ def ring_stage(lib):
         y = box[1] + 0.3
         drop(cell, x, PLATE_LEADS)
         end = min(max(x, box[0] + 0.3), box[2] - 0.3)
-        wire(cell, "met2", [(x, PLATE_LEADS), (x, y), (end, y)], 0.3)
+        wire(cell, "met2", [(x, PLATE_LEADS), (x, y)] + ([(end, y)] if end != x else []), 0.3)
         drop(cell, end, y)
     via(cell, L["output"], 16.06, "met3", "met4")
     wire(cell, MET4, [(1.04, 16.06), (L["output"], 16.06)], 0.5)
