@@ -118,7 +118,7 @@ Loss of lock while spreading is a feedback count over a whole modulation period 
 768 ±4.
 The oscillator is drawn (`layout/oscillator.py`, 7910 µm², about 127 by 62 µm) and every bench simulates its
 extracted netlist. The current summer stands left of the ring, and the ring's three stages are one drawn cell
-placed three times, each with its phase's 31 MIM units, so the phases carry equal wiring (about 50 fF each). The
+placed three times, each with its phase's 31 MIM units, so the phases carry equal wiring (about 54 fF each). The
 phase ports are brought out for the jitter bench's charge kicks and are otherwise left open.
 
 ![Drawn oscillator](oscillator_layout.png)

@@ -505,6 +505,12 @@ shields below the ring. The summer's matched mirrors are interdigitated in rows 
   strips were joined only through the n-well, which LVS refuses. Both are joined in met1.
 - **Poly contact beside a p tap.** A poly contact must stand 0.235 µm from a p tap, more than from n diffusion, so
   the tap strips between the ring's rows moved up by 0.02 to 0.04 µm.
+- **Band range of the drawn ring.** The drawn ring's own capacitance is about 13 band units of the old 1.5 µm
+  unit at tt and 18 at ff, against 8 in the schematic, which narrowed the band range. At ff a band found for
+  400 MHz cold (band 31, the slowest) reached only down to about 423 MHz hot, so the held band missed by 5.27 %,
+  and the model at ff found no band for N = 16 (the first CI run on the drawn block). The band unit is now 1.8 µm
+  (about 7.9 fF, 1.4 times), with the same binary counts. The stage grew 2.1 µm taller at the same width, and
+  each phase's wiring rose from about 50 to 54 fF, all of it coupling to its own band plates.
 - **Release of the drawn ring.** On release, gate_p (the sources' gate line of stages 1 and 3, about 250 fF drawn)
   came down from the supply to bias_p through a w=1 transmission gate. At ss the period then settled over about
   20 ns (1570 ps at 5 ns, 1202 ps at 12 ns, 1172.7 ps from 20 ns on), so the search and held runs, which measure
