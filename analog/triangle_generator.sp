@@ -185,19 +185,51 @@ XCtriangle triangle vss sky130_fd_pr__cap_mim_m3_1 w=50.3 l=50.3 m=4 ; 20.4 pF p
 * COMPARATOR INPUT SELECT
 * Both inputs are held on equal capacitors while the comparator decides. Its kick then moves them
 * alike, where connected it met 150 kohm on the threshold side and a slewing follower on the pair side.
+* The pair source stays on the positive input at both peaks, so the comparator's offset moves both
+* thresholds the same way and the depth, set by their difference, does not see it.
 XMselect_pn compare_p up_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMselect_pp compare_p up_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_ln compare_p down_track threshold_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_lp compare_p down_track_b threshold_low vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_sn compare_p down_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_sp compare_p down_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMselect_hn compare_n up_track threshold_high vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMselect_hp compare_n up_track_b threshold_high vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_sn compare_n down_track source_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMselect_sp compare_n down_track_b source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_ln compare_n down_track threshold_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMselect_lp compare_n down_track_b threshold_low vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCcompare_p compare_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.3 pF, more would load the pair source with its ramp current
 XCcompare_n compare_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * PEAK COMPARATOR
-Xcompare compare_p compare_n strobe_local beyond vdd vss comparator
+Xcompare compare_p compare_n strobe_local above vdd vss comparator
+
+* DIRECTION HELD FROM THE STROBE
+* A latch takes ramp_up while the strobe is high and holds it past the reversal until the next strobe,
+* so beyond keeps its meaning where the logic samples it, just after the reversal. It is also open
+* while the triangle is held, which sets it to the upper peak before the first strobe.
+XMload_ps load_stack strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_ph load_b hold load_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_ns load_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload_nh load_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload_n load load_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMload_p load load_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtake_n direction load ramp_up vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtake_p direction load_b ramp_up vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdirection_n upper_b direction vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdirection_p upper_b direction vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMupper_n upper upper_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMupper_p upper upper_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkeep_n direction load_b upper vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMkeep_p direction load upper vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DECISION SENSE
+* Above the threshold is beyond at the upper peak, below it at the lower one.
+XMabove_n above_b above vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMabove_p above_b above vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsense_un beyond_b upper above_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsense_up beyond_b upper_b above_b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsense_ln beyond_b upper_b above vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsense_lp beyond_b upper above vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbeyond_n beyond beyond_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbeyond_p beyond beyond_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 Cw_run_b run_b vss 2f ; wire estimate
@@ -237,6 +269,14 @@ Cw_discharge_drain discharge_drain vss 3f ; wire estimate
 Cw_triangle triangle vss 5f ; wire estimate
 Cw_compare_p compare_p vss 3f ; wire estimate
 Cw_compare_n compare_n vss 3f ; wire estimate
+Cw_above above vss 2f ; wire estimate
+Cw_above_b above_b vss 2f ; wire estimate
+Cw_load load vss 2f ; wire estimate
+Cw_load_b load_b vss 2f ; wire estimate
+Cw_direction direction vss 1f ; wire estimate
+Cw_upper upper vss 2f ; wire estimate
+Cw_upper_b upper_b vss 2f ; wire estimate
+Cw_beyond_b beyond_b vss 1f ; wire estimate
 Cw_i_copy i_copy vss 15f ; wire estimate
 Cw_mod_p mod_p vss 15f ; wire estimate
 Cw_mod_n mod_n vss 15f ; wire estimate

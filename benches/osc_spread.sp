@@ -243,62 +243,105 @@ while k lt 3
     end
 
 *   DEPTH SEARCH
-*   Spread off, ring stopped, integrator free. From code 0, each bit from the top is kept when neither
-*   reversal check says that the peak went beyond its threshold. Trapezoidal steps ring undamped in capacitors
-*   held by the bench sources over these long runs, so xmu takes a little damping. At reltol 3e-3 the
-*   decisions are the same and the levels move by 10 uV at most, for 11% fewer iterations. At 1e-2 they moved
-*   by 0.8 mV in a mismatch sample, and one decision changed.
+*   Spread on, ring stopped, integrator free, the triangle released from its centre level. The comparator's
+*   offset moves both thresholds the same way, and the servo's balance kicks follow it with the triangle's
+*   centre, so the depth that it converges to is set by the distance between the thresholds. Two searches
+*   from code 0 find the deepest code whose upper peak stays inside its threshold and the deepest whose
+*   lower peak does, each bit from the top kept when its own check is not beyond; a run serves both while
+*   their codes agree. The converged code is their mean, rounded down, run once more where neither search
+*   ran it. Trapezoidal steps ring undamped in capacitors held by the bench sources over these long runs,
+*   so xmu takes a little damping. At reltol 3e-3 the decisions are the same and the levels move by 10 uV
+*   at most, for 11% fewer iterations. At 1e-2 they moved by 0.8 mV in a mismatch sample, and one decision
+*   changed.
     option xmu=0.49 reltol=3e-3
     alter vin_spread_on dc = $&supply
     alter rforce = 1e15
     alter @vcentre_source[pulse] = [ $&supply 0 $&release 100p 100p 1 2 ]
     alter @vrun_source[pulse] = [ 0 0 1n 100p 100p 1 2 ]
+    let ran = vector(64) * 0
+    let upper_levels = vector(64) * 0
+    let lower_levels = vector(64) * 0
     let code = 0
-    let kept_upper = 0
-    let kept_lower = 0
+    let code_upper = 0
+    let code_lower = 0
+    let candidate_upper = 0
+    let candidate_lower = 0
     let bit = 5
-    while bit ge 0
-      let candidate = code + 2^bit
-      let index = 5
-      while index ge 0
-        let weight = 2^index
-        let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
-        alter vin_depth$&index dc = $&input
-        let index = index - 1
+    while bit ge -1
+      if bit ge 0
+        let candidate_upper = code_upper + 2^bit
+        let candidate_lower = code_lower + 2^bit
+        let runs = 2 - (candidate_upper eq candidate_lower)
+      else
+        let code = floor((code_upper + code_lower) / 2)
+        let runs = 0
+        if code gt 0
+          let runs = 1 - ran[code]
+        end
       end
-      tran 2n $&period_stop 0 $&max_step
-      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
-      let peak = v(xtriangle.triangle)
-      let centre = v(xtriangle.centre_level)
-      meas tran upper_difference find upper_margin at=$&const.upper_at
-      meas tran lower_difference find lower_margin at=$&const.lower_at
-      meas tran upper_level find peak at=$&const.first_at
-      meas tran lower_level find peak at=$&const.second_at
-      meas tran centre_level find centre at=$&const.first_at
-      let decision_clear = const.supply
-      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
-      meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
-      meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
-      let const.cleared = decision_clear lt const.mid
-      let const.beyond_upper = decision_upper gt const.mid
-      let const.beyond_lower = decision_lower gt const.mid
-      let const.trial_upper = upper_level
-      let const.trial_lower = lower_level
-      set line = "trial $&const.trial target $&const.k vctrl $&const.level code $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
-      set finished = $curplot
-      setplot const
-      destroy $finished
-      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
-      if beyond_upper eq 0 and beyond_lower eq 0
-        let code = candidate
-        let kept_upper = trial_upper
-        let kept_lower = trial_lower
+      let next_upper = code_upper
+      let next_lower = code_lower
+      let run = 0
+      while run lt runs
+        let candidate = candidate_upper
+        if run eq 1
+          let candidate = candidate_lower
+        end
+        if bit lt 0
+          let candidate = code
+        end
+        let index = 5
+        while index ge 0
+          let weight = 2^index
+          let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
+          alter vin_depth$&index dc = $&input
+          let index = index - 1
+        end
+        tran 2n $&period_stop 0 $&max_step
+        let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+        let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
+        let peak = v(xtriangle.triangle)
+        let centre = v(xtriangle.centre_level)
+        meas tran upper_difference find upper_margin at=$&const.upper_at
+        meas tran lower_difference find lower_margin at=$&const.lower_at
+        meas tran upper_level find peak at=$&const.first_at
+        meas tran lower_level find peak at=$&const.second_at
+        meas tran centre_level find centre at=$&const.first_at
+        let decision_clear = const.supply
+        meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
+        meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
+        meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
+        let const.cleared = decision_clear lt const.mid
+        let const.beyond_upper = decision_upper gt const.mid
+        let const.beyond_lower = decision_lower gt const.mid
+        let const.trial_upper = upper_level
+        let const.trial_lower = lower_level
+        set line = "trial $&const.trial target $&const.k vctrl $&const.level code $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+        set finished = $curplot
+        setplot const
+        destroy $finished
+        echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+        let ran[candidate] = 1
+        let upper_levels[candidate] = trial_upper
+        let lower_levels[candidate] = trial_lower
+        if bit ge 0
+          if candidate eq candidate_upper and beyond_upper eq 0
+            let next_upper = candidate
+          end
+          if candidate eq candidate_lower and beyond_lower eq 0
+            let next_lower = candidate
+          end
+        end
+        let trial = trial + 1
+        let run = run + 1
       end
-      let trial = trial + 1
+      let code_upper = next_upper
+      let code_lower = next_lower
       let bit = bit - 1
     end
-    echo "converged $&k code $&code"
+    let kept_upper = upper_levels[code]
+    let kept_lower = lower_levels[code]
+    echo "converged $&k code $&code upper_code $&code_upper lower_code $&code_lower"
 
 *   EXTREMES HELD
 *   Spread on, depth code 0, centre low, ring released at 1 ns, integrator held at the converged code's

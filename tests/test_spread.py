@@ -4,49 +4,82 @@ from benches.sscg import osc, spice, spread
 from benches.sscg.measure import MeasurementError
 
 
-def depth_trials(decisions, start=32):
-    """Period runs of a depth search whose checks say beyond (1) or inside (0) at each step."""
-    trials, code = [], 0
-    for bit, (upper, lower) in zip(reversed(range(6)), decisions):
-        candidate = code + (1 << bit)
-        trials.append({"code": candidate, "beyond_upper": upper, "beyond_lower": lower,
-                       "upper_difference": 0.01 if upper else -0.01, "lower_difference": 0.01 if lower else -0.01,
-                       "upper_level": 1.15 + candidate * 2e-3, "lower_level": 1.15 - candidate * 2e-3,
-                       "centre_level": 1.15, "cleared": 1})
-        if not (upper or lower):
-            code = candidate
+def period_run(code, upper_limit, lower_limit):
+    """A period run at code whose upper peak lies beyond past upper_limit and lower peak past lower_limit."""
+    upper, lower = int(code > upper_limit), int(code > lower_limit)
+    return {"code": code, "beyond_upper": upper, "beyond_lower": lower,
+            "upper_difference": 0.01 if upper else -0.01, "lower_difference": 0.01 if lower else -0.01,
+            "upper_level": 1.15 + code * 2e-3, "lower_level": 1.15 - code * 2e-3, "centre_level": 1.15,
+            "cleared": 1}
+
+
+def depth_trials(upper_limit, lower_limit):
+    """The deck's runs: a search on each check, sharing runs while the candidates agree, then the mean."""
+    trials, upper, lower, ran = [], 0, 0, set()
+    for bit in reversed(range(6)):
+        candidates = (upper + (1 << bit), lower + (1 << bit))
+        for code in dict.fromkeys(candidates):
+            trials.append(period_run(code, upper_limit, lower_limit))
+            ran.add(code)
+        if candidates[0] <= upper_limit:
+            upper = candidates[0]
+        if candidates[1] <= lower_limit:
+            lower = candidates[1]
+    code = (upper + lower) // 2
+    if code > 0 and code not in ran:
+        trials.append(period_run(code, upper_limit, lower_limit))
     return trials
 
 
 # DEPTH SEARCH
 
 def test_depth_replay_known_answer():
-    # 32 beyond, 16 inside, 24 inside, 28 beyond, 26 inside, 27 inside: code 27.
-    trials = depth_trials([(1, 0), (0, 0), (0, 0), (0, 1), (0, 0), (0, 0)])
-    assert osc.replay_depth(trials) == 27
+    # Upper: 32 in, 48, 40, 36, 34 beyond, 33 in. Lower: 32 beyond, then 16, 24, 28 in, 30 beyond, 29 in.
+    trials = depth_trials(33.4, 29.6)
+    assert [trial["code"] for trial in trials] == [32, 48, 16, 40, 24, 36, 28, 34, 30, 33, 29, 31]
+    assert osc.replay_depth(trials) == (31, 33, 29)
 
 
-def test_depth_replay_either_check_beyond_rejects_the_bit():
-    upper_only = depth_trials([(1, 0)] + [(0, 0)] * 5)
-    lower_only = depth_trials([(0, 1)] + [(0, 0)] * 5)
-    assert osc.replay_depth(upper_only) == osc.replay_depth(lower_only) == 31
+def test_depth_replay_with_the_lower_search_deeper():
+    trials = depth_trials(26.2, 35.9)
+    assert osc.replay_depth(trials) == (30, 26, 35)
+    assert trials[-1]["code"] == 30
+
+
+def test_depth_replay_shares_every_run_when_both_checks_agree():
+    trials = depth_trials(27.5, 27.5)
+    assert [trial["code"] for trial in trials] == [32, 16, 24, 28, 26, 27]
+    assert osc.replay_depth(trials) == (27, 27, 27)
+
+
+def test_depth_ignores_a_shift_of_both_thresholds_the_same_way():
+    # An offset that moves both thresholds the same way leaves the code, one that moves both outward does not.
+    for shift in range(-4, 5):
+        assert osc.replay_depth(depth_trials(31.5 + shift, 31.5 - shift))[0] == 31
+    assert osc.replay_depth(depth_trials(33.5, 33.5))[0] == 33
 
 
 def test_depth_replay_of_a_broken_sequence_fails():
-    trials = depth_trials([(0, 0)] * 6)
+    trials = depth_trials(33.4, 29.6)
     with pytest.raises(MeasurementError):
-        osc.replay_depth(trials[:5])
+        osc.replay_depth(trials[:-1])
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials + [period_run(31, 33.4, 29.6)])
     trials[3]["code"] += 1
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials)
-    trials = depth_trials([(0, 0)] * 6)
+    trials = depth_trials(33.4, 29.6)
     trials[0]["beyond_upper"] = 0.5
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials)
+    trials = depth_trials(33.4, 29.6)
+    trials[2]["beyond_lower"] = 1 - trials[2]["beyond_lower"]
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials)
 
 
 def test_depth_replay_needs_every_run_to_start_cleared():
-    trials = depth_trials([(0, 0)] * 6)
+    trials = depth_trials(27.5, 27.5)
     trials[4]["cleared"] = 0
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials)
@@ -73,7 +106,7 @@ def test_wrong_decisions_catch_a_swapped_sign_on_either_side():
 
 
 def test_extremes_at_the_converged_code():
-    trials = depth_trials([(1, 0), (0, 0), (0, 0), (0, 1), (0, 0), (0, 0)])
+    trials = depth_trials(27.5, 27.5)
     upper, lower, centre = osc.extremes_at(trials, 27)
     assert (upper, lower, centre) == pytest.approx((1.15 + 0.054, 1.15 - 0.054, 1.15))
     with pytest.raises(MeasurementError):

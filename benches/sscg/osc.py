@@ -196,39 +196,65 @@ def servo_and_spread(corner, searches, name="spread"):
     trials = path.records(log, "trial")
     held = path.checked_frequencies(path.records(log, "held"), folder, corner.vdd, path.HELD_SETTLE_TIME,
                                     path.HELD_PERIODS)
-    converged = {int(entry["index"]): int(entry["code"]) for entry in path.records(log, "converged")}
+    converged = {int(entry["index"]): entry for entry in path.records(log, "converged")}
     results = []
     for slot in range(len(searches)):
         own = [trial for trial in trials if int(trial["target"]) == slot]
         if slot not in converged:
             raise measure.MeasurementError(f"the depth search of target {slot} did not finish")
-        code = replay_depth(own)
-        if code != converged[slot]:
-            raise measure.MeasurementError(f"the deck converged to code {converged[slot]}, its decisions give {code}")
+        code, upper_code, lower_code = replay_depth(own)
+        deck = converged[slot]
+        if (code, upper_code, lower_code) != (deck.get("code"), deck.get("upper_code"), deck.get("lower_code")):
+            raise measure.MeasurementError(f"the deck converged to code {deck.get('code')} from "
+                                           f"{deck.get('upper_code')} and {deck.get('lower_code')}, its decisions "
+                                           f"give {code} from {upper_code} and {lower_code}")
         upper, lower, centre = extremes_at(own, code)
         sides = [trial for trial in held if int(trial["target"]) == slot]
         result = spread_figures(sides, upper, lower)
-        result.update(code=code, upper=upper, lower=lower, centre=centre, wrong=wrong_decisions(own),
+        result.update(code=code, upper_code=upper_code, lower_code=lower_code, upper=upper, lower=lower,
+                      centre=centre, wrong=wrong_decisions(own),
                       runaway=runaway_runs(own))
         results.append(result)
     return results
 
 
-def replay_depth(trials):
-    """The depth code from the trials' decisions: each bit from the top kept when neither check was beyond."""
-    if len(trials) != 6:
-        raise measure.MeasurementError(f"a depth search of {len(trials)} trials, 6 expected")
-    code = 0
-    for bit, trial in zip(reversed(range(6)), trials):
-        if int(trial["code"]) != code + (1 << bit):
-            raise measure.MeasurementError(f"trial code {trial['code']:.0f} does not follow the search")
+def replay_depth(trials, bits=6):
+    """The converged depth code from the trials' decisions, with the two searches' codes.
+
+    One search keeps each bit from the top when the upper check is not beyond, the other when the lower check
+    is not beyond, and a run serves both while their candidates agree. The converged code is the mean of the
+    two, rounded down, followed by a run at that code where neither search ran it.
+    """
+    queue = list(trials)
+
+    def take(code):
+        if not queue:
+            raise measure.MeasurementError(f"the depth search stops before its run at code {code}")
+        trial = queue.pop(0)
+        if int(trial["code"]) != code:
+            raise measure.MeasurementError(f"trial code {trial['code']:.0f} does not follow the search, "
+                                           f"{code} expected")
         if trial["beyond_upper"] not in (0, 1) or trial["beyond_lower"] not in (0, 1):
             raise measure.MeasurementError("a decision is neither 0 nor 1")
         if trial.get("cleared") != 1:
-            raise measure.MeasurementError(f"beyond was not low before the first strobe at code {code + (1 << bit)}")
-        if not (trial["beyond_upper"] or trial["beyond_lower"]):
-            code += 1 << bit
-    return code
+            raise measure.MeasurementError(f"beyond was not low before the first strobe at code {code}")
+        return trial
+
+    upper, lower, ran = 0, 0, set()
+    for bit in reversed(range(bits)):
+        candidates = (upper + (1 << bit), lower + (1 << bit))
+        runs = {code: take(code) for code in dict.fromkeys(candidates)}
+        ran.update(runs)
+        if not runs[candidates[0]]["beyond_upper"]:
+            upper = candidates[0]
+        if not runs[candidates[1]]["beyond_lower"]:
+            lower = candidates[1]
+    code = (upper + lower) // 2
+    if code > 0 and code not in ran:
+        take(code)
+    if queue:
+        raise measure.MeasurementError(f"{len(queue)} trials follow the end of the depth search")
+    return code, upper, lower
 
 
 def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
@@ -296,6 +322,8 @@ def report_spread(corner, search, result):
     print(f"band_{label} = {search['band']}")
     print(f"vctrl_{label} = {search['vctrl']:.4f}")
     print(f"depth_code_{label} = {result['code']}")
+    print(f"depth_code_{label}_upper = {result['upper_code']}")
+    print(f"depth_code_{label}_lower = {result['lower_code']}")
     for code, side, difference, decided in result["wrong"]:
         print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
               f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
