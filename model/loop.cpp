@@ -230,7 +230,8 @@ void Loop::apply(const LogicOutputs& next) {
         const double threshold = p_.triangle_threshold_fraction;
         const double offset = p_.triangle_comparator_offset_fraction;
         const double level = triangle_value_;
-        inputs_.beyond = pins_.ramp_up ? level - threshold > offset : -threshold - level > offset;
+        // The offset moves both thresholds up, since the pair source is on the same input at both peaks.
+        inputs_.beyond = pins_.ramp_up ? level > threshold + offset : level < -threshold + offset;
     }
     if (trace) {
         std::fprintf(trace,

@@ -349,6 +349,14 @@ def test_bisected_offset_keeps_its_sign_and_size(offset):
     assert ch.bisected_offset(margins[::-1], decisions[::-1], 0.9) == (margin, width)
 
 
+def test_threshold_shift_from_the_turning_margins():
+    # A comparator offset of +2 mV turns the upper decision 2 mV outward and the lower one 2 mV inward.
+    assert ch.threshold_shift(2e-3, -2e-3) == pytest.approx((2e-3, 0))
+    assert ch.threshold_shift(-3e-3, 3e-3) == pytest.approx((-3e-3, 0))
+    assert ch.threshold_shift(1.5e-3, 0.5e-3) == pytest.approx((0.5e-3, 1e-3))
+    assert ch.threshold_shift(0.5e-3, 1.5e-3) == pytest.approx((-0.5e-3, 1e-3))
+
+
 def test_bisected_offset_fails_when_not_bracketed_or_not_monotonic():
     margins, decisions = bisection(2e-3)
     with pytest.raises(MeasurementError):

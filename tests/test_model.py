@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -316,6 +317,42 @@ def test_servo_threshold_sits_between_codes(tmp_path):
     # The strobed half swing of the target code lies below threshold plus offset, that of the next code above
     strobed = lambda depth: depth * per_code / 2 * logic_bench.STROBE_FRACTION
     assert strobed(code) < threshold + offset < strobed(code + 1)
+
+
+@pytest.fixture(scope="session")
+def full_binary(tmp_path_factory):
+    """The model with the Verilated logic."""
+    folder = tmp_path_factory.mktemp("model_full")
+    result = subprocess.run(["make", "-C", str(model.MODEL_SOURCE), f"BUILD={folder}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "sscg_model"
+
+
+def servo_depths(binary, tmp_path, offset_share, code=32):
+    """Lowest and highest depth of the servo case with the comparator's offset a share of the threshold."""
+    per_code = float(values()["triangle_fraction_per_code"][0])
+    threshold = (code + 0.5) * per_code / 2 * (1 - 4 / 768)
+
+    def change(line):
+        if line.startswith("triangle_threshold_fraction"):
+            return f"triangle_threshold_fraction = {threshold:.6e}"
+        if line.startswith("triangle_comparator_offset_fraction"):
+            return f"triangle_comparator_offset_fraction = {offset_share * threshold:.6e}"
+        return line
+    path = rewritten(tmp_path, change)
+    result = model_run(binary, "case", "--parameters", path, "--name", "servo", "--target-code", code)
+    found = dict(re.findall(r"^(depth_low|depth_high) = (\d+)$", result.stdout, re.MULTILINE))
+    assert set(found) == {"depth_low", "depth_high"}, result.stdout + result.stderr
+    return int(found["depth_low"]), int(found["depth_high"])
+
+
+def test_comparator_offset_moves_both_thresholds_the_same_way(full_binary, tmp_path):
+    # An offset of 4% of the threshold either way leaves the depth within one code of its target. Moving both
+    # thresholds outward instead would put the two signs about three codes apart.
+    up = servo_depths(full_binary, tmp_path, 0.04)
+    down = servo_depths(full_binary, tmp_path, -0.04)
+    assert 31 <= min(up + down) and max(up + down) <= 33
+    assert abs(sum(up) - sum(down)) <= 2
 
 
 def test_rewrite_fails_on_a_missing_name(tmp_path):

@@ -82,7 +82,7 @@ NOTES = [
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
     "vctrl_leakage: standby (spreading gear, pump and bias off), gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
     "Triangle figures from the falling half period at depth code 60, spread_on high, I_ctrl = 8 i_copy.",
-    "triangle_comparator_offset_fraction: mean of the upper and lower thresholds, outward positive, each a",
+    "triangle_comparator_offset_fraction: both thresholds' shift, upward positive, half the upper's less the lower's, each a",
     f"bisection of {OFFSET_STEPS} steps over {2 * OFFSET_RANGE * 1e3:.0f} mV on the margin held at one strobe a trial on the",
     f"ramp from the centre, to {2 * OFFSET_RANGE / 2 ** OFFSET_STEPS * 1e3:.1f} mV; 50 ps steps or less around each strobe.",
 ]
@@ -747,9 +747,16 @@ def timing_group(corner):
     return {"halver_delay_s": delay, "divider_latency_s": latency}
 
 
+def threshold_shift(upper_outward, lower_outward):
+    """The comparator's offset as a shift of both thresholds, upward positive, and the part left that moves them
+    apart, outward positive, from the margins past each threshold at which the decision turns."""
+    return (upper_outward - lower_outward) / 2, (upper_outward + lower_outward) / 2
+
+
 def offset_group(corner, vctrl, crossings, slopes, conversions, control):
-    """Comparator offset at the upper and lower thresholds, as outward fractions of I_ctrl, by a bisection on
-    the margin held at one strobe a trial. conversions are the modulation per volt of margin at each."""
+    """Margins past the upper and lower thresholds, outward positive, at which the comparator's decision turns,
+    as fractions of I_ctrl, by a bisection on the margin held at one strobe a trial. conversions are the
+    modulation per volt of margin at each."""
     parameters = {"vctrl_level": vctrl, "depth_code": DEPTH_TRIAL,
                   "crossing_upper": crossings[0], "slope_upper": slopes[0],
                   "crossing_lower": crossings[1], "slope_lower": slopes[1],
@@ -773,7 +780,7 @@ def offset_group(corner, vctrl, crossings, slopes, conversions, control):
                                    "so the trial did not start from the right operating point")
         margin, width = bisected_offset(margins, decisions, corner.vdd / 2)
         offsets.append(margin * conversions[side] / control)
-        print(f"{label} comparator offset {margin * 1e3:.3f} mV within {width * 1e3:.3f} mV, "
+        print(f"{label} decision turns {margin * 1e3:.3f} mV past the threshold within {width * 1e3:.3f} mV, "
               f"{offsets[-1] * 100:.4f}% of I_ctrl outward")
     return offsets
 
@@ -816,9 +823,11 @@ def triangle_group(corner, vctrl):
 
     offsets = offset_group(corner, vctrl, (upper_time, lower_time), (upper_slope, lower_slope),
                            (upper_conversion, lower_conversion), control)
-    print(f"comparator offset outward: upper {offsets[0] * 100:.4f}%, lower {offsets[1] * 100:.4f}% of I_ctrl")
+    shift, apart = threshold_shift(*offsets)
+    print(f"comparator offset: both thresholds {shift * 100:.4f}% of I_ctrl upward, "
+          f"{apart * 100:.4f}% outward at each")
     return {"triangle_fraction_per_code": fraction, "triangle_threshold_fraction": (upper + lower) / 2,
-            "triangle_comparator_offset_fraction": float(np.mean(offsets)), "triangle_balance_step": step}
+            "triangle_comparator_offset_fraction": shift, "triangle_balance_step": step}
 
 
 # LEAN SUBSET
