@@ -105,6 +105,30 @@ def test_wrong_decisions_catch_a_swapped_sign_on_either_side():
                                                                                           ("lower", 0)]
 
 
+def decided(upper_difference, lower_difference, offset):
+    return {"upper_difference": upper_difference, "lower_difference": lower_difference,
+            "beyond_upper": int(upper_difference > offset), "beyond_lower": int(lower_difference > -offset)}
+
+
+def test_offset_bracket_of_a_comparator_that_moves_both_thresholds_up():
+    trials = [decided(u * 1e-3, l * 1e-3, 2.5e-3) for u, l in [(-4, -6), (3, -1), (1, -4), (2, -3.5), (5, 2)]]
+    low, high = osc.offset_bracket(trials)
+    assert (low, high) == pytest.approx((2e-3, 3e-3))
+    assert osc.offset_bracket(trials[::-1]) == (low, high)
+
+
+def test_offset_bracket_keeps_the_sign():
+    trials = [decided(u * 1e-3, l * 1e-3, -2.5e-3) for u, l in [(-4, -6), (-2, 3), (-3, 1), (1, 2), (-5, 2)]]
+    assert osc.offset_bracket(trials) == pytest.approx((-3e-3, -2e-3))
+
+
+def test_offset_bracket_is_empty_for_an_offset_that_moves_both_outward():
+    # Both peaks 1 mV past their thresholds and both read inside: an outward offset, which no same-way one explains.
+    trials = [{"upper_difference": 1e-3, "lower_difference": 1e-3, "beyond_upper": 0, "beyond_lower": 0}]
+    low, high = osc.offset_bracket(trials)
+    assert low == pytest.approx(1e-3) and high == pytest.approx(-1e-3)
+
+
 def test_extremes_at_the_converged_code():
     trials = depth_trials(27.5, 27.5)
     upper, lower, centre = osc.extremes_at(trials, 27)

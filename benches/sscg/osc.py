@@ -212,7 +212,7 @@ def servo_and_spread(corner, searches, name="spread"):
         sides = [trial for trial in held if int(trial["target"]) == slot]
         result = spread_figures(sides, upper, lower)
         result.update(code=code, upper_code=upper_code, lower_code=lower_code, upper=upper, lower=lower,
-                      centre=centre, wrong=wrong_decisions(own),
+                      centre=centre, offset=offset_bracket(own), wrong=wrong_decisions(own),
                       runaway=runaway_runs(own))
         results.append(result)
     return results
@@ -273,6 +273,24 @@ def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
     return wrong
 
 
+def offset_bracket(trials):
+    """The range of comparator offsets, positive when they move both thresholds up, that agrees with every
+    decision: beyond at the upper check when upper_difference exceeds the offset, and at the lower check when
+    lower_difference exceeds its negative. An empty range (low above high) means that no single offset does."""
+    low, high = -np.inf, np.inf
+    for trial in trials:
+        upper, lower = trial["upper_difference"], -trial["lower_difference"]
+        if trial["beyond_upper"]:
+            high = min(high, upper)
+        else:
+            low = max(low, upper)
+        if trial["beyond_lower"]:
+            low = max(low, lower)
+        else:
+            high = min(high, lower)
+    return float(low), float(high)
+
+
 def runaway_runs(trials, limit=RUNAWAY_LIMIT):
     """Codes of period runs whose source sits more than limit volts from a threshold at either strobe, where
     the triangle has left the pair's range."""
@@ -324,6 +342,9 @@ def report_spread(corner, search, result):
     print(f"depth_code_{label} = {result['code']}")
     print(f"depth_code_{label}_upper = {result['upper_code']}")
     print(f"depth_code_{label}_lower = {result['lower_code']}")
+    low, high = result["offset"]
+    print(f"comparator offset at {label} MHz from the decisions: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
+          + ("" if low <= high else ", so no single offset explains them"))
     for code, side, difference, decided in result["wrong"]:
         print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
               f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
