@@ -484,6 +484,54 @@ outward together and changes the depth. We mean to keep the inputs in one order 
 decision at the lower peak in the block's logic, so that an offset moves both thresholds the same way. The depth
 then no longer sees it, and the balance servo and the loop take up the small shift of the centre. Not built yet.
 
+## Spread under mismatch, second pass
+
+The triangle comparator now keeps the pair's source on its positive input at both peaks, with threshold_high on
+its negative input at the upper peak and threshold_low at the lower one. A latch takes ramp_up while the strobe is
+high (and while the triangle is held) and keeps it past the reversal, and a transmission-gate selector inverts
+the comparator's output at the lower peak, so beyond means what it meant before and holds from the strobe to the
+next one. An offset of the comparator now moves both thresholds the same way.
+
+The spread deck's servo emulation follows. A shift of both thresholds the same way (the comparator's offset, but
+also the pair's own offset, which in some samples is larger) is taken up in the logic by the balance kicks, and
+the depth settles where the period fits between the thresholds. The deck therefore searches the deepest code
+whose upper peak stays inside (its own bisection on the upper check) and the deepest whose lower peak does,
+sharing runs while the two agree, and takes their mean rounded down. That costs 7 to 12 period runs instead of 6.
+The bench also prints the range of comparator offsets that its decisions imply. The characterisation now gives
+triangle_comparator_offset_fraction as the shift of both thresholds, upward positive, and the model applies it
+that way.
+
+| sample | before: code | before: spread % | after: codes upper, lower, mean | after: spread % | ring gain | offset from decisions, mV |
+|---|---|---|---|---|---|---|
+| 1 | 34 | 1.0032 | 34, 43, 38 | 1.0933 | 1.125 | -1.73 to -0.55 |
+| 2 | 36 | 0.8079 | 40, 35, 37 | 0.8327 | 0.879 | 1.08 to 2.77 |
+| 3 | 33 | 0.7835 | 34, 34, 34 | 0.8028 | 0.843 | -3.07 to -0.90 |
+| 4 | 38 | 1.0977 | 38, 43, 40 | 1.1417 | 1.197 | 0.39 to 1.26 |
+| 5 | 32 | 1.0785 | 36, 31, 33 | 1.1058 | 1.129 | 3.00 to 5.24 |
+| 6 | 29 | 0.8190 | 29, 32, 30 | 0.8407 | 0.877 | -3.40 to -1.54 |
+| 7 | 31 | 0.6919 | 31, 44, 37 | 0.8434 | 0.863 | -0.46 to 1.37 |
+| 8 | 31 | 0.6912 | 31, 41, 36 | 0.8466 | 0.859 | -2.20 to -0.13 |
+| 9 | 35 | 0.7842 | 35, 38, 36 | 0.8087 | 0.856 | -0.72 to 1.09 |
+| 10 | 31 | 0.8227 | 33, 33, 33 | 0.8958 | 0.913 | none (0.36 mV apart) |
+
+Both columns come from the spread bench at tt with the drawn oscillator's extracted netlist, the previous circuit
+and deck run from the previous commit on the same machine. The nominal run gives code 33 (33 and 34) and 0.8089 %
+in both. The ratio of spread to ring gain now lies within 0.945 to 0.986 over the ten samples, where it spread
+from 0.80 to 0.97 before, so the depth no longer sees the offsets.
+
+- **Ring gain of the drawn oscillator under mismatch.** The ten samples' ring gain at 800 MHz runs from 0.843 to
+  1.197 (0.864 nominal), and the spread follows it. Samples 1, 4 and 5 read 1.09 to 1.14 %, above the row's
+  1.00 %, with the previous circuit as well (1.00 to 1.10 %). Twenty seeds on the schematic oscillator gave a
+  spread sigma under 1 %, so the drawn ring's mismatch needs a look. Not mended here.
+- **Centre 1.6 % fast at tt.** The held extremes at tt run about 812.5 MHz in the nominal run and 810 to 817 MHz
+  in the samples, where the band search put 800 MHz, so the spread bench stops on its 1 % centre check before
+  printing the row's figure. The previous circuit reads the same 812.50 MHz. Not mended here.
+- **Servo dynamics with a same-way offset.** In the model's servo case an offset of 4 % of the threshold either
+  way leaves the depth within one code of its target, but 10 % moves it up by one to two codes, since the kicks
+  recentre the triangle only slowly.
+- **Residual outward offset.** At sample 10 no single offset explains both checks' decisions, which stand 0.36 mV
+  apart; the comparator's offset differs a little between the two thresholds' common modes.
+
 ## Drawn oscillator
 
 The oscillator cell (current summer, ring and edge shaper) is drawn by `layout/oscillator.py`. The summer stands
