@@ -516,7 +516,7 @@ that way.
 
 Both columns come from the spread bench at tt with the drawn oscillator's extracted netlist, the previous circuit
 and deck run from the previous commit on the same machine. The nominal run gives code 33 (33 and 34) and 0.8089 %
-in both. The ratio of spread to ring gain now lies within 0.945 to 0.986 over the ten samples, where it spread
+in both. On the schematic oscillator the previous circuit's ten samples had read 0.678 to 0.982 %. The ratio of spread to ring gain now lies within 0.945 to 0.986 over the ten samples, where it spread
 from 0.80 to 0.97 before, so the depth no longer sees the offsets.
 
 - **Ring gain of the drawn oscillator under mismatch.** The ten samples' ring gain at 800 MHz runs from 0.843 to
