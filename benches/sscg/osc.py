@@ -261,7 +261,9 @@ def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
     """Decisions that contradict the sampled inputs by more than the comparator's offset limit.
 
     upper_difference is source_p minus threshold_high and lower_difference threshold_low minus source_p, both
-    just before the strobe, so a positive difference is beyond the threshold.
+    just before the strobe, so a positive difference is beyond the threshold. The comparator's offset moves both
+    thresholds the same way, so it turns the two differences' decisions on opposite sides of zero, each within
+    the limit.
     """
     wrong = []
     for trial in trials:
