@@ -519,12 +519,24 @@ and deck run from the previous commit on the same machine. The nominal run gives
 in both. On the schematic oscillator the previous circuit's ten samples had read 0.678 to 0.982 %. The ratio of spread to ring gain now lies within 0.945 to 0.986 over the ten samples, where it spread
 from 0.80 to 0.97 before, so the depth no longer sees the offsets.
 
+Without mismatch the circuit gives these figures (osc bench, servo decisions right and runs valid at each corner;
+the characterisation at tt finds the decisions turning 0.02 and 0.04 mV inside the upper and lower thresholds,
+within its 1 mV bracket).
+
+| corner | codes upper, lower, mean | spread 400 MHz % | spread 600 MHz % | spread 800 MHz % |
+|---|---|---|---|---|
+| tt | 33, 34, 33 | 0.8395 | 0.8318 | 0.8089 |
+| ss | 43, 44, 43 | 0.9013 | 0.8649 | 0.8092 |
+| ff | 24, 26, 25 | 0.8290 | 0.8416 | 0.7943 |
+
+The model bench at tt gives spread_bandwidth 4.60 kHz, spread_wander 0.435 cycles and peak_reduction 12.24 dB.
+
 - **Ring gain of the drawn oscillator under mismatch.** The ten samples' ring gain at 800 MHz runs from 0.843 to
   1.197 (0.864 nominal), and the spread follows it. Samples 1, 4 and 5 read 1.09 to 1.14 %, above the row's
   1.00 %, with the previous circuit as well (1.00 to 1.10 %). Twenty seeds on the schematic oscillator gave a
   spread sigma under 1 %, so the drawn ring's mismatch needs a look. Not mended here.
 - **Centre 1.6 % fast at tt.** The held extremes at tt run about 812.5 MHz in the nominal run and 810 to 817 MHz
-  in the samples, where the band search put 800 MHz, so the spread bench stops on its 1 % centre check before
+  in the samples (836 MHz at ss in the osc bench), where the band search put 800 MHz, so the spread bench stops on its 1 % centre check before
   printing the row's figure. The previous circuit reads the same 812.50 MHz. Not mended here.
 - **Servo dynamics with a same-way offset.** In the model's servo case an offset of 4 % of the threshold either
   way leaves the depth within one code of its target, but 10 % moves it up by one to two codes, since the kicks
