@@ -311,12 +311,11 @@ def test_servo_threshold_sits_between_codes(tmp_path):
     path, options = logic_bench.case_parameters("servo_middle", tmp_path)
     found = values(path)
     per_code = float(found["triangle_fraction_per_code"][0])
-    offset = float(found["triangle_comparator_offset_fraction"][0])
     threshold = float(found["triangle_threshold_fraction"][0])
     code = options["target_code"]
-    # The strobed half swing of the target code lies below threshold plus offset, that of the next code above
+    # The comparator's offset moves both thresholds the same way, so the depth sees the threshold alone
     strobed = lambda depth: depth * per_code / 2 * logic_bench.STROBE_FRACTION
-    assert strobed(code) < threshold + offset < strobed(code + 1)
+    assert strobed(code) < threshold < strobed(code + 1)
 
 
 @pytest.fixture(scope="session")

@@ -48,8 +48,7 @@ def case_parameters(case, folder):
     if case in SERVO_CODES:
         code = SERVO_CODES[case]
         per_code = float(model_value(PARAMETERS, "triangle_fraction_per_code"))
-        offset = float(model_value(PARAMETERS, "triangle_comparator_offset_fraction"))
-        threshold = (code + 0.5) * per_code / 2 * STROBE_FRACTION - offset
+        threshold = (code + 0.5) * per_code / 2 * STROBE_FRACTION
         path = rewrite(PARAMETERS, folder / f"{case}.txt",
                        {"triangle_threshold_fraction": lambda value: f"{threshold:.6e}"})
         return path, {"name": "servo", "target_code": code}
