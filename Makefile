@@ -2,7 +2,7 @@ CONFIG := signoff/sscg.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all model layout benches table test logic-test signoff loop-whole plots clean
+.PHONY: all model layout benches table test logic-test signoff loop-whole plots flow clean
 
 all: model layout benches table
 
@@ -43,6 +43,9 @@ plots:
 
 loop-whole:
 	benches/run_bench loop $(CORNER) --whole
+
+flow:
+	$(PYTHON) -m benches.sscg.flow
 
 clean:
 	rm -rf build model/build
