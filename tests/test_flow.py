@@ -69,15 +69,22 @@ def test_garbled_route_metrics_fail(text):
         flow.parse_route_violations(text)
 
 
-def test_size():
-    text = json.dumps({"finish__design__instance__area__stdcell": 21345.6,
-                       "finish__design__instance__count__stdcell": 2301})
-    assert flow.parse_size(text) == (21345.6, 2301)
+SIZE = {"finish__design__instance__area__stdcell": 23785.3, "finish__design__instance__count__stdcell": 3073,
+        "finish__design__instance__area__class:tap_cell": 840.8,
+        "finish__design__instance__count__class:tap_cell": 672}
 
 
-def test_missing_size_fails():
+def test_size_without_taps():
+    area, cells = flow.parse_size(json.dumps(SIZE))
+    assert area == pytest.approx(22944.5)
+    assert cells == 2401
+
+
+@pytest.mark.parametrize("key", sorted(SIZE))
+def test_missing_size_fails(key):
+    partial = {name: value for name, value in SIZE.items() if name != key}
     with pytest.raises(MeasurementError):
-        flow.parse_size(json.dumps({"finish__design__instance__area__stdcell": 21345.6}))
+        flow.parse_size(json.dumps(partial))
 
 
 def test_missing_report_fails(tmp_path):

@@ -12,7 +12,6 @@ from pathlib import Path
 from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
-FOLDER = ROOT / "build" / "flow"
 MINUTES = 90
 CORNERS = ("slow", "fast")
 DESIGN = Path("sky130hd") / "sscg_logic" / "base"
@@ -85,9 +84,11 @@ def parse_route_violations(text):
 
 
 def parse_size(text):
-    """Standard-cell area (um2) and cell count of the finished layout, fill and taps aside."""
+    """Area (um2) and count of the logic's cells in the finished layout, without fill and tap cells."""
     area = metric(text, "finish__design__instance__area__stdcell", "final metrics")
     cells = metric(text, "finish__design__instance__count__stdcell", "final metrics")
+    area -= metric(text, "finish__design__instance__area__class:tap_cell", "final metrics")
+    cells -= metric(text, "finish__design__instance__count__class:tap_cell", "final metrics")
     if area <= 0 or cells <= 0 or cells != int(cells):
         raise MeasurementError(f"final metrics: area {area!r}, cells {cells!r}")
     return area, int(cells)
@@ -101,7 +102,7 @@ def run_flow(folder):
     try:
         with open(folder / "flow.log", "w") as log:
             result = subprocess.run([str(ROOT / "flow" / "run")], stdout=log, stderr=subprocess.STDOUT,
-                                    timeout=MINUTES * 60)
+                                    env=dict(os.environ, FLOW_FOLDER=str(folder)), timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise MeasurementError(f"the flow ran over {MINUTES} minutes")
     if result.returncode != 0:
@@ -110,11 +111,13 @@ def run_flow(folder):
 
 def main():
     start = time.monotonic()
-    print(f"flow: stock flow on sscg_logic in {FOLDER}")
-    run_flow(FOLDER)
+    signoff_folder = os.environ.get("SIGNOFF_DIR")
+    folder = Path(signoff_folder) / "flow" if signoff_folder else ROOT / "build" / "flow"
+    print(f"flow: stock flow on sscg_logic in {folder}")
+    run_flow(folder)
     wall = time.monotonic() - start
 
-    reports, logs = FOLDER / "reports" / DESIGN, FOLDER / "logs" / DESIGN
+    reports, logs = folder / "reports" / DESIGN, folder / "logs" / DESIGN
     slacks = parse_corner_slacks(read(reports / "6_corners.rpt"))
     for corner, (setup, hold) in sorted(slacks.items()):
         print(f"  {corner}: setup {setup:.3f} ns, hold {hold:.3f} ns")
