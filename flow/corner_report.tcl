@@ -1,4 +1,4 @@
-# Worst slack at each corner, on the routed layout with its extracted parasitics
+# WORST SLACK AT EACH CORNER
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 foreach corner $::env(CORNERS) {
   set setup [sta::worst_slack -corner $corner -max]

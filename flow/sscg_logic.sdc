@@ -14,18 +14,18 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # PORT BUDGETS
-set apb_inputs [get_ports {reset_n psel penable pwrite paddr[*] pwdata[*]}]
-set apb_outputs [get_ports {prdata[*] pready}]
+set system_inputs [get_ports {reset_n psel penable pwrite paddr[*] pwdata[*]}]
+set system_outputs [get_ports {prdata[*] pready locked spreading}]
 set analog_status [get_ports {standby lead in_window pump_high beyond}]
-set analog_controls [get_ports {locked spreading halver_reset pfd_reset gear trim[*] calibrate pump_strobe
+set analog_controls [get_ports {halver_reset pfd_reset gear trim[*] calibrate pump_strobe
   pump_enable preset enable spread_on band[*] run ratio[*] divider_run ramp_up triangle_run centre depth[*]
   balance[*] triangle_strobe}]
 
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 6.0 $apb_inputs
-set_input_delay {*}$outside -min 0.1 $apb_inputs
-set_output_delay {*}$outside -max 6.0 $apb_outputs
-set_output_delay {*}$outside -min 0.0 $apb_outputs
+set_input_delay {*}$outside -max 6.0 $system_inputs
+set_input_delay {*}$outside -min 0.1 $system_inputs
+set_output_delay {*}$outside -max 6.0 $system_outputs
+set_output_delay {*}$outside -min 0.0 $system_outputs
 set_output_delay {*}$outside -max 4.0 $analog_controls
 set_output_delay {*}$outside -min 0.0 $analog_controls
 
