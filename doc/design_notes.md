@@ -596,3 +596,13 @@ shields below the ring. The summer's matched mirrors are interdigitated in rows 
   long runs 10 mV either side.
 - **Operating point after a transient.** The release source is 0 at t = 0, so `.op` and `.noise` saw a stopped
   ring. A DC source in series brings it to the supply before the noise analyses.
+
+## Logic through the flow
+
+- **Setup at the slow corner on the first run.** The 5 ns bound from clk into the feedback domain also covered
+  reset_n on its way into the feedback side's reset synchroniser, a path that already spends 6 ns of input budget
+  and 1.2 ns of reference latency. The flow's first run read -1.95 ns. The bound into the feedback side is now
+  10 ns, since that side reads the count two reference cycles after the acknowledge falls. The worst path is
+  still this one, with 1.60 ns of slack, and every path within one clock domain keeps at least 8.45 ns.
+- **One RC corner.** The flow extracts with its own nominal rules, so the slacks carry no spread of the wires'
+  resistance and capacitance.
