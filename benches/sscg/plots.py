@@ -29,7 +29,7 @@ def tuning(folder, corner, target):
         axes.axhline(25 * ratio, color="0.85", linewidth=0.5, zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("clk (MHz)")
-    finish(figure, axes, f"Band tuning at {corner}, schematic", target)
+    finish(figure, axes, f"Band tuning at {corner}, drawn oscillator", target)
 
 
 def lock(folder, corner, target):

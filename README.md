@@ -23,53 +23,64 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures from one `signoff run signoff/sscg.toml` of this design (the CI script's run on a clean clone of commit
-239e758), on schematics with estimated wire loads; nothing is drawn or extracted yet. The verdict is SIGNOFF
-OPEN: the rows below marked pending are listed with their reasons in `signoff/pending`. "Model" figures come from
-the C++ loop model on parameters that the same bench measured on the schematic at that corner.
+Figures from one run of the CI script on a clean clone of commit 6f87ab1 (`signoff run` of both configurations).
+The oscillator with its current summer is drawn, and every bench simulates its extracted netlist with the
+wiring capacitance of the layout. The other blocks are schematics with estimated wire loads. In the source column,
+"extracted" marks a figure of the drawn oscillator alone, "schematic + drawn oscillator" a bench in which the
+drawn oscillator works with the other blocks' schematics, and "model" the C++ loop model on parameters that the
+same bench measured at that corner on those netlists. The verdict of that run was SIGNOFF PASS for the oscillator
+and, for the whole design, every row met; its one failure was a pending row for the spread under mismatch under
+which nothing failed any more, since removed.
 
 | row | limit | tt | ss | ff | source and bench |
 |---|---|---|---|---|---|
-| spread_400 | 0.70 to 1.00 % | 0.877 % | 0.902 % | 0.847 % | schematic, osc: servo code from transistor decisions, extremes held |
-| spread_600 | 0.70 to 1.00 % | 0.858 % | 0.904 % | 0.820 % | schematic, osc |
-| spread_800 | 0.70 to 1.00 % | 0.861 % | 0.890 % | 0.821 % | schematic, osc |
-| tuning_coverage | ≥ 5 % | 10.43 % | 6.62 % | 12.59 % | schematic, osc |
-| divider_margin | ≥ 10 % | 50 % | 50 % | 50 % | schematic, osc: highest correct point of the sweep, 1.5 times the fastest clock (wrong at 2.0 times) |
-| lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic, loop: 8 µs settling run and ten reference cycles of the whole transistor loop |
-| static_phase_error | ≤ 100 ps | 4.54 ps | 11.20 ps | 3.54 ps | schematic, loop settling run after the pulsed trim |
-| static_phase_error_mismatch | ≤ 100 ps | 30.9 ps worst of 20 | | | schematic, pump: 20 mismatch samples at tt |
-| reference_spur | ≤ -35 dBc | -93.8 dBc | -91.4 dBc | -95.7 dBc | schematic, pump with Kvco from the same run |
-| power | ≤ 8 mW at tt | 3.36 mW | (2.91 mW) | (3.93 mW) | schematic, loop: whole transistor loop at 800 MHz into 100 fF |
-| model_agreement | ≤ 20 % | 6.29 % | 8.81 % | 7.09 % | model against the loop's settling run, on a lean characterisation in the loop bench |
-| cold_lock | ≤ 40 µs | 22.3 µs | 22.0 µs | 20.5 µs | model |
+| drawn_spread_800 | 0.70 to 1.00 % | 0.847 % | 0.879 % | 0.831 % | extracted, oscillator: the drawn block alone, extremes held at its modulation inputs |
+| DRC, LVS, extraction | clean, matched | pass | | | extracted: KLayout and Magic decks, netgen; 7910 µm² |
+| spread_400 | 0.70 to 1.00 % | 0.862 % | 0.894 % | 0.854 % | schematic + drawn oscillator, osc: servo code from transistor decisions, extremes held |
+| spread_600 | 0.70 to 1.00 % | 0.845 % | 0.893 % | 0.833 % | schematic + drawn oscillator, osc |
+| spread_800 | 0.70 to 1.00 % | 0.818 % | 0.837 % | 0.838 % | schematic + drawn oscillator, osc |
+| tuning_coverage | ≥ 5 % | 10.03 % | 6.93 % | 11.34 % | schematic + drawn oscillator, osc |
+| divider_margin | ≥ 10 % | 100 % | 50 % | 100 % | schematic + drawn oscillator, osc: highest correct point of the sweep |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic + drawn oscillator, loop: 8 µs settling run and ten reference cycles of the whole transistor loop |
+| static_phase_error | ≤ 100 ps | 0.80 ps | 8.74 ps | 2.95 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
+| static_phase_error_mismatch | ≤ 100 ps | 33.3 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt |
+| reference_spur | ≤ -35 dBc | -91.6 dBc | -92.3 dBc | -96.1 dBc | schematic + drawn oscillator, pump with Kvco from the same run |
+| power | ≤ 8 mW at tt | 3.98 mW | (3.40 mW) | (4.66 mW) | schematic + drawn oscillator, loop: whole transistor loop at 800 MHz into 100 fF |
+| model_agreement | ≤ 20 % | 6.04 % | 7.98 % | 8.84 % | model against the loop's settling run, on a lean characterisation in the loop bench |
+| cold_lock | ≤ 40 µs | 23.2 µs | 24.3 µs | 20.5 µs | model |
 | relock (125 °C) | ≤ 5 µs | 2.20 µs | 2.20 µs | 2.20 µs | model, each corner's process and supply at 125 °C |
-| spread_bandwidth | ≤ 6.5 kHz | 4.77 kHz | 4.39 kHz | 5.08 kHz | model |
-| spread_wander | ≤ 0.75 cycles | 0.451 | 0.507 | 0.459 | model |
-| peak_reduction | ≥ 11 dB at ss | (12.40 dB) | 12.70 dB | | model; 13 dB stretch missed |
-| period_jitter | ≤ 5 ps at ss | | pending | | jitter bench not built |
+| spread_bandwidth | ≤ 6.5 kHz | 4.73 kHz | 4.19 kHz | 5.01 kHz | model |
+| spread_wander | ≤ 0.75 cycles | 0.442 | 0.501 | 0.430 | model |
+| peak_reduction | ≥ 11 dB at ss | | 12.67 dB | | model; 13 dB stretch missed |
+| period_jitter | ≤ 5 ps at ss | | 3.13 ps | | estimate from the drawn ring's impulse sensitivity and device noise, jitter bench |
 | logic_bench | 0 failed cases | 0 (1 listed miss) | | | model around the Verilated logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
-| logic slack and route rows | | pending | | | flow not built |
-| held_band (own) | ≥ 0 % | 6.97 % | 4.62 % | 6.35 % | schematic, osc: both ways round, 400 and 800 MHz |
-| spread_mismatch (own) | 0.70 to 1.00 % | 0.678 % worst of 10 | | | schematic, spread: pending |
-| trimmed_static_error (own) | ≤ 30 ps | 2.52 ps | 9.24 ps | 0.96 ps | schematic, pump without mismatch |
+| logic_setup_slack | ≥ 0 ns | 1.60 ns | | | flow: routed, worst of its slow and fast corners with a 5 % derate |
+| logic_hold_slack | ≥ 0 ns | 0.115 ns | | | flow |
+| logic_route | 0 violations | 0 | | | flow |
+| held_band (own) | ≥ 0 % | 7.61 % | 4.46 % | 5.67 % | schematic + drawn oscillator, osc: both ways round, 400 and 800 MHz |
+| spread_mismatch (own) | 0.70 to 1.00 % | 0.792 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt, 0.792 to 0.879 % |
+| trimmed_static_error (own) | ≤ 30 ps | 7.32 ps | 6.83 ps | 0.46 ps | schematic + drawn oscillator, pump without mismatch |
 
-Beside the rows, the benches print what they rest on. The servo converges to depth code 33 at tt, 43 at ss and 24 at ff,
-and the ring's incremental gain beside the spreads is 0.89 to 0.96. Kvco at the settled vctrl for 800 MHz is 348, 321
-and 363 MHz/V at tt, ss and ff, and the pulsed trim ends at code 21, 23 and 21. The model's peak reduction at ss
-reads 6.97 dB on a 120 kHz Gaussian filter with a peak detector. The spread under mismatch misses its own row at
-one of ten samples: the triangle comparator's offset moves both servo thresholds outward, and the design notes
-say how we mean to remove that.
+Beside the rows, the benches print what they rest on. The drawn oscillator reaches 800 MHz in band 4, 2 and 3 at
+tt, ss and ff at about 23 µA of I_vi. The servo converges to depth code 33 at tt, 43 at ss and 25 at ff, and the
+ring's incremental gain beside the spreads is 0.87 to 0.89 at 800 MHz. Kvco at the settled vctrl for 800 MHz is
+348, 302 and 356 MHz/V at tt, ss and ff, and the pulsed trim ends at code 21, 23 and 21. The logic after the flow
+takes 22,873 µm² in 2,394 cells (fill and taps left out). Period jitter is an estimate: ngspice has no periodic
+noise analysis, so the bench combines the ring's impulse sensitivity from charge kicks with device noise from
+`.noise` at points of the cycle. Noise in the control current gives 3.0 ps of the 3.13 ps (root sum of squares).
 
-That CI run took 198 user CPU-minutes in all and the benches' own figures 176 (pump 68, loop 53, model 22, osc 22,
-spread 11), against the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The pump bench's 20
-mismatch samples set it, and the same decks' CPU varied by up to a quarter between runs on this machine (226
-user-minutes in the run of d5dc741 before it, with the same figures).
+That CI run took 233 CPU-minutes in the benches' own figures (pump 78, loop 61, model 30, osc 27, spread 18, flow
+12.5, jitter 3.5, oscillator 2), fault runs not included, against the 150 CPU-minutes that CI is budgeted (`ci_cpu`
+in the pending list). The pump bench's 20 mismatch samples set most of it, and the drawn oscillator is simulated
+with its parallel fingers merged, which reads the same figures as Magic's netlist at a quarter of the cost.
 
-![Band tuning at tt, schematic](doc/tuning_tt.png)
+![Band tuning at tt, schematic with the drawn oscillator](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)
+![Phase noise by source at ss, estimate on the drawn oscillator](doc/phase_noise_ss.png)
+![Drawn oscillator](doc/oscillator_layout.png)
 
-Both plots come from the tt folders of the osc and loop benches of the same CI run.
+The first three plots come from the tt and ss folders of the osc, loop and jitter benches of the same CI run.
 
 ## Set-up
 
@@ -78,15 +89,17 @@ make        # the model, the drawn oscillator and its extraction, then the typic
 make test   # the logic's lint, synthesis read, sequence cases and reset test, then the unit tests
 ```
 
-`make signoff` runs the whole sign-off, and `make plots` remakes the two figures above from fresh tt runs of the
-osc and loop benches. `make loop-whole` runs the whole transistor loop for 8 µs at the typical
-corner, which takes hours of CPU and is kept out of CI.
+`make signoff` runs the whole sign-off (the drawn oscillator's configuration, then the design's), `make layout`
+draws and extracts the oscillator, `make flow` takes the logic through the kit's OpenROAD flow, and `make plots`
+remakes the tuning and lock figures from fresh tt runs of the osc and loop benches. `make loop-whole` runs the
+whole transistor loop for 8 µs at the typical corner, which takes hours of CPU and is kept out of CI.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of the specification at the typical, slow and fast corners, and only SIGNOFF PASS is signed off. Rows that are
 not met yet, and benches, faults and parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints. The other tools are ngspice 45 with the sky130A kit under `$PDK_ROOT`, Verilator, Icarus
-Verilog, Yosys, g++, Python 3 with numpy and pytest, and make. `benches/run_deck benches/DECK.sp CORNER NAME=VALUE`
+which CI prints. The other tools are ngspice 45 with the sky130A kit under `$PDK_ROOT`, Magic, Netgen and
+KLayout (through the sign-off), OpenROAD with its flow scripts in `$FLOW_HOME`, Verilator, Icarus Verilog, Yosys,
+g++, Python 3 with numpy, pytest and gdstk, and make. `benches/run_deck benches/DECK.sp CORNER NAME=VALUE`
 runs any sign-off deck by hand, and `benches/run_bench BENCH CORNER` runs a whole bench outside the sign-off.
 
 ## Layout
@@ -97,6 +110,7 @@ runs any sign-off deck by hand, and `benches/run_bench BENCH CORNER` runs a whol
 | `layout/` | the drawing script of the oscillator cell, the merge of its extracted netlist's parallel fingers, and the plot script |
 | `benches/` | the plain decks that the sign-off benches run; `sscg/`: the bench scripts and their measurement code; `blocks/`: development decks a block |
 | `logic/` | the SystemVerilog logic, one module a file |
+| `flow/` | the configuration, constraints and run script of the logic's OpenROAD flow |
 | `model/` | the C++ event-driven loop model around the Verilated logic |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, the logic's tests, test cases and the planted faults |
