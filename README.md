@@ -23,14 +23,14 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures from one run of the CI script on a clean clone of commit 6f87ab1 (`signoff run` of both configurations).
+Figures from one run of the CI script on a clean clone of commit 27c3286 (`signoff run` of both configurations);
+the run of 6f87ab1 before it, with the same circuits and benches, gave the same figures to every printed digit.
 The oscillator with its current summer is drawn, and every bench simulates its extracted netlist with the
 wiring capacitance of the layout. The other blocks are schematics with estimated wire loads. In the source column,
 "extracted" marks a figure of the drawn oscillator alone, "schematic + drawn oscillator" a bench in which the
 drawn oscillator works with the other blocks' schematics, and "model" the C++ loop model on parameters that the
-same bench measured at that corner on those netlists. The verdict of that run was SIGNOFF PASS for the oscillator
-and, for the whole design, every row met; its one failure was a pending row for the spread under mismatch under
-which nothing failed any more, since removed.
+same bench measured at that corner on those netlists. Both configurations gave SIGNOFF PASS, with every row met
+and every planted fault caught. The CPU budget of CI is still missed, and stands in `signoff/pending`.
 
 | row | limit | tt | ss | ff | source and bench |
 |---|---|---|---|---|---|
@@ -70,9 +70,9 @@ takes 22,873 µm² in 2,394 cells (fill and taps left out). Period jitter is an 
 noise analysis, so the bench combines the ring's impulse sensitivity from charge kicks with device noise from
 `.noise` at points of the cycle. Noise in the control current gives 3.0 ps of the 3.13 ps (root sum of squares).
 
-That CI run took 233 CPU-minutes in the benches' own figures (pump 78, loop 61, model 30, osc 27, spread 18, flow
-12.5, jitter 3.5, oscillator 2), fault runs not included, against the 150 CPU-minutes that CI is budgeted (`ci_cpu`
-in the pending list). The pump bench's 20 mismatch samples set most of it, and the drawn oscillator is simulated
+That CI run took 246 user CPU-minutes in all (43 minutes on 8 cores), and the benches' own figures 221 (pump 74,
+loop 61, model 27, osc 27, spread 15, flow 11.5, jitter 3.4, oscillator 1.5), against the 150 CPU-minutes that
+CI is budgeted (`ci_cpu` in the pending list). The pump bench's 20 mismatch samples set most of it, and the drawn oscillator is simulated
 with its parallel fingers merged, which reads the same figures as Magic's netlist at a quarter of the cost.
 
 ![Band tuning at tt, schematic with the drawn oscillator](doc/tuning_tt.png)
