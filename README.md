@@ -80,7 +80,7 @@ with its parallel fingers merged, which reads the same figures as Magic's netlis
 ![Phase noise by source at ss, estimate on the drawn oscillator](doc/phase_noise_ss.png)
 ![Drawn oscillator](doc/oscillator_layout.png)
 
-The first three plots come from the tt and ss folders of the osc, loop and jitter benches of the same CI run.
+The first three plots come from the tt and ss folders of the osc, loop and jitter benches of the CI run of 6f87ab1.
 
 ## Set-up
 
