@@ -116,9 +116,11 @@ the depth ramps from zero to its code over 20 centre crossings. While spreading,
 at a centre crossing when both peaks or neither are beyond, and a one-sided peak gives a one-period balance kick.
 Loss of lock while spreading is a feedback count over a whole modulation period (1536 cycles) that leaves
 768 ±4.
+
 The oscillator is drawn (`layout/oscillator.py`, 7910 µm², about 127 by 62 µm) and every bench simulates its
 extracted netlist. The current summer stands left of the ring, and the ring's three stages are one drawn cell
-placed three times, each with its phase's 31 MIM units, so the phases carry equal wiring (about 54 fF each). The
+placed three times, each with its phase's 31 MIM units, so the phases carry equal wiring (about 54 fF each in the
+extracted layout; area and capacitance from `make layout` and the sign-off's extraction in the CI run of 27c3286). The
 phase ports are brought out for the jitter bench's charge kicks and are otherwise left open.
 
 ![Drawn oscillator](oscillator_layout.png)
