@@ -37,10 +37,25 @@ module sscg_depth_servo #(
     RAMP_DOWN
   } state_t;
 
+  // A depth trial judges the upper peak, the lower peak or both, as the two searches need.
+  typedef enum logic [1:0] {
+    SIDE_BOTH,
+    SIDE_UPPER,
+    SIDE_LOWER
+  } side_t;
+
   state_t     state;
+  side_t      side;
   logic       balance_phase;
   logic [5:0] bit_mask;
-  logic [5:0] trial;
+  logic [3:0] trial;
+  logic [5:0] upper_code;
+  logic [5:0] lower_code;
+  logic [5:0] upper_next;
+  logic [5:0] lower_next;
+  logic [5:0] next_mask;
+  logic [5:0] mean_code;
+  logic       search_end;
   logic [5:0] hold_cycles;
   logic [3:0] peaks;
   logic       seen_upper;
@@ -54,8 +69,8 @@ module sscg_depth_servo #(
   logic       kicking;
   logic       kick_up;
   logic [3:0] kicks;
-  logic [5:0] depth_kept;
   logic [3:0] balance_kept;
+  logic [3:0] balance_next;
   logic [3:0] kicked_up;
   logic [3:0] kicked_down;
 
@@ -72,12 +87,22 @@ module sscg_depth_servo #(
   end
 
   // TRIAL DECISIONS
-  // A depth trial is too deep only when both peaks of its period lie beyond their thresholds.
-  // One peak beyond means the amplitude sits on the threshold within the comparator's offset.
-  // A balance trial runs from the centre for several periods, so a down slope that is too
-  // steep shows as the lower peak alone beyond.
-  assign depth_kept = (lower_beyond && peak_beyond) ? (trial & ~bit_mask) : trial;
-  assign balance_kept = (lower_beyond && !peak_beyond) ? (trial[3:0] & ~bit_mask[3:0]) : trial[3:0];
+  // Each threshold has its own search, which keeps a bit while its peak stays inside. A shift of
+  // both thresholds the same way (the comparator's offset, the pair's own) parts the two codes,
+  // and the depth is set to their mean. Both candidates are judged in one trial while they agree.
+  assign upper_next = side != SIDE_LOWER && !upper_beyond ? upper_code | bit_mask : upper_code;
+  assign lower_next = side != SIDE_UPPER && !lower_beyond ? lower_code | bit_mask : lower_code;
+  assign next_mask = bit_mask >> 1;
+  assign mean_code = 6'(({1'b0, upper_next} + {1'b0, lower_next}) >> 1);
+  assign search_end = upper_next == 6'd0 || upper_next == 6'd63
+      || lower_next == 6'd0 || lower_next == 6'd63;
+
+  // A balance trial runs at the upper search's code from the centre for several periods. Its
+  // first peak lies inside the upper threshold by less than a code, so the last upper peak is
+  // beyond only when the triangle drifts up. The search ends on the last such code, and the
+  // balance is set one code steeper, where the drift stops or turns down by less than a code.
+  assign balance_kept = peak_beyond ? trial : trial & ~bit_mask[3:0];
+  assign balance_next = balance_kept == 4'd15 ? 4'd15 : balance_kept + 1'b1;
 
   // The kick is clipped at the ends of the balance range.
   assign kicked_up = (int'(balance_code) + KICK > 15) ? 4'd15 : balance_code + 4'(KICK);
@@ -93,8 +118,11 @@ module sscg_depth_servo #(
       depth_code      <= 6'd32;
       balance         <= 4'd8;
       balance_code    <= 4'd8;
+      side            <= SIDE_BOTH;
       bit_mask        <= '0;
       trial           <= '0;
+      upper_code      <= '0;
+      lower_code      <= '0;
       hold_cycles     <= '0;
       peaks           <= '0;
       seen_upper      <= 1'b0;
@@ -124,8 +152,10 @@ module sscg_depth_servo #(
           HOLD: begin
             if (search_start) begin
               balance_phase <= 1'b0;
+              side          <= SIDE_BOTH;
               bit_mask      <= 6'b100000;
-              trial         <= 6'b100000;
+              upper_code    <= '0;
+              lower_code    <= '0;
               depth         <= 6'b100000;
               balance       <= 4'd8;
               balance_code  <= 4'd8;
@@ -146,38 +176,47 @@ module sscg_depth_servo #(
             hold_cycles <= hold_cycles + 1'b1;
             if (int'(hold_cycles) == CENTRE_HOLD - 1) begin
               peaks        <= '0;
+              upper_beyond <= 1'b0;
               lower_beyond <= 1'b0;
               if (balance_phase) state <= BALANCE_TRIAL;
               else state <= DEPTH_TRIAL;
             end
           end
 
-          // The first peak ends the segment from the centre and is not judged. The next two end
-          // the whole period that follows.
+          // A trial holds its code for a whole period, from the centre to the next centre crossing,
+          // and is judged at the upper peak that ends the first segment and the lower peak after it.
           DEPTH_TRIAL: begin
             if (peak) begin
               peaks <= peaks + 1'b1;
-              if (!peak_upper) lower_beyond <= peak_beyond;
-              if (peaks == 4'd2) begin
-                hold_cycles <= '0;
-                state       <= TRIAL_CENTRE;
-                if (bit_mask == 6'b000001) begin
-                  depth_code    <= depth_kept;
-                  depth         <= depth_kept;
-                  balance_phase <= 1'b1;
-                  bit_mask      <= 6'b001000;
-                  trial         <= 6'b001000;
-                  balance       <= 4'b1000;
-                  if (depth_kept == 6'd0 || depth_kept == 6'd63) begin
-                    search_failed <= 1'b1;
-                    search_done   <= 1'b1;
-                    state         <= HOLD;
-                  end
-                end else begin
-                  bit_mask <= bit_mask >> 1;
-                  trial    <= depth_kept | (bit_mask >> 1);
-                  depth    <= depth_kept | (bit_mask >> 1);
+              if (peak_upper) upper_beyond <= peak_beyond;
+              else lower_beyond <= peak_beyond;
+            end
+            if (crossing && peaks == 4'd2) begin
+              hold_cycles <= '0;
+              state       <= TRIAL_CENTRE;
+              upper_code  <= upper_next;
+              lower_code  <= lower_next;
+              if (side == SIDE_UPPER) begin
+                side  <= SIDE_LOWER;
+                depth <= lower_code | bit_mask;
+              end else if (bit_mask == 6'b000001) begin
+                depth_code    <= mean_code;
+                depth         <= upper_next;
+                balance_phase <= 1'b1;
+                bit_mask      <= 6'b001000;
+                trial         <= 4'b1000;
+                balance       <= 4'b1000;
+                if (search_end) begin
+                  search_failed <= 1'b1;
+                  search_done   <= 1'b1;
+                  depth         <= mean_code;
+                  state         <= HOLD;
                 end
+              end else begin
+                if (upper_next == lower_next) side <= SIDE_BOTH;
+                else side <= SIDE_UPPER;
+                bit_mask <= next_mask;
+                depth    <= upper_next | next_mask;
               end
             end
           end
@@ -185,20 +224,20 @@ module sscg_depth_servo #(
           BALANCE_TRIAL: begin
             if (peak) begin
               peaks <= peaks + 1'b1;
-              if (!peak_upper) lower_beyond <= peak_beyond;
               if (int'(peaks) == 2 * BALANCE_PERIODS) begin
                 hold_cycles <= '0;
                 state       <= TRIAL_CENTRE;
                 if (bit_mask == 6'b000001) begin
-                  balance_code  <= balance_kept;
-                  balance       <= balance_kept;
+                  balance_code  <= balance_next;
+                  balance       <= balance_next;
+                  depth         <= depth_code;
                   search_failed <= balance_kept == 4'd0 || balance_kept == 4'd15;
                   search_done   <= 1'b1;
                   state         <= HOLD;
                 end else begin
-                  bit_mask <= bit_mask >> 1;
-                  trial    <= {2'b00, balance_kept | (bit_mask[3:0] >> 1)};
-                  balance  <= balance_kept | (bit_mask[3:0] >> 1);
+                  bit_mask <= next_mask;
+                  trial    <= balance_kept | next_mask[3:0];
+                  balance  <= balance_kept | next_mask[3:0];
                 end
               end
             end

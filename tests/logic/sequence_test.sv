@@ -202,6 +202,22 @@ module sequence_test;
     if (checking && locked && dut.failed) fail("locked while failed");
   end
 
+  // SERVO TRIALS
+  // Each depth and balance trial is printed with the decisions that end it, for the replay of the
+  // bench's search in the unit tests.
+  always @(posedge clk) begin
+    if (dut.depth_servo.crossing && dut.depth_servo.peaks == 4'd2
+        && dut.depth_servo.state == dut.depth_servo.DEPTH_TRIAL)
+      $display("depth_trial code %0d beyond_upper %0d beyond_lower %0d", depth, dut.depth_servo.upper_beyond,
+               dut.depth_servo.lower_beyond);
+    if (dut.depth_servo.peak && dut.depth_servo.peaks == 4'd8
+        && dut.depth_servo.state == dut.depth_servo.BALANCE_TRIAL)
+      $display("balance_trial code %0d depth %0d beyond_upper %0d", balance, depth, dut.depth_servo.peak_beyond);
+    if (dut.depth_servo.search_done)
+      $display("depth_search upper %0d lower %0d depth %0d balance %0d failed %0d", dut.depth_servo.upper_code,
+               dut.depth_servo.lower_code, dut.depth_code, dut.balance_code, dut.depth_servo.search_failed);
+  end
+
   // STEPS SHARED BY THE CASES
   real waited;
   logic [15:0] value;
@@ -253,21 +269,37 @@ module sequence_test;
   endtask
 
   task automatic hold_spreading(input int periods, input int expected_depth);
-    real margin;
-    analog.highest_peak = 0.0;
-    analog.lowest_peak = 0.0;
+    real margin, upper, lower;
+    int lowest_code, highest_code;
+    analog.highest_peak = -10.0;
+    analog.lowest_peak = 10.0;
+    lowest_code = 63;
+    highest_code = 0;
     repeat (periods) begin
-      wait_cycles(1536);
+      repeat (1536) begin
+        @(posedge clk);
+        if (dut.depth_code < lowest_code) lowest_code = dut.depth_code;
+        if (dut.depth_code > highest_code) highest_code = dut.depth_code;
+      end
       if (!locked || !spreading) fail("lock or spreading lost while spreading steadily");
-      if (dut.depth_code > expected_depth + 1 || dut.depth_code + 1 < expected_depth)
-        fail($sformatf("depth code wandered to %0d", dut.depth_code));
     end
+    $display("tracking_codes = %0d %0d", lowest_code, highest_code);
+    if (highest_code > expected_depth + 1 || lowest_code + 1 < expected_depth)
+      fail($sformatf("depth code wandered from %0d to %0d", lowest_code, highest_code));
     $display("spreading_peaks = %0.3f %0.3f (threshold units)", analog.highest_peak, analog.lowest_peak);
     // one depth code of dither, and a little for the balance kicks
     margin = 1.0 / expected_depth + 0.03;
-    if (analog.highest_peak > 1.0 + margin || analog.highest_peak < 1.0 - margin
-        || analog.lowest_peak < -1.0 - margin || analog.lowest_peak > -1.0 + margin)
+    upper = 1.0 - analog.comparator_offset;
+    lower = -1.0 - analog.comparator_offset;
+    if (analog.highest_peak > upper + margin || analog.highest_peak < upper - margin
+        || analog.lowest_peak < lower - margin || analog.lowest_peak > lower + margin)
       fail("triangle peaks not on the thresholds while spreading");
+  endtask
+
+  task automatic check_search(input int upper, input int lower);
+    if (dut.depth_servo.upper_code != upper || dut.depth_servo.lower_code != lower)
+      fail($sformatf("search codes %0d and %0d, expected %0d and %0d", dut.depth_servo.upper_code,
+                     dut.depth_servo.lower_code, upper, lower));
   endtask
 
   // CASES
@@ -309,6 +341,31 @@ module sequence_test;
       `WAIT_FOR("spreading", spreading === 1'b1, 800.0)
       wait_cycles(40 * 1536);
       hold_spreading(20, 22);
+    end else if (case_name == "search") begin
+      // The depth search alone, on a triangle and thresholds given as plus arguments, for the unit
+      // tests that replay the printed trials with the bench's own rule.
+      real setting;
+      if ($value$plusargs("threshold=%f", setting)) analog.threshold_code = setting;
+      if ($value$plusargs("offset=%f", setting)) analog.comparator_offset = setting;
+      if ($value$plusargs("slope_mismatch=%f", setting)) analog.slope_mismatch = setting;
+      cold_start_to_lock();
+      `WAIT_FOR("depth search done", dut.sequencer.depth_valid === 1'b1 || dut.failed === 1'b1, 1000.0)
+      $display("depth_search_us = %0.1f", waited);
+      if (dut.failed) fail("depth search failed");
+    end else if (case_name == "servo_shift_up" || case_name == "servo_shift_down") begin
+      // Both thresholds shifted the same way: each search finds its own code, the depth is set to
+      // their mean, and tracking re-centres the triangle and holds that depth. The comparator's
+      // offset counts downward here, so -0.07 lifts both thresholds by 7 % of their size.
+      analog.threshold_code = 33.0;
+      analog.comparator_offset = case_name == "servo_shift_up" ? -0.07 : 0.2;
+      cold_start_to_lock();
+      servo_to_spreading(32);
+      if (case_name == "servo_shift_up") check_search(35, 30);
+      else check_search(26, 39);
+      if (dut.balance_code < 7 || dut.balance_code > 9)
+        fail($sformatf("balance code %0d on a balanced triangle", dut.balance_code));
+      wait_cycles(30 * 1536);
+      hold_spreading(20, 32);
     end else if (case_name == "servo_low" || case_name == "servo_high") begin
       // The servo at the low and high ends of the depth range, judged through the spread itself.
       int target;
