@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <map>
 #include <stdexcept>
@@ -12,10 +13,11 @@ namespace {
 
 constexpr long RESET_CYCLES = 8;
 constexpr long LOCK_LIMIT = 5000;             // reference cycles from a start to lock
-constexpr long SPREAD_LIMIT = 40000;          // reference cycles from lock to spreading
+constexpr long SPREAD_LIMIT = 60000;          // reference cycles from lock to spreading
 constexpr long STANDBY_CYCLES = 50000;        // 1 ms
 constexpr long PERIOD = 2 * 768;
-constexpr int STATUS_ADDRESS = 2;
+constexpr int STATUS_ADDRESS = 2, DEPTH_ADDRESS = 5, BALANCE_ADDRESS = 6;
+constexpr int BALANCED = 8;                   // balance code at which the model's slopes are equal
 constexpr int STATUS_LOCKED = 1 << 0, STATUS_FAILED = 1 << 3, STATUS_RATIO_ERROR = 1 << 4;
 constexpr int FAILURE_SHIFT = 9, FAILURE_BAND = 1;
 
@@ -216,6 +218,7 @@ bool standby_during_search(const Parameters& p) {
 }
 
 // DEPTH SERVO
+// target is the mean of the codes at which each peak, strobed, stays inside its own threshold.
 
 bool servo(const Parameters& p, int target) {
     Case run(p, 0);
@@ -223,16 +226,31 @@ bool servo(const Parameters& p, int target) {
     run.write(RATIO_ADDRESS, 24);
     run.check("locks", run.until_locked());
     run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
-    run.loop().run_until(run.loop().time() + cycles(12 * PERIOD));
+    const int searched = run.read(DEPTH_ADDRESS) >> 8 & 63, balance = run.read(BALANCE_ADDRESS) >> 8 & 15;
+    std::printf("target_code = %d\nsearched_code = %d\nbalance_code = %d\n", target, searched, balance);
+    run.check("search sets the mean of the two threshold codes", searched == target);
+    run.check("balance within one code of equal slopes", std::abs(balance - BALANCED) <= 1);
+
+    const int falls = run.loop().locked_falls;
+    run.loop().run_until(run.loop().time() + cycles(24 * PERIOD));
     int low = 64, high = -1;
-    for (int k = 0; k < 4 * PERIOD; ++k) {
+    double top = -1, bottom = 1;
+    for (int k = 0; k < 8 * PERIOD; ++k) {
         run.loop().run_until(run.loop().time() + REFERENCE_PERIOD);
         low = std::min(low, run.loop().pins().depth);
         high = std::max(high, run.loop().pins().depth);
+        top = std::max(top, run.loop().triangle());
+        bottom = std::min(bottom, run.loop().triangle());
     }
-    std::printf("target_code = %d\ndepth_low = %d\ndepth_high = %d\n", target, low, high);
+    // The thresholds' shift as a count of depth codes, each code moving a peak by half its share
+    const double half_code = p.triangle_fraction_per_code / 2;
+    const double centre = (top + bottom) / 2 / half_code, shift = p.triangle_comparator_offset_fraction / half_code;
+    std::printf("depth_low = %d\ndepth_high = %d\ntriangle_centre_codes = %.3f\nthreshold_shift_codes = %.3f\n", low,
+                high, centre, shift);
     run.check("depth settles within one code of the target", low >= target - 1 && high <= target + 1);
-    run.check("still spreading", run.loop().pins().spreading && run.loop().pins().locked);
+    run.check("triangle centred on the thresholds within a code", std::fabs(centre - shift) < 1);
+    run.check("still spreading and locked", run.loop().pins().spreading && run.loop().pins().locked &&
+                                               run.loop().locked_falls == falls);
     run.report();
     return run.passed();
 }

@@ -60,6 +60,7 @@ public:
     // STATE AND RECORDS
     double time() const { return time_; }
     double vctrl() const { return v2_; }
+    double triangle() const { return triangle_level(time_); }
     double capacitor_c1() const { return v1_; }
     const LogicOutputs& pins() const { return pins_; }
     double leakage = 0;

@@ -318,6 +318,47 @@ def test_servo_threshold_sits_between_codes(tmp_path):
     assert strobed(code) < threshold < strobed(code + 1)
 
 
+@pytest.mark.parametrize("shift, codes", [(2.2, (36, 32, 34)), (-2.2, (32, 36, 34)), (0.0, (34, 34, 34)),
+                                          (6.3, (40, 28, 34))])
+def test_threshold_codes_part_with_the_shift(shift, codes):
+    from benches.sscg import logic_bench
+    per_code = 2.8e-4
+    peak = per_code / 2 * logic_bench.STROBE_FRACTION
+    assert logic_bench.threshold_codes(34.5 * peak, shift * peak, per_code) == codes
+
+
+def test_threshold_codes_follow_the_code_size():
+    from benches.sscg import logic_bench
+    peak = 2.8e-4 / 2 * logic_bench.STROBE_FRACTION
+    assert logic_bench.threshold_codes(34.5 * peak, 2.2 * peak, 5.6e-4) == (18, 16, 17)
+
+
+@pytest.mark.parametrize("threshold, shift, per_code", [(0.0, 0.0, 2.8e-4), (-4.8e-3, 0.0, 2.8e-4),
+                                                        (4.8e-3, 4.8e-3, 2.8e-4), (4.8e-3, -5e-3, 2.8e-4),
+                                                        (4.8e-3, 0.0, 0.0), (math.nan, 0.0, 2.8e-4),
+                                                        (4.8e-3, math.nan, 2.8e-4), (4.8e-3, 0.0, math.nan)])
+def test_threshold_codes_fail_on_impossible_values(threshold, shift, per_code):
+    from benches.sscg import logic_bench
+    with pytest.raises(MeasurementError):
+        logic_bench.threshold_codes(threshold, shift, per_code)
+
+
+@pytest.mark.parametrize("case, millivolts", [("servo_offset_low", -3.4), ("servo_offset_high", 5.2),
+                                              ("servo_offset_wide", -14.2)])
+def test_offset_cases_shift_both_thresholds_by_their_millivolts(tmp_path, case, millivolts):
+    from benches.sscg import logic_bench
+    path, options = logic_bench.case_parameters(case, tmp_path)
+    found, nominal = values(path), values()
+    threshold = float(found["triangle_threshold_fraction"][0])
+    assert threshold == float(nominal["triangle_threshold_fraction"][0])
+    shift = float(found["triangle_comparator_offset_fraction"][0])
+    assert shift == pytest.approx(millivolts / 75.2 * threshold, rel=1e-5)
+    per_code = float(found["triangle_fraction_per_code"][0])
+    upper, lower, code = logic_bench.threshold_codes(threshold, shift, per_code)
+    assert (upper > lower) == (millivolts > 0)
+    assert options == {"name": "servo", "target_code": code}
+
+
 @pytest.fixture(scope="session")
 def full_binary(tmp_path_factory):
     """The model with the Verilated logic."""

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -17,12 +18,19 @@ PARAMETERS = ROOT / "tests" / "cases" / "model_tt.txt"
 # the strobed peak of the target code sits half a code below it.
 STROBE_FRACTION = 1 - 4 / 768
 SERVO_CODES = {"servo_low": 12, "servo_middle": 32, "servo_high": 50}
+# Shifts of both thresholds, upward positive. The first two span the comparator offsets that the spread bench's
+# mismatch samples imply at tt. The third parts the two searches' codes by 13, as in the worst of those samples
+# (31 and 44), where the pair's own offset adds to the comparator's. The triangle characterisation at tt converts
+# 1 mV at the comparator into 6.41e-5 of I_ctrl, so its 0.4817 % threshold is 75.2 mV.
+SERVO_SHIFTS_MV = {"servo_offset_low": -3.4, "servo_offset_high": 5.2, "servo_offset_wide": -14.2}
+THRESHOLD_MV = 75.2
 # Every band scaled down so that the fastest point of the table lies this far under 800 MHz
 SLOW_RING_MARGIN = 0.9
 TOP_FREQUENCY = 800e6
 
 CASES = ["cold_16", "cold_24", "cold_32", "standby_wake", "ratio_write", "standby_through_reset",
-         "standby_during_search", "refused_ratio", *SERVO_CODES, "reference_step", "no_band"]
+         "standby_during_search", "refused_ratio", *SERVO_CODES, *SERVO_SHIFTS_MV, "reference_step",
+         "no_band"]
 
 
 def rewrite(source, target, change):
@@ -43,8 +51,25 @@ def rewrite(source, target, change):
     return Path(target)
 
 
+def threshold_codes(threshold, shift, per_code):
+    """The deepest codes whose strobed upper and lower peaks, from a centred start, stay inside thresholds at
+    threshold plus and minus threshold less the shift, and the servo's code, their mean rounded down."""
+    if not (threshold > 0 and per_code > 0 and abs(shift) < threshold):
+        raise MeasurementError(f"no servo codes for threshold {threshold}, shift {shift}, {per_code} a code")
+    peak = per_code / 2 * STROBE_FRACTION
+    upper, lower = (min(63, math.floor(limit / peak)) for limit in (threshold + shift, threshold - shift))
+    return upper, lower, (upper + lower) // 2
+
+
 def case_parameters(case, folder):
     """The parameter file and options of one case."""
+    if case in SERVO_SHIFTS_MV:
+        threshold = float(model_value(PARAMETERS, "triangle_threshold_fraction"))
+        shift = SERVO_SHIFTS_MV[case] / THRESHOLD_MV * threshold
+        _, _, code = threshold_codes(threshold, shift, float(model_value(PARAMETERS, "triangle_fraction_per_code")))
+        path = rewrite(PARAMETERS, folder / f"{case}.txt",
+                       {"triangle_comparator_offset_fraction": lambda value: f"{shift:.6e}"})
+        return path, {"name": "servo", "target_code": code}
     if case in SERVO_CODES:
         code = SERVO_CODES[case]
         per_code = float(model_value(PARAMETERS, "triangle_fraction_per_code"))
