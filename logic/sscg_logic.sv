@@ -59,7 +59,7 @@ module sscg_logic (
   localparam int StrobeLead = 2;
   localparam int CentreHold = 32;
   localparam int RampCrossings = 20;
-  localparam int MonitorTolerance = 4;  // counts of the 1536-cycle window
+  localparam int MonitorTolerance = 2;  // counts of the 1536-cycle window
 
   localparam int CountBits = 12;
   localparam int WindowBits = 11;

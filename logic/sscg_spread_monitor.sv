@@ -3,7 +3,7 @@ module sscg_spread_monitor #(
     parameter int COUNT_BITS  = 12,
     parameter int WINDOW_BITS = 11,
     parameter int PERIOD      = 1536,
-    parameter int TOLERANCE   = 4
+    parameter int TOLERANCE   = 2
 ) (
     input  logic                   clk,
     input  logic                   reset_n,

@@ -255,6 +255,47 @@ bool servo(const Parameters& p, int target) {
     return run.passed();
 }
 
+// LOCK WHILE SPREADING
+// A locked loop keeps its count within the window over many periods, and a loop that gains or loses
+// slip_cycles detector cycles a modulation period must lose lock.
+
+bool spread_locked(const Parameters& p) {
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, 24);
+    run.check("locks", run.until_locked());
+    run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    const int falls = run.loop().locked_falls;
+    run.loop().run_until(run.loop().time() + cycles(32 * PERIOD));
+    run.check("holds lock over 32 modulation periods", run.loop().locked_falls == falls &&
+                                                           run.loop().pins().spreading && run.loop().pins().locked);
+    run.report();
+    return run.passed();
+}
+
+bool spread_slip(const Parameters& p, int slip_cycles) {
+    Case run(p, 0);
+    run.reset_and_release();
+    run.write(RATIO_ADDRESS, 24);
+    run.check("locks", run.until_locked());
+    run.check("reaches the spreading gear", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    run.loop().run_until(run.loop().time() + cycles(4 * PERIOD));
+    const int falls = run.loop().locked_falls;
+    const double slipped = run.loop().time();
+    run.loop().set_slip(static_cast<double>(slip_cycles) / (PERIOD / 2));
+    std::printf("slip_cycles = %d\n", slip_cycles);
+    const bool lost = run.check("loses lock within three modulation periods",
+                                run.until([&] { return !run.loop().pins().locked; }, 3 * PERIOD));
+    if (lost) std::printf("loss_us = %.3f\n", (run.loop().unlocked_time - slipped) * 1e6);
+    run.check("lock lost once", run.loop().locked_falls == falls + 1);
+    run.check("spreading dropped", !run.loop().pins().spreading);
+    run.loop().set_slip(0);
+    run.check("locks again in the wide gear", run.until_locked(2 * LOCK_LIMIT));
+    run.check("spreads again", run.until([&] { return run.loop().pins().spreading; }, SPREAD_LIMIT));
+    run.report();
+    return run.passed();
+}
+
 // LOSS OF LOCK WHILE SPREADING
 
 bool reference_step(const Parameters& p) {
@@ -306,6 +347,9 @@ bool bench_case(const Parameters& p, const std::string& name, int target) {
         {"standby_through_reset", standby_through_reset},
         {"standby_during_search", standby_during_search},
         {"reference_step", reference_step},
+        {"spread_locked", spread_locked},
+        {"spread_slip_fast", [](const Parameters& q) { return spread_slip(q, 3); }},
+        {"spread_slip_slow", [](const Parameters& q) { return spread_slip(q, -3); }},
         {"no_band", no_band},
     };
     bool passed;

@@ -181,7 +181,7 @@ void Loop::process(const Event& event) {
         break;
     case Kind::pfd_clear:
         if (event.tag != pfd_epoch_ || pins_.pfd_reset) break;
-        if (pins_.gear && pins_.pump_enable && !pins_.calibrate) {
+        if (pins_.gear && pins_.pump_enable && !pins_.calibrate && slip_ == 0) {
             // Switching charge: the part of the measured net charge that the branch currents do not carry
             const double carried = (p_.pump_wide_up_a - p_.pump_wide_down(pins_.trim)) * p_.pfd_reset_width_s;
             v2_ += (p_.pump_net_charge_c[pins_.trim] - carried) / p_.filter_c2_f;
@@ -310,7 +310,7 @@ void Loop::pfd_check() {
 
 double Loop::pump_current() const {
     double current = leakage;
-    if (!pins_.pump_enable || pins_.calibrate || pins_.pfd_reset) return current;
+    if (!pins_.pump_enable || pins_.calibrate || pins_.pfd_reset || slip_ != 0) return current;
     const double up = pins_.gear ? p_.pump_wide_up_a : p_.pump_spread_up_a;
     const double down = pins_.gear ? p_.pump_wide_down(pins_.trim) : p_.pump_spread_down_a;
     if (up_) current += up;
@@ -354,7 +354,7 @@ double Loop::frequency_after(double span) const {
     if (!pins_.run || !pins_.enable) return 0;
     double v1, v2;
     filter_after(span, v1, v2);
-    double f = p_.frequency(pins_.band, v2);
+    double f = p_.frequency(pins_.band, v2) * (1 + slip_);
     if (pins_.spread_on) f *= 1 + p_.ring_gain * triangle_level(time_ + span);
     const double since = time_ + span - enable_time_;
     if (since < 20 * p_.bias_wake_s) f *= 1 - std::exp(-since * std::log(100.0) / p_.bias_wake_s);

@@ -56,6 +56,8 @@ public:
         reference_.step_time = time;
         reference_.step_fraction = fraction;
     }
+    // A loop that slips: the pump delivers nothing, so vctrl holds, and the ring runs this fraction fast
+    void set_slip(double fraction) { slip_ = fraction; }
 
     // STATE AND RECORDS
     double time() const { return time_; }
@@ -151,6 +153,8 @@ private:
 
     // Pump trial node
     double trial_charge_ = 0;
+
+    double slip_ = 0;
 };
 
 template <typename Condition>

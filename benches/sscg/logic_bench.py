@@ -30,7 +30,7 @@ TOP_FREQUENCY = 800e6
 
 CASES = ["cold_16", "cold_24", "cold_32", "standby_wake", "ratio_write", "standby_through_reset",
          "standby_during_search", "refused_ratio", *SERVO_CODES, *SERVO_SHIFTS_MV, "reference_step",
-         "no_band"]
+         "spread_locked", "spread_slip_fast", "spread_slip_slow", "no_band"]
 
 
 def rewrite(source, target, change):
