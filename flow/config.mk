@@ -14,7 +14,13 @@ export LOGIC_SDC = $(SDC_FILE)
 # Without abc the adders keep their fast structure on this platform.
 export SYNTH_ARGS = -noabc
 
-export CORE_UTILIZATION = 40
+# FLOORPLAN
+# The die is fixed rather than grown from a utilisation. At 40 % utilisation the logic's die came out 232.9 um
+# wide, and the last met4 strap (pitch 27.14 um) then sat at the right edge, where its via stacks' met3 pads lay
+# 0.2 um from the pins and left 18 spacing violations that detailed routing could not clear. Here the last
+# straps stand 7 um (met4) and 5 um (met5) inside the edges, at about 41 % utilisation.
+export DIE_AREA = 0 0 240 240
+export CORE_AREA = 1.38 2.72 238.28 236.64
 
 # SLOW AND FAST CORNERS
 # The nearest views outside the analog corners (1.71 V at 125 C, 1.89 V at -40 C): lower supply when slow,
