@@ -98,7 +98,7 @@ def model_value(path, name):
 # failing checks are listed here does not count in failed_cases.
 LISTED_MISSES = {
     ("reference_step", "ring follows the stepped reference"):
-        "at relock after a 1% reference step the feedback runs 1.152% fast over the last 32 detector cycles, "
+        "at relock after a 1% reference step the feedback runs 1.149% fast over the last 32 detector cycles, "
         "against 1.0 +- 0.1%: lock is declared while the loop still overshoots",
 }
 
