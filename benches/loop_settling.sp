@@ -21,10 +21,14 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param approach_from = 200n
 .param recovery_from = 2.5u
 .param tail_from = 6.4u
+.param phases = 1
+.param lower_error = 0
 .csparam supply = {vdd}
 .csparam approach_from = {approach_from}
 .csparam recovery_from = {recovery_from}
 .csparam tail_from = {tail_from}
+.csparam phases = {phases}
+.csparam lower_error = {lower_error}
 .csparam step = {step}
 .csparam initial_error = {initial_error}
 
@@ -104,12 +108,17 @@ Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
-XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the triangle generator's input diode
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
 Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 .ic v(vctrl)={vctrl} v(xfilter.c1_top)={vctrl} v(xfilter.zero_mid)={vctrl}
+
+* TRIANGLE GENERATOR
+* Held as in lock with the spread off (run low, centre high, balance 8), so that i_copy and the modulation
+* outputs see their own next stage. Its static codes are tied to the bench's levels.
+Xtriangle i_copy 0 0 vbench 0 0 0 0 0 0 vbench 0 0 0 0 mod_p mod_n beyond vdd 0 triangle_generator
+Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * Only the deviation from the settled frequency is integrated, so the phase node keeps its precision.
@@ -140,6 +149,7 @@ destroy all
 setplot const
 let start_error = $error_value
 let shift = start_error - initial_error
+let shift_lower = start_error - lower_error
 echo "start_error = $&start_error"
 echo "shift = $&shift"
 alterparam shift = $&shift
@@ -150,29 +160,42 @@ reset
 * changes between stops. The default tolerances of the approach bias the error by up to 20 ps, which the
 * loop's slow pole would carry into the tail, so the approach ends early and trtol=1 recovers from it.
 * The return to the tight tolerances moves the error by up to 2.3 ps, which decays in about 0.45 us, so
-* the tail begins 0.8 us ahead of the 20 cycles that the lock test reads.
+* the tail begins 0.8 us ahead of the 20 cycles that the lock test reads. Short runs from lock (phases 0)
+* keep the tight tolerances throughout, the second of them from lower_error.
 save v(ref_half) v(feedback) v(vctrl) v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
-stop when time > $&approach_from
-run
-let reached = time[length(time) - 1]
-echo "approach_reached = $&reached"
-option reltol=1e-3 trtol=7
-delete all
-stop when time > $&recovery_from
-resume
-let reached = time[length(time) - 1]
-echo "recovery_reached = $&reached"
-option reltol=1e-3 trtol=1
-delete all
-stop when time > $&tail_from
-resume
-let reached = time[length(time) - 1]
-echo "tail_reached = $&reached"
-option reltol=1e-4 trtol=1
-delete all
-resume
+if phases eq 1
+  stop when time > $&approach_from
+  run
+  let reached = time[length(time) - 1]
+  echo "approach_reached = $&reached"
+  option reltol=1e-3 trtol=7
+  delete all
+  stop when time > $&recovery_from
+  resume
+  let reached = time[length(time) - 1]
+  echo "recovery_reached = $&reached"
+  option reltol=1e-3 trtol=1
+  delete all
+  stop when time > $&tail_from
+  resume
+  let reached = time[length(time) - 1]
+  echo "tail_reached = $&reached"
+  option reltol=1e-4 trtol=1
+  delete all
+  resume
+else
+  run
+end
 wrdata edges.txt v(ref_half) v(feedback) v(vctrl)
 wrdata nodes.txt v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
+if phases eq 0
+  echo "shift_lower = $&shift_lower"
+  alterparam shift = $&shift_lower
+  reset
+  save v(ref_half) v(feedback) v(vctrl)
+  run
+  wrdata edges_lower.txt v(ref_half) v(feedback) v(vctrl)
+end
 echo "settling_done = 1"
 .endc
 .end
