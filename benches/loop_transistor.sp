@@ -9,12 +9,26 @@ loop bench: whole transistor loop from the release sequence
 .param step = 25p
 .param whole = 0
 .param initial_error = 0.5n
+.param lower_error = 0
+.param pair = 0
 .param shift = 0
+.param pfd_release = 30n
+.param target = 800e6
+.param gain = 350e6
+.param search_trials = 0
+.param tolerance = 5e-6
 .csparam supply = {vdd}
 .csparam run_time = {run_time}
 .csparam step = {step}
 .csparam whole = {whole}
 .csparam initial_error = {initial_error}
+.csparam lower_error = {lower_error}
+.csparam pair = {pair}
+.csparam vctrl_start = {vctrl}
+.csparam target = {target}
+.csparam gain = {gain}
+.csparam search_trials = {search_trials}
+.csparam tolerance = {tolerance}
 
 * SUPPLIES AND BIAS INPUT
 Vdd vdd 0 {vdd}
@@ -101,7 +115,7 @@ Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 * REFERENCE AND RELEASE
 * The ring leaves its stopped state at 1 ns, as after the logic's start-up. The divider is released at
 * 7 ns and retimes that on the first ref_half rise at 10 ns, so its first count ends at 50 ns; the PFD leaves
-* reset on the falling ref_half edge at 30 ns. Reference edges from 50 ns on move by shift.
+* reset on the falling ref_half edge at 30 ns (pfd_release). Reference edges from 50 ns on move by shift.
 Vref_early ref_source ref_late pulse(0 {vdd} 10n 100p 100p 9.9n 20n 2)
 Vref_late ref_late 0 pulse(0 {vdd} {50n + shift} 100p 100p 9.9n 20n)
 Rref_source ref_source ref_r 100
@@ -119,7 +133,7 @@ Vdivider_run_source divider_run_source 0 pwl(0 0 7n 0 7.1n {vdd})
 Rdivider_run_source divider_run_source divider_run_r 100
 Xdivider_run_first divider_run_r 0 0 vbench vbench divider_run_b sky130_fd_sc_hd__inv_1
 Xdivider_run_second divider_run_b 0 0 vbench vbench divider_run sky130_fd_sc_hd__inv_1
-Vpfd_reset_source pfd_reset_source 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
+Vpfd_reset_source pfd_reset_source 0 pwl(0 {vdd} {pfd_release} {vdd} {pfd_release + 0.1n} 0)
 Rpfd_reset_source pfd_reset_source pfd_reset_r 100
 Xpfd_reset_first pfd_reset_r 0 0 vbench vbench pfd_reset_b sky130_fd_sc_hd__inv_1
 Xpfd_reset_second pfd_reset_b 0 0 vbench vbench pfd_reset sky130_fd_sc_hd__inv_1
@@ -145,27 +159,74 @@ Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 setplot const
 let half = supply / 2
 let measure_from = run_time - 200n
+let vctrl_now = vctrl_start
+let vctrl_previous = vctrl_start
+let frequency_previous = 0
+let trial = 0
 
 * START
-* For the long run a short one first gives the error that the divider's latency leaves at the first
-* counted ref_half edge, and the reference is moved so that the loop starts from the initial error.
-if whole eq 1
-  save v(ref_half) v(feedback)
+* Short runs with the PFD held in reset give the ring's frequency at the preset vctrl, from 64 periods
+* after its release, and the error that the divider's latency leaves at the first counted ref_half edge.
+* With search_trials set, secant steps on the preset vctrl bring the ring to the target first, because a
+* start off frequency drifts the phase by 40 ps a cycle for each 1e-3. The reference is then moved so that
+* the loop starts from the initial error.
+alterparam pfd_release = 1
+while trial le search_trials
+  alterparam vctrl = $&vctrl_now
+  reset
+  save v(ref_half) v(feedback) v(xdut.clk) v(xdut.vctrl)
   tran 20p 100n 0 $&step
+  let clock_first = -1
+  let clock_last = -1
+  let reference_first = -1
+  let feedback_first = -1
+  meas tran clock_first when v(xdut.clk)=$&half rise=1 from=15n
+  meas tran clock_last when v(xdut.clk)=$&half rise=65 from=15n
   meas tran reference_first when v(ref_half)=$&half rise=1 from=40n
   let window = reference_first - 20n
   meas tran feedback_first when v(feedback)=$&half rise=1 from=$&window
+  let found_now = (clock_first gt 0) & (clock_last gt clock_first) & (reference_first gt 0) & (feedback_first gt 0)
+  let frequency_now = 64 / (clock_last - clock_first)
   let error_now = feedback_first - reference_first
+  let preset_now = v(xdut.vctrl)[0]
+  set found_value = "$&found_now"
+  set frequency_value = "$&frequency_now"
   set error_value = "$&error_now"
+  set preset_value = "$&preset_now"
   destroy all
   setplot const
+  if $found_value eq 0
+    echo "start_measures_missing = 1"
+    break
+  end
+  let frequency = $frequency_value
   let start_error = $error_value
-  let shift = start_error - initial_error
-  echo "start_error = $&start_error"
-  echo "shift = $&shift"
-  alterparam shift = $&shift
-  reset
+  let offset = frequency / target - 1
+  echo "offset_trial = $preset_value $&offset"
+  if abs(offset) lt tolerance
+    break
+  end
+  if trial eq search_trials
+    break
+  end
+  let vctrl_next = vctrl_now + (target - frequency) / gain
+  if trial gt 0
+    let vctrl_next = vctrl_now + (target - frequency) * (vctrl_now - vctrl_previous) / (frequency - frequency_previous)
+  end
+  let vctrl_previous = vctrl_now
+  let frequency_previous = frequency
+  let vctrl_now = vctrl_next
+  let trial = trial + 1
 end
+let shift = start_error - initial_error
+let shift_lower = start_error - lower_error
+echo "start_error = $&start_error"
+echo "shift = $&shift"
+echo "start_vctrl = $&vctrl_now"
+alterparam vctrl = $&vctrl_now
+alterparam shift = $&shift
+alterparam pfd_release = 30n
+reset
 
 * LOOP
 if whole eq 1
@@ -181,5 +242,17 @@ else
 end
 meas tran supply avg i(vdd) from=$&measure_from to=$&run_time
 print supply
+
+* LOWER START
+* With pair set, a second run from the same state starts from lower_error. The difference of the two runs
+* is the loop's response without its own static error or the residual frequency offset, which both runs share.
+if pair eq 1
+  echo "shift_lower = $&shift_lower"
+  alterparam shift = $&shift_lower
+  reset
+  save v(ref_half) v(feedback) v(xdut.vctrl) v(xdut.clk)
+  tran 20p $&run_time 0 $&step
+  wrdata edges_lower.txt v(ref_half) v(feedback) v(xdut.vctrl) v(xdut.clk)
+end
 .endc
 .end

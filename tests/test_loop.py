@@ -217,3 +217,212 @@ def test_interruption_without_a_stop_stays_an_error():
                                       [200e-9, 2.5e-6])
     with pytest.raises(loop.measure.MeasurementError):
         loop.measure.read_figures(text, ["settling_done"])
+
+
+# TEN CYCLES FROM LOCK
+
+def test_static_error_keeps_its_sign():
+    errors = np.concatenate([np.linspace(500e-12, 10e-12, 30), np.full(20, -8e-12)])
+    assert loop.static_error(errors) == pytest.approx(-8e-12)
+    assert loop.static_error(-errors) == pytest.approx(8e-12)
+
+
+def test_static_error_reads_the_last_cycles_only():
+    errors = np.concatenate([np.full(10, 1e-9), np.full(10, 2e-12), np.full(10, 4e-12)])
+    assert loop.static_error(errors) == pytest.approx(3e-12)
+
+
+def test_static_error_of_too_few_or_garbled_errors_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.static_error(np.full(19, 1e-12))
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.static_error(np.concatenate([np.full(19, 1e-12), [np.nan]]))
+
+
+def test_start_offset_of_the_last_trial():
+    trials = [(0.851663, 52.1e-6), (0.851542, 6.3e-6), (0.851526, -1.2e-6)]
+    assert loop.start_offset(trials, 5e-6) == (0.851526, -1.2e-6)
+    assert loop.start_offset(trials[:2]) == (0.851542, 6.3e-6)
+
+
+def test_start_offset_outside_the_tolerance_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.start_offset([(0.85, 1e-6), (0.86, 1e-5)], 5e-6)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.start_offset([(0.85, -1e-5)], 5e-6)
+
+
+def test_start_offset_without_trials_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.start_offset([])
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.start_offset(loop.pairs("offset_trial = 0.85 nan\n", "offset_trial"))
+
+
+def test_correction_per_cycle_of_a_known_sequence():
+    errors = np.array([110e-12, 108e-12, 104e-12, 99e-12, 94e-12])
+    assert loop.correction_per_cycle(errors) == pytest.approx(-4e-12)
+    assert loop.correction_per_cycle(errors[::-1]) == pytest.approx(4e-12)
+    assert loop.correction_per_cycle(-errors) == pytest.approx(4e-12)
+
+
+def test_correction_of_one_error_or_a_garbled_one_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.correction_per_cycle(np.array([1e-10]))
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.correction_per_cycle(np.array([1e-10, np.nan, 9e-11]))
+
+
+def test_every_cycle_corrects_towards_the_static_error():
+    assert loop.every_cycle_corrects(np.array([105e-12, 103e-12, 99e-12, 95e-12]), 5e-12)
+    assert loop.every_cycle_corrects(np.array([-95e-12, -93e-12, -89e-12, -85e-12]), 5e-12)
+
+
+def test_a_cycle_that_moves_away_or_past_the_static_error_fails():
+    assert not loop.every_cycle_corrects(np.array([105e-12, 103e-12, 104e-12, 95e-12]), 5e-12)
+    assert not loop.every_cycle_corrects(np.array([105e-12, 107e-12, 109e-12, 111e-12]), 5e-12)
+    assert not loop.every_cycle_corrects(np.array([105e-12, 50e-12, 2e-12]), 5e-12)
+    assert not loop.every_cycle_corrects(np.array([5e-12, 4e-12]), 5e-12)
+
+
+def test_every_cycle_of_garbled_errors_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.every_cycle_corrects(np.array([105e-12]), 5e-12)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.every_cycle_corrects(np.array([105e-12, np.nan]), 5e-12)
+
+
+def test_correction_agreement_of_equal_corrections_is_zero():
+    assert loop.correction_agreement_pct(-3.1e-12, -3.1e-12) == pytest.approx(0)
+
+
+def test_correction_agreement_catches_a_factor_of_two_either_way():
+    assert loop.correction_agreement_pct(-6e-12, -3e-12) == pytest.approx(100)
+    assert loop.correction_agreement_pct(-3e-12, -6e-12) == pytest.approx(50)
+    assert loop.correction_agreement_pct(-6e-12, -3e-12) > loop.CORRECTION_AGREEMENT_PCT
+    assert loop.correction_agreement_pct(-3e-12, -6e-12) > loop.CORRECTION_AGREEMENT_PCT
+
+
+def test_correction_agreement_catches_the_wrong_sign():
+    assert loop.correction_agreement_pct(3e-12, -3e-12) == pytest.approx(200)
+    assert loop.correction_agreement_pct(-3e-12, 3e-12) == pytest.approx(200)
+
+
+def test_correction_agreement_within_the_bound():
+    assert loop.correction_agreement_pct(-3.3e-12, -3e-12) == pytest.approx(10)
+    assert loop.correction_agreement_pct(-3.3e-12, -3e-12) <= loop.CORRECTION_AGREEMENT_PCT
+
+
+def test_correction_agreement_against_nothing_or_garbled_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.correction_agreement_pct(-3e-12, 0.0)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.correction_agreement_pct(float("nan"), -3e-12)
+
+
+def test_start_checked_against_the_intended_error():
+    figures = {"shift": 1.5e-9}
+    loop.check_start(figures, np.array([103e-12, 100e-12]), "transistor", 101e-12, 5e-12)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.check_start(figures, np.array([110e-12, 100e-12]), "transistor", 101e-12, 5e-12)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.check_start(figures, np.array([-101e-12, 100e-12]), "transistor", 101e-12, 5e-12)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.check_start({"shift": 9.5e-9}, np.array([101e-12]), "transistor", 101e-12, 5e-12)
+
+
+def test_response_of_a_pair_of_runs():
+    upper = np.array([101e-12, 99e-12, 95e-12])
+    lower = np.array([-99e-12, -96e-12, -91e-12])
+    assert loop.response(upper, lower) == pytest.approx(np.array([100e-12, 97.5e-12, 93e-12]))
+    assert loop.response(lower, upper) == pytest.approx(-np.array([100e-12, 97.5e-12, 93e-12]))
+
+
+def test_response_cancels_a_common_drift():
+    settled = np.array([100e-12, 97e-12, 92e-12, 86e-12])
+    drift = np.array([0, 0.4e-12, 0.8e-12, 1.2e-12]) - 18e-12
+    assert loop.response(settled + drift, -settled + drift) == pytest.approx(settled)
+
+
+def test_response_of_unequal_or_garbled_runs_fails():
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.response(np.array([1e-10, 9e-11]), np.array([-1e-10]))
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.response(np.array([1e-10, np.nan]), np.array([-1e-10, -9e-11]))
+
+
+def write_pair(folder, columns, errors_by_run, clock=False):
+    step = 5e-12
+    time = np.arange(0, 260e-9, step)
+    reference_edges = 50e-9 + 40e-9 * np.arange(6)
+    for name, errors in errors_by_run.items():
+        reference = 1.8 * np.any([(time >= edge) & (time < edge + 20e-9) for edge in reference_edges], axis=0)
+        feedback_edges = reference_edges[:len(errors)] + np.array(errors)
+        feedback = 1.8 * np.any([(time >= edge) & (time < edge + 20e-9) for edge in feedback_edges], axis=0)
+        vectors = [reference, feedback, np.full_like(time, 0.85)] + ([np.zeros_like(time)] if clock else [])
+        np.savetxt(folder / name, np.column_stack([column for vector in vectors for column in (time, vector)]))
+
+
+def test_paired_errors_read_both_runs(tmp_path):
+    upper = [101e-12, 99e-12, 96e-12, 92e-12, 87e-12]
+    lower = [-99e-12, -97e-12, -94e-12, -90e-12, -85e-12]
+    write_pair(tmp_path, 6, {"edges.txt": upper, "edges_lower.txt": lower})
+    runs = loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)
+    assert runs[0][0] == pytest.approx(upper, abs=6e-12) and runs[1][0] == pytest.approx(lower, abs=6e-12)
+
+
+def test_paired_errors_without_the_lower_run_fail(tmp_path):
+    write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 5})
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)
+
+
+def test_paired_errors_of_a_short_run_fail(tmp_path):
+    write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 5, "edges_lower.txt": [-99e-12] * 5})
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 90e-9)
+
+
+SETTLING_UPPER = np.array([101e-12, 99.3e-12, 96.4e-12, 92.5e-12, 87.6e-12])
+SETTLING_LOWER = np.array([-99e-12, -97.3e-12, -94.4e-12, -90.5e-12, -85.6e-12])
+
+
+def judged(upper, lower, static=1e-12, changes=(0.3e-3, -0.3e-3), count_ok=True):
+    settling = (SETTLING_UPPER, SETTLING_LOWER)
+    modelled = (SETTLING_UPPER * 1.05, SETTLING_LOWER * 1.05)
+    return loop.judge_ten_cycles(static, (np.array(upper), np.array(lower)), changes, count_ok, settling, modelled)
+
+
+def scaled(factor):
+    """The settling pair with its response scaled about the static error of 1 ps."""
+    return [factor * (run - 1e-12) + 1e-12 for run in (SETTLING_UPPER, SETTLING_LOWER)]
+
+
+def test_ten_cycles_from_lock_pass():
+    assert judged(*scaled(1.0))
+    assert judged(*scaled(1.08))
+
+
+def test_ten_cycles_with_an_own_static_error_pass():
+    drift = np.linspace(0, -3e-12, 5)
+    upper, lower = scaled(1.0)
+    assert judged(upper + drift, lower + drift)
+
+
+def test_ten_cycles_with_half_or_twice_the_correction_fail():
+    half = [run[0] + (run - run[0]) / 2 for run in (SETTLING_UPPER, SETTLING_LOWER)]
+    double = [run[0] + (run - run[0]) * 2 for run in (SETTLING_UPPER, SETTLING_LOWER)]
+    assert not judged(*half)
+    assert not judged(*double)
+
+
+def test_ten_cycles_of_the_wrong_sign_fail():
+    reversed_runs = [run[0] - (run - run[0]) for run in (SETTLING_UPPER, SETTLING_LOWER)]
+    assert not judged(*reversed_runs)
+    assert not judged(SETTLING_UPPER, SETTLING_LOWER, changes=(-0.3e-3, -0.3e-3))
+    assert not judged(SETTLING_UPPER, SETTLING_LOWER, changes=(0.3e-3, 0.3e-3))
+
+
+def test_ten_cycles_outside_the_lock_window_or_miscounted_fail():
+    assert not judged(SETTLING_UPPER + 250e-12, SETTLING_LOWER + 250e-12, static=251e-12)
+    assert not judged(SETTLING_UPPER, SETTLING_LOWER, count_ok=False)

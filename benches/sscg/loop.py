@@ -17,6 +17,18 @@ TRANSISTOR_STEP = 25e-12
 DIVIDER_START_EDGE = 50e-9    # ref_half rise that retimes the divider's release
 TRANSISTOR_START_EDGE = 10e-9
 TRANSISTOR_CYCLES = 5       # ten reference cycles
+SETTLING_START_EDGE = 90e-9   # first counted ref_half rise of the settling deck
+
+# Ten cycles started in lock
+LOCK_STEP = 100e-12           # either side of the settling run's static error
+START_TOLERANCE = 5e-12
+SEARCH_TRIALS = 4
+FREQUENCY_TOLERANCE = 1e-5    # 0.4 ps of drift a detector cycle
+# The mean correction of the transistor loop's response must lie within this fraction of the settling
+# deck's. The paired starts take out the static error and the frequency offset, so what is left is the
+# gain of the real ring and divider against the fitted ones (a few percent) and about 0.1 ps of reading
+# on each error. A correction twice or half as large, or of the other sign, lies at least 50 % away.
+CORRECTION_AGREEMENT_PCT = 25
 
 # Tolerances of the settling run by phase: tight, default, trtol=1 alone, tight
 APPROACH_FROM = 200e-9
@@ -168,13 +180,68 @@ def correction_right_sign(errors, vctrl_change):
     return False
 
 
-def check_start(figures, errors, label):
-    """The run must have started from the initial error, with the reference moved by a legal amount."""
+def check_start(figures, errors, label, intended=INITIAL_ERROR, tolerance=0.1e-9):
+    """The run must have started from the intended error, with the reference moved by a legal amount."""
     if abs(figures["shift"]) > SHIFT_LIMIT:
         raise measure.MeasurementError(f"{label}: the start needs a reference shift of {figures['shift'] * 1e9:.2f} ns")
-    if abs(errors[0] - INITIAL_ERROR) > 0.1e-9:
+    if abs(errors[0] - intended) > tolerance:
         raise measure.MeasurementError(f"{label}: first error {errors[0] * 1e12:.1f} ps, "
-                                       f"{INITIAL_ERROR * 1e12:.0f} ps intended")
+                                       f"{intended * 1e12:.1f} ps intended")
+
+
+# TEN CYCLES FROM LOCK
+
+def static_error(errors, cycles=measure.LOCK_CYCLES):
+    """Signed mean of the last detector errors, positive when feedback lags."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise measure.MeasurementError(f"{errors.size} detector cycles, {cycles} needed for the static error")
+    last = errors[-cycles:]
+    if not np.all(np.isfinite(last)):
+        raise measure.MeasurementError("a detector error is not a number")
+    return float(np.mean(last))
+
+
+def start_offset(trials, tolerance=None):
+    """The preset vctrl and the ring's fractional frequency offset from the target in the last trial of a
+    deck's start; with a tolerance, an offset outside it fails."""
+    if not trials:
+        raise measure.MeasurementError("no frequency trials")
+    vctrl, offset = trials[-1]
+    if tolerance is not None and abs(offset) > tolerance:
+        raise measure.MeasurementError(f"the ring starts {offset * 1e6:+.1f} ppm off the target after "
+                                       f"{len(trials)} trials, {tolerance * 1e6:.0f} ppm allowed")
+    return vctrl, offset
+
+
+def correction_per_cycle(errors):
+    """Mean change of the detector error a cycle from the first error to the last (s)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise measure.MeasurementError("a correction needs two detector errors or more")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("a detector error is not a number")
+    return float((errors[-1] - errors[0]) / (errors.size - 1))
+
+
+def every_cycle_corrects(errors, static):
+    """True when each detector cycle moves the error towards the static error, none of them past it."""
+    offsets = np.asarray(errors, dtype=float) - static
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasurementError("the correction needs two finite detector errors or more")
+    if offsets[0] == 0:
+        return False
+    sign = np.sign(offsets[0])
+    return bool(np.all(np.sign(np.diff(offsets)) == -sign) and np.all(np.sign(offsets) == sign))
+
+
+def correction_agreement_pct(correction, reference):
+    """Distance of a correction from the reference correction, in % of the reference."""
+    if not (math.isfinite(correction) and math.isfinite(reference)):
+        raise measure.MeasurementError("a correction is not a number")
+    if reference == 0:
+        raise measure.MeasurementError("the reference correction is zero")
+    return 100 * abs(correction - reference) / abs(reference)
 
 
 def tolerance_phases(run_time=RUN_TIME):
@@ -228,27 +295,113 @@ def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, 
     return lock, counted, errors
 
 
-def transistor_run(corner, band, trim, vctrl):
-    """Ten reference cycles of the whole transistor loop after the release sequence: each feedback period
-    must hold RATIO clock edges, and the error that the divider's latency leaves must shrink."""
+def paired_errors(corner, folder, columns, start_edge):
+    """Detector errors of the upper and lower runs of a paired start, each over TRANSISTOR_CYCLES cycles."""
+    runs = []
+    for name in ("edges.txt", "edges_lower.txt"):
+        data = measure.read_columns(folder / name, columns)
+        reference = measure.rising_edges(data[:, 0], data[:, 1], corner.vdd / 2)
+        feedback = measure.rising_edges(data[:, 0], data[:, 3], corner.vdd / 2)
+        counted = reference[(reference > start_edge + DETECTOR_PERIOD / 2) &
+                            (reference < data[-1, 0] - DETECTOR_PERIOD / 2)]
+        errors = measure.phase_errors(counted, feedback)
+        if errors.size != TRANSISTOR_CYCLES:
+            raise measure.MeasurementError(f"{folder.name}: {errors.size} detector cycles in {name}, "
+                                           f"{TRANSISTOR_CYCLES} expected")
+        runs.append((errors, data))
+    return runs
+
+
+def settling_cycles(corner, band, trim, vctrl, points, target, upper, lower):
+    """The settling deck for the ten cycles alone, from the upper and then the lower error with both capacitors
+    at vctrl, where its fitted oscillator runs at the target: the corrections of the settling run there."""
+    _, gain, curvature = settled_frequency_fit(points, vctrl)
+    stop = SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD + 30e-9
+    parameters = {"band": band, "trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
+                  "curvature": curvature, "ratio": RATIO, "run_time": stop, "step": SETTLING_STEP,
+                  "initial_error": upper, "lower_error": lower, "phases": 0}
+    figures, folder = spice.run_deck("settling_cycles", "loop_settling.sp", corner, parameters,
+                                     ["start_error", "shift", "shift_lower", "settling_done"], minutes=15)
+    (upper_errors, _), (lower_errors, _) = paired_errors(corner, folder, 6, DIVIDER_START_EDGE)
+    check_start(figures, upper_errors, "settling_cycles", upper, START_TOLERANCE)
+    check_start({"shift": figures["shift_lower"]}, lower_errors, "settling_cycles lower", lower, START_TOLERANCE)
+    return upper_errors, lower_errors
+
+
+def transistor_run(corner, band, trim, vctrl, gain, target, upper, lower):
+    """Ten reference cycles of the whole transistor loop, started in lock from the upper and then the lower
+    error: the ring at the target by a secant search on the preset vctrl, and the reference moved so that
+    the first error is the intended one."""
     stop = TRANSISTOR_START_EDGE + (TRANSISTOR_CYCLES + 1) * DETECTOR_PERIOD + 10e-9
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "run_time": stop, "step": TRANSISTOR_STEP,
-                  "whole": 0}
-    figures, folder = spice.run_deck("transistor", "loop_transistor.sp", corner, parameters, ["supply"], minutes=40)
-    counted, errors, data = detector_errors(corner, folder, columns=8, start_edge=TRANSISTOR_START_EDGE)
-    counts = clock_counts(corner, data)
-    count_ok = len(counts) >= TRANSISTOR_CYCLES - 1 and all(count == RATIO for count in counts)
-    vctrl_rise = data[-1, 5] - vctrl
-    right_sign = correction_right_sign(errors, vctrl_rise)
+                  "whole": 0, "initial_error": upper, "lower_error": lower, "pair": 1, "target": target,
+                  "gain": gain, "search_trials": SEARCH_TRIALS, "tolerance": FREQUENCY_TOLERANCE}
+    figures, folder = spice.run_deck("transistor", "loop_transistor.sp", corner, parameters,
+                                     ["supply", "start_error", "shift", "shift_lower", "start_vctrl"], minutes=60)
+    trials = pairs((folder / "run.log").read_text(), "offset_trial")
+    for trial_vctrl, trial_offset in trials:
+        print(f"transistor start trial at {trial_vctrl:.6f} V: {trial_offset * 1e6:+.2f} ppm")
+    start_vctrl, offset = start_offset(trials, FREQUENCY_TOLERANCE)
+    if abs(start_vctrl - figures["start_vctrl"]) > 1e-4:
+        raise measure.MeasurementError(f"the loop started at {figures['start_vctrl']:.5f} V, "
+                                       f"its last trial at {start_vctrl:.5f} V")
+    (upper_errors, upper_data), (lower_errors, lower_data) = paired_errors(corner, folder, 8, TRANSISTOR_START_EDGE)
+    check_start(figures, upper_errors, "transistor", upper, START_TOLERANCE)
+    check_start({"shift": figures["shift_lower"]}, lower_errors, "transistor lower", lower, START_TOLERANCE)
+    np.savetxt(folder / "phase_errors.txt", np.column_stack([upper_errors, lower_errors]),
+               header="error of the upper run (s), of the lower run (s), by detector cycle")
+    counts = clock_counts(corner, upper_data) + clock_counts(corner, lower_data)
+    changes = (upper_data[-1, 5] - start_vctrl, lower_data[-1, 5] - start_vctrl)
     power = -figures["supply"] * corner.vdd
+    print(f"transistor_start_vctrl = {start_vctrl:.6f}")
+    print(f"transistor_start_offset_ppm = {offset * 1e6:.2f}")
     print(f"transistor_counts = {min(counts)} to {max(counts)} over {len(counts)} periods")
-    print(f"transistor_first_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"transistor_last_error_ps = {errors[-1] * 1e12:.1f}")
-    print(f"transistor_vctrl_change_mv = {vctrl_rise * 1e3:.3f}")
+    print(f"transistor_first_error_ps = {upper_errors[0] * 1e12:.1f}")
+    print(f"transistor_last_error_ps = {upper_errors[-1] * 1e12:.1f}")
+    print(f"transistor_lower_first_error_ps = {lower_errors[0] * 1e12:.1f}")
+    print(f"transistor_lower_last_error_ps = {lower_errors[-1] * 1e12:.1f}")
+    print(f"transistor_vctrl_change_mv = {changes[0] * 1e3:.3f} and {changes[1] * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    count_ok = len(counts) >= 2 * (TRANSISTOR_CYCLES - 1) and all(count == RATIO for count in counts)
+    return (upper_errors, lower_errors), changes, count_ok
+
+
+def response(upper, lower):
+    """Half the difference of the upper and lower runs: the loop's response to the step alone."""
+    upper = np.asarray(upper, dtype=float)
+    lower = np.asarray(lower, dtype=float)
+    if upper.ndim != 1 or upper.shape != lower.shape or upper.size < 2:
+        raise measure.MeasurementError("the upper and lower runs must hold the same number of errors, two or more")
+    if not (np.all(np.isfinite(upper)) and np.all(np.isfinite(lower))):
+        raise measure.MeasurementError("a detector error is not a number")
+    return (upper - lower) / 2
+
+
+def judge_ten_cycles(static, transistor, changes, count_ok, settling, modelled):
+    """Every error of both runs inside the lock window, the right count, each cycle of both runs correcting
+    towards the static error, and a response whose mean correction agrees with the settling deck's."""
+    responses = {"transistor": response(*transistor), "settling": response(*settling), "model": response(*modelled)}
+    corrections = {label: correction_per_cycle(errors) for label, errors in responses.items()}
+    agreement = correction_agreement_pct(corrections["transistor"], corrections["settling"])
+    model_agreement_pct = correction_agreement_pct(corrections["model"], corrections["settling"])
+    in_window = bool(all(np.all(np.abs(errors) <= measure.LOCK_WINDOW) for errors in transistor))
+    right_sign = all(correction_right_sign(errors - static, change) and every_cycle_corrects(errors, static)
+                     for errors, change in zip(transistor, changes))
+    agrees = agreement <= CORRECTION_AGREEMENT_PCT
+    for label, (upper, lower) in (("transistor", transistor), ("settling", settling), ("model", modelled)):
+        print(f"{label} errors from lock (ps): upper " + " ".join(f"{error * 1e12:.2f}" for error in upper)
+              + ", lower " + " ".join(f"{error * 1e12:.2f}" for error in lower))
+    for label, correction in corrections.items():
+        print(f"{label}_correction_ps_per_cycle = {correction * 1e12:.3f}")
+    midpoint = (transistor[0] + transistor[1]) / 2
+    print(f"transistor_midpoint_drift_ps = {(midpoint[-1] - midpoint[0]) * 1e12:.2f}")
+    print(f"correction_agreement_pct = {agreement:.1f}")
+    print(f"model_correction_agreement_pct = {model_agreement_pct:.1f}")
+    print(f"transistor_in_window = {int(in_window)}")
     print(f"transistor_count_ok = {int(count_ok)}")
     print(f"transistor_right_sign = {int(right_sign)}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    return count_ok and right_sign
+    print(f"transistor_agrees = {int(agrees)}")
+    return in_window and count_ok and right_sign and agrees
 
 
 def whole_run(corner, band, trim, vctrl):
@@ -257,8 +410,10 @@ def whole_run(corner, band, trim, vctrl):
                   "whole": 1, "initial_error": INITIAL_ERROR}
     figures, folder = spice.run_deck("whole", "loop_transistor.sp", corner, parameters,
                                      ["start_error", "shift", "supply"], minutes=600)
+    _, offset = start_offset(pairs((folder / "run.log").read_text(), "offset_trial"))
     counted, errors, _ = detector_errors(corner, folder, start_edge=TRANSISTOR_START_EDGE)
     check_start(figures, errors, "whole")
+    print(f"whole_start_offset_ppm = {offset * 1e6:.2f}")
     np.savetxt(folder / "phase_errors.txt", np.column_stack([counted, errors]), header="ref_half edge (s), error (s)")
     lock = measure.lock_figures(errors)
     print(f"whole_initial_error_ps = {errors[0] * 1e12:.1f}")
@@ -277,11 +432,9 @@ def half_step_check(corner, band, trim, vctrl, points, target):
     print(f"half_step_change_ps = {change * 1e12:.2f}")
 
 
-def model_agreement(corner, band, trim, vctrl, errors):
+def model_agreement(corner, parameters, binary, band, trim, vctrl, errors):
     """The model's wide-gear response to the settling run's step, on parameters measured here around the loop's
     band, trim and vctrl, against the settling run's detector errors."""
-    parameters = characterise.characterise_subset(corner, band, trim, vctrl)
-    binary = model.build(corner.folder / "model_build", analog=True)
     modelled = model.model_step_response(parameters, band, vctrl, trim, errors[0], len(errors), ratio=RATIO,
                                          own_vctrl=True, binary=binary)
     np.savetxt(corner.folder / "model_step.txt", np.column_stack([errors[:len(modelled)], modelled]),
@@ -312,10 +465,20 @@ def main():
         half_step_check(corner, band, trim, vctrl, points, target)
     else:
         lock, _, errors = settling_run(corner, band, trim, vctrl, points, target)
-        transistor_ok = transistor_run(corner, band, trim, vctrl)
+        static = static_error(errors)
+        upper, lower = static + LOCK_STEP, static - LOCK_STEP
+        print(f"ten cycles from lock: first errors {upper * 1e12:.2f} and {lower * 1e12:.2f} ps, the static "
+              f"error {static * 1e12:+.2f} ps and a {LOCK_STEP * 1e12:.0f} ps step either way")
+        settling = settling_cycles(corner, band, trim, vctrl, points, target, upper, lower)
+        transistor, changes, count_ok = transistor_run(corner, band, trim, vctrl, gain, target, upper, lower)
+        parameters = characterise.characterise_subset(corner, band, trim, vctrl)
+        binary = model.build(corner.folder / "model_build", analog=True)
+        modelled = [model.model_step_response(parameters, band, vctrl, trim, first, TRANSISTOR_CYCLES,
+                                              ratio=RATIO, own_vctrl=True, binary=binary) for first in (upper, lower)]
+        transistor_ok = judge_ten_cycles(static, transistor, changes, count_ok, settling, modelled)
         print(f"locked = {int(lock['locked'] and transistor_ok)}")
         print(f"static_phase_error_ps = {lock['static_phase_error'] * 1e12:.2f}")
-        model_agreement(corner, band, trim, vctrl, errors)
+        model_agreement(corner, parameters, binary, band, trim, vctrl, errors)
 
     spice.close("loop", corner, start)
 
