@@ -38,20 +38,16 @@ Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
 * OSCILLATOR PATH
-* A kit inverter stands for the divider's clock input, which does not bear on the ring's frequency.
+* The idle triangle generator is its input diode alone, as in the loop bench. A kit inverter
+* stands for the divider's clock input, which does not bear on the ring's frequency.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
 Xdivider_load clk 0 0 vbench vbench clk_b sky130_fd_sc_hd__inv_4
-
-* TRIANGLE GENERATOR
-* Held as in lock with the spread off (run low, centre high, balance 8), so that i_copy and the modulation
-* outputs see their own next stage. Its static codes are tied to the bench's levels.
-Xtriangle i_copy 0 0 vbench 0 0 0 0 0 0 vbench 0 0 0 0 mod_p mod_n beyond vdd 0 triangle_generator
-Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
