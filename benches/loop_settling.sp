@@ -108,17 +108,12 @@ Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the triangle generator's input diode
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
 Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 .ic v(vctrl)={vctrl} v(xfilter.c1_top)={vctrl} v(xfilter.zero_mid)={vctrl}
-
-* TRIANGLE GENERATOR
-* Held as in lock with the spread off (run low, centre high, balance 8), so that i_copy and the modulation
-* outputs see their own next stage. Its static codes are tied to the bench's levels.
-Xtriangle i_copy 0 0 vbench 0 0 0 0 0 0 vbench 0 0 0 0 mod_p mod_n beyond vdd 0 triangle_generator
-Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * Only the deviation from the settled frequency is integrated, so the phase node keeps its precision.

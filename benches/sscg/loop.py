@@ -277,7 +277,7 @@ def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, 
     reached = [f"{phase}_reached" for phase in phases]
     stops = list(phases.values())
     figures, folder = spice.run_deck(name, "loop_settling.sp", corner, parameters,
-                                     ["start_error", "shift", *reached, "settling_done"], minutes=60,
+                                     ["start_error", "shift", *reached, "settling_done"], minutes=30,
                                      log_filter=lambda log: planned_stops_removed(log, stops))
     check_phases(figures, phases, step, name)
     counted, errors, data = detector_errors(corner, folder)
