@@ -26,8 +26,8 @@ SEARCH_TRIALS = 4
 FREQUENCY_TOLERANCE = 1e-5    # 0.4 ps of drift a detector cycle
 # The mean correction of the transistor loop's response must lie within this fraction of the settling
 # deck's. The paired starts take out the static error and the frequency offset, so what is left is the
-# gain of the real ring and divider against the fitted ones (a few percent) and about 0.1 ps of reading
-# on each error. A correction twice or half as large, or of the other sign, lies at least 50 % away.
+# loop gain of the real ring and divider against the fitted ones (up to about 13 %) and about 0.1 ps of
+# reading on each error. A correction twice or half as large, or of the other sign, lies 50 % or more away.
 CORRECTION_AGREEMENT_PCT = 25
 
 # Tolerances of the settling run by phase: tight, default, trtol=1 alone, tight
