@@ -21,10 +21,14 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param approach_from = 200n
 .param recovery_from = 2.5u
 .param tail_from = 6.4u
+.param phases = 1
+.param lower_error = 0
 .csparam supply = {vdd}
 .csparam approach_from = {approach_from}
 .csparam recovery_from = {recovery_from}
 .csparam tail_from = {tail_from}
+.csparam phases = {phases}
+.csparam lower_error = {lower_error}
 .csparam step = {step}
 .csparam initial_error = {initial_error}
 
@@ -140,6 +144,7 @@ destroy all
 setplot const
 let start_error = $error_value
 let shift = start_error - initial_error
+let shift_lower = start_error - lower_error
 echo "start_error = $&start_error"
 echo "shift = $&shift"
 alterparam shift = $&shift
@@ -150,29 +155,42 @@ reset
 * changes between stops. The default tolerances of the approach bias the error by up to 20 ps, which the
 * loop's slow pole would carry into the tail, so the approach ends early and trtol=1 recovers from it.
 * The return to the tight tolerances moves the error by up to 2.3 ps, which decays in about 0.45 us, so
-* the tail begins 0.8 us ahead of the 20 cycles that the lock test reads.
+* the tail begins 0.8 us ahead of the 20 cycles that the lock test reads. Short runs from lock (phases 0)
+* keep the tight tolerances throughout, the second of them from lower_error.
 save v(ref_half) v(feedback) v(vctrl) v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
-stop when time > $&approach_from
-run
-let reached = time[length(time) - 1]
-echo "approach_reached = $&reached"
-option reltol=1e-3 trtol=7
-delete all
-stop when time > $&recovery_from
-resume
-let reached = time[length(time) - 1]
-echo "recovery_reached = $&reached"
-option reltol=1e-3 trtol=1
-delete all
-stop when time > $&tail_from
-resume
-let reached = time[length(time) - 1]
-echo "tail_reached = $&reached"
-option reltol=1e-4 trtol=1
-delete all
-resume
+if phases eq 1
+  stop when time > $&approach_from
+  run
+  let reached = time[length(time) - 1]
+  echo "approach_reached = $&reached"
+  option reltol=1e-3 trtol=7
+  delete all
+  stop when time > $&recovery_from
+  resume
+  let reached = time[length(time) - 1]
+  echo "recovery_reached = $&reached"
+  option reltol=1e-3 trtol=1
+  delete all
+  stop when time > $&tail_from
+  resume
+  let reached = time[length(time) - 1]
+  echo "tail_reached = $&reached"
+  option reltol=1e-4 trtol=1
+  delete all
+  resume
+else
+  run
+end
 wrdata edges.txt v(ref_half) v(feedback) v(vctrl)
 wrdata nodes.txt v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
+if phases eq 0
+  echo "shift_lower = $&shift_lower"
+  alterparam shift = $&shift_lower
+  reset
+  save v(ref_half) v(feedback) v(vctrl)
+  run
+  wrdata edges_lower.txt v(ref_half) v(feedback) v(vctrl)
+end
 echo "settling_done = 1"
 .endc
 .end
