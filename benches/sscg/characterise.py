@@ -80,6 +80,7 @@ NOTES = [
     f" within {CHARGE_FIT_LIMIT * 1e15:.3f} fC of every trial.",
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
+    "Every deck runs with xhigh_po's sheet resistance moved by its body's temperature coefficient, which ngspice drops.",
     "vctrl_leakage: standby (spreading gear, pump and bias off), gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
     "Triangle figures from the falling half period at depth code 60, spread_on high, I_ctrl = 8 i_copy.",
     "triangle_comparator_offset_fraction: both thresholds' shift, upward positive, half the upper's less the lower's, each a",
@@ -893,6 +894,7 @@ def characterise_subset(corner, band, trim, vctrl, generator=COMMAND):
 
 def characterise(corner, generator=COMMAND):
     """Measure every key of the parameter file at the corner and write it in the corner's folder."""
+    corner = corner.with_xhigh_po_coefficient()
     values = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp}
     spent = {}
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import resource
@@ -50,9 +51,11 @@ class Corner:
         corner.folder.mkdir(parents=True, exist_ok=True)
         return corner
 
-    def at(self, temp, vdd):
-        """The same process and passives at another temperature and supply, from a copy of the header."""
+    def at(self, temp, vdd, name=None):
+        """The same process and passives at another temperature and supply, from a copy of the header, with
+        xhigh_po's temperature coefficient applied at that temperature."""
         lines = self.header.read_text().splitlines()
+        sheet = xhigh_po_sheet("\n".join(lines))
         changed = []
         for line in lines:
             compact = line.lower().replace(" ", "")
@@ -60,13 +63,71 @@ class Corner:
                 line = f".temp {temp}"
             elif compact.startswith(".paramvdd="):
                 line = f".param vdd={vdd}"
+            elif line in STAND_IN_COMMENT or compact.startswith(f".param{XHIGH_PO_SHEET}="):
+                continue
             changed.append(line)
         if sum(line.startswith((".temp", ".param vdd=")) for line in changed) != 2:
             raise SystemExit(f"bench: {self.header} has no single .temp and .param vdd line to change")
+        changed += STAND_IN_COMMENT + [xhigh_po_line(sheet, temp)]
         header = self.folder / f"header_{temp:g}C_{vdd:g}V.spice"
         header.write_text("\n".join(changed) + "\n")
-        return Corner(name=f"{self.name}_{temp:g}C_{vdd:g}V", vdd=vdd, temp=temp, header=header,
+        return Corner(name=name or f"{self.name}_{temp:g}C_{vdd:g}V", vdd=vdd, temp=temp, header=header,
                       netlist=self.netlist, folder=self.folder)
+
+    def with_xhigh_po_coefficient(self):
+        """The corner itself, its header carrying xhigh_po's temperature coefficient."""
+        return self.at(self.temp, self.vdd, name=self.name)
+
+
+# XHIGH_PO STAND-IN
+
+XHIGH_PO_SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
+# The body's card in the kit's models_resistors.spice: tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25
+XHIGH_PO_TC1 = (-1.47e-3, -5e-7)
+XHIGH_PO_TC2 = 2.7e-6
+XHIGH_PO_TNOM = 25.0
+STAND_IN_COMMENT = [
+    "* ngspice drops the temperature coefficient of xhigh_po's body, so its sheet resistance carries it here.",
+    "* The line holds a zero random term because ngspice sets every .param with one after the plain ones,",
+    "* and a plain line would leave the kit's own value in place.",
+]
+
+
+def xhigh_po_sheet(header):
+    """The kit's xhigh_po sheet resistance at the passive corner that a models header includes, without
+    process variation."""
+    included = re.findall(r"^\.include\s+\"?(\S*/parameters_res_\w+\.spice)\"?\s*$", header, re.MULTILINE)
+    factor = re.findall(r"^\.param\s+corner_factor\s*=\s*(\S+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    switch = re.findall(r"^\.param\s+mc_pr_switch\s*=\s*(\S+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    if len(included) != 1 or len(factor) != 1 or switch != ["0"]:
+        raise MeasurementError("the models header names no single passive corner without process variation")
+    try:
+        text = Path(included[0]).read_text()
+        factor = float(factor[0])
+    except (OSError, ValueError) as problem:
+        raise MeasurementError(f"cannot read the passive corner's parameters: {problem}") from None
+    found = re.findall(rf"^\.param\s+{XHIGH_PO_SHEET}\s*=\s*\{{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}}",
+                       text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasurementError(f"{included[0]} holds no single {XHIGH_PO_SHEET} of the expected form")
+    try:
+        nominal, step = (float(value) for value in found[0])
+    except ValueError:
+        raise MeasurementError(f"{included[0]}: {XHIGH_PO_SHEET} is not a number") from None
+    return nominal + factor * step
+
+
+def xhigh_po_line(sheet, temp):
+    """The .param line that sets xhigh_po's sheet resistance to the corner's value moved by the body's
+    temperature coefficient at temp."""
+    if not (isinstance(sheet, (int, float)) and math.isfinite(sheet) and sheet > 0):
+        raise MeasurementError(f"xhigh_po sheet resistance {sheet!r} is not a positive number")
+    if not (isinstance(temp, (int, float)) and math.isfinite(temp)):
+        raise MeasurementError(f"temperature {temp!r} is not a number")
+    delta = temp - XHIGH_PO_TNOM
+    tc1 = XHIGH_PO_TC1[0] + XHIGH_PO_TC1[1] * sheet
+    value = sheet * (1 + tc1 * delta + XHIGH_PO_TC2 * delta ** 2)
+    return f".param {XHIGH_PO_SHEET} = {{{value:.6g}}} + 0*GAUSS(0,0.04,1)"
 
 
 def standard_cells():
