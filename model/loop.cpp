@@ -212,6 +212,8 @@ void Loop::apply(const LogicOutputs& next) {
     // Triangle level is carried to now before its slope changes
     triangle_value_ = triangle_level(time_);
     triangle_time_ = time_;
+    if (next.ramp_up != before.ramp_up && before.triangle_run && !before.centre)
+        reversals.push_back({time_, triangle_value_, before.ramp_up});
     pins_ = next;
     if (pins_.centre) triangle_value_ = 0;
 

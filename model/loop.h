@@ -70,6 +70,11 @@ public:
     uint64_t events = 0;
     std::FILE* trace = nullptr;     // pin changes, one line each
     int table_excursions = 0;
+    struct Reversal {
+        double time, level;
+        bool upper;                 // ramp_up fell here
+    };
+    std::vector<Reversal> reversals;  // triangle level at each ramp_up change while the triangle runs
 
     // Signed time from each ref_half rise to the nearest feedback rise within half a detector cycle,
     // from the first ref_half rise at or after start; NaN where none lies that close

@@ -46,6 +46,7 @@ int usage() {
                  "  relock     --ratio N --parity P [--standby-cycles C]\n"
                  "  bandwidth  --ratio N --band B\n"
                  "  spread     --ratio N --parity P --periods K --phase-file F --edge-file F [--settle-periods S]\n"
+                 "             [--spread-pct S]\n"
                  "  case       --name NAME [--target-code C]\n"
                  "every command takes --trace FILE for a list of the logic's pin changes\n");
     return 2;
@@ -96,7 +97,7 @@ int main(int argc, char** argv) {
                 throw std::runtime_error("--phase-file and --edge-file are required");
             spreading(parameters, ratio, parity, static_cast<int>(number(found, "periods")),
                       static_cast<int>(number(found, "settle-periods", 12)), found.at("phase-file"),
-                      found.at("edge-file"));
+                      found.at("edge-file"), found.count("spread-pct") ? number(found, "spread-pct") : NAN);
         } else if (command == "case") {
             if (!found.count("name")) throw std::runtime_error("--name is required");
             return bench_case(parameters, found.at("name"), static_cast<int>(number(found, "target-code", 0))) ? 0 : 3;

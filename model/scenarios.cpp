@@ -239,31 +239,106 @@ void spread_bandwidth(const Parameters& p, int ratio, int band) {
 
 // SPREADING, SOFT START INCLUDED
 
-void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
-               const std::string& phase_file, const std::string& edge_file) {
-    auto logic = make_logic();
-    Loop loop(p, *logic, parity);
+namespace {
+
+// One spreading run, kept whole for its records; the loop holds references to the parameters and the logic
+struct SpreadRun {
+    Parameters parameters;
+    std::unique_ptr<Logic> logic;
+    std::unique_ptr<Loop> loop;
+    double shift_time = -1, spreading_time = 0, record_time = 0;
+    int ramp_depth = 0, settled_depth = 0;
+    size_t spread_start = 0;
+};
+
+std::unique_ptr<SpreadRun> run_spreading(const Parameters& p, int ratio, int parity, int periods,
+                                         int settle_periods) {
+    auto run = std::make_unique<SpreadRun>();
+    run->parameters = p;
+    run->logic = make_logic();
+    run->loop = std::make_unique<Loop>(run->parameters, *run->logic, parity);
+    Loop& loop = *run->loop;
     loop.trace = pin_trace;
     release(loop, ratio);
     if (!loop.run_while_not([&] { return loop.pins().locked; }, cycles(COLD_LIMIT_CYCLES)))
         throw std::runtime_error("no lock within the cycle limit");
     loop.record_phase = true;
-    double shift_time = -1;
     if (!loop.run_while_not([&] {
-            if (shift_time < 0 && !loop.pins().gear) shift_time = loop.time();
+            if (run->shift_time < 0 && !loop.pins().gear) run->shift_time = loop.time();
             return loop.pins().spreading;
         }, loop.time() + cycles(SPREAD_LIMIT_CYCLES)))
         throw std::runtime_error("not spreading within the cycle limit");
-    const double spreading_time = loop.time();
-    const int ramp_depth = loop.pins().depth;
+    run->spreading_time = loop.time();
+    run->ramp_depth = loop.pins().depth;
     loop.run_until(loop.time() + cycles(static_cast<long>(settle_periods) * MODULATION_CYCLES));
-    const int settled_depth = loop.pins().depth;
-    const size_t spread_start = loop.phase_samples.size();
-    loop.run_while_not([&] { return loop.phase_samples.size() >= spread_start + periods * MODULATION_CYCLES + 1; },
-                       loop.time() + cycles((periods + 1L) * MODULATION_CYCLES));
+    run->settled_depth = loop.pins().depth;
+    run->record_time = loop.time();
+    run->spread_start = loop.phase_samples.size();
+    loop.run_while_not(
+        [&] { return loop.phase_samples.size() >= run->spread_start + periods * MODULATION_CYCLES + 1; },
+        loop.time() + cycles((periods + 1L) * MODULATION_CYCLES));
     if (!loop.pins().spreading) throw std::runtime_error("spreading dropped during the recorded periods");
+    return run;
+}
 
-    std::printf("gear_shift_us = %.3f\nspreading_us = %.3f\n", shift_time * 1e6, spreading_time * 1e6);
+// Mean triangle level at the upper and at the lower reversals from start on, as fractions of I_ctrl
+struct Extremes {
+    double upper = 0, lower = 0;
+    int count = 0;
+};
+
+Extremes recorded_extremes(const Loop& loop, double start) {
+    double upper = 0, lower = 0;
+    int uppers = 0, lowers = 0;
+    for (const auto& reversal : loop.reversals) {
+        if (reversal.time < start) continue;
+        (reversal.upper ? upper : lower) += reversal.level;
+        ++(reversal.upper ? uppers : lowers);
+    }
+    if (uppers == 0 || lowers == 0) throw std::runtime_error("the recorded periods hold no reversal of each kind");
+    return {upper / uppers, lower / lowers, uppers + lowers};
+}
+
+// Centre spread (f_high - f_low) / f_centre of the ring at the two extremes, and the gain that gives a spread
+double centre_spread(double gain, const Extremes& extremes) {
+    const double high = 1 + gain * extremes.upper, low = 1 + gain * extremes.lower;
+    return (high - low) / ((high + low) / 2);
+}
+
+double gain_for_spread(double spread, const Extremes& extremes) {
+    const double swing = extremes.upper - extremes.lower, middle = (extremes.upper + extremes.lower) / 2;
+    const double gain = spread / (swing - spread * middle);
+    if (!(swing > 0) || !(gain > 0) || !std::isfinite(gain))
+        throw std::runtime_error("the triangle's extremes give no gain for the spread");
+    return gain;
+}
+
+}  // namespace
+
+void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
+               const std::string& phase_file, const std::string& edge_file, double spread_pct) {
+    auto run = run_spreading(p, ratio, parity, periods, settle_periods);
+    Extremes extremes = recorded_extremes(*run->loop, run->record_time);
+    if (!std::isnan(spread_pct)) {
+        // The triangle follows its comparator alone, so a second run with the ring's gain scaled moves the
+        // same triangle by the given spread. The reversals must repeat to show that.
+        if (!(spread_pct > 0 && spread_pct < 10)) throw std::runtime_error("--spread-pct must lie in 0 to 10");
+        Parameters scaled = p;
+        scaled.ring_gain = gain_for_spread(spread_pct / 100, extremes);
+        run = run_spreading(scaled, ratio, parity, periods, settle_periods);
+        const Extremes again = recorded_extremes(*run->loop, run->record_time);
+        if (again.count != extremes.count || std::fabs(again.upper - extremes.upper) > 1e-9 * extremes.upper ||
+            std::fabs(again.lower - extremes.lower) > 1e-9 * std::fabs(extremes.lower))
+            throw std::runtime_error("the triangle moved when the ring's gain was scaled");
+        extremes = again;
+    }
+    Loop& loop = *run->loop;
+    const double shift_time = run->shift_time;
+
+    std::printf("gear_shift_us = %.3f\nspreading_us = %.3f\n", shift_time * 1e6, run->spreading_time * 1e6);
+    std::printf("modulation_gain = %.6f\n", run->parameters.ring_gain);
+    std::printf("triangle_upper_fraction = %.6e\ntriangle_lower_fraction = %.6e\n", extremes.upper, extremes.lower);
+    std::printf("spread_pct = %.6f\n", 100 * centre_spread(run->parameters.ring_gain, extremes));
     // Edges from the gear shift on; the bench pairs them by count, so a wander past half a cycle still reads
     std::ofstream edges(edge_file);
     edges.precision(15);
@@ -272,8 +347,8 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
     for (double edge : loop.feedback_rises)
         if (edge >= shift_time - DETECTOR_PERIOD / 2) edges << "feedback " << edge << '\n';
     if (!edges) throw std::runtime_error("cannot write " + edge_file);
-    std::printf("depth_at_spreading = %d\ndepth_at_record = %d\ndepth_at_end = %d\n", ramp_depth, settled_depth,
-                loop.pins().depth);
+    std::printf("depth_at_spreading = %d\ndepth_at_record = %d\ndepth_at_end = %d\n", run->ramp_depth,
+                run->settled_depth, loop.pins().depth);
 
     // Unspread: whole modulation periods locked in the wide gear before the shift
     size_t unspread_end = 0;
@@ -289,8 +364,7 @@ void spreading(const Parameters& p, int ratio, int parity, int periods, int sett
         }
     };
     write("unspread", unspread_end - unspread_periods * MODULATION_CYCLES, unspread_periods * MODULATION_CYCLES);
-    write("spread", spread_start, static_cast<size_t>(periods) * MODULATION_CYCLES);
+    write("spread", run->spread_start, static_cast<size_t>(periods) * MODULATION_CYCLES);
     if (!out) throw std::runtime_error("cannot write " + phase_file);
     report_state(loop);
 }
-

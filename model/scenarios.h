@@ -6,6 +6,7 @@
 #include "logic.h"
 #include "parameters.h"
 
+#include <cmath>
 #include <cstdio>
 
 extern std::FILE* pin_trace;
@@ -21,6 +22,8 @@ void filter_response(const Parameters& p, double current, bool wide, double star
 void cold_start(const Parameters& p, int ratio, int parity);
 void relock(const Parameters& p, int ratio, int parity, long standby_cycles);
 void spread_bandwidth(const Parameters& p, int ratio, int band);
+// spread_pct, where given, sets the ring's modulation gain so that the triangle's recorded extremes give that
+// centre spread
 void spreading(const Parameters& p, int ratio, int parity, int periods, int settle_periods,
-               const std::string& phase_file, const std::string& edge_file);
+               const std::string& phase_file, const std::string& edge_file, double spread_pct = NAN);
 bool bench_case(const Parameters& p, const std::string& name, int target);

@@ -444,3 +444,71 @@ def test_a_case_failing_only_on_a_listed_check_is_a_listed_miss():
                            "locks again in the wide gear                     FAIL")
     assert not logic_bench.listed_miss("reference_step", other)
     assert not logic_bench.listed_miss("reference_step", output.replace("verdict = fail\n", ""))
+
+
+# PEAK REDUCTION AT THE BENCH'S SPREAD
+
+def spread_run(binary, tmp_path, *options):
+    phase, edges = tmp_path / "phase.txt", tmp_path / "edges.txt"
+    return model_run(binary, "spread", "--parameters", CASE, "--ratio", 16, "--parity", 0, "--periods", 8,
+                     "--phase-file", phase, "--edge-file", edges, *options), phase
+
+
+def frequency_swing_pct(phase):
+    """Peak-to-peak frequency of the recorded spread at 400 MHz, from the phase at each reference edge, averaged
+    over 64 edges; the loop's own response moves it by under 1% of the spread."""
+    _, spread = model.read_phases(phase)
+    frequency = np.convolve(np.diff(spread) / 20e-9, np.ones(64) / 64, mode="valid")
+    return 100 * (frequency.max() - frequency.min()) / 400e6
+
+
+@pytest.mark.parametrize("spreads", [(0.70, 0.95), (0.95, 0.70)])
+def test_given_spread_sets_the_model_spread_at_400_mhz(full_binary, tmp_path, spreads):
+    for spread in spreads:
+        result, phase = spread_run(full_binary, tmp_path, "--spread-pct", spread)
+        assert result.returncode == 0, result.stderr
+        figures, _ = model.parse(result.stdout)
+        assert model.figure(figures, "spread_pct") == pytest.approx(spread, rel=1e-4)
+        assert frequency_swing_pct(phase) == pytest.approx(spread, rel=0.02)
+
+
+def test_model_spread_without_a_given_one_is_its_own(full_binary, tmp_path):
+    result, phase = spread_run(full_binary, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures, _ = model.parse(result.stdout)
+    gain = float(values()["ring_gain"][0])
+    assert model.figure(figures, "modulation_gain") == pytest.approx(gain, rel=1e-5)
+    assert frequency_swing_pct(phase) == pytest.approx(model.figure(figures, "spread_pct"), rel=0.02)
+
+
+@pytest.mark.parametrize("spread", ["0.9x", "-0.5", "0", "nan"])
+def test_garbled_given_spread_fails(full_binary, tmp_path, spread):
+    result, _ = spread_run(full_binary, tmp_path, "--spread-pct", spread)
+    assert result.returncode != 0
+
+
+def test_failed_spread_measurement_fails_the_peak_reduction(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "run", lambda *arguments, **options: calls.append(options))
+
+    def failed():
+        raise MeasurementError("the band search found no band")
+    for source in (failed, lambda: float("nan"), lambda: -0.9, lambda: None):
+        with pytest.raises(MeasurementError):
+            model.spread_peak_reduction("model", CASE, tmp_path, source)
+    assert not calls
+
+
+def test_peak_reduction_fails_where_the_model_misses_the_given_spread(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "run", lambda *arguments, **options: ({"spread_pct": 0.85}, []))
+    with pytest.raises(MeasurementError):
+        model.spread_peak_reduction("model", CASE, tmp_path, lambda: 0.894)
+
+
+def test_peak_reduction_takes_the_given_spread(full_binary, tmp_path):
+    narrow = model.spread_peak_reduction(full_binary, CASE, tmp_path, lambda: 0.70)
+    wide = model.spread_peak_reduction(full_binary, CASE, tmp_path, lambda: 0.95)
+    assert narrow[0] == 0.70 and narrow[3] == pytest.approx(0.70, rel=1e-4)
+    # Wider spread, lower peaks: about 10 log10 of the spread ratio in a band, less for the Gaussian receiver
+    assert 0.8 < (wide[1] - narrow[1]) / (10 * math.log10(0.95 / 0.70)) < 1.3
+    assert wide[2] > narrow[2]

@@ -16,6 +16,9 @@ RATIOS = (16, 24, 32)
 PARITIES = (0, 1)
 WANDER_RATIOS = (16, 32)
 PEAK_RATIO = 16
+PEAK_FREQUENCY = 400e6       # PEAK_RATIO times the detector's 25 MHz
+PEAK_CORNER = "ss"
+SPREAD_AGREEMENT = 1e-3
 SPREAD_PERIODS = 8
 STANDBY_CYCLES = 50000        # 1 ms of reference cycles
 DETECTOR_PERIOD = 40e-9
@@ -164,13 +167,55 @@ def peak_reduction(path):
     return band, gaussian
 
 
+def bench_spread(corner):
+    """Centre spread at the peak ratio's frequency (%) from the oscillator bench's spread path: its band search,
+    then the depth servo on the transistors' decisions with the triangle's extremes held, at the plain corner as
+    that bench runs it."""
+    from . import osc, path
+    searches = path.band_searches(corner, "peak_spread_search", (PEAK_FREQUENCY,), park_sizing=False)
+    result = osc.servo_and_spread(corner, searches, name="peak_spread")[0]
+    print(f"peak_reduction_band = {searches[0]['band']}")
+    print(f"peak_reduction_depth_code = {result['code']}")
+    print(f"peak_reduction_ring_gain = {result['gain']:.3f}")
+    for code, side, difference, decided in result["wrong"]:
+        print(f"wrong decision in the spread path: code {code}, {side} reversal, peak {abs(difference) * 1e3:.2f} mV "
+              f"{'beyond' if difference > 0 else 'inside'} its threshold, comparator said "
+              f"{'beyond' if decided else 'inside'}")
+    if result["runaway"]:
+        raise MeasurementError("period runs of the spread path ran away at codes "
+                               + ", ".join(str(code) for code in result["runaway"]))
+    return result["spread"]
+
+
+def spread_peak_reduction(binary, parameters, folder, measure_spread):
+    """The spread that measure_spread gives (%), and the peak reduction at the peak ratio with the model's
+    modulation set to it, in a 120 kHz band and as a Gaussian receiver reads it, with the model's own spread
+    at its triangle's extremes, which must match."""
+    spread_pct = measure_spread()
+    if not (isinstance(spread_pct, float) and np.isfinite(spread_pct) and spread_pct > 0):
+        raise MeasurementError(f"the spread for the peak reduction reads {spread_pct!r}")
+    print(f"peak_reduction_spread_pct = {spread_pct:.4f}")
+    phase_file, edge_file = Path(folder) / "phase_peak.txt", Path(folder) / "edges_peak.txt"
+    figures, _ = run(binary, "spread", parameters, ratio=PEAK_RATIO, parity=0, periods=SPREAD_PERIODS,
+                     phase_file=phase_file, edge_file=edge_file, spread_pct=f"{spread_pct:.6f}")
+    own = figure(figures, "spread_pct")
+    if abs(own / spread_pct - 1) > SPREAD_AGREEMENT:
+        raise MeasurementError(f"the model spreads by {own:.4f}% where {spread_pct:.4f}% was set")
+    band, gaussian = peak_reduction(phase_file)
+    return spread_pct, band, gaussian, own
+
+
 def main():
     arguments = argparse.ArgumentParser(description="model bench")
     arguments.add_argument("--parameters", help="a parameter file in place of the characterisation, for development")
     arguments.add_argument("--folder", default="build/model_bench", help="run folder with --parameters")
+    arguments.add_argument("--spread-pct", type=float, help="with --parameters, the spread for the peak reduction")
     options = arguments.parse_args()
+    if options.spread_pct is not None and not options.parameters:
+        arguments.error("--spread-pct stands in for the bench's own spread only with --parameters")
     start = time.monotonic()
 
+    corner = None
     if options.parameters:
         folder = Path(options.folder)
         parameters = Path(options.parameters)
@@ -227,9 +272,8 @@ def main():
             if found:
                 print(f"spread_bandwidth_{label}_khz = {figure(found, 'bandwidth_khz'):.3f}")
 
-    # Spreading with its soft start, and the spectrum at 400 MHz
+    # Spreading with its soft start
     wander = {}
-    reductions = None
     for ratio in WANDER_RATIOS:
         for parity in PARITIES:
             label = f"n{ratio}_parity{parity}"
@@ -246,8 +290,19 @@ def main():
                 continue
             print(f"spread_wander_{label}_cycles = {wander[label]['spread_wander_cycles']:.4f}")
             print(f"depth_{label} = {int(figure(found, 'depth_at_end'))}")
-            if ratio == PEAK_RATIO and parity == 0:
-                reductions = peak_reduction(phase_file)
+            print(f"model_spread_{label}_pct = {figure(found, 'spread_pct'):.4f}")
+
+    # Spectrum at 400 MHz with the spread that the oscillator bench's path measures at the slow corner. Where
+    # that measurement fails, the peak reduction is not measured: the model's own depth never stands in.
+    reductions = None
+    if options.spread_pct is not None or (corner is not None and corner.name == PEAK_CORNER):
+        given = options.spread_pct
+        try:
+            reductions = spread_peak_reduction(binary, parameters, folder,
+                                               (lambda: given) if given is not None else (lambda: bench_spread(corner)))
+        except MeasurementError as problem:
+            problems.append(f"peak reduction: {problem}")
+            print(f"peak reduction failed: {problem}")
 
     planned_bandwidths = sum(len(picked) for picked in bands.values()) if len(bands) == len(RATIOS) else -1
     expected = {"cold_lock": len(RATIOS) * len(PARITIES), "relock": len(RATIOS) * len(PARITIES),
@@ -263,8 +318,9 @@ def main():
         print(f"{name}_worst_case = {label}")
         print(f"{name}_{unit} = {value:.4f}")
     if reductions:
-        print(f"peak_reduction_db = {reductions[0]:.3f}")
-        print(f"peak_reduction_gaussian_db = {reductions[1]:.3f}")
+        print(f"peak_reduction_db = {reductions[1]:.3f}")
+        print(f"peak_reduction_gaussian_db = {reductions[2]:.3f}")
+        print(f"peak_reduction_model_spread_pct = {reductions[3]:.4f}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
