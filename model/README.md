@@ -43,11 +43,16 @@ changes.
 | cold | --ratio, --parity | cold_lock_us from reset release to locked, band, trim, vctrl |
 | relock | --ratio, --parity, --standby-cycles | relock_us from wake to locked after standby entered while spreading, with the hot leakage |
 | bandwidth | --ratio, --band | bandwidth_khz, the spreading gear's closed-loop -3 dB point from reference phase tones |
-| spread | --ratio, --parity, --periods, --phase-file, --error-file | the detector errors from the gear shift on, and the ring's phase at each reference rise (unspread, then spread) |
+| spread | --ratio, --parity, --periods, --phase-file, --edge-file, --spread-pct | the reference and feedback edges from the gear shift on, the ring's phase at each reference rise (unspread, then spread), and spread_pct, the ring's centre spread at the triangle's mean extremes |
 | step | --band, --vctrl, --trim, --step, --cycles, --ratio, --start | one line `error k time error` a detector cycle after a wide-gear phase step |
 | filter | --current, --gear, --start, --stop | both capacitor voltages under a constant current |
 | frequency | --band, --vctrl | the band table's frequency |
 | case | --name, --target-code | the logic bench's checks and a verdict |
+
+With `--spread-pct` the spread command runs twice. The second run scales the ring's modulation gain so that the
+triangle's mean extremes over the recorded periods give that centre spread, and it must repeat the first run's
+reversals, since the triangle follows its own comparator alone. The model bench sets it at 400 MHz from the spread
+that the oscillator bench's path measures at the slow corner.
 
 In `step` the loop starts with both capacitors at --vctrl and the first feedback edge --step after the first
 ref_half rise. With `--start settled` it starts instead at the vctrl where the model's ring runs at the target, so a
