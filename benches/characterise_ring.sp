@@ -57,9 +57,9 @@ Vcode_high_in code_high_in 0 0
 Xcode_high_drive code_high_in 0 0 vbench vbench code_high sky130_fd_sc_hd__inv_1
 
 * NODE SETS
-* With run low the triangle generator's tails are off, so only the pair's nearly idle sources hold the
-* level of its resistor strings. Newton found false operating points there, with the strings at up to
-* 156 V and once with the ring stopped, so every operating point starts from the strings near 0.8 V.
+* With run low the triangle generator's tails are off, and its resistor strings hang from the pair's
+* sources on a few nA. From a cold start Newton found false operating points there, with the strings at
+* up to 156 V and the ring stopped, so every operating point starts from the strings near 0.8 V.
 .nodeset v(xtriangle.source_p)=0.8 v(xtriangle.source_n)=0.8 v(xtriangle.degen1)=0.8 v(xtriangle.degen2)=0.8 v(xtriangle.degen3)=0.8 v(xtriangle.degen4)=0.8
 .nodeset v(xtriangle.degen5)=0.8 v(xtriangle.degen6)=0.8 v(xtriangle.degen7)=0.8 v(xtriangle.degen8)=0.8 v(xtriangle.degen9)=0.8 v(xtriangle.degen10)=0.8
 .nodeset v(xtriangle.degen11)=0.8 v(xtriangle.degen12)=0.8 v(xtriangle.degen13)=0.8 v(xtriangle.degen14)=0.8 v(xtriangle.degen15)=0.8 v(xtriangle.threshold_high)=0.8
