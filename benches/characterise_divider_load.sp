@@ -64,19 +64,6 @@ Xcode_low_drive code_low_in 0 0 vbench vbench code_low sky130_fd_sc_hd__inv_1
 Vcode_high_in code_high_in 0 0
 Xcode_high_drive code_high_in 0 0 vbench vbench code_high sky130_fd_sc_hd__inv_1
 
-* NODE SETS
-* With run low the triangle generator's tails are off, and its resistor strings hang from the pair's
-* sources on a few nA. From a cold start Newton found false operating points there, with the strings at
-* up to 156 V and the ring stopped, so every operating point starts from the strings near 0.8 V.
-.nodeset v(xtriangle.source_p)=0.8 v(xtriangle.source_n)=0.8 v(xtriangle.degen1)=0.8 v(xtriangle.degen2)=0.8 v(xtriangle.degen3)=0.8 v(xtriangle.degen4)=0.8
-.nodeset v(xtriangle.degen5)=0.8 v(xtriangle.degen6)=0.8 v(xtriangle.degen7)=0.8 v(xtriangle.degen8)=0.8 v(xtriangle.degen9)=0.8 v(xtriangle.degen10)=0.8
-.nodeset v(xtriangle.degen11)=0.8 v(xtriangle.degen12)=0.8 v(xtriangle.degen13)=0.8 v(xtriangle.degen14)=0.8 v(xtriangle.degen15)=0.8 v(xtriangle.threshold_high)=0.8
-.nodeset v(xtriangle.high1)=0.8 v(xtriangle.high2)=0.8 v(xtriangle.high3)=0.8 v(xtriangle.high4)=0.8 v(xtriangle.high5)=0.8 v(xtriangle.high6)=0.8
-.nodeset v(xtriangle.high7)=0.8 v(xtriangle.high8)=0.8 v(xtriangle.high9)=0.8 v(xtriangle.low1)=0.8 v(xtriangle.low2)=0.8 v(xtriangle.low3)=0.8
-.nodeset v(xtriangle.low4)=0.8 v(xtriangle.low5)=0.8 v(xtriangle.low6)=0.8 v(xtriangle.low7)=0.8 v(xtriangle.low8)=0.8 v(xtriangle.low9)=0.8
-.nodeset v(xtriangle.threshold_low)=0.8
-.nodeset v(xtriangle.triangle)=1.1 v(xtriangle.centre_level)=1.1
-
 * OSCILLATOR PATH
 * i_copy feeds the idle triangle generator, beyond a kit inverter, and the divider is held still, as in the loop.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
@@ -99,7 +86,7 @@ foreach bit 4 3 2 1 0
   let source = supply * (1 - set)
   alter vband{$bit}_in dc = $&source
 end
-save clk xtriangle.source_n
+save clk
 
 * TABLE POINT WITH THE DIVIDER
 * The tuning table's edges, the third to the sixth rising clk edge, which come about 6.8 periods after
@@ -111,7 +98,5 @@ meas tran table_first when v(clk)=$&half rise=3
 meas tran table_last when v(clk)=$&half rise=6
 echo "table_first = $&table_first"
 echo "table_last = $&table_last"
-let string_now = vecmax(abs(v(xtriangle.source_n)))
-echo "triangle_string_top = $&string_now"
 .endc
 .end

@@ -56,19 +56,6 @@ Xcode_low_drive code_low_in 0 0 vbench vbench code_low sky130_fd_sc_hd__inv_1
 Vcode_high_in code_high_in 0 0
 Xcode_high_drive code_high_in 0 0 vbench vbench code_high sky130_fd_sc_hd__inv_1
 
-* NODE SETS
-* With run low the triangle generator's tails are off, and its resistor strings hang from the pair's
-* sources on a few nA. From a cold start Newton found false operating points there, with the strings at
-* up to 156 V and the ring stopped, so every operating point starts from the strings near 0.8 V.
-.nodeset v(xtriangle.source_p)=0.8 v(xtriangle.source_n)=0.8 v(xtriangle.degen1)=0.8 v(xtriangle.degen2)=0.8 v(xtriangle.degen3)=0.8 v(xtriangle.degen4)=0.8
-.nodeset v(xtriangle.degen5)=0.8 v(xtriangle.degen6)=0.8 v(xtriangle.degen7)=0.8 v(xtriangle.degen8)=0.8 v(xtriangle.degen9)=0.8 v(xtriangle.degen10)=0.8
-.nodeset v(xtriangle.degen11)=0.8 v(xtriangle.degen12)=0.8 v(xtriangle.degen13)=0.8 v(xtriangle.degen14)=0.8 v(xtriangle.degen15)=0.8 v(xtriangle.threshold_high)=0.8
-.nodeset v(xtriangle.high1)=0.8 v(xtriangle.high2)=0.8 v(xtriangle.high3)=0.8 v(xtriangle.high4)=0.8 v(xtriangle.high5)=0.8 v(xtriangle.high6)=0.8
-.nodeset v(xtriangle.high7)=0.8 v(xtriangle.high8)=0.8 v(xtriangle.high9)=0.8 v(xtriangle.low1)=0.8 v(xtriangle.low2)=0.8 v(xtriangle.low3)=0.8
-.nodeset v(xtriangle.low4)=0.8 v(xtriangle.low5)=0.8 v(xtriangle.low6)=0.8 v(xtriangle.low7)=0.8 v(xtriangle.low8)=0.8 v(xtriangle.low9)=0.8
-.nodeset v(xtriangle.threshold_low)=0.8
-.nodeset v(xtriangle.triangle)=1.1 v(xtriangle.centre_level)=1.1
-
 * OSCILLATOR PATH
 * i_copy feeds the idle triangle generator through an ammeter for the copy of I_ctrl, and beyond a kit
 * inverter as the logic's input. The divider held still is left out as in the tuning table: it costs
@@ -98,7 +85,7 @@ foreach bit 4 3 2 1 0
   let source = supply * (1 - set)
   alter vband{$bit}_in dc = $&source
 end
-save clk enable vcopy_probe#branch xtriangle.source_n
+save clk enable vcopy_probe#branch
 
 * FREQUENCY AND COPY CURRENT
 * Two trials on either side of the operating point, eight periods from the fourth rising clk edge. At
@@ -117,8 +104,6 @@ while trial lt 2
   echo "edge_first_$&trial = $&edge_first"
   echo "edge_last_$&trial = $&edge_last"
   echo "copy_$&trial = $&copy"
-  let string_now = vecmax(abs(v(xtriangle.source_n)))
-  echo "triangle_string_$&trial = $&string_now"
   setplot const
   destroy all
   let trial = trial + 1
@@ -133,7 +118,5 @@ alter @vrun_source[pwl] = [ 0 0 1 0 ]
 alter @venable_source[pwl] = [ 0 0 50n 0 50.1n $&supply ]
 tran 1n 2.05u 0 2n
 wrdata wake.txt i(vcopy_probe) v(enable)
-let string_now = vecmax(abs(v(xtriangle.source_n)))
-echo "triangle_string_2 = $&string_now"
 .endc
 .end

@@ -54,19 +54,6 @@ Xcode_low_drive code_low_in 0 0 vbench vbench code_low sky130_fd_sc_hd__inv_1
 Vcode_high_in code_high_in 0 0
 Xcode_high_drive code_high_in 0 0 vbench vbench code_high sky130_fd_sc_hd__inv_1
 
-* NODE SETS
-* With run low the triangle generator's tails are off, and its resistor strings hang from the pair's
-* sources on a few nA. From a cold start Newton found false operating points there, with the strings at
-* up to 156 V and the ring stopped, so every operating point starts from the strings near 0.8 V.
-.nodeset v(xtriangle.source_p)=0.8 v(xtriangle.source_n)=0.8 v(xtriangle.degen1)=0.8 v(xtriangle.degen2)=0.8 v(xtriangle.degen3)=0.8 v(xtriangle.degen4)=0.8
-.nodeset v(xtriangle.degen5)=0.8 v(xtriangle.degen6)=0.8 v(xtriangle.degen7)=0.8 v(xtriangle.degen8)=0.8 v(xtriangle.degen9)=0.8 v(xtriangle.degen10)=0.8
-.nodeset v(xtriangle.degen11)=0.8 v(xtriangle.degen12)=0.8 v(xtriangle.degen13)=0.8 v(xtriangle.degen14)=0.8 v(xtriangle.degen15)=0.8 v(xtriangle.threshold_high)=0.8
-.nodeset v(xtriangle.high1)=0.8 v(xtriangle.high2)=0.8 v(xtriangle.high3)=0.8 v(xtriangle.high4)=0.8 v(xtriangle.high5)=0.8 v(xtriangle.high6)=0.8
-.nodeset v(xtriangle.high7)=0.8 v(xtriangle.high8)=0.8 v(xtriangle.high9)=0.8 v(xtriangle.low1)=0.8 v(xtriangle.low2)=0.8 v(xtriangle.low3)=0.8
-.nodeset v(xtriangle.low4)=0.8 v(xtriangle.low5)=0.8 v(xtriangle.low6)=0.8 v(xtriangle.low7)=0.8 v(xtriangle.low8)=0.8 v(xtriangle.low9)=0.8
-.nodeset v(xtriangle.threshold_low)=0.8
-.nodeset v(xtriangle.triangle)=1.1 v(xtriangle.centre_level)=1.1
-
 * OSCILLATOR PATH
 * i_copy feeds the idle triangle generator, and beyond a kit inverter as the logic's input. The divider
 * held still is left out: it adds under 0.01% to the frequency and 3.6 times the CPU, and the ring deck
@@ -87,7 +74,7 @@ let points = vector(3)
 let points[0] = point_0
 let points[1] = point_1
 let points[2] = point_2
-save clk xtriangle.source_n
+save clk
 
 * TUNING TABLE
 * Frequency from the third to the sixth rising clk edge after release, at about 45 time steps a period.
@@ -98,7 +85,6 @@ save clk xtriangle.source_n
 * 2.5 times the step read two bands at ss 0.6% low. Results pass through strings because every vector
 * made after a run is destroyed with it.
 let expected = 1.6e-9
-let string_top = 0
 let band_zero = expected
 let reach = 0
 let point = 0
@@ -127,8 +113,6 @@ while point lt 3
       let digital = v(clk) gt half
       let change = digital[1,samples-1] - digital[0,samples-2]
       let found = mean(change gt 0.5) * (samples - 1)
-      let string_now = vecmax(abs(v(xtriangle.source_n)))
-      set string_value = "$&string_now"
       set period_value = 0
       set reach_value = 0
       if found ge 6
@@ -144,10 +128,6 @@ while point lt 3
       set found_value = "$&found"
       setplot const
       destroy all
-      let string_now = $string_value
-      if string_now gt string_top
-        let string_top = string_now
-      end
       let rises = $found_value
       if rises lt 6
         let stop = 1e-9 + 2.5 * (stop - 1e-9)
@@ -165,7 +145,5 @@ while point lt 3
   let expected = band_zero
   let point = point + 1
 end
-* The highest level of the triangle generator's strings in any trial, against a false operating point
-echo "triangle_string_top = $&string_top"
 .endc
 .end

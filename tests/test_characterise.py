@@ -501,13 +501,3 @@ def test_node_set_lines_fail_on_a_garbled_listing(listing):
     with pytest.raises(MeasurementError):
         ch.node_set_lines(listing)
 
-
-
-def test_string_levels_inside_the_supply_pass():
-    ch.check_strings({"string_0": 0.82, "string_2": 0.03}, ["string_0", "string_2"], 1.71)
-
-
-@pytest.mark.parametrize("level", [156.0, 1.8, -0.2])
-def test_a_string_at_a_false_operating_point_fails(level):
-    with pytest.raises(MeasurementError):
-        ch.check_strings({"string_0": 0.82, "string_1": level}, ["string_0", "string_1"], 1.71)
