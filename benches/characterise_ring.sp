@@ -48,26 +48,16 @@ Rrun_source run_source run_r 100
 Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
-* IDLE TRIANGLE GENERATOR CODES
-* The triangle generator is held still, as in the wide gear: run, ramp_up and strobe low, centre held,
-* depth 0 and balance 8. The codes that sit low share one kit inverter, and those that sit high another.
-Vcode_low_in code_low_in 0 {vdd}
-Xcode_low_drive code_low_in 0 0 vbench vbench code_low sky130_fd_sc_hd__inv_1
-Vcode_high_in code_high_in 0 0
-Xcode_high_drive code_high_in 0 0 vbench vbench code_high sky130_fd_sc_hd__inv_1
-
 * OSCILLATOR PATH
-* i_copy feeds the idle triangle generator through an ammeter for the copy of I_ctrl, and beyond a kit
-* inverter as the logic's input. The divider held still is left out as in the tuning table: it costs
-* these trials about 3.5 times the CPU, and its own deck checks its load at a table point.
+* The idle triangle generator is its input diode, behind an ammeter for the copy of I_ctrl. The divider
+* held still is left out as in the tuning table: it costs these trials about 3.5 times the CPU, and
+* its own deck checks its load at a table point.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Rpump_load vdd bias_pump 50k
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Vcopy_probe i_copy_t i_copy 0
-Xtriangle i_copy_t code_low code_low code_high code_low code_low code_low code_low code_low code_low
-+ code_high code_low code_low code_low code_low mod_p mod_n beyond vdd 0 triangle_generator
-Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
+XMcopy_diode i_copy_t i_copy_t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
 
