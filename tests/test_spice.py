@@ -106,7 +106,8 @@ def test_header_at_another_temperature_carries_the_stand_in_once(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(header_text(tmp_path))
     corner = spice.Corner("ss", 1.71, 125, header, header, tmp_path)
-    cold = corner.at(-40, 1.89)
+    assert "xhigh_po_rs" not in corner.at(-40, 1.89).header.read_text()
+    cold = corner.with_xhigh_po_coefficient().at(-40, 1.89)
     again = spice.Corner("ss", 1.89, -40, cold.header, header, tmp_path).at(125, 1.71)
     for moved, temp in ((cold, -40), (again, 125)):
         lines = moved.header.read_text().splitlines()
@@ -127,7 +128,7 @@ def test_one_kit_resistor_moves_with_temperature(tmp_path):
     corner = spice.Corner("tt", 1.8, 27, header, header, tmp_path)
     currents = {}
     for temp in (-40, 27, 125):
-        deck = (f"one xhigh_po resistor\n.include {corner.at(temp, 1.8).header}\nV1 a 0 1\n"
+        deck = (f"one xhigh_po resistor\n.include {corner.with_xhigh_po_coefficient().at(temp, 1.8).header}\nV1 a 0 1\n"
                 "XR a 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=10\n.control\nop\nprint -i(V1)\n.endc\n.end\n")
         (tmp_path / "deck.sp").write_text(deck)
         (tmp_path / ".spiceinit").write_text(spice.SPICEINIT)

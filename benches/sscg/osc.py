@@ -151,10 +151,11 @@ def held_band(corner, targets=HELD_TARGETS):
     """Each target's band found at one end of temperature and supply and held at the other, both ways round.
 
     Three starts: the search cold at high supply; hot at low supply the cold bands' ends and the hot search;
-    cold again the hot bands' ends.
+    cold again the hot bands' ends. xhigh_po carries its temperature coefficient, which ngspice drops, at both.
     """
-    cold = corner.at(*COLD_HIGH_SUPPLY)
-    hot = corner.at(*HOT_LOW_SUPPLY)
+    standing_in = corner.with_xhigh_po_coefficient()
+    cold = standing_in.at(*COLD_HIGH_SUPPLY)
+    hot = standing_in.at(*HOT_LOW_SUPPLY)
     cold_search = path.band_searches(cold, "held_cold", targets, ends=False, secant=False)
     cold_bands = [result["found"] for result in cold_search]
     hot_search = path.band_searches(hot, "held_hot", targets, givens=cold_bands, secant=False)

@@ -52,10 +52,10 @@ class Corner:
         return corner
 
     def at(self, temp, vdd, name=None):
-        """The same process and passives at another temperature and supply, from a copy of the header, with
-        xhigh_po's temperature coefficient applied at that temperature."""
+        """The same process and passives at another temperature and supply, from a copy of the header. A header
+        that carries xhigh_po's temperature coefficient gets it again at the new temperature."""
         lines = self.header.read_text().splitlines()
-        sheet = xhigh_po_sheet("\n".join(lines))
+        standing_in = any(line.lower().replace(" ", "").startswith(f".param{XHIGH_PO_SHEET}=") for line in lines)
         changed = []
         for line in lines:
             compact = line.lower().replace(" ", "")
@@ -68,15 +68,21 @@ class Corner:
             changed.append(line)
         if sum(line.startswith((".temp", ".param vdd=")) for line in changed) != 2:
             raise SystemExit(f"bench: {self.header} has no single .temp and .param vdd line to change")
-        changed += STAND_IN_COMMENT + [xhigh_po_line(sheet, temp)]
+        if standing_in:
+            changed += STAND_IN_COMMENT + [xhigh_po_line(xhigh_po_sheet("\n".join(lines)), temp)]
         header = self.folder / f"header_{temp:g}C_{vdd:g}V.spice"
         header.write_text("\n".join(changed) + "\n")
         return Corner(name=name or f"{self.name}_{temp:g}C_{vdd:g}V", vdd=vdd, temp=temp, header=header,
                       netlist=self.netlist, folder=self.folder)
 
     def with_xhigh_po_coefficient(self):
-        """The corner itself, its header carrying xhigh_po's temperature coefficient."""
-        return self.at(self.temp, self.vdd, name=self.name)
+        """The corner itself, its header carrying xhigh_po's temperature coefficient; at() keeps it."""
+        text = self.header.read_text()
+        header = self.folder / f"header_{self.temp:g}C_{self.vdd:g}V_xhigh_po.spice"
+        header.write_text(text.rstrip("\n") + "\n" + xhigh_po_line(xhigh_po_sheet(text), self.temp) + "\n")
+        base = Corner(name=self.name, vdd=self.vdd, temp=self.temp, header=header, netlist=self.netlist,
+                      folder=self.folder)
+        return base.at(self.temp, self.vdd, name=self.name)
 
 
 # XHIGH_PO STAND-IN
