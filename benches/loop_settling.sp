@@ -108,7 +108,7 @@ Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Xbuffer clk clk_out vdd 0 output_buffer
 Cload clk_out 0 100f
-XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the triangle generator's input diode
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input device
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
