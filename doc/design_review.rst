@@ -200,3 +200,97 @@ simulations to confirm a suspicion. No limit was eased by any fix.
      - Each group of trials in one ngspice start, simulating only the blocks a figure needs; every bench
        logs its CPU and CI prints the total.
      - the CPU figures that CI prints
+
+Review of the landed specification
+----------------------------------
+
+The landed design, with every binding row met, was reviewed by reading the loop, spread, pump and jitter
+benches, the depth servo, the spread monitor and the flow's constraints, with the ten-cycle transistor deck and
+the loop's oscillator deck run at tt. No limit was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The ten transistor cycles start from the error that the divider's latency leaves (1601 falling to
+       1396 ps at tt), so they show pull-in, and the lock rows pass on errors far outside the lock test.
+     - serious
+     - The ring is brought within 1e-5 of the target by a secant search on the preset vctrl with the PFD held.
+       Two runs start 100 ps either side of the settling run's static error, and half their difference is the
+       loop's response. Every error must stay inside 300 ps, every feedback period must hold 32 clock edges,
+       every cycle must correct towards the static error, and the mean correction must agree with the
+       settling deck's on the same two starts within 25 %. The model's correction is printed beside it.
+     - loop bench at every corner (``transistor_*`` lines feed ``locked``); unit tests in
+       ``tests/test_loop.py``
+   * - G2
+     - The spread is measured at the mean of two per-threshold codes, while the logic dropped a bit only when
+       both peaks were beyond and ended on the deeper code (up to 19 % deeper in a mismatch sample).
+     - serious
+     - The logic searches each threshold with the bench's rule, judges the same two peaks and sets the mean.
+       Its balance search runs at the upper code and judges the upper peak's drift over four periods, so a
+       shift of both thresholds cannot bias it. The spread deck emulates both searches and holds the extremes
+       at the final depth and balance codes, read back from the block's code inputs.
+     - ``tests/logic/test_depth_replay.py`` (the logic's codes equal the bench's replay); sequence cases
+       ``servo_shift_up`` and ``servo_shift_down``; logic bench cases ``servo_offset_low``,
+       ``servo_offset_high`` and ``servo_offset_wide``; osc and spread benches, with their replay checks
+   * - G3
+     - The ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread there sits 7 % under the design
+       centre of 0.88 %.
+     - serious
+     - A partial unit (0.260 of a unit in the kit's model) on the upper threshold string lifts that threshold
+       by 2.6 %. The ring itself is unchanged.
+     - osc bench at every corner, which prints ring_gain_400, 600 and 800 beside each spread; spread bench
+       under mismatch
+   * - G4
+     - CI takes 246 to 275 CPU-minutes, so a two-core machine would not finish inside CI's 120 minutes.
+     - serious
+     - Not fixed yet.
+     - the pending row ci_cpu and the CPU totals that CI prints
+   * - G5
+     - Peak reduction takes the model's own ring gain and triangle instead of the bench's slow-corner spread.
+     - serious
+     - The model bench measures the 400 MHz spread at ss with the osc bench's band search and servo, and
+       the model scales its modulation to that spread. Both spreads are printed beside the reduction.
+     - model bench at ss (``peak_reduction_spread_pct``, ``peak_reduction_model_spread_pct``); unit tests in
+       ``tests/test_model.py``
+   * - G6
+     - The spreading gear's loss-of-lock window of 768 ±4 keeps lock on a loop that slips three detector
+       cycles a period.
+     - minor
+     - Window of ±2.
+     - logic bench cases ``spread_slip_fast`` and ``spread_slip_slow`` (both keep lock with ±4),
+       ``spread_locked``
+   * - G7
+     - The loop and pump decks load i_copy with a w 2, l 1 diode, not the triangle generator's input.
+     - minor
+     - Every deck in which the triangle generator does not run now loads i_copy with its input device (32
+       units of w 4, l 8 with ``mult``). The whole held generator was tried in the loop, pump, path, jitter
+       and characterisation decks and taken out again: it left the frequencies unchanged to five digits but
+       cost four to five times the CPU, and with its tails off its strings floated into false operating
+       points.
+     - loop_oscillator.sp at tt (vctrl 0.85166 V before and after); open in the pending row icopy_load
+   * - G8
+     - The flow constrains ``feedback`` at 20 ns, while a band search can divide the fastest band by 16.
+     - minor
+     - Not fixed yet.
+     - the pending row flow_feedback_clock
+   * - G9
+     - ngspice drops xhigh_po's temperature coefficient, so the bias, triangle generator and filter
+       resistors do not move with temperature.
+     - minor
+     - A stand-in scales the kit's sheet resistance by the body's own coefficient at the bench's temperature
+       in the decks that held band, relock and the spreading gear's bandwidth rest on.
+     - ``tests/test_spice.py`` (one-resistor deck at -40, 27 and 125 °C); osc bench's held_band and the
+       model bench's characterisation at every corner
+   * - G10
+     - A receiver with a 120 kHz Gaussian filter and a peak detector reads about 6 dB less reduction than
+       the row's band power.
+     - minor
+     - The receiver's reading stays printed beside the row and is given in the datasheet.
+     - model bench at ss (``peak_reduction_gaussian_db``)

@@ -474,8 +474,10 @@ def test_edge_file_reads_and_garbled_fails(tmp_path):
             model.read_edges(path)
 
 
-def test_a_case_failing_only_on_a_listed_check_is_a_listed_miss():
+def test_a_case_failing_only_on_a_listed_check_is_a_listed_miss(monkeypatch):
     from benches.sscg import logic_bench
+    monkeypatch.setattr(logic_bench, "LISTED_MISSES",
+                        {("reference_step", "ring follows the stepped reference"): "overshoot at lock"})
     output = ("check locks again in the wide gear                     pass\n"
               "check ring follows the stepped reference               FAIL\nverdict = fail\n")
     assert logic_bench.failing_checks(output) == ["ring follows the stepped reference"]

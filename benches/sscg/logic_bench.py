@@ -96,11 +96,7 @@ def model_value(path, name):
 
 # Checks that fail on the present design, kept in the bench and printed, with the reason; a case whose only
 # failing checks are listed here does not count in failed_cases.
-LISTED_MISSES = {
-    ("reference_step", "ring follows the stepped reference"):
-        "at relock after a 1% reference step the feedback runs 1.149% fast over the last 32 detector cycles, "
-        "against 1.0 +- 0.1%: lock is declared while the loop still overshoots",
-}
+LISTED_MISSES = {}
 
 
 def failing_checks(output):

@@ -108,14 +108,19 @@ Calibration is valid once the band search and the pump trim have finished. Reset
 clear it, and so does standby asserted while a search runs. While it is clear, a wake-up or a ratio write runs
 the whole cold start, parking the filter and searching again, instead of relocking on the held codes.
 
-The depth servo searches with `spread_on` low, so the ring never sees the modulation in the wide gear. Each of
-its six trials holds the triangle at the centre for 32 cycles, runs a 384-cycle segment and then a whole period,
-and drops its bit only when both peaks of that period are beyond the threshold. Four balance trials of 4 periods
-each follow. The gear then shifts with the triangle held at its centre, `spread_on` rises 64 cycles later, and
-the depth ramps from zero to its code over 20 centre crossings. While spreading, the servo steps the depth by one
-at a centre crossing when both peaks or neither are beyond, and a one-sided peak gives a one-period balance kick.
-Loss of lock while spreading is a feedback count over a whole modulation period (1536 cycles) that leaves
-768 ±4.
+The depth servo searches with `spread_on` low, so the ring never sees the modulation in the wide gear. Each
+trial holds the triangle at the centre for 32 cycles, then holds its code from the centre over a whole period, and
+is judged at the upper peak that ends the first 384-cycle segment and the lower peak after it. One search keeps
+each bit while the upper peak stays inside its threshold and another while the lower peak does. A trial serves
+both while their candidates agree, so the search takes 6 to 12 trials, and the depth is set to the mean of the
+two codes, rounded down. An offset of the comparator or of the pair moves both thresholds the same way and
+parts the two codes without moving their mean. Four balance trials of 4 periods each follow at the upper
+search's code, each judged on the last upper peak, and the balance is set one code above the last one that
+still drifts up. The gear then shifts with the triangle held at its centre, `spread_on` rises 64 cycles later,
+and the depth ramps from zero to its code over 20 centre crossings. While spreading, the servo steps the depth
+by one at a centre crossing when both peaks or neither are beyond, and a one-sided peak gives a one-period
+balance kick, which moves the triangle onto thresholds that an offset has shifted. Loss of lock while spreading
+is a feedback count over a whole modulation period (1536 cycles) that leaves 768 ±2.
 
 The oscillator is drawn (`layout/oscillator.py`, 7910 µm², about 127 by 62 µm) and every bench simulates its
 extracted netlist. The current summer stands left of the ring, and the ring's three stages are one drawn cell

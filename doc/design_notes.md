@@ -304,8 +304,10 @@ Figures from the logic bench (`python3 -m benches.sscg.logic_bench`) on the char
   the first logic held the detector in reset through the whole search, so every trim ran to an end code in the
   model. The detector now leaves reset while `calibrate` is high, and each trial lasts 16 detector cycles.
 - **Lock declared during the overshoot (listed miss).** After a 1 % reference step while spreading, the loop loses
-  lock, relocks in the wide gear, and at the moment of lock the feedback runs 1.152 % fast over the last 32
+  lock, relocks in the wide gear, and at the moment of lock the feedback runs 1.149 % fast over the last 32
   detector cycles against 1.0 ±0.1 %. The check stays in the bench as a listed miss.
+  On the typical parameters regenerated with the threshold lift and the xhigh_po stand-in the feedback runs
+  0.971 % fast at lock and the check passes, so its listing was removed (logic bench, tests/cases/model_tt.txt).
 
 ## Charge pump and detector, second pass
 
@@ -606,3 +608,113 @@ shields below the ring. The summer's matched mirrors are interdigitated in rows 
   still this one, with 1.60 ns of slack, and every path within one clock domain keeps at least 8.45 ns.
 - **One RC corner.** The flow extracts with its own nominal rules, so the slacks carry no spread of the wires'
   resistance and capacitance.
+
+## Lock on transistors, started in lock
+
+The ten transistor cycles used to start from the error that the divider's latency leaves (1601 ps at tt), so they
+showed pull-in rather than lock. We now start them in lock.
+
+- **Frequency first.** A start 1e-3 off frequency drifts the phase by 40 ps a detector cycle, which swamps a
+  correction of a few ps. The transistor deck holds the PFD in reset and runs short trials of 100 ns, each timing
+  the ring over 64 periods, and a secant search on the preset vctrl (all three filter nodes) brings the ring within
+  1e-5 of the target in at most four steps. At tt it started 3.75 ppm off, at ss -1.25 ppm (loop bench runs of
+  the development branch).
+- **Paired starts.** The transistor loop's own static error is not known and differs from the settling run's, so
+  a single +100 ps step mixed it into the correction and read 19 % apart from the settling deck at tt. Two runs now
+  start 100 ps either side of the settling run's static error, and half their difference is the loop's response,
+  free of its static error and of any residual frequency offset. The settling deck repeats both starts for the
+  same cycles in one start.
+- **Judgement.** Every error of both runs inside 300 ps, 32 clock edges in every feedback period, each cycle
+  moving towards the static error without crossing it with vctrl moving the right way, and a mean correction
+  within 25 % of the settling deck's. A correction half or twice as large reads 50 % or 100 %, and a reversed sign
+  200 %. At ss the transistor loop corrected -3.66 ps a cycle against -3.72 ps in the settling deck (1.5 %) and
+  -2.98 ps in the model. At tt, with the decks run by hand, -4.65 against -4.13 ps (12.5 %).
+- **Cost.** The transistor deck now takes about 2.4 times its old CPU (487 to about 1165 s at tt).
+
+## Depth servo on the bench's search
+
+- **Search ended on the deeper code.** The logic dropped a bit only when both peaks were beyond, while the osc and
+  spread benches take the mean of two per-threshold searches. Under a shift of both thresholds it ended at the
+  larger code: 36 against 34 at +5.2 mV and 41 against 34 at -14.2 mV (logic bench on shifted parameter files).
+  Each threshold now has its own search, one trial serves both while their candidates agree, and the depth is set
+  to the mean rounded down. A unit test replays the logic's printed decisions with the bench's own rule and gets
+  the logic's codes.
+- **Judged at the bench's peaks.** Each trial holds its code for a whole period from the centre and is judged at
+  the upper peak that ends the first segment and the lower peak after it, as the spread deck's period runs are.
+  A trial takes 1568 cycles instead of 1954.
+- **Balance search biased by the depth.** Balance trials centred on the shifted thresholds ended at balance 5
+  against a null of 3.1 in the mismatched sequence case, because the depth search runs at balance 8 and carries
+  that slope imbalance into the mean. Each balance trial now runs at the upper code and is judged on its last
+  upper peak after four periods, and the code is set one above the last one that drifts up. That case now ends at
+  balance 3. The soft start restarts the triangle from the centre, and tracking's one-period kicks then move it
+  onto the shifted thresholds: with 24 periods of spreading the centre sits within a code of a shift of 6.5 codes.
+- **Bench emulation.** The spread deck now runs the same balance search on the transistor comparator's decisions
+  and holds the extremes from a period run at the mean depth and the final balance, with both codes read back
+  from the block's code inputs. An earlier version held the balance runs at the last depth trial's code and read
+  spreads 5 to 8 % high.
+- **Search time.** 714 µs with agreeing codes, 870 µs with parted ones (about 902 µs at worst), against 760 µs.
+
+## Spread centred on the ring's gain
+
+The drawn ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread fell with frequency. The upper threshold
+string now ends in a partial unit of l 2.89 µm, 0.260 of a unit with its heads in the kit's model, which lifts the
+upper threshold by 2.6 %. The servo takes the mean of the two codes, so the lift moves the spread by about half a
+code step, a finer step than a whole code. The same lift on both strings took the servo one code deeper at ss and
+put ss at 400 and 600 MHz near 0.93 %. No ratio puts all nine spreads (three frequencies at three corners) inside
+0.84 to 0.92 %: the measured band-to-band change is about 9 % of the spread and the code step about 3 %. The ring's
+fixed delay was left alone, since a ring change means a new layout. One attempt was made; the figures at the
+logic's own codes are in the README's results table.
+
+## i_copy's load
+
+The loop and pump decks loaded i_copy with a w 2, l 1 diode. Every deck in which the triangle generator does not run
+now loads it with the generator's own input device, 32 units of w 4, l 8 with `mult`. We also tried the whole held
+generator there and took it out again.
+
+- **CPU.** Its 46 xhigh_po resistors are voltage-dependent expressions, and each solver iteration cost about four
+  times as much: the loop's oscillator deck went from 33 to 192 CPU-s at tt, the settling run passed its 30-minute
+  time-out, the characterisation's tuning deck took 5.2 times as long and the jitter bench four times.
+- **False operating points.** With run low the tails are off, and the strings hang on off devices. The pump's
+  oscillator deck overflowed in the kit's resistor expression, and at ss a ring deck ran with source_n at 156 V.
+  With run high and node sets the path decks still hit the xhigh_po false point at ff.
+- **What it moved.** Nothing beyond noise: the loop's vctrl 0.85166 V and kvco stayed, tuning frequencies agreed to
+  six digits and the period jitter read 3.136 against 3.134 ps. With the input device in place of the w 2, l 1
+  diode the loop's oscillator deck gives the same vctrl at tt. The pending row icopy_load keeps this open.
+
+## xhigh_po over temperature
+
+ngspice drops the body's temperature coefficient, and a plain `.param` override of the kit's sheet resistance is
+ignored too: ngspice sets every `.param` that holds a random function after the plain ones, so the kit's value won.
+The override line therefore carries a zero `GAUSS` term and follows the kit's include. It takes the corner's value
+times 1 + tc1 (T - 25) + tc2 (T - 25)², with tc1 = -1.47e-3 - 5e-7 rs, which is -2.47e-3 per °C at 2 kΩ/sq. A
+single resistor then draws 0.850 times its 27 °C current at -40 °C and 1.275 times at 125 °C, where it drew the
+same current before. The stand-in goes into the osc bench's held-band starts and every deck of the model bench's
+characterisation.
+
+- At ss (125 °C) both zero resistors fall by 19 to 23 %, so the spreading gear's bandwidth went from 4.19 to
+  3.76 kHz and relock from 2.20 to 2.36 µs (model bench at ss, development run). The in_window threshold fell
+  17.5 %. The triangle's fraction per code rose 28 % and the characterised servo code fell from 46 to 36, while the
+  threshold moved only -1.4 %, so the replica takes up the drift.
+- At ff (-40 °C) the resistors rise 14 to 16 % and the bandwidth went from 5.01 to 5.33 kHz.
+- Held band moved by at most 0.27 points: 7.43, 4.44 and 5.40 % at tt, ss and ff (osc bench's held band alone).
+
+## Peak reduction at the bench's spread
+
+The model bench now measures the 400 MHz spread at ss itself, with the osc bench's band search and servo on
+transistor decisions, and the model scales its modulation gain so that the triangle's mean extremes give that
+spread. At ss the bench measured 0.894 % and the model spread by 0.894 %, and the peak reduction read 12.58 dB
+against 12.67 dB on the model's own 0.924 % (development run on the previous threshold). A receiver with a
+120 kHz Gaussian filter and a peak detector reads 6.79 dB. A failed spread measurement leaves the row unmeasured.
+
+## Loss of lock while spreading
+
+A window of 768 ±4 kept lock on a loop slipping three detector cycles a period, 0.39 % off frequency. The window is
+now ±2. Cases slipping three cycles either way lose lock 31.7 µs after the slip starts, and a locked spreading
+case holds lock over 32 periods (logic bench).
+
+## Flow with the larger servo
+
+With 40 % utilisation the larger logic's die came out 232.9 µm wide. The last met4 strap then sat at the right edge,
+and its via stacks' met3 pads stood 0.2 µm from the pins, which left 18 spacing violations after detailed routing.
+The die is now fixed at 240 by 240 µm (about 41 %), and the route is clean with 1.592 ns of setup and 0.075 ns of
+hold slack (flow bench, development run).
