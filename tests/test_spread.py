@@ -140,6 +140,108 @@ def test_extremes_at_the_converged_code():
         osc.extremes_at(trials, 27)
 
 
+# BALANCE SEARCH
+
+def balance_run(balance, steep_above, code=31, upper_beyond_above=None):
+    """A balance trial at depth code whose lower peak is beyond once balance exceeds steep_above, and whose
+    upper peak is beyond once it exceeds upper_beyond_above."""
+    upper = int(upper_beyond_above is not None and balance > upper_beyond_above)
+    lower = int(balance > steep_above)
+    return {"code": code, "balance": balance, "beyond_upper": upper, "beyond_lower": lower,
+            "upper_difference": 0.01 if upper else -0.01, "lower_difference": 0.01 if lower else -0.01,
+            "upper_level": 1.2 - balance * 1e-3, "lower_level": 1.1 - balance * 1e-3, "centre_level": 1.15,
+            "cleared": 1}
+
+
+def balance_trials(steep_above, code=31, upper_beyond_above=None):
+    """The deck's runs: four bits from 8, each dropped when the lower peak alone is beyond, then the found code
+    where no trial ran it."""
+    trials, balance, ran = [], 0, set()
+    for bit in reversed(range(4)):
+        candidate = balance | (1 << bit)
+        trial = balance_run(candidate, steep_above, code, upper_beyond_above)
+        trials.append(trial)
+        ran.add(candidate)
+        if not (trial["beyond_lower"] and not trial["beyond_upper"]):
+            balance = candidate
+    if balance not in ran:
+        trials.append(balance_run(balance, steep_above, code, upper_beyond_above))
+    return trials
+
+
+def test_balance_replay_known_answers():
+    # 8 in, 12 beyond, 10 beyond, 9 in.
+    trials = balance_trials(9.5)
+    assert [trial["balance"] for trial in trials] == [8, 12, 10, 9]
+    assert osc.replay_balance(trials, 31) == 9
+    # 8 beyond, 4 in, 6 in, 7 beyond.
+    trials = balance_trials(6.2)
+    assert [trial["balance"] for trial in trials] == [8, 4, 6, 7]
+    assert osc.replay_balance(trials, 31) == 6
+    assert osc.replay_balance(balance_trials(13.0), 31) == 13
+
+
+def test_balance_keeps_a_bit_when_the_upper_peak_is_beyond_too_or_alone():
+    # Both peaks beyond is a depth matter and the upper peak alone a slope that is too shallow; neither drops it.
+    both = [balance_run(8, 9.5), balance_run(12, 9.5, upper_beyond_above=11), balance_run(14, 9.5),
+            balance_run(13, 9.5)]
+    assert osc.replay_balance(both, 31) == 12
+    upper_alone = [balance_run(8, 9.5), dict(both[1], beyond_lower=0), balance_run(14, 9.5), balance_run(13, 9.5)]
+    assert osc.replay_balance(upper_alone, 31) == 12
+    # Read as lower alone, the same run at 12 drops its bit and the search goes on to 10.
+    with pytest.raises(MeasurementError):
+        osc.replay_balance([balance_run(8, 9.5), balance_run(12, 9.5), balance_run(14, 9.5)], 31)
+
+
+def test_balance_search_that_ends_at_either_end_fails():
+    trials = balance_trials(0.5)
+    assert [trial["balance"] for trial in trials] == [8, 4, 2, 1, 0]
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials, 31)
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(balance_trials(20.0), 31)
+
+
+def test_balance_after_a_failed_depth_search_fails():
+    for code in (0, 63):
+        with pytest.raises(MeasurementError):
+            osc.replay_balance(balance_trials(9.5, code=code), code)
+
+
+def test_balance_replay_of_a_broken_sequence_fails():
+    trials = balance_trials(6.2)
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials[:-1], 31)
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials + [balance_run(6, 6.2)], 31)
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials, 30)
+    swapped = balance_trials(6.2)
+    swapped[1]["balance"] = 12
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(swapped, 31)
+    flipped = balance_trials(6.2)
+    flipped[0]["beyond_lower"] = 0
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(flipped, 31)
+    garbled = balance_trials(6.2)
+    garbled[2]["beyond_upper"] = 0.5
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(garbled, 31)
+    uncleared = balance_trials(6.2)
+    del uncleared[3]["cleared"]
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(uncleared, 31)
+
+
+def test_extremes_at_the_found_balance():
+    trials = balance_trials(9.5)
+    upper, lower, centre = osc.extremes_at(trials, 9, key="balance")
+    assert (upper, lower, centre) == pytest.approx((1.191, 1.091, 1.15))
+    with pytest.raises(MeasurementError):
+        osc.extremes_at(trials, 11, key="balance")
+
+
 # SPREAD
 
 def held_pair(f_high=803.52e6, f_low=796.48e6, copy_high=12.0352e-6, copy_low=11.9648e-6):
@@ -217,7 +319,8 @@ def test_search_and_spread_decks_draw_the_shared_path_alike():
     # The kit draws mismatch instance by instance in netlist order, so the shared instances must lead both decks.
     search = instance_names("osc_search.sp")
     spread = instance_names("osc_spread.sp")
-    shared = [name for name in search if name != "xmcopy_diode"]
-    assert search[-1] == "xmcopy_diode"
+    # The search deck ends with its held triangle generator, which draws its own values.
+    shared = search[:-2]
+    assert search[-2:] == ["xtriangle", "xbeyond_load"]
     assert spread[:len(shared)] == shared
     assert "xtriangle" in spread[len(shared):]

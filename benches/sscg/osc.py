@@ -18,6 +18,8 @@ DIVIDER_PERIODS = 2
 DIVIDER_LOAD_LIMIT_PCT = 0.05
 COPY_RATIO = 8
 RUNAWAY_LIMIT = 0.5
+BALANCE_BITS = 4
+BALANCE_PERIODS = 4
 
 
 class Groups:
@@ -184,9 +186,11 @@ def worst_held(rows):
 
 def servo_and_spread(corner, searches, name="spread"):
     """For each searched band and vctrl: the depth code's binary search over period runs of the triangle
-    generator with its comparator, then the frequency and i_copy with the integrator held at that code's
-    extremes. One start, so a mismatch sample is the same die throughout."""
-    parameters = {"settle_time": path.HELD_SETTLE_TIME, "periods": path.HELD_PERIODS}
+    generator with its comparator, the balance search at that depth, then the frequency and i_copy with the
+    integrator held at the extremes of the run at both found codes. One start, so a mismatch sample is the
+    same die throughout."""
+    parameters = {"settle_time": path.HELD_SETTLE_TIME, "periods": path.HELD_PERIODS,
+                  "balance_periods": BALANCE_PERIODS}
     for slot in range(3):
         used = slot < len(searches)
         parameters[f"target_{slot + 1}"] = searches[slot]["target"] if used else 0
@@ -194,9 +198,11 @@ def servo_and_spread(corner, searches, name="spread"):
         parameters[f"vctrl_{slot + 1}"] = searches[slot]["vctrl"] if used else 0
     _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=40)
     trials = path.records(log, "trial")
+    balance_trials = path.records(log, "balance")
     held = path.checked_frequencies(path.records(log, "held"), folder, corner.vdd, path.HELD_SETTLE_TIME,
                                     path.HELD_PERIODS)
     converged = {int(entry["index"]): entry for entry in path.records(log, "converged")}
+    balanced = {int(entry["index"]): entry for entry in path.records(log, "balanced")}
     results = []
     for slot in range(len(searches)):
         own = [trial for trial in trials if int(trial["target"]) == slot]
@@ -208,12 +214,21 @@ def servo_and_spread(corner, searches, name="spread"):
             raise measure.MeasurementError(f"the deck converged to code {deck.get('code')} from "
                                            f"{deck.get('upper_code')} and {deck.get('lower_code')}, its decisions "
                                            f"give {code} from {upper_code} and {lower_code}")
-        upper, lower, centre = extremes_at(own, code)
+        own_balance = [trial for trial in balance_trials if int(trial["target"]) == slot]
+        if slot not in balanced:
+            raise measure.MeasurementError(f"the balance search of target {slot} did not finish")
+        balance = replay_balance(own_balance, code)
+        deck = balanced[slot]
+        if (code, balance) != (deck.get("code"), deck.get("balance")):
+            raise measure.MeasurementError(f"the deck balanced code {deck.get('code')} at {deck.get('balance')}, "
+                                           f"its decisions give {balance} at code {code}")
+        upper, lower, centre = extremes_at(own_balance, balance, key="balance")
         sides = [trial for trial in held if int(trial["target"]) == slot]
         result = spread_figures(sides, upper, lower)
-        result.update(code=code, upper_code=upper_code, lower_code=lower_code, upper=upper, lower=lower,
-                      centre=centre, offset=offset_bracket(own), wrong=wrong_decisions(own),
-                      runaway=runaway_runs(own))
+        decided = own + own_balance
+        result.update(code=code, upper_code=upper_code, lower_code=lower_code, balance=balance, upper=upper,
+                      lower=lower, centre=centre, offset=offset_bracket(decided), wrong=wrong_decisions(decided),
+                      runaway=runaway_runs(decided))
         results.append(result)
     return results
 
@@ -255,6 +270,46 @@ def replay_depth(trials, bits=6):
     if queue:
         raise measure.MeasurementError(f"{len(queue)} trials follow the end of the depth search")
     return code, upper, lower
+
+
+def replay_balance(trials, code, bits=BALANCE_BITS):
+    """The balance code that the logic's search reaches on the trials' decisions, all at depth code.
+
+    From 8, each bit from the top is set and kept unless the run's lower peak alone is beyond, where the down
+    slope carries the triangle past a threshold that the offsets have moved. A final run at the found code
+    follows where no trial ran it. A depth search that failed (code 0 or 63) leaves no balance search to replay.
+    """
+    if not 0 < code < 63:
+        raise measure.MeasurementError(f"the depth search ended at code {code}, which the logic reports as failed")
+    queue = list(trials)
+
+    def take(balance):
+        if not queue:
+            raise measure.MeasurementError(f"the balance search stops before its run at balance {balance}")
+        trial = queue.pop(0)
+        if int(trial["balance"]) != balance or int(trial["code"]) != code:
+            raise measure.MeasurementError(f"balance trial at {trial['balance']:.0f}, depth {trial['code']:.0f}, "
+                                           f"does not follow the search, {balance} at depth {code} expected")
+        if trial["beyond_upper"] not in (0, 1) or trial["beyond_lower"] not in (0, 1):
+            raise measure.MeasurementError("a decision is neither 0 nor 1")
+        if trial.get("cleared") != 1:
+            raise measure.MeasurementError(f"beyond was not low before the first strobe at balance {balance}")
+        return trial
+
+    balance, ran = 0, set()
+    for bit in reversed(range(bits)):
+        candidate = balance | (1 << bit)
+        trial = take(candidate)
+        ran.add(candidate)
+        if not (trial["beyond_lower"] and not trial["beyond_upper"]):
+            balance = candidate
+    if balance not in ran:
+        take(balance)
+    if queue:
+        raise measure.MeasurementError(f"{len(queue)} trials follow the end of the balance search")
+    if balance in (0, (1 << bits) - 1):
+        raise measure.MeasurementError(f"the balance search ended at {balance}, which the logic reports as failed")
+    return balance
 
 
 def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
@@ -300,16 +355,17 @@ def runaway_runs(trials, limit=RUNAWAY_LIMIT):
             if abs(trial["upper_difference"]) > limit or abs(trial["lower_difference"]) > limit]
 
 
-def extremes_at(trials, code):
-    """The triangle's voltage at both reversals of the period run at code, and the centre level."""
+def extremes_at(trials, code, key="code"):
+    """The triangle's voltage at both judged reversals of the period run whose key is code, and the centre
+    level."""
     for trial in trials:
-        if int(trial["code"]) == code:
+        if int(trial[key]) == code:
             upper, lower, centre = trial["upper_level"], trial["lower_level"], trial["centre_level"]
             if not lower < centre < upper:
                 raise measure.MeasurementError(f"at code {code} the extremes {lower:.4f} and {upper:.4f} V do not "
                                                f"straddle the centre {centre:.4f} V")
             return upper, lower, centre
-    raise measure.MeasurementError(f"no period run at the converged code {code}")
+    raise measure.MeasurementError(f"no period run at the converged {key} {code}")
 
 
 def spread_figures(trials, upper, lower, tolerance=1e-4):
@@ -344,6 +400,7 @@ def report_spread(corner, search, result):
     print(f"depth_code_{label} = {result['code']}")
     print(f"depth_code_{label}_upper = {result['upper_code']}")
     print(f"depth_code_{label}_lower = {result['lower_code']}")
+    print(f"balance_code_{label} = {result['balance']}")
     low, high = result["offset"]
     print(f"comparator offset at {label} MHz from the decisions: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
           + ("" if low <= high else ", so no single offset explains them"))
