@@ -24,8 +24,10 @@ kimber-spread oscillator path with the triangle generator: depth and balance sea
 .param steps_per_period = 50
 .param first_reversal = {release + segment/2}
 .param second_reversal = {release + 3*segment/2}
-.param upper_strobe = {first_reversal - strobe_lead}
+.param third_reversal = {release + 5*segment/2}
+.param first_strobe = {first_reversal - strobe_lead}
 .param lower_strobe = {second_reversal - strobe_lead}
+.param upper_strobe = {third_reversal - strobe_lead}
 .csparam target_1 = {target_1}
 .csparam target_2 = {target_2}
 .csparam target_3 = {target_3}
@@ -38,6 +40,7 @@ kimber-spread oscillator path with the triangle generator: depth and balance sea
 .csparam release = {release}
 .csparam first_reversal = {first_reversal}
 .csparam second_reversal = {second_reversal}
+.csparam third_reversal = {third_reversal}
 .csparam strobe_lead = {strobe_lead}
 .csparam cleared_at = {release/2}
 .csparam max_step = {max_step}
@@ -136,7 +139,7 @@ Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vstrobe_source strobe_source 0 pulse(0 {vdd} {upper_strobe} 100p 100p 10n {segment})
+Vstrobe_source strobe_source 0 pulse(0 {vdd} {first_strobe} 100p 100p 10n {segment})
 Rstrobe_source strobe_source strobe_r 100
 Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
 Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
@@ -187,16 +190,16 @@ Rforce force xtriangle.triangle 1e15
 .ic v(xtriangle.xcompare.state)=0
 
 .control
-save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond)
+save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond) v(depth5) v(depth4) v(depth3) v(depth2) v(depth1) v(depth0) v(balance3) v(balance2) v(balance1) v(balance0)
 setplot const
 let mid = supply / 2
 set mid_text = $&mid
 set settle_text = $&settle_time
-let period_stop = second_reversal + 0.2e-6
-let upper_at = first_reversal - strobe_lead - 2e-9
+let period_stop = third_reversal + 0.2e-6
+let upper_at = third_reversal - strobe_lead - 2e-9
 let lower_at = second_reversal - strobe_lead - 2e-9
-let first_at = first_reversal
-let second_at = second_reversal
+let upper_peak_at = third_reversal
+let lower_peak_at = second_reversal
 let balance_upper_reversal = first_reversal + 2 * balance_periods * segment
 let balance_lower_reversal = balance_upper_reversal - segment
 let balance_stop = balance_upper_reversal + 0.2e-6
@@ -204,12 +207,12 @@ let balance_upper_at = balance_upper_reversal - strobe_lead - 2e-9
 let balance_lower_at = balance_lower_reversal - strobe_lead - 2e-9
 let balance_decide_upper_at = balance_upper_reversal + 20e-9
 let balance_decide_lower_at = balance_lower_reversal + 20e-9
-let depth_grid_upper = first_reversal - strobe_lead - 0.3e-9
+let depth_grid_upper = third_reversal - strobe_lead - 0.3e-9
 let depth_grid_lower = second_reversal - strobe_lead - 0.3e-9
 let balance_grid_upper = balance_upper_reversal - strobe_lead - 0.3e-9
 let balance_grid_lower = balance_lower_reversal - strobe_lead - 0.3e-9
 let decide_clear_at = cleared_at
-let decide_upper_at = first_reversal + 20e-9
+let decide_upper_at = third_reversal + 20e-9
 let decide_lower_at = second_reversal + 20e-9
 let missing = 0
 let edge_first = 0
@@ -266,7 +269,8 @@ while k lt 3
 *   ran it. Trapezoidal steps ring undamped in capacitors held by the bench sources over these long runs,
 *   so xmu takes a little damping. At reltol 3e-3 the decisions are the same and the levels move by 10 uV
 *   at most, for 11% fewer iterations. At 1e-2 they moved by 0.8 mV in a mismatch sample, and one decision
-*   changed.
+*   changed. As in the logic's trial, the first peak ends the segment from the centre and is not judged, and
+*   the lower peak and the upper one after it are.
     option xmu=0.49 reltol=3e-3
     alter vin_spread_on dc = $&supply
     alter rforce = 1e15
@@ -324,9 +328,9 @@ while k lt 3
         let centre = v(xtriangle.centre_level)
         meas tran upper_difference find upper_margin at=$&const.upper_at
         meas tran lower_difference find lower_margin at=$&const.lower_at
-        meas tran upper_level find peak at=$&const.first_at
-        meas tran lower_level find peak at=$&const.second_at
-        meas tran centre_level find centre at=$&const.first_at
+        meas tran upper_level find peak at=$&const.upper_peak_at
+        meas tran lower_level find peak at=$&const.lower_peak_at
+        meas tran centre_level find centre at=$&const.lower_peak_at
         let decision_clear = const.supply
         meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
         meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
@@ -365,9 +369,17 @@ while k lt 3
 *   As the logic runs it at the converged depth: a binary search on the four balance bits from 8, each trial
 *   released from the centre and judged at the last two peaks of balance_periods whole periods. A bit is dropped
 *   when the lower peak alone is beyond. Its last run at the found code gives the extremes, and a code that no
-*   trial ran is run once more. A code of 0 or 63 means a failed depth search, which the bench reports.
+*   trial ran is run once more. A code of 0 or 63 means a failed depth search, which the bench reports. Each run
+*   reports the depth and balance codes read from the block's own code inputs, which the bench checks.
     alter @vgrid_upper[pulse] = [ 0 0.01 $&balance_grid_upper 150p 150p 150p 600p 8 ]
     alter @vgrid_lower[pulse] = [ 0 0.01 $&balance_grid_lower 150p 150p 150p 600p 8 ]
+    let index = 5
+    while index ge 0
+      let weight = 2^index
+      let input = supply * (1 - floor(code/weight) + 2*floor(code/(2*weight)))
+      alter vin_depth$&index dc = $&input
+      let index = index - 1
+    end
     let balance_ran = vector(16) * 0
     let balance_upper_levels = vector(16) * 0
     let balance_lower_levels = vector(16) * 0
@@ -402,6 +414,20 @@ while k lt 3
         meas tran upper_level find peak at=$&const.balance_upper_reversal
         meas tran lower_level find peak at=$&const.balance_lower_reversal
         meas tran centre_level find centre at=$&const.balance_upper_reversal
+        let applied_depth = 0
+        let applied_balance = 0
+        let index = 0
+        while index lt 6
+          let bit_level = -1
+          meas tran bit_level find v(depth$&index) at=$&const.balance_upper_at
+          let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
+          if index lt 4
+            let bit_level = -1
+            meas tran bit_level find v(balance$&index) at=$&const.balance_upper_at
+            let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
+          end
+          let index = index + 1
+        end
         let decision_clear = const.supply
         meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
         meas tran decision_upper find v(beyond) at=$&const.balance_decide_upper_at
@@ -411,7 +437,7 @@ while k lt 3
         let const.beyond_lower = decision_lower gt const.mid
         let const.trial_upper = upper_level
         let const.trial_lower = lower_level
-        set line = "balance $&const.balance_trial target $&const.k vctrl $&const.level code $&const.code balance $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+        set line = "balance $&const.balance_trial target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
         set finished = $curplot
         setplot const
         destroy $finished

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from benches.sscg import oscillator
+from benches.sscg import oscillator, spice
 from benches.sscg.measure import MeasurementError
 
 COPY = 12.8e-6
@@ -18,12 +20,42 @@ def held(side, frequency, copy=None, scale=1.0):
 
 # HELD CURRENTS
 
-def test_threshold_ratio_is_the_design_ratio():
-    assert oscillator.THRESHOLD_RATIO == pytest.approx(5 / 128)
+def test_xhigh_po_known_answer():
+    # w 1.38, l 11.2: body 2000 x 11.1408 / 1.324 = 16829.0 ohm, heads 2 x 188.2 / 2.734 = 137.7 ohm.
+    assert oscillator.xhigh_po_ohms(1.38, 11.2) == pytest.approx(16966.68, abs=0.05)
+    assert oscillator.xhigh_po_ohms(1.38, 22.3408) == pytest.approx(2 * 16966.68 - 137.67, abs=0.1)
+    with pytest.raises(ValueError):
+        oscillator.xhigh_po_ohms(0.35, 11.2)
+
+
+def test_threshold_ratio_without_and_with_partial_units():
+    assert oscillator.threshold_ratio(0, 0) == pytest.approx(5 / 128)
+    unit = oscillator.xhigh_po_ohms(1.38, 11.2)
+    assert oscillator.threshold_ratio(11.2, 11.2) == pytest.approx(5.5 / 128)
+    assert oscillator.threshold_ratio(11.2, 0) == pytest.approx(5.25 / 128)
+    assert oscillator.threshold_ratio(0, 11.2) == oscillator.threshold_ratio(11.2, 0)
+    partial = oscillator.xhigh_po_ohms(1.38, 3.0) / unit
+    assert oscillator.threshold_ratio(3.0, 0) == pytest.approx((20 + partial) / 512)
+    assert oscillator.THRESHOLD_RATIO == oscillator.threshold_ratio(2.89, 0)
     assert oscillator.CENTRE_RATIO == 0.5
 
 
-def test_held_currents_known_answer():
+def test_threshold_ratio_follows_the_triangle_generator():
+    text = (spice.ROOT / "analog" / "triangle_generator.sp").read_text()
+    lengths = {}
+    for line in text.splitlines():
+        match = re.match(r"XR(high|low|degen)\w* .*sky130_fd_pr__res_xhigh_po w=([\d.]+) l=([\d.]+)", line)
+        if match:
+            lengths.setdefault(match.group(1), []).append((float(match.group(2)), float(match.group(3))))
+    unit = (oscillator.RESISTOR_WIDTH, oscillator.UNIT_LENGTH)
+    assert lengths["degen"] == [unit] * oscillator.DEGENERATION_UNITS
+    for string in ("high", "low"):
+        length = oscillator.PARTIAL_LENGTHS[string]
+        partial = [(oscillator.RESISTOR_WIDTH, length)] if length else []
+        assert sorted(lengths[string]) == sorted([unit] * oscillator.THRESHOLD_UNITS + partial)
+
+def test_held_currents_known_answer(monkeypatch):
+    monkeypatch.setattr(oscillator, "THRESHOLD_RATIO", 5 / 128)
     assert oscillator.held_currents(COPY, 0) == pytest.approx((6.4e-6, 6.4e-6))
     assert oscillator.held_currents(COPY, 1) == pytest.approx((6.65e-6, 6.15e-6))
     assert oscillator.held_currents(COPY, -1) == pytest.approx((6.15e-6, 6.65e-6))
@@ -38,7 +70,9 @@ def test_held_currents_of_a_bad_side_or_copy_fail():
         oscillator.held_currents(float("nan"), 1)
 
 
-def test_check_held_returns_the_difference_per_copy():
+def test_check_held_returns_the_difference_per_copy(monkeypatch):
+    assert oscillator.check_held(held(1, 8e8)) == pytest.approx(oscillator.THRESHOLD_RATIO)
+    monkeypatch.setattr(oscillator, "THRESHOLD_RATIO", 5 / 128)
     assert oscillator.check_held(held(1, 8e8)) == pytest.approx(5 / 128)
     assert oscillator.check_held(held(-1, 8e8)) == pytest.approx(-5 / 128)
 

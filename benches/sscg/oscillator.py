@@ -18,11 +18,42 @@ SIDES = {0: "centre", 1: "upper", -1: "lower"}
 START_CURRENT = 22.8e-6
 
 # The triangle generator's currents as its fixed ratios to i_copy. Each pair tail has 16 units against a bias
-# diode of 8 fed by 8 of the 32 copy units, so the centre current at each input is i_copy/2. At the servo's
-# threshold the sources differ by ten string units at i_copy/32, which drives 10/16 of i_copy/32 through the
-# sixteen degeneration units, and the pair's outputs differ by twice that, 5/128 of i_copy.
+# diode of 8 fed by 8 of the 32 copy units, so the centre current at each input is i_copy/2. At each threshold
+# the sources differ by one threshold string at i_copy/32, which drives its share of i_copy/32 through the sixteen
+# degeneration units, and the pair's outputs differ by twice that. The upper string has ten units and a partial
+# one, the lower string ten units, and the held extremes take their mean on either side of the centre, which
+# gives the same spread.
+RESISTOR_WIDTH = 1.38
+UNIT_LENGTH = 11.2
+THRESHOLD_UNITS = 10
+DEGENERATION_UNITS = 16
+PARTIAL_LENGTHS = {"high": 2.89, "low": 0}
+
+
+def xhigh_po_ohms(width, length):
+    """Nominal resistance of the kit's xhigh_po by drawn width and length in um: the body's sheet resistance over
+    the effective length and width, and a head at each end."""
+    if width < 0.69 or length <= 0.0592:
+        raise ValueError(f"xhigh_po of w {width} and l {length} um is outside the model's form used here")
+    effective_width = width - 0.056
+    head = 188.2 / (effective_width + 1.41)
+    return 2 * head + 2000 * (length - 0.0592) / effective_width
+
+
+def string_ohms(partial_length):
+    partial = xhigh_po_ohms(RESISTOR_WIDTH, partial_length) if partial_length else 0
+    return THRESHOLD_UNITS * xhigh_po_ohms(RESISTOR_WIDTH, UNIT_LENGTH) + partial
+
+
+def threshold_ratio(high=PARTIAL_LENGTHS["high"], low=PARTIAL_LENGTHS["low"]):
+    """mod_p - mod_n over i_copy between the two thresholds, halved: the mean of the two strings over the
+    degeneration string, doubled by the pair, at i_copy/32."""
+    degeneration = DEGENERATION_UNITS * xhigh_po_ohms(RESISTOR_WIDTH, UNIT_LENGTH)
+    return (string_ohms(high) + string_ohms(low)) / degeneration / 32
+
+
 CENTRE_RATIO = 16 / 32
-THRESHOLD_RATIO = 2 * (10 / 16) / 32
+THRESHOLD_RATIO = threshold_ratio()
 CASCODE_RATIO = 1 / 32
 
 
@@ -137,7 +168,8 @@ def main():
     print(f"oscillator bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C")
     print(f"held currents from the triangle generator's fixed ratios to the cell's own i_copy: centre "
           f"{CENTRE_RATIO:.4f} at each input (pair tails of 16 units against a bias diode of 8 fed by 8 of 32 copy "
-          f"units), difference {THRESHOLD_RATIO:.6f} at the servo's threshold (ten string units at i_copy/32 across "
+          f"units), difference {THRESHOLD_RATIO:.6f} at the servo's threshold (the mean of the threshold strings, ten "
+          f"units and a {PARTIAL_LENGTHS['high']:g} um partial one above and ten units below, at i_copy/32 across "
           f"sixteen degeneration units, doubled by the pair), {THRESHOLD_RATIO / osc.COPY_RATIO:.6f} of I_ctrl")
     print(f"band and control current from a binary band search at a reference of {START_CURRENT * 1e6:.1f} uA and "
           f"secant steps on the reference, in one start; frequencies from clk's rising edges over at least "
