@@ -102,6 +102,11 @@ Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 * failed on a singular matrix there.
 Xtriangle i_copy vdd vdd vdd vdd 0 0 0 0 0 vdd 0 0 0 0 mod_p mod_n beyond vdd 0 triangle_generator
 Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
+* The kit's xhigh_po admits a false operating point, and under mismatch the held generator's strings reached
+* it in a search; these node sets start every operating point near the real one.
+.nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
+.nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
+.nodeset v(xtriangle.bias_n)=0.57 v(xtriangle.cascode)=0.78
 
 .control
 op
