@@ -68,11 +68,8 @@ XMvi_reference vi_reference vi_reference 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 m=8
 XMvi_sink vi_summed vi_reference 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMvi_enable i_vi_t enable vi_summed 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* TRIANGLE GENERATOR HELD STILL
-* Run low, centre held, depth 0 and balance 8, so i_copy meets its real load. The replica pair below stands for
-* its running pair at the mod ports, where its own stopped pair adds only its capacitance.
-Xtriangle i_copy_t 0 0 vdd 0 0 0 0 0 0 vdd 0 0 0 0 mod_p_t mod_n_t beyond vdd 0 triangle_generator
-Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
+* TRIANGLE GENERATOR'S INPUT DIODE
+XMcopy_diode i_copy_t i_copy_t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input diode
 
 * MODULATION OUTPUTS
 * Each input is sunk as the triangle generator's pair sinks it: a pair unit over a cascode and a tail of the

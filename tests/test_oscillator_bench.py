@@ -165,17 +165,6 @@ def test_output_buffer_included_only_where_missing(tmp_path):
     assert "output_buffer.sp" not in oscillator.load_lines(netlist)
 
 
-def test_comparator_included_only_where_missing(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt oscillator a b\n.ends\n")
-    assert "comparator.sp" in oscillator.load_lines(netlist)
-    netlist.write_text(".subckt oscillator a b\n.ends\n.subckt comparator in_p in_n strobe high vdd vss\n.ends\n"
-                       ".subckt comparator_spare a\n.ends\n")
-    assert "comparator.sp" not in oscillator.load_lines(netlist)
-    netlist.write_text(".subckt oscillator a b\n.ends\n.subckt comparator_spare a\n.ends\n")
-    assert "comparator.sp" in oscillator.load_lines(netlist)
-
-
 def test_stimulus_turns_spread_and_enable_on_through_inverters():
     lines = oscillator.stimulus_lines().splitlines()
     assert "Vspread_on_in spread_on_in 0 {0}" in lines

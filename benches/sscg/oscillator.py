@@ -124,20 +124,11 @@ def stimulus_lines():
     return levels(codes) + "\n" + steps("run", [RUN_RELEASE], 0) + "\n"
 
 
-LOAD_CELLS = ("output_buffer", "comparator")
-
-
 def load_lines(netlist):
-    """The output buffer's cell and the triangle generator's comparator, each where the netlist does not
-    already define it. The triangle generator itself comes with the levels above the leaf cells."""
-    text = netlist.read_text()
-    lines = []
-    for cell in LOAD_CELLS:
-        if re.search(rf"^\s*\.subckt\s+{cell}\b", text, re.IGNORECASE | re.MULTILINE):
-            lines.append(f"* the netlist defines {cell}")
-        else:
-            lines.append(f".include {spice.ROOT / 'analog' / (cell + '.sp')}")
-    return "\n".join(lines) + "\n"
+    """The output buffer's cell, where the netlist does not already define it."""
+    if re.search(r"^\s*\.subckt\s+output_buffer\b", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+        return "* the netlist defines output_buffer\n"
+    return f".include {spice.ROOT / 'analog' / 'output_buffer.sp'}\n"
 
 
 def run_search_and_held(corner, name="oscillator"):
