@@ -95,18 +95,8 @@ Rrun_source run_source run_r 100
 Xrun_first run_r 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1
 Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 
-* TRIANGLE GENERATOR HELD STILL
-* Held as the logic holds it outside standby before a depth search: run high, centre held, ramp_up high, strobe low,
-* depth 32 and balance 8. i_copy meets its real load, and the pair's centre currents reach the summer's mod ports
-* as in the macro. With run low the pair's sources and strings float, and the search deck's operating points
-* failed on a singular matrix there.
-Xtriangle i_copy vdd vdd vdd vdd 0 0 0 0 0 vdd 0 0 0 0 mod_p mod_n beyond vdd 0 triangle_generator
-Xbeyond_load beyond 0 0 vbench vbench beyond_b sky130_fd_sc_hd__inv_1
-* The kit's xhigh_po admits a false operating point, and under mismatch the held generator's strings reached
-* it in a search; these node sets start every operating point near the real one.
-.nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
-.nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
-.nodeset v(xtriangle.bias_n)=0.57 v(xtriangle.cascode)=0.78
+* TRIANGLE GENERATOR'S INPUT DIODE
+XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input diode
 
 .control
 op

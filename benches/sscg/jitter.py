@@ -235,7 +235,7 @@ def isf_run(corner, search, per_node=KICKS_PER_NODE):
                   "stop": stop, "reference_time": reference_time, "points": BIAS_POINTS,
                   "vctrl_delta": VCTRL_DELTA, "per_decade": PER_DECADE, "noise_start": NOISE_START,
                   "noise_stop": NOISE_STOP, "gain_delta": GAIN_DELTA, "gain_stop": start - period}
-    values, folder = spice.run_deck("isf", ISF_DECK, corner, parameters, ["noise_points", "gain_runs"], minutes=100)
+    values, folder = spice.run_deck("isf", ISF_DECK, corner, parameters, ["noise_points", "gain_runs"], minutes=20)
     if int(values["gain_runs"]) != 2:
         raise measure.MeasurementError(f"the deck made {values['gain_runs']:.0f} gain runs, 2 planned")
     if int(values["noise_points"]) != BIAS_POINTS:

@@ -23,7 +23,7 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     print(f"spread bench at corner {corner.name}: {corner.vdd} V, {corner.temp} C, seed {seed or 'none'}")
 
-    # The band and vctrl come from a start of their own with the triangle generator held still. The decks
+    # The band and vctrl come from a start of their own with the triangle generator's input diode alone. The decks
     # list the shared path first, so a sample draws the same path in both, and the spread's start checks its centre.
     # Its search steps run each band at the park level once and are sized from those bands. Over ten samples that
     # left band, vctrl and depth code as they were and moved the spread by 0.0002 points at most.
