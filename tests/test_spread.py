@@ -319,8 +319,7 @@ def test_search_and_spread_decks_draw_the_shared_path_alike():
     # The kit draws mismatch instance by instance in netlist order, so the shared instances must lead both decks.
     search = instance_names("osc_search.sp")
     spread = instance_names("osc_spread.sp")
-    # The search deck ends with its held triangle generator, which draws its own values.
-    shared = search[:-2]
-    assert search[-2:] == ["xtriangle", "xbeyond_load"]
+    shared = [name for name in search if name != "xmcopy_diode"]
+    assert search[-1] == "xmcopy_diode"
     assert spread[:len(shared)] == shared
     assert "xtriangle" in spread[len(shared):]
