@@ -24,10 +24,8 @@ kimber-spread oscillator path with the triangle generator: depth and balance sea
 .param steps_per_period = 50
 .param first_reversal = {release + segment/2}
 .param second_reversal = {release + 3*segment/2}
-.param third_reversal = {release + 5*segment/2}
-.param first_strobe = {first_reversal - strobe_lead}
+.param upper_strobe = {first_reversal - strobe_lead}
 .param lower_strobe = {second_reversal - strobe_lead}
-.param upper_strobe = {third_reversal - strobe_lead}
 .csparam target_1 = {target_1}
 .csparam target_2 = {target_2}
 .csparam target_3 = {target_3}
@@ -40,7 +38,6 @@ kimber-spread oscillator path with the triangle generator: depth and balance sea
 .csparam release = {release}
 .csparam first_reversal = {first_reversal}
 .csparam second_reversal = {second_reversal}
-.csparam third_reversal = {third_reversal}
 .csparam strobe_lead = {strobe_lead}
 .csparam cleared_at = {release/2}
 .csparam max_step = {max_step}
@@ -139,7 +136,7 @@ Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vstrobe_source strobe_source 0 pulse(0 {vdd} {first_strobe} 100p 100p 10n {segment})
+Vstrobe_source strobe_source 0 pulse(0 {vdd} {upper_strobe} 100p 100p 10n {segment})
 Rstrobe_source strobe_source strobe_r 100
 Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
 Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
@@ -195,10 +192,10 @@ setplot const
 let mid = supply / 2
 set mid_text = $&mid
 set settle_text = $&settle_time
-let period_stop = third_reversal + 0.2e-6
-let upper_at = third_reversal - strobe_lead - 2e-9
+let period_stop = second_reversal + 0.2e-6
+let upper_at = first_reversal - strobe_lead - 2e-9
 let lower_at = second_reversal - strobe_lead - 2e-9
-let upper_peak_at = third_reversal
+let upper_peak_at = first_reversal
 let lower_peak_at = second_reversal
 let balance_upper_reversal = first_reversal + 2 * balance_periods * segment
 let balance_lower_reversal = balance_upper_reversal - segment
@@ -207,12 +204,12 @@ let balance_upper_at = balance_upper_reversal - strobe_lead - 2e-9
 let balance_lower_at = balance_lower_reversal - strobe_lead - 2e-9
 let balance_decide_upper_at = balance_upper_reversal + 20e-9
 let balance_decide_lower_at = balance_lower_reversal + 20e-9
-let depth_grid_upper = third_reversal - strobe_lead - 0.3e-9
+let depth_grid_upper = first_reversal - strobe_lead - 0.3e-9
 let depth_grid_lower = second_reversal - strobe_lead - 0.3e-9
 let balance_grid_upper = balance_upper_reversal - strobe_lead - 0.3e-9
 let balance_grid_lower = balance_lower_reversal - strobe_lead - 0.3e-9
 let decide_clear_at = cleared_at
-let decide_upper_at = third_reversal + 20e-9
+let decide_upper_at = first_reversal + 20e-9
 let decide_lower_at = second_reversal + 20e-9
 let missing = 0
 let edge_first = 0
@@ -228,8 +225,6 @@ let mod_n = 0
 let source_p = 0
 let source_n = 0
 let cleared = 0
-let trial_upper = 0
-let trial_lower = 0
 let kept_upper = 0
 let kept_lower = 0
 let targets = vector(3)
@@ -265,12 +260,11 @@ while k lt 3
 *   triangle on them, so the depth that it converges to is set by the distance between the thresholds. Two searches
 *   from code 0 find the deepest code whose upper peak stays inside its threshold and the deepest whose
 *   lower peak does, each bit from the top kept when its own check is not beyond; a run serves both while
-*   their codes agree. The converged code is their mean, rounded down, run once more where neither search
-*   ran it. Trapezoidal steps ring undamped in capacitors held by the bench sources over these long runs,
-*   so xmu takes a little damping. At reltol 3e-3 the decisions are the same and the levels move by 10 uV
-*   at most, for 11% fewer iterations. At 1e-2 they moved by 0.8 mV in a mismatch sample, and one decision
-*   changed. As in the logic's trial, the first peak ends the segment from the centre and is not judged, and
-*   the lower peak and the upper one after it are.
+*   their codes agree. The converged code is their mean, rounded down. Trapezoidal steps ring undamped in
+*   capacitors held by the bench sources over these long runs, so xmu takes a little damping. At reltol 3e-3 the
+*   decisions are the same and the levels move by 10 uV at most, for 11% fewer iterations. At 1e-2 they moved by
+*   0.8 mV in a mismatch sample, and one decision changed. As in the logic, a trial is judged at the upper peak
+*   that ends the first segment from the centre and at the lower peak after it.
     option xmu=0.49 reltol=3e-3
     alter vin_spread_on dc = $&supply
     alter rforce = 1e15
@@ -282,27 +276,15 @@ while k lt 3
     alter vin_balance2 dc = $&supply
     alter vin_balance1 dc = $&supply
     alter vin_balance0 dc = $&supply
-    let ran = vector(64) * 0
-    let upper_levels = vector(64) * 0
-    let lower_levels = vector(64) * 0
-    let code = 0
     let code_upper = 0
     let code_lower = 0
     let candidate_upper = 0
     let candidate_lower = 0
     let bit = 5
-    while bit ge -1
-      if bit ge 0
-        let candidate_upper = code_upper + 2^bit
-        let candidate_lower = code_lower + 2^bit
-        let runs = 2 - (candidate_upper eq candidate_lower)
-      else
-        let code = floor((code_upper + code_lower) / 2)
-        let runs = 0
-        if code gt 0
-          let runs = 1 - ran[code]
-        end
-      end
+    while bit ge 0
+      let candidate_upper = code_upper + 2^bit
+      let candidate_lower = code_lower + 2^bit
+      let runs = 2 - (candidate_upper eq candidate_lower)
       let next_upper = code_upper
       let next_lower = code_lower
       let run = 0
@@ -310,9 +292,6 @@ while k lt 3
         let candidate = candidate_upper
         if run eq 1
           let candidate = candidate_lower
-        end
-        if bit lt 0
-          let candidate = code
         end
         let index = 5
         while index ge 0
@@ -338,23 +317,16 @@ while k lt 3
         let const.cleared = decision_clear lt const.mid
         let const.beyond_upper = decision_upper gt const.mid
         let const.beyond_lower = decision_lower gt const.mid
-        let const.trial_upper = upper_level
-        let const.trial_lower = lower_level
         set line = "trial $&const.trial target $&const.k vctrl $&const.level code $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
         set finished = $curplot
         setplot const
         destroy $finished
         echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
-        let ran[candidate] = 1
-        let upper_levels[candidate] = trial_upper
-        let lower_levels[candidate] = trial_lower
-        if bit ge 0
-          if candidate eq candidate_upper and beyond_upper eq 0
-            let next_upper = candidate
-          end
-          if candidate eq candidate_lower and beyond_lower eq 0
-            let next_lower = candidate
-          end
+        if candidate eq candidate_upper and beyond_upper eq 0
+          let next_upper = candidate
+        end
+        if candidate eq candidate_lower and beyond_lower eq 0
+          let next_lower = candidate
         end
         let trial = trial + 1
         let run = run + 1
@@ -363,104 +335,147 @@ while k lt 3
       let code_lower = next_lower
       let bit = bit - 1
     end
+    let code = floor((code_upper + code_lower) / 2)
+    let failed = (code_upper eq 0) + (code_upper eq 63) + (code_lower eq 0) + (code_lower eq 63)
     echo "converged $&k code $&code upper_code $&code_upper lower_code $&code_lower"
 
 *   BALANCE SEARCH
-*   As the logic runs it at the converged depth: a binary search on the four balance bits from 8, each trial
-*   released from the centre and judged at the last two peaks of balance_periods whole periods. A bit is dropped
-*   when the lower peak alone is beyond. Its last run at the found code gives the extremes, and a code that no
-*   trial ran is run once more. A code of 0 or 63 means a failed depth search, which the bench reports. Each run
-*   reports the depth and balance codes read from the block's own code inputs, which the bench checks.
+*   As in the logic: four trials at the upper search's code, from balance 8 with bits 8, 4, 2 and 1, each
+*   released from the centre and judged at the upper peak balance_periods whole periods after the one that ends
+*   the first segment. A trial whose peak is beyond keeps its bit. The balance is set one code above the last
+*   kept, and the depth to the mean. A depth search whose code ends at 0 or 63 fails without a balance search,
+*   and the bench reports it. Each run reports the depth and balance codes read from the block's own inputs.
     alter @vgrid_upper[pulse] = [ 0 0.01 $&balance_grid_upper 150p 150p 150p 600p 8 ]
     alter @vgrid_lower[pulse] = [ 0 0.01 $&balance_grid_lower 150p 150p 150p 600p 8 ]
     let index = 5
     while index ge 0
       let weight = 2^index
-      let input = supply * (1 - floor(code/weight) + 2*floor(code/(2*weight)))
+      let input = supply * (1 - floor(code_upper/weight) + 2*floor(code_upper/(2*weight)))
       alter vin_depth$&index dc = $&input
       let index = index - 1
     end
-    let balance_ran = vector(16) * 0
-    let balance_upper_levels = vector(16) * 0
-    let balance_lower_levels = vector(16) * 0
-    let balance_code = 0
+    let kept = 0
     let balance_bit = 3
-    if code eq 0 or code eq 63
-      let balance_bit = -2
+    if failed gt 0
+      let balance_bit = -1
     end
-    while balance_bit ge -1
-      let runs = 1
-      if balance_bit ge 0
-        let candidate = balance_code + 2^balance_bit
-      else
-        let candidate = balance_code
-        let runs = 1 - balance_ran[candidate]
+    while balance_bit ge 0
+      let candidate = kept + 2^balance_bit
+      let index = 3
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
+        alter vin_balance$&index dc = $&input
+        let index = index - 1
       end
-      if runs gt 0
-        let index = 3
-        while index ge 0
-          let weight = 2^index
-          let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
-          alter vin_balance$&index dc = $&input
-          let index = index - 1
-        end
-        tran 2n $&balance_stop 0 $&max_step
-        let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-        let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
-        let peak = v(xtriangle.triangle)
-        let centre = v(xtriangle.centre_level)
-        meas tran upper_difference find upper_margin at=$&const.balance_upper_at
-        meas tran lower_difference find lower_margin at=$&const.balance_lower_at
-        meas tran upper_level find peak at=$&const.balance_upper_reversal
-        meas tran lower_level find peak at=$&const.balance_lower_reversal
-        meas tran centre_level find centre at=$&const.balance_upper_reversal
-        let applied_depth = 0
-        let applied_balance = 0
-        let index = 0
-        while index lt 6
+      tran 2n $&balance_stop 0 $&max_step
+      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
+      let peak = v(xtriangle.triangle)
+      let centre = v(xtriangle.centre_level)
+      meas tran upper_difference find upper_margin at=$&const.balance_upper_at
+      meas tran lower_difference find lower_margin at=$&const.balance_lower_at
+      meas tran upper_level find peak at=$&const.balance_upper_reversal
+      meas tran lower_level find peak at=$&const.balance_lower_reversal
+      meas tran centre_level find centre at=$&const.balance_upper_reversal
+      let applied_depth = 0
+      let applied_balance = 0
+      let index = 0
+      while index lt 6
+        let bit_level = -1
+        meas tran bit_level find v(depth$&index) at=$&const.balance_upper_at
+        let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
+        if index lt 4
           let bit_level = -1
-          meas tran bit_level find v(depth$&index) at=$&const.balance_upper_at
-          let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
-          if index lt 4
-            let bit_level = -1
-            meas tran bit_level find v(balance$&index) at=$&const.balance_upper_at
-            let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
-          end
-          let index = index + 1
+          meas tran bit_level find v(balance$&index) at=$&const.balance_upper_at
+          let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
         end
-        let decision_clear = const.supply
-        meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
-        meas tran decision_upper find v(beyond) at=$&const.balance_decide_upper_at
-        meas tran decision_lower find v(beyond) at=$&const.balance_decide_lower_at
-        let const.cleared = decision_clear lt const.mid
-        let const.beyond_upper = decision_upper gt const.mid
-        let const.beyond_lower = decision_lower gt const.mid
-        let const.trial_upper = upper_level
-        let const.trial_lower = lower_level
-        set line = "balance $&const.balance_trial target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
-        set finished = $curplot
-        setplot const
-        destroy $finished
-        echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
-        let balance_ran[candidate] = 1
-        let balance_upper_levels[candidate] = trial_upper
-        let balance_lower_levels[candidate] = trial_lower
-        if balance_bit ge 0
-          if beyond_lower eq 0 or beyond_upper eq 1
-            let balance_code = candidate
-          end
-        end
-        let balance_trial = balance_trial + 1
+        let index = index + 1
       end
+      let decision_clear = const.supply
+      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
+      meas tran decision_upper find v(beyond) at=$&const.balance_decide_upper_at
+      meas tran decision_lower find v(beyond) at=$&const.balance_decide_lower_at
+      let const.cleared = decision_clear lt const.mid
+      let const.beyond_upper = decision_upper gt const.mid
+      let const.beyond_lower = decision_lower gt const.mid
+      set line = "balance $&const.balance_trial target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+      set finished = $curplot
+      setplot const
+      destroy $finished
+      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+      if beyond_upper eq 1
+        let kept = candidate
+      end
+      let balance_trial = balance_trial + 1
       let balance_bit = balance_bit - 1
     end
-    let kept_upper = balance_upper_levels[balance_code]
-    let kept_lower = balance_lower_levels[balance_code]
-    echo "balanced $&k code $&code balance $&balance_code"
+    let balance_code = kept + 1 - (kept eq 15)
+    echo "balanced $&k code $&code balance $&balance_code kept $&kept"
+
+*   RUN AT THE FOUND CODES
+*   The mean depth code and the found balance, judged at the same peaks as a depth trial. Its peaks are the
+*   extremes held below.
+    if failed eq 0
+      alter @vgrid_upper[pulse] = [ 0 0.01 $&depth_grid_upper 150p 150p 150p 600p 8 ]
+      alter @vgrid_lower[pulse] = [ 0 0.01 $&depth_grid_lower 150p 150p 150p 600p 8 ]
+      let index = 5
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(code/weight) + 2*floor(code/(2*weight)))
+        alter vin_depth$&index dc = $&input
+        let index = index - 1
+      end
+      let index = 3
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(balance_code/weight) + 2*floor(balance_code/(2*weight)))
+        alter vin_balance$&index dc = $&input
+        let index = index - 1
+      end
+      tran 2n $&period_stop 0 $&max_step
+      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
+      let peak = v(xtriangle.triangle)
+      let centre = v(xtriangle.centre_level)
+      meas tran upper_difference find upper_margin at=$&const.upper_at
+      meas tran lower_difference find lower_margin at=$&const.lower_at
+      meas tran upper_level find peak at=$&const.upper_peak_at
+      meas tran lower_level find peak at=$&const.lower_peak_at
+      meas tran centre_level find centre at=$&const.lower_peak_at
+      let applied_depth = 0
+      let applied_balance = 0
+      let index = 0
+      while index lt 6
+        let bit_level = -1
+        meas tran bit_level find v(depth$&index) at=$&const.upper_at
+        let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
+        if index lt 4
+          let bit_level = -1
+          meas tran bit_level find v(balance$&index) at=$&const.upper_at
+          let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
+        end
+        let index = index + 1
+      end
+      let decision_clear = const.supply
+      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
+      meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
+      meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
+      let const.cleared = decision_clear lt const.mid
+      let const.beyond_upper = decision_upper gt const.mid
+      let const.beyond_lower = decision_lower gt const.mid
+      let const.kept_upper = upper_level
+      let const.kept_lower = lower_level
+      set line = "final $&const.k target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+      set finished = $curplot
+      setplot const
+      destroy $finished
+      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+    end
 
 *   EXTREMES HELD
 *   Spread on, depth code 0, centre low, ring released at 1 ns, integrator held at the judged peaks of the run at
-*   the converged depth and balance codes, at the default tolerance.
+*   the found codes, at the default tolerance.
     option xmu=0.5 reltol=1e-3
     alter vin_spread_on dc = 0
     alter rforce = 1
@@ -472,7 +487,7 @@ while k lt 3
       let index = index - 1
     end
     let side = 0
-    if code eq 0
+    if failed gt 0
       let side = 2
     end
     while side lt 2
