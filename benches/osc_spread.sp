@@ -149,7 +149,7 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 * to 4.5 ns after it hold the step between 15 and 60 ps, because ngspice restarts at a tenth of the spacing after
 * each breakpoint. Each pulse gives four of them. A peak 0.5 mV beyond its threshold has its decision settled
 * 3.5 ns after the strobe at tt, and the latch holds it from there. The balance search moves both grids to the
-* two strobes that it judges, and the depth search puts them back.
+* two strobes that it judges, and the run at the found codes puts them back.
 Vgrid_upper grid_upper 0 pulse(0 0.01 {upper_strobe - 0.3n} 150p 150p 150p 600p 8)
 Rgrid_upper grid_upper 0 1meg
 Vgrid_lower grid_lower 0 pulse(0 0.01 {lower_strobe - 0.3n} 150p 150p 150p 600p 8)
