@@ -111,10 +111,10 @@ XRdegen15 degen14 degen15 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRdegen16 degen15 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 
 * THRESHOLD STRINGS
-* The upper string's partial unit is 0.260 of a unit in the kit's model with its heads, against 0.258 by
-* length. It lifts the upper threshold by 2.6% to centre the spread on the ring's measured gain. The same lift
-* on both strings takes the servo one code deeper at ss, past 0.92%. Its own mismatch adds under 0.05% to the
-* string's.
+* The upper string's last unit is 2.92 um longer, which lifts the upper threshold by 2.6% to centre the
+* spread on the ring's measured gain. The same lift on both strings takes the servo one code deeper at ss,
+* past 0.92%. A separate short unit did the same, but at ff its voltage coefficient let Newton land on a
+* false operating point with the string near 400 V.
 XRhigh1 threshold_high high1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh2 high1 high2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh3 high2 high3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
@@ -124,8 +124,7 @@ XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh9 high8 high9 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
-XRhigh10 high9 high10 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
-XRhigh_partial high10 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=2.89
+XRhigh10 high9 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=14.12
 XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2

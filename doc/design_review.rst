@@ -243,8 +243,8 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - The ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread there sits 7 % under the design
        centre of 0.88 %.
      - serious
-     - A partial unit (0.260 of a unit in the kit's model) on the upper threshold string lifts that threshold
-       by 2.6 %. The ring itself is unchanged.
+     - The upper threshold string's last unit is 2.92 µm longer, which lifts that threshold by 2.6 %. The
+       ring itself is unchanged.
      - osc bench at every corner, which prints ring_gain_400, 600 and 800 beside each spread; spread bench
        under mismatch
    * - G4

@@ -28,15 +28,18 @@ def test_xhigh_po_known_answer():
         oscillator.xhigh_po_ohms(0.35, 11.2)
 
 
-def test_threshold_ratio_without_and_with_partial_units():
+def test_threshold_ratio_without_and_with_a_longer_unit():
     assert oscillator.threshold_ratio(0, 0) == pytest.approx(5 / 128)
     unit = oscillator.xhigh_po_ohms(1.38, 11.2)
-    assert oscillator.threshold_ratio(11.2, 11.2) == pytest.approx(5.5 / 128)
-    assert oscillator.threshold_ratio(11.2, 0) == pytest.approx(5.25 / 128)
+    doubled = oscillator.xhigh_po_ohms(1.38, 22.4) / unit - 1
+    assert oscillator.threshold_ratio(11.2, 11.2) == pytest.approx((10 + doubled) / 256)
+    assert oscillator.threshold_ratio(11.2, 0) == pytest.approx((20 + doubled) / 512)
     assert oscillator.threshold_ratio(0, 11.2) == oscillator.threshold_ratio(11.2, 0)
-    partial = oscillator.xhigh_po_ohms(1.38, 3.0) / unit
-    assert oscillator.threshold_ratio(3.0, 0) == pytest.approx((20 + partial) / 512)
-    assert oscillator.THRESHOLD_RATIO == oscillator.threshold_ratio(2.89, 0)
+    longer = oscillator.xhigh_po_ohms(1.38, 14.2) / unit - 1
+    assert oscillator.threshold_ratio(3.0, 0) == pytest.approx((20 + longer) / 512)
+    assert oscillator.THRESHOLD_RATIO == oscillator.threshold_ratio(2.92, 0)
+    # 2.6 % on the upper threshold, half of it on the mean
+    assert oscillator.THRESHOLD_RATIO / (5 / 128) == pytest.approx(1.013, abs=0.0005)
     assert oscillator.CENTRE_RATIO == 0.5
 
 
@@ -50,9 +53,8 @@ def test_threshold_ratio_follows_the_triangle_generator():
     unit = (oscillator.RESISTOR_WIDTH, oscillator.UNIT_LENGTH)
     assert lengths["degen"] == [unit] * oscillator.DEGENERATION_UNITS
     for string in ("high", "low"):
-        length = oscillator.PARTIAL_LENGTHS[string]
-        partial = [(oscillator.RESISTOR_WIDTH, length)] if length else []
-        assert sorted(lengths[string]) == sorted([unit] * oscillator.THRESHOLD_UNITS + partial)
+        last = (oscillator.RESISTOR_WIDTH, round(oscillator.UNIT_LENGTH + oscillator.EXTRA_LENGTHS[string], 4))
+        assert sorted(lengths[string]) == sorted([unit] * (oscillator.THRESHOLD_UNITS - 1) + [last])
 
 def test_held_currents_known_answer(monkeypatch):
     monkeypatch.setattr(oscillator, "THRESHOLD_RATIO", 5 / 128)

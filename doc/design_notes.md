@@ -656,14 +656,22 @@ showed pull-in rather than lock. We now start them in lock.
 
 ## Spread centred on the ring's gain
 
-The drawn ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread fell with frequency. The upper threshold
-string now ends in a partial unit of l 2.89 µm, 0.260 of a unit with its heads in the kit's model, which lifts the
-upper threshold by 2.6 %. The servo takes the mean of the two codes, so the lift moves the spread by about half a
-code step, a finer step than a whole code. The same lift on both strings took the servo one code deeper at ss and
-put ss at 400 and 600 MHz near 0.93 %. No ratio puts all nine spreads (three frequencies at three corners) inside
-0.84 to 0.92 %: the measured band-to-band change is about 9 % of the spread and the code step about 3 %. The ring's
-fixed delay was left alone, since a ring change means a new layout. One attempt was made; the figures at the
-logic's own codes are in the README's results table.
+The drawn ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread fell with frequency. The last unit of
+the upper threshold string is now 2.92 µm longer than the others (14.12 against 11.2 µm), which lifts the upper
+threshold by 2.6 % in the kit's model. The servo takes the mean of the two codes, so the lift moves the spread by
+about half a code step, a finer step than a whole code. The same lift on both strings took the servo one code
+deeper at ss and put ss at 400 and 600 MHz near 0.93 %. No ratio puts all nine spreads (three frequencies at three
+corners) inside 0.84 to 0.92 %: the measured band-to-band change is about 9 % of the spread and the code step about
+3 %. The ring's fixed delay was left alone, since a ring change means a new layout. One attempt was made; the
+figures at the logic's own codes are in the README's results table.
+
+- **False operating point from a short unit.** The lift was first a separate partial unit of l 2.89 µm. In the
+  clean-clone CI run of 071bfaa the model bench's offset deck at ff then came to an operating point with the
+  upper string at 380 to 420 V and the pair's sources below ground, and the bench stopped on its check of the held
+  margin. Node sets on every string node did not help, since Newton from them failed and source stepping found the
+  same point. The short unit's voltage coefficient is four times a long unit's. With the lift carried by a longer
+  last unit instead, the same deck finds the real point (upper string near 0.62 V) and the ratio is the same to
+  0.001 %.
 
 ## i_copy's load
 
