@@ -91,8 +91,8 @@ XMtail_p tail_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 p
 XMtail_n tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 
 * The pair's current difference is twice the current in this resistor, so the comparator reads the
-* sources and not the gates. Sixteen units against the threshold strings give 4.008% of i_copy at the
-* upper threshold and 3.906% at the lower one. Units of 15 um2 hold the resistor ratios to 0.4% sigma.
+* sources and not the gates. Sixteen units against ten in each threshold string give 3.906% of i_copy.
+* Units of 15 um2 hold the resistor ratios to 0.4% sigma.
 XRdegen1 source_p degen1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRdegen2 degen1 degen2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRdegen3 degen2 degen3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
@@ -111,10 +111,6 @@ XRdegen15 degen14 degen15 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRdegen16 degen15 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 
 * THRESHOLD STRINGS
-* The upper string's last unit is 2.92 um longer, which lifts the upper threshold by 2.6% to centre the
-* spread on the ring's measured gain. The same lift on both strings takes the servo one code deeper at ss,
-* past 0.92%. A separate short unit did the same, but at ff its voltage coefficient let Newton land on a
-* false operating point with the string near 400 V.
 XRhigh1 threshold_high high1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh2 high1 high2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh3 high2 high3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
@@ -124,7 +120,7 @@ XRhigh6 high5 high6 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh7 high6 high7 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh8 high7 high8 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRhigh9 high8 high9 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
-XRhigh10 high9 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=14.12
+XRhigh10 high9 source_n vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow1 source_n low1 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow2 low1 low2 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2
 XRlow3 low2 low3 vss sky130_fd_pr__res_xhigh_po w=1.38 l=11.2

@@ -234,19 +234,20 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - serious
      - The logic searches each threshold with the bench's rule, judges the same two peaks and sets the mean.
        Its balance search runs at the upper code and judges the upper peak's drift over four periods, so a
-       shift of both thresholds cannot bias it. The spread deck emulates both searches and holds the extremes
-       at the final depth and balance codes, read back from the block's code inputs.
+       shift of both thresholds cannot bias it. The benches still hold the extremes at balance 8: emulated on
+       transistor decisions, the logic's balance search ended at 0 (failed) in mismatch sample 1.
      - ``tests/logic/test_depth_replay.py`` (the logic's codes equal the bench's replay); sequence cases
        ``servo_shift_up`` and ``servo_shift_down``; logic bench cases ``servo_offset_low``,
-       ``servo_offset_high`` and ``servo_offset_wide``; osc and spread benches, with their replay checks
+       ``servo_offset_high`` and ``servo_offset_wide``; osc and spread benches; the balance part open in the
+       pending row servo_balance
    * - G3
      - The ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread there sits 7 % under the design
        centre of 0.88 %.
      - serious
-     - The upper threshold string's last unit is 2.92 µm longer, which lifts that threshold by 2.6 %. The
-       ring itself is unchanged.
-     - osc bench at every corner, which prints ring_gain_400, 600 and 800 beside each spread; spread bench
-       under mismatch
+     - Not fixed. A 2.6 % lift of the upper threshold, as a partial unit and as a longer last unit, put seven of
+       nine spreads inside 0.84 to 0.92 %, but each form met the xhigh_po false operating point in a deck at ff.
+     - osc bench at every corner, which prints ring_gain_400, 600 and 800 beside each spread; the pending row
+       spread_centre
    * - G4
      - CI takes 246 to 275 CPU-minutes, so a two-core machine would not finish inside CI's 120 minutes.
      - serious

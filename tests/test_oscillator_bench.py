@@ -37,9 +37,7 @@ def test_threshold_ratio_without_and_with_a_longer_unit():
     assert oscillator.threshold_ratio(0, 11.2) == oscillator.threshold_ratio(11.2, 0)
     longer = oscillator.xhigh_po_ohms(1.38, 14.2) / unit - 1
     assert oscillator.threshold_ratio(3.0, 0) == pytest.approx((20 + longer) / 512)
-    assert oscillator.THRESHOLD_RATIO == oscillator.threshold_ratio(2.92, 0)
-    # 2.6 % on the upper threshold, half of it on the mean
-    assert oscillator.THRESHOLD_RATIO / (5 / 128) == pytest.approx(1.013, abs=0.0005)
+    assert oscillator.THRESHOLD_RATIO == oscillator.threshold_ratio(0, 0)
     assert oscillator.CENTRE_RATIO == 0.5
 
 

@@ -20,14 +20,14 @@ START_CURRENT = 22.8e-6
 # The triangle generator's currents as its fixed ratios to i_copy. Each pair tail has 16 units against a bias
 # diode of 8 fed by 8 of the 32 copy units, so the centre current at each input is i_copy/2. At each threshold
 # the sources differ by one threshold string at i_copy/32, which drives its share of i_copy/32 through the sixteen
-# degeneration units, and the pair's outputs differ by twice that. The upper string's last unit is longer than
-# the others, the lower string has ten equal units, and the held extremes take their mean on either side of the
-# centre, which gives the same spread.
+# degeneration units, and the pair's outputs differ by twice that. Where a string's last unit is longer than the
+# others, the held extremes take the mean of the two thresholds on either side of the centre, which gives the
+# same spread.
 RESISTOR_WIDTH = 1.38
 UNIT_LENGTH = 11.2
 THRESHOLD_UNITS = 10
 DEGENERATION_UNITS = 16
-EXTRA_LENGTHS = {"high": 2.92, "low": 0}    # added to the last unit of each threshold string
+EXTRA_LENGTHS = {"high": 0, "low": 0}    # added to the last unit of each threshold string
 
 
 def xhigh_po_ohms(width, length):
@@ -160,7 +160,7 @@ def main():
     print(f"held currents from the triangle generator's fixed ratios to the cell's own i_copy: centre "
           f"{CENTRE_RATIO:.4f} at each input (pair tails of 16 units against a bias diode of 8 fed by 8 of 32 copy "
           f"units), difference {THRESHOLD_RATIO:.6f} at the servo's threshold (the mean of the threshold strings, ten "
-          f"units with the last {EXTRA_LENGTHS['high']:g} um longer above and ten units below, at i_copy/32 across "
+          f"units each, the last {EXTRA_LENGTHS['high']:g} and {EXTRA_LENGTHS['low']:g} um longer above and below, at i_copy/32 across "
           f"sixteen degeneration units, doubled by the pair), {THRESHOLD_RATIO / osc.COPY_RATIO:.6f} of I_ctrl")
     print(f"band and control current from a binary band search at a reference of {START_CURRENT * 1e6:.1f} uA and "
           f"secant steps on the reference, in one start; frequencies from clk's rising edges over at least "

@@ -648,30 +648,40 @@ showed pull-in rather than lock. We now start them in lock.
   upper peak after four periods, and the code is set one above the last one that drifts up. That case now ends at
   balance 3. The soft start restarts the triangle from the centre, and tracking's one-period kicks then move it
   onto the shifted thresholds: with 24 periods of spreading the centre sits within a code of a shift of 6.5 codes.
-- **Bench emulation.** The spread deck now runs the same balance search on the transistor comparator's decisions
-  and holds the extremes from a period run at the mean depth and the final balance, with both codes read back
-  from the block's code inputs. An earlier version held the balance runs at the last depth trial's code and read
-  spreads 5 to 8 % high.
+- **Bench emulation of the balance search (not landed).** The spread deck's depth search already followed the
+  logic's rule and peaks, so the spreads are judged at the logic's depth code. We also emulated the logic's balance
+  search in the deck on the transistor comparator's decisions, with the extremes held from a run at the mean code
+  and the found balance. At tt this gave balance 6 at all three targets and 0.8826, 0.8759 and 0.8453 % (with the
+  lifted threshold below). In the clean-clone CI run of 071bfaa mismatch sample 1 at tt then failed: every balance
+  trial left the upper peak inside its threshold, so the search kept 0, which the logic reports as a failed
+  search. The same sample had ended at 0 under the earlier balance rule too. The emulation is taken out again, the
+  bench holds the extremes at balance 8, and the pending row servo_balance keeps the finding open. A first version
+  of the emulation held the balance runs at the last depth trial's code and read spreads 5 to 8 % high.
 - **Search time.** 714 µs with agreeing codes, 870 µs with parted ones (about 902 µs at worst), against 760 µs.
 
-## Spread centred on the ring's gain
+## Spread centred on the ring's gain (not landed)
 
-The drawn ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread fell with frequency. The last unit of
-the upper threshold string is now 2.92 µm longer than the others (14.12 against 11.2 µm), which lifts the upper
-threshold by 2.6 % in the kit's model. The servo takes the mean of the two codes, so the lift moves the spread by
-about half a code step, a finer step than a whole code. The same lift on both strings took the servo one code
-deeper at ss and put ss at 400 and 600 MHz near 0.93 %. No ratio puts all nine spreads (three frequencies at three
-corners) inside 0.84 to 0.92 %: the measured band-to-band change is about 9 % of the spread and the code step about
-3 %. The ring's fixed delay was left alone, since a ring change means a new layout. One attempt was made; the
-figures at the logic's own codes are in the README's results table.
+The drawn ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread falls with frequency and sits under the
+design centre of 0.88 % at 800 MHz. We tried to lift the upper threshold by 2.6 %, which moves the servo's mean code
+by about half a step, a finer step than a whole code. The same lift on both strings took the servo one code deeper
+at ss and put ss at 400 and 600 MHz near 0.93 %. No ratio puts all nine spreads (three frequencies at three
+corners) inside 0.84 to 0.92 %, because the measured band-to-band change is about 9 % of the spread and the code
+step about 3 %. The ring's fixed delay was left alone, since a ring change means a new layout. Both attempts at the
+lift met the xhigh_po false operating point at ff, so the strings are back at ten equal units.
 
-- **False operating point from a short unit.** The lift was first a separate partial unit of l 2.89 µm. In the
-  clean-clone CI run of 071bfaa the model bench's offset deck at ff then came to an operating point with the
-  upper string at 380 to 420 V and the pair's sources below ground, and the bench stopped on its check of the held
-  margin. Node sets on every string node did not help, since Newton from them failed and source stepping found the
-  same point. The short unit's voltage coefficient is four times a long unit's. With the lift carried by a longer
-  last unit instead, the same deck finds the real point (upper string near 0.62 V) and the ratio is the same to
-  0.001 %.
+- **Attempt 1, a separate partial unit of l 2.89 µm** (0.260 of a unit with its heads in the kit's model). The
+  clean-clone CI run of 071bfaa gave 0.8826, 0.8759 and 0.8453 % at tt, 0.9111, 0.9177 and 0.8592 % at ss, and
+  0.8466, 0.8334 and 0.8283 % at ff (400, 600 and 800 MHz, osc bench, schematic with the drawn oscillator's
+  extraction), so seven of nine points sat inside 0.84 to 0.92 %. In the same run the model bench's offset deck at
+  ff came to an operating point with the upper string at 380 to 420 V and the pair's sources below ground, and the
+  bench stopped on its check of the held margin. Node sets on every string node did not help, because Newton from
+  them failed and source stepping found the same point. Whether gmin stepping finds the real point changed with
+  its step count (one step did, zero, two and three did not).
+- **Attempt 2, the last unit 2.92 µm longer**, the same ratio to 0.001 %. The offset deck at ff then found the
+  real point, but the triangle characterisation deck at ff fell into a false point with a ramp stuck at 2.9 V
+  (model bench at ff, run by hand).
+- A lift needs an operating point that does not depend on which homotopy ngspice takes, for instance a start-up
+  path that holds the strings near their level. The pending row spread_centre keeps this open.
 
 ## i_copy's load
 
@@ -712,7 +722,8 @@ The model bench now measures the 400 MHz spread at ss itself, with the osc bench
 transistor decisions, and the model scales its modulation gain so that the triangle's mean extremes give that
 spread. At ss the bench measured 0.894 % and the model spread by 0.894 %, and the peak reduction read 12.58 dB
 against 12.67 dB on the model's own 0.924 % (development run on the previous threshold). A receiver with a
-120 kHz Gaussian filter and a peak detector reads 6.79 dB. A failed spread measurement leaves the row unmeasured.
+120 kHz Gaussian filter and a peak detector reads 6.79 dB (model bench at ss, development run on the ten-unit
+strings). A failed spread measurement leaves the row unmeasured.
 
 ## Loss of lock while spreading
 
