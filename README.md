@@ -60,9 +60,9 @@ open, stand in `signoff/pending`.
 | period_jitter | ≤ 5 ps at ss | | 3.13 ps | | estimate from the drawn ring's impulse sensitivity and device noise, jitter bench |
 | logic_bench | 0 failed cases | 0 | | | model around the Verilated logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
-| logic_setup_slack | ≥ 0 ns | FLOW_SETUP | | | flow: routed, worst of its slow and fast corners with a 5 % derate |
-| logic_hold_slack | ≥ 0 ns | FLOW_HOLD | | | flow |
-| logic_route | 0 violations | FLOW_ROUTE | | | flow |
+| logic_setup_slack | ≥ 0 ns | 1.59 ns | | | flow: routed, worst of its slow and fast corners with a 5 % derate |
+| logic_hold_slack | ≥ 0 ns | 0.075 ns | | | flow |
+| logic_route | 0 violations | 0 | | | flow |
 | held_band (own) | ≥ 0 % | 7.43 % | 4.44 % | 5.40 % | schematic + drawn oscillator, osc: both ways round, 400 and 800 MHz, with the xhigh_po stand-in |
 | spread_mismatch (own) | 0.70 to 1.00 % | 0.792 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt, 0.792 to 0.879 % (run of 27c3286) |
 | trimmed_static_error (own) | ≤ 30 ps | 6.88 ps | 6.83 ps | 0.46 ps | schematic + drawn oscillator, pump without mismatch |
@@ -71,7 +71,8 @@ Beside the rows, the benches print what they rest on. In the osc bench the drawn
 3, 1 and 6 at tt, ss and ff, and the loop bench locks in bands 3 and 1 at tt and ss. The ring's incremental gain
 beside the spreads is 0.87 to 0.89 at 800 MHz, so the spread there sits under the design centre of 0.88 %
 (`spread_centre` in the pending list). Kvco at the settled vctrl for 800 MHz is 328 and 302 MHz/V at tt and ss, and
-the pulsed trim ends at code 21, 23 and 21. The ten transistor cycles start within 3.75 ppm (tt) and 1.25 ppm (ss)
+the pulsed trim ends at code 21, 23 and 21. The logic after the flow takes 23,636 µm² in 2,531 cells (fill and
+taps left out) on a fixed die of 240 by 240 µm. The ten transistor cycles start within 3.75 ppm (tt) and 1.25 ppm (ss)
 of the target frequency and correct by 4.72 and 3.66 ps a detector cycle, against 4.06 and 3.70 ps in the settling
 deck on the same starts (16.2 and 1.2 % apart) and 3.29 and 2.98 ps in the model. The peak-reduction row is the
 largest power in a 120 kHz band. A receiver with a 120 kHz Gaussian filter and a peak detector reads 6.79 dB at ss

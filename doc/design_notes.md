@@ -617,8 +617,7 @@ showed pull-in rather than lock. We now start them in lock.
 - **Frequency first.** A start 1e-3 off frequency drifts the phase by 40 ps a detector cycle, which swamps a
   correction of a few ps. The transistor deck holds the PFD in reset and runs short trials of 100 ns, each timing
   the ring over 64 periods, and a secant search on the preset vctrl (all three filter nodes) brings the ring within
-  1e-5 of the target in at most four steps. At tt it started 3.75 ppm off, at ss -1.25 ppm (loop bench runs of
-  the development branch).
+  1e-5 of the target in at most four steps. At tt it started 3.75 ppm off, at ss -1.25 ppm (CI run of 071bfaa).
 - **Paired starts.** The transistor loop's own static error is not known and differs from the settling run's, so
   a single +100 ps step mixed it into the correction and read 19 % apart from the settling deck at tt. Two runs now
   start 100 ps either side of the settling run's static error, and half their difference is the loop's response,
@@ -627,9 +626,11 @@ showed pull-in rather than lock. We now start them in lock.
 - **Judgement.** Every error of both runs inside 300 ps, 32 clock edges in every feedback period, each cycle
   moving towards the static error without crossing it with vctrl moving the right way, and a mean correction
   within 25 % of the settling deck's. A correction half or twice as large reads 50 % or 100 %, and a reversed sign
-  200 %. At ss the transistor loop corrected -3.66 ps a cycle against -3.72 ps in the settling deck (1.5 %) and
-  -2.98 ps in the model. At tt, with the decks run by hand, -4.65 against -4.13 ps (12.5 %).
-- **Cost.** The transistor deck now takes about 2.4 times its old CPU (487 to about 1165 s at tt).
+  200 %. In the clean-clone CI run of 071bfaa the transistor loop corrected -4.72 ps a cycle at tt against -4.06 ps
+  in the settling deck (16.2 %) and -3.29 ps in the model, and -3.66 against -3.70 ps at ss (1.2 %) with -2.98 ps
+  in the model, every error inside 300 ps and 32 clock edges in every feedback period.
+- **Cost.** The transistor deck now takes about 2.4 times its old CPU (487 to about 1165 s at tt), and the loop
+  bench took 3028 and 2907 CPU-s at tt and ss in that run.
 
 ## Depth servo on the bench's search
 
@@ -652,9 +653,11 @@ showed pull-in rather than lock. We now start them in lock.
   logic's rule and peaks, so the spreads are judged at the logic's depth code. We also emulated the logic's balance
   search in the deck on the transistor comparator's decisions, with the extremes held from a run at the mean code
   and the found balance. At tt this gave balance 6 at all three targets and 0.8826, 0.8759 and 0.8453 % (with the
-  lifted threshold below). In the clean-clone CI run of 071bfaa mismatch sample 1 at tt then failed: every balance
-  trial left the upper peak inside its threshold, so the search kept 0, which the logic reports as a failed
-  search. The same sample had ended at 0 under the earlier balance rule too. The emulation is taken out again, the
+  lifted threshold below), and balance 7 at ss and 5 at ff. In the clean-clone CI run of 071bfaa mismatch samples 1,
+  5, 9 and 10 of ten at tt then failed: every balance trial left the upper peak inside its threshold, so the search
+  kept 0, which the logic reports as a failed search. Sample 1 had ended at 0 under the earlier balance rule too.
+  The six other samples read 0.819 to 0.933 %. On such dice the logic's balance search itself fails, so it needs a
+  redesign before the bench can judge the spread at its code. The emulation is taken out again, the
   bench holds the extremes at balance 8, and the pending row servo_balance keeps the finding open. A first version
   of the emulation held the balance runs at the last depth trial's code and read spreads 5 to 8 % high.
 - **Search time.** 714 µs with agreeing codes, 870 µs with parted ones (about 902 µs at worst), against 760 µs.
