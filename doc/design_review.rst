@@ -235,7 +235,7 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - The logic searches each threshold with the bench's rule, judges the same two peaks and sets the mean.
        Its balance search runs at the upper code and judges the upper peak's drift over four periods, so a
        shift of both thresholds cannot bias it. The benches still hold the extremes at balance 8: emulated on
-       transistor decisions, the logic's balance search ended at 0 (failed) in mismatch sample 1.
+       transistor decisions, the logic's balance search ended at 0 (failed) in four of ten mismatch samples.
      - ``tests/logic/test_depth_replay.py`` (the logic's codes equal the bench's replay); sequence cases
        ``servo_shift_up`` and ``servo_shift_down``; logic bench cases ``servo_offset_low``,
        ``servo_offset_high`` and ``servo_offset_wide``; osc and spread benches; the balance part open in the
