@@ -426,3 +426,16 @@ def test_ten_cycles_of_the_wrong_sign_fail():
 def test_ten_cycles_outside_the_lock_window_or_miscounted_fail():
     assert not judged(SETTLING_UPPER + 250e-12, SETTLING_LOWER + 250e-12, static=251e-12)
     assert not judged(SETTLING_UPPER, SETTLING_LOWER, count_ok=False)
+
+
+def test_ten_cycles_with_a_shared_first_cycle_move_pass():
+    # The ff run: both runs move about +0.7 ps in the first cycle, so the upper run's first cycle goes the wrong
+    # way while the paired response still corrects every cycle.
+    upper = np.array([95.9e-12, 96.22e-12, 91.74e-12, 86.19e-12, 81.33e-12])
+    lower = np.array([-98.05e-12, -97.05e-12, -93.05e-12, -86.15e-12, -78.85e-12])
+    settling = (np.array([102.75e-12, 100.3e-12, 96.56e-12, 91.66e-12, 86.11e-12]),
+                np.array([-97.07e-12, -94.28e-12, -89.58e-12, -83.89e-12, -77.74e-12]))
+    changes = (0.34e-3, -0.37e-3)
+    assert loop.judge_ten_cycles(2.94e-12, (upper, lower), changes, True, settling, settling)
+    turned = lower + np.array([0, 0, 0, 8e-12, 16e-12])
+    assert not loop.judge_ten_cycles(2.94e-12, (upper, turned), changes, True, settling, settling)
