@@ -47,7 +47,7 @@ open, stand in `signoff/pending`.
 | divider_margin | ≥ 10 % | 100 % | 50 % | 100 % | schematic + drawn oscillator, osc: highest correct point of the sweep |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 (see below) | schematic + drawn oscillator, loop: 8 µs settling run, and ten reference cycles of the whole transistor loop started 100 ps either side of lock |
 | static_phase_error | ≤ 100 ps | 0.80 ps | 8.78 ps | 2.94 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
-| static_phase_error_mismatch | ≤ 100 ps | 33.3 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt |
+| static_phase_error_mismatch | ≤ 100 ps | 33.25 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt |
 | reference_spur | ≤ -35 dBc | -91.6 dBc | -92.3 dBc | -96.1 dBc | schematic + drawn oscillator, pump with Kvco from the same run |
 | power | ≤ 8 mW at tt | 3.97 mW | (3.38 mW) | (4.65 mW) | schematic + drawn oscillator, loop: whole transistor loop at 800 MHz into 100 fF |
 | model_agreement | ≤ 20 % | 6.02 % | 7.98 % | not measured | model against the loop's settling run, on a lean characterisation in the loop bench |
