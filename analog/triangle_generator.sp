@@ -151,20 +151,22 @@ XMswitch3 dac_sum depth3 bit3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 XMswitch2 dac_sum depth2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMswitch1 dac_sum depth1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMswitch0 dac_sum depth0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdac_sum dac_sum dac_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+* The charge and discharge feeds are arrays of long units, since single w 2, l 2 feeds set the rising and
+* falling slopes apart by 9.5% sigma, more than the balance range of -6.25 to +5.5%.
+XMdac_sum dac_sum dac_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32 ; 32 units, so each feed is four
 
 * INTEGRATOR CURRENTS
-XMcharge charge_drain dac_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one eighth of the DAC, depth x i_copy/2048
-XMdischarge_feed discharge_top dac_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcharge charge_drain dac_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; one eighth of the DAC, depth x i_copy/2048
+XMdischarge_feed discharge_top dac_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; long units in moderate inversion for matching
 
 * The discharge reference is a diode lifted by a follower, so its drain and the feed's drain sit
 * near the triangle's centre like the output devices. A plain diode leaves about 7% more discharge than charge.
 * The loop has two poles, and the capacitor on discharge_top must stay dominant.
-XMdischarge_ref discharge_top discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMdischarge_ref discharge_top discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; mult: the kit's mismatch falls as 1/sqrt(l w mult), m alone draws one unit's
 XMdischarge_follower vdd discharge_top discharge_ref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt puts discharge_top near the centre level
 XMfollower_sink discharge_ref bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; i_copy/8 keeps the follower pole above the loop's crossover
 XCdischarge_top discharge_top vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF dominant pole of the lifted diode
-XMdischarge discharge_drain discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 ; fifteen of sixteen, balance code 8 adds the last
+XMdischarge discharge_drain discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15 ; fifteen of sixteen, balance code 8 adds the last
 XMtrim3 trim3 discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtrim2 trim2 discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half unit
 XMtrim1 trim1 discharge_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; quarter unit

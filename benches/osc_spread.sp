@@ -1,4 +1,4 @@
-kimber-spread oscillator path with the triangle generator: depth search over period runs, then the spread
+kimber-spread oscillator path with the triangle generator: depth and balance searches over period runs, then the spread
 .include corner.spice
 .include seed.spice
 .option method=trap
@@ -20,6 +20,7 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .param max_step = 200n
 .param settle_time = 6e-9
 .param periods = 10
+.param balance_periods = 4
 .param steps_per_period = 50
 .param first_reversal = {release + segment/2}
 .param second_reversal = {release + 3*segment/2}
@@ -42,6 +43,8 @@ kimber-spread oscillator path with the triangle generator: depth search over per
 .csparam max_step = {max_step}
 .csparam settle_time = {settle_time}
 .csparam periods = {periods}
+.csparam balance_periods = {balance_periods}
+.csparam segment = {segment}
 .csparam steps_per_period = {steps_per_period}
 .csparam supply = {vdd}
 
@@ -112,13 +115,13 @@ Vin_depth1 depth1_in 0 {vdd}
 Xdepth1_drive depth1_in 0 0 vbench vbench depth1 sky130_fd_sc_hd__inv_1
 Vin_depth0 depth0_in 0 {vdd}
 Xdepth0_drive depth0_in 0 0 vbench vbench depth0 sky130_fd_sc_hd__inv_1
-Vbalance3_in balance3_in 0 {0}
+Vin_balance3 balance3_in 0 {0}
 Xbalance3_drive balance3_in 0 0 vbench vbench balance3 sky130_fd_sc_hd__inv_1
-Vbalance2_in balance2_in 0 {vdd}
+Vin_balance2 balance2_in 0 {vdd}
 Xbalance2_drive balance2_in 0 0 vbench vbench balance2 sky130_fd_sc_hd__inv_1
-Vbalance1_in balance1_in 0 {vdd}
+Vin_balance1 balance1_in 0 {vdd}
 Xbalance1_drive balance1_in 0 0 vbench vbench balance1 sky130_fd_sc_hd__inv_1
-Vbalance0_in balance0_in 0 {vdd}
+Vin_balance0 balance0_in 0 {vdd}
 Xbalance0_drive balance0_in 0 0 vbench vbench balance0 sky130_fd_sc_hd__inv_1
 
 * TIMER EDGES
@@ -133,9 +136,7 @@ Vcentre_source centre_source 0 pulse(0 0 {release} 100p 100p 1 2)
 Rcentre_source centre_source centre_r 100
 Xcentre_first centre_r 0 0 vbench vbench centre_b sky130_fd_sc_hd__inv_1
 Xcentre_second centre_b 0 0 vbench vbench centre sky130_fd_sc_hd__inv_1
-Vstrobe_source strobe_source 0 pwl(0 0 {upper_strobe} 0 {upper_strobe + 100p} {vdd} {upper_strobe + 10.1n} {vdd}
-+ {upper_strobe + 10.2n} 0 {lower_strobe} 0 {lower_strobe + 100p} {vdd} {lower_strobe + 10.1n} {vdd}
-+ {lower_strobe + 10.2n} 0)
+Vstrobe_source strobe_source 0 pulse(0 {vdd} {upper_strobe} 100p 100p 10n {segment})
 Rstrobe_source strobe_source strobe_r 100
 Xstrobe_first strobe_r 0 0 vbench vbench strobe_b sky130_fd_sc_hd__inv_2
 Xstrobe_second strobe_b 0 0 vbench vbench triangle_strobe sky130_fd_sc_hd__inv_4
@@ -147,7 +148,8 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 * falls, so that whatever kick ends the strobe decides. Breakpoints 150 ps apart from 0.3 ns before each strobe
 * to 4.5 ns after it hold the step between 15 and 60 ps, because ngspice restarts at a tenth of the spacing after
 * each breakpoint. Each pulse gives four of them. A peak 0.5 mV beyond its threshold has its decision settled
-* 3.5 ns after the strobe at tt, and the latch holds it from there.
+* 3.5 ns after the strobe at tt, and the latch holds it from there. The balance search moves both grids to the
+* two strobes that it judges, and the run at the found codes puts them back.
 Vgrid_upper grid_upper 0 pulse(0 0.01 {upper_strobe - 0.3n} 150p 150p 150p 600p 8)
 Rgrid_upper grid_upper 0 1meg
 Vgrid_lower grid_lower 0 pulse(0 0.01 {lower_strobe - 0.3n} 150p 150p 150p 600p 8)
@@ -172,6 +174,9 @@ Rforce force xtriangle.triangle 1e15
 * integrator is forced near an extreme, and Newton steps from the end of a period run can reach one with the
 * summer's nodes below ground. These node sets start every operating point near the real one, each held trial
 * reports the sources so that the bench can check them, and a period run from a false point shows as a runaway.
+* Gmin stepping can still reach such a point in a mismatch sample, so a period, balance or final run whose
+* pair sources or lower threshold rise above the supply is rerun once with source stepping in its place, and
+* the deck reports it in a false_point line.
 * Of the oscillator only the ports are set, because its inner nets take other names once it is extracted.
 .nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
 .nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
@@ -185,7 +190,7 @@ Rforce force xtriangle.triangle 1e15
 .ic v(xtriangle.xcompare.state)=0
 
 .control
-save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond)
+save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond) v(depth5) v(depth4) v(depth3) v(depth2) v(depth1) v(depth0) v(balance3) v(balance2) v(balance1) v(balance0)
 setplot const
 let mid = supply / 2
 set mid_text = $&mid
@@ -193,8 +198,19 @@ set settle_text = $&settle_time
 let period_stop = second_reversal + 0.2e-6
 let upper_at = first_reversal - strobe_lead - 2e-9
 let lower_at = second_reversal - strobe_lead - 2e-9
-let first_at = first_reversal
-let second_at = second_reversal
+let upper_peak_at = first_reversal
+let lower_peak_at = second_reversal
+let balance_upper_reversal = first_reversal + 2 * balance_periods * segment
+let balance_lower_reversal = balance_upper_reversal - segment
+let balance_stop = balance_upper_reversal + 0.2e-6
+let balance_upper_at = balance_upper_reversal - strobe_lead - 2e-9
+let balance_lower_at = balance_lower_reversal - strobe_lead - 2e-9
+let balance_decide_upper_at = balance_upper_reversal + 20e-9
+let balance_decide_lower_at = balance_lower_reversal + 20e-9
+let depth_grid_upper = first_reversal - strobe_lead - 0.3e-9
+let depth_grid_lower = second_reversal - strobe_lead - 0.3e-9
+let balance_grid_upper = balance_upper_reversal - strobe_lead - 0.3e-9
+let balance_grid_lower = balance_lower_reversal - strobe_lead - 0.3e-9
 let decide_clear_at = cleared_at
 let decide_upper_at = first_reversal + 20e-9
 let decide_lower_at = second_reversal + 20e-9
@@ -202,6 +218,9 @@ let missing = 0
 let edge_first = 0
 let edge_last = 0
 let trial = 0
+let balance_trial = 0
+let false_points = 0
+let string_peak = 0
 let held_trial = 0
 let beyond_upper = 0
 let beyond_lower = 0
@@ -211,8 +230,6 @@ let mod_n = 0
 let source_p = 0
 let source_n = 0
 let cleared = 0
-let trial_upper = 0
-let trial_lower = 0
 let kept_upper = 0
 let kept_lower = 0
 let targets = vector(3)
@@ -243,42 +260,36 @@ while k lt 3
     end
 
 *   DEPTH SEARCH
-*   Spread on, ring stopped, integrator free, the triangle released from its centre level. The comparator's
-*   offset moves both thresholds the same way, and the servo's balance kicks follow it with the triangle's
-*   centre, so the depth that it converges to is set by the distance between the thresholds. Two searches
+*   Spread on, ring stopped, integrator free, the triangle released from its centre level at balance 8. The
+*   comparator's offset moves both thresholds the same way, and the balance search that follows re-centres the
+*   triangle on them, so the depth that it converges to is set by the distance between the thresholds. Two searches
 *   from code 0 find the deepest code whose upper peak stays inside its threshold and the deepest whose
 *   lower peak does, each bit from the top kept when its own check is not beyond; a run serves both while
-*   their codes agree. The converged code is their mean, rounded down, run once more where neither search
-*   ran it. Trapezoidal steps ring undamped in capacitors held by the bench sources over these long runs,
-*   so xmu takes a little damping. At reltol 3e-3 the decisions are the same and the levels move by 10 uV
-*   at most, for 11% fewer iterations. At 1e-2 they moved by 0.8 mV in a mismatch sample, and one decision
-*   changed.
+*   their codes agree. The converged code is their mean, rounded down. Trapezoidal steps ring undamped in
+*   capacitors held by the bench sources over these long runs, so xmu takes a little damping. At reltol 3e-3 the
+*   decisions are the same and the levels move by 10 uV at most, for 11% fewer iterations. At 1e-2 they moved by
+*   0.8 mV in a mismatch sample, and one decision changed. As in the logic, a trial is judged at the upper peak
+*   that ends the first segment from the centre and at the lower peak after it.
     option xmu=0.49 reltol=3e-3
     alter vin_spread_on dc = $&supply
     alter rforce = 1e15
     alter @vcentre_source[pulse] = [ $&supply 0 $&release 100p 100p 1 2 ]
     alter @vrun_source[pulse] = [ 0 0 1n 100p 100p 1 2 ]
-    let ran = vector(64) * 0
-    let upper_levels = vector(64) * 0
-    let lower_levels = vector(64) * 0
-    let code = 0
+    alter @vgrid_upper[pulse] = [ 0 0.01 $&depth_grid_upper 150p 150p 150p 600p 8 ]
+    alter @vgrid_lower[pulse] = [ 0 0.01 $&depth_grid_lower 150p 150p 150p 600p 8 ]
+    alter vin_balance3 dc = 0
+    alter vin_balance2 dc = $&supply
+    alter vin_balance1 dc = $&supply
+    alter vin_balance0 dc = $&supply
     let code_upper = 0
     let code_lower = 0
     let candidate_upper = 0
     let candidate_lower = 0
     let bit = 5
-    while bit ge -1
-      if bit ge 0
-        let candidate_upper = code_upper + 2^bit
-        let candidate_lower = code_lower + 2^bit
-        let runs = 2 - (candidate_upper eq candidate_lower)
-      else
-        let code = floor((code_upper + code_lower) / 2)
-        let runs = 0
-        if code gt 0
-          let runs = 1 - ran[code]
-        end
-      end
+    while bit ge 0
+      let candidate_upper = code_upper + 2^bit
+      let candidate_lower = code_lower + 2^bit
+      let runs = 2 - (candidate_upper eq candidate_lower)
       let next_upper = code_upper
       let next_lower = code_lower
       let run = 0
@@ -286,9 +297,6 @@ while k lt 3
         let candidate = candidate_upper
         if run eq 1
           let candidate = candidate_lower
-        end
-        if bit lt 0
-          let candidate = code
         end
         let index = 5
         while index ge 0
@@ -298,15 +306,34 @@ while k lt 3
           let index = index - 1
         end
         tran 2n $&period_stop 0 $&max_step
+        let const.string_peak = vecmax(v(xtriangle.source_n))
+        let string_next = vecmax(v(xtriangle.source_p))
+        if string_next gt const.string_peak
+          let const.string_peak = string_next
+        end
+        let string_next = vecmax(v(xtriangle.threshold_low))
+        if string_next gt const.string_peak
+          let const.string_peak = string_next
+        end
+        if const.string_peak gt const.supply
+          set rejected = $curplot
+          setplot const
+          destroy $rejected
+          echo "false_point $&false_points run 1 top $&string_peak"
+          let false_points = false_points + 1
+          option gminsteps=0
+          tran 2n $&period_stop 0 $&max_step
+          option gminsteps=1
+        end
         let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
         let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
         let peak = v(xtriangle.triangle)
         let centre = v(xtriangle.centre_level)
         meas tran upper_difference find upper_margin at=$&const.upper_at
         meas tran lower_difference find lower_margin at=$&const.lower_at
-        meas tran upper_level find peak at=$&const.first_at
-        meas tran lower_level find peak at=$&const.second_at
-        meas tran centre_level find centre at=$&const.first_at
+        meas tran upper_level find peak at=$&const.upper_peak_at
+        meas tran lower_level find peak at=$&const.lower_peak_at
+        meas tran centre_level find centre at=$&const.lower_peak_at
         let decision_clear = const.supply
         meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
         meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
@@ -314,23 +341,16 @@ while k lt 3
         let const.cleared = decision_clear lt const.mid
         let const.beyond_upper = decision_upper gt const.mid
         let const.beyond_lower = decision_lower gt const.mid
-        let const.trial_upper = upper_level
-        let const.trial_lower = lower_level
         set line = "trial $&const.trial target $&const.k vctrl $&const.level code $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
         set finished = $curplot
         setplot const
         destroy $finished
         echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
-        let ran[candidate] = 1
-        let upper_levels[candidate] = trial_upper
-        let lower_levels[candidate] = trial_lower
-        if bit ge 0
-          if candidate eq candidate_upper and beyond_upper eq 0
-            let next_upper = candidate
-          end
-          if candidate eq candidate_lower and beyond_lower eq 0
-            let next_lower = candidate
-          end
+        if candidate eq candidate_upper and beyond_upper eq 0
+          let next_upper = candidate
+        end
+        if candidate eq candidate_lower and beyond_lower eq 0
+          let next_lower = candidate
         end
         let trial = trial + 1
         let run = run + 1
@@ -339,13 +359,185 @@ while k lt 3
       let code_lower = next_lower
       let bit = bit - 1
     end
-    let kept_upper = upper_levels[code]
-    let kept_lower = lower_levels[code]
+    let code = floor((code_upper + code_lower) / 2)
+    let failed = (code_upper eq 0) + (code_upper eq 63) + (code_lower eq 0) + (code_lower eq 63)
     echo "converged $&k code $&code upper_code $&code_upper lower_code $&code_lower"
 
+*   BALANCE SEARCH
+*   As in the logic: four trials at the upper search's code, from balance 8 with bits 8, 4, 2 and 1, each
+*   released from the centre and judged at the upper peak balance_periods whole periods after the one that ends
+*   the first segment. A trial whose peak is beyond keeps its bit. The balance is set one code above the last
+*   kept, and the depth to the mean. A depth search whose code ends at 0 or 63 fails without a balance search,
+*   and the bench reports it. Each run reports the depth and balance codes read from the block's own inputs.
+    alter @vgrid_upper[pulse] = [ 0 0.01 $&balance_grid_upper 150p 150p 150p 600p 8 ]
+    alter @vgrid_lower[pulse] = [ 0 0.01 $&balance_grid_lower 150p 150p 150p 600p 8 ]
+    let index = 5
+    while index ge 0
+      let weight = 2^index
+      let input = supply * (1 - floor(code_upper/weight) + 2*floor(code_upper/(2*weight)))
+      alter vin_depth$&index dc = $&input
+      let index = index - 1
+    end
+    let kept = 0
+    let balance_bit = 3
+    if failed gt 0
+      let balance_bit = -1
+    end
+    while balance_bit ge 0
+      let candidate = kept + 2^balance_bit
+      let index = 3
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
+        alter vin_balance$&index dc = $&input
+        let index = index - 1
+      end
+      tran 2n $&balance_stop 0 $&max_step
+      let const.string_peak = vecmax(v(xtriangle.source_n))
+      let string_next = vecmax(v(xtriangle.source_p))
+      if string_next gt const.string_peak
+        let const.string_peak = string_next
+      end
+      let string_next = vecmax(v(xtriangle.threshold_low))
+      if string_next gt const.string_peak
+        let const.string_peak = string_next
+      end
+      if const.string_peak gt const.supply
+        set rejected = $curplot
+        setplot const
+        destroy $rejected
+        echo "false_point $&false_points run 2 top $&string_peak"
+        let false_points = false_points + 1
+        option gminsteps=0
+        tran 2n $&balance_stop 0 $&max_step
+        option gminsteps=1
+      end
+      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
+      let peak = v(xtriangle.triangle)
+      let centre = v(xtriangle.centre_level)
+      meas tran upper_difference find upper_margin at=$&const.balance_upper_at
+      meas tran lower_difference find lower_margin at=$&const.balance_lower_at
+      meas tran upper_level find peak at=$&const.balance_upper_reversal
+      meas tran lower_level find peak at=$&const.balance_lower_reversal
+      meas tran centre_level find centre at=$&const.balance_upper_reversal
+      let applied_depth = 0
+      let applied_balance = 0
+      let index = 0
+      while index lt 6
+        let bit_level = -1
+        meas tran bit_level find v(depth$&index) at=$&const.balance_upper_at
+        let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
+        if index lt 4
+          let bit_level = -1
+          meas tran bit_level find v(balance$&index) at=$&const.balance_upper_at
+          let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
+        end
+        let index = index + 1
+      end
+      let decision_clear = const.supply
+      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
+      meas tran decision_upper find v(beyond) at=$&const.balance_decide_upper_at
+      meas tran decision_lower find v(beyond) at=$&const.balance_decide_lower_at
+      let const.cleared = decision_clear lt const.mid
+      let const.beyond_upper = decision_upper gt const.mid
+      let const.beyond_lower = decision_lower gt const.mid
+      set line = "balance $&const.balance_trial target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+      set finished = $curplot
+      setplot const
+      destroy $finished
+      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+      if beyond_upper eq 1
+        let kept = candidate
+      end
+      let balance_trial = balance_trial + 1
+      let balance_bit = balance_bit - 1
+    end
+    let balance_code = kept + 1 - (kept eq 15)
+    echo "balanced $&k code $&code balance $&balance_code kept $&kept"
+
+*   RUN AT THE FOUND CODES
+*   The mean depth code and the found balance, judged at the same peaks as a depth trial. Its peaks are the
+*   extremes held below.
+    if failed eq 0
+      alter @vgrid_upper[pulse] = [ 0 0.01 $&depth_grid_upper 150p 150p 150p 600p 8 ]
+      alter @vgrid_lower[pulse] = [ 0 0.01 $&depth_grid_lower 150p 150p 150p 600p 8 ]
+      let index = 5
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(code/weight) + 2*floor(code/(2*weight)))
+        alter vin_depth$&index dc = $&input
+        let index = index - 1
+      end
+      let index = 3
+      while index ge 0
+        let weight = 2^index
+        let input = supply * (1 - floor(balance_code/weight) + 2*floor(balance_code/(2*weight)))
+        alter vin_balance$&index dc = $&input
+        let index = index - 1
+      end
+      tran 2n $&period_stop 0 $&max_step
+      let const.string_peak = vecmax(v(xtriangle.source_n))
+      let string_next = vecmax(v(xtriangle.source_p))
+      if string_next gt const.string_peak
+        let const.string_peak = string_next
+      end
+      let string_next = vecmax(v(xtriangle.threshold_low))
+      if string_next gt const.string_peak
+        let const.string_peak = string_next
+      end
+      if const.string_peak gt const.supply
+        set rejected = $curplot
+        setplot const
+        destroy $rejected
+        echo "false_point $&false_points run 3 top $&string_peak"
+        let false_points = false_points + 1
+        option gminsteps=0
+        tran 2n $&period_stop 0 $&max_step
+        option gminsteps=1
+      end
+      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
+      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
+      let peak = v(xtriangle.triangle)
+      let centre = v(xtriangle.centre_level)
+      meas tran upper_difference find upper_margin at=$&const.upper_at
+      meas tran lower_difference find lower_margin at=$&const.lower_at
+      meas tran upper_level find peak at=$&const.upper_peak_at
+      meas tran lower_level find peak at=$&const.lower_peak_at
+      meas tran centre_level find centre at=$&const.lower_peak_at
+      let applied_depth = 0
+      let applied_balance = 0
+      let index = 0
+      while index lt 6
+        let bit_level = -1
+        meas tran bit_level find v(depth$&index) at=$&const.upper_at
+        let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
+        if index lt 4
+          let bit_level = -1
+          meas tran bit_level find v(balance$&index) at=$&const.upper_at
+          let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
+        end
+        let index = index + 1
+      end
+      let decision_clear = const.supply
+      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
+      meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
+      meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
+      let const.cleared = decision_clear lt const.mid
+      let const.beyond_upper = decision_upper gt const.mid
+      let const.beyond_lower = decision_lower gt const.mid
+      let const.kept_upper = upper_level
+      let const.kept_lower = lower_level
+      set line = "final $&const.k target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+      set finished = $curplot
+      setplot const
+      destroy $finished
+      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+    end
+
 *   EXTREMES HELD
-*   Spread on, depth code 0, centre low, ring released at 1 ns, integrator held at the converged code's
-*   voltage at each reversal, at the default tolerance.
+*   Spread on, depth code 0, centre low, ring released at 1 ns, integrator held at the judged peaks of the run at
+*   the found codes, at the default tolerance.
     option xmu=0.5 reltol=1e-3
     alter vin_spread_on dc = 0
     alter rforce = 1
@@ -357,7 +549,7 @@ while k lt 3
       let index = index - 1
     end
     let side = 0
-    if code eq 0
+    if failed gt 0
       let side = 2
     end
     while side lt 2

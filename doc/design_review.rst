@@ -234,12 +234,15 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - serious
      - The logic searches each threshold with the bench's rule, judges the same two peaks and sets the mean.
        Its balance search runs at the upper code and judges the upper peak's drift over four periods, so a
-       shift of both thresholds cannot bias it. The benches still hold the extremes at balance 8: emulated on
-       transistor decisions, the logic's balance search ended at 0 (failed) in four of ten mismatch samples.
-     - ``tests/logic/test_depth_replay.py`` (the logic's codes equal the bench's replay); sequence cases
-       ``servo_shift_up`` and ``servo_shift_down``; logic bench cases ``servo_offset_low``,
-       ``servo_offset_high`` and ``servo_offset_wide``; osc and spread benches; the balance part open in the
-       pending row servo_balance
+       shift of both thresholds cannot bias it. The spread deck replays both searches on the transistor
+       comparator's decisions and holds the extremes from a run at the mean code and the found balance.
+       Emulated that way the balance search first failed in four of ten mismatch samples, because the slopes'
+       mismatch (9.5 % sigma) exceeded the balance range; the triangle generator's feeds are now arrays of long
+       units (1.96 % sigma), and no sample fails.
+     - ``tests/logic/test_depth_replay.py`` (the logic's codes equal the bench's replay); ``tests/test_spread.py``
+       (the bench's balance replay); sequence cases ``servo_shift_up`` and ``servo_shift_down``; logic bench
+       cases ``servo_offset_low``, ``servo_offset_high`` and ``servo_offset_wide``; osc bench at every corner and
+       spread bench's ten mismatch samples, which print the depth and balance codes beside each spread
    * - G3
      - The ring's incremental gain at 800 MHz is 0.87 to 0.89, so the spread there sits 7 % under the design
        centre of 0.88 %.
@@ -275,7 +278,8 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
        and characterisation decks and taken out again: it left the frequencies unchanged to five digits but
        cost four to five times the CPU, and with its tails off its strings floated into false operating
        points.
-     - loop_oscillator.sp at tt (vctrl 0.85166 V before and after); open in the pending row icopy_load
+     - loop_oscillator.sp at tt (vctrl 0.85166 V before and after); the decks' input device carries the
+       generator's geometry, and its other mirrors share that gate without DC current
    * - G8
      - The flow constrains ``feedback`` at 20 ns, while a band search can divide the fastest band by 16.
      - minor

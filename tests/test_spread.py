@@ -14,20 +14,16 @@ def period_run(code, upper_limit, lower_limit):
 
 
 def depth_trials(upper_limit, lower_limit):
-    """The deck's runs: a search on each check, sharing runs while the candidates agree, then the mean."""
-    trials, upper, lower, ran = [], 0, 0, set()
+    """The deck's runs: a search on each check, sharing runs while the candidates agree, upper first."""
+    trials, upper, lower = [], 0, 0
     for bit in reversed(range(6)):
         candidates = (upper + (1 << bit), lower + (1 << bit))
         for code in dict.fromkeys(candidates):
             trials.append(period_run(code, upper_limit, lower_limit))
-            ran.add(code)
         if candidates[0] <= upper_limit:
             upper = candidates[0]
         if candidates[1] <= lower_limit:
             lower = candidates[1]
-    code = (upper + lower) // 2
-    if code > 0 and code not in ran:
-        trials.append(period_run(code, upper_limit, lower_limit))
     return trials
 
 
@@ -36,14 +32,14 @@ def depth_trials(upper_limit, lower_limit):
 def test_depth_replay_known_answer():
     # Upper: 32 in, 48, 40, 36, 34 beyond, 33 in. Lower: 32 beyond, then 16, 24, 28 in, 30 beyond, 29 in.
     trials = depth_trials(33.4, 29.6)
-    assert [trial["code"] for trial in trials] == [32, 48, 16, 40, 24, 36, 28, 34, 30, 33, 29, 31]
+    assert [trial["code"] for trial in trials] == [32, 48, 16, 40, 24, 36, 28, 34, 30, 33, 29]
     assert osc.replay_depth(trials) == (31, 33, 29)
 
 
 def test_depth_replay_with_the_lower_search_deeper():
     trials = depth_trials(26.2, 35.9)
     assert osc.replay_depth(trials) == (30, 26, 35)
-    assert trials[-1]["code"] == 30
+    assert [trial["code"] for trial in trials][:3] == [32, 16, 48]
 
 
 def test_depth_replay_shares_every_run_when_both_checks_agree():
@@ -65,11 +61,19 @@ def test_depth_replay_of_a_broken_sequence_fails():
         osc.replay_depth(trials[:-1])
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials + [period_run(31, 33.4, 29.6)])
+    swapped = depth_trials(33.4, 29.6)
+    swapped[1], swapped[2] = swapped[2], swapped[1]
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(swapped)
     trials[3]["code"] += 1
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials)
     trials = depth_trials(33.4, 29.6)
     trials[0]["beyond_upper"] = 0.5
+    with pytest.raises(MeasurementError):
+        osc.replay_depth(trials)
+    trials = depth_trials(33.4, 29.6)
+    del trials[5]["beyond_lower"]
     with pytest.raises(MeasurementError):
         osc.replay_depth(trials)
     trials = depth_trials(33.4, 29.6)
@@ -138,6 +142,135 @@ def test_extremes_at_the_converged_code():
     trials[-1]["lower_level"] = 1.16
     with pytest.raises(MeasurementError):
         osc.extremes_at(trials, 27)
+
+
+# BALANCE SEARCH
+
+def balance_run(balance, drift_up_to, code=33):
+    """A balance trial at depth code whose last upper peak is beyond while balance is drift_up_to or less."""
+    upper = int(balance <= drift_up_to)
+    return {"code": code, "balance": balance, "beyond_upper": upper, "beyond_lower": 1 - upper,
+            "upper_difference": 0.01 if upper else -0.01, "lower_difference": -0.01 if upper else 0.01,
+            "upper_level": 1.2 - balance * 1e-3, "lower_level": 1.1 - balance * 1e-3, "centre_level": 1.15,
+            "cleared": 1}
+
+
+def balance_trials(drift_up_to, code=33):
+    """The deck's trials: four bits from 8, each kept when the last upper peak is beyond."""
+    trials, kept = [], 0
+    for bit in reversed(range(4)):
+        candidate = kept | (1 << bit)
+        trials.append(balance_run(candidate, drift_up_to, code))
+        if candidate <= drift_up_to:
+            kept = candidate
+    return trials
+
+
+def final_run(code=31, balance=10, upper_level=1.21, lower_level=1.09):
+    return {"code": code, "balance": balance, "beyond_upper": 0, "beyond_lower": 0, "upper_difference": -0.001,
+            "lower_difference": -0.001, "upper_level": upper_level, "lower_level": lower_level,
+            "centre_level": 1.15, "cleared": 1}
+
+
+def test_balance_replay_of_a_drift_up():
+    # 8 beyond, 12 inside, 10 inside, 9 beyond: 9 kept, balance 10.
+    trials = balance_trials(9)
+    assert [trial["balance"] for trial in trials] == [8, 12, 10, 9]
+    assert osc.replay_balance(trials, 33, 29) == 10
+    assert osc.replay_balance(balance_trials(13), 33, 29) == 14
+
+
+def test_balance_replay_of_a_drift_down():
+    # 8 inside, 4 beyond, 6 inside, 5 beyond: 5 kept, balance 6.
+    trials = balance_trials(5)
+    assert [trial["balance"] for trial in trials] == [8, 4, 6, 5]
+    assert osc.replay_balance(trials, 33, 29) == 6
+    assert osc.replay_balance(balance_trials(2), 33, 29) == 3
+
+
+def test_balance_judges_the_upper_peak_only():
+    # The lower decision of a balance trial is not the logic's; flipping it leaves the answer.
+    trials = balance_trials(9)
+    for trial in trials:
+        trial["beyond_lower"] = 1 - trial["beyond_lower"]
+    assert osc.replay_balance(trials, 33, 29) == 10
+    flipped = balance_trials(9)
+    flipped[1]["beyond_upper"] = 1
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(flipped, 33, 29)
+
+
+def test_balance_search_that_keeps_either_end_fails():
+    trials = balance_trials(-1)
+    assert [trial["balance"] for trial in trials] == [8, 4, 2, 1]
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials, 33, 29)
+    trials = balance_trials(15)
+    assert [trial["balance"] for trial in trials] == [8, 12, 14, 15]
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials, 33, 29)
+    assert osc.replay_balance(balance_trials(14), 33, 29) == 15
+
+
+def test_balance_after_a_failed_depth_search_fails():
+    for upper, lower in ((0, 29), (63, 29), (33, 0), (33, 63)):
+        with pytest.raises(MeasurementError):
+            osc.replay_balance(balance_trials(9, code=upper), upper, lower)
+
+
+def test_balance_runs_at_the_upper_code():
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(balance_trials(9, code=31), 33, 29)
+
+
+def test_balance_replay_of_a_broken_sequence_fails():
+    trials = balance_trials(5)
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials[:-1], 33, 29)
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(trials + [balance_run(6, 5)], 33, 29)
+    swapped = balance_trials(5)
+    swapped[1]["balance"] = 12
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(swapped, 33, 29)
+    garbled = balance_trials(5)
+    garbled[2]["beyond_upper"] = 0.5
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(garbled, 33, 29)
+    missing = balance_trials(5)
+    del missing[0]["beyond_upper"]
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(missing, 33, 29)
+    garbled_lower = balance_trials(5)
+    garbled_lower[3]["beyond_lower"] = 2
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(garbled_lower, 33, 29)
+    uncleared = balance_trials(5)
+    del uncleared[3]["cleared"]
+    with pytest.raises(MeasurementError):
+        osc.replay_balance(uncleared, 33, 29)
+
+
+def test_extremes_from_the_run_at_the_mean_and_the_found_balance():
+    upper, lower, centre = osc.final_extremes([final_run()], 31, 10)
+    assert (upper, lower, centre) == pytest.approx((1.21, 1.09, 1.15))
+
+
+def test_the_run_at_the_found_codes_is_required():
+    with pytest.raises(MeasurementError):
+        osc.final_extremes([], 31, 10)
+    with pytest.raises(MeasurementError):
+        osc.final_extremes([final_run(), final_run()], 31, 10)
+    with pytest.raises(MeasurementError):
+        osc.final_extremes([final_run(code=33)], 31, 10)
+    with pytest.raises(MeasurementError):
+        osc.final_extremes([final_run(balance=9)], 31, 10)
+    with pytest.raises(MeasurementError):
+        osc.final_extremes([final_run(upper_level=1.14)], 31, 10)
+    garbled = final_run()
+    del garbled["beyond_upper"]
+    with pytest.raises(MeasurementError):
+        osc.final_extremes([garbled], 31, 10)
 
 
 # SPREAD

@@ -18,6 +18,8 @@ DIVIDER_PERIODS = 2
 DIVIDER_LOAD_LIMIT_PCT = 0.05
 COPY_RATIO = 8
 RUNAWAY_LIMIT = 0.5
+BALANCE_BITS = 4
+BALANCE_PERIODS = 4
 
 
 class Groups:
@@ -184,20 +186,29 @@ def worst_held(rows):
 # SERVO WITH TRANSISTOR DECISIONS, THEN THE SPREAD WITH THE EXTREMES HELD
 
 def servo_and_spread(corner, searches, name="spread"):
-    """For each searched band and vctrl: the depth code's binary search over period runs of the triangle
-    generator with its comparator, then the frequency and i_copy with the integrator held at that code's
-    extremes. One start, so a mismatch sample is the same die throughout."""
-    parameters = {"settle_time": path.HELD_SETTLE_TIME, "periods": path.HELD_PERIODS}
+    """For each searched band and vctrl: the depth code's two searches over period runs of the triangle
+    generator with its comparator, the balance search at the upper search's code, a run at the mean code and
+    the found balance, then the frequency and i_copy with the integrator held at that run's extremes. One
+    start, so a mismatch sample is the same die throughout."""
+    parameters = {"settle_time": path.HELD_SETTLE_TIME, "periods": path.HELD_PERIODS,
+                  "balance_periods": BALANCE_PERIODS}
     for slot in range(3):
         used = slot < len(searches)
         parameters[f"target_{slot + 1}"] = searches[slot]["target"] if used else 0
         parameters[f"band_{slot + 1}"] = searches[slot]["band"] if used else -1
         parameters[f"vctrl_{slot + 1}"] = searches[slot]["vctrl"] if used else 0
-    _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=40)
+    _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=60)
     trials = path.records(log, "trial")
+    balance_trials = path.records(log, "balance")
+    finals = path.records(log, "final")
     held = path.checked_frequencies(path.records(log, "held"), folder, corner.vdd, path.HELD_SETTLE_TIME,
                                     path.HELD_PERIODS)
     converged = {int(entry["index"]): entry for entry in path.records(log, "converged")}
+    balanced = {int(entry["index"]): entry for entry in path.records(log, "balanced")}
+    false_points = len(path.records(log, "false_point"))
+    if false_points:
+        print(f"{name}: {false_points} runs started from a false operating point of xhigh_po, with the strings above "
+              f"the supply, and were rerun with source stepping")
     results = []
     for slot in range(len(searches)):
         own = [trial for trial in trials if int(trial["target"]) == slot]
@@ -209,22 +220,40 @@ def servo_and_spread(corner, searches, name="spread"):
             raise measure.MeasurementError(f"the deck converged to code {deck.get('code')} from "
                                            f"{deck.get('upper_code')} and {deck.get('lower_code')}, its decisions "
                                            f"give {code} from {upper_code} and {lower_code}")
-        upper, lower, centre = extremes_at(own, code)
+        own_balance = [trial for trial in balance_trials if int(trial["target"]) == slot]
+        if slot not in balanced:
+            raise measure.MeasurementError(f"the balance search of target {slot} did not finish")
+        balance = replay_balance(own_balance, upper_code, lower_code)
+        deck = balanced[slot]
+        if (code, balance) != (deck.get("code"), deck.get("balance")):
+            raise measure.MeasurementError(f"the deck balanced code {deck.get('code')} at {deck.get('balance')}, "
+                                           f"its decisions give {balance} at code {code}")
+        own_final = [trial for trial in finals if int(trial["target"]) == slot]
+        upper, lower, centre = final_extremes(own_final, code, balance)
         sides = [trial for trial in held if int(trial["target"]) == slot]
         result = spread_figures(sides, upper, lower)
-        result.update(code=code, upper_code=upper_code, lower_code=lower_code, upper=upper, lower=lower,
-                      centre=centre, offset=offset_bracket(own), wrong=wrong_decisions(own),
-                      runaway=runaway_runs(own))
+        decided = own + own_balance + own_final
+        result.update(code=code, upper_code=upper_code, lower_code=lower_code, balance=balance, upper=upper,
+                      lower=lower, centre=centre, offset=offset_bracket(decided), wrong=wrong_decisions(decided),
+                      runaway=runaway_runs(decided))
         results.append(result)
     return results
+
+
+def checked_decisions(trial, what):
+    if trial.get("beyond_upper") not in (0, 1) or trial.get("beyond_lower") not in (0, 1):
+        raise measure.MeasurementError(f"a decision at {what} is missing or neither 0 nor 1")
+    if trial.get("cleared") != 1:
+        raise measure.MeasurementError(f"beyond was not low before the first strobe at {what}")
+    return trial
 
 
 def replay_depth(trials, bits=6):
     """The converged depth code from the trials' decisions, with the two searches' codes.
 
     One search keeps each bit from the top when the upper check is not beyond, the other when the lower check
-    is not beyond, and a run serves both while their candidates agree. The converged code is the mean of the
-    two, rounded down, followed by a run at that code where neither search ran it.
+    is not beyond, and a run serves both while their candidates agree. The upper candidate runs first when they
+    differ. The converged code is the mean of the two, rounded down.
     """
     queue = list(trials)
 
@@ -232,30 +261,66 @@ def replay_depth(trials, bits=6):
         if not queue:
             raise measure.MeasurementError(f"the depth search stops before its run at code {code}")
         trial = queue.pop(0)
-        if int(trial["code"]) != code:
-            raise measure.MeasurementError(f"trial code {trial['code']:.0f} does not follow the search, "
+        if trial.get("code") != code:
+            raise measure.MeasurementError(f"trial code {trial.get('code')} does not follow the search, "
                                            f"{code} expected")
-        if trial["beyond_upper"] not in (0, 1) or trial["beyond_lower"] not in (0, 1):
-            raise measure.MeasurementError("a decision is neither 0 nor 1")
-        if trial.get("cleared") != 1:
-            raise measure.MeasurementError(f"beyond was not low before the first strobe at code {code}")
-        return trial
+        return checked_decisions(trial, f"code {code}")
 
-    upper, lower, ran = 0, 0, set()
+    upper, lower = 0, 0
     for bit in reversed(range(bits)):
         candidates = (upper + (1 << bit), lower + (1 << bit))
         runs = {code: take(code) for code in dict.fromkeys(candidates)}
-        ran.update(runs)
         if not runs[candidates[0]]["beyond_upper"]:
             upper = candidates[0]
         if not runs[candidates[1]]["beyond_lower"]:
             lower = candidates[1]
     code = (upper + lower) // 2
-    if code > 0 and code not in ran:
-        take(code)
     if queue:
         raise measure.MeasurementError(f"{len(queue)} trials follow the end of the depth search")
     return code, upper, lower
+
+
+def replay_balance(trials, upper_code, lower_code, bits=BALANCE_BITS):
+    """The balance code that the logic's search reaches on the trials' decisions, all at the upper search's code.
+
+    From 8, each trial sets the next bit below those kept, and its bit is kept when the upper peak that ends
+    the trial is beyond, where the triangle drifts up. The balance is one above the last kept, and a search that
+    keeps 0 or every bit fails, as does a depth search with either code at 0 or 63.
+    """
+    top = (1 << bits) - 1
+    for code in (upper_code, lower_code):
+        if code in (0, 63):
+            raise measure.MeasurementError(f"the depth search ended at code {code}, which the logic reports as failed")
+    queue = list(trials)
+    kept = 0
+    for bit in reversed(range(bits)):
+        candidate = kept | (1 << bit)
+        if not queue:
+            raise measure.MeasurementError(f"the balance search stops before its trial at balance {candidate}")
+        trial = queue.pop(0)
+        if trial.get("balance") != candidate or trial.get("code") != upper_code:
+            raise measure.MeasurementError(f"balance trial at {trial.get('balance')}, depth {trial.get('code')}, "
+                                           f"does not follow the search, {candidate} at depth {upper_code} expected")
+        checked_decisions(trial, f"balance {candidate}")
+        if trial["beyond_upper"]:
+            kept = candidate
+    if queue:
+        raise measure.MeasurementError(f"{len(queue)} trials follow the end of the balance search")
+    if kept in (0, top):
+        raise measure.MeasurementError(f"the balance search kept {kept}, which the logic reports as failed")
+    return kept + 1
+
+
+def final_extremes(runs, code, balance):
+    """The extremes and centre level of the one run at the mean depth code and the found balance."""
+    if len(runs) != 1:
+        raise measure.MeasurementError(f"{len(runs)} runs at the found codes, one expected")
+    run = runs[0]
+    if (run.get("code"), run.get("balance")) != (code, balance):
+        raise measure.MeasurementError(f"the run at the found codes read depth {run.get('code')} and balance "
+                                       f"{run.get('balance')}, {code} and {balance} expected")
+    checked_decisions(run, f"code {code}, balance {balance}")
+    return extremes_at(runs, code)
 
 
 def wrong_decisions(trials, dead_band=path.COMPARATOR_OFFSET):
@@ -301,16 +366,17 @@ def runaway_runs(trials, limit=RUNAWAY_LIMIT):
             if abs(trial["upper_difference"]) > limit or abs(trial["lower_difference"]) > limit]
 
 
-def extremes_at(trials, code):
-    """The triangle's voltage at both reversals of the period run at code, and the centre level."""
+def extremes_at(trials, code, key="code"):
+    """The triangle's voltage at both judged reversals of the period run whose key is code, and the centre
+    level."""
     for trial in trials:
-        if int(trial["code"]) == code:
+        if int(trial[key]) == code:
             upper, lower, centre = trial["upper_level"], trial["lower_level"], trial["centre_level"]
             if not lower < centre < upper:
                 raise measure.MeasurementError(f"at code {code} the extremes {lower:.4f} and {upper:.4f} V do not "
                                                f"straddle the centre {centre:.4f} V")
             return upper, lower, centre
-    raise measure.MeasurementError(f"no period run at the converged code {code}")
+    raise measure.MeasurementError(f"no period run at the converged {key} {code}")
 
 
 def spread_figures(trials, upper, lower, tolerance=1e-4):
@@ -345,6 +411,7 @@ def report_spread(corner, search, result):
     print(f"depth_code_{label} = {result['code']}")
     print(f"depth_code_{label}_upper = {result['upper_code']}")
     print(f"depth_code_{label}_lower = {result['lower_code']}")
+    print(f"balance_code_{label} = {result['balance']}")
     low, high = result["offset"]
     print(f"comparator offset at {label} MHz from the decisions: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
           + ("" if low <= high else ", so no single offset explains them"))

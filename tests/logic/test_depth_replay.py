@@ -26,11 +26,8 @@ def searched(output):
     return trials, (depth, upper, lower)
 
 
-def replayed(trials, depth):
-    """The bench's replay of the same decisions. The bench ends with a run at the converged code where the
-    searches did not run it, so that run is added at the logic's code."""
-    if depth not in {trial["code"] for trial in trials}:
-        trials = trials + [{"code": depth, "beyond_upper": 0, "beyond_lower": 0, "cleared": 1}]
+def replayed(trials):
+    """The bench's replay of the same decisions."""
     return osc.replay_depth(trials)
 
 
@@ -59,7 +56,7 @@ def test_logic_sets_the_code_that_the_bench_replays(sequence_test, threshold, of
                             capture_output=True, text=True, timeout=300)
     assert "case search: PASS" in result.stdout, result.stdout
     trials, logic = searched(result.stdout)
-    assert replayed(trials, logic[0]) == logic
+    assert replayed(trials) == logic
     if offset:
         assert logic[1] != logic[2], "a shift of both thresholds must part the two searches"
 
@@ -84,24 +81,20 @@ depth_search upper 22 lower 37 depth 29 balance 8 failed 0
 def test_printed_search_replays_to_its_own_codes():
     trials, logic = searched(LOGIC_OUTPUT)
     assert len(trials) == 11
-    assert replayed(trials, logic[0]) == (29, 22, 37)
+    assert replayed(trials) == (29, 22, 37)
 
 
 @pytest.mark.parametrize("depth", [28, 30, 37])
 def test_another_set_code_does_not_replay(depth):
     trials, _ = searched(LOGIC_OUTPUT)
-    try:
-        code = replayed(trials, depth)[0]
-    except MeasurementError:
-        return
-    assert code != depth
+    assert replayed(trials)[0] != depth
 
 
 def test_swapped_decisions_do_not_replay():
     swapped = re.sub(r"beyond_upper (\d) beyond_lower (\d)", r"beyond_upper \2 beyond_lower \1", LOGIC_OUTPUT)
     trials, logic = searched(swapped)
     with pytest.raises(MeasurementError):
-        replayed(trials, logic[0])
+        replayed(trials)
 
 
 @pytest.mark.parametrize("output", [

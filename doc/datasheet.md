@@ -116,8 +116,9 @@ both while their candidates agree, so the search takes 6 to 12 trials, and the d
 two codes, rounded down. An offset of the comparator or of the pair moves both thresholds the same way and
 parts the two codes without moving their mean. Four balance trials of 4 periods each follow at the upper
 search's code, each judged on the last upper peak, and the balance is set one code above the last one that
-still drifts up. In a transistor emulation of this search at tt, four of ten mismatch samples ended at balance 0,
-which the logic reports as a failed search, so the balance search is not yet fit for production. The gear then shifts with the triangle held at its centre, `spread_on` rises 64 cycles later,
+still drifts up. The balance codes span -6.25 to +5.5 % of the falling slope around code 8, 0.764 % a code in
+the typical parameters. The benches replay both searches on the transistor comparator's decisions and judge every
+spread at the codes that they reach. The gear then shifts with the triangle held at its centre, `spread_on` rises 64 cycles later,
 and the depth ramps from zero to its code over 20 centre crossings. While spreading, the servo steps the depth
 by one at a centre crossing when both peaks or neither are beyond, and a one-sided peak gives a one-period
 balance kick, which moves the triangle onto thresholds that an offset has shifted. Loss of lock while spreading

@@ -655,17 +655,39 @@ showed pull-in rather than lock. We now start them in lock.
   upper peak after four periods, and the code is set one above the last one that drifts up. That case now ends at
   balance 3. The soft start restarts the triangle from the centre, and tracking's one-period kicks then move it
   onto the shifted thresholds: with 24 periods of spreading the centre sits within a code of a shift of 6.5 codes.
-- **Bench emulation of the balance search (not landed).** The spread deck's depth search already followed the
-  logic's rule and peaks, so the spreads are judged at the logic's depth code. We also emulated the logic's balance
-  search in the deck on the transistor comparator's decisions, with the extremes held from a run at the mean code
-  and the found balance. At tt this gave balance 6 at all three targets and 0.8826, 0.8759 and 0.8453 % (with the
-  lifted threshold below), and balance 7 at ss and 5 at ff. In the clean-clone CI run of 071bfaa mismatch samples 1,
-  5, 9 and 10 of ten at tt then failed: every balance trial left the upper peak inside its threshold, so the search
-  kept 0, which the logic reports as a failed search. Sample 1 had ended at 0 under the earlier balance rule too.
-  The six other samples read 0.819 to 0.933 %. On such dice the logic's balance search itself fails, so it needs a
-  redesign before the bench can judge the spread at its code. The emulation is taken out again, the
-  bench holds the extremes at balance 8, and the pending row servo_balance keeps the finding open. A first version
-  of the emulation held the balance runs at the last depth trial's code and read spreads 5 to 8 % high.
+- **Bench emulation of the balance search, first attempt.** The spread deck's depth search already followed the
+  logic's rule and peaks. We also emulated the logic's balance search in the deck on the transistor comparator's
+  decisions, with the extremes held from a run at the mean code and the found balance. At tt this gave balance 6
+  at all three targets, 7 at ss and 5 at ff. In the clean-clone CI run of 071bfaa mismatch samples 1, 5, 9 and 10
+  of ten at tt failed: every balance trial left the upper peak inside its threshold, so the search kept 0, which
+  the logic reports as a failed search. The emulation was taken out again until the cause was found. A first
+  version of the emulation held the balance runs at the last depth trial's code and read spreads 5 to 8 % high.
+- **Cause: the slopes' mismatch, not the search.** The balance trials of those samples drifted down at every code:
+  in sample 1 the ninth peak moved from 49 to 20 mV inside its threshold between balance 8 and 1, about 4 mV a
+  code, so its null lay near code -3, outside the range of 0 to 15. A DC deck of the generator alone, outside the
+  benches (triangle forced at its centre, depth 34, balance 8, 40 seeds at tt), gave a charge to discharge ratio
+  of 0.972 with a sigma of 9.5 %, against a balance range of -6.25 to +5.5 %. Two causes: the charge and discharge
+  feeds were single w 2, l 2 pfets, and the arrays of the discharge mirror had `m` without `mult`, so each drew
+  one unit's mismatch for the whole array (the kit's mismatch falls as 1/sqrt(l w mult), and `m` does not enter
+  it). Mending the feeds alone left 6.8 %, and the mirror's `mult` alone 6.9 %.
+- **Fix.** The DAC's summing diode is now 32 units of w 2, l 16 and each feed four of them, all with `mult`, and
+  the discharge mirror's arrays carry `mult`. The same deck gives 0.995 with a sigma of 1.96 %, so the range holds
+  about three sigma. Without mismatch the ratio moves by 0.55 % at most at the three corners, depth codes 8, 34
+  and 63 and the triangle at 1.0, 1.17 and 1.35 V, and a depth step settles with 1 % overshoot in the charge
+  current and none in the discharge (w 4, l 16 units on the nfet side as well rang by 63 % in the lifted diode's
+  loop). The typical parameters were regenerated: the threshold fraction moved by 0.9 % and the balance step by
+  0.02 %.
+- **Bench on the logic's codes.** The spread deck again replays the logic's balance search on the transistor
+  comparator's decisions and holds the extremes from a run at the mean depth code and the found balance, so the
+  osc and spread benches judge every spread at both of the logic's codes. In ten mismatch samples at tt the search
+  ends at balance 6 to 12 and none fails.
+- **False operating point in a period run.** With the new feeds, mismatch sample 7 found the xhigh_po false point
+  (source_n at 52.8 V) at its first period run, code 32 and balance 8, twice, and the bench flagged those runs as
+  runaways and wrong decisions and still printed a spread of 0.7429 % from codes that they had set. Gmin stepping
+  lands there, source stepping does not (the sample's deck run outside the bench). The deck now checks each period, balance and final run
+  for pair sources or a lower threshold above the supply and reruns such a run once with source stepping; it
+  reports each rerun, and the bench prints how many there were. Sample 7 then converges to code 34 and balance 11
+  with 0.857 %.
 - **Search time.** 714 µs with agreeing codes, 870 µs with parted ones (about 902 µs at worst), against 760 µs.
 
 ## Spread centred on the ring's gain (not landed)
@@ -706,7 +728,9 @@ generator there and took it out again.
   With run high and node sets the path decks still hit the xhigh_po false point at ff.
 - **What it moved.** Nothing beyond noise: the loop's vctrl 0.85166 V and kvco stayed, tuning frequencies agreed to
   six digits and the period jitter read 3.136 against 3.134 ps. With the input device in place of the w 2, l 1
-  diode the loop's oscillator deck gives the same vctrl at tt. The pending row icopy_load keeps this open.
+  diode the loop's oscillator deck gives the same vctrl at tt. The generator's input is that device: its other
+  mirrors share its gate and draw no DC current from i_copy, so the decks carry the input device and not the
+  whole block.
 
 ## xhigh_po over temperature
 
