@@ -197,7 +197,7 @@ def servo_and_spread(corner, searches, name="spread"):
         parameters[f"target_{slot + 1}"] = searches[slot]["target"] if used else 0
         parameters[f"band_{slot + 1}"] = searches[slot]["band"] if used else -1
         parameters[f"vctrl_{slot + 1}"] = searches[slot]["vctrl"] if used else 0
-    _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=60)
+    _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=90)
     trials = path.records(log, "trial")
     balance_trials = path.records(log, "balance")
     finals = path.records(log, "final")
