@@ -223,32 +223,33 @@ def test_balance_runs_at_the_upper_code():
         osc.replay_balance(balance_trials(9, code=31), 33, 29)
 
 
-def test_balance_replay_of_a_broken_sequence_fails():
+def _swapped(trials):
+    trials[1]["balance"] = 12
+
+
+def _garbled_upper(trials):
+    trials[2]["beyond_upper"] = 0.5
+
+
+def _missing_upper(trials):
+    del trials[0]["beyond_upper"]
+
+
+def _garbled_lower(trials):
+    trials[3]["beyond_lower"] = 2
+
+
+def _uncleared(trials):
+    del trials[3]["cleared"]
+
+
+@pytest.mark.parametrize("broken", [lambda trials: trials.pop(), lambda trials: trials.append(balance_run(6, 5)),
+                                    _swapped, _garbled_upper, _missing_upper, _garbled_lower, _uncleared])
+def test_balance_replay_of_a_broken_sequence_fails(broken):
     trials = balance_trials(5)
+    broken(trials)
     with pytest.raises(MeasurementError):
-        osc.replay_balance(trials[:-1], 33, 29)
-    with pytest.raises(MeasurementError):
-        osc.replay_balance(trials + [balance_run(6, 5)], 33, 29)
-    swapped = balance_trials(5)
-    swapped[1]["balance"] = 12
-    with pytest.raises(MeasurementError):
-        osc.replay_balance(swapped, 33, 29)
-    garbled = balance_trials(5)
-    garbled[2]["beyond_upper"] = 0.5
-    with pytest.raises(MeasurementError):
-        osc.replay_balance(garbled, 33, 29)
-    missing = balance_trials(5)
-    del missing[0]["beyond_upper"]
-    with pytest.raises(MeasurementError):
-        osc.replay_balance(missing, 33, 29)
-    garbled_lower = balance_trials(5)
-    garbled_lower[3]["beyond_lower"] = 2
-    with pytest.raises(MeasurementError):
-        osc.replay_balance(garbled_lower, 33, 29)
-    uncleared = balance_trials(5)
-    del uncleared[3]["cleared"]
-    with pytest.raises(MeasurementError):
-        osc.replay_balance(uncleared, 33, 29)
+        osc.replay_balance(trials, 33, 29)
 
 
 def test_extremes_from_the_run_at_the_mean_and_the_found_balance():
