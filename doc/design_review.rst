@@ -249,6 +249,7 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - serious
      - Not fixed. A 2.6 % lift of the upper threshold, as a partial unit and as a longer last unit, put seven of
        nine spreads inside 0.84 to 0.92 %, but each form met the xhigh_po false operating point in a deck at ff.
+       At the logic's own codes the nine spreads span 0.828 to 0.923 % (clean-clone CI run of 3b6d561).
      - osc bench at every corner, which prints ring_gain_400, 600 and 800 beside each spread; the pending row
        spread_centre
    * - G4

@@ -23,39 +23,33 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 071bfaa unless a row names another run. That commit also carried a
-2.6 % lift of the upper threshold and a bench emulation of the logic's balance search, both taken out after it
-(design notes, "Spread centred on the ring's gain" and "Depth servo on the bench's search"), so the spread rows come
-from the clean-clone CI run of 27c3286, whose triangle generator, spread deck and decision replay the final commit
-carries again unchanged. In that run of 071bfaa the model bench at ff stopped on the lift's false operating point,
-so the model rows at ff come from a development run of the model bench at ff on the ten-unit strings. The
-oscillator with its current summer is drawn, and every bench simulates its extracted netlist with the wiring
-capacitance of the layout. The other blocks are schematics with estimated wire loads. In the source column,
-"extracted" marks a figure of the drawn oscillator alone, "schematic + drawn oscillator" a bench in which the
-drawn oscillator works with the other blocks' schematics, and "model" the C++ loop model on parameters that the
-same bench measured at that corner on those netlists. The rows that are not met, and the review findings still
-open, stand in `signoff/pending`.
+Figures come from the clean-clone CI run of commit 3b6d561. The oscillator with its current summer is drawn, and
+every bench simulates its extracted netlist with the wiring capacitance of the layout. The other blocks are
+schematics with estimated wire loads. In the source column, "extracted" marks a figure of the drawn oscillator
+alone, "schematic + drawn oscillator" a bench in which the drawn oscillator works with the other blocks'
+schematics, and "model" the C++ loop model on parameters that the same bench measured at that corner on those
+netlists. The rows that are not met, and the review findings still open, stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff | source and bench |
 |---|---|---|---|---|---|
-| drawn_spread_800 | 0.70 to 1.00 % | 0.847 % | 0.879 % | 0.831 % | extracted, oscillator: the drawn block alone, extremes held at its modulation inputs (run of 27c3286) |
+| drawn_spread_800 | 0.70 to 1.00 % | 0.847 % | 0.879 % | 0.831 % | extracted, oscillator: the drawn block alone, extremes held at its modulation inputs |
 | DRC, LVS, extraction | clean, matched | pass | | | extracted: KLayout and Magic decks, netgen; 7910 µm² |
-| spread_400 | 0.70 to 1.00 % | 0.862 % | 0.894 % | 0.854 % | schematic + drawn oscillator, osc: the logic's depth code from transistor decisions, balance 8, extremes held (run of 27c3286) |
-| spread_600 | 0.70 to 1.00 % | 0.845 % | 0.893 % | 0.833 % | schematic + drawn oscillator, osc (run of 27c3286) |
-| spread_800 | 0.70 to 1.00 % | 0.818 % | 0.837 % | 0.838 % | schematic + drawn oscillator, osc (run of 27c3286) |
+| spread_400 | 0.70 to 1.00 % | 0.878 % | 0.923 % | 0.861 % | schematic + drawn oscillator, osc: the logic's depth and balance codes from transistor decisions, extremes held from a run at those codes |
+| spread_600 | 0.70 to 1.00 % | 0.866 % | 0.921 % | 0.843 % | schematic + drawn oscillator, osc |
+| spread_800 | 0.70 to 1.00 % | 0.828 % | 0.862 % | 0.839 % | schematic + drawn oscillator, osc |
 | tuning_coverage | ≥ 5 % | 10.03 % | 6.93 % | 11.34 % | schematic + drawn oscillator, osc |
 | divider_margin | ≥ 10 % | 100 % | 50 % | 100 % | schematic + drawn oscillator, osc: highest correct point of the sweep |
-| lock_typical, lock_corners | locked | 1 | 1 | 1 (see below) | schematic + drawn oscillator, loop: 8 µs settling run, and ten reference cycles of the whole transistor loop started 100 ps either side of lock |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic + drawn oscillator, loop: 8 µs settling run, and ten reference cycles of the whole transistor loop started 100 ps either side of lock |
 | static_phase_error | ≤ 100 ps | 0.80 ps | 8.78 ps | 2.94 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
 | static_phase_error_mismatch | ≤ 100 ps | 33.25 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt |
 | reference_spur | ≤ -35 dBc | -91.6 dBc | -92.3 dBc | -96.1 dBc | schematic + drawn oscillator, pump with Kvco from the same run |
 | power | ≤ 8 mW at tt | 3.97 mW | (3.38 mW) | (4.65 mW) | schematic + drawn oscillator, loop: whole transistor loop at 800 MHz into 100 fF |
-| model_agreement | ≤ 20 % | 6.02 % | 7.98 % | not measured | model against the loop's settling run, on a lean characterisation in the loop bench |
-| cold_lock | ≤ 40 µs | 23.2 µs | 23.4 µs | 20.5 µs | model (ff: development run) |
+| model_agreement | ≤ 20 % | 6.02 % | 7.98 % | 8.47 % | model against the loop's settling run, on a lean characterisation in the loop bench |
+| cold_lock | ≤ 40 µs | 23.2 µs | 23.4 µs | 20.5 µs | model |
 | relock (125 °C) | ≤ 5 µs | 2.20 µs | 2.36 µs | 2.20 µs | model, each corner's process and supply at 125 °C |
-| spread_bandwidth | ≤ 6.5 kHz | 4.72 kHz | 3.76 kHz | 5.33 kHz | model (ff: development run) |
-| spread_wander | ≤ 0.75 cycles | 0.460 | 0.500 | 0.439 | model (ff: development run) |
-| peak_reduction | ≥ 11 dB at ss | | 12.58 dB | | model at the 400 MHz spread that the bench measures at ss (0.894 %; development run); 13 dB stretch missed |
+| spread_bandwidth | ≤ 6.5 kHz | 4.72 kHz | 3.76 kHz | 5.33 kHz | model |
+| spread_wander | ≤ 0.75 cycles | 0.461 | 0.499 | 0.439 | model |
+| peak_reduction | ≥ 11 dB at ss | | 12.71 dB | | model at the 400 MHz spread that the model bench measures on transistors at ss (0.923 %); 13 dB stretch missed |
 | period_jitter | ≤ 5 ps at ss | | 3.13 ps | | estimate from the drawn ring's impulse sensitivity and device noise, jitter bench |
 | logic_bench | 0 failed cases | 0 | | | model around the Verilated logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
@@ -63,35 +57,34 @@ open, stand in `signoff/pending`.
 | logic_hold_slack | ≥ 0 ns | 0.075 ns | | | flow |
 | logic_route | 0 violations | 0 | | | flow |
 | held_band (own) | ≥ 0 % | 7.43 % | 4.44 % | 5.40 % | schematic + drawn oscillator, osc: both ways round, 400 and 800 MHz, with the xhigh_po stand-in |
-| spread_mismatch (own) | 0.70 to 1.00 % | 0.792 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt, 0.792 to 0.879 % (run of 27c3286) |
+| spread_mismatch (own) | 0.70 to 1.00 % | 0.786 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt at the logic's codes, 0.786 to 0.903 % |
 | trimmed_static_error (own) | ≤ 30 ps | 6.88 ps | 6.83 ps | 0.46 ps | schematic + drawn oscillator, pump without mismatch |
 
 Beside the rows, the benches print what they rest on. In the osc bench the drawn oscillator reaches 800 MHz in band
-3, 1 and 6 at tt, ss and ff, and the loop bench locks in bands 3 and 1 at tt and ss. The ring's incremental gain
-beside the spreads is 0.87 to 0.89 at 800 MHz, so the spread there sits under the design centre of 0.88 %
-(`spread_centre` in the pending list). Kvco at the settled vctrl for 800 MHz is 328 and 302 MHz/V at tt and ss, and
-the pulsed trim ends at code 21, 23 and 21. The logic after the flow takes 23,636 µm² in 2,531 cells (fill and
-taps left out) on a fixed die of 240 by 240 µm. The ten transistor cycles start within 3.75 ppm (tt) and 1.25 ppm (ss)
-of the target frequency and correct by 4.72 and 3.66 ps a detector cycle, against 4.06 and 3.70 ps in the settling
-deck on the same starts (16.2 and 1.2 % apart) and 3.29 and 2.98 ps in the model. At ff that run's loop bench
-stopped on its own start check: the upper run's first error fell 7.0 ps short of the intended 102.9 ps, and both
-runs shared a first-cycle move of about +0.7 ps, which turned the upper run's first cycle 0.3 ps the wrong way.
-The bench now judges each cycle's sign on the paired response and allows 10 ps at the start. Evaluated with those
-checks on that run's saved waveforms, ff passes: every error inside 300 ps, 32 edges in every period, a response
-correcting every cycle, and 4.22 against 4.50 ps a cycle in the settling deck (6.1 %). The model agreement at ff
-was not reached in that run; the settling run itself locked with 2.94 ps of static error. The peak-reduction row is the
-largest power in a 120 kHz band. A receiver with a 120 kHz Gaussian filter and a peak detector reads 6.79 dB at ss
-(same development run), because the triangle dwells at its turning points. Period jitter is an estimate: ngspice
-has no periodic noise analysis, so the bench combines the ring's impulse sensitivity from charge kicks with device
-noise from `.noise` at points of the cycle. Noise in the control current gives 3.0 ps of the 3.13 ps (root sum of
-squares).
+3, 1 and 6 at tt, ss and ff, and the loop bench locks in the same bands. The ring's incremental gain beside the
+spreads is 0.87 to 0.89 at 800 MHz and 0.89 to 0.95 at 400 MHz, so the spread falls with frequency: at 800 MHz it
+sits under the design centre of 0.88 %, and at ss the spreads at 400 and 600 MHz sit just above 0.92 %
+(`spread_centre` in the pending list). Kvco at the settled vctrl for 800 MHz is 328, 302 and 372 MHz/V at tt, ss and
+ff, and the pulsed trim ends at code 21, 23 and 21. The logic after the flow takes 23,636 µm² in 2,531 cells (fill
+and taps left out) on a fixed die of 240 by 240 µm. The ten transistor cycles start within 3.75 ppm (tt) and 1.25
+ppm (ss) of the target frequency and correct by 4.72 and 3.66 ps a detector cycle, against 4.06 and 3.70 ps in the
+settling deck on the same starts (16.2 and 1.2 % apart) and 3.29 and 2.98 ps in the model. At ff they start 7.50 ppm
+off and correct by 4.22 ps against 4.50 ps (6.1 %) and 3.47 ps in the model; the settling run locks with 2.94 ps of
+static error. The spreads are judged at the depth and balance codes that the logic's searches reach on the
+transistor comparator's decisions: depth 33, 44 and 25 and balance 9 at tt, ss and ff, and balance 6 to 12 over the
+mismatch samples. In mismatch sample 7 one period run started from the xhigh_po false operating point and was rerun
+with source stepping, as the bench prints. The peak-reduction row is the largest power in a 120 kHz band. A receiver
+with a 120 kHz Gaussian filter and a peak detector reads 6.91 dB at ss, because the triangle dwells at its turning
+points. Period jitter is an estimate: ngspice has no periodic noise analysis, so the bench combines the ring's
+impulse sensitivity from charge kicks with device noise from `.noise` at points of the cycle. Noise in the control
+current gives 3.0 ps of the 3.13 ps (root sum of squares).
 
-The benches of that CI run printed about 445 CPU-minutes in all (pump 142, loop 99, osc 79, model 50, spread 37,
-flow 28, jitter 6, oscillator 2.6, logic 1.1), and its sign-off of the design took 80 minutes on 8 cores, against the
-150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). Development runs shared the machine with it, so
-these figures are high by an unknown part. The loop bench's two transistor runs from lock (about 50 CPU-minutes a
-corner for the bench) and the pump bench's 20 mismatch samples set most of it. The drawn oscillator is simulated
-with its parallel fingers merged, which reads the same figures as Magic's netlist at a quarter of the cost.
+The benches of that CI run printed 544 CPU-minutes in all (loop 155, pump 147, osc 80, model 63, spread 60, flow 28,
+jitter 6.7, oscillator 2.9, logic 1.3), and the whole of `.ci/run` took 591 user CPU-minutes and 97 minutes on 8
+cores with nothing else running, against the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The
+loop bench's two transistor runs from lock (about 50 CPU-minutes a corner) and the pump bench's 20 mismatch samples
+set most of it. The drawn oscillator is simulated with its parallel fingers merged, which reads the same figures as
+Magic's netlist at a quarter of the cost.
 
 ![Band tuning at tt, schematic with the drawn oscillator](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)

@@ -679,8 +679,12 @@ showed pull-in rather than lock. We now start them in lock.
   0.02 %.
 - **Bench on the logic's codes.** The spread deck again replays the logic's balance search on the transistor
   comparator's decisions and holds the extremes from a run at the mean depth code and the found balance, so the
-  osc and spread benches judge every spread at both of the logic's codes. In ten mismatch samples at tt the search
-  ends at balance 6 to 12 and none fails.
+  osc and spread benches judge every spread at both of the logic's codes. In the clean-clone CI run of 3b6d561 the
+  search ends at balance 9 at all three corners (depth 33, 44 and 25 at tt, ss and ff) and at 6 to 12 in the ten
+  mismatch samples, none failing. The spreads move up by at most 0.03 points against the previous feeds at balance
+  8: 0.878, 0.866 and 0.828 % at tt, 0.923, 0.921 and 0.862 % at ss and 0.861, 0.843 and 0.839 % at ff (400, 600
+  and 800 MHz), and 0.786 to 0.903 % under mismatch, sigma 4.1 % of the spread, which also carries the servo's
+  code steps and the comparator's decisions as well as the ratios.
 - **False operating point in a period run.** With the new feeds, mismatch sample 7 found the xhigh_po false point
   (source_n at 52.8 V) at its first period run, code 32 and balance 8, twice, and the bench flagged those runs as
   runaways and wrong decisions and still printed a spread of 0.7429 % from codes that they had set. Gmin stepping
@@ -756,7 +760,9 @@ transistor decisions, and the model scales its modulation gain so that the trian
 spread. At ss the bench measured 0.894 % and the model spread by 0.894 %, and the peak reduction read 12.58 dB
 against 12.67 dB on the model's own 0.924 % (development run on the previous threshold). A receiver with a
 120 kHz Gaussian filter and a peak detector reads 6.79 dB (model bench at ss, development run on the ten-unit
-strings). A failed spread measurement leaves the row unmeasured.
+strings). A failed spread measurement leaves the row unmeasured. With the balance search replayed as well, the
+bench measures 0.923 % at depth code 44 and balance 9, and the reduction reads 12.71 dB, 6.91 dB on the receiver
+(clean-clone CI run of 3b6d561).
 
 ## Loss of lock while spreading
 
