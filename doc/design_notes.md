@@ -692,6 +692,10 @@ showed pull-in rather than lock. We now start them in lock.
   for pair sources or a lower threshold above the supply and reruns such a run once with source stepping; it
   reports each rerun, and the bench prints how many there were. Sample 7 then converges to code 34 and balance 11
   with 0.857 %.
+- **Clamp diodes on the strings (not landed).** Before the rerun, we tried kit pd2nw diodes from both pair sources
+  and both thresholds to the supply, so that no operating point could hold them above it. Sample 7's first period
+  run then passed 15 CPU-minutes without finishing, against 16 s for the whole first run without them, so the
+  diodes were taken out and the false point is handled in the deck.
 - **Search time.** 714 µs with agreeing codes, 870 µs with parted ones (about 902 µs at worst), against 760 µs.
 
 ## Spread centred on the ring's gain (not landed)
