@@ -284,8 +284,10 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
    * - G8
      - The flow constrains ``feedback`` at 20 ns, while a band search can divide the fastest band by 16.
      - minor
-     - Not fixed yet.
-     - the pending row flow_feedback_clock
+     - ``feedback`` is timed at 10.9 ns, 16 periods of band 0 at the top of the control range at ff (1459.4 MHz,
+       the osc bench's ``fastest_mhz`` at ff). The routed logic keeps 1.593 ns of setup and 0.081 ns of hold
+       slack at its slow and fast corners, and the feedback counter's worst setup path has about 6 ns.
+     - flow bench (setup_slack_ns, hold_slack_ns, route_violations)
    * - G9
      - ngspice drops xhigh_po's temperature coefficient, so the bias, triangle generator and filter
        resistors do not move with temperature.

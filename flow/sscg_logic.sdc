@@ -1,9 +1,10 @@
 source /opt/signoff/sdc.tcl
 
 # CLOCKS
-# The feedback clock is fastest in a wrong band during the search, at 800 MHz divided by 16.
+# The feedback clock is fastest during a band search or after a ratio write, with band 0 at the top of the
+# control range divided by 16. The osc bench reads that top as 1459.4 MHz at ff, so feedback is timed at 10.9 ns.
 create_clock -name clk -period 20.0 [get_ports clk]
-create_clock -name feedback -period 20.0 [get_ports feedback]
+create_clock -name feedback -period 10.9 [get_ports feedback]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 set_timing_derate -early 0.95
