@@ -14,15 +14,12 @@ layout:
 	signoff extract -D merged= signoff/oscillator.toml oscillator
 	$(PYTHON) layout/merge_parallel.py build/extracted/oscillator.spice build/layout/oscillator.spice
 
+# The four benches run side by side at one corner, without the mismatch samples that make signoff adds.
 benches:
-	signoff sim $(CONFIG) osc --corner $(CORNER)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	signoff sim $(CONFIG) pump --corner $(CORNER)
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) osc loop pump model --corner $(CORNER) --samples 0 --out build/signoff/main
 
 table:
-	@cat build/signoff/sscg.sim.osc/spec/table.md build/signoff/sscg.sim.loop/spec/table.md \
-	     build/signoff/sscg.sim.pump/spec/table.md build/signoff/sscg.sim.model/spec/table.md
+	@cat build/signoff/main/spec/table.md
 
 test: logic-test
 	$(PYTHON) -m pytest -q tests
