@@ -780,3 +780,29 @@ With 40 % utilisation the larger logic's die came out 232.9 µm wide. The last m
 and its via stacks' met3 pads stood 0.2 µm from the pins, which left 18 spacing violations after detailed routing.
 The die is now fixed at 240 by 240 µm (about 41 %), and the route is clean with 1.592 ns of setup and 0.075 ns of
 hold slack (flow bench, development run).
+
+## CPU of the pump bench
+
+A pump run costs 191 CPU-s at tt, 160 at ss, and 184 and 208 at mismatch samples 3 and 17 (`benches/run_bench pump
+tt` and `ss`, and the same bench on a tt_mm header with `.option seed=N`, the form of the sign-off's sample header,
+one run at a time on a shared machine). The three corners and 20 samples then come to about 75 CPU-minutes, against
+the 147 that the last CI run printed with eight benches running at once. We changed nothing in the bench, because
+every cut we found moves a figure.
+
+- **Where the time goes.** The oscillator deck takes 17 to 23 CPU-s of a run and the charge deck the rest, about
+  150 CPU-s of it in the five trim trials. Each trial is 680 ns of 2958 equations and about 3570 time points, 153 in
+  every detector cycle and most of them within 2 ns of a reference edge, and three quarters of its time goes into
+  loading the matrix. The three skew points take 5 to 9 CPU-s each, and parsing, the park level and the two resets
+  a few.
+- **Trial steps.** With `itl4=25` a trial at code 16 kept its 14055 iterations and 825 rejected points, so its steps
+  are held by truncation error at `reltol=1e-4`, not by Newton failures. `reltol=2e-4` takes 18 % off the
+  iterations and moves the trial node from 2.949 to 3.029 mV, and the default tolerance halves the points and moves
+  it to 4.84 mV. The decisions sit close to the comparator's threshold (code 21 at tt is kept at +0.05 mV, code 23
+  at ss at +0.33 mV), so the trials keep their tolerance, cycles and count.
+- **A fixed or lean vctrl for the samples.** Without the oscillator deck a sample would save under 10 % of its CPU,
+  and its figure would move by more than 2 ps. At sample 3 (code 14) the skew search alone reads -22.05, -21.39,
+  -25.78 and -31.40 ps at vctrl 0.7225, 0.7572, 0.7725 and 0.8225 V, and -25.35 ps, as in the bench, at the
+  oscillator deck's 0.7725144 V. Those 4 µV move the net charge at zero skew by 1.3 % and the figure by 0.43 ps.
+  Over 15 mV it moves by about 4 ps, where the third skew point falls on the other side of zero and the
+  interpolation spans 23 ps of a curved charge instead of 36 ps. At tt (code 21) it reads 7.27, 6.88 and 6.66 ps
+  at 0.660, 0.710 and 0.760 V. A sample's static error therefore holds only at the oscillator deck's own vctrl.
