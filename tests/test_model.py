@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.sscg import model
+from benches.sscg import model, spice
 from benches.sscg.measure import MeasurementError
 
 CASE = Path(__file__).parent / "cases" / "model_tt.txt"
@@ -555,3 +555,107 @@ def test_peak_reduction_takes_the_given_spread(full_binary, tmp_path):
     # Wider spread, lower peaks: about 10 log10 of the spread ratio in a band, less for the Gaussian receiver
     assert 0.8 < (wide[1] - narrow[1]) / (10 * math.log10(0.95 / 0.70)) < 1.3
     assert wide[2] > narrow[2]
+
+
+# POINT
+
+def point_corner(tmp_path, title, name="tt", temp=125.0, vdd=1.8, header_temp=None):
+    header = tmp_path / "header.spice"
+    header.write_text(f"{title}\n.param MC_MM_SWITCH=0\n.temp {temp if header_temp is None else header_temp:g}\n"
+                      f".param vdd={vdd}\n")
+    return spice.Corner(name=name, vdd=vdd, temp=temp, header=header, netlist=header, folder=tmp_path)
+
+
+CORNERS = [{"name": "tt", "temp": 27, "vdd": 1.8}, {"name": "ss", "temp": 125, "vdd": 1.71},
+           {"name": "ff", "temp": -40, "vdd": 1.89}]
+ROWS = [{"figure": "model.cold_lock_us"}, {"figure": "model.relock_us", "at": {"temp": 125}},
+        {"figure": "model.peak_reduction_db", "corners": ["ss"]}, {"figure": "osc.spread_400_pct"},
+        {"figure": "model.spread_wander_cycles", "at": {"temp": [-40, 125]}}]
+
+
+def test_point_reads_the_header_title_and_its_conditions(tmp_path):
+    hot = point_corner(tmp_path, "* tt temp=125")
+    assert model.point_changes(hot.header, hot) == {"temp": 125.0}
+    plain = point_corner(tmp_path, "* tt", temp=27)
+    assert model.point_changes(plain.header, plain) == {}
+
+
+@pytest.mark.parametrize("title, header_temp", [("* ff temp=125", None), ("tt temp=125", None), ("", None),
+                                                ("* tt temp=hot", None), ("* tt temp", None),
+                                                ("* tt temp=125 temp=125", None), ("* tt temp=125", 27)])
+def test_point_fails_on_a_garbled_or_foreign_header(tmp_path, title, header_temp):
+    corner = point_corner(tmp_path, title, header_temp=header_temp)
+    with pytest.raises(MeasurementError):
+        model.point_changes(corner.header, corner)
+
+
+def test_rows_at_a_condition_are_judged_there_and_the_others_at_the_plain_corner(tmp_path):
+    tt = point_corner(tmp_path, "* tt", temp=27)
+    assert model.judged_figures(CORNERS, ROWS, tt, {}) == {"cold_lock_us"}
+    hot = point_corner(tmp_path, "* tt temp=125")
+    assert model.judged_figures(CORNERS, ROWS, hot, {"temp": 125.0}) == {"relock_us", "spread_wander_cycles"}
+    cold = point_corner(tmp_path, "* tt temp=-40", temp=-40)
+    assert model.judged_figures(CORNERS, ROWS, cold, {"temp": -40.0}) == {"spread_wander_cycles"}
+    ss = point_corner(tmp_path, "* ss", name="ss", temp=125, vdd=1.71)
+    assert model.judged_figures(CORNERS, ROWS, ss, {}) == {"cold_lock_us", "peak_reduction_db"}
+    assert model.judged_figures(CORNERS, ROWS, ss, {"temp": 125.0}) == {"relock_us", "spread_wander_cycles"}
+
+
+def test_project_rows_judge_relock_alone_at_125_c(tmp_path):
+    corners, rows = model.specification()
+    for name, temp, vdd in (("tt", 27, 1.8), ("ss", 125, 1.71), ("ff", -40, 1.89)):
+        plain = point_corner(tmp_path, f"* {name}", name=name, temp=temp, vdd=vdd)
+        assert "relock_us" not in model.judged_figures(corners, rows, plain, {})
+        assert "cold_lock_us" in model.judged_figures(corners, rows, plain, {})
+        hot = point_corner(tmp_path, f"* {name} temp=125", name=name, temp=125, vdd=vdd)
+        assert model.judged_figures(corners, rows, hot, {"temp": 125.0}) == {"relock_us"}
+
+
+def test_a_point_that_no_row_names_measures_every_figure_of_its_corner(tmp_path):
+    hot = point_corner(tmp_path, "* ss temp=85", name="ss", temp=85, vdd=1.71)
+    assert model.judged_figures(CORNERS, ROWS, hot, {"temp": 85.0}) == \
+        {"cold_lock_us", "relock_us", "peak_reduction_db", "spread_wander_cycles"}
+    low = point_corner(tmp_path, "* tt vdd=1.7 temp=125", vdd=1.7)
+    assert model.judged_figures(CORNERS, ROWS, low, {"vdd": 1.7, "temp": 125.0}) == \
+        {"cold_lock_us", "relock_us", "spread_wander_cycles"}
+
+
+@pytest.mark.parametrize("name, temp, vdd, changes", [("tt", 125, 1.8, {}), ("tt", 27, 1.71, {}),
+                                                      ("tt", 27, 1.8, {"temp": 125.0}), ("sf", 27, 1.8, {}),
+                                                      ("tt", 125, 1.8, {"vdd": 1.7, "temp": 125.0})])
+def test_a_point_that_the_environment_contradicts_fails(tmp_path, name, temp, vdd, changes):
+    corner = point_corner(tmp_path, "* " + name, name=name, temp=temp, vdd=vdd)
+    with pytest.raises(MeasurementError):
+        model.judged_figures(CORNERS, ROWS, corner, changes)
+
+
+def test_a_row_on_a_figure_the_bench_does_not_print_or_no_row_fails(tmp_path):
+    corner = point_corner(tmp_path, "* tt", temp=27)
+    with pytest.raises(MeasurementError):
+        model.judged_figures(CORNERS, ROWS + [{"figure": "model.lock_margin_us"}], corner, {})
+    with pytest.raises(MeasurementError):
+        model.judged_figures(CORNERS, [{"figure": "osc.spread_400_pct"}], corner, {})
+
+
+def test_garbled_configuration_fails(tmp_path):
+    for text in ("include = [", 'include = "missing.toml"'):
+        path = tmp_path / "config.toml"
+        path.write_text(text + "\n")
+        with pytest.raises(MeasurementError):
+            model.specification(path)
+
+
+# BUILD
+
+def test_build_takes_the_made_binary_only_while_it_is_up_to_date(tmp_path, monkeypatch):
+    source = tmp_path / "model"
+    subprocess.run(["cp", "-r", str(model.MODEL_SOURCE), str(source)], check=True)
+    subprocess.run(["rm", "-rf", str(source / "build")], check=True)
+    monkeypatch.setattr(model, "MODEL_SOURCE", source)
+    assert model.build(tmp_path / "first", analog=True) == tmp_path / "first" / "sscg_model_analog"
+    made = subprocess.run(["make", "-C", str(source), "analog"], capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert model.build(tmp_path / "second", analog=True) == source / "build" / "sscg_model_analog"
+    newer = source / "loop.cpp"
+    newer.write_text(newer.read_text() + "\n")
+    assert model.build(tmp_path / "third", analog=True) == tmp_path / "third" / "sscg_model_analog"

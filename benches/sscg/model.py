@@ -3,6 +3,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +13,14 @@ from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL_SOURCE = ROOT / "model"
+CONFIGURATION = ROOT / "signoff" / "sscg.toml"
+BENCH = "model"
+FIGURES = ("cold_lock_us", "relock_us", "spread_bandwidth_khz", "spread_wander_cycles", "peak_reduction_db")
 RATIOS = (16, 24, 32)
 PARITIES = (0, 1)
 WANDER_RATIOS = (16, 32)
 PEAK_RATIO = 16
 PEAK_FREQUENCY = 400e6       # PEAK_RATIO times the detector's 25 MHz
-PEAK_CORNER = "ss"
 SPREAD_AGREEMENT = 1e-3
 SPREAD_PERIODS = 8
 STANDBY_CYCLES = 50000        # 1 ms of reference cycles
@@ -32,6 +35,17 @@ def build(folder, analog=False):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     target, name = ("analog", "sscg_model_analog") if analog else ("all", "sscg_model")
+
+    # The binary that 'make model' left in the model's own folder serves while make finds it up to date with
+    # every source. The bench only reads it, and builds its own copy otherwise, as runs side by side would
+    # race on a shared build.
+    made = MODEL_SOURCE / "build" / name
+    current = subprocess.run(["make", "-q", "-C", str(MODEL_SOURCE), f"build/{name}"], capture_output=True,
+                             text=True)
+    if current.returncode == 0 and made.is_file():
+        (folder / "build.log").write_text(f"{made} is up to date with the model's sources\n")
+        print(f"model binary {made}, up to date")
+        return made
     result = subprocess.run(["make", "-C", str(MODEL_SOURCE), f"BUILD={folder}", target],
                             capture_output=True, text=True)
     (folder / "build.log").write_text(result.stdout + result.stderr)
@@ -79,6 +93,83 @@ def worst(results, name):
         raise MeasurementError(f"no results for {name}")
     label = max(results, key=lambda key: figure(results[key], name))
     return figure(results[label], name), label
+
+
+# POINT
+
+def point_changes(header, corner):
+    """The conditions in which the sign-off's point differs from its corner, from the header's title line, which
+    the sign-off writes as '* CORNER' or '* CORNER name=value ...'. The header's temperature must be the
+    environment's."""
+    try:
+        lines = Path(header).read_text().splitlines()
+    except OSError as problem:
+        raise MeasurementError(f"cannot read the models header: {problem}") from None
+    words = lines[0].split() if lines else []
+    if len(words) < 2 or words[0] != "*" or words[1] != corner.name:
+        raise MeasurementError(f"the header's title line {lines[0] if lines else ''!r} does not name corner "
+                               f"{corner.name}, so the point is not known")
+    changes = {}
+    for word in words[2:]:
+        name, sign, value = word.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not sign or not name.isidentifier() or number is None or name.lower() in changes:
+            raise MeasurementError(f"the header's title line holds {word!r}, not a single condition")
+        changes[name.lower()] = number
+    temps = [line.split()[1] for line in lines if line.lower().startswith(".temp") and len(line.split()) == 2]
+    if len(temps) != 1 or float(temps[0]) != corner.temp:
+        raise MeasurementError(f"the header's temperature {temps} is not the environment's {corner.temp:g} C")
+    return changes
+
+
+def specification(path=CONFIGURATION):
+    """Corners and rows of a sign-off configuration together with the files that it includes."""
+    try:
+        entries = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise MeasurementError(f"cannot read {path}: {problem}") from None
+    corners, rows = list(entries.get("corner", [])), list(entries.get("spec", []))
+    included = entries.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = specification(ROOT / name)
+        corners += more_corners
+        rows += more_rows
+    return corners, rows
+
+
+def judged_figures(corners, rows, corner, changes):
+    """This bench's figures that a row judges at the point: a row without conditions at the plain corner, a row
+    with them at each combination of their values. At a point that no row names, as in a design run with other
+    conditions, every figure of the corner's rows. The environment's temperature and supply must be the
+    corner's own or the point's."""
+    own = [entry for entry in corners if entry.get("name") == corner.name]
+    if len(own) != 1:
+        raise MeasurementError(f"the configuration holds no single corner {corner.name}")
+    for key, given in (("temp", corner.temp), ("vdd", corner.vdd)):
+        expected = changes.get(key, own[0].get(key))
+        if not isinstance(expected, (int, float)) or float(expected) != given:
+            raise MeasurementError(f"the environment gives {key} {given:g} where the point {corner.name} "
+                                   f"{changes or ''} has {expected}")
+    judged, covered = set(), set()
+    for row in rows:
+        bench, _, name = str(row.get("figure", "")).partition(".")
+        if bench != BENCH or corner.name not in row.get("corners", [corner.name]):
+            continue
+        covered.add(name)
+        conditions = {key.lower(): value if isinstance(value, list) else [value]
+                      for key, value in row.get("at", {}).items()}
+        if set(conditions) == set(changes) and all(changes[key] in map(float, values)
+                                                   for key, values in conditions.items()):
+            judged.add(name)
+    unknown = covered - set(FIGURES)
+    if unknown:
+        raise MeasurementError("rows judge figures that this bench does not measure: " + ", ".join(sorted(unknown)))
+    if not covered:
+        raise MeasurementError(f"no row judges a figure of this bench at corner {corner.name}")
+    return judged or covered
 
 
 # STEP RESPONSE FOR THE LOOP BENCH
@@ -219,11 +310,20 @@ def main():
     if options.parameters:
         folder = Path(options.folder)
         parameters = Path(options.parameters)
+        judged = set(FIGURES) - ({"peak_reduction_db"} if options.spread_pct is None else set())
         print(f"model bench on {parameters}, not on a characterisation")
     else:
         from . import spice
         corner = spice.Corner.from_environment()
         folder = corner.folder
+        # The sign-off runs the bench again at 125 C at every corner for relock alone, so each run measures only
+        # the figures judged at its point. The relock scenario reads every parameter, so the characterisation
+        # stays whole there.
+        changes = point_changes(corner.header, corner)
+        judged = judged_figures(*specification(), corner, changes)
+        print(f"model bench at corner {corner.name}"
+              + "".join(f", {name} {value:g}" for name, value in changes.items())
+              + ": judged here " + ", ".join(name for name in FIGURES if name in judged))
         try:
             from .characterise import characterise
         except ImportError as problem:
@@ -250,22 +350,27 @@ def main():
     for ratio in RATIOS:
         for parity in PARITIES:
             label = f"n{ratio}_parity{parity}"
-            found = attempt(cold, label, "cold", ratio=ratio, parity=parity)
+            found = None
+            if judged & {"cold_lock_us", "spread_bandwidth_khz"}:
+                found = attempt(cold, label, "cold", ratio=ratio, parity=parity)
             if found:
                 bands.setdefault(ratio, set()).add(int(figure(found, "band")))
                 print(f"cold_lock_{label}_us = {figure(found, 'cold_lock_us'):.3f}")
                 print(f"band_{label} = {int(figure(found, 'band'))}")
                 print(f"trim_{label} = {int(figure(found, 'trim'))}")
-            found = attempt(relocks, label, "relock", ratio=ratio, parity=parity, standby_cycles=STANDBY_CYCLES)
+            found = None
+            if "relock_us" in judged:
+                found = attempt(relocks, label, "relock", ratio=ratio, parity=parity, standby_cycles=STANDBY_CYCLES)
             if found:
                 print(f"relock_{label}_us = {figure(found, 'relock_us'):.3f}")
                 print(f"standby_droop_{label}_mv = {figure(found, 'standby_droop_mv'):.3f}")
-        if ratio not in bands:
+        if ratio not in bands and "spread_bandwidth_khz" in judged:
             problems.append(f"no band found at N = {ratio}, so its bandwidth was not measured")
 
     # Spreading-gear bandwidth in the bands the search picked
     bandwidths = {}
-    for ratio, picked in bands.items():
+    measured_bands = bands if "spread_bandwidth_khz" in judged else {}
+    for ratio, picked in measured_bands.items():
         for band in sorted(picked):
             label = f"n{ratio}_band{band}"
             found = attempt(bandwidths, label, "bandwidth", ratio=ratio, band=band)
@@ -274,7 +379,8 @@ def main():
 
     # Spreading with its soft start
     wander = {}
-    for ratio in WANDER_RATIOS:
+    wander_ratios = WANDER_RATIOS if "spread_wander_cycles" in judged else ()
+    for ratio in wander_ratios:
         for parity in PARITIES:
             label = f"n{ratio}_parity{parity}"
             phase_file = folder / f"phase_{label}.txt"
@@ -295,7 +401,7 @@ def main():
     # Spectrum at 400 MHz with the spread that the oscillator bench's path measures at the slow corner. Where
     # that measurement fails, the peak reduction is not measured: the model's own depth never stands in.
     reductions = None
-    if options.spread_pct is not None or (corner is not None and corner.name == PEAK_CORNER):
+    if "peak_reduction_db" in judged:
         given = options.spread_pct
         try:
             reductions = spread_peak_reduction(binary, parameters, folder,

@@ -780,3 +780,50 @@ With 40 % utilisation the larger logic's die came out 232.9 µm wide. The last m
 and its via stacks' met3 pads stood 0.2 µm from the pins, which left 18 spacing violations after detailed routing.
 The die is now fixed at 240 by 240 µm (about 41 %), and the route is clean with 1.592 ns of setup and 0.075 ns of
 hold slack (flow bench, development run).
+
+## CPU of the model bench
+
+The relock row is judged at 125 °C alone, and the sign-off runs the model bench again at that temperature at
+every corner, the slow corner included although it already sits at 125 °C. Each of these runs characterised the
+whole model, built the model, ran every model scenario and, at ss, the oscillator bench's spread path for the peak
+reduction (159 CPU-s of the 408 of a run at ss). The other rows are judged only at the corners' own temperatures.
+
+- **Each run measures what its point judges.** The bench reads its point from the models header's title line,
+  which the sign-off writes as the corner's name followed by the changed conditions (`tt temp=125`), and reads
+  the rows of the sign-off configuration. It runs only the model scenarios of the figures that the rows judge
+  there, relock alone at 125 °C, and at the plain corners cold lock, bandwidth, wander and, at ss, the peak
+  reduction. A header that names another corner, a temperature or supply in the environment that is neither
+  the corner's nor the point's, or a row on a figure that the bench does not print stops the bench. A point
+  that no row names, such as a design run at another temperature, measures every figure. Should the bench take
+  a plain corner for a 125 °C point, or the reverse, the rows judged there get no figure and fail.
+- **The characterisation stays whole at 125 °C.** The relock scenario runs the band search, the trim, the depth
+  servo and the spreading gear before its standby, so it reads every key of the parameter file. Relock hardly
+  depends on them: at tt, with any one group's 27 °C values in place of its 125 °C ones, it still reads 2.16 and
+  2.20 µs in the two parities at N = 16 (model relock runs on the parameter files of the tt runs below). A lean
+  file for relock would need a relock scenario in the model that starts from a locked, spreading state.
+- **The model built once.** Each run built the Verilated model in its own folder, 21 CPU-s, against 7 CPU-s for
+  all its model scenarios. The bench now takes the binary of `make model` while make finds it up to date with
+  the model's and the logic's sources, and builds its own copy otherwise. The logic bench, which builds through
+  the same function, takes it too (4.8 CPU-s for its cases, logic bench by hand).
+- The tuning deck spends about 0.1 s of a 1.2 s trial at tt on its operating point, so the transients hold its
+  cost. At 125 °C points the hot-leakage deck repeats the filter deck's leakage trial at the same temperature
+  (1.4 CPU-s). Folding it into the filter deck would move the leakage at the plain corners, so it stays.
+
+Model bench by hand (`benches/run_bench`, and for 125 °C a header with the sign-off's title line and `.temp 125`),
+on a shared machine, so CPU times scatter by about 15 %:
+
+| run | before | after |
+|---|---|---|
+| tt | 258 CPU-s (characterisation 234) | 271 CPU-s (characterisation 244), before the build change |
+| tt at 125 °C | 209 CPU-s (characterisation 181) | 177 CPU-s (characterisation 175) |
+| ss | not run | 408 CPU-s (characterisation 220, spread path 159), before the build change |
+| ss at 125 °C | not run, the decks and spread path of ss | 224 CPU-s (characterisation 203), before the build change |
+| ff | not run | 352 CPU-s (characterisation 346) |
+| ff at 125 °C | not run | 191 CPU-s (characterisation 170), before the build change |
+
+Relock at 125 °C reads 2.20, 2.36 and 2.20 µs at tt, ss and ff. Cold lock, bandwidth and wander read 23.22 µs,
+4.721 kHz and 0.4607 cycles at tt (identical parameter file to the run before), 23.42 µs, 3.759 kHz and 0.4992
+cycles at ss, and 20.54 µs, 5.328 kHz and 0.4390 cycles at ff. The peak reduction at ss reads 12.708 dB at a
+spread of 0.9233 %. With the wide up source's park device left out, relock at tt and 125 °C reads 5.92 µs
+(standby droop 8.8 mV), and the row fails. The fault's own note, older than the xhigh_po stand-in, gives 6.7 to
+7.0 µs. This change leaves the relock runs and their parameter file as they were.
