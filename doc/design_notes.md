@@ -794,8 +794,10 @@ reduction (159 CPU-s of the 408 of a run at ss). The other rows are judged only 
   there, relock alone at 125 °C, and at the plain corners cold lock, bandwidth, wander and, at ss, the peak
   reduction. A header that names another corner, a temperature or supply in the environment that is neither
   the corner's nor the point's, or a row on a figure that the bench does not print stops the bench. A point
-  that no row names, such as a design run at another temperature, measures every figure. Should the bench take
-  a plain corner for a 125 °C point, or the reverse, the rows judged there get no figure and fail.
+  that no row names, such as a design run at another temperature, measures every figure, while a design run at
+  125 °C gets relock alone, as the sign-off does. Should the bench take a plain corner for a 125 °C point, or
+  the reverse, the rows judged there get no figure and fail. `signoff sim signoff/sscg.toml model --corner tt
+  --at temp=125` wrote the title line `tt temp=125.0`, and the bench ran relock alone, 2.2 µs in 157 CPU-s.
 - **The characterisation stays whole at 125 °C.** The relock scenario runs the band search, the trim, the depth
   servo and the spreading gear before its standby, so it reads every key of the parameter file. Relock hardly
   depends on them: at tt, with any one group's 27 °C values in place of its 125 °C ones, it still reads 2.16 and
