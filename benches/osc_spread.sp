@@ -148,8 +148,8 @@ Xtriangle_run_drive triangle_run_in 0 0 vbench vbench triangle_run sky130_fd_sc_
 * falls, so that whatever kick ends the strobe decides. Breakpoints 150 ps apart from 0.3 ns before each strobe
 * to 4.5 ns after it hold the step between 15 and 60 ps, because ngspice restarts at a tenth of the spacing after
 * each breakpoint. Each pulse gives four of them. A peak 0.5 mV beyond its threshold has its decision settled
-* 3.5 ns after the strobe at tt, and the latch holds it from there. The balance search moves both grids to the
-* two strobes that it judges, and the run at the found codes puts them back.
+* 3.5 ns after the strobe at tt, and the latch holds it from there. Each period run puts both grids at the two
+* strobes that it judges.
 Vgrid_upper grid_upper 0 pulse(0 0.01 {upper_strobe - 0.3n} 150p 150p 150p 600p 8)
 Rgrid_upper grid_upper 0 1meg
 Vgrid_lower grid_lower 0 pulse(0 0.01 {lower_strobe - 0.3n} 150p 150p 150p 600p 8)
@@ -196,24 +196,16 @@ let mid = supply / 2
 set mid_text = $&mid
 set settle_text = $&settle_time
 let period_stop = second_reversal + 0.2e-6
-let upper_at = first_reversal - strobe_lead - 2e-9
-let lower_at = second_reversal - strobe_lead - 2e-9
 let upper_peak_at = first_reversal
 let lower_peak_at = second_reversal
 let balance_upper_reversal = first_reversal + 2 * balance_periods * segment
 let balance_lower_reversal = balance_upper_reversal - segment
 let balance_stop = balance_upper_reversal + 0.2e-6
-let balance_upper_at = balance_upper_reversal - strobe_lead - 2e-9
-let balance_lower_at = balance_lower_reversal - strobe_lead - 2e-9
-let balance_decide_upper_at = balance_upper_reversal + 20e-9
-let balance_decide_lower_at = balance_lower_reversal + 20e-9
 let depth_grid_upper = first_reversal - strobe_lead - 0.3e-9
 let depth_grid_lower = second_reversal - strobe_lead - 0.3e-9
 let balance_grid_upper = balance_upper_reversal - strobe_lead - 0.3e-9
 let balance_grid_lower = balance_lower_reversal - strobe_lead - 0.3e-9
 let decide_clear_at = cleared_at
-let decide_upper_at = first_reversal + 20e-9
-let decide_lower_at = second_reversal + 20e-9
 let missing = 0
 let edge_first = 0
 let edge_last = 0
@@ -232,6 +224,10 @@ let source_n = 0
 let cleared = 0
 let kept_upper = 0
 let kept_lower = 0
+let applied_depth = 0
+let applied_balance = 0
+let run_upper_level = 0
+let run_lower_level = 0
 let targets = vector(3)
 let bands = vector(3)
 let levels = vector(3)
@@ -259,224 +255,117 @@ while k lt 3
       let bit = bit - 1
     end
 
-*   DEPTH SEARCH
-*   Spread on, ring stopped, integrator free, the triangle released from its centre level at balance 8. The
-*   comparator's offset moves both thresholds the same way, and the balance search that follows re-centres the
-*   triangle on them, so the depth that it converges to is set by the distance between the thresholds. Two searches
-*   from code 0 find the deepest code whose upper peak stays inside its threshold and the deepest whose
-*   lower peak does, each bit from the top kept when its own check is not beyond; a run serves both while
-*   their codes agree. The converged code is their mean, rounded down. Trapezoidal steps ring undamped in
-*   capacitors held by the bench sources over these long runs, so xmu takes a little damping. At reltol 3e-3 the
-*   decisions are the same and the levels move by 10 uV at most, for 11% fewer iterations. At 1e-2 they moved by
-*   0.8 mV in a mismatch sample, and one decision changed. As in the logic, a trial is judged at the upper peak
-*   that ends the first segment from the centre and at the lower peak after it.
+*   SERVO RUNS
+*   Spread on, ring stopped, integrator free, the triangle released from its centre level. One loop runs every
+*   period run of a target: stage 0 the depth search, stage 1 the balance search, stage 2 the run at the found
+*   codes. Trapezoidal steps ring undamped in capacitors held by the bench sources over these long runs, so xmu
+*   takes a little damping. At reltol 3e-3 the decisions are the same and the levels move by 10 uV at most, for
+*   11% fewer iterations. At 1e-2 they moved by 0.8 mV in a mismatch sample, and one decision changed.
     option xmu=0.49 reltol=3e-3
     alter vin_spread_on dc = $&supply
     alter rforce = 1e15
     alter @vcentre_source[pulse] = [ $&supply 0 $&release 100p 100p 1 2 ]
     alter @vrun_source[pulse] = [ 0 0 1n 100p 100p 1 2 ]
-    alter @vgrid_upper[pulse] = [ 0 0.01 $&depth_grid_upper 150p 150p 150p 600p 8 ]
-    alter @vgrid_lower[pulse] = [ 0 0.01 $&depth_grid_lower 150p 150p 150p 600p 8 ]
-    alter vin_balance3 dc = 0
-    alter vin_balance2 dc = $&supply
-    alter vin_balance1 dc = $&supply
-    alter vin_balance0 dc = $&supply
+    let stage = 0
     let code_upper = 0
     let code_lower = 0
     let candidate_upper = 0
     let candidate_lower = 0
+    let next_upper = 0
+    let next_lower = 0
     let bit = 5
-    while bit ge 0
-      let candidate_upper = code_upper + 2^bit
-      let candidate_lower = code_lower + 2^bit
-      let runs = 2 - (candidate_upper eq candidate_lower)
-      let next_upper = code_upper
-      let next_lower = code_lower
-      let run = 0
-      while run lt runs
-        let candidate = candidate_upper
-        if run eq 1
-          let candidate = candidate_lower
-        end
-        let index = 5
-        while index ge 0
-          let weight = 2^index
-          let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
-          alter vin_depth$&index dc = $&input
-          let index = index - 1
-        end
-        tran 2n $&period_stop 0 $&max_step
-        let const.string_peak = vecmax(v(xtriangle.source_n))
-        let string_next = vecmax(v(xtriangle.source_p))
-        if string_next gt const.string_peak
-          let const.string_peak = string_next
-        end
-        let string_next = vecmax(v(xtriangle.threshold_low))
-        if string_next gt const.string_peak
-          let const.string_peak = string_next
-        end
-        if const.string_peak gt const.supply
-          set rejected = $curplot
-          setplot const
-          destroy $rejected
-          echo "false_point $&false_points run 1 top $&string_peak"
-          let false_points = false_points + 1
-          option gminsteps=0
-          tran 2n $&period_stop 0 $&max_step
-          option gminsteps=1
-        end
-        let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-        let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
-        let peak = v(xtriangle.triangle)
-        let centre = v(xtriangle.centre_level)
-        meas tran upper_difference find upper_margin at=$&const.upper_at
-        meas tran lower_difference find lower_margin at=$&const.lower_at
-        meas tran upper_level find peak at=$&const.upper_peak_at
-        meas tran lower_level find peak at=$&const.lower_peak_at
-        meas tran centre_level find centre at=$&const.lower_peak_at
-        let decision_clear = const.supply
-        meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
-        meas tran decision_upper find v(beyond) at=$&const.decide_upper_at
-        meas tran decision_lower find v(beyond) at=$&const.decide_lower_at
-        let const.cleared = decision_clear lt const.mid
-        let const.beyond_upper = decision_upper gt const.mid
-        let const.beyond_lower = decision_lower gt const.mid
-        set line = "trial $&const.trial target $&const.k vctrl $&const.level code $&const.candidate upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
-        set finished = $curplot
-        setplot const
-        destroy $finished
-        echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
-        if candidate eq candidate_upper and beyond_upper eq 0
-          let next_upper = candidate
-        end
-        if candidate eq candidate_lower and beyond_lower eq 0
-          let next_lower = candidate
-        end
-        let trial = trial + 1
-        let run = run + 1
-      end
-      let code_upper = next_upper
-      let code_lower = next_lower
-      let bit = bit - 1
-    end
-    let code = floor((code_upper + code_lower) / 2)
-    let failed = (code_upper eq 0) + (code_upper eq 63) + (code_lower eq 0) + (code_lower eq 63)
-    echo "converged $&k code $&code upper_code $&code_upper lower_code $&code_lower"
-
-*   BALANCE SEARCH
-*   As in the logic: four trials at the upper search's code, from balance 8 with bits 8, 4, 2 and 1, each
-*   released from the centre and judged at the upper peak balance_periods whole periods after the one that ends
-*   the first segment. A trial whose peak is beyond keeps its bit. The balance is set one code above the last
-*   kept, and the depth to the mean. A depth search whose code ends at 0 or 63 fails without a balance search,
-*   and the bench reports it. Each run reports the depth and balance codes read from the block's own inputs.
-    alter @vgrid_upper[pulse] = [ 0 0.01 $&balance_grid_upper 150p 150p 150p 600p 8 ]
-    alter @vgrid_lower[pulse] = [ 0 0.01 $&balance_grid_lower 150p 150p 150p 600p 8 ]
-    let index = 5
-    while index ge 0
-      let weight = 2^index
-      let input = supply * (1 - floor(code_upper/weight) + 2*floor(code_upper/(2*weight)))
-      alter vin_depth$&index dc = $&input
-      let index = index - 1
-    end
+    let run = 0
+    let runs = 1
+    let code = 0
+    let failed = 0
     let kept = 0
     let balance_bit = 3
-    if failed gt 0
-      let balance_bit = -1
-    end
-    while balance_bit ge 0
-      let candidate = kept + 2^balance_bit
-      let index = 3
-      while index ge 0
-        let weight = 2^index
-        let input = supply * (1 - floor(candidate/weight) + 2*floor(candidate/(2*weight)))
-        alter vin_balance$&index dc = $&input
-        let index = index - 1
-      end
-      tran 2n $&balance_stop 0 $&max_step
-      let const.string_peak = vecmax(v(xtriangle.source_n))
-      let string_next = vecmax(v(xtriangle.source_p))
-      if string_next gt const.string_peak
-        let const.string_peak = string_next
-      end
-      let string_next = vecmax(v(xtriangle.threshold_low))
-      if string_next gt const.string_peak
-        let const.string_peak = string_next
-      end
-      if const.string_peak gt const.supply
-        set rejected = $curplot
-        setplot const
-        destroy $rejected
-        echo "false_point $&false_points run 2 top $&string_peak"
-        let false_points = false_points + 1
-        option gminsteps=0
-        tran 2n $&balance_stop 0 $&max_step
-        option gminsteps=1
-      end
-      let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
-      let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
-      let peak = v(xtriangle.triangle)
-      let centre = v(xtriangle.centre_level)
-      meas tran upper_difference find upper_margin at=$&const.balance_upper_at
-      meas tran lower_difference find lower_margin at=$&const.balance_lower_at
-      meas tran upper_level find peak at=$&const.balance_upper_reversal
-      meas tran lower_level find peak at=$&const.balance_lower_reversal
-      meas tran centre_level find centre at=$&const.balance_upper_reversal
-      let applied_depth = 0
-      let applied_balance = 0
-      let index = 0
-      while index lt 6
-        let bit_level = -1
-        meas tran bit_level find v(depth$&index) at=$&const.balance_upper_at
-        let applied_depth = applied_depth + 2^index * (bit_level gt const.mid)
-        if index lt 4
-          let bit_level = -1
-          meas tran bit_level find v(balance$&index) at=$&const.balance_upper_at
-          let applied_balance = applied_balance + 2^index * (bit_level gt const.mid)
-        end
-        let index = index + 1
-      end
-      let decision_clear = const.supply
-      meas tran decision_clear find v(beyond) at=$&const.decide_clear_at
-      meas tran decision_upper find v(beyond) at=$&const.balance_decide_upper_at
-      meas tran decision_lower find v(beyond) at=$&const.balance_decide_lower_at
-      let const.cleared = decision_clear lt const.mid
-      let const.beyond_upper = decision_upper gt const.mid
-      let const.beyond_lower = decision_lower gt const.mid
-      set line = "balance $&const.balance_trial target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
-      set finished = $curplot
-      setplot const
-      destroy $finished
-      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
-      if beyond_upper eq 1
-        let kept = candidate
-      end
-      let balance_trial = balance_trial + 1
-      let balance_bit = balance_bit - 1
-    end
-    let balance_code = kept + 1 - (kept eq 15)
-    echo "balanced $&k code $&code balance $&balance_code kept $&kept"
+    let balance_code = 8
+    while stage lt 3
 
-*   RUN AT THE FOUND CODES
-*   The mean depth code and the found balance, judged at the same peaks as a depth trial. Its peaks are the
-*   extremes held below.
-    if failed eq 0
-      alter @vgrid_upper[pulse] = [ 0 0.01 $&depth_grid_upper 150p 150p 150p 600p 8 ]
-      alter @vgrid_lower[pulse] = [ 0 0.01 $&depth_grid_lower 150p 150p 150p 600p 8 ]
+*     DEPTH SEARCH
+*     At balance 8. The comparator's offset moves both thresholds the same way, and the balance search that
+*     follows re-centres the triangle on them, so the depth that it converges to is set by the distance between
+*     the thresholds. Two searches from code 0 find the deepest code whose upper peak stays inside its threshold
+*     and the deepest whose lower peak does, each bit from the top kept when its own check is not beyond; a run
+*     serves both while their codes agree. The converged code is their mean, rounded down. As in the logic, a
+*     trial is judged at the upper peak that ends the first segment from the centre and at the lower peak after it.
+      if stage eq 0
+        if run eq 0
+          let candidate_upper = code_upper + 2^bit
+          let candidate_lower = code_lower + 2^bit
+          let runs = 2 - (candidate_upper eq candidate_lower)
+          let next_upper = code_upper
+          let next_lower = code_lower
+        end
+        let depth = candidate_upper
+        if run eq 1
+          let depth = candidate_lower
+        end
+        let balance = 8
+        let stop = period_stop
+        let judged_upper = upper_peak_at
+        let judged_lower = lower_peak_at
+        let grid_upper = depth_grid_upper
+        let grid_lower = depth_grid_lower
+      end
+
+*     BALANCE SEARCH
+*     As in the logic: four trials at the upper search's code, from balance 8 with bits 8, 4, 2 and 1, each
+*     released from the centre and judged at the upper peak balance_periods whole periods after the one that ends
+*     the first segment. A trial whose peak is beyond keeps its bit. The balance is set one code above the last
+*     kept, and the depth to the mean. Both grids sit at the two strobes that it judges.
+      if stage eq 1
+        let depth = code_upper
+        let balance = kept + 2^balance_bit
+        let stop = balance_stop
+        let judged_upper = balance_upper_reversal
+        let judged_lower = balance_lower_reversal
+        let grid_upper = balance_grid_upper
+        let grid_lower = balance_grid_lower
+      end
+
+*     RUN AT THE FOUND CODES
+*     The mean depth code and the found balance, judged at the same peaks as a depth trial. Its peaks are the
+*     extremes held below.
+      if stage eq 2
+        let depth = code
+        let balance = balance_code
+        let stop = period_stop
+        let judged_upper = upper_peak_at
+        let judged_lower = lower_peak_at
+        let grid_upper = depth_grid_upper
+        let grid_lower = depth_grid_lower
+      end
+
+*     ONE PERIOD RUN
+      alter @vgrid_upper[pulse] = [ 0 0.01 $&grid_upper 150p 150p 150p 600p 8 ]
+      alter @vgrid_lower[pulse] = [ 0 0.01 $&grid_lower 150p 150p 150p 600p 8 ]
       let index = 5
       while index ge 0
         let weight = 2^index
-        let input = supply * (1 - floor(code/weight) + 2*floor(code/(2*weight)))
+        let input = supply * (1 - floor(depth/weight) + 2*floor(depth/(2*weight)))
         alter vin_depth$&index dc = $&input
         let index = index - 1
       end
       let index = 3
       while index ge 0
         let weight = 2^index
-        let input = supply * (1 - floor(balance_code/weight) + 2*floor(balance_code/(2*weight)))
+        let input = supply * (1 - floor(balance/weight) + 2*floor(balance/(2*weight)))
         alter vin_balance$&index dc = $&input
         let index = index - 1
       end
-      tran 2n $&period_stop 0 $&max_step
+      let upper_at = judged_upper - strobe_lead - 2e-9
+      let lower_at = judged_lower - strobe_lead - 2e-9
+      let decide_upper_at = judged_upper + 20e-9
+      let decide_lower_at = judged_lower + 20e-9
+      let centre_at = judged_lower
+      if stage eq 1
+        let centre_at = judged_upper
+      end
+      tran 2n $&stop 0 $&max_step
+
+*     FALSE OPERATING POINT
       let const.string_peak = vecmax(v(xtriangle.source_n))
       let string_next = vecmax(v(xtriangle.source_p))
       if string_next gt const.string_peak
@@ -490,21 +379,25 @@ while k lt 3
         set rejected = $curplot
         setplot const
         destroy $rejected
-        echo "false_point $&false_points run 3 top $&string_peak"
+        let stage_number = stage + 1
+        echo "false_point $&false_points run $&stage_number top $&string_peak"
         let false_points = false_points + 1
         option gminsteps=0
-        tran 2n $&period_stop 0 $&max_step
+        tran 2n $&stop 0 $&max_step
         option gminsteps=1
       end
+
+*     DECISIONS AND LEVELS
+*     Each run reports the depth and balance codes read from the block's own inputs.
       let upper_margin = v(xtriangle.source_p) - v(xtriangle.threshold_high)
       let lower_margin = v(xtriangle.threshold_low) - v(xtriangle.source_p)
       let peak = v(xtriangle.triangle)
       let centre = v(xtriangle.centre_level)
       meas tran upper_difference find upper_margin at=$&const.upper_at
       meas tran lower_difference find lower_margin at=$&const.lower_at
-      meas tran upper_level find peak at=$&const.upper_peak_at
-      meas tran lower_level find peak at=$&const.lower_peak_at
-      meas tran centre_level find centre at=$&const.lower_peak_at
+      meas tran upper_level find peak at=$&const.judged_upper
+      meas tran lower_level find peak at=$&const.judged_lower
+      meas tran centre_level find centre at=$&const.centre_at
       let applied_depth = 0
       let applied_balance = 0
       let index = 0
@@ -526,13 +419,66 @@ while k lt 3
       let const.cleared = decision_clear lt const.mid
       let const.beyond_upper = decision_upper gt const.mid
       let const.beyond_lower = decision_lower gt const.mid
-      let const.kept_upper = upper_level
-      let const.kept_lower = lower_level
-      set line = "final $&const.k target $&const.k vctrl $&const.level code $&applied_depth balance $&applied_balance upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
+      let const.applied_depth = applied_depth
+      let const.applied_balance = applied_balance
+      let const.run_upper_level = upper_level
+      let const.run_lower_level = lower_level
+      set levels_text = "upper_difference $&upper_difference lower_difference $&lower_difference upper_level $&upper_level lower_level $&lower_level centre_level $&centre_level"
       set finished = $curplot
       setplot const
       destroy $finished
-      echo "$line cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+      set decisions_text = "cleared $&cleared beyond_upper $&beyond_upper beyond_lower $&beyond_lower"
+
+*     NEXT RUN
+      if stage eq 2
+        let kept_upper = run_upper_level
+        let kept_lower = run_lower_level
+        echo "final $&k target $&k vctrl $&level code $&applied_depth balance $&applied_balance $levels_text $decisions_text"
+        let stage = 3
+      end
+      if stage eq 1
+        echo "balance $&balance_trial target $&k vctrl $&level code $&applied_depth balance $&applied_balance $levels_text $decisions_text"
+        if beyond_upper eq 1
+          let kept = balance
+        end
+        let balance_trial = balance_trial + 1
+        let balance_bit = balance_bit - 1
+        if balance_bit lt 0
+          let balance_code = kept + 1 - (kept eq 15)
+          echo "balanced $&k code $&code balance $&balance_code kept $&kept"
+          let stage = 2
+        end
+      end
+      if stage eq 0
+        echo "trial $&trial target $&k vctrl $&level code $&depth $levels_text $decisions_text"
+        if depth eq candidate_upper and beyond_upper eq 0
+          let next_upper = depth
+        end
+        if depth eq candidate_lower and beyond_lower eq 0
+          let next_lower = depth
+        end
+        let trial = trial + 1
+        let run = run + 1
+        if run ge runs
+          let code_upper = next_upper
+          let code_lower = next_lower
+          let run = 0
+          let bit = bit - 1
+        end
+        if bit lt 0
+          let code = floor((code_upper + code_lower) / 2)
+          let failed = (code_upper eq 0) + (code_upper eq 63) + (code_lower eq 0) + (code_lower eq 63)
+          echo "converged $&k code $&code upper_code $&code_upper lower_code $&code_lower"
+          let stage = 1
+*         A depth search whose code ends at 0 or 63 fails without a balance search or a run at its codes, and
+*         the bench reports it.
+          if failed gt 0
+            let balance_code = kept + 1
+            echo "balanced $&k code $&code balance $&balance_code kept $&kept"
+            let stage = 3
+          end
+        end
+      end
     end
 
 *   EXTREMES HELD

@@ -355,3 +355,15 @@ def test_search_and_spread_decks_draw_the_shared_path_alike():
     assert search[-1] == "xmcopy_diode"
     assert spread[:len(shared)] == shared
     assert "xtriangle" in spread[len(shared):]
+
+
+# PERIOD RUNS
+
+def test_every_period_run_passes_through_one_block():
+    # The depth, balance and found-code runs share one run, one false-point check and one rerun.
+    lines = [line.split() for line in (spice.ROOT / "benches" / "osc_spread.sp").read_text().splitlines()]
+    period_runs = [words for words in lines if words[:2] == ["tran", "2n"]]
+    assert period_runs == [["tran", "2n", "$&stop", "0", "$&max_step"]] * 2
+    assert sum(words[:1] == ["echo"] and words[1:2] == ['"false_point'] for words in lines) == 1
+    for record in ("trial", "balance", "final"):
+        assert sum(words[:1] == ["echo"] and words[1:2] == [f'"{record}'] for words in lines) == 1

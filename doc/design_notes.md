@@ -780,3 +780,47 @@ With 40 % utilisation the larger logic's die came out 232.9 µm wide. The last m
 and its via stacks' met3 pads stood 0.2 µm from the pins, which left 18 spacing violations after detailed routing.
 The die is now fixed at 240 by 240 µm (about 41 %), and the route is clean with 1.592 ns of setup and 0.075 ns of
 hold slack (flow bench, development run).
+
+## CPU of the oscillator and spread benches
+
+Figures from `benches/run_bench osc tt`, the spread bench at tt on mismatch sample 5, and the spread deck alone at
+tt (800 MHz) and ff (three targets) with a CPU count after each run, all development runs on one core of this
+machine, on the drawn oscillator's extraction. The machine was shared, and the same run read 118 and 147 CPU-s
+an hour apart, so runs are compared by their time points and iterations. We found no large cut at the same
+figures. The work left is the logic's own search, and each cheaper way of running its steps that we tried moved
+a decision or a level.
+
+- **Where the CPU goes.** The osc bench took 672 CPU-s at tt, 399 of them in the spread deck. The spread deck
+  took 644 CPU-s at ff: 308 in the twelve balance runs, 156 in the 24 depth runs and runs at the found codes, 81
+  in the six held runs and about 98 in operating points and loading. Each operating point at ff takes 870 to 1000
+  iterations against 300 to 410 at tt, 14 % of the deck's iterations there. The spread bench took 151 CPU-s at
+  sample 5 (search 18, spread deck 132).
+- **Points of a period run.** A 24 µs depth run at tt takes about 600 time points: 360 in the two strobe
+  windows (about 150 in each grid), 57 around the start and the release, and only about 115 on the ramps at the
+  200 ns step. A 132 µs balance run takes about 1730: 660 at the 200 ns step, 300 in the grids, and about 90 at
+  each of the seven reversals that it does not judge, where the step grows back after the strobe's and the
+  ramp's edges. The timer strobes the comparator at every reversal, so those strobes stay.
+- **No duplicated run.** A code is a depth candidate only at its lowest set bit, so the two searches never run a
+  code twice, and each balance trial is a step of the logic's search. The runs stop 0.2 µs after the last
+  decision they read. We found no run that the deck does twice.
+- **Run block written once.** The depth, balance and found-code runs now pass through one block in a loop over
+  the three stages, with one false-point check and rerun. Its log is the same as the previous deck's to every
+  printed digit at tt (800 MHz, 16 records), at ff (three targets, 48 records, spreads 0.8606, 0.8425 and
+  0.8393 %, codes 25 and balance 9) and at mismatch sample 5 (17 records, 0.8346 %), and so are the time points
+  and iterations of every run. The whole osc bench at tt printed the same figures and deck records again (424
+  CPU-s against 672 before, from the machine's load alone). We first tried a sourced control file, but ngspice
+  45 reads a sourced file, or a script called by name, as a new circuit and runs its commands on that, so the
+  block is a loop instead.
+- **Direct Newton skipped (not landed).** Every operating point in the deck fell back to dynamic gmin stepping
+  (42 of 42 at tt and at ff, 15 of 15 at sample 5), which clears the solution before it starts. `option
+  noopiter` cut each operating point at tt from 300 to 410 iterations to 200 to 270, 3 % of the deck's
+  iterations, and left the depth runs the same, but two of four balance runs' levels moved by up to 8 µV, since
+  the sparse matrix's pivot order is then set on another first matrix. Not worth a decision near its threshold.
+- **Larger step in the long runs (not landed).** With a 0.5 µs maximum step a balance run at tt (code 32,
+  balance 8) read both decisions inverted, the upper peak 2.5 mV beyond read inside and the lower 11.8 mV inside
+  read beyond. With 1 µs both read right again. The larger steps saved 21 and 28 % of its points, but the step
+  of the long runs is not a safe knob.
+- **Coarser strobe grid (not landed).** Breakpoints 300 ps apart instead of 150 ps cut a depth run from about 600
+  to 475 points and a balance run by 7 %, but at tt (800 MHz) the run at code 36 read its lower peak, 0.46 mV
+  beyond, as inside. The lower search then ended at 36, the depth at 34 and the spread at 0.8534 % against
+  0.8277 %. The grid keeps 150 ps.
