@@ -807,7 +807,7 @@ a decision or a level.
   the three stages, with one false-point check and rerun. Its log is the same as the previous deck's to every
   printed digit at tt (800 MHz, 16 records), at ff (three targets, 48 records, spreads 0.8606, 0.8425 and
   0.8393 %, codes 25 and balance 9), at mismatch sample 5 (17 records, 0.8346 %) and at sample 7, whose first
-  balance run started on the false point and was rerun (21 records, 0.8570 %), and so are the time points
+  depth run started on the false point and was rerun (21 records, 0.8570 %), and so are the time points
   and iterations of every run. The whole osc bench at tt printed the same figures and deck records again (424
   CPU-s against 672 before, from the machine's load alone). We first tried a sourced control file, but ngspice
   45 reads a sourced file, or a script called by name, as a new circuit and runs its commands on that, so the
