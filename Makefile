@@ -14,12 +14,19 @@ layout:
 	signoff extract -D merged= signoff/oscillator.toml oscillator
 	$(PYTHON) layout/merge_parallel.py build/extracted/oscillator.spice build/layout/oscillator.spice
 
-# The four benches run side by side at one corner, without the mismatch samples that make signoff adds.
+# The benches run side by side without the mismatch samples that make signoff adds. The model bench runs at
+# the slow corner, where the specification takes the peak reduction, because a run at another corner cannot
+# measure that row and would end the job with a failure.
+MODEL_CORNER ?= ss
+
 benches:
-	signoff sim $(CONFIG) osc loop pump model --corner $(CORNER) --samples 0 --out build/signoff/main
+	@status=0; \
+	signoff sim $(CONFIG) osc loop pump --corner $(CORNER) --samples 0 --out build/signoff/main & path=$$!; \
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/signoff/main-model & model=$$!; \
+	wait $$path || status=1; wait $$model || status=1; exit $$status
 
 table:
-	@cat build/signoff/main/spec/table.md
+	@cat build/signoff/main/spec/table.md build/signoff/main-model/spec/table.md
 
 test: logic-test
 	$(PYTHON) -m pytest -q tests
