@@ -7,7 +7,6 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .option method=trap trtol=1 reltol=1e-4 klu
 .tran 20p {run_time} 0 {step}
 
-.param band = 0
 .param trim = 16
 .param vctrl = 0.85
 .param frequency = 800e6
@@ -23,12 +22,16 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param tail_from = 6.4u
 .param phases = 1
 .param lower_error = 0
+.param measure_start = 1
+.param measured_start_error = 0
 .csparam supply = {vdd}
 .csparam approach_from = {approach_from}
 .csparam recovery_from = {recovery_from}
 .csparam tail_from = {tail_from}
 .csparam phases = {phases}
 .csparam lower_error = {lower_error}
+.csparam measure_start = {measure_start}
+.csparam measured_start_error = {measured_start_error}
 .csparam step = {step}
 .csparam initial_error = {initial_error}
 
@@ -51,8 +54,6 @@ Vpreset_in preset_in 0 {vdd}
 Xpreset_drive preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__inv_1
 Venable_in enable_in 0 0
 Xenable_drive enable_in 0 0 vbench vbench enable sky130_fd_sc_hd__inv_1
-Vspread_on_in spread_on_in 0 {vdd}
-Xspread_on_drive spread_on_in 0 0 vbench vbench spread_on sky130_fd_sc_hd__inv_1
 Vtrim4_in trim4_in 0 {vdd * (1 - floor(trim / 16) + 2 * floor(trim / 32))}
 Xtrim4_drive trim4_in 0 0 vbench vbench trim4 sky130_fd_sc_hd__inv_1
 Vtrim3_in trim3_in 0 {vdd * (1 - floor(trim / 8) + 2 * floor(trim / 16))}
@@ -63,22 +64,6 @@ Vtrim1_in trim1_in 0 {vdd * (1 - floor(trim / 2) + 2 * floor(trim / 4))}
 Xtrim1_drive trim1_in 0 0 vbench vbench trim1 sky130_fd_sc_hd__inv_1
 Vtrim0_in trim0_in 0 {vdd * (1 - trim + 2 * floor(trim / 2))}
 Xtrim0_drive trim0_in 0 0 vbench vbench trim0 sky130_fd_sc_hd__inv_1
-
-* STOPPED RING
-* The behavioural oscillator stands in for the ring, so the transistor ring is held stopped with run low
-* and loads the summer as it does in the chip, on the loop's band.
-Vrun_in run_in 0 {vdd}
-Xrun_drive run_in 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
-Vband4_in band4_in 0 {vdd * (1 - floor(band / 16) + 2 * floor(band / 32))}
-Xband4_drive band4_in 0 0 vbench vbench band4 sky130_fd_sc_hd__inv_1
-Vband3_in band3_in 0 {vdd * (1 - floor(band / 8) + 2 * floor(band / 16))}
-Xband3_drive band3_in 0 0 vbench vbench band3 sky130_fd_sc_hd__inv_1
-Vband2_in band2_in 0 {vdd * (1 - floor(band / 4) + 2 * floor(band / 8))}
-Xband2_drive band2_in 0 0 vbench vbench band2 sky130_fd_sc_hd__inv_1
-Vband1_in band1_in 0 {vdd * (1 - floor(band / 2) + 2 * floor(band / 4))}
-Xband1_drive band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__inv_1
-Vband0_in band0_in 0 {vdd * (1 - band + 2 * floor(band / 2))}
-Xband0_drive band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__inv_1
 
 * REFERENCE AND RELEASE
 * Reference edges from 90 ns on move by shift, which sets the phase error that the loop starts from.
@@ -105,15 +90,31 @@ Xpump up up_b down down_b vctrl gear trim4 trim3 trim2 trim1 trim0 calibrate pum
 Xfilter vctrl gear preset preset_level vdd 0 loop_filter
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
-Xbuffer clk clk_out vdd 0 output_buffer
-Cload clk_out 0 100f
-XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input device
 Xlead_load lead 0 0 vbench vbench lead_b sky130_fd_sc_hd__inv_1
 Xwindow_load in_window 0 0 vbench vbench in_window_b sky130_fd_sc_hd__inv_1
 Xhigh_load pump_high 0 0 vbench vbench pump_high_b sky130_fd_sc_hd__inv_1
 Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 .ic v(vctrl)={vctrl} v(xfilter.c1_top)={vctrl} v(xfilter.zero_mid)={vctrl}
+
+* SUMMER INPUT
+* The behavioural oscillator stands in for the ring, so the V-I converter drives the current summer's input
+* devices alone: the cascoded input diode with its cascode bias, and the gates of the summer's mirrors, each
+* into its own diode as in the summer. The stopped ring and shaper took a fifth of the run's CPU and nothing
+* in the loop reads them, so they are left out.
+XMPI summer_top_i i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the summer's input diode
+XMCI i_vi summer_k_cascode summer_top_i vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; its cascode
+XMPG summer_sink_gate i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the cascode bias
+XMNG summer_sink_gate summer_sink_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNK summer_k_cascode summer_sink_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPE summer_k_cascode summer_k_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the cascode's bias diode
+XMPK summer_top_k i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; k = 5, the largest gate on i_vi
+XMKC summer_sum summer_k_cascode summer_top_k vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMSD summer_low_s summer_sum 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the sum diode
+XMSC summer_sum summer_cascode summer_low_s 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.35 m=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMPC summer_cascode i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNC summer_cascode summer_cascode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the sum's cascode bias
+XMPU summer_dummy i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDM summer_dummy summer_dummy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the steering dummy
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * Only the deviation from the settled frequency is integrated, so the phase node keeps its precision.
@@ -132,16 +133,21 @@ let half = supply / 2
 
 * START
 * A short run gives the error that the divider's latency leaves at the first counted ref_half edge; the
-* reference is then moved so that the loop starts from the initial error.
-save v(ref_half) v(feedback)
-tran 20p 140n 0 $&step
-meas tran reference_first when v(ref_half)=$&half rise=1 from=80n
-let window = reference_first - 20n
-meas tran feedback_first when v(feedback)=$&half rise=1 from=$&window
-let error_now = feedback_first - reference_first
-set error_value = "$&error_now"
-destroy all
-setplot const
+* reference is then moved so that the loop starts from the initial error. Runs from lock on the same
+* parameters take the start error that the settling run measured (measure_start 0).
+if measure_start eq 1
+  save v(ref_half) v(feedback)
+  tran 20p 140n 0 $&step
+  meas tran reference_first when v(ref_half)=$&half rise=1 from=80n
+  let window = reference_first - 20n
+  meas tran feedback_first when v(feedback)=$&half rise=1 from=$&window
+  let error_now = feedback_first - reference_first
+  set error_value = "$&error_now"
+  destroy all
+  setplot const
+else
+  set error_value = "$&measured_start_error"
+end
 let start_error = $error_value
 let shift = start_error - initial_error
 let shift_lower = start_error - lower_error

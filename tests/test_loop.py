@@ -351,10 +351,11 @@ def test_response_of_unequal_or_garbled_runs_fails():
         loop.response(np.array([1e-10, np.nan]), np.array([-1e-10, -9e-11]))
 
 
-def write_pair(folder, columns, errors_by_run, clock=False):
+def write_pair(folder, columns, errors_by_run, clock=False, edges=5):
+    """Runs from lock that end 5 ns after their last ref_half edge, as the decks' runs do."""
     step = 5e-12
-    time = np.arange(0, 260e-9, step)
-    reference_edges = 50e-9 + 40e-9 * np.arange(6)
+    reference_edges = 50e-9 + 40e-9 * np.arange(edges)
+    time = np.arange(0, reference_edges[-1] + 5e-9, step)
     for name, errors in errors_by_run.items():
         reference = 1.8 * np.any([(time >= edge) & (time < edge + 20e-9) for edge in reference_edges], axis=0)
         feedback_edges = reference_edges[:len(errors)] + np.array(errors)
@@ -373,6 +374,18 @@ def test_paired_errors_read_both_runs(tmp_path):
 
 def test_paired_errors_without_the_lower_run_fail(tmp_path):
     write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 5})
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)
+
+
+def test_paired_errors_of_a_run_with_a_cycle_too_many_fail(tmp_path):
+    write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 6, "edges_lower.txt": [-99e-12] * 6}, edges=6)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)
+
+
+def test_paired_errors_with_the_last_feedback_edge_after_the_end_fail(tmp_path):
+    write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 4 + [6e-9], "edges_lower.txt": [-99e-12] * 5})
     with pytest.raises(loop.measure.MeasurementError):
         loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)
 

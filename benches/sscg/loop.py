@@ -17,6 +17,8 @@ TRANSISTOR_STEP = 25e-12
 DIVIDER_START_EDGE = 50e-9    # ref_half rise that retimes the divider's release
 TRANSISTOR_START_EDGE = 10e-9
 TRANSISTOR_CYCLES = 5       # ten reference cycles
+RUN_TAIL = 5e-9               # a run from lock ends this long after its last counted ref_half edge
+POWER_PERIODS = 4             # detector periods before the end of the transistor run over which power is read
 SETTLING_START_EDGE = 90e-9   # first counted ref_half rise of the settling deck
 
 # Ten cycles started in lock
@@ -267,12 +269,13 @@ def check_phases(figures, phases, step, label):
                                            f"{planned * 1e6:.4f} us planned")
 
 
-def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, name="settling"):
+def settling_run(corner, trim, vctrl, points, target, step=SETTLING_STEP, name="settling"):
     """The loop with a behavioural oscillator and divider fitted at this corner around transistor halver,
-    PFD, pump, filter, bias and V-I converter, from a 0.5 ns error for 8 us."""
+    PFD, pump, filter, bias and V-I converter, from a 0.5 ns error for 8 us; also the start error that the
+    divider's latency left."""
     _, gain, curvature = settled_frequency_fit(points, vctrl)
     phases = tolerance_phases()
-    parameters = {"band": band, "trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
+    parameters = {"trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
                   "curvature": curvature, "ratio": RATIO, "run_time": RUN_TIME, "step": step,
                   "initial_error": INITIAL_ERROR}
     parameters.update({f"{phase}_from": begin for phase, begin in phases.items()})
@@ -294,7 +297,7 @@ def settling_run(corner, band, trim, vctrl, points, target, step=SETTLING_STEP, 
     print(f"{prefix}_vctrl_final = {data[-1, 5]:.5f}")
     print(f"{prefix}_locked = {int(lock['locked'])}")
     print(f"{prefix}_static_phase_error_ps = {lock['static_phase_error'] * 1e12:.2f}")
-    return lock, counted, errors
+    return lock, counted, errors, figures["start_error"]
 
 
 def paired_errors(corner, folder, columns, start_edge):
@@ -305,7 +308,7 @@ def paired_errors(corner, folder, columns, start_edge):
         reference = measure.rising_edges(data[:, 0], data[:, 1], corner.vdd / 2)
         feedback = measure.rising_edges(data[:, 0], data[:, 3], corner.vdd / 2)
         counted = reference[(reference > start_edge + DETECTOR_PERIOD / 2) &
-                            (reference < data[-1, 0] - DETECTOR_PERIOD / 2)]
+                            (reference < data[-1, 0] - RUN_TAIL / 2)]
         errors = measure.phase_errors(counted, feedback)
         if errors.size != TRANSISTOR_CYCLES:
             raise measure.MeasurementError(f"{folder.name}: {errors.size} detector cycles in {name}, "
@@ -314,14 +317,16 @@ def paired_errors(corner, folder, columns, start_edge):
     return runs
 
 
-def settling_cycles(corner, band, trim, vctrl, points, target, upper, lower):
+def settling_cycles(corner, trim, vctrl, points, target, upper, lower, start_error):
     """The settling deck for the ten cycles alone, from the upper and then the lower error with both capacitors
-    at vctrl, where its fitted oscillator runs at the target: the corrections of the settling run there."""
+    at vctrl, where its fitted oscillator runs at the target: the corrections of the settling run there. The
+    deck starts as the settling run did, so it takes that run's start error instead of measuring it again."""
     _, gain, curvature = settled_frequency_fit(points, vctrl)
-    stop = SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD + 30e-9
-    parameters = {"band": band, "trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
+    stop = SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD + RUN_TAIL
+    parameters = {"trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
                   "curvature": curvature, "ratio": RATIO, "run_time": stop, "step": SETTLING_STEP,
-                  "initial_error": upper, "lower_error": lower, "phases": 0}
+                  "initial_error": upper, "lower_error": lower, "phases": 0, "measure_start": 0,
+                  "measured_start_error": start_error}
     figures, folder = spice.run_deck("settling_cycles", "loop_settling.sp", corner, parameters,
                                      ["start_error", "shift", "shift_lower", "settling_done"], minutes=15)
     (upper_errors, _), (lower_errors, _) = paired_errors(corner, folder, 6, DIVIDER_START_EDGE)
@@ -334,8 +339,9 @@ def transistor_run(corner, band, trim, vctrl, gain, target, upper, lower):
     """Ten reference cycles of the whole transistor loop, started in lock from the upper and then the lower
     error: the ring at the target by a secant search on the preset vctrl, and the reference moved so that
     the first error is the intended one."""
-    stop = TRANSISTOR_START_EDGE + (TRANSISTOR_CYCLES + 1) * DETECTOR_PERIOD + 10e-9
+    stop = TRANSISTOR_START_EDGE + TRANSISTOR_CYCLES * DETECTOR_PERIOD + RUN_TAIL
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "run_time": stop, "step": TRANSISTOR_STEP,
+                  "power_window": POWER_PERIODS * DETECTOR_PERIOD,
                   "whole": 0, "initial_error": upper, "lower_error": lower, "pair": 1, "target": target,
                   "gain": gain, "search_trials": SEARCH_TRIALS, "tolerance": FREQUENCY_TOLERANCE}
     figures, folder = spice.run_deck("transistor", "loop_transistor.sp", corner, parameters,
@@ -428,10 +434,10 @@ def whole_run(corner, band, trim, vctrl):
     print(f"whole_power_mw = {-figures['supply'] * corner.vdd * 1e3:.3f}")
 
 
-def half_step_check(corner, band, trim, vctrl, points, target):
+def half_step_check(corner, trim, vctrl, points, target):
     """The settling run again with half its maximum step; the static error must move by under 5 ps."""
-    full, _, _ = settling_run(corner, band, trim, vctrl, points, target)
-    half, _, _ = settling_run(corner, band, trim, vctrl, points, target, SETTLING_STEP / 2, "settling_half_step")
+    full, _, _, _ = settling_run(corner, trim, vctrl, points, target)
+    half, _, _, _ = settling_run(corner, trim, vctrl, points, target, SETTLING_STEP / 2, "settling_half_step")
     change = half["static_phase_error"] - full["static_phase_error"]
     print(f"half_step_change_ps = {change * 1e12:.2f}")
 
@@ -466,14 +472,14 @@ def main():
     if "--whole" in sys.argv:
         whole_run(corner, band, trim, vctrl)
     elif "--half-step" in sys.argv:
-        half_step_check(corner, band, trim, vctrl, points, target)
+        half_step_check(corner, trim, vctrl, points, target)
     else:
-        lock, _, errors = settling_run(corner, band, trim, vctrl, points, target)
+        lock, _, errors, start_error = settling_run(corner, trim, vctrl, points, target)
         static = static_error(errors)
         upper, lower = static + LOCK_STEP, static - LOCK_STEP
         print(f"ten cycles from lock: first errors {upper * 1e12:.2f} and {lower * 1e12:.2f} ps, the static "
               f"error {static * 1e12:+.2f} ps and a {LOCK_STEP * 1e12:.0f} ps step either way")
-        settling = settling_cycles(corner, band, trim, vctrl, points, target, upper, lower)
+        settling = settling_cycles(corner, trim, vctrl, points, target, upper, lower, start_error)
         transistor, changes, count_ok = transistor_run(corner, band, trim, vctrl, gain, target, upper, lower)
         parameters = characterise.characterise_subset(corner, band, trim, vctrl)
         binary = model.build(corner.folder / "model_build", analog=True)
