@@ -99,8 +99,8 @@ Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 * SUMMER INPUT
 * The behavioural oscillator stands in for the ring, so the V-I converter drives the current summer's input
 * devices alone: the cascoded input diode with its cascode bias, and the gates of the summer's mirrors, each
-* into its own diode as in the summer. The stopped ring and shaper took a fifth of the run's CPU and nothing
-* in the loop reads them, so they are left out.
+* into its own diode as in the summer, with the summer's sizes. The stopped ring and shaper took a fifth of
+* the run's CPU and nothing in the loop reads them, so they are left out.
 XMPI summer_top_i i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the summer's input diode
 XMCI i_vi summer_k_cascode summer_top_i vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; its cascode
 XMPG summer_sink_gate i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the cascode bias

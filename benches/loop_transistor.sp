@@ -167,10 +167,9 @@ let frequency_previous = 0
 let trial = 0
 
 * START
-* Short runs with the PFD held in reset give the ring's frequency at the preset vctrl, from 32 periods
+* Short runs with the PFD held in reset give the ring's frequency at the preset vctrl, from 64 periods
 * after its release, and the error that the divider's latency leaves at the first counted ref_half edge.
-* Each trial ends soon after that edge. At tt the first 32 periods read 0.5 ppm off the first 64, and
-* after the first eight the period holds within 0.002 ps.
+* At ff the first 32 periods alone read the ring 37.5 ppm slower than 64 do, so the trials keep 64.
 * With search_trials set, secant steps on the preset vctrl bring the ring to the target first, because a
 * start off frequency drifts the phase by 40 ps a cycle for each 1e-3. The reference is then moved so that
 * the loop starts from the initial error.
@@ -179,18 +178,18 @@ while trial le search_trials
   alterparam vctrl = $&vctrl_now
   reset
   save v(ref_half) v(feedback) v(xdut.clk) v(xdut.vctrl)
-  tran 20p 60n 0 $&step
+  tran 20p 100n 0 $&step
   let clock_first = -1
   let clock_last = -1
   let reference_first = -1
   let feedback_first = -1
   meas tran clock_first when v(xdut.clk)=$&half rise=1 from=15n
-  meas tran clock_last when v(xdut.clk)=$&half rise=33 from=15n
+  meas tran clock_last when v(xdut.clk)=$&half rise=65 from=15n
   meas tran reference_first when v(ref_half)=$&half rise=1 from=40n
   let window = reference_first - 20n
   meas tran feedback_first when v(feedback)=$&half rise=1 from=$&window
   let found_now = (clock_first gt 0) & (clock_last gt clock_first) & (reference_first gt 0) & (feedback_first gt 0)
-  let frequency_now = 32 / (clock_last - clock_first)
+  let frequency_now = 64 / (clock_last - clock_first)
   let error_now = feedback_first - reference_first
   let preset_now = v(xdut.vctrl)[0]
   set found_value = "$&found_now"

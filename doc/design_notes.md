@@ -615,8 +615,8 @@ The ten transistor cycles used to start from the error that the divider's latenc
 showed pull-in rather than lock. We now start them in lock.
 
 - **Frequency first.** A start 1e-3 off frequency drifts the phase by 40 ps a detector cycle, which swamps a
-  correction of a few ps. The transistor deck holds the PFD in reset and runs short trials, each timing the ring
-  over 64 periods in 100 ns (now 32 periods in 60 ns, see the loop bench's CPU, second pass), and a secant search on the preset vctrl (all three filter nodes) brings the ring within
+  correction of a few ps. The transistor deck holds the PFD in reset and runs short trials of 100 ns, each timing
+  the ring over 64 periods, and a secant search on the preset vctrl (all three filter nodes) brings the ring within
   1e-5 of the target in at most four steps. At tt it started 3.75 ppm off, at ss -1.25 ppm (CI run of 071bfaa).
 - **Paired starts.** The transistor loop's own static error is not known and differs from the settling run's, so
   a single +100 ps step mixed it into the correction and read 19 % apart from the settling deck at tt. Two runs now
@@ -780,35 +780,3 @@ With 40 % utilisation the larger logic's die came out 232.9 µm wide. The last m
 and its via stacks' met3 pads stood 0.2 µm from the pins, which left 18 spacing violations after detailed routing.
 The die is now fixed at 240 by 240 µm (about 41 %), and the route is clean with 1.592 ns of setup and 0.075 ns of
 hold slack (flow bench, development run).
-
-## CPU of the loop bench, second pass
-
-At tt the loop bench took 1617 CPU-s: 601 in the settling run, 718 in the ten transistor cycles, 106 in the
-settling deck's ten cycles, 153 in the pump's trim search and 20 in the oscillator search
-(`benches/run_bench loop tt` beside one other ngspice run). We cut simulated work only. No tolerance, solver
-option or step changed.
-
-- **Settling run without the stopped ring.** The V-I converter now drives only the current summer's input
-  devices: the cascoded input diode with its cascode bias, and the gates of the k, cascode and dummy mirrors,
-  each into its own diode. The stopped ring, shaper, output buffer and copy diode are gone. The run takes the
-  same time points (50786 against 50794) with i_vi at the same 1.01486 V, and its CPU fell from 601 to 472 s at
-  tt. That is a fifth, not the 40 % estimated, because the pump and its trim bank carry most of the rest.
-- **No second start run.** The settling deck's runs from lock repeated the settling run's 140 ns start run on
-  the same parameters, so they now take the start error that the settling run measured.
-- **Runs from lock end 5 ns after their last counted edge.** Before, they ran one detector period and 10 ns
-  longer. The transistor runs now last 215 ns instead of 260, and the settling deck's 255 ns instead of 280. The
-  transistor run reads power over its last four detector periods instead of five.
-- **Shorter frequency trials.** The transistor deck's start trials time the ring over 32 periods from 15 ns and
-  stop at 60 ns, just after the ref_half edge that gives the start error. Before, they timed 64 periods in
-  100 ns. We saved both trials' waveforms at tt, and their first 32 periods read 0.5 and 1.6 ppm off their first
-  64, against the search's 10 ppm.
-
-The bench then took 1147 CPU-s at tt: settling run 472, settling deck's cycles 61, transistor run 420 (two
-trials, as before). The transistor run's cut is larger than its 24 % less simulated time, which we put down to
-load on the machine. Figures before and after at tt: static error 0.80 and 0.81 ps, model error 6.02 and
-6.04 %, power 3.966 mW both times, lock held. The transistor loop corrected -4.723 and -4.726 ps a cycle, the
-settling deck -4.063 and -4.061 and the model -3.288 both times, so the agreements read 16.2 and 16.4 % and
-19.1 % both times. The start offset read 3.75 and 5.00 ppm.
-
-- **The oscillator search was left alone.** It costs 20 to 30 CPU-s, about 10 s of it the kit's load. Its five
-  binary trials and two or three secant trials take about 2 s each.
