@@ -780,3 +780,42 @@ With 40 % utilisation the larger logic's die came out 232.9 µm wide. The last m
 and its via stacks' met3 pads stood 0.2 µm from the pins, which left 18 spacing violations after detailed routing.
 The die is now fixed at 240 by 240 µm (about 41 %), and the route is clean with 1.592 ns of setup and 0.075 ns of
 hold slack (flow bench, development run).
+
+## CPU of the loop bench, second pass
+
+Before this pass the loop bench took 1617 CPU-s at tt and 1734 at ff on this machine (`benches/run_bench loop`,
+extracted oscillator). The settling run cost 601 and 688 s, the ten transistor cycles 718 and 703, the settling
+deck's ten cycles 106 and 123, the pump's trim search 153 and 172 and the oscillator search 20 and 29. We cut
+simulated work only. No tolerance, solver option or maximum step changed. The CPU of one deck moved by up to 40 %
+with the machine's load (the old transistor deck at tt took 718 CPU-s, and 434 when rerun later), so we compared
+decks run side by side.
+
+- **Settling run without the stopped ring.** The V-I converter now drives only the current summer's input
+  devices: the cascoded input diode with its cascode bias, and the gates of the k, cascode and dummy mirrors,
+  each into its own diode. The stopped ring, shaper, output buffer and copy diode are gone. The run takes the
+  same time points (50786 against 50794) with i_vi at the same 1.01486 V. Run side by side at tt, it took 469
+  against 601 CPU-s. That is a fifth, not the 40 % estimated, because the pump and its trim bank carry most of the
+  rest.
+- **No second start run.** The settling deck's runs from lock repeated the settling run's 140 ns start run on
+  the same parameters, so they now take the start error that the settling run measured.
+- **Runs from lock end 5 ns after their last counted edge.** Before, they ran one detector period and 10 ns
+  longer. The transistor runs now last 215 ns instead of 260, and the settling deck's 255 ns instead of 280. The
+  transistor run reads power over its last four detector periods instead of five.
+- **Shorter frequency trials, not taken.** Start trials that timed 32 periods and stopped at 60 ns read the ring
+  37.5 ppm slower than 64 periods did at ff (-215 against -177.5 ppm at the same vctrl), so the search took a
+  third trial and started the loop about 20 ppm faster. The trials keep 64 periods in 100 ns.
+- **The oscillator search was left alone.** It costs 20 to 30 CPU-s, about 10 s of it the kit's load. Its five
+  binary trials and two or three secant trials take about 2 s each.
+
+After the pass the bench took about 1125 CPU-s at tt and 1003 at ff, under a lighter load than the runs before.
+The settling run took 472 and 340 s, the settling deck's ten cycles 61 and 42, and the transistor run 398 and 473
+(run alone after the bench, with the 100 ns trials). The figures did not move beyond their tolerances:
+
+- Static error 0.80 and 0.81 ps at tt, 2.94 and 2.98 ps at ff, lock held at both.
+- Model error 6.02 and 6.04 % at tt, 8.47 and 8.12 % at ff.
+- Power 3.966 mW at tt and 4.653 mW at ff, unchanged.
+- Corrections a cycle at tt: transistor loop -4.723 and -4.726 ps, settling deck -4.063 and -4.061, model -3.288
+  both times, so the agreements read 16.2 and 16.4 %, and 19.1 % both times.
+- At ff: transistor loop -4.222 and -4.192 ps, settling deck -4.496 and -4.544, model -3.468 both times, so the
+  agreements read 6.1 and 7.8 %, and 22.9 and 23.7 %. The settling deck's first errors moved by up to 0.4 ps
+  without the stopped ring.
