@@ -807,9 +807,9 @@ decks run side by side.
 - **The oscillator search was left alone.** It costs 20 to 30 CPU-s, about 10 s of it the kit's load. Its five
   binary trials and two or three secant trials take about 2 s each.
 
-After the pass the bench took about 1125 CPU-s at tt and 1003 at ff, under a lighter load than the runs before.
-The settling run took 472 and 340 s, the settling deck's ten cycles 61 and 42, and the transistor run 398 and 473
-(run alone after the bench, with the 100 ns trials). The figures did not move beyond their tolerances:
+After the pass the bench took 958 CPU-s at tt and 1089 at ff, run side by side under a lighter load than the
+runs before. The settling run took 305 and 376 s, the settling deck's ten cycles 41 and 42, and the transistor
+run 485 and 518. The figures did not move beyond their tolerances:
 
 - Static error 0.80 and 0.81 ps at tt, 2.94 and 2.98 ps at ff, lock held at both.
 - Model error 6.02 and 6.04 % at tt, 8.47 and 8.12 % at ff.
