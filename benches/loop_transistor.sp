@@ -7,6 +7,7 @@ loop bench: whole transistor loop from the release sequence
 .param vctrl = 0.85
 .param run_time = 260n
 .param step = 25p
+.param power_window = 200n
 .param whole = 0
 .param initial_error = 0.5n
 .param lower_error = 0
@@ -20,6 +21,7 @@ loop bench: whole transistor loop from the release sequence
 .csparam supply = {vdd}
 .csparam run_time = {run_time}
 .csparam step = {step}
+.csparam power_window = {power_window}
 .csparam whole = {whole}
 .csparam initial_error = {initial_error}
 .csparam lower_error = {lower_error}
@@ -158,7 +160,7 @@ Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 .control
 setplot const
 let half = supply / 2
-let measure_from = run_time - 200n
+let measure_from = run_time - power_window
 let vctrl_now = vctrl_start
 let vctrl_previous = vctrl_start
 let frequency_previous = 0
@@ -167,6 +169,7 @@ let trial = 0
 * START
 * Short runs with the PFD held in reset give the ring's frequency at the preset vctrl, from 64 periods
 * after its release, and the error that the divider's latency leaves at the first counted ref_half edge.
+* At ff the first 32 periods alone read the ring 37.5 ppm slower than 64 do, so the trials keep 64.
 * With search_trials set, secant steps on the preset vctrl bring the ring to the target first, because a
 * start off frequency drifts the phase by 40 ps a cycle for each 1e-3. The reference is then moved so that
 * the loop starts from the initial error.
