@@ -17,7 +17,7 @@ TRANSISTOR_STEP = 25e-12
 DIVIDER_START_EDGE = 50e-9    # ref_half rise that retimes the divider's release
 TRANSISTOR_START_EDGE = 10e-9
 TRANSISTOR_CYCLES = 5       # ten reference cycles
-RUN_TAIL = 5e-9               # a run from lock ends this long after its last counted ref_half edge
+RUN_TAIL = 5e-9               # a run from lock ends this long after its last ref_half edge can fall
 POWER_PERIODS = 4             # detector periods before the end of the transistor run over which power is read
 SETTLING_START_EDGE = 90e-9   # first counted ref_half rise of the settling deck
 
@@ -322,7 +322,7 @@ def settling_cycles(corner, trim, vctrl, points, target, upper, lower, start_err
     at vctrl, where its fitted oscillator runs at the target: the corrections of the settling run there. The
     deck starts as the settling run did, so it takes that run's start error instead of measuring it again."""
     _, gain, curvature = settled_frequency_fit(points, vctrl)
-    stop = SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD + RUN_TAIL
+    stop = SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD + SHIFT_LIMIT + RUN_TAIL
     parameters = {"trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
                   "curvature": curvature, "ratio": RATIO, "run_time": stop, "step": SETTLING_STEP,
                   "initial_error": upper, "lower_error": lower, "phases": 0, "measure_start": 0,
@@ -339,7 +339,9 @@ def transistor_run(corner, band, trim, vctrl, gain, target, upper, lower):
     """Ten reference cycles of the whole transistor loop, started in lock from the upper and then the lower
     error: the ring at the target by a secant search on the preset vctrl, and the reference moved so that
     the first error is the intended one."""
-    stop = TRANSISTOR_START_EDGE + TRANSISTOR_CYCLES * DETECTOR_PERIOD + RUN_TAIL
+    # The shifted reference edges fall up to SHIFT_LIMIT late. At ss the lower run's shift of 2.24 ns put its
+    # last edge past a run that ended 5 ns after the unshifted edge.
+    stop = TRANSISTOR_START_EDGE + TRANSISTOR_CYCLES * DETECTOR_PERIOD + SHIFT_LIMIT + RUN_TAIL
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "run_time": stop, "step": TRANSISTOR_STEP,
                   "power_window": POWER_PERIODS * DETECTOR_PERIOD,
                   "whole": 0, "initial_error": upper, "lower_error": lower, "pair": 1, "target": target,

@@ -939,3 +939,8 @@ run 485 and 518. The figures did not move beyond their tolerances:
 - At ff: transistor loop -4.222 and -4.192 ps, settling deck -4.496 and -4.544, model -3.468 both times, so the
   agreements read 6.1 and 7.8 %, and 22.9 and 23.7 %. The settling deck's first errors moved by up to 0.4 ps
   without the stopped ring.
+
+- **Run tail at ss.** In the two-core CI run of 1b8b41b the loop bench stopped at ss: the transistor run's lower
+  start needed a reference shift of 2.24 ns, so its last ref_half edge fell past the cut 2.5 ns before a run that
+  ended 5 ns after the unshifted edge, and only four detector cycles were counted. Both runs from lock now end
+  the shift limit of 9 ns plus 5 ns after the last unshifted edge.
