@@ -255,7 +255,13 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
    * - G4
      - CI takes 246 to 275 CPU-minutes, so a two-core machine would not finish inside CI's 120 minutes.
      - serious
-     - Not fixed yet.
+     - Partly fixed. The settling run leaves the stopped ring out, the runs from lock repeat no start run and end
+       after their last edge, the model bench measures at each point only the figures judged there, and the
+       model is built once. The pump's trim trials and the spread deck's servo runs keep their cost, because
+       every cheaper form that we tried moved a decision or a figure. On two cores (``taskset -c 0,1``)
+       ``.ci/run`` took 95 minutes and 187 CPU-minutes (clean-clone CI run of 1b8b41b, whose loop bench stopped at
+       ss on a run tail since mended), inside CI's 120 minutes but over the 150 CPU-minutes budgeted. On six cores
+       the clean-clone CI run of a33019d took 35 minutes and 178 CPU-minutes.
      - the pending row ci_cpu and the CPU totals that CI prints
    * - G5
      - Peak reduction takes the model's own ring gain and triangle instead of the bench's slow-corner spread.
@@ -286,7 +292,8 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - minor
      - ``feedback`` is timed at 10.9 ns, 16 periods of band 0 at the top of the control range at ff (1459.4 MHz,
        the osc bench's ``fastest_mhz`` at ff). The routed logic keeps 1.593 ns of setup and 0.081 ns of hold
-       slack at its slow and fast corners, and the feedback counter's worst setup path has about 6 ns.
+       slack at its slow and fast corners (clean-clone CI run of a33019d), and the feedback counter's worst setup
+       path had about 6 ns in a development run of the flow bench.
      - flow bench (setup_slack_ns, hold_slack_ns, route_violations)
    * - G9
      - ngspice drops xhigh_po's temperature coefficient, so the bias, triangle generator and filter

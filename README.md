@@ -23,7 +23,7 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 3b6d561. The oscillator with its current summer is drawn, and
+Figures come from the clean-clone CI run of commit a33019d. The oscillator with its current summer is drawn, and
 every bench simulates its extracted netlist with the wiring capacitance of the layout. The other blocks are
 schematics with estimated wire loads. In the source column, "extracted" marks a figure of the drawn oscillator
 alone, "schematic + drawn oscillator" a bench in which the drawn oscillator works with the other blocks'
@@ -40,11 +40,11 @@ netlists. The rows that are not met, and the review findings still open, stand i
 | tuning_coverage | ≥ 5 % | 10.03 % | 6.93 % | 11.34 % | schematic + drawn oscillator, osc |
 | divider_margin | ≥ 10 % | 100 % | 50 % | 100 % | schematic + drawn oscillator, osc: highest correct point of the sweep |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic + drawn oscillator, loop: 8 µs settling run, and ten reference cycles of the whole transistor loop started 100 ps either side of lock |
-| static_phase_error | ≤ 100 ps | 0.80 ps | 8.78 ps | 2.94 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
+| static_phase_error | ≤ 100 ps | 0.81 ps | 8.75 ps | 2.98 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
 | static_phase_error_mismatch | ≤ 100 ps | 33.25 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt |
 | reference_spur | ≤ -35 dBc | -91.6 dBc | -92.3 dBc | -96.1 dBc | schematic + drawn oscillator, pump with Kvco from the same run |
 | power | ≤ 8 mW at tt | 3.97 mW | (3.38 mW) | (4.65 mW) | schematic + drawn oscillator, loop: whole transistor loop at 800 MHz into 100 fF |
-| model_agreement | ≤ 20 % | 6.02 % | 7.98 % | 8.47 % | model against the loop's settling run, on a lean characterisation in the loop bench |
+| model_agreement | ≤ 20 % | 6.04 % | 7.97 % | 8.12 % | model against the loop's settling run, on a lean characterisation in the loop bench |
 | cold_lock | ≤ 40 µs | 23.2 µs | 23.4 µs | 20.5 µs | model |
 | relock (125 °C) | ≤ 5 µs | 2.20 µs | 2.36 µs | 2.20 µs | model, each corner's process and supply at 125 °C |
 | spread_bandwidth | ≤ 6.5 kHz | 4.72 kHz | 3.76 kHz | 5.33 kHz | model |
@@ -54,7 +54,7 @@ netlists. The rows that are not met, and the review findings still open, stand i
 | logic_bench | 0 failed cases | 0 | | | model around the Verilated logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
 | logic_setup_slack | ≥ 0 ns | 1.59 ns | | | flow: routed, worst of its slow and fast corners with a 5 % derate |
-| logic_hold_slack | ≥ 0 ns | 0.075 ns | | | flow |
+| logic_hold_slack | ≥ 0 ns | 0.081 ns | | | flow |
 | logic_route | 0 violations | 0 | | | flow |
 | held_band (own) | ≥ 0 % | 7.43 % | 4.44 % | 5.40 % | schematic + drawn oscillator, osc: both ways round, 400 and 800 MHz, with the xhigh_po stand-in |
 | spread_mismatch (own) | 0.70 to 1.00 % | 0.786 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt at the logic's codes, 0.786 to 0.903 % |
@@ -65,11 +65,11 @@ Beside the rows, the benches print what they rest on. In the osc bench the drawn
 spreads is 0.87 to 0.89 at 800 MHz and 0.89 to 0.95 at 400 MHz, so the spread falls with frequency: at 800 MHz it
 sits under the design centre of 0.88 %, and at ss the spreads at 400 and 600 MHz sit just above 0.92 %
 (`spread_centre` in the pending list). Kvco at the settled vctrl for 800 MHz is 328, 302 and 372 MHz/V at tt, ss and
-ff, and the pulsed trim ends at code 21, 23 and 21. The logic after the flow takes 23,636 µm² in 2,531 cells (fill
+ff, and the pulsed trim ends at code 21, 23 and 21. The logic after the flow takes 23,576 µm² in 2,528 cells (fill
 and taps left out) on a fixed die of 240 by 240 µm. The ten transistor cycles start within 3.75 ppm (tt) and 1.25
-ppm (ss) of the target frequency and correct by 4.72 and 3.66 ps a detector cycle, against 4.06 and 3.70 ps in the
-settling deck on the same starts (16.2 and 1.2 % apart) and 3.29 and 2.98 ps in the model. At ff they start 7.50 ppm
-off and correct by 4.22 ps against 4.50 ps (6.1 %) and 3.47 ps in the model; the settling run locks with 2.94 ps of
+ppm (ss) of the target frequency and correct by 4.73 and 3.66 ps a detector cycle, against 4.06 and 3.71 ps in the
+settling deck on the same starts (16.4 and 1.2 % apart) and 3.29 and 2.98 ps in the model. At ff they start 7.50 ppm
+off and correct by 4.19 ps against 4.54 ps (7.8 %) and 3.47 ps in the model; the settling run locks with 2.98 ps of
 static error. The spreads are judged at the depth and balance codes that the logic's searches reach on the
 transistor comparator's decisions: depth 33, 44 and 25 and balance 9 at tt, ss and ff, and balance 6 to 12 over the
 mismatch samples. In mismatch sample 7 one period run started from the xhigh_po false operating point and was rerun
@@ -79,12 +79,13 @@ points. Period jitter is an estimate: ngspice has no periodic noise analysis, so
 impulse sensitivity from charge kicks with device noise from `.noise` at points of the cycle. Noise in the control
 current gives 3.0 ps of the 3.13 ps (root sum of squares).
 
-The benches of that CI run printed 544 CPU-minutes in all (loop 155, pump 147, osc 80, model 63, spread 60, flow 28,
-jitter 6.7, oscillator 2.9, logic 1.3), and the whole of `.ci/run` took 591 user CPU-minutes and 97 minutes on 8
-cores with nothing else running, against the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The
-loop bench's two transistor runs from lock (about 50 CPU-minutes a corner) and the pump bench's 20 mismatch samples
-set most of it. The drawn oscillator is simulated with its parallel fingers merged, which reads the same figures as
-Magic's netlist at a quarter of the cost.
+That CI run took 35 minutes and 178 CPU-minutes for the whole of `.ci/run` on six cores (`taskset -c 2-7`), and its
+benches printed 163 CPU-minutes (loop 45.5, pump 45.2, osc 26.0, model 17.5, spread 16.1, flow 9.2, jitter 2.3,
+oscillator 1.2, logic 0.2). On two cores (`taskset -c 0,1`) the clean-clone CI run of 1b8b41b took 95 minutes and
+187 CPU-minutes, with the loop bench stopped at ss on a run tail that a33019d mends. Both are over the 150
+CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The pump bench's trim trials at its 23 runs and the
+loop bench's runs from lock set most of it. The drawn oscillator is simulated with its parallel fingers merged,
+which reads the same figures as Magic's netlist at a quarter of the cost.
 
 ![Band tuning at tt, schematic with the drawn oscillator](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)
@@ -96,14 +97,22 @@ The first three plots come from the tt and ss folders of the osc, loop and jitte
 ## Set-up
 
 ```
-make        # the model, the drawn oscillator and its extraction, then the typical-corner osc, loop, pump and model benches and their results tables
+make        # the model, the drawn oscillator and its extraction, the osc, loop and pump benches at tt and the model bench at ss, and their results tables
 make test   # the logic's lint, synthesis read, sequence cases and reset test, then the unit tests
 ```
 
-`make signoff` runs the whole sign-off (the drawn oscillator's configuration, then the design's), `make layout`
-draws and extracts the oscillator, `make flow` takes the logic through the kit's OpenROAD flow, and `make plots`
-remakes the tuning and lock figures from fresh tt runs of the osc and loop benches. `make loop-whole` runs the
-whole transistor loop for 8 µs at the typical corner, which takes hours of CPU and is kept out of CI.
+`make` runs its benches side by side without the mismatch samples, which belong to the sign-off. The model bench
+runs at ss, where the specification takes the peak reduction. On a clean clone of 318f24c it took 17 minutes and
+34 CPU-minutes on six cores, most of it the loop bench at tt, whose runs from lock have since become shorter.
+`make test` takes about 2 minutes.
+
+`make signoff` runs the whole sign-off (the drawn oscillator's configuration, then the design's), which takes
+about as long as CI. `make layout` draws and extracts the oscillator in a few seconds. `make flow` takes the logic
+through the kit's OpenROAD flow in about 8 minutes and 14 CPU-minutes (flow bench on 04f351b). `make plots`
+remakes the tuning and lock figures from fresh tt runs of the osc and loop benches, one after the other, which
+took 7 and 14 minutes in the two-core CI run of 1b8b41b.
+`make loop-whole` runs the whole transistor loop for 8 µs at the typical corner, which takes hours of CPU and is
+kept out of CI.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of the specification at the typical, slow and fast corners, and only SIGNOFF PASS is signed off. Rows that are

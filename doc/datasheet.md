@@ -143,5 +143,5 @@ See the table in the README. Each figure names the bench run that made it.
 The peak reduction is specified as the largest power in any 120 kHz band near the 400 MHz fundamental, against
 the unspread clock in the same band: 12.71 dB at ss at a spread of 0.923 % (model on the slow corner's parameters,
 with its modulation set to the spread that the model bench measured on transistors at the logic's depth and balance
-codes, clean-clone CI run of 3b6d561). An EMI receiver with a 120 kHz Gaussian filter and a peak detector reads
+codes, clean-clone CI run of a33019d). An EMI receiver with a 120 kHz Gaussian filter and a peak detector reads
 less, 6.91 dB in the same run, because the triangle dwells at its turning points.
