@@ -944,3 +944,13 @@ run 485 and 518. The figures did not move beyond their tolerances:
   start needed a reference shift of 2.24 ns, so its last ref_half edge fell past the cut 2.5 ns before a run that
   ended 5 ns after the unshifted edge, and only four detector cycles were counted. Both runs from lock now end
   the shift limit of 9 ns plus 5 ns after the last unshifted edge.
+
+## Main job and bench tools
+
+- **Main job ended in an error.** `make` ran the model bench at tt, where the peak-reduction row, which the
+  specification takes at ss, cannot be measured, so `signoff sim` ended with a failure even when every bench
+  passed. The main job now runs the model bench at ss beside the osc, loop and pump benches at tt.
+- **Mismatch samples run by hand were nominal.** `benches/corner_header` always wrote the kit's mismatch switch
+  off, so `SIGNOFF_SEED=N benches/run_bench` ran the nominal corner. It now takes the seed and writes the
+  switch on and the seed, as the sign-off's sample header does.
+
