@@ -351,11 +351,12 @@ def test_response_of_unequal_or_garbled_runs_fails():
         loop.response(np.array([1e-10, np.nan]), np.array([-1e-10, -9e-11]))
 
 
-def write_pair(folder, columns, errors_by_run, clock=False, edges=5):
-    """Runs from lock that end 5 ns after their last ref_half edge, as the decks' runs do."""
+def write_pair(folder, columns, errors_by_run, clock=False, edges=5, shift=0.0, end=None):
+    """Runs from lock with their reference edges moved by shift, ending 5 ns after the last edge unless end is
+    given."""
     step = 5e-12
-    reference_edges = 50e-9 + 40e-9 * np.arange(edges)
-    time = np.arange(0, reference_edges[-1] + 5e-9, step)
+    reference_edges = 50e-9 + shift + 40e-9 * np.arange(edges)
+    time = np.arange(0, end if end is not None else reference_edges[-1] + 5e-9, step)
     for name, errors in errors_by_run.items():
         reference = 1.8 * np.any([(time >= edge) & (time < edge + 20e-9) for edge in reference_edges], axis=0)
         feedback_edges = reference_edges[:len(errors)] + np.array(errors)
@@ -452,3 +453,21 @@ def test_ten_cycles_with_a_shared_first_cycle_move_pass():
     assert loop.judge_ten_cycles(2.94e-12, (upper, lower), changes, True, settling, settling)
     turned = lower + np.array([0, 0, 0, 8e-12, 16e-12])
     assert not loop.judge_ten_cycles(2.94e-12, (upper, turned), changes, True, settling, settling)
+
+
+def test_runs_from_lock_keep_every_cycle_of_a_late_shifted_reference(tmp_path):
+    # A shift near the limit still leaves five counted cycles at the end that the benches give their runs.
+    last = 50e-9 + 40e-9 * 4
+    write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 5, "edges_lower.txt": [-99e-12] * 5}, shift=8.5e-9,
+               end=loop.run_stop(last))
+    runs = loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)
+    assert runs[1][0] == pytest.approx([-99e-12] * 5, abs=6e-12)
+
+
+def test_runs_from_lock_that_end_before_a_shifted_edge_fail(tmp_path):
+    # The ss case: a 2.74 ns late edge past a run that ended 5 ns after the unshifted one
+    last = 50e-9 + 40e-9 * 4
+    write_pair(tmp_path, 6, {"edges.txt": [101e-12] * 5, "edges_lower.txt": [-99e-12] * 5}, shift=2.74e-9,
+               end=last + loop.RUN_TAIL)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.paired_errors(loop.spice.Corner("tt", 1.8, 27, None, None, None), tmp_path, 6, 10e-9)

@@ -300,6 +300,13 @@ def settling_run(corner, trim, vctrl, points, target, step=SETTLING_STEP, name="
     return lock, counted, errors, figures["start_error"]
 
 
+def run_stop(last_edge):
+    """End of a run from lock whose last unshifted reference edge falls at last_edge. The moved edges fall up
+    to SHIFT_LIMIT late; at ss a lower start's shift of 2.24 ns put its last edge past a run that ended
+    RUN_TAIL after the unshifted one."""
+    return last_edge + SHIFT_LIMIT + RUN_TAIL
+
+
 def paired_errors(corner, folder, columns, start_edge):
     """Detector errors of the upper and lower runs of a paired start, each over TRANSISTOR_CYCLES cycles."""
     runs = []
@@ -322,7 +329,7 @@ def settling_cycles(corner, trim, vctrl, points, target, upper, lower, start_err
     at vctrl, where its fitted oscillator runs at the target: the corrections of the settling run there. The
     deck starts as the settling run did, so it takes that run's start error instead of measuring it again."""
     _, gain, curvature = settled_frequency_fit(points, vctrl)
-    stop = SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD + SHIFT_LIMIT + RUN_TAIL
+    stop = run_stop(SETTLING_START_EDGE + (TRANSISTOR_CYCLES - 1) * DETECTOR_PERIOD)
     parameters = {"trim": trim, "vctrl": vctrl, "frequency": target, "gain": gain,
                   "curvature": curvature, "ratio": RATIO, "run_time": stop, "step": SETTLING_STEP,
                   "initial_error": upper, "lower_error": lower, "phases": 0, "measure_start": 0,
@@ -339,9 +346,7 @@ def transistor_run(corner, band, trim, vctrl, gain, target, upper, lower):
     """Ten reference cycles of the whole transistor loop, started in lock from the upper and then the lower
     error: the ring at the target by a secant search on the preset vctrl, and the reference moved so that
     the first error is the intended one."""
-    # The shifted reference edges fall up to SHIFT_LIMIT late. At ss the lower run's shift of 2.24 ns put its
-    # last edge past a run that ended 5 ns after the unshifted edge.
-    stop = TRANSISTOR_START_EDGE + TRANSISTOR_CYCLES * DETECTOR_PERIOD + SHIFT_LIMIT + RUN_TAIL
+    stop = run_stop(TRANSISTOR_START_EDGE + TRANSISTOR_CYCLES * DETECTOR_PERIOD)
     parameters = {"band": band, "trim": trim, "vctrl": vctrl, "run_time": stop, "step": TRANSISTOR_STEP,
                   "power_window": POWER_PERIODS * DETECTOR_PERIOD,
                   "whole": 0, "initial_error": upper, "lower_error": lower, "pair": 1, "target": target,
