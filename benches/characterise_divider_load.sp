@@ -59,7 +59,7 @@ Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 * OSCILLATOR PATH
 * The idle triangle generator is its input diode, and the divider is held still, as in the loop.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
+Xpump_reference bias_pump enable vdd 0 pump_reference
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32

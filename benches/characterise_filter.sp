@@ -74,7 +74,7 @@ Xpump up up_b down down_b vctrl gear trim4 trim3 trim2 trim1 trim0 calibrate str
 Xhigh_load high 0 0 vbench vbench high_b sky130_fd_sc_hd__inv_1
 Xfilter vctrl gear preset preset_level vdd 0 loop_filter
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Rvi_load vdd i_vi 20k
+Xsummer_input i_vi vdd 0 summer_input
 
 .control
 set wr_singlescale

@@ -79,7 +79,7 @@ Xhigh_load high 0 0 vbench vbench high_b sky130_fd_sc_hd__inv_1
 Vprobe pump_out vctrl 0
 Xfilter vctrl gear preset preset_level vdd 0 loop_filter
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
-Rvi_load vdd i_vi 20k
+Xsummer_input i_vi vdd 0 summer_input
 .ic v(vctrl)={vctrl_level} v(xfilter.c1_top)={vctrl_level} v(xfilter.zero_mid)={vctrl_level}
 
 .control

@@ -53,7 +53,7 @@ Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 * held still is left out as in the tuning table: it costs these trials about 3.5 times the CPU, and
 * its own deck checks its load at a table point.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
+Xpump_reference bias_pump enable vdd 0 pump_reference
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Vcopy_probe i_copy_t i_copy 0

@@ -40,7 +40,7 @@ Vvctrl vctrl 0 0.85
 
 * OSCILLATOR PATH
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-XMpump_reference bias_pump bias_pump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=2.9 as=2.9 pd=24.6 ps=24.6 ; the pump's reference diode
+Xpump_reference bias_pump enable vdd 0 pump_reference
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input device

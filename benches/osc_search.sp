@@ -52,7 +52,7 @@ Vvctrl vctrl 0 {vctrl_low}
 * The instances that osc_spread.sp shares come first and in its order, so that a mismatch sample draws the
 * same values for them in both decks.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
+Xpump_reference bias_pump enable vdd 0 pump_reference
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Xbuffer clk clk_out vdd 0 output_buffer

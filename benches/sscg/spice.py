@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # Levels above the leaf cells, which the sign-off netlist does not carry
 PARENTS = ["charge_pump", "triangle_generator", "divider", "sscg_analog"]
+# Next stages that load a block's output where a deck leaves the following block out
+NEXT_STAGES = ROOT / "benches" / "next_stages.sp"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -147,6 +149,7 @@ def deck_text(title, corner, body, cells=True):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     for parent in PARENTS:
         lines.append(f".include {ROOT / 'analog' / (parent + '.sp')}")
+    lines.append(f".include {NEXT_STAGES}")
     if cells:
         lines.append(f".include {standard_cells()}")
     lines.append(body.strip())
@@ -158,6 +161,7 @@ def corner_include(corner, cells=True):
     """The models, the leaf cells, the levels above them and the kit's standard cells, for corner.spice."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'analog' / (parent + '.sp')}" for parent in PARENTS]
+    lines.append(f".include {NEXT_STAGES}")
     if cells:
         lines.append(f".include {standard_cells()}")
     return "\n".join(lines) + "\n"
