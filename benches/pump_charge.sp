@@ -71,7 +71,9 @@ Xstrobe_second strobe_b 0 0 vbench vbench pump_strobe sky130_fd_sc_hd__inv_1
 
 * DETECTOR, PUMP, FILTER AND BIAS
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rvi_load vdd bias_vi 50k
+* The V-I converter hangs on vctrl as in the loop, and the summer's input devices load its output.
+Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
+Xsummer_input i_vi vdd 0 summer_input
 Xpfd ref_half feedback pfd_reset calibrate up up_b down down_b lead in_window vdd 0 pfd
 Xpump up up_b down down_b pump_out gear trim4 trim3 trim2 trim1 trim0 calibrate pump_strobe pump_high
 + enable bias_pump vdd 0 charge_pump

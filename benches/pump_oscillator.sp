@@ -41,7 +41,7 @@ Xrun_second run_b 0 0 vbench vbench run sky130_fd_sc_hd__inv_1
 * The idle triangle generator is its input diode alone, as in the loop bench. A kit inverter
 * stands for the divider's clock input, which does not bear on the ring's frequency.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
+Xpump_reference bias_pump enable vdd 0 pump_reference
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 XMcopy_diode i_copy i_copy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; the triangle generator's input device
@@ -71,47 +71,96 @@ alter vvctrl dc = $&park
 * Five steps from the MSB at the park level; band 0 is fastest, so a bit stays while the
 * band still reaches the target. Four periods suffice to tell bands about 6% apart. A band
 * with fewer than seven edges after 5 ns runs below 470 MHz and counts as slow.
+* As in the logic, the band found is then set against its neighbour across the target, and
+* the one nearer the target in ratio is kept. Band 0 is measured if no step kept a bit, and a
+* band that a step has measured already is not measured again.
 let band = 0
+let band_frequency = 0
+let neighbour = -1
+let neighbour_frequency = 0
+let measured = vector(32) * 0
 let weight = 16
-let step = 0
-repeat 5
-  let trial = band + weight
-  let level4 = high_level * (1 - floor(trial / 16))
-  let level3 = high_level * (1 - (floor(trial / 8) - 2 * floor(trial / 16)))
-  let level2 = high_level * (1 - (floor(trial / 4) - 2 * floor(trial / 8)))
-  let level1 = high_level * (1 - (floor(trial / 2) - 2 * floor(trial / 4)))
-  let level0 = high_level * (1 - (trial - 2 * floor(trial / 2)))
-  alter vband4_in dc = $&level4
-  alter vband3_in dc = $&level3
-  alter vband2_in dc = $&level2
-  alter vband1_in dc = $&level1
-  alter vband0_in dc = $&level0
-  tran 10p 20n 0 25p
-  let clock_high = v(clk) gt const.half_level
-  let last_index = length(clock_high) - 1
-  let before_last = length(clock_high) - 2
-  let rising = ((clock_high[1,$&last_index] - clock_high[0,$&before_last]) gt 0.5) * (time[1,$&last_index] gt 5e-9)
-  let edges = mean(rising) * length(rising)
-  let frequency_now = 0
-  if edges ge 7
-    let first = -1
-    let last = -1
-    meas tran first when v(clk)=$half rise=3 td=5n
-    meas tran last when v(clk)=$half rise=7 td=5n
-    let frequency_now = 4 / (last - first)
+let stage = 0
+while stage lt 7
+  let trial = -1
+  if stage lt 5
+    let trial = band + weight
+    let weight = weight / 2
   end
-  set frequency_value = "$&frequency_now"
-  setplot const
-  let frequency = $frequency_value
-  echo "band_trial_$&step = $&trial"
-  echo "band_frequency_$&step = $&frequency"
-  if frequency ge goal
-    let band = trial
+  if stage eq 5
+    if band_frequency eq 0
+      let trial = band
+    end
   end
-  let weight = weight / 2
-  let step = step + 1
-  destroy all
+  if stage eq 6
+    let neighbour = band + 1
+    if band_frequency lt goal
+      let neighbour = band - 1
+    end
+    if neighbour le 31
+      let trial = neighbour
+    end
+    if trial ge 0
+      if measured[trial] gt 0
+        let neighbour_frequency = measured[trial]
+        let trial = -1
+      end
+    end
+  end
+  if trial ge 0
+    let level4 = high_level * (1 - floor(trial / 16))
+    let level3 = high_level * (1 - (floor(trial / 8) - 2 * floor(trial / 16)))
+    let level2 = high_level * (1 - (floor(trial / 4) - 2 * floor(trial / 8)))
+    let level1 = high_level * (1 - (floor(trial / 2) - 2 * floor(trial / 4)))
+    let level0 = high_level * (1 - (trial - 2 * floor(trial / 2)))
+    alter vband4_in dc = $&level4
+    alter vband3_in dc = $&level3
+    alter vband2_in dc = $&level2
+    alter vband1_in dc = $&level1
+    alter vband0_in dc = $&level0
+    tran 10p 20n 0 25p
+    let clock_high = v(clk) gt const.half_level
+    let last_index = length(clock_high) - 1
+    let before_last = length(clock_high) - 2
+    let rising = ((clock_high[1,$&last_index] - clock_high[0,$&before_last]) gt 0.5) * (time[1,$&last_index] gt 5e-9)
+    let edges = mean(rising) * length(rising)
+    let frequency_now = 0
+    if edges ge 7
+      let first = -1
+      let last = -1
+      meas tran first when v(clk)=$half rise=3 td=5n
+      meas tran last when v(clk)=$half rise=7 td=5n
+      let frequency_now = 4 / (last - first)
+    end
+    set frequency_value = "$&frequency_now"
+    setplot const
+    let frequency = $frequency_value
+    echo "band_trial = $&trial $&frequency"
+    let measured[trial] = frequency
+    if stage lt 5
+      if frequency ge goal
+        let band = trial
+        let band_frequency = frequency
+      end
+    end
+    if stage eq 5
+      let band_frequency = frequency
+    end
+    if stage eq 6
+      let neighbour_frequency = frequency
+    end
+    destroy all
+  end
+  let stage = stage + 1
 end
+let chosen = band
+if neighbour_frequency gt 0
+  if abs(ln(neighbour_frequency / goal)) lt abs(ln(band_frequency / goal))
+    let chosen = neighbour
+  end
+end
+echo "band_found = $&band"
+let band = chosen
 echo "band = $&band"
 let level4 = high_level * (1 - floor(band / 16))
 let level3 = high_level * (1 - (floor(band / 8) - 2 * floor(band / 16)))

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -229,3 +230,102 @@ def test_charge_deck_takes_every_parameter_the_script_sets():
     text = (spice.ROOT / "benches" / "pump_charge.sp").read_text()
     text = spice.set_parameters(text, {"vctrl_settled": 0.8, "trim_cycles": pump.TRIM_CYCLES, "skew_search": 0})
     assert ".param skew_search = 0" in text
+
+
+# BAND CHOICE
+
+# The tt search at the park level: band 2 runs 4.8 % above the target and band 3 1.3 % below it.
+TT_TRIALS = [(16, 0.0), (8, 561.78e6), (4, 723.27e6), (2, 838.26e6), (3, 789.58e6)]
+
+
+def test_band_choice_takes_the_nearer_neighbour_below_the_target():
+    assert pump.chosen_band(TT_TRIALS, 800e6) == (2, 3)
+
+
+def test_band_choice_keeps_the_found_band_when_it_is_nearer():
+    trials = [(16, 0.0), (8, 561.78e6), (4, 723.27e6), (2, 812.0e6), (3, 760.0e6)]
+    assert pump.chosen_band(trials, 800e6) == (2, 2)
+
+
+def test_band_choice_from_band_zero_measured_after_the_steps():
+    # No step keeps a bit, so band 0 is measured after the five steps and set against band 1.
+    trials = [(16, 0.0), (8, 500e6), (4, 600e6), (2, 700e6), (1, 760e6), (0, 805e6)]
+    assert pump.chosen_band(trials, 800e6) == (0, 0)
+    trials[-1] = (0, 850e6)
+    assert pump.chosen_band(trials, 800e6) == (0, 1)
+    # Band 0 short of the target has no neighbour across it.
+    trials[-1] = (0, 790e6)
+    assert pump.chosen_band(trials, 800e6) == (0, 0)
+
+
+def test_band_choice_in_ratio_not_in_hertz():
+    # 40 MHz above and 39 MHz below: nearer below in hertz, nearer above in ratio.
+    trials = [(16, 0.0), (8, 600e6), (4, 700e6), (2, 840e6), (3, 761e6)]
+    assert pump.chosen_band(trials, 800e6) == (2, 2)
+
+
+def test_band_choice_with_a_neighbour_that_did_not_run_fails():
+    trials = TT_TRIALS[:4] + [(3, 0.0)]
+    with pytest.raises(measure.MeasurementError):
+        pump.chosen_band(trials, 800e6)
+
+
+def test_band_choice_off_the_binary_search_fails():
+    trials = [(16, 0.0), (8, 561.78e6), (2, 838.26e6), (4, 723.27e6), (3, 789.58e6)]
+    with pytest.raises(measure.MeasurementError):
+        pump.chosen_band(trials, 800e6)
+
+
+def oscillator_log(trials, found, band):
+    lines = ["park_level = 0.8203", "missing_measures = 0", f"band_found = {found}", f"band = {band}"]
+    lines += [f"band_trial = {code} {frequency}" for code, frequency in trials]
+    # Gain points 20 mV either side of 0.852 V at 328 MHz/V
+    for k, vctrl in enumerate([0.7203, 0.9203, 0.85, 0.852, 0.832, 0.872]):
+        lines += [f"vctrl_{k} = {vctrl}", f"frequency_{k} = {800e6 + 328e6 * (vctrl - 0.852)}"]
+    return "\n".join(lines) + "\n"
+
+
+def fake_oscillator_deck(monkeypatch, tmp_path, text):
+    def run_deck(name, deck, corner, parameters, names, minutes):
+        (tmp_path / "run.log").write_text(text)
+        return measure.read_figures(text, names), tmp_path
+
+    monkeypatch.setattr(pump.spice, "run_deck", run_deck)
+
+
+def test_oscillator_at_the_nearest_band(monkeypatch, tmp_path, capsys):
+    fake_oscillator_deck(monkeypatch, tmp_path, oscillator_log(TT_TRIALS, 2, 3))
+    vctrl, gain = pump.oscillator(None)
+    assert vctrl == pytest.approx(0.852, abs=1e-6) and gain == pytest.approx(328e6, rel=1e-6)
+    assert "band = 3\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("found, band", [(2, 2), (3, 3), (3, 2)])
+def test_oscillator_deck_choice_off_its_trials_fails(monkeypatch, tmp_path, found, band):
+    fake_oscillator_deck(monkeypatch, tmp_path, oscillator_log(TT_TRIALS, found, band))
+    with pytest.raises(measure.MeasurementError):
+        pump.oscillator(None)
+
+
+def test_oscillator_with_a_garbled_trial_fails(monkeypatch, tmp_path):
+    text = oscillator_log(TT_TRIALS, 2, 3).replace("band_trial = 3 789580000.0", "band_trial = 3 garbled")
+    fake_oscillator_deck(monkeypatch, tmp_path, text)
+    with pytest.raises(measure.MeasurementError):
+        pump.oscillator(None)
+
+
+def test_oscillator_without_trials_fails(monkeypatch, tmp_path):
+    text = "".join(line + "\n" for line in oscillator_log(TT_TRIALS, 2, 3).splitlines()
+                   if not line.startswith("band_trial"))
+    fake_oscillator_deck(monkeypatch, tmp_path, text)
+    with pytest.raises(measure.MeasurementError):
+        pump.oscillator(None)
+
+
+# NEXT STAGES
+
+@pytest.mark.parametrize("deck", ["pump_oscillator.sp", "pump_charge.sp"])
+def test_pump_decks_load_the_bias_outputs_with_their_next_stages(deck):
+    text = (spice.ROOT / "benches" / deck).read_text()
+    assert not re.search(r"^R\S*\s+(vdd\s+(bias_\w+|i_vi)|(bias_\w+|i_vi)\s+vdd)\s", text, re.MULTILINE | re.IGNORECASE)
+    assert re.search(r"^Xvi\s+vctrl\s+i_vi\s+enable\s+bias_vi\s+vdd\s+0\s+vi_converter\s*$", text, re.MULTILINE)

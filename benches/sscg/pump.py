@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from . import measure, spice
+from . import loop, measure, spice
 
 TARGET = 800e6
 DETECTOR_FREQUENCY = 25e6
@@ -131,16 +131,34 @@ def mismatch_sample(header, seed):
     return switches[0] == "1"
 
 
+def chosen_band(trials, target):
+    """The band that the five binary steps find and the band kept against its neighbour across the target,
+    from the deck's trials in order. A trial too slow to count reads zero and is slow in the search, but the
+    two bands compared must both have run."""
+    found = loop.searched_band(trials, target)
+    counted = [(code, frequency) for code, frequency in trials if frequency > 0]
+    return found, loop.nearest_band(counted, found, target)
+
+
 # RUNS
 
 def oscillator(corner):
-    names = ["park_level", "band", "missing_measures"] + [f"{kind}_{k}" for k in range(6) for kind in ("vctrl", "frequency")]
-    figures, _ = spice.run_deck("pump_oscillator", "pump_oscillator.sp", corner, {"target": TARGET}, names, minutes=10)
+    names = ["park_level", "band_found", "band", "missing_measures"] + [
+        f"{kind}_{k}" for k in range(6) for kind in ("vctrl", "frequency")]
+    figures, folder = spice.run_deck("pump_oscillator", "pump_oscillator.sp", corner, {"target": TARGET}, names,
+                                     minutes=10)
     if figures["missing_measures"] != 0:
         raise measure.MeasurementError(f"{figures['missing_measures']:.0f} oscillator measures not found")
+    trials = loop.pairs((folder / "run.log").read_text(), "band_trial")
+    found, band = chosen_band(trials, TARGET)
+    if (found, band) != (int(figures["band_found"]), int(figures["band"])):
+        raise measure.MeasurementError(f"the deck chose band {figures['band']:.0f} from {figures['band_found']:.0f}, "
+                                       f"the trials give {band} from {found}")
+    for code, frequency in trials:
+        print(f"band trial {int(code)} at {figures['park_level']:.4f} V: {frequency / 1e6:.2f} MHz")
     low, high = ((figures[f"vctrl_{k}"], figures[f"frequency_{k}"]) for k in GAIN_POINTS)
     vctrl, gain = settled_point(low, high, TARGET)
-    print(f"band = {figures['band']:.0f}")
+    print(f"band = {band}")
     print(f"vctrl_settled = {vctrl:.5f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     return vctrl, gain
