@@ -58,7 +58,7 @@ Vvctrl vctrl 0 {vctrl_1}
 * The instances that osc_search.sp shares come first and in its order, so that a mismatch sample draws the
 * same values for them in both decks.
 Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias
-Rpump_load vdd bias_pump 50k
+Xpump_reference bias_pump enable vdd 0 pump_reference
 Xvi vctrl i_vi enable bias_vi vdd 0 vi_converter
 Xosc i_vi mod_p mod_n spread_on enable i_copy band4 band3 band2 band1 band0 run clk phase1 phase2 phase3 vdd 0 oscillator
 Xbuffer clk clk_out vdd 0 output_buffer
@@ -172,11 +172,12 @@ Rforce force xtriangle.triangle 1e15
 
 * The xhigh_po model admits a false operating point with the pair's sources above the supply when the
 * integrator is forced near an extreme, and Newton steps from the end of a period run can reach one with the
-* summer's nodes below ground. These node sets start every operating point near the real one, each held trial
-* reports the sources so that the bench can check them, and a period run from a false point shows as a runaway.
-* Gmin stepping can still reach such a point in a mismatch sample, so a period, balance or final run whose
-* pair sources or lower threshold rise above the supply is rerun once with source stepping in its place, and
-* the deck reports it in a false_point line.
+* summer's nodes below ground. These node sets start every operating point near the real one, and each held
+* trial reports the sources so that the bench can check them. Gmin stepping can still reach such a point in a
+* mismatch sample, so a period, balance or final run with any checked node of the triangle generator above the
+* supply or below ground is rerun once with source stepping in its place. The deck reports the rejected run in
+* a false_point line, and every run's record carries the span of each checked node after any rerun, so that
+* the bench fails a run that stays false.
 * Of the oscillator only the ports are set, because its inner nets take other names once it is extracted.
 .nodeset v(xtriangle.source_p)=0.57 v(xtriangle.source_n)=0.57 v(xtriangle.threshold_high)=0.62
 .nodeset v(xtriangle.threshold_low)=0.51 v(xtriangle.triangle)=1.15 v(xtriangle.centre_level)=1.15
@@ -190,7 +191,7 @@ Rforce force xtriangle.triangle 1e15
 .ic v(xtriangle.xcompare.state)=0
 
 .control
-save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(beyond) v(depth5) v(depth4) v(depth3) v(depth2) v(depth1) v(depth0) v(balance3) v(balance2) v(balance1) v(balance0)
+save clk vcopy_probe#branch vmod_p_probe#branch vmod_n_probe#branch v(xtriangle.triangle) v(xtriangle.source_p) v(xtriangle.source_n) v(xtriangle.threshold_high) v(xtriangle.threshold_low) v(xtriangle.centre_level) v(xtriangle.bias_n) v(xtriangle.cascode) v(beyond) v(depth5) v(depth4) v(depth3) v(depth2) v(depth1) v(depth0) v(balance3) v(balance2) v(balance1) v(balance0)
 setplot const
 let mid = supply / 2
 set mid_text = $&mid
@@ -212,7 +213,8 @@ let edge_last = 0
 let trial = 0
 let balance_trial = 0
 let false_points = 0
-let string_peak = 0
+let outside = 0
+let rerun = 0
 let held_trial = 0
 let beyond_upper = 0
 let beyond_lower = 0
@@ -366,25 +368,34 @@ while k lt 3
       tran 2n $&stop 0 $&max_step
 
 *     FALSE OPERATING POINT
-      let const.string_peak = vecmax(v(xtriangle.source_n))
-      let string_next = vecmax(v(xtriangle.source_p))
-      if string_next gt const.string_peak
-        let const.string_peak = string_next
-      end
-      let string_next = vecmax(v(xtriangle.threshold_low))
-      if string_next gt const.string_peak
-        let const.string_peak = string_next
-      end
-      if const.string_peak gt const.supply
-        set rejected = $curplot
-        setplot const
-        destroy $rejected
-        let stage_number = stage + 1
-        echo "false_point $&false_points run $&stage_number top $&string_peak"
-        let false_points = false_points + 1
-        option gminsteps=0
-        tran 2n $&stop 0 $&max_step
-        option gminsteps=1
+*     The pair's sources and tail biases, both strings' ends, the integrator and the centre level. Each sits
+*     well inside the supply in a real run, and each false point of the xhigh_po model seen in these decks put
+*     one of them outside it.
+      let const.rerun = 0
+      while const.rerun lt 2
+        set span_text = ""
+        let const.outside = 0
+        foreach node source_p source_n threshold_high threshold_low triangle centre_level bias_n cascode
+          let node_max = vecmax(v(xtriangle.$node))
+          let node_min = vecmin(v(xtriangle.$node))
+          set span_text = "$span_text {$node}_max $&node_max {$node}_min $&node_min"
+          if node_max gt const.supply or node_min lt 0
+            let const.outside = const.outside + 1
+          end
+        end
+        if const.outside gt 0 and const.rerun eq 0
+          set rejected = $curplot
+          setplot const
+          destroy $rejected
+          echo "false_point $&false_points target $&k stage $&stage outside $&outside$span_text"
+          let false_points = false_points + 1
+          option gminsteps=0
+          tran 2n $&stop 0 $&max_step
+          option gminsteps=1
+          let const.rerun = 1
+        else
+          let const.rerun = 2
+        end
       end
 
 *     DECISIONS AND LEVELS
@@ -433,11 +444,11 @@ while k lt 3
       if stage eq 2
         let kept_upper = run_upper_level
         let kept_lower = run_lower_level
-        echo "final $&k target $&k vctrl $&level code $&applied_depth balance $&applied_balance $levels_text $decisions_text"
+        echo "final $&k target $&k vctrl $&level code $&applied_depth balance $&applied_balance $levels_text $decisions_text$span_text"
         let stage = 3
       end
       if stage eq 1
-        echo "balance $&balance_trial target $&k vctrl $&level code $&applied_depth balance $&applied_balance $levels_text $decisions_text"
+        echo "balance $&balance_trial target $&k vctrl $&level code $&applied_depth balance $&applied_balance $levels_text $decisions_text$span_text"
         if beyond_upper eq 1
           let kept = balance
         end
@@ -450,7 +461,7 @@ while k lt 3
         end
       end
       if stage eq 0
-        echo "trial $&trial target $&k vctrl $&level code $&depth $levels_text $decisions_text"
+        echo "trial $&trial target $&k vctrl $&level code $&depth $levels_text $decisions_text$span_text"
         if depth eq candidate_upper and beyond_upper eq 0
           let next_upper = depth
         end
@@ -572,7 +583,7 @@ while k lt 3
       if accepted eq 0
         let missing = missing + 1
       end
-      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n source_p $&source_p source_n $&source_n first $&edge_first last $&edge_last file $file"
+      echo "held $&held_trial target $&k side $&side band $&band vctrl $&level forced $&forced accepted $&accepted frequency $&frequency copy $&copy mod_p $&mod_p mod_n $&mod_n source_p $&source_p source_n $&source_n first $&edge_first last $&edge_last file $file"
       let held_trial = held_trial + 1
       let side = side + 1
     end

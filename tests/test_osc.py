@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.sscg import osc, path
+from benches.sscg import osc, path, spice
 from benches.sscg.measure import MeasurementError
 
 
@@ -256,3 +256,45 @@ def test_secant_result_takes_the_trial_nearest_the_target():
     assert path.secant_result(trials[::-1], 600e6) == (0.80, 600.4e6)
     with pytest.raises(MeasurementError):
         path.secant_result(trials[:1], 600e6)
+
+
+# NEXT STAGES
+
+PATH_DECKS = ("osc_spread.sp", "osc_tuning.sp", "osc_search.sp", "osc_divider_load.sp", "jitter_isf.sp")
+
+
+def netlist_lines(text):
+    """The deck's element lines with continuations joined, as lists of words."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += line[1:].split()
+        elif line.strip() and not line.startswith(("*", ".")):
+            lines.append(line.split(";")[0].split())
+    return lines
+
+
+def bias_outputs_loaded_by_resistors(text):
+    return [words[0] for words in netlist_lines(text)
+            if words[0][:1].lower() == "r" and {"i_vi", "bias_vi", "bias_pump"} & set(words[1:3])]
+
+
+@pytest.mark.parametrize("deck", PATH_DECKS)
+def test_path_decks_load_the_bias_outputs_with_their_next_stages(deck):
+    text = (spice.ROOT / "benches" / deck).read_text()
+    assert bias_outputs_loaded_by_resistors(text) == []
+    references = [words for words in netlist_lines(text) if words[0].lower() == "xpump_reference"]
+    assert references == [["Xpump_reference", "bias_pump", "enable", "vdd", "0", "pump_reference"]]
+
+
+def test_first_cut_path_deck_loads_bias_pump_with_the_pump_reference():
+    text = path.oscillator_deck(3, 0.85)
+    assert bias_outputs_loaded_by_resistors(text) == []
+    assert "Xpump_reference bias_pump enable vdd 0 pump_reference" in text.splitlines()
+
+
+def test_a_resistor_on_a_bias_output_is_found():
+    deck = "Xbias bias_in enable bias_pump bias_vi preset_level vdd 0 bias\nRpump_load vdd\n+ bias_pump 50k\n"
+    assert bias_outputs_loaded_by_resistors(deck) == ["Rpump_load"]
+    assert bias_outputs_loaded_by_resistors("Rvi_load i_vi vdd 20k ; summer stand-in\n") == ["Rvi_load"]
+    assert bias_outputs_loaded_by_resistors("Rrun_source run_source run_r 100\n") == []

@@ -340,6 +340,109 @@ def test_runaway_runs_by_either_difference():
     assert osc.runaway_runs(trials[:1]) == []
 
 
+# FALSE OPERATING POINTS
+
+def spans(**changed):
+    """A period run's record with every checked node well inside the supply, some nodes changed."""
+    run = {"code": 33, "upper_difference": -0.002, "lower_difference": -0.003}
+    for node in osc.SPAN_NODES:
+        run[f"{node}_min"], run[f"{node}_max"] = 0.45, 1.25
+    for key, value in changed.items():
+        run[key] = value
+    return run
+
+
+def test_a_clean_run_passes():
+    assert osc.nodes_outside(spans(), 1.8) == []
+    assert osc.invalid_runs([spans(), spans(code=34)], 1.8) == []
+
+
+def test_a_node_above_the_supply_or_below_ground_fails():
+    # The upper string at 400 V with the sources below ground, as one false point left them.
+    run = spans(threshold_high_max=400.0, source_p_min=-0.2, source_n_min=-0.15)
+    assert osc.nodes_outside(run, 1.8) == [("source_p", -0.2), ("source_n", -0.15), ("threshold_high", 400.0)]
+    assert osc.nodes_outside(spans(triangle_max=1.81), 1.8) == [("triangle", 1.81)]
+    assert osc.nodes_outside(spans(triangle_max=1.81), 1.89) == []
+    assert osc.nodes_outside(spans(bias_n_min=-1e-3), 1.8) == [("bias_n", -1e-3)]
+    reasons = osc.invalid_runs([spans(), spans(code=40, balance=9, source_n_max=52.8)], 1.8)
+    assert len(reasons) == 1
+    assert "code 40, balance 9" in reasons[0] and "source_n at 52.8 V" in reasons[0]
+
+
+def test_every_checked_node_counts_on_its_own():
+    for node in osc.SPAN_NODES:
+        assert osc.nodes_outside(spans(**{f"{node}_max": 2.0}), 1.8) == [(node, 2.0)]
+        assert osc.nodes_outside(spans(**{f"{node}_min": -0.5}), 1.8) == [(node, -0.5)]
+
+
+def test_a_missing_or_garbled_node_fails():
+    for node in osc.SPAN_NODES:
+        run = spans()
+        del run[f"{node}_max"]
+        with pytest.raises(MeasurementError):
+            osc.nodes_outside(run, 1.8)
+        with pytest.raises(MeasurementError):
+            osc.invalid_runs([spans(), run], 1.8)
+    with pytest.raises(MeasurementError):
+        osc.nodes_outside(spans(cascode_min=0.9, cascode_max=0.8), 1.8)
+
+
+def test_a_runaway_fails_on_either_side():
+    assert len(osc.invalid_runs([spans(upper_difference=0.62)], 1.8)) == 1
+    assert len(osc.invalid_runs([spans(lower_difference=-0.71)], 1.8)) == 1
+    assert osc.invalid_runs([spans(upper_difference=0.4, lower_difference=-0.4)], 1.8) == []
+
+
+def test_the_deck_checks_and_saves_every_node_that_the_bench_reads():
+    text = (spice.ROOT / "benches" / "osc_spread.sp").read_text()
+    loops = [line.split() for line in text.splitlines() if line.strip().startswith("foreach node")]
+    assert len(loops) == 1 and tuple(loops[0][2:]) == osc.SPAN_NODES
+    saved = next(line for line in text.splitlines() if line.startswith("save ")).split()
+    for node in osc.SPAN_NODES:
+        assert f"v(xtriangle.{node})" in saved
+
+
+def false_deck(monkeypatch, tmp_path, run):
+    """servo_and_spread on a deck log whose one depth trial is run, with no held trial."""
+    words = " ".join(f"{key} {value}" for key, value in run.items() if key != "code")
+    log = (f"trial 0 target 0 vctrl 0.85 code {run['code']} {words} cleared 1 beyond_upper 0 beyond_lower 0\n"
+           "converged 0 code 32 upper_code 32 lower_code 32\nmissing = 0\n")
+    (tmp_path / "run.log").write_text(log)
+    monkeypatch.setattr(spice, "run_deck", lambda *arguments, **options: ({"missing": 0.0}, tmp_path))
+    corner = spice.Corner("tt", 1.8, 27, tmp_path, tmp_path, tmp_path)
+    return corner, [{"target": 800e6, "band": 3, "vctrl": 0.85}]
+
+
+def test_a_target_with_a_false_run_has_no_spread(monkeypatch, tmp_path, capsys):
+    corner, searches = false_deck(monkeypatch, tmp_path, spans(code=32, source_p_max=3.48))
+    with pytest.raises(MeasurementError, match="false operating point"):
+        osc.servo_and_spread(corner, searches)
+    (result,) = osc.servo_and_spread(corner, searches, keep_invalid=True)
+    assert "source_p at 3.48 V" in result["invalid"][0]
+    capsys.readouterr()
+    osc.report_spread(corner, searches[0], result)
+    osc.report_decisions([result])
+    printed = capsys.readouterr().out
+    assert "spread_800_pct" not in printed and "not measured" in printed
+    assert "servo_runs_valid = 0" in printed.splitlines()
+
+
+def test_a_held_count_that_disagrees_with_the_records_fails(monkeypatch, tmp_path):
+    corner, searches = false_deck(monkeypatch, tmp_path, spans(code=32))
+    monkeypatch.setattr(spice, "run_deck", lambda *arguments, **options: ({"missing": 1.0}, tmp_path))
+    with pytest.raises(MeasurementError, match="held"):
+        osc.servo_and_spread(corner, searches, keep_invalid=True)
+
+
+def test_runs_valid_needs_every_target_valid(capsys):
+    valid = {"invalid": [], "wrong": []}
+    invalid = {"invalid": ["the period run at code 32 ran away"], "wrong": []}
+    for results, expected in (([valid, valid], 1), ([valid, invalid], 0), ([invalid, valid], 0), ([], 0)):
+        osc.report_decisions(results)
+        printed = capsys.readouterr().out.splitlines()
+        assert f"servo_runs_valid = {expected}" in printed
+
+
 # MISMATCH DRAW
 
 def instance_names(deck):

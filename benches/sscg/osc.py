@@ -18,6 +18,8 @@ DIVIDER_PERIODS = 2
 DIVIDER_LOAD_LIMIT_PCT = 0.05
 COPY_RATIO = 8
 RUNAWAY_LIMIT = 0.5
+SPAN_NODES = ("source_p", "source_n", "threshold_high", "threshold_low", "triangle", "centre_level", "bias_n",
+              "cascode")
 BALANCE_BITS = 4
 BALANCE_PERIODS = 4
 
@@ -185,11 +187,15 @@ def worst_held(rows):
 
 # SERVO WITH TRANSISTOR DECISIONS, THEN THE SPREAD WITH THE EXTREMES HELD
 
-def servo_and_spread(corner, searches, name="spread"):
+def servo_and_spread(corner, searches, name="spread", keep_invalid=False):
     """For each searched band and vctrl: the depth code's two searches over period runs of the triangle
     generator with its comparator, the balance search at the upper search's code, a run at the mean code and
     the found balance, then the frequency and i_copy with the integrator held at that run's extremes. One
-    start, so a mismatch sample is the same die throughout."""
+    start, so a mismatch sample is the same die throughout.
+
+    A target with a period run that stayed on a false operating point after its rerun, or ran away, fails. With
+    keep_invalid it comes back with its reasons under invalid and no spread, and the other targets go on.
+    """
     parameters = {"settle_time": path.HELD_SETTLE_TIME, "periods": path.HELD_PERIODS,
                   "balance_periods": BALANCE_PERIODS}
     for slot in range(3):
@@ -197,21 +203,34 @@ def servo_and_spread(corner, searches, name="spread"):
         parameters[f"target_{slot + 1}"] = searches[slot]["target"] if used else 0
         parameters[f"band_{slot + 1}"] = searches[slot]["band"] if used else -1
         parameters[f"vctrl_{slot + 1}"] = searches[slot]["vctrl"] if used else 0
-    _, folder, log = path.deck_run(name, "osc_spread.sp", corner, parameters, minutes=90)
+    values, folder = spice.run_deck(name, "osc_spread.sp", corner, parameters, ["missing"], minutes=90)
+    log = (folder / "run.log").read_text()
     trials = path.records(log, "trial")
     balance_trials = path.records(log, "balance")
     finals = path.records(log, "final")
-    held = path.checked_frequencies(path.records(log, "held"), folder, corner.vdd, path.HELD_SETTLE_TIME,
-                                    path.HELD_PERIODS)
+    held = path.records(log, "held")
     converged = {int(entry["index"]): entry for entry in path.records(log, "converged")}
     balanced = {int(entry["index"]): entry for entry in path.records(log, "balanced")}
     false_points = len(path.records(log, "false_point"))
     if false_points:
-        print(f"{name}: {false_points} runs started from a false operating point of xhigh_po, with the strings above "
-              f"the supply, and were rerun with source stepping")
+        print(f"{name}: {false_points} runs started from a false operating point of xhigh_po and were rerun with "
+              f"source stepping")
+    if values["missing"] != sum(trial.get("accepted") != 1 for trial in held):
+        raise measure.MeasurementError(f"{name}: the deck counts {values['missing']:.0f} held trials without enough "
+                                       f"clock edges, its held records another number")
     results = []
     for slot in range(len(searches)):
         own = [trial for trial in trials if int(trial["target"]) == slot]
+        own_balance = [trial for trial in balance_trials if int(trial["target"]) == slot]
+        own_final = [trial for trial in finals if int(trial["target"]) == slot]
+        decided = own + own_balance + own_final
+        invalid = invalid_runs(decided, corner.vdd)
+        if invalid:
+            label = f"{searches[slot]['target'] / 1e6:.0f} MHz"
+            if not keep_invalid:
+                raise measure.MeasurementError(f"{name} at {label}: " + "; ".join(invalid))
+            results.append({"invalid": invalid, "wrong": wrong_decisions(decided), "runaway": runaway_runs(decided)})
+            continue
         if slot not in converged:
             raise measure.MeasurementError(f"the depth search of target {slot} did not finish")
         code, upper_code, lower_code = replay_depth(own)
@@ -220,7 +239,6 @@ def servo_and_spread(corner, searches, name="spread"):
             raise measure.MeasurementError(f"the deck converged to code {deck.get('code')} from "
                                            f"{deck.get('upper_code')} and {deck.get('lower_code')}, its decisions "
                                            f"give {code} from {upper_code} and {lower_code}")
-        own_balance = [trial for trial in balance_trials if int(trial["target"]) == slot]
         if slot not in balanced:
             raise measure.MeasurementError(f"the balance search of target {slot} did not finish")
         balance = replay_balance(own_balance, upper_code, lower_code)
@@ -228,14 +246,15 @@ def servo_and_spread(corner, searches, name="spread"):
         if (code, balance) != (deck.get("code"), deck.get("balance")):
             raise measure.MeasurementError(f"the deck balanced code {deck.get('code')} at {deck.get('balance')}, "
                                            f"its decisions give {balance} at code {code}")
-        own_final = [trial for trial in finals if int(trial["target"]) == slot]
         upper, lower, centre = final_extremes(own_final, code, balance)
         sides = [trial for trial in held if int(trial["target"]) == slot]
+        if any(trial.get("accepted") != 1 for trial in sides):
+            raise measure.MeasurementError(f"{name}: a held trial of target {slot} found too few clock edges")
+        sides = path.checked_frequencies(sides, folder, corner.vdd, path.HELD_SETTLE_TIME, path.HELD_PERIODS)
         result = spread_figures(sides, upper, lower)
-        decided = own + own_balance + own_final
         result.update(code=code, upper_code=upper_code, lower_code=lower_code, balance=balance, upper=upper,
                       lower=lower, centre=centre, offset=offset_bracket(decided), wrong=wrong_decisions(decided),
-                      runaway=runaway_runs(decided))
+                      runaway=[], invalid=[])
         results.append(result)
     return results
 
@@ -366,6 +385,38 @@ def runaway_runs(trials, limit=RUNAWAY_LIMIT):
             if abs(trial["upper_difference"]) > limit or abs(trial["lower_difference"]) > limit]
 
 
+def nodes_outside(run, supply, nodes=SPAN_NODES):
+    """The checked nodes of a period run that went above the supply or below ground, each with the level it
+    reached there. A node without its span in the run's record fails."""
+    outside = []
+    for node in nodes:
+        low, high = run.get(f"{node}_min"), run.get(f"{node}_max")
+        if low is None or high is None or low > high:
+            raise measure.MeasurementError(f"the period run at code {run.get('code')} reports no span of {node}")
+        if high > supply:
+            outside.append((node, high))
+        if low < 0:
+            outside.append((node, low))
+    return outside
+
+
+def invalid_runs(runs, supply, limit=RUNAWAY_LIMIT):
+    """A reason for each period run that stayed on a false operating point after its rerun, or ran away."""
+    reasons = []
+    for run in runs:
+        what = f"code {run.get('code', float('nan')):.0f}"
+        if "balance" in run:
+            what += f", balance {run['balance']:.0f}"
+        outside = nodes_outside(run, supply)
+        if outside:
+            reasons.append(f"the period run at {what} stayed on a false operating point, "
+                           + ", ".join(f"{node} at {level:.4g} V" for node, level in outside))
+        if runaway_runs([run], limit):
+            reasons.append(f"the period run at {what} ran away, source_p {run['upper_difference']:+.3f} V beyond "
+                           f"the upper threshold and {run['lower_difference']:+.3f} V beyond the lower at the strobes")
+    return reasons
+
+
 def extremes_at(trials, code, key="code"):
     """The triangle's voltage at both judged reversals of the period run whose key is code, and the centre
     level."""
@@ -408,6 +459,9 @@ def report_spread(corner, search, result):
     label = f"{search['target'] / 1e6:.0f}"
     print(f"band_{label} = {search['band']}")
     print(f"vctrl_{label} = {search['vctrl']:.4f}")
+    if result["invalid"]:
+        print(f"spread at {corner.name}, {label} MHz not measured: " + "; ".join(result["invalid"]))
+        return
     print(f"depth_code_{label} = {result['code']}")
     print(f"depth_code_{label}_upper = {result['upper_code']}")
     print(f"depth_code_{label}_lower = {result['lower_code']}")
@@ -419,9 +473,6 @@ def report_spread(corner, search, result):
         print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
               f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
               f"comparator said {'beyond' if decided else 'inside'}")
-    if result["runaway"]:
-        print(f"period runs that ran away at {corner.name}, {label} MHz: codes "
-              + ", ".join(str(code) for code in result["runaway"]))
     print(f"f_centre_{label}_mhz = {(result['f_high'] + result['f_low']) / 2e6:.2f}")
     print(f"spread_{label}_pct = {result['spread']:.4f}")
     print(f"ring_gain_{label} = {result['gain']:.3f}")
@@ -433,7 +484,7 @@ def report_decisions(results):
         print("The comparator's decisions in the depth search contradict its inputs (listed above); the spreads "
               "are at the code that those decisions give, and no threshold was forced in their place.")
     print(f"servo_decisions_right = {int(right)}")
-    print(f"servo_runs_valid = {int(all(not result['runaway'] for result in results))}")
+    print(f"servo_runs_valid = {int(bool(results) and all(not result['invalid'] for result in results))}")
 
 
 # MAIN
@@ -486,7 +537,7 @@ def main():
     searches = path.band_searches(corner, "spread_search", SPREAD_TARGETS, park_sizing=False)
     groups.stop()
     groups.start("servo_and_spread")
-    results = servo_and_spread(corner, searches)
+    results = servo_and_spread(corner, searches, keep_invalid=True)
     groups.stop()
     for search, result in zip(searches, results):
         report_spread(corner, search, result)

@@ -31,13 +31,15 @@ def main():
     (search,) = path.band_searches(corner, "search", [TARGET])
     groups.stop()
     groups.start("servo_and_spread")
-    (result,) = osc.servo_and_spread(corner, [search])
+    (result,) = osc.servo_and_spread(corner, [search], keep_invalid=True)
     groups.stop()
 
     osc.report_spread(corner, search, result)
-    check_centre(result)
+    if not result["invalid"]:
+        check_centre(result)
     osc.report_decisions([result])
-    print(f"spread_800_mismatch_pct = {result['spread']:.4f}")
+    if not result["invalid"]:
+        print(f"spread_800_mismatch_pct = {result['spread']:.4f}")
     print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in groups.spent.items()))
     spice.close("spread", corner, start)
 
