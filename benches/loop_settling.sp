@@ -3,7 +3,7 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 * At the default tolerances single reference edges moved by 1 to 3 ps with the step pattern, against the
 * lock test's 5 ps, and with either trtol=1 or reltol=1e-4 alone some still did at the fast corner.
 * Both together leave the last 20 errors on a smooth tail, at about twice the CPU time. They hold for the
-* start and the tail, and the control section eases them in between.
+* approach and the tail, and the control section eases reltol alone in between.
 .option method=trap trtol=1 reltol=1e-4 klu
 .tran 20p {run_time} 0 {step}
 
@@ -17,8 +17,7 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param step = 1n
 .param initial_error = 0.5n
 .param shift = 0
-.param approach_from = 200n
-.param recovery_from = 2.5u
+.param approach_from = 1.3u
 .param tail_from = 6.4u
 .param phases = 1
 .param lower_error = 0
@@ -26,7 +25,6 @@ loop bench: settling run with a behavioural oscillator and divider fitted at the
 .param measured_start_error = 0
 .csparam supply = {vdd}
 .csparam approach_from = {approach_from}
-.csparam recovery_from = {recovery_from}
 .csparam tail_from = {tail_from}
 .csparam phases = {phases}
 .csparam lower_error = {lower_error}
@@ -98,23 +96,9 @@ Xhalf_load ref_half 0 0 vbench vbench ref_half_b sky130_fd_sc_hd__inv_1
 
 * SUMMER INPUT
 * The behavioural oscillator stands in for the ring, so the V-I converter drives the current summer's input
-* devices alone: the cascoded input diode with its cascode bias, and the gates of the summer's mirrors, each
-* into its own diode as in the summer, with the summer's sizes. The stopped ring and shaper took a fifth of
-* the run's CPU and nothing in the loop reads them, so they are left out.
-XMPI summer_top_i i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the summer's input diode
-XMCI i_vi summer_k_cascode summer_top_i vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; its cascode
-XMPG summer_sink_gate i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; feeds the cascode bias
-XMNG summer_sink_gate summer_sink_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNK summer_k_cascode summer_sink_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPE summer_k_cascode summer_k_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the cascode's bias diode
-XMPK summer_top_k i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; k = 5, the largest gate on i_vi
-XMKC summer_sum summer_k_cascode summer_top_k vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMSD summer_low_s summer_sum 0 0 sky130_fd_pr__nfet_01v8 w=6 l=3 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the sum diode
-XMSC summer_sum summer_cascode summer_low_s 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.35 m=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMPC summer_cascode i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNC summer_cascode summer_cascode 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the sum's cascode bias
-XMPU summer_dummy i_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDM summer_dummy summer_dummy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the steering dummy
+* devices alone. The stopped ring and shaper took a fifth of the run's CPU and nothing in the loop reads them,
+* so they are left out.
+Xsummer_input i_vi vdd 0 summer_input
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * Only the deviation from the settled frequency is integrated, so the phase node keeps its precision.
@@ -158,23 +142,19 @@ reset
 
 * SETTLING
 * The run goes through run and resume, not tran, because only the deck's own .tran takes the option
-* changes between stops. The default tolerances of the approach bias the error by up to 20 ps, which the
-* loop's slow pole would carry into the tail, so the approach ends early and trtol=1 recovers from it.
-* The return to the tight tolerances moves the error by up to 2.3 ps, which decays in about 0.45 us, so
-* the tail begins 0.8 us ahead of the 20 cycles that the lock test reads. Short runs from lock (phases 0)
-* keep the tight tolerances throughout, the second of them from lower_error.
+* changes between stops. The model is compared with every cycle of this run, so trtol stays at 1 all
+* through: at trtol=7 from 200 ns the errors of cycles 3 to 15 moved by up to 25 ps. The approach keeps
+* reltol=1e-4 through the first 1.3 us, where the error falls fastest, and reltol=1e-3 after it holds
+* every error within 2.2 ps of a run at 1e-4 throughout. The return to the tight tolerances moves the
+* error by up to 2.3 ps, which decays in about 0.45 us, so the tail begins 0.8 us ahead of the 20 cycles
+* that the lock test reads. Short runs from lock (phases 0) keep the tight tolerances throughout, the
+* second of them from lower_error.
 save v(ref_half) v(feedback) v(vctrl) v(xfilter.c1_top) v(xfilter.zero_mid) v(xpump.dummy)
 if phases eq 1
   stop when time > $&approach_from
   run
   let reached = time[length(time) - 1]
   echo "approach_reached = $&reached"
-  option reltol=1e-3 trtol=7
-  delete all
-  stop when time > $&recovery_from
-  resume
-  let reached = time[length(time) - 1]
-  echo "recovery_reached = $&reached"
   option reltol=1e-3 trtol=1
   delete all
   stop when time > $&tail_from

@@ -50,7 +50,9 @@ module sscg_logic (
   localparam int BandTolerance = 6;  // counts of the 128-cycle window
   localparam int TrimSettle = 4;
   localparam int TrimCycles = 16;  // detector cycles a trial
-  localparam int LockCount = 32;  // detector cycles
+  // 48 in-window cycles, so that after a reference step lock is claimed once the ring runs within 0.1 % of
+  // the new reference; at 32 the loop was still pulling its phase in, 0.12 % fast, on the measured pump charge.
+  localparam int LockCount = 48;  // detector cycles
   localparam int WideLossCount = 2;  // detector cycles
   localparam int LockTimeout = 4096;
   localparam int GearSettle = 64;

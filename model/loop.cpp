@@ -181,10 +181,10 @@ void Loop::process(const Event& event) {
         break;
     case Kind::pfd_clear:
         if (event.tag != pfd_epoch_ || pins_.pfd_reset) break;
-        if (pins_.gear && pins_.pump_enable && !pins_.calibrate && slip_ == 0) {
-            // Switching charge: the part of the measured net charge that the branch currents do not carry
-            const double carried = (p_.pump_wide_up_a - p_.pump_wide_down(pins_.trim)) * p_.pfd_reset_width_s;
-            v2_ += (p_.pump_net_charge_c[pins_.trim] - carried) / p_.filter_c2_f;
+        if (pins_.pump_enable && !pins_.calibrate && slip_ == 0) {
+            // The measured charge that the branch currents did not carry in this pulse pair
+            const ChargeCurve& curve = pins_.gear ? p_.pump_wide_curve : p_.pump_spread_curve;
+            v2_ += curve.excess(down_time_ - up_time_) / p_.filter_c2_f;
         }
         up_ = down_ = false;
         clearing_ = false;
@@ -259,6 +259,7 @@ void Loop::apply(const LogicOutputs& next) {
 
 void Loop::on_half_rise() {
     half_rises.push_back(time_);
+    half_charges.push_back(p_.filter_c1_f * v1_ + p_.filter_c2_f * v2_);
 
     if (pins_.divider_run && !divider_running_) {
         divider_running_ = true;

@@ -68,6 +68,7 @@ public:
     double leakage = 0;
     bool record_phase = false;
     std::vector<double> half_rises, feedback_rises, phase_samples, phase_times;
+    std::vector<double> half_charges;  // charge on both filter capacitors at each ref_half rise
     double locked_time = -1, unlocked_time = -1;
     int preset_rises = 0, calibrate_rises = 0, locked_falls = 0;
     uint64_t events = 0;

@@ -40,6 +40,7 @@ int usage() {
     std::fprintf(stderr,
                  "usage: sscg_model COMMAND --parameters FILE [options]\n"
                  "  step       --band B --vctrl V --trim T --step S --cycles C [--ratio N] [--start given|settled]\n"
+                 "             [--gear wide|spread]\n"
                  "  frequency  --band B --vctrl V\n"
                  "  filter     --current I --gear G --start V --stop T [--samples K]\n"
                  "  cold       --ratio N --parity P\n"
@@ -64,7 +65,7 @@ int main(int argc, char** argv) {
         if (parameters.lean && command != "step")
             throw std::runtime_error("a lean parameter file serves the step command alone");
         if (parameters.lean && static_cast<int>(number(found, "trim")) != parameters.lean_trim)
-            throw std::runtime_error("the lean parameter file holds the net charge of another trim code");
+            throw std::runtime_error("the lean parameter file holds the charge curve of another trim code");
         const int ratio = static_cast<int>(number(found, "ratio", 32));
         const int parity = static_cast<int>(number(found, "parity", 0));
         std::printf("logic = %s\n", logic_name());
@@ -76,9 +77,11 @@ int main(int argc, char** argv) {
         if (command == "step") {
             const std::string start = found.count("start") ? found.at("start") : "given";
             if (start != "given" && start != "settled") throw std::runtime_error("--start is given or settled");
+            const std::string gear = found.count("gear") ? found.at("gear") : "wide";
+            if (gear != "wide" && gear != "spread") throw std::runtime_error("--gear is wide or spread");
             step_response(parameters, static_cast<int>(number(found, "band")), number(found, "vctrl"),
                           static_cast<int>(number(found, "trim")), number(found, "step"),
-                          static_cast<int>(number(found, "cycles")), ratio, start == "settled");
+                          static_cast<int>(number(found, "cycles")), ratio, start == "settled", gear == "wide");
         } else if (command == "frequency") {
             const int band = static_cast<int>(number(found, "band"));
             if (band < 0 || band >= BAND_COUNT) throw std::runtime_error("--band must be 0 to 31");

@@ -1,5 +1,6 @@
 #include "parameters.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -111,6 +112,19 @@ double Parameters::pump_wide_down(int trim) const {
     return pump_wide_down_a + (trim - 16) * pump_trim_step_a;
 }
 
+double carried_charge(double up_a, double down_a, double reset_width_s, double skew_s) {
+    return up_a * (reset_width_s + std::max(skew_s, 0.0)) - down_a * (reset_width_s + std::max(-skew_s, 0.0));
+}
+
+double ChargeCurve::excess(double skew) const {
+    if (empty()) throw std::runtime_error("the parameter file holds no charge curve for this gear");
+    if (skew <= skew_s.front()) return excess_c.front();
+    if (skew >= skew_s.back()) return excess_c.back();
+    const size_t k = std::upper_bound(skew_s.begin(), skew_s.end(), skew) - skew_s.begin() - 1;
+    const double s = (skew - skew_s[k]) / (skew_s[k + 1] - skew_s[k]);
+    return excess_c[k] + s * (excess_c[k + 1] - excess_c[k]);
+}
+
 Parameters read_parameters(const std::string& path) {
     std::ifstream file(path);
     if (!file) fail(path, "cannot open the parameter file");
@@ -163,8 +177,9 @@ Parameters read_parameters(const std::string& path) {
     if (p.vco_vctrl_v.size() < 3) fail(path, "vco_vctrl_v needs at least 3 points");
     for (size_t k = 1; k < p.vco_vctrl_v.size(); ++k)
         if (!(p.vco_vctrl_v[k] > p.vco_vctrl_v[k - 1])) fail(path, "vco_vctrl_v is not ascending");
-    // A lean file for one phase step holds only the step's band, one trim code's net charge, and the pump,
-    // filter and detector figures; the halver's delay and the divider's latency shift every edge alike
+    // A lean file for one phase step holds only the step's band, the wide gear's charge curve at one trim code,
+    // and the pump, filter and detector figures; the halver's delay and the divider's latency shift every edge
+    // alike
     p.lean = entries.count("pump_trim_code") > 0;
     int bands_read = 0;
     for (int band = 0; band < BAND_COUNT; ++band) {
@@ -197,17 +212,39 @@ Parameters read_parameters(const std::string& path) {
     p.pump_spread_up_a = positive("pump_spread_up_a");
     p.pump_spread_down_a = positive("pump_spread_down_a");
     p.pfd_reset_width_s = positive("pfd_reset_width_s");
+
+    // Charge curves, each turned into its excess over the branch currents at the curve's trim code
+    auto code = [&](const std::string& name) {
+        const double value = scalar(name);
+        if (!(value >= 0 && value < TRIM_COUNT && value == std::floor(value))) fail(path, name + " is not a code");
+        return static_cast<int>(value);
+    };
+    p.pump_curve_trim = code(p.lean ? "pump_trim_code" : "pump_curve_trim");
+    auto curve = [&](const std::string& gear, double up, double down) {
+        const auto skews = array("pump_" + gear + "_skew_s", 0);
+        const auto charges = array("pump_" + gear + "_charge_c", skews.size());
+        if (skews.size() < 3) fail(path, "pump_" + gear + "_skew_s needs at least 3 points");
+        for (size_t k = 1; k < skews.size(); ++k)
+            if (!(skews[k] > skews[k - 1])) fail(path, "pump_" + gear + "_skew_s is not ascending");
+        if (!(skews.front() < 0 && skews.back() > 0)) fail(path, "pump_" + gear + "_skew_s does not span zero");
+        if (!(charges.back() > charges.front()))
+            fail(path, "pump_" + gear + "_charge_c does not rise with the skew");
+        ChargeCurve result;
+        result.skew_s = skews;
+        for (size_t k = 0; k < skews.size(); ++k)
+            result.excess_c.push_back(charges[k] - carried_charge(up, down, p.pfd_reset_width_s, skews[k]));
+        return result;
+    };
+    p.pump_wide_curve = curve("wide", p.pump_wide_up_a, p.pump_wide_down(p.pump_curve_trim));
     if (p.lean) {
-        const double code = scalar("pump_trim_code");
-        if (!(code >= 0 && code < TRIM_COUNT && code == std::floor(code))) fail(path, "pump_trim_code is not a code");
-        p.lean_trim = static_cast<int>(code);
+        p.lean_trim = p.pump_curve_trim;
         p.pump_net_charge_c.fill(NAN);
-        p.pump_net_charge_c[p.lean_trim] = scalar("pump_net_charge_at_trim_c");
         for (const auto& [name, entry] : entries)
             if (!used.count(name)) fail(path, "line " + std::to_string(entry.line) + ": unknown name " + name);
         if (p.pump_wide_down(0) <= 0) fail(path, "the wide-gear down current at trim 0 is not positive");
         return p;
     }
+    p.pump_spread_curve = curve("spread", p.pump_spread_up_a, p.pump_spread_down_a);
     const auto charge = array("pump_net_charge_c", TRIM_COUNT);
     std::copy(charge.begin(), charge.end(), p.pump_net_charge_c.begin());
 

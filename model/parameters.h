@@ -7,6 +7,20 @@
 constexpr int BAND_COUNT = 32;
 constexpr int TRIM_COUNT = 32;
 
+// Net charge into the filter per detector cycle against the skew of feedback to ref_half, measured on the
+// transistors, held as its excess over what the branch currents carry in the model's pulses at the curve's
+// trim code; the model adds the excess at the end of each pulse pair
+struct ChargeCurve {
+    std::vector<double> skew_s, excess_c;
+    bool empty() const { return skew_s.empty(); }
+    // Straight between the points, and the end point's excess beyond either end
+    double excess(double skew) const;
+};
+
+// Charge that up and down branch currents carry in one detector cycle: the leading branch for the skew and
+// both for the reset width
+double carried_charge(double up_a, double down_a, double reset_width_s, double skew_s);
+
 struct Parameters {
     std::string corner;
     double vdd_v = 0, temp_c = 0;
@@ -22,6 +36,8 @@ struct Parameters {
     double pump_wide_up_a = 0, pump_wide_down_a = 0, pump_trim_step_a = 0;
     double pump_spread_up_a = 0, pump_spread_down_a = 0;
     std::array<double, TRIM_COUNT> pump_net_charge_c{};
+    int pump_curve_trim = -1;
+    ChargeCurve pump_wide_curve, pump_spread_curve;
 
     double pfd_reset_width_s = 0, in_window_threshold_s = 0;
     double halver_delay_s = 0, divider_latency_s = 0;
@@ -31,7 +47,7 @@ struct Parameters {
     double triangle_fraction_per_code = 0, triangle_threshold_fraction = 0;
     double triangle_comparator_offset_fraction = 0, triangle_balance_step = 0;
 
-    // Lean file for the step command: one band, the net charge at lean_trim alone
+    // Lean file for the step command: one band, the wide gear's charge curve at lean_trim alone
     bool lean = false;
     int lean_trim = -1;
 

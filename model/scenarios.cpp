@@ -109,7 +109,7 @@ double tone_gain(const Parameters& p, int ratio, int band, double vctrl, double 
 // STEP RESPONSE IN THE WIDE GEAR
 
 void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int count, int ratio,
-                   bool settled) {
+                   bool settled, bool wide) {
     const double target = ratio * 0.5 / REFERENCE_PERIOD;
     const double own = p.vctrl_for(band, target);
     std::printf("settled_vctrl_v = %.6f\n", own);
@@ -118,7 +118,7 @@ void step_response(const Parameters& p, int band, double vctrl, int trim, double
         if (std::isnan(own)) throw std::runtime_error("the band cannot reach the target inside the table");
         vctrl = own;
     }
-    FixedLogic logic(held_levels(band, trim, ratio, true));
+    FixedLogic logic(held_levels(band, trim, ratio, wide));
     Loop loop(p, logic, 0);
     loop.start_locked(vctrl, step);
     loop.run_while_not([&] { return loop.half_rises.size() > static_cast<size_t>(count); },
@@ -129,6 +129,9 @@ void step_response(const Parameters& p, int band, double vctrl, int trim, double
         if (std::isnan(errors[k].second)) throw std::runtime_error("a detector cycle has no feedback edge");
         std::printf("error %d %.6e %.6e\n", k, errors[k].first, errors[k].second);
     }
+    // Net charge into the filter in each detector cycle, from one ref_half rise to the next
+    for (int k = 0; k < count && k + 1 < static_cast<int>(loop.half_charges.size()); ++k)
+        std::printf("charge %d %.6e\n", k, loop.half_charges[k + 1] - loop.half_charges[k]);
     std::printf("vctrl_v = %.6f\n", loop.vctrl());
 }
 

@@ -17,7 +17,7 @@ const char* logic_name();
 extern const int RATIO_ADDRESS;
 
 void step_response(const Parameters& p, int band, double vctrl, int trim, double step, int cycles, int ratio,
-                   bool settled);
+                   bool settled, bool wide = true);
 void filter_response(const Parameters& p, double current, bool wide, double start, double stop, int samples);
 void cold_start(const Parameters& p, int ratio, int parity);
 void relock(const Parameters& p, int ratio, int parity, long standby_cycles);

@@ -11,6 +11,9 @@ def full_values():
     values = {"corner": "tt", "vdd_v": 1.8, "temp_c": 27.0, "vco_vctrl_v": [0.5, 0.83, 1.2]}
     for band in range(ch.BANDS):
         values[f"vco_band_{band}_hz"] = [(700 - 10 * band) * 1e6, (800 - 10 * band) * 1e6, (900 - 10 * band) * 1e6]
+    for gear, reach in (("wide", 2e-9), ("spread", 20e-9)):
+        values[f"pump_{gear}_skew_s"] = [-reach, -reach / 4, 0.0, reach / 4, reach]
+        values[f"pump_{gear}_charge_c"] = [-20e-15, -5e-15, 0.1e-15, 5e-15, 20e-15]
     for name, count in ch.KEYS:
         if name not in values:
             values[name] = [1e-15 * (16 - code) for code in range(count)] if isinstance(count, int) else 1.5e-3
@@ -51,6 +54,9 @@ def write_and_edit(tmp_path, edit):
     lambda text: text.replace("vco_band_3_hz = 6.700000e+08 ", "vco_band_3_hz = "),
     lambda text: text.replace("vco_vctrl_v = 5.000000e-01 8.300000e-01", "vco_vctrl_v = 8.300000e-01 5.000000e-01"),
     lambda text: text.replace("corner = tt", "corner = tt ss"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_spread_charge_c")),
+    lambda text: text.replace("pump_wide_charge_c = -2.000000e-14 ", "pump_wide_charge_c = "),
+    lambda text: text.replace("pump_wide_skew_s = -2.000000e-09 -5.000000e-10 ", "pump_wide_skew_s = "),
 ])
 def test_a_missing_or_garbled_entry_fails(tmp_path, edit):
     with pytest.raises(MeasurementError):
@@ -430,11 +436,38 @@ def test_balance_step():
     assert ch.balance_step(-0.96 * 2e-3, -1.04 * 2e-3, -2e-3) == pytest.approx(-0.01)
 
 
+# TRIM SEARCH
+
+def test_searched_trim_follows_the_binary_search():
+    # Net charge falls by 1 fC a code and crosses zero between codes 21 and 22
+    charges = [(21.5 - code) * 1e-15 for code in range(ch.TRIM_CODES)]
+    assert ch.searched_trim(charges) == 21
+    # With the sign swapped every bit drops
+    assert ch.searched_trim([-charge for charge in charges]) == 0
+    assert ch.searched_trim([1e-15] * ch.TRIM_CODES) == 31
+
+
+def test_searched_trim_takes_the_trial_codes_alone():
+    # The search to 21 tries 16, 24, 20, 22 and 21, so code 23 does not move it and code 20 does
+    charges = [(21.5 - code) * 1e-15 for code in range(ch.TRIM_CODES)]
+    charges[23] = 5e-15
+    assert ch.searched_trim(charges) == 21
+    charges[20] = -5e-15
+    assert ch.searched_trim(charges) == 19
+
+
+@pytest.mark.parametrize("charges", [[1e-15] * 31, [1e-15] * 31 + [math.nan]])
+def test_searched_trim_fails_on_a_short_or_garbled_curve(charges):
+    with pytest.raises(MeasurementError):
+        ch.searched_trim(charges)
+
+
 # LEAN SUBSET
 
 def subset_values(band=9):
     values = {"corner": "tt", "vdd_v": 1.8, "temp_c": 27.0, "vco_vctrl_v": [0.8, 0.9, 1.0],
-              f"vco_band_{band}_hz": [560e6, 600e6, 640e6]}
+              f"vco_band_{band}_hz": [560e6, 600e6, 640e6], "pump_wide_skew_s": [-2e-9, 0.0, 2e-9],
+              "pump_wide_charge_c": [-20e-15, 0.1e-15, 20e-15]}
     for name, _ in ch.subset_keys(band):
         values.setdefault(name, 2.5e-6)
     values["pump_trim_code"] = 17
@@ -454,7 +487,7 @@ def test_subset_file_round_trip(tmp_path):
 
 def test_subset_file_fails_without_a_key(tmp_path):
     values = subset_values()
-    del values["pump_net_charge_at_trim_c"]
+    del values["pump_wide_charge_c"]
     with pytest.raises(MeasurementError):
         ch.write_parameters(tmp_path / "lean.txt", values, "test", keys=ch.subset_keys(9))
 

@@ -153,8 +153,8 @@ def test_clock_counts_from_a_saved_run():
 
 def test_tolerance_phases_in_order_and_covering_the_lock_test():
     phases = loop.tolerance_phases()
-    assert list(phases) == ["approach", "recovery", "tail"]
-    assert phases["approach"] < phases["recovery"] < phases["tail"]
+    assert list(phases) == ["approach", "tail"]
+    assert phases["approach"] < phases["tail"]
     assert loop.RUN_TIME - phases["tail"] >= loop.measure.LOCK_CYCLES * loop.DETECTOR_PERIOD
 
 
@@ -164,29 +164,29 @@ def test_tight_tail_too_short_for_the_lock_test_fails():
 
 
 def test_phase_changes_at_their_stops_pass():
-    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
-    figures = {"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6, "tail_reached": 7.0009e-6}
+    phases = {"approach": 1.3e-6, "tail": 7e-6}
+    figures = {"approach_reached": 1.3004e-6, "tail_reached": 7.0009e-6}
     loop.check_phases(figures, phases, 1e-9, "settling")
 
 
 def test_phase_change_before_its_stop_fails():
-    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
-    figures = {"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6, "tail_reached": 6.2e-6}
+    phases = {"approach": 1.3e-6, "tail": 7e-6}
+    figures = {"approach_reached": 1.3004e-6, "tail_reached": 6.2e-6}
     with pytest.raises(loop.measure.MeasurementError):
         loop.check_phases(figures, phases, 1e-9, "settling")
 
 
 def test_phase_change_long_after_its_stop_fails():
-    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
-    figures = {"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6, "tail_reached": 8e-6}
+    phases = {"approach": 1.3e-6, "tail": 7e-6}
+    figures = {"approach_reached": 1.3004e-6, "tail_reached": 8e-6}
     with pytest.raises(loop.measure.MeasurementError):
         loop.check_phases(figures, phases, 1e-9, "settling")
 
 
 def test_missing_phase_change_fails():
-    phases = {"approach": 200e-9, "recovery": 2.5e-6, "tail": 7e-6}
+    phases = {"approach": 1.3e-6, "tail": 7e-6}
     with pytest.raises(loop.measure.MeasurementError):
-        loop.check_phases({"approach_reached": 200.4e-9, "recovery_reached": 2.5e-6}, phases, 1e-9, "settling")
+        loop.check_phases({"approach_reached": 1.3004e-6}, phases, 1e-9, "settling")
 
 
 STOP_LOG = """settling_done = 1

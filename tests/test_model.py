@@ -115,17 +115,19 @@ def test_step_response_corrects_the_error(binary, step):
     assert np.max(np.abs(errors[-20:])) < 0.3 * abs(step)
 
 
-def test_step_response_against_the_averaged_loop(binary):
+def test_step_response_against_the_averaged_loop(binary, tmp_path):
     # The detector's pulses averaged over each cycle give a continuous loop: pump current I e / T into C2, C1
-    # behind the zero resistor, and the error falling at the ring's relative frequency change
+    # behind the zero resistor, and the error falling at the ring's relative frequency change. The charge
+    # curves are those of the branch currents alone, since the averaged loop has no switching charge.
+    case = branch_current_file(tmp_path)
     found = values()
     c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
     r = float(found["filter_zero_wide_ohm"][0])
     pump = float(found["pump_wide_up_a"][0])
     band, ratio, cycles, step = band_800(), 32, 150, 0.5e-9
-    stepped = model.model_step_response(CASE, band, 0.8, 16, step, cycles, own_vctrl=True, binary=binary)
-    still = model.model_step_response(CASE, band, 0.8, 16, 0.0, cycles, own_vctrl=True, binary=binary)
-    result = model_run(binary, "step", "--parameters", CASE, "--band", band, "--vctrl", 0.8, "--trim", 16,
+    stepped = model.model_step_response(case, band, 0.8, 16, step, cycles, own_vctrl=True, binary=binary)
+    still = model.model_step_response(case, band, 0.8, 16, 0.0, cycles, own_vctrl=True, binary=binary)
+    result = model_run(binary, "step", "--parameters", case, "--band", band, "--vctrl", 0.8, "--trim", 16,
                        "--step", 0, "--cycles", 1, "--start", "settled")
     vctrl = float(result.stdout.split("settled_vctrl_v = ")[1].split()[0])
     gain = (frequency(binary, band, vctrl + 1e-4) - frequency(binary, band, vctrl - 1e-4)) / 2e-4
@@ -162,18 +164,22 @@ LEAN_KEYS = ("corner", "vdd_v", "temp_c", "vco_vctrl_v", "filter_c1_f", "filter_
              "pump_spread_down_a", "pfd_reset_width_s")
 
 
+def curve_trim():
+    return int(float(values()["pump_curve_trim"][0]))
+
+
 def lean_file(tmp_path, band, trim, extra=""):
-    """A lean step file cut from the case file: one band and one trim code's net charge."""
+    """A lean step file cut from the case file: one band and the wide gear's charge curve."""
     found = values()
-    lines = [f"{name} = {' '.join(found[name])}" for name in LEAN_KEYS + (f"vco_band_{band}_hz",)]
-    lines += [f"pump_trim_code = {trim}", f"pump_net_charge_at_trim_c = {found['pump_net_charge_c'][trim]}"]
+    keys = LEAN_KEYS + (f"vco_band_{band}_hz", "pump_wide_skew_s", "pump_wide_charge_c")
+    lines = [f"{name} = {' '.join(found[name])}" for name in keys] + [f"pump_trim_code = {trim}"]
     path = tmp_path / "lean.txt"
     path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
 
 def test_lean_file_steps_like_the_whole_file(binary, tmp_path):
-    band, trim = band_800(), trim_nulling()
+    band, trim = band_800(), curve_trim()
     whole = model.model_step_response(CASE, band, 0.8, trim, 0.5e-9, 80, own_vctrl=True, binary=binary)
     lean = model.model_step_response(lean_file(tmp_path, band, trim), band, 0.8, trim, 0.5e-9, 80, own_vctrl=True,
                                      binary=binary)
@@ -183,7 +189,7 @@ def test_lean_file_steps_like_the_whole_file(binary, tmp_path):
 
 
 def test_lean_file_refuses_other_commands_codes_bands_and_names(binary, tmp_path):
-    band, trim = band_800(), trim_nulling()
+    band, trim = band_800(), curve_trim()
     path = lean_file(tmp_path, band, trim)
     assert model_run(binary, "frequency", "--parameters", path, "--band", band, "--vctrl", 0.8).returncode != 0
     for other_band, other_trim in ((band, (trim + 1) % 32), ((band + 1) % 32, trim)):
@@ -196,17 +202,155 @@ def test_lean_file_refuses_other_commands_codes_bands_and_names(binary, tmp_path
     assert result.returncode != 0 and "unknown name" in result.stderr
 
 
+# CHARGE CURVES
+
+def carried(found, gear, skew, trim):
+    """Charge of the model's branch currents in one detector cycle at a skew."""
+    width = float(found["pfd_reset_width_s"][0])
+    up = float(found[f"pump_{gear}_up_a"][0])
+    down = float(found[f"pump_{gear}_down_a"][0])
+    if gear == "wide":
+        down += (trim - 16) * float(found["pump_trim_step_a"][0])
+    return up * (width + max(skew, 0)) - down * (width + max(-skew, 0))
+
+
+def curve_file(tmp_path, curves, leakage=True, name="curves.txt"):
+    """The case file with the given charge curves, {gear: (skews, charges)}, and no standby leakage, so that a
+    cycle's charge is the pump's alone."""
+    def change(line):
+        key = line.split("=")[0].strip()
+        for gear, (skews, charges) in curves.items():
+            if key == f"pump_{gear}_skew_s":
+                return f"{key} = " + " ".join(f"{value:.9e}" for value in skews)
+            if key == f"pump_{gear}_charge_c":
+                return f"{key} = " + " ".join(f"{value:.9e}" for value in charges)
+        if key == "vctrl_leakage_a" and not leakage:
+            return f"{key} = 0"
+        return line
+    path = rewritten(tmp_path, change)
+    return path.rename(tmp_path / name)
+
+
+def branch_current_file(tmp_path):
+    """The case file with curves that the branch currents carry exactly, at the curve's trim code."""
+    found = values()
+    trim = curve_trim()
+    curves = {}
+    for gear, reach in (("wide", 2e-9), ("spread", 20e-9)):
+        skews = np.linspace(-reach, reach, 9)
+        curves[gear] = (skews, [carried(found, gear, skew, trim) for skew in skews])
+    return curve_file(tmp_path, curves, name="branch_currents.txt")
+
+
+def first_cycle_charge(binary, path, gear, skew, trim):
+    result = model_run(binary, "step", "--parameters", path, "--band", band_800(), "--vctrl", 0.8, "--trim", trim,
+                       "--step", skew, "--cycles", 2, "--gear", gear, "--start", "settled")
+    assert result.returncode == 0, result.stderr
+    found = re.search(r"^charge 0 (\S+)$", result.stdout, re.MULTILINE)
+    assert found, result.stdout
+    return float(found.group(1))
+
+
+# A line through the origin at twice the design's branch current in the wide gear and three times in the
+# spreading gear, neither of which the branch currents carry, so the model must take the curve
+KNOWN_SLOPES = {"wide": (20e-6, 2e-9), "spread": (12e-9, 10e-9)}
+
+
+@pytest.mark.parametrize("gear", ["wide", "spread"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_known_curve_gives_its_charge_in_both_gears_and_signs(binary, tmp_path, gear, sign):
+    slope, reach = KNOWN_SLOPES[gear]
+    skews = np.linspace(-reach, reach, 11)
+    path = curve_file(tmp_path, {gear: (skews, slope * skews)}, leakage=False)
+    trim = curve_trim()
+    for fraction in (0.05, 0.3, 0.9):
+        skew = sign * fraction * reach
+        assert first_cycle_charge(binary, path, gear, skew, trim) == pytest.approx(slope * skew, rel=1e-3)
+
+
+@pytest.mark.parametrize("gear", ["wide", "spread"])
+def test_beyond_the_curve_the_branch_currents_carry_the_rest(binary, tmp_path, gear):
+    slope, reach = KNOWN_SLOPES[gear]
+    skews = np.linspace(-reach, reach, 11)
+    path = curve_file(tmp_path, {gear: (skews, slope * skews)}, leakage=False)
+    found, trim = values(), curve_trim()
+    for sign in (1, -1):
+        end, skew = sign * reach, sign * 1.4 * reach
+        expected = slope * end + carried(found, gear, skew, trim) - carried(found, gear, end, trim)
+        assert first_cycle_charge(binary, path, gear, skew, trim) == pytest.approx(expected, rel=1e-3)
+
+
+def test_other_trim_code_moves_the_charge_by_its_down_current(binary, tmp_path):
+    slope, reach = KNOWN_SLOPES["wide"]
+    skews = np.linspace(-reach, reach, 11)
+    path = curve_file(tmp_path, {"wide": (skews, slope * skews)}, leakage=False)
+    found, trim = values(), curve_trim()
+    other = (trim + 5) % 32
+    skew = -0.3e-9
+    expected = slope * skew + carried(found, "wide", skew, other) - carried(found, "wide", skew, trim)
+    assert first_cycle_charge(binary, path, "wide", skew, other) == pytest.approx(expected, rel=1e-3)
+
+
+def test_step_correction_follows_a_curve_1_4_times_steeper(binary, tmp_path):
+    # The loop bench's correction row compares these corrections, so a curve 1.4 times off must show
+    found = values()
+    skews = np.array([float(value) for value in found["pump_wide_skew_s"]])
+    charges = np.array([float(value) for value in found["pump_wide_charge_c"]])
+    trim, band = curve_trim(), band_800()
+    corrections = []
+    for scale in (1.0, 1.4):
+        path = curve_file(tmp_path, {"wide": (skews, scale * charges)}, name=f"scaled_{scale}.txt")
+        upper = model.model_step_response(path, band, 0.8, trim, 100e-12, 5, own_vctrl=True, binary=binary)
+        lower = model.model_step_response(path, band, 0.8, trim, -100e-12, 5, own_vctrl=True, binary=binary)
+        response = (upper - lower) / 2
+        corrections.append((response[-1] - response[0]) / (len(response) - 1))
+    assert corrections[0] < 0
+    assert corrections[1] / corrections[0] == pytest.approx(1.4, rel=0.1)
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: None if line.startswith("pump_wide_charge_c") else line,
+    lambda line: None if line.startswith("pump_spread_skew_s") else line,
+    lambda line: None if line.startswith("pump_curve_trim") else line,
+    lambda line: line.rsplit(" ", 1)[0] if line.startswith("pump_spread_charge_c") else line,
+    lambda line: line.replace("e", "x", 3) if line.startswith("pump_wide_charge_c") else line,
+    lambda line: "pump_wide_skew_s = 2e-9 1e-9 0 -1e-9 -2e-9" if line.startswith("pump_wide_skew_s") else line,
+    lambda line: "pump_wide_skew_s = 0 1e-9 2e-9 3e-9 4e-9" if line.startswith("pump_wide_skew_s") else line,
+    lambda line: ("pump_wide_charge_c = " + " ".join(reversed(line.split("=")[1].split()))
+                  if line.startswith("pump_wide_charge_c") else line),
+    lambda line: "pump_curve_trim = 32" if line.startswith("pump_curve_trim") else line,
+])
+def test_missing_or_garbled_curve_fails(binary, tmp_path, change):
+    path = rewritten(tmp_path, change)
+    result = model_run(binary, "step", "--parameters", path, "--band", band_800(), "--vctrl", 0.8, "--trim", 16,
+                       "--step", 0.5e-9, "--cycles", 5)
+    assert result.returncode != 0
+    assert str(path) in result.stderr
+
+
+def test_lean_file_without_its_curve_fails(binary, tmp_path):
+    band, trim = band_800(), curve_trim()
+    path = lean_file(tmp_path, band, trim)
+    text = "\n".join(line for line in path.read_text().splitlines() if not line.startswith("pump_wide_skew_s"))
+    path.write_text(text + "\n")
+    result = model_run(binary, "step", "--parameters", path, "--band", band, "--vctrl", 0.8, "--trim", trim,
+                       "--step", 0.5e-9, "--cycles", 5)
+    assert result.returncode != 0 and "pump_wide_skew_s" in result.stderr
+
+
 # SPREADING-GEAR BANDWIDTH
 
-def test_spreading_bandwidth_against_the_continuous_loop(binary):
-    # Charge pump, C2 across C1 in series with the zero resistor, and the ring's gain at the settled vctrl
+def test_spreading_bandwidth_against_the_continuous_loop(binary, tmp_path):
+    # Charge pump, C2 across C1 in series with the zero resistor, and the ring's gain at the settled vctrl; the
+    # charge curves are the branch currents' alone, as in the continuous loop
+    case = branch_current_file(tmp_path)
     found = values()
     c1, c2 = float(found["filter_c1_f"][0]), float(found["filter_c2_f"][0])
     r = float(found["filter_zero_spread_ohm"][0])
     # The tri-state detector's gain is the up current for a late feedback and the down current for an early one
     pump = (float(found["pump_spread_up_a"][0]) + float(found["pump_spread_down_a"][0])) / 2
     band, ratio = band_800(), 32
-    result = model_run(binary, "bandwidth", "--parameters", CASE, "--ratio", ratio, "--band", band)
+    result = model_run(binary, "bandwidth", "--parameters", case, "--ratio", ratio, "--band", band)
     assert result.returncode == 0, result.stderr
     vctrl = float(result.stdout.split("vctrl_v = ")[1].split()[0])
     measured = float(result.stdout.split("bandwidth_khz = ")[1].split()[0]) * 1e3

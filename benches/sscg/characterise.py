@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import charge, measure, spice
 from .measure import MeasurementError
 
 COMMAND = "python3 -m benches.sscg.characterise"
@@ -51,15 +51,19 @@ CHARGE_FIT_LIMIT = 20e-18
 # The summer's copy output carries I_ctrl/8 (one sink unit against eight); I_ctrl is taken from it.
 COPY_RATIO = 8
 SUBSET_SPAN = 0.1
+CURVE_POINTS = 3
 
-# Name and number of values of every key, in file order; None marks a single value, "K" the vctrl points.
+# Name and number of values of every key, in file order; None marks a single value, "K" the vctrl points, "*"
+# any number from CURVE_POINTS on, and another key's name as many values as that key holds.
 KEYS = [("corner", None), ("vdd_v", None), ("temp_c", None), ("vco_vctrl_v", "K")]
 KEYS += [(f"vco_band_{band}_hz", "K") for band in range(BANDS)]
 KEYS += [("ring_gain", None), ("preset_level_v", None), ("preset_settle_s", None),
          ("filter_c1_f", None), ("filter_c2_f", None), ("filter_zero_wide_ohm", None),
          ("filter_zero_spread_ohm", None), ("pump_wide_up_a", None), ("pump_wide_down_a", None),
          ("pump_trim_step_a", None), ("pump_spread_up_a", None), ("pump_spread_down_a", None),
-         ("pump_net_charge_c", TRIM_CODES), ("pfd_reset_width_s", None), ("in_window_threshold_s", None),
+         ("pump_net_charge_c", TRIM_CODES), ("pfd_reset_width_s", None), ("pump_curve_trim", None),
+         ("pump_wide_skew_s", "*"), ("pump_wide_charge_c", "pump_wide_skew_s"),
+         ("pump_spread_skew_s", "*"), ("pump_spread_charge_c", "pump_spread_skew_s"), ("in_window_threshold_s", None),
          ("halver_delay_s", None), ("divider_latency_s", None), ("vctrl_leakage_a", None),
          ("vctrl_leakage_hot_a", None), ("bias_wake_s", None), ("triangle_fraction_per_code", None),
          ("triangle_threshold_fraction", None), ("triangle_comparator_offset_fraction", None),
@@ -79,6 +83,9 @@ NOTES = [
     "the rest from a fit over codes 1 to 31 of a constant, a weight per trim bit and a bow over the code,"
     f" within {CHARGE_FIT_LIMIT * 1e15:.3f} fC of every trial.",
     "pfd_reset_width_s: mean of the up and down pulse widths at trim 16 with aligned edges.",
+    "pump_*_charge_c: net charge into the filter per detector cycle against the skew of feedback to ref_half, late",
+    "positive, in each gear at the parked level and at pump_curve_trim, the code that the pulsed trim's binary search",
+    "reaches on pump_net_charge_c.",
     "in_window_threshold_s: mean of the early and late thresholds, each bisected.",
     "Every deck runs with xhigh_po's sheet resistance moved by its body's temperature coefficient, which ngspice drops.",
     "vctrl_leakage: standby (spreading gear, pump and bias off), gmin 1e-15 S; the largest magnitude over the vctrl points, signed.",
@@ -94,8 +101,9 @@ SUBSET_NOTES = [
     "Filter values from the admittance at vctrl with pump and V-I attached, so C2 holds their loads.",
     "Pump currents are magnitudes at that vctrl: up into vctrl, down out of it, less the idle current;",
     "pump_trim_step_a from the down currents at codes 0 and 31.",
-    "pump_net_charge_at_trim_c: first detector cycle from the DC state at pump_trim_code, positive into vctrl.",
-    "pfd_reset_width_s: mean of the up and down pulse widths in that cycle.",
+    "pump_wide_charge_c: net charge into the filter per detector cycle against the skew of feedback to ref_half,",
+    "late positive, at pump_trim_code and that vctrl.",
+    "pfd_reset_width_s: mean of the up and down pulse widths at zero skew.",
     "The halver's delay and the divider's latency shift every edge of a step alike and are left out, and so is",
     "the standby leakage, tens of pA against the 10 uA pump.",
 ]
@@ -107,7 +115,8 @@ def subset_keys(band):
             ("filter_c1_f", None), ("filter_c2_f", None), ("filter_zero_wide_ohm", None),
             ("filter_zero_spread_ohm", None), ("pump_wide_up_a", None), ("pump_wide_down_a", None),
             ("pump_trim_step_a", None), ("pump_spread_up_a", None), ("pump_spread_down_a", None),
-            ("pump_trim_code", None), ("pump_net_charge_at_trim_c", None), ("pfd_reset_width_s", None)]
+            ("pump_trim_code", None), ("pump_wide_skew_s", "*"), ("pump_wide_charge_c", "pump_wide_skew_s"),
+            ("pfd_reset_width_s", None)]
 
 
 # PARAMETER FILE
@@ -139,8 +148,16 @@ def check_parameters(values, keys=KEYS):
         if name == "corner":
             continue
         array = np.atleast_1d(np.asarray(values[name], dtype=float))
-        expected = points.size if count == "K" else (1 if count is None else count)
-        if array.size != expected or (count is None and np.ndim(values[name]) != 0):
+        if count == "*":
+            if array.size < CURVE_POINTS:
+                raise MeasurementError(f"{name} has {array.size} values, {CURVE_POINTS} or more expected")
+        elif count == "K":
+            expected = points.size
+        elif isinstance(count, str):
+            expected = np.atleast_1d(np.asarray(values[count], dtype=float)).size
+        else:
+            expected = 1 if count is None else count
+        if count != "*" and (array.size != expected or (count is None and np.ndim(values[name]) != 0)):
             raise MeasurementError(f"{name} has {array.size} values, {expected} expected")
         if not np.all(np.isfinite(array)):
             raise MeasurementError(f"{name} holds a value that is not a number")
@@ -728,6 +745,30 @@ def pfd_group(corner, level):
     return {"pump_net_charge_c": list(charges), "pfd_reset_width_s": widths[16], "in_window_threshold_s": threshold}
 
 
+def searched_trim(charges):
+    """The code that the logic's binary search on the trim reaches from the net charge at each code: from the
+    MSB, each bit stays while up charge exceeds down at the trial code."""
+    charges = np.asarray(charges, float)
+    if charges.shape != (TRIM_CODES,) or not np.all(np.isfinite(charges)):
+        raise MeasurementError(f"the trim search needs a net charge at each of the {TRIM_CODES} codes")
+    code = 0
+    for bit in range(4, -1, -1):
+        if charges[code + 2 ** bit] > 0:
+            code += 2 ** bit
+    return code
+
+
+def charge_group(corner, level, net_charges):
+    """Charge curves of both gears at the parked level and at the code that the pulsed trim reaches."""
+    trim = searched_trim(net_charges)
+    curves = charge.charge_curves(corner, level, trim, ("wide", "spread"))
+    values = {"pump_curve_trim": trim}
+    for gear in ("wide", "spread"):
+        values[f"pump_{gear}_skew_s"], values[f"pump_{gear}_charge_c"] = (list(part) for part in curves[gear])
+    print(f"charge curves at trim {trim}, {level:.4f} V")
+    return values
+
+
 def timing_group(corner):
     stop = 50e-9 + (LATENCY_RATIO + 2) * LATENCY_PERIOD + 1e-9
     _, folder = spice.run_deck("timing", "characterise_timing.sp", corner,
@@ -854,12 +895,10 @@ def lean_pump_and_filter(corner, vctrl):
 
 
 def lean_detector(corner, vctrl, trim):
-    _, folder = spice.run_deck("pfd_lean", "characterise_pfd.sp", corner,
-                               {"vctrl_level": vctrl, "skew_limit": WINDOW_LIMIT, "window_steps": 0,
-                                "charge_codes": code_mask([trim])}, [], minutes=5)
-    charges, widths = charge_trials(corner, folder, [trim])
-    print(f"net charge at trim {trim}: {charges[trim] * 1e15:.4f} fC; pulse width {widths[trim] * 1e12:.1f} ps")
-    return {"pump_trim_code": trim, "pump_net_charge_at_trim_c": charges[trim], "pfd_reset_width_s": widths[trim]}
+    curves = charge.charge_curves(corner, vctrl, trim, ("wide",))
+    skews, charges = curves["wide"]
+    return {"pump_trim_code": trim, "pump_wide_skew_s": list(skews), "pump_wide_charge_c": list(charges),
+            "pfd_reset_width_s": curves["reset_width_s"]}
 
 
 def characterise_subset(corner, band, trim, vctrl, generator=COMMAND):
@@ -916,6 +955,7 @@ def characterise(corner, generator=COMMAND):
     ring, band, vctrl = group("ring", ring_group, corner, points, table)
     values.update(ring)
     values.update(group("pfd", pfd_group, corner, level))
+    values.update(group("charge", charge_group, corner, level, values["pump_net_charge_c"]))
     values.update(group("timing", timing_group, corner))
     values.update(group("triangle", triangle_group, corner, vctrl))
 

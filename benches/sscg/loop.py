@@ -34,9 +34,8 @@ FREQUENCY_TOLERANCE = 1e-5    # 0.4 ps of drift a detector cycle
 # reading on each error. A correction twice or half as large, or of the other sign, lies 50 % or more away.
 CORRECTION_AGREEMENT_PCT = 25
 
-# Tolerances of the settling run by phase: tight, default, trtol=1 alone, tight
-APPROACH_FROM = 200e-9
-RECOVERY_FROM = 2.5e-6
+# Tolerances of the settling run by phase: tight, reltol eased with trtol=1 kept, tight
+APPROACH_FROM = 1.3e-6
 TAIL_FROM = 6.4e-6
 TAIL_MARGIN = 5               # fewest tight detector cycles ahead of those that the lock test reads
 BAND_TOP = 31
@@ -250,8 +249,8 @@ def correction_agreement_pct(correction, reference):
 
 def tolerance_phases(run_time=RUN_TIME):
     """The times at which the settling run changes its tolerances; the tight tail must cover the lock test."""
-    phases = {"approach": APPROACH_FROM, "recovery": RECOVERY_FROM, "tail": TAIL_FROM}
-    if not 0 < APPROACH_FROM < RECOVERY_FROM < TAIL_FROM:
+    phases = {"approach": APPROACH_FROM, "tail": TAIL_FROM}
+    if not 0 < APPROACH_FROM < TAIL_FROM:
         raise measure.MeasurementError("the tolerance phases of the settling run are out of order")
     if TAIL_FROM > run_time - (measure.LOCK_CYCLES + TAIL_MARGIN) * DETECTOR_PERIOD:
         raise measure.MeasurementError(f"the tight tail from {TAIL_FROM * 1e6:.2f} us does not cover the lock test")
@@ -399,6 +398,7 @@ def judge_ten_cycles(static, transistor, changes, count_ok, settling, modelled):
     corrections = {label: correction_per_cycle(errors) for label, errors in responses.items()}
     agreement = correction_agreement_pct(corrections["transistor"], corrections["settling"])
     model_agreement_pct = correction_agreement_pct(corrections["model"], corrections["settling"])
+    model_correction_pct = correction_agreement_pct(corrections["model"], corrections["transistor"])
     in_window = bool(all(np.all(np.abs(errors) <= measure.LOCK_WINDOW) for errors in transistor))
     # Each cycle's sign is judged on the paired response: at ff both runs shared a first-cycle move of about
     # +0.7 ps after the release, which turned the upper run's first cycle 0.3 ps the wrong way.
@@ -414,6 +414,7 @@ def judge_ten_cycles(static, transistor, changes, count_ok, settling, modelled):
     print(f"transistor_midpoint_drift_ps = {(midpoint[-1] - midpoint[0]) * 1e12:.2f}")
     print(f"correction_agreement_pct = {agreement:.1f}")
     print(f"model_correction_agreement_pct = {model_agreement_pct:.1f}")
+    print(f"model_correction_pct = {model_correction_pct:.2f}")
     print(f"transistor_in_window = {int(in_window)}")
     print(f"transistor_count_ok = {int(count_ok)}")
     print(f"transistor_right_sign = {int(right_sign)}")
@@ -441,12 +442,23 @@ def whole_run(corner, band, trim, vctrl):
     print(f"whole_power_mw = {-figures['supply'] * corner.vdd * 1e3:.3f}")
 
 
-def half_step_check(corner, trim, vctrl, points, target):
-    """The settling run again with half its maximum step; the static error must move by under 5 ps."""
-    full, _, _, _ = settling_run(corner, trim, vctrl, points, target)
-    half, _, _, _ = settling_run(corner, trim, vctrl, points, target, SETTLING_STEP / 2, "settling_half_step")
+def half_step_check(corner, band, trim, vctrl, points, target):
+    """The settling run again with half its maximum step: the static error must move by under 5 ps, and the
+    model's agreement with it by under one point."""
+    full, _, full_errors, _ = settling_run(corner, trim, vctrl, points, target)
+    half, _, half_errors, _ = settling_run(corner, trim, vctrl, points, target, SETTLING_STEP / 2,
+                                           "settling_half_step")
     change = half["static_phase_error"] - full["static_phase_error"]
     print(f"half_step_change_ps = {change * 1e12:.2f}")
+    parameters = characterise.characterise_subset(corner, band, trim, vctrl)
+    binary = model.build(corner.folder / "model_build", analog=True)
+    figures = []
+    for errors in (full_errors, half_errors):
+        modelled = model.model_step_response(parameters, band, vctrl, trim, errors[0], len(errors), ratio=RATIO,
+                                             own_vctrl=True, binary=binary)
+        figures.append(agreement.model_error_pct(errors, modelled, errors[0]))
+    print(f"model_error_pct at the full and the half step = {figures[0]:.2f} and {figures[1]:.2f}")
+    print(f"half_step_model_error_change_pct = {figures[1] - figures[0]:.2f}")
 
 
 def model_agreement(corner, parameters, binary, band, trim, vctrl, errors):
@@ -479,7 +491,7 @@ def main():
     if "--whole" in sys.argv:
         whole_run(corner, band, trim, vctrl)
     elif "--half-step" in sys.argv:
-        half_step_check(corner, trim, vctrl, points, target)
+        half_step_check(corner, band, trim, vctrl, points, target)
     else:
         lock, _, errors, start_error = settling_run(corner, trim, vctrl, points, target)
         static = static_error(errors)

@@ -186,13 +186,13 @@ module sequence_test;
     last_balance = balance;
   end
 
-  // Lock is claimed only after 32 detector cycles in the window, and never while calibration has failed.
+  // Lock is claimed only after 48 detector cycles in the window, and never while calibration has failed.
   int cycles_in_window = 0;
   logic last_locked = 1'b0;
   always @(posedge ref_half) cycles_in_window = in_window ? cycles_in_window + 1 : 0;
   always @(posedge clk) begin
     #2;
-    if (checking && locked && !last_locked && cycles_in_window < 32)
+    if (checking && locked && !last_locked && cycles_in_window < 48)
       fail($sformatf("lock claimed after %0d detector cycles in the window", cycles_in_window));
     last_locked = locked;
   end

@@ -100,7 +100,7 @@ edge after the strobe rises. `pump_high` high means the up charge is the larger 
 The divider's `run` is raised where ref_half falls and is retimed on the next ref_half rise, and the first feedback
 edge comes one full count after that rise plus the divider's latency. The PFD and the pump are released on the
 falling ref_half edge in between, so the first edges that the PFD compares are the next ref_half rise and the first
-counted feedback edge. This order holds at cold start and at wake-up. Lock means `in_window` for 32 detector cycles
+counted feedback edge. This order holds at cold start and at wake-up. Lock means `in_window` for 48 detector cycles
 in a row, and 2 detector cycles in a row outside the window lose it in the wide gear. Lock must come within
 4096 cycles of the release or the calibration fails.
 

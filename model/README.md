@@ -15,8 +15,11 @@ interval. The frequency comes from the band table through a monotone cubic in vc
 the triangle's modulation fraction) while spread_on is high, times the bias wake-up after enable rises.
 
 - The detector is tri-state. Both branches stay on for the reset width once both edges have arrived, and lead and
-  in_window are set from that cycle's two edges. In the wide gear each cycle also adds the switching charge, which
-  is the measured net charge at the trim code less what the branch currents carry in the reset width.
+  in_window are set from that cycle's two edges. At the end of each pulse pair the filter gets the rest of the
+  charge that the transistors deliver at that skew: each gear's measured curve of net charge per detector cycle
+  against the skew of feedback to ref_half, less what the branch currents carry in the model's pulses at the
+  curve's trim code, taken straight between the curve's points and held at its ends beyond them. The branch
+  currents follow the logic's trim code, so a code other than the curve's moves the charge by its down current.
 - In calibrate mode the detector takes ref_half on both flops, so every ref_half rise gives a pair of reset-width
   pulses. The pump leaves vctrl alone and adds its net charge to the trial node at each of them while pump_strobe
   is low. pfd_reset holds the detector, so no trial charge arrives while it is high. The strobe's rise decides
@@ -44,7 +47,7 @@ changes.
 | relock | --ratio, --parity, --standby-cycles | relock_us from wake to locked after standby entered while spreading, with the hot leakage |
 | bandwidth | --ratio, --band | bandwidth_khz, the spreading gear's closed-loop -3 dB point from reference phase tones |
 | spread | --ratio, --parity, --periods, --phase-file, --edge-file, --spread-pct | the reference and feedback edges from the gear shift on, the ring's phase at each reference rise (unspread, then spread), and spread_pct, the ring's centre spread at the triangle's mean extremes |
-| step | --band, --vctrl, --trim, --step, --cycles, --ratio, --start | one line `error k time error` a detector cycle after a wide-gear phase step |
+| step | --band, --vctrl, --trim, --step, --cycles, --ratio, --start, --gear | one line `error k time error` a detector cycle after a phase step, in the wide gear unless `--gear spread`, and one line `charge k charge` with the net charge into the filter in that cycle |
 | filter | --current, --gear, --start, --stop | both capacitor voltages under a constant current |
 | frequency | --band, --vctrl | the band table's frequency |
 | case | --name, --target-code | the logic bench's checks and a verdict |
