@@ -309,3 +309,64 @@ the loop's oscillator deck run at tt. No limit was eased by any fix.
      - minor
      - The receiver's reading stays printed beside the row and is given in the datasheet.
      - model bench at ss (``peak_reduction_gaussian_db``)
+
+Review after the repairs and the CPU cuts
+-----------------------------------------
+
+The design after the repairs of G1 to G10 and the CPU cuts was reviewed by reading the loop, pump, spread and
+characterisation decks and scripts, the triangle generator, the xhigh_po stand-in and the pending list, and by
+rerunning the loop bench, the pump's charge deck and the power-up deck at tt. No limit was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The model's wide-gear loop gain is 30 to 44 % under the transistors'. From 100 ps off lock the whole
+       transistor loop corrects 4.73 ps a detector cycle at tt and the model 3.29 ps, because the model takes
+       the pump's DC current (10.08 µA) where the detector and pump deliver 13 to 14.5 µA of charge per unit
+       skew near lock. ``model_agreement`` takes the largest difference over a 500 ps step, so the model against
+       itself with its pump scaled by 0.7 or 1.44 still reads under 20 %.
+     - serious
+     - The net charge per detector cycle against skew is measured on transistors in both gears, at the trim
+       code that the pulsed trim reaches and at the loop's vctrl (the parked level in the model bench), and the
+       model adds what its branch currents do not carry at each pulse pair. A row of our own holds the model's
+       correction within 20 % of the ten transistor cycles'. The settling run keeps trtol 1 through every cycle
+       that ``model_agreement`` compares. The lock detector waits 48 cycles, since the faster loop met the
+       window for 32 cycles while still 0.12 % off a stepped reference.
+     - loop bench ``model_correction_pct`` at every corner (12.35, 1.92 and 4.12 % at tt, ss and ff in
+       development runs of d8003f4); ``benches/run_bench loop tt --half-step``; model tests of a curve of known
+       slope in both gears and signs, a curve 1.4 times steeper, and missing or garbled curves; the logic bench's
+       ``reference_step`` case
+   * - H2
+     - The pump bench measures in band 2 at 0.710 V at tt, where the logic and the loop take band 3 at
+       0.852 V. The zero-charge skew moves from +6.88 to -2.53 ps between the two, so the trimmed static error,
+       the mismatch samples and the spur's Kvco are taken 142 mV from the lock point.
+     - minor
+     - The pump's oscillator deck sets the band found against its neighbour across the target, as the logic
+       does, and the script checks its choice against the trials.
+     - pump bench at every corner (band and ``vctrl_settled`` printed beside the figures); ``tests/test_pump.py``
+       band choice cases
+   * - H3
+     - Beside three decks that load i_vi or bias_vi with a resistor, eleven more load the bias block's
+       ``bias_pump`` with 50 kΩ in place of the pump's reference diode.
+     - minor
+     - Shared next stages, the pump's reference diode with its clamp and the summer's input devices, in every
+       deck, and the V-I converter on bias_vi in the pump charge deck.
+     - ``tests/test_next_stages.py`` (devices against their source blocks, no resistor load on these nodes in
+       any deck)
+   * - H4
+     - The spread deck reruns a run that starts on the xhigh_po false point once and never checks the rerun,
+       and reads only source_p, source_n and threshold_low above the supply; ``servo_runs_valid`` is judged by
+       no row.
+     - minor
+     - Every run is checked after its rerun on eight nodes of the triangle generator, above the supply and
+       below ground, and a run that stays false or runs away leaves its spread unmeasured. ``servo_runs_valid``
+       is a row of our own at every corner and every mismatch sample.
+     - osc and spread benches (``servo_runs_valid``, ``servo_runs_valid_mismatch``); ``tests/test_spread.py``
+       and ``tests/test_osc.py`` node-span cases

@@ -954,3 +954,121 @@ run 485 and 518. The figures did not move beyond their tolerances:
   off, so `SIGNOFF_SEED=N benches/run_bench` ran the nominal corner. It now takes the seed and writes the
   switch on and the seed, as the sign-off's sample header does.
 
+
+## Pump charge against skew in the model
+
+- **Cause.** The model took the pump as its DC branch currents times the pulse widths, 10.09 µA at tt, while
+  the detector and pump put 13 to 14.5 µA of charge per unit skew into the filter within 100 ps of lock. The
+  excess is a switching charge of about 0.3 fC at the end of each pulse pair, so the loop's gain near lock was
+  about 1.35 times the model's. From 100 ps off lock the whole transistor loop corrected 4.73 ps a detector
+  cycle at tt and the model 3.29 ps (ss 3.66 and 2.98, ff 4.19 and 3.47). `model_agreement` takes the largest
+  difference over a 500 ps step, which averages the excess out, so it read 6 to 8 % and could not see a pump
+  0.7 or 1.44 times off.
+- **Fix.** `characterise_charge.sp` measures the net charge into the filter per detector cycle against the
+  skew of feedback to ref_half, 9 points from -2 to +2 ns in the wide gear and 9 from -19 to +19 ns in the
+  spreading gear, in one ngspice start. The loop bench takes the wide gear at its own band, trim code and vctrl,
+  and the model bench's characterisation takes both gears at the parked level and at the code that the logic's
+  binary search reaches on the measured net charges. At the end of each pulse pair the model adds the measured
+  charge at that skew less what its branch currents carried, straight between points and held beyond the ends.
+  The curve takes the skew at the detector's inputs, which lies up to 3.1 ps off the sources' at ss, since the
+  two inputs load their paths differently.
+- **Deck accuracy.** Against a run at reltol 1e-6 and 0.25 ns steps, reltol 1e-3 put a wide-gear point up to
+  0.022 fC off and a spreading-gear point 0.0045 fC off, about a third of the charge at 4 ns. The wide gear runs
+  at 1e-3 (4 % of the charge at 20 ps, 1.5 % at 100 ps) and the spreading gear at 3e-4 (within 0.0014 fC), both
+  at trtol 1 with xmu 0.49. Each point measures one cycle after one settling cycle. Straight from the operating
+  point a wide-gear cycle lay 0.012 fC off at 20 ps and 0.08 fC at 2 ns, and a spreading-gear cycle at +19 ns
+  read 0.39 fC at ss against 0.06 fC settled. After the settling cycle a wide-gear cycle lies within 0.003 fC of
+  the mean of four up to 100 ps and 0.046 fC (0.2 %) at 2 ns.
+- **Curves at tt** (trim 21, 0.852 V, loop bench): -21.50, -5.760, -1.295, -0.259, +0.032, +0.333, +1.339,
+  +5.303 and +20.03 fC at -2, -0.5, -0.1, -0.02, 0, +0.02, +0.1, +0.5 and +2 ns. The spreading gear is not
+  symmetric about lock: at ss it is flat from 0 to +1 ns (the up branch delivers next to nothing in its first
+  nanosecond), and at ff its zero sits 0.35 ns early with 4.3 nA per unit skew below it and 1.0 nA above. Its
+  offset moves with vctrl (+0.0107 fC at zero skew at 0.85 V and +0.0015 fC at 0.887 V at ff).
+- **Loop bench** (`benches/run_bench loop` at each corner on d8003f4, development runs side by side):
+
+  | corner | transistor loop | settling deck | model | model_correction | model_error |
+  |---|---|---|---|---|---|
+  | tt | -4.743 ps | -4.082 ps | -4.157 ps | 12.35 % | 1.93 % (was 6.04) |
+  | ss | -3.670 ps | -3.718 ps | -3.740 ps | 1.92 % | 2.53 % (was 7.97) |
+  | ff | -4.157 ps | -4.576 ps | -4.329 ps | 4.12 % | 3.34 % (was 8.12) |
+
+  The corrections are per detector cycle from the paired starts 100 ps either side of lock. The model now sits
+  within 2 % of the settling deck at every corner. What is left at tt is the gap between the whole transistor
+  loop and the settling deck's fitted ring and divider (16 %), which the ten-cycle agreement already carried.
+- **Model bench** on the curves, with lock after 48 cycles (below): cold lock 23.90, 24.06 and 21.06 µs at tt,
+  ss and ff (was 23.2, 23.4 and 20.5), spreading-gear bandwidth 4.91, 3.68 and 3.82 kHz (was 4.72, 3.76 and
+  5.33), wander 0.467, 0.486 and 0.437 cycles (was 0.461, 0.499 and 0.439), peak reduction 12.74 dB at ss (was
+  12.71). The tt figures come from the model bench on the regenerated `tests/cases/model_tt.txt`, ss and ff from
+  `benches/run_bench model`. The bandwidth at ff fell because the tones of 1 ns meet the curve's flat side above
+  its zero. No row moved past its limit, so the spreading gear was left as it is.
+- **Settling run's tolerances.** `model_error` compares every cycle of the settling run, but the run eased to
+  trtol 7 from 200 ns to 2.5 µs. Against a run at reltol 1e-4 and trtol 1 throughout (tt, trim 21, 0.852 V), the
+  errors of cycles 3 to 15 moved by up to 25 ps, 5 points of the 500 ps step. trtol now stays at 1 all through,
+  with reltol 1e-4 for the first 1.3 µs and 1e-3 until the tail: every error lies within 2.2 ps of the all-tight
+  run, and halving the maximum step moves them by 2.1 ps (0.42 point). trtol 1 from 200 ns alone left 3.1 ps
+  against the all-tight run and 4.3 ps between the two steps. Side by side the chosen form took 599 CPU-s and
+  trtol 1 from 200 ns 535, and an earlier pair gave 589 for the old phases against 1015 for all tight.
+
+## Lock count
+
+The logic bench's `reference_step` case failed on the model with the measured charge curves: after a 1 %
+reference step while spreading, the loop relocked in the wide gear with the ring 0.1120 % off the stepped
+reference over the last 32 detector cycles, against the case's 0.1 % (the old model read 0.0971 %). With the
+curves the loop pulls its phase in faster and meets the 1.05 ns window for 32 cycles while it is still slewing.
+The branch currents alone gave 0.1152 %, so the fixed switching charge of the old model had hidden it. The lock
+detector now waits for 48 cycles in the window: the case reads 0.1021 %, and cold lock and relock grow by
+0.64 µs (relock 3.08 µs at tt and 27 °C in the model, against 5 µs).
+
+## Pump bench at the lock band
+
+- **Cause.** The pump's oscillator deck kept the slowest band that reaches 800 MHz at the park level, while the
+  logic and the loop bench keep the nearer of that band and its neighbour across the target. At tt the park level
+  (0.8203 V) puts band 2 at 838.26 MHz (+4.8 %) and band 3 at 789.58 MHz (-1.3 %), so the pump bench worked in
+  band 2 at about 0.710 V and the loop in band 3 at 0.852 V.
+- **Fix.** The deck sets the found band against its neighbour in the same start and prints its trials, and the
+  script checks the choice with the loop bench's own search functions. The neighbour is always among the binary
+  steps' trials except after a search that kept no bit, so no trial is added.
+- **Runs** (`benches/run_bench pump`): tt band 3, 0.85192 V, 327.65 MHz/V, static error 3.31 ps (was 6.88 in
+  band 2), spur -95.34 dBc (was -91.6). ss band 1, 0.71726 V, 6.81 ps, -92.30 dBc. ff band 6, 0.87476 V, 0.49 ps,
+  -96.09 dBc. At ss and ff the band was already the nearest.
+- **Skew interpolation.** At tt the third skew point fell 0.0102 fC short of the zero, so the zero comes from
+  the bracket between -20 and -2.56 ps over a curved charge. The figure moves by a few tenths of a picosecond
+  with where that point lands.
+
+## Next stages in every deck
+
+- **Change.** `benches/next_stages.sp` holds the charge pump's reference diode with its standby clamp and wire
+  (`pump_reference`), and the current summer's devices on i_vi (`summer_input`), and every deck's corner.spice
+  includes it. bias_pump loads into the pump reference in place of 50 kΩ in the osc, jitter, pump oscillator and
+  five characterisation decks, and in the loop's oscillator deck in place of a bare copy of the diode. i_vi loads
+  into the summer input in place of 20 kΩ in the filter and detector characterisation decks, and the settling
+  run uses the same subcircuit in place of its hand copy. The pump charge deck loads bias_vi with the V-I
+  converter itself, whose input hangs on vctrl as in the loop. `tests/test_next_stages.py` holds each device to
+  its source block and fails a deck that loads these nodes through a resistor.
+- **Effects.** bias_wake_s rose from 58.77 to 67.41 ns at ss, since the bias block now charges the pump
+  reference that its clamp held at vdd, and that alone moved cold lock by up to 80 ns. Everything else moved
+  within the solver's noise: the model bench's judged figures at ss were unchanged to five digits, and the osc
+  bench at ff read 0.8602, 0.8485 and 0.8395 % against 0.861, 0.843 and 0.839 %, at the same codes. At 600 MHz at
+  ff the old and new decks read 0.8544 and 0.8486 % at the same band, vctrl and codes; one low-side clock edge
+  lands 1.5 ps earlier over a 23 ns count. The held divider's load check at ss moved from +320 to -236 ppm, and
+  an unconnected spare net alone moves it by 442 ppm, so that check carries about 500 ppm of solver noise against
+  its 1000 ppm limit.
+- **Mismatch samples are new dies.** The kit draws each device's mismatch in netlist order, so a device put in
+  ahead of others changes their draws, and a device put in last still moved the bias block's xhigh_po resistor
+  by 3.2 % in a small deck at seed 7. No placement keeps a sample's die, so every mismatch figure is a new draw:
+  pump sample 1 went from 29.50 ps in band 3 at 0.630 V to 2.62 ps in band 2, and spread sample 7 no longer starts
+  on the false point (0.8132 % at code 29, balance 9).
+
+## False points checked after every rerun
+
+- **Cause.** The spread deck reran a period, balance or final run once with source stepping when source_p,
+  source_n or threshold_low rose above the supply, and did not check the rerun. threshold_high, the triangle and
+  the tail biases were not read, nor anything below ground, although one false point had the upper string at
+  380 to 420 V with the sources below ground.
+- **Fix.** Every run's record carries the lowest and highest level of source_p, source_n, threshold_high,
+  threshold_low, triangle, centre_level, bias_n and cascode after its rerun. A target whose run stays outside the
+  supply, or runs away, is printed as not measured with its reasons and no spread, and `servo_runs_valid` reads 0.
+  It is now a row of our own at every corner and every mismatch sample.
+- **Known answer.** With the old 50 kΩ load, sample 7's first depth run started on the false point with
+  source_n at 52.81 V, source_p 2.72 V, threshold_high 2.71 V and threshold_low 3.99 V, was rerun, read every node
+  inside, and gave 0.8570 % at code 34 and balance 11, as the old deck does.
