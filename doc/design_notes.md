@@ -1007,7 +1007,9 @@ run 485 and 518. The figures did not move beyond their tolerances:
   with reltol 1e-4 for the first 1.3 µs and 1e-3 until the tail: every error lies within 2.2 ps of the all-tight
   run, and halving the maximum step moves them by 2.1 ps (0.42 point). trtol 1 from 200 ns alone left 3.1 ps
   against the all-tight run and 4.3 ps between the two steps. Side by side the chosen form took 599 CPU-s and
-  trtol 1 from 200 ns 535, and an earlier pair gave 589 for the old phases against 1015 for all tight.
+  trtol 1 from 200 ns 535, and an earlier pair gave 589 for the old phases against 1015 for all tight. The
+  loop bench's half-step check (`benches/run_bench loop tt --half-step` on 97b0d46) read `model_error` 1.93 %
+  at the 1 ns step and 2.11 % at 0.5 ns, 0.17 point apart, and static errors 0.88 and 0.79 ps.
 
 ## Lock count
 
