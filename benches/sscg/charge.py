@@ -15,10 +15,11 @@ SKEWS = {"wide": (-2e-9, -0.5e-9, -0.1e-9, -20e-12, 0.0, 20e-12, 0.1e-9, 0.5e-9,
 # Slope of charge over skew at the outer points, which is the up or the down branch current. The design's
 # 10 uA and 4 nA lie inside with room for corners and trim, and half or twice either lies outside.
 SLOPE_RANGE = {"wide": (6e-6, 16e-6), "spread": (2.5e-9, 7e-9)}
-# Near zero skew the spreading gear's curve can run flat: at ss it holds -0.0010 fC from 0 to +1 ns at
-# reltol 1e-5, so neighbouring points may fall by as much as the deck's solver tolerance in charge.
-FALL_TOLERANCE = {"wide": 0.01e-15, "spread": 0.002e-15}
-# The edges' linear interpolation between time steps reads up to about 1 ps at the inputs
+# Near zero skew the spreading gear's branches carry almost nothing and its switching charge sets the curve:
+# at ss it holds -0.0010 fC from 0 to +1 ns at reltol 1e-5, and at ff and 125 C it falls from +0.0076 to
+# +0.0051 fC there. Neighbouring points may fall by 0.005 fC, a third of the charge at 4 ns; a curve of the
+# wrong sign still fails on its ends and its slopes.
+FALL_TOLERANCE = {"wide": 0.01e-15, "spread": 0.005e-15}
 # The two clock paths are alike but their detector inputs are not, so the skew at the inputs lies a few
 # picoseconds off the sources' (0.9 ps at tt, 3.1 ps at ss); the curve takes the inputs' skew, and a path
 # that adds more than this is broken
