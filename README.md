@@ -23,7 +23,7 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures come from the clean-clone CI run of commit a33019d. The oscillator with its current summer is drawn, and
+Figures come from the clean-clone CI run of commit 57f9171. The oscillator with its current summer is drawn, and
 every bench simulates its extracted netlist with the wiring capacitance of the layout. The other blocks are
 schematics with estimated wire loads. In the source column, "extracted" marks a figure of the drawn oscillator
 alone, "schematic + drawn oscillator" a bench in which the drawn oscillator works with the other blocks'
@@ -34,58 +34,65 @@ netlists. The rows that are not met, and the review findings still open, stand i
 |---|---|---|---|---|---|
 | drawn_spread_800 | 0.70 to 1.00 % | 0.847 % | 0.879 % | 0.831 % | extracted, oscillator: the drawn block alone, extremes held at its modulation inputs |
 | DRC, LVS, extraction | clean, matched | pass | | | extracted: KLayout and Magic decks, netgen; 7910 µm² |
-| spread_400 | 0.70 to 1.00 % | 0.878 % | 0.923 % | 0.861 % | schematic + drawn oscillator, osc: the logic's depth and balance codes from transistor decisions, extremes held from a run at those codes |
-| spread_600 | 0.70 to 1.00 % | 0.866 % | 0.921 % | 0.843 % | schematic + drawn oscillator, osc |
-| spread_800 | 0.70 to 1.00 % | 0.828 % | 0.862 % | 0.839 % | schematic + drawn oscillator, osc |
+| spread_400 | 0.70 to 1.00 % | 0.866 % | 0.924 % | 0.860 % | schematic + drawn oscillator, osc: the logic's depth and balance codes from transistor decisions, extremes held from a run at those codes |
+| spread_600 | 0.70 to 1.00 % | 0.866 % | 0.921 % | 0.849 % | schematic + drawn oscillator, osc |
+| spread_800 | 0.70 to 1.00 % | 0.828 % | 0.862 % | 0.840 % | schematic + drawn oscillator, osc |
 | tuning_coverage | ≥ 5 % | 10.03 % | 6.93 % | 11.34 % | schematic + drawn oscillator, osc |
 | divider_margin | ≥ 10 % | 100 % | 50 % | 100 % | schematic + drawn oscillator, osc: highest correct point of the sweep |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | schematic + drawn oscillator, loop: 8 µs settling run, and ten reference cycles of the whole transistor loop started 100 ps either side of lock |
-| static_phase_error | ≤ 100 ps | 0.81 ps | 8.75 ps | 2.98 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
-| static_phase_error_mismatch | ≤ 100 ps | 33.25 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt |
-| reference_spur | ≤ -35 dBc | -91.6 dBc | -92.3 dBc | -96.1 dBc | schematic + drawn oscillator, pump with Kvco from the same run |
+| static_phase_error | ≤ 100 ps | 0.88 ps | 8.67 ps | 2.98 ps | schematic + drawn oscillator, loop settling run after the pulsed trim |
+| static_phase_error_mismatch | ≤ 100 ps | 22.34 ps worst of 20 | | | schematic + drawn oscillator, pump: 20 mismatch samples at tt, each at its own lock band |
+| reference_spur | ≤ -35 dBc | -95.3 dBc | -92.3 dBc | -96.1 dBc | schematic + drawn oscillator, pump with Kvco from the same run |
 | power | ≤ 8 mW at tt | 3.97 mW | (3.38 mW) | (4.65 mW) | schematic + drawn oscillator, loop: whole transistor loop at 800 MHz into 100 fF |
-| model_agreement | ≤ 20 % | 6.04 % | 7.97 % | 8.12 % | model against the loop's settling run, on a lean characterisation in the loop bench |
-| cold_lock | ≤ 40 µs | 23.2 µs | 23.4 µs | 20.5 µs | model |
-| relock (125 °C) | ≤ 5 µs | 2.20 µs | 2.36 µs | 2.20 µs | model, each corner's process and supply at 125 °C |
-| spread_bandwidth | ≤ 6.5 kHz | 4.72 kHz | 3.76 kHz | 5.33 kHz | model |
-| spread_wander | ≤ 0.75 cycles | 0.461 | 0.499 | 0.439 | model |
-| peak_reduction | ≥ 11 dB at ss | | 12.71 dB | | model at the 400 MHz spread that the model bench measures on transistors at ss (0.923 %); 13 dB stretch missed |
+| model_agreement | ≤ 20 % | 1.93 % | 2.53 % | 3.34 % | model against the loop's settling run, on a lean characterisation in the loop bench with the pump's measured charge curve |
+| cold_lock | ≤ 40 µs | 23.9 µs | 24.1 µs | 21.1 µs | model |
+| relock (125 °C) | ≤ 5 µs | 2.84 µs | 2.84 µs | 2.84 µs | model, each corner's process and supply at 125 °C |
+| spread_bandwidth | ≤ 6.5 kHz | 4.91 kHz | 3.68 kHz | 3.82 kHz | model |
+| spread_wander | ≤ 0.75 cycles | 0.467 | 0.486 | 0.437 | model |
+| peak_reduction | ≥ 11 dB at ss | | 12.74 dB | | model at the 400 MHz spread that the model bench measures on transistors at ss (0.924 %); 13 dB stretch missed |
 | period_jitter | ≤ 5 ps at ss | | 3.13 ps | | estimate from the drawn ring's impulse sensitivity and device noise, jitter bench |
 | logic_bench | 0 failed cases | 0 | | | model around the Verilated logic |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus reset test |
-| logic_setup_slack | ≥ 0 ns | 1.59 ns | | | flow: routed, worst of its slow and fast corners with a 5 % derate |
-| logic_hold_slack | ≥ 0 ns | 0.081 ns | | | flow |
+| logic_setup_slack | ≥ 0 ns | 1.52 ns | | | flow: routed, worst of its slow and fast corners with a 5 % derate |
+| logic_hold_slack | ≥ 0 ns | 0.095 ns | | | flow |
 | logic_route | 0 violations | 0 | | | flow |
-| held_band (own) | ≥ 0 % | 7.43 % | 4.44 % | 5.40 % | schematic + drawn oscillator, osc: both ways round, 400 and 800 MHz, with the xhigh_po stand-in |
-| spread_mismatch (own) | 0.70 to 1.00 % | 0.786 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt at the logic's codes, 0.786 to 0.903 % |
-| trimmed_static_error (own) | ≤ 30 ps | 6.88 ps | 6.83 ps | 0.46 ps | schematic + drawn oscillator, pump without mismatch |
+| held_band (own) | ≥ 0 % | 7.43 % | 4.46 % | 5.40 % | schematic + drawn oscillator, osc: both ways round, 400 and 800 MHz, with the xhigh_po stand-in |
+| spread_mismatch (own) | 0.70 to 1.00 % | 0.804 % worst of 10 | | | schematic + drawn oscillator, spread: 10 mismatch samples at tt at the logic's codes, 0.804 to 0.873 % |
+| trimmed_static_error (own) | ≤ 30 ps | 3.31 ps | 6.81 ps | 0.49 ps | schematic + drawn oscillator, pump without mismatch, at the band and vctrl that the loop locks in |
+| model_correction (own) | ≤ 20 % | 12.35 % | 1.92 % | 4.12 % | model against the whole transistor loop: mean correction a detector cycle from the ten cycles' paired starts, 4.157 against 4.743, 3.740 against 3.670 and 4.329 against 4.157 ps |
+| servo_runs_valid (own) | 1 | 1 | 1 | 1 | schematic + drawn oscillator, osc: every servo run on a real operating point after its rerun; 1 in each of the spread bench's 10 mismatch samples too |
 
 Beside the rows, the benches print what they rest on. In the osc bench the drawn oscillator reaches 800 MHz in band
 3, 1 and 6 at tt, ss and ff, and the loop bench locks in the same bands. The ring's incremental gain beside the
 spreads is 0.87 to 0.89 at 800 MHz and 0.89 to 0.95 at 400 MHz, so the spread falls with frequency: at 800 MHz it
 sits under the design centre of 0.88 %, and at ss the spreads at 400 and 600 MHz sit just above 0.92 %
-(`spread_centre` in the pending list). Kvco at the settled vctrl for 800 MHz is 328, 302 and 372 MHz/V at tt, ss and
-ff, and the pulsed trim ends at code 21, 23 and 21. The logic after the flow takes 23,576 µm² in 2,528 cells (fill
-and taps left out) on a fixed die of 240 by 240 µm. The ten transistor cycles start within 3.75 ppm (tt) and 1.25
-ppm (ss) of the target frequency and correct by 4.73 and 3.66 ps a detector cycle, against 4.06 and 3.71 ps in the
-settling deck on the same starts (16.4 and 1.2 % apart) and 3.29 and 2.98 ps in the model. At ff they start 7.50 ppm
-off and correct by 4.19 ps against 4.54 ps (7.8 %) and 3.47 ps in the model; the settling run locks with 2.98 ps of
-static error. The spreads are judged at the depth and balance codes that the logic's searches reach on the
-transistor comparator's decisions: depth 33, 44 and 25 and balance 9 at tt, ss and ff, and balance 6 to 12 over the
-mismatch samples. In mismatch sample 7 one period run started from the xhigh_po false operating point and was rerun
-with source stepping, as the bench prints. The peak-reduction row is the largest power in a 120 kHz band. A receiver
+(`spread_centre` in the pending list). Kvco at the settled vctrl for 800 MHz is 328, 302 and 375 MHz/V at tt, ss and
+ff, and the pulsed trim ends at code 21, 23 and 21. The pump bench takes the band that the logic picks, band 3, 1
+and 6 at 0.852, 0.717 and 0.875 V. The logic after the flow takes 24,071 µm² in 2,574 cells (fill and taps left
+out) on a fixed die of 240 by 240 µm. The ten transistor cycles start within 3.75, 1.25 and 0 ppm of the target
+frequency at tt, ss and ff, and correct by 4.743, 3.670 and 4.157 ps a detector cycle, against 4.082, 3.718 and
+4.576 ps in the settling deck on the same starts (16.2, 1.3 and 9.1 % apart) and 4.157, 3.740 and 4.329 ps in the
+model. The model takes the net charge that the detector and pump deliver per detector cycle against skew, measured
+on transistors in each gear; near lock that is 13 to 14.5 µA per unit skew against the 10 µA branch currents,
+because of a switching charge of about 0.3 fC at the end of each pulse pair. The spreads are judged at the depth
+and balance codes that the logic's searches reach on the transistor comparator's decisions: depth 33, 44 and 25
+and balance 9 at tt, ss and ff, and depth 29 to 36 and balance 4 to 12 over the mismatch samples. Every servo run
+is checked on the triangle generator's strings, triangle and biases after its rerun, and none of this run started
+from a false operating point. The peak-reduction row is the largest power in a 120 kHz band. A receiver
 with a 120 kHz Gaussian filter and a peak detector reads 6.91 dB at ss, because the triangle dwells at its turning
 points. Period jitter is an estimate: ngspice has no periodic noise analysis, so the bench combines the ring's
 impulse sensitivity from charge kicks with device noise from `.noise` at points of the cycle. Noise in the control
 current gives 3.0 ps of the 3.13 ps (root sum of squares).
 
-That CI run took 35 minutes and 178 CPU-minutes for the whole of `.ci/run` on six cores (`taskset -c 2-7`), and its
-benches printed 163 CPU-minutes (loop 45.5, pump 45.2, osc 26.0, model 17.5, spread 16.1, flow 9.2, jitter 2.3,
-oscillator 1.2, logic 0.2). On two cores (`taskset -c 0,1`) the clean-clone CI run of 1b8b41b took 95 minutes and
-187 CPU-minutes, with the loop bench stopped at ss on a run tail that a33019d mends. Both are over the 150
-CPU-minutes that CI is budgeted (`ci_cpu` in the pending list). The pump bench's trim trials at its 23 runs and the
-loop bench's runs from lock set most of it. The drawn oscillator is simulated with its parallel fingers merged,
-which reads the same figures as Magic's netlist at a quarter of the cost.
+That CI run took 55 minutes and 300 CPU-minutes for the whole of `.ci/run` on eight cores, and its benches printed
+276 CPU-minutes (loop 84.3, pump 67.6, model 38.4, osc 34.0, spread 30.9, flow 15.8, jitter 3.1, oscillator 1.6,
+logic 0.3). Eight benches side by side roughly double each run's CPU, so the six-core run of a33019d read 178
+CPU-minutes on a lighter load. Both are over the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list).
+The pump bench's trim trials at its 23 runs and the loop bench's runs from lock set most of it, and the pump's
+charge curves add about two minutes to each of the model bench's six characterisations. No two-core run was made of
+57f9171; on two cores the CI run of a7d2b56 took 112 minutes and 220 CPU-minutes, so such a machine now comes close
+to CI's 120-minute limit. The drawn oscillator is simulated with its parallel fingers merged, which reads the same
+figures as Magic's netlist at a quarter of the cost.
 
 ![Band tuning at tt, schematic with the drawn oscillator](doc/tuning_tt.png)
 ![Settling run at tt, schematic with behavioural oscillator and divider](doc/lock_tt.png)

@@ -1074,3 +1074,20 @@ detector now waits for 48 cycles in the window: the case reads 0.1021 %, and col
 - **Known answer.** With the old 50 kΩ load, sample 7's first depth run started on the false point with
   source_n at 52.81 V, source_p 2.72 V, threshold_high 2.71 V and threshold_low 3.99 V, was rerun, read every node
   inside, and gave 0.8570 % at code 34 and balance 11, as the old deck does.
+
+## Charge curves in CI
+
+- **Model bench stopped at ff and 125 °C.** In the clean-clone CI run of 97b0d46 the spreading gear's curve
+  fell from +0.0076 to +0.0051 fC between 0 and +1 ns at ff and 125 °C, more than the 0.002 fC that the curve's
+  check let neighbouring points fall, so relock went unmeasured there and the park fault could catch nothing.
+  Near zero skew that gear's branches carry almost nothing and its switching charge sets the curve, so
+  neighbours may now fall by 0.005 fC, a third of the charge at 4 ns; a curve of the wrong sign still fails on
+  its ends and slopes. Relock at ff and 125 °C then read 2.84 µs (`signoff sim` of the model bench on 57f9171's
+  sources), and the CI run of 57f9171 passed.
+- **CPU.** In the CI run of 57f9171 the charge deck took 108 to 221 CPU-s in each of the model bench's six
+  characterisations and 61 to 89 CPU-s in each loop bench, and the settling run 414 to 523 CPU-s, with eight
+  benches side by side.
+- **Spread at 400 MHz at tt.** The same run read 0.866 % at depth 33 and balance 9, against 0.878 % at the same
+  codes in the CI run of a33019d. The osc decks changed only in the pump reference on bias_pump, and the held runs
+  carry about 0.006 points of numerical noise (600 MHz at ff, above); this move was not traced further.
+
