@@ -15,8 +15,11 @@ pump trim search, zero-charge skew and vctrl ripple
 .param trim_code = 16
 .param skew = 0
 .param skew_search = 1
+.param trim_search = 1
 .csparam supply = {vdd}
 .csparam search_skew = {skew_search}
+.csparam search_trim = {trim_search}
+.csparam given_code = {trim_code}
 .csparam cycles = {trim_cycles}
 .csparam settled = {vctrl_settled}
 
@@ -106,68 +109,75 @@ let trial_stop = 30.4e-9 + 40e-9 * cycles + 10e-9
 let decision_at = trial_stop - 0.5e-9
 let sample_at = trial_stop - 12e-9
 
-* PARK LEVEL
-* The trim runs during the band search with both capacitors parked, so the trials start there.
-* The detector is held in reset for it: a flop set at the operating point drew the pump's
-* current from vctrl and parked it 55 mV low. The reset below restores the source.
-alter vreset_in dc = 0
-op
-let park_now = v(vctrl)
-set park_value = "$&park_now"
-setplot const
-let park = $park_value
-echo "park_level = $&park"
-alterparam vic = $&park
-reset
-
-* TRIM SEARCH
-* Binary search from the MSB; a high decision means up charge exceeds down, so the bit stays.
-let code = 0
-let weight = 16
-let step = 0
+* TRIM SEARCH OR GIVEN CODE
+* The pump bench and the loop bench run the search alone, with the same text at a corner, so the
+* second takes the first's run; the skew search then runs at the code found.
+let code = given_code
 let missing = 0
-repeat 5
-  let trial = code + weight
-  let level4 = high_level * (1 - floor(trial / 16))
-  let level3 = high_level * (1 - (floor(trial / 8) - 2 * floor(trial / 16)))
-  let level2 = high_level * (1 - (floor(trial / 4) - 2 * floor(trial / 8)))
-  let level1 = high_level * (1 - (floor(trial / 2) - 2 * floor(trial / 4)))
-  let level0 = high_level * (1 - (trial - 2 * floor(trial / 2)))
-  alter vtrim4_in dc = $&level4
-  alter vtrim3_in dc = $&level3
-  alter vtrim2_in dc = $&level2
-  alter vtrim1_in dc = $&level1
-  alter vtrim0_in dc = $&level0
-  * Steps stay under 5 ns between edges; each source edge is a breakpoint that restarts
-  * the step from a fraction of its rise time, so the pulses keep their fine steps.
-  tran 1n $&trial_stop 0 5n
-  let decision = -1
-  let trial_volts = -1
-  let reference_volts = -1
-  meas tran decision find v(pump_high) at=$&decision_at
-  meas tran trial_volts find v(xpump.trial_node) at=$&sample_at
-  meas tran reference_volts find v(xpump.trial_reference) at=$&sample_at
-  * The low decision level can read a few microvolts below ground, so found means off the sentinel.
-  let found = (decision gt -0.5) and (trial_volts gt -0.5) and (reference_volts gt -0.5)
-  let up_above_now = decision gt const.high_level / 2
-  let difference_now = (trial_volts - reference_volts) * 1000
-  set found_value = "$&found"
-  set up_above_value = "$&up_above_now"
-  set difference_value = "$&difference_now"
+if search_trim
+  * PARK LEVEL
+  * The trim runs during the band search with both capacitors parked, so the trials start there.
+  * The detector is held in reset for it: a flop set at the operating point drew the pump's
+  * current from vctrl and parked it 55 mV low. The reset below restores the source.
+  alter vreset_in dc = 0
+  op
+  let park_now = v(vctrl)
+  set park_value = "$&park_now"
   setplot const
-  let up_above = $up_above_value
-  let missing = missing + 1 - $found_value
-  echo "trim_trial_$&step = $&trial"
-  echo "trim_up_above_$&step = $&up_above"
-  echo "trim_trial_mv_$&step = $difference_value"
-  if up_above
-    let code = trial
+  let park = $park_value
+  echo "park_level = $&park"
+  alterparam vic = $&park
+  reset
+
+  * TRIM SEARCH
+  * Binary search from the MSB; a high decision means up charge exceeds down, so the bit stays.
+  let code = 0
+  let weight = 16
+  let step = 0
+  let missing = 0
+  repeat 5
+    let trial = code + weight
+    let level4 = high_level * (1 - floor(trial / 16))
+    let level3 = high_level * (1 - (floor(trial / 8) - 2 * floor(trial / 16)))
+    let level2 = high_level * (1 - (floor(trial / 4) - 2 * floor(trial / 8)))
+    let level1 = high_level * (1 - (floor(trial / 2) - 2 * floor(trial / 4)))
+    let level0 = high_level * (1 - (trial - 2 * floor(trial / 2)))
+    alter vtrim4_in dc = $&level4
+    alter vtrim3_in dc = $&level3
+    alter vtrim2_in dc = $&level2
+    alter vtrim1_in dc = $&level1
+    alter vtrim0_in dc = $&level0
+    * Steps stay under 5 ns between edges; each source edge is a breakpoint that restarts
+    * the step from a fraction of its rise time, so the pulses keep their fine steps.
+    tran 1n $&trial_stop 0 5n
+    let decision = -1
+    let trial_volts = -1
+    let reference_volts = -1
+    meas tran decision find v(pump_high) at=$&decision_at
+    meas tran trial_volts find v(xpump.trial_node) at=$&sample_at
+    meas tran reference_volts find v(xpump.trial_reference) at=$&sample_at
+    * The low decision level can read a few microvolts below ground, so found means off the sentinel.
+    let found = (decision gt -0.5) and (trial_volts gt -0.5) and (reference_volts gt -0.5)
+    let up_above_now = decision gt const.high_level / 2
+    let difference_now = (trial_volts - reference_volts) * 1000
+    set found_value = "$&found"
+    set up_above_value = "$&up_above_now"
+    set difference_value = "$&difference_now"
+    setplot const
+    let up_above = $up_above_value
+    let missing = missing + 1 - $found_value
+    echo "trim_trial_$&step = $&trial"
+    echo "trim_up_above_$&step = $&up_above"
+    echo "trim_trial_mv_$&step = $difference_value"
+    if up_above
+      let code = trial
+    end
+    let weight = weight / 2
+    let step = step + 1
+    destroy all
   end
-  let weight = weight / 2
-  let step = step + 1
-  destroy all
+  echo "trim_code = $&code"
 end
-echo "trim_code = $&code"
 
 * ZERO-CHARGE SKEW
 * Net charge into the filter over three whole detector cycles after one settling cycle, at

@@ -206,7 +206,7 @@ def trim_log(code=21, missing=0):
     return figures
 
 
-def test_trim_search_leaves_out_the_skew_search(monkeypatch, tmp_path):
+def test_trim_search_leaves_out_the_skew_search_and_vctrl(monkeypatch, tmp_path):
     calls = []
 
     def run_deck(name, deck, corner, parameters, names, minutes):
@@ -214,22 +214,52 @@ def test_trim_search_leaves_out_the_skew_search(monkeypatch, tmp_path):
         return trim_log(), tmp_path
 
     monkeypatch.setattr(pump.spice, "run_deck", run_deck)
-    assert pump.trim_search(None, 0.8) == 21
+    assert pump.trim_search(None) == 21
     parameters, names = calls[0]
-    assert parameters["skew_search"] == 0
+    assert parameters == {"trim_cycles": pump.TRIM_CYCLES, "skew_search": 0}
     assert not any(name.startswith(("skew_", "charge_")) for name in names)
 
 
 def test_trim_search_with_a_missing_measure_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(pump.spice, "run_deck", lambda *arguments, **options: (trim_log(missing=1), tmp_path))
     with pytest.raises(measure.MeasurementError):
-        pump.trim_search(None, 0.8)
+        pump.trim_search(None)
+
+
+def charge_log(missing=0):
+    figures = {"missing_measures": missing}
+    for k, (skew, charge) in enumerate([(0, 0.0332e-15), (-20e-12, -0.2262e-15), (-2.56e-12, 0.0102e-15)]):
+        figures.update({f"skew_{k}": skew, f"charge_{k}": charge})
+    return figures
+
+
+def test_charge_runs_at_the_given_code_without_the_trim_search(monkeypatch, tmp_path):
+    calls = []
+
+    def run_deck(name, deck, corner, parameters, names, minutes):
+        calls.append(parameters)
+        return charge_log(), tmp_path
+
+    monkeypatch.setattr(pump.spice, "run_deck", run_deck)
+    skew, amplitude = pump.charge(None, 0.852, 21, ripple=False)
+    assert calls == [{"vctrl_settled": 0.852, "trim_search": 0, "trim_code": 21, "skew_search": 1}]
+    # tt: +0.0102 fC at -2.56 ps and -0.2262 fC at -20 ps put the zero at -3.31 ps
+    assert skew * 1e12 == pytest.approx(-3.31, abs=0.01)
+    assert amplitude is None
+
+
+def test_charge_with_a_missing_measure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump.spice, "run_deck", lambda *arguments, **options: (charge_log(missing=1), tmp_path))
+    with pytest.raises(measure.MeasurementError):
+        pump.charge(None, 0.852, 21, ripple=False)
 
 
 def test_charge_deck_takes_every_parameter_the_script_sets():
     text = (spice.ROOT / "benches" / "pump_charge.sp").read_text()
-    text = spice.set_parameters(text, {"vctrl_settled": 0.8, "trim_cycles": pump.TRIM_CYCLES, "skew_search": 0})
+    text = spice.set_parameters(text, {"vctrl_settled": 0.8, "trim_cycles": pump.TRIM_CYCLES, "skew_search": 0,
+                                       "trim_search": 0, "trim_code": 21})
     assert ".param skew_search = 0" in text
+    assert ".param trim_search = 0" in text
 
 
 # BAND CHOICE

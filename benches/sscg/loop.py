@@ -480,7 +480,7 @@ def main():
     preset, found, band, vctrl, points = oscillator_search(corner, target)
     _, gain, _ = settled_frequency_fit(points, vctrl)
     # The pump bench's pulsed trim search, as the loop sees the pump
-    trim = pump.trim_search(corner, vctrl)
+    trim = pump.trim_search(corner)
     print(f"preset_level_v = {preset:.4f}")
     print(f"band_found = {found}")
     print(f"band = {band}")

@@ -166,23 +166,32 @@ def oscillator(corner):
 
 TRIM_NAMES = ["park_level", "trim_code", "missing_measures"] + [
     f"trim_{kind}_{k}" for k in range(5) for kind in ("trial", "up_above", "trial_mv")]
+CHARGE_NAMES = ["missing_measures"] + [f"{kind}_{k}" for k in range(3) for kind in ("skew", "charge")]
 
 
-def run_charge(corner, vctrl, names, skew_search):
-    figures, folder = spice.run_deck("pump_charge", "pump_charge.sp", corner,
-                                     {"vctrl_settled": vctrl, "trim_cycles": TRIM_CYCLES,
-                                      "skew_search": int(skew_search)}, names, minutes=20)
+def trim_search(corner):
+    """The trim code that the five-step search on transistors finds from pulsed trials at the park level. The
+    run does not depend on vctrl, so the loop bench's run at a corner is the pump bench's, and the second of the
+    two takes the first's log."""
+    figures, _ = spice.run_deck("pump_trim", "pump_charge.sp", corner,
+                                {"trim_cycles": TRIM_CYCLES, "skew_search": 0}, TRIM_NAMES, minutes=20)
     if figures["missing_measures"] != 0:
-        raise measure.MeasurementError(f"{figures['missing_measures']:.0f} charge measures not found")
+        raise measure.MeasurementError(f"{figures['missing_measures']:.0f} trim measures not found")
     for k in range(5):
         print(f"trim trial {figures[f'trim_trial_{k}']:.0f}: trial node {figures[f'trim_trial_mv_{k}']:+.2f} mV, "
               f"{'up above down' if figures[f'trim_up_above_{k}'] else 'down above up'}")
-    return figures, folder
+    print(f"park_level = {figures['park_level']:.5f}")
+    print(f"trim_code = {figures['trim_code']:.0f}")
+    return int(figures["trim_code"])
 
 
-def charge(corner, vctrl, ripple=True):
-    names = TRIM_NAMES + [f"{kind}_{k}" for k in range(3) for kind in ("skew", "charge")]
-    figures, folder = run_charge(corner, vctrl, names, skew_search=True)
+def charge(corner, vctrl, trim, ripple=True):
+    """Zero-charge skew at the trim code and vctrl, and the vctrl ripple at the third skew point."""
+    figures, folder = spice.run_deck("pump_charge", "pump_charge.sp", corner,
+                                     {"vctrl_settled": vctrl, "trim_search": 0, "trim_code": trim,
+                                      "skew_search": 1}, CHARGE_NAMES, minutes=20)
+    if figures["missing_measures"] != 0:
+        raise measure.MeasurementError(f"{figures['missing_measures']:.0f} charge measures not found")
     skews = [figures[f"skew_{k}"] for k in range(3)]
     charges = [figures[f"charge_{k}"] for k in range(3)]
     skew = zero_charge_skew(skews, charges)
@@ -192,21 +201,10 @@ def charge(corner, vctrl, ripple=True):
         amplitude = ripple_amplitude(data[:, 0], data[:, 1], DETECTOR_FREQUENCY, RIPPLE_START, RIPPLE_STOP)
     for k in range(3):
         print(f"skew {skews[k] * 1e12:+.2f} ps: net charge {charges[k] * 1e15:+.4f} fC a cycle")
-    print(f"park_level = {figures['park_level']:.5f}")
-    print(f"trim_code = {figures['trim_code']:.0f}")
     print(f"zero_charge_skew_ps = {skew * 1e12:.2f}")
     if ripple:
         print(f"ripple_uv = {amplitude * 1e6:.3f}")
-    return skew, amplitude, int(figures["trim_code"])
-
-
-def trim_search(corner, vctrl):
-    """The trim code that the five-step search on transistors finds at vctrl, from pulsed trials.
-    The deck leaves out its skew search, whose figures the caller does not use."""
-    figures, _ = run_charge(corner, vctrl, TRIM_NAMES, skew_search=False)
-    print(f"park_level = {figures['park_level']:.5f}")
-    print(f"trim_code = {figures['trim_code']:.0f}")
-    return int(figures["trim_code"])
+    return skew, amplitude
 
 
 def main():
@@ -220,7 +218,8 @@ def main():
     if sample:
         print(f"mismatch sample {seed.strip()}: static error only")
     vctrl, gain = oscillator(corner)
-    skew, amplitude, _ = charge(corner, vctrl, ripple=not sample)
+    trim = trim_search(corner)
+    skew, amplitude = charge(corner, vctrl, trim, ripple=not sample)
     print(f"static_phase_error_ps = {abs(skew) * 1e12:.2f}")
     if not sample:
         print(f"reference_spur_dbc = {spur_dbc(gain, amplitude, DETECTOR_FREQUENCY):.2f}")

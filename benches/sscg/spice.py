@@ -8,6 +8,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import run_cache
 from .measure import MeasurementError, read_figures
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,6 +24,9 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+# Runs kept for a second bench that runs the same deck on the same models and cells
+CACHE = ROOT / "build" / "spice_cache"
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -221,8 +225,32 @@ def run(name, title, corner, body, figures, minutes=30):
 def simulate(name, folder, text, figures, minutes, log_filter=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
+    cache = run_cache.Cache(CACHE)
+    try:
+        key = run_cache.run_key(folder, "deck.sp", os.environ)
+    except (run_cache.Unkeyed, OSError) as problem:
+        print(f"run {name}: not cached ({problem})")
+        key = None
+    lock = cache.lock(key) if key else None
+    try:
+        kept = cache.load(key, folder) if key else None
+        if kept:
+            log, record = kept
+            (folder / "run.log").write_text(log)
+            print(f"run {name}: 0.0 s CPU, the same deck, models and cells as {record['folder']} "
+                  f"({record['cpu']:.1f} s CPU there), whose log and files it takes, folder {folder}")
+        else:
+            log = ngspice(name, folder, minutes, cache, key)
+    finally:
+        if lock:
+            lock.close()
+    return read_figures(log_filter(log) if log_filter else log, figures), folder
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+def ngspice(name, folder, minutes, cache, key):
+    """Run deck.sp in folder and keep a finished run under key."""
+    before = run_cache.snapshot(folder)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -232,11 +260,13 @@ def simulate(name, folder, text, figures, minutes, log_filter=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = (after.ru_utime - usage.ru_utime) + (after.ru_stime - usage.ru_stime)
     print(f"run {name}: {cpu:.1f} s CPU, {time.monotonic() - start:.1f} s wall, folder {folder}")
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    return read_figures(log_filter(log) if log_filter else log, figures), folder
+    if key:
+        cache.store(key, folder, before, log, {"folder": str(folder), "cpu": cpu})
+    return log
 
 
 def close(bench, corner, start):
