@@ -1091,3 +1091,35 @@ detector now waits for 48 cycles in the window: the case reads 0.1021 %, and col
   codes in the CI run of a33019d. The osc decks changed only in the pump reference on bias_pump, and the held runs
   carry about 0.006 points of numerical noise (600 MHz at ff, above); this move was not traced further.
 
+
+## Shared runs
+
+Benches of one sign-off ran some decks twice on identical inputs. The model bench runs again at the slow
+corner's 125 °C point for relock, at the temperature and supply of the slow corner itself, and characterised the
+whole model both times. The loop bench ran the pump bench's trim search at every corner, whose pulsed trials start
+from the park level and do not depend on the settled vctrl. Neither repeat gives anything new.
+
+- **Run cache.** Each ngspice run is now kept in `build/spice_cache` under a hash of its deck, of every file that
+  the deck includes (followed by content, with comment lines left out, because each bench gets its own copy of the
+  models header whose title line names its point), of the other files in its folder, of the ngspice binary and
+  its start-up files and of the SPICE environment variables. A second run with the same hash waits on a lock
+  for the first, then takes its log and the files it wrote. A failed or timed-out run is not kept.
+- **Trim search on its own.** The pump deck's trim search now runs in a start of its own without the settled
+  vctrl, and the skew search in a second start at the code found. At tt the pump bench reads the same trials,
+  code 21, net charges +0.0332, -0.2262 and +0.0102 fC, -3.31 ps, 2.611 µV and -95.34 dBc as before
+  (`benches/run_bench pump tt`). The second start adds about 2 CPU-s for its parse and operating point.
+- **Same netlist.** The sign-off gives each bench a netlist of its own cells, so the pump bench now declares the
+  loop bench's cells. Its decks do not instantiate the two extra ones.
+
+In `signoff sim` of the model bench at ss the two points shared the characterisation between them (250 and 211
+CPU-s, each taking the decks that the other ran first) and read the figures of the CI run of 57f9171 (12.737 dB,
+24.055 µs, 2.84 µs, 3.6791 kHz and 0.4855 cycles). In `make` on a clean clone the loop bench ran the trim search
+(223 CPU-s at tt) and the pump bench took it at no cost.
+
+- **Pin access once in the flow.** Global routing computes the pin access points and keeps them in the database,
+  and detailed routing computed them again on the same placement. With `-no_pin_access` added to the flow's own
+  detailed-routing arguments the flow took 775 against 1299 CPU-s and 7.7 against 12.5 minutes (`flow/run` with
+  two threads, one run after the other on a machine shared with other runs). The routed database is not
+  byte-identical, but setup and hold slack (1.523 and 0.095 ns), route violations (0), area (24,071 µm²) and
+  cell count (2,574) read the same. With one thread in place of two the flow's figures were identical and it
+  saved 9 % of the CPU at 1.6 times the wall time, so the flow keeps two.
