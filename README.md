@@ -23,7 +23,8 @@ ref ─► ref_halver ─► pfd ─► charge_pump ─► loop_filter ─► vi
 
 ## Results
 
-Figures come from the clean-clone CI run of commit 57f9171. The oscillator with its current summer is drawn, and
+Figures come from the clean-clone CI run of commit 57f9171, and every row read the same in the clean-clone CI run
+of aa6c3fd. The oscillator with its current summer is drawn, and
 every bench simulates its extracted netlist with the wiring capacitance of the layout. The other blocks are
 schematics with estimated wire loads. In the source column, "extracted" marks a figure of the drawn oscillator
 alone, "schematic + drawn oscillator" a bench in which the drawn oscillator works with the other blocks'
@@ -84,14 +85,17 @@ points. Period jitter is an estimate: ngspice has no periodic noise analysis, so
 impulse sensitivity from charge kicks with device noise from `.noise` at points of the cycle. Noise in the control
 current gives 3.0 ps of the 3.13 ps (root sum of squares).
 
-That CI run took 55 minutes and 300 CPU-minutes for the whole of `.ci/run` on eight cores, and its benches printed
-276 CPU-minutes (loop 84.3, pump 67.6, model 38.4, osc 34.0, spread 30.9, flow 15.8, jitter 3.1, oscillator 1.6,
-logic 0.3). Eight benches side by side roughly double each run's CPU, so the six-core run of a33019d read 178
-CPU-minutes on a lighter load. Both are over the 150 CPU-minutes that CI is budgeted (`ci_cpu` in the pending list).
-The pump bench's trim trials at its 23 runs and the loop bench's runs from lock set most of it, and the pump's
-charge curves add about two minutes to each of the model bench's six characterisations. No two-core run was made of
-57f9171; on two cores the CI run of a7d2b56 took 112 minutes and 220 CPU-minutes, so such a machine now comes close
-to CI's 120-minute limit. The drawn oscillator is simulated with its parallel fingers merged, which reads the same
+The clean-clone CI run of aa6c3fd on eight cores of a slower, shared machine took 94 minutes and 557 CPU-minutes
+for the whole of `.ci/run`, and its benches printed 514 CPU-minutes (loop 152.5, pump 137.0, osc 80.2, model 68.9,
+spread 48.0, flow 18.5, jitter 6.1, oscillator 1.9, logic 0.4). On the machine of the run of 57f9171 the same
+benches printed 276 CPU-minutes (loop 84.3, pump 67.6, model 38.4, osc 34.0, spread 30.9, flow 15.8, jitter 3.1,
+oscillator 1.6, logic 0.3), and the whole took 300. Both are over the 150 CPU-minutes that CI is budgeted
+(`ci_cpu` in the pending list). In the run of aa6c3fd fourteen runs were taken from other benches' identical runs,
+1578 CPU-s of work (the slow corner's characterisation for its 125 °C point and the trim search at each corner),
+and the flow skipped its second pin access, so the same work costs about 7 % less than before. The pump bench's
+trim trials at its 23 runs and the loop bench's runs from lock set most of it. No two-core run was made of these
+sources.
+The drawn oscillator is simulated with its parallel fingers merged, which reads the same
 figures as Magic's netlist at a quarter of the cost.
 
 ![Band tuning at tt, schematic with the drawn oscillator](doc/tuning_tt.png)
@@ -109,17 +113,19 @@ make test   # the logic's lint, synthesis read, sequence cases and reset test, t
 ```
 
 `make` runs its benches side by side without the mismatch samples, which belong to the sign-off. The model bench
-runs at ss, where the specification takes the peak reduction. On a clean clone of 318f24c it took 17 minutes and
-34 CPU-minutes on six cores, most of it the loop bench at tt, whose runs from lock have since become shorter.
-`make test` takes about 2 minutes.
+runs at ss, where the specification takes the peak reduction. Benches share identical ngspice runs through
+`build/spice_cache`, which `make clean` empties: the model bench's 125 °C point at ss takes the slow corner's
+characterisation, and the loop and pump benches run their trim search once a corner. How long each target takes:
 
-`make signoff` runs the whole sign-off (the drawn oscillator's configuration, then the design's), which takes
-about as long as CI. `make layout` draws and extracts the oscillator in a few seconds. `make flow` takes the logic
-through the kit's OpenROAD flow in about 8 minutes and 14 CPU-minutes (flow bench on 04f351b). `make plots`
-remakes the tuning and lock figures from fresh tt runs of the osc and loop benches, one after the other, which
-took 7 and 14 minutes in the two-core CI run of 1b8b41b.
-`make loop-whole` runs the whole transistor loop for 8 µs at the typical corner, which takes hours of CPU and is
-kept out of CI.
+| target | time | run |
+|---|---|---|
+| `make` | 37 minutes, 71 CPU-minutes on eight cores, most of it the loop bench at tt (settling run 941 CPU-s, transistor run 774 CPU-s) | clean clone of 123e280, with a flow run beside it |
+| `make test` | about 2 minutes | 618 tests on aa6c3fd |
+| `make layout` | a few seconds | |
+| `make flow` | about 8 minutes and 13 CPU-minutes | `flow/run` on aa6c3fd's flow settings, beside other runs |
+| `make signoff` | about as long as CI | |
+| `make plots` | the osc and loop benches at tt one after the other, 7 and 14 minutes in the two-core CI run of 1b8b41b | |
+| `make loop-whole` | hours of CPU, the whole transistor loop for 8 µs at tt, kept out of CI | |
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of the specification at the typical, slow and fast corners, and only SIGNOFF PASS is signed off. Rows that are

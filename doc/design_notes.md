@@ -1123,3 +1123,10 @@ CPU-s, each taking the decks that the other ran first) and read the figures of t
   byte-identical, but setup and hold slack (1.523 and 0.095 ns), route violations (0), area (24,071 µm²) and
   cell count (2,574) read the same. With one thread in place of two the flow's figures were identical and it
   saved 9 % of the CPU at 1.6 times the wall time, so the flow keeps two.
+
+In the clean-clone CI run of aa6c3fd on eight cores, 14 runs were taken from identical runs of other benches
+(the slow corner's whole characterisation at its 125 °C point, and the pump bench's trim search at tt, ss and ff
+from the loop bench's), work that had cost 1578 CPU-s in the runs that made it. The flow bench took 18.5
+CPU-minutes. Every row read the same as in the CI run of 57f9171. The whole of `.ci/run` still took 557
+CPU-minutes on that slower, shared machine, where each run cost about twice as much as in the run of
+57f9171, so the budget of 150 CPU-minutes is not met and `ci_cpu` stays pending.
