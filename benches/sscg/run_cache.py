@@ -16,6 +16,8 @@ from pathlib import Path
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.IGNORECASE)
 ABSOLUTE_PATH = re.compile(r"(?<![\w.])(/[\w./+-]+)")
 KEPT_OUTPUTS = 64 * 1024 * 1024
+# Digests of files by path, size and modification time, kept for the bench's life
+DIGESTS = {}
 
 
 class Unkeyed(Exception):
@@ -76,7 +78,7 @@ def run_key(folder, deck_name, environment, memo=None):
     """The key of an ngspice run in folder: the deck with its includes followed, every other file of the folder
     (those that the deck includes are in its text), the ngspice binary and its start-up files, and the
     environment's SPICE variables."""
-    memo = {} if memo is None else memo
+    memo = DIGESTS if memo is None else memo
     folder = Path(folder).resolve()
     digest = hashlib.sha256(b"sscg run cache 1\n")
     deck = folder / deck_name

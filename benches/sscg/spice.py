@@ -265,7 +265,10 @@ def ngspice(name, folder, minutes, cache, key):
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
     if key:
-        cache.store(key, folder, before, log, {"folder": str(folder), "cpu": cpu})
+        try:
+            cache.store(key, folder, before, log, {"folder": str(folder), "cpu": cpu})
+        except OSError as problem:
+            print(f"run {name}: not kept for other benches ({problem})")
     return log
 
 
