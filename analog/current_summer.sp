@@ -29,11 +29,13 @@ XMPE k_cascode k_cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.25 ad=1.16 
 * MODULATION INPUTS
 * mod_n feeds the reference directly, and mod_p through a unit mirror whose diode and output drains
 * sit at the same voltage under one cascode bias, so the step gain is 1 within the output conductance.
-* Half of this mirror's error reaches the spread, so each side is four long units of 18 um2.
-XMQD top_q mod_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; mod_p near 1 V at the pair's 6 uA
-XMQC mod_p source_cascode top_q vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQO top_o mod_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMOC mirrored_p source_cascode top_o vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Half of this mirror's error reaches the spread, so each side is 72 um2 of units. mod_p is also the drain of
+* the triangle's pair, so the units run at a low overdrive and leave that device 0.15 V at its upper peak when
+* slow and cold at 1.71 V.
+XMQD top_q mod_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; mod_p 0.9 V slow and cold at 1.71 V
+XMQC mod_p source_cascode top_q vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, so it stays saturated under the raised mod_p when hot
+XMQO top_o mod_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=3 m=8 mult=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMOC mirrored_p source_cascode top_o vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STEERING
 XMS1 sum spread_on mod_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -740,16 +740,18 @@ def current_summer(library):
         ("vi_dummy_right", "pfet_lvt", 2, 0.5, ["vdd", "vdd"], "vdd", False),
         ("k_diode", "pfet_lvt", 4, 1.25, ["k_cascode", "vdd"], "k_cascode", False),
         ("source_diode", "pfet_lvt", 1, 1.25, ["vdd", "source_cascode"], "source_cascode", False),
-        ("mod_p_cascode", "pfet_lvt", 2, 1, ["mod_p", "top_q"], "source_cascode", False),
-        ("mirrored_cascode", "pfet_lvt", 2, 1, ["top_o", "mirrored_p"], "source_cascode", False),
+        ("mod_p_cascode", "pfet_lvt", 4, 1, ["top_q", "mod_p", "top_q"], "source_cascode", False),
+        ("mirrored_cascode", "pfet_lvt", 4, 1, ["mirrored_p", "top_o", "mirrored_p"], "source_cascode", False),
         ("enable_inverter", "pfet_lvt", 1, 0.35, ["enable_b", "vdd", "bias_p"], "enable", False),
         ("spread_inverter", "pfet_lvt", 1, 0.35, ["vdd", "spread_off"], "spread_on", False),
         ("ring_reference", "pfet_lvt", 2, 0.5,
          ["vdd", "bias_p", "vdd", "bias_n", "vdd", "bias_n", "vdd", "bias_p", "vdd"], "bias_p", True),
     ]
 
-    unit_low = [("unit_low", "pfet_lvt", 3, 6, ["vdd", "top_o", "vdd", "top_q", "vdd"], "mod_p", True)]
-    unit_high = [("unit_high", "pfet_lvt", 3, 6, ["vdd", "top_q", "vdd", "top_o", "vdd"], "mod_p", True)]
+    unit_low = [("unit_low", "pfet_lvt", 3, 3, ["vdd", "top_o", "vdd", "top_q", "vdd", "top_q", "vdd", "top_o", "vdd"],
+                 "mod_p", True)]
+    unit_high = [("unit_high", "pfet_lvt", 3, 3, ["vdd", "top_q", "vdd", "top_o", "vdd", "top_o", "vdd", "top_q", "vdd"],
+                  "mod_p", True)]
 
     cascodes = [
         ("k_cascode_left", "pfet_lvt", 16, 2, ["top_k", "sum"] * 5 + ["top_k"], "k_cascode", False),
@@ -825,8 +827,8 @@ def current_summer(library):
         ("bias_p", 55.0, [t5, 15.1]),
         ("enable_b", 34.2, [s4, g4, t2]),
         ("spread_off", 32.4, [s3, g4, t3]),
-        ("spread_on", 33.3, [g2, q1]),
-        ("enable", 31.4, [g3, q1]),
+        ("spread_on", 36.3, [g2, q1]),
+        ("enable", 33.3, [g3, q1]),
         ("bias_n", 46.3, [s3, g1, t2]),
         ("vdd", 1.0, [well_tap + 0.225, t1, 35.8, 40.1, cascode_tap + 0.225, vdd_rail + 0.25]),
         ("vdd", 42.6, [well_tap + 0.225, t1, 35.8, 40.1, cascode_tap + 0.225, vdd_rail + 0.25]),

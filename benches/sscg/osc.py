@@ -38,6 +38,9 @@ class Groups:
         self.spent[self.name] = self._children() - self.before
         print(f"group {self.name}: {self.spent[self.name]:.1f} s CPU")
 
+    def report(self):
+        print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in self.spent.items()))
+
     @staticmethod
     def _children():
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -229,7 +232,8 @@ def servo_and_spread(corner, searches, name="spread", keep_invalid=False):
             label = f"{searches[slot]['target'] / 1e6:.0f} MHz"
             if not keep_invalid:
                 raise measure.MeasurementError(f"{name} at {label}: " + "; ".join(invalid))
-            results.append({"invalid": invalid, "wrong": wrong_decisions(decided), "runaway": runaway_runs(decided)})
+            results.append({"invalid": invalid, "ended": [], "wrong": wrong_decisions(decided),
+                            "runaway": runaway_runs(decided)})
             continue
         if slot not in converged:
             raise measure.MeasurementError(f"the depth search of target {slot} did not finish")
@@ -239,6 +243,16 @@ def servo_and_spread(corner, searches, name="spread", keep_invalid=False):
             raise measure.MeasurementError(f"the deck converged to code {deck.get('code')} from "
                                            f"{deck.get('upper_code')} and {deck.get('lower_code')}, its decisions "
                                            f"give {code} from {upper_code} and {lower_code}")
+        ended = ended_searches(upper_code, lower_code)
+        if ended:
+            if own_balance or own_final or any(int(trial["target"]) == slot for trial in held):
+                raise measure.MeasurementError(f"the deck ran on after the failed depth search of target {slot}")
+            if not keep_invalid:
+                raise measure.MeasurementError(f"{name} at {searches[slot]['target'] / 1e6:.0f} MHz: "
+                                               + "; ".join(ended))
+            results.append({"invalid": [], "ended": ended, "code": code, "upper_code": upper_code,
+                            "lower_code": lower_code, "wrong": wrong_decisions(decided), "runaway": []})
+            continue
         if slot not in balanced:
             raise measure.MeasurementError(f"the balance search of target {slot} did not finish")
         balance = replay_balance(own_balance, upper_code, lower_code)
@@ -254,7 +268,7 @@ def servo_and_spread(corner, searches, name="spread", keep_invalid=False):
         result = spread_figures(sides, upper, lower)
         result.update(code=code, upper_code=upper_code, lower_code=lower_code, balance=balance, upper=upper,
                       lower=lower, centre=centre, offset=offset_bracket(decided), wrong=wrong_decisions(decided),
-                      runaway=[], invalid=[])
+                      runaway=[], invalid=[], ended=[])
         results.append(result)
     return results
 
@@ -299,6 +313,14 @@ def replay_depth(trials, bits=6):
     return code, upper, lower
 
 
+def ended_searches(upper_code, lower_code, bits=6):
+    """A reason for each depth search that ended on code 0 or the highest code, which the logic reports as a
+    failed search; such a search leaves the triangle off."""
+    ends = (0, (1 << bits) - 1)
+    return [f"the {side} search ended at code {code}, which the logic reports as failed"
+            for side, code in (("upper", upper_code), ("lower", lower_code)) if code in ends]
+
+
 def replay_balance(trials, upper_code, lower_code, bits=BALANCE_BITS):
     """The balance code that the logic's search reaches on the trials' decisions, all at the upper search's code.
 
@@ -307,9 +329,9 @@ def replay_balance(trials, upper_code, lower_code, bits=BALANCE_BITS):
     keeps 0 or every bit fails, as does a depth search with either code at 0 or 63.
     """
     top = (1 << bits) - 1
-    for code in (upper_code, lower_code):
-        if code in (0, 63):
-            raise measure.MeasurementError(f"the depth search ended at code {code}, which the logic reports as failed")
+    ended = ended_searches(upper_code, lower_code)
+    if ended:
+        raise measure.MeasurementError("; ".join(ended))
     queue = list(trials)
     kept = 0
     for bit in reversed(range(bits)):
@@ -455,12 +477,22 @@ def spread_figures(trials, upper, lower, tolerance=1e-4):
             "copy": (high["copy"] + low["copy"]) / 2}
 
 
+def measured(result):
+    """True when the spread was measured: every period run valid and both depth searches inside their codes."""
+    return not result["invalid"] and not result["ended"]
+
+
 def report_spread(corner, search, result):
     label = f"{search['target'] / 1e6:.0f}"
     print(f"band_{label} = {search['band']}")
     print(f"vctrl_{label} = {search['vctrl']:.4f}")
     if result["invalid"]:
         print(f"spread at {corner.name}, {label} MHz not measured: " + "; ".join(result["invalid"]))
+        return
+    if result["ended"]:
+        print(f"depth_code_{label}_upper = {result['upper_code']}")
+        print(f"depth_code_{label}_lower = {result['lower_code']}")
+        print(f"spread at {corner.name}, {label} MHz not measured: " + "; ".join(result["ended"]))
         return
     print(f"depth_code_{label} = {result['code']}")
     print(f"depth_code_{label}_upper = {result['upper_code']}")
@@ -543,7 +575,7 @@ def main():
         report_spread(corner, search, result)
     report_decisions(results)
 
-    print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in groups.spent.items()))
+    groups.report()
     spice.close("osc", corner, start)
 
 

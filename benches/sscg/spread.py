@@ -35,12 +35,12 @@ def main():
     groups.stop()
 
     osc.report_spread(corner, search, result)
-    if not result["invalid"]:
+    if osc.measured(result):
         check_centre(result)
     osc.report_decisions([result])
-    if not result["invalid"]:
+    if osc.measured(result):
         print(f"spread_800_mismatch_pct = {result['spread']:.4f}")
-    print("CPU seconds by group: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in groups.spent.items()))
+    groups.report()
     spice.close("spread", corner, start)
 
 
