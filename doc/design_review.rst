@@ -370,3 +370,9 @@ rerunning the loop bench, the pump's charge deck and the power-up deck at tt. No
        is a row of our own at every corner and every mismatch sample.
      - osc and spread benches (``servo_runs_valid``, ``servo_runs_valid_mismatch``); ``tests/test_spread.py``
        and ``tests/test_osc.py`` node-span cases
+   * - H5
+     - Slow and cold at 1.71 V, mod_p leaves the pair 20 mV at its upper peak, so the upper depth search
+       ends at 63.
+     - serious
+     - Lower-overdrive mod_p mirror units, wider cascodes.
+     - crossing bench rows ``depth_search_slow_cold``, ``spread_slow_cold``

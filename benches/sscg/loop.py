@@ -13,7 +13,9 @@ DETECTOR_PERIOD = 2 * REFERENCE_PERIOD
 INITIAL_ERROR = 0.5e-9
 RUN_TIME = 8e-6
 SETTLING_STEP = 1e-9
-TRANSISTOR_STEP = 25e-12
+# At 25 ps the ten cycles at ff started 7 ps short of the intended error and corrected in lumps of about 2 ps a
+# cycle that alternated; at 12.5 ps they start within 0.3 ps and step as smoothly as the settling deck.
+TRANSISTOR_STEP = 12.5e-12
 DIVIDER_START_EDGE = 50e-9    # ref_half rise that retimes the divider's release
 TRANSISTOR_START_EDGE = 10e-9
 TRANSISTOR_CYCLES = 5       # ten reference cycles
@@ -23,8 +25,6 @@ SETTLING_START_EDGE = 90e-9   # first counted ref_half rise of the settling deck
 
 # Ten cycles started in lock
 LOCK_STEP = 100e-12           # either side of the settling run's static error
-# At ff the upper run's first error fell 7.0 ps short of the intended one and the lower run's 1.0 ps (CI run of
-# 071bfaa); the paired response takes out what the two share.
 START_TOLERANCE = 10e-12
 SEARCH_TRIALS = 4
 FREQUENCY_TOLERANCE = 1e-5    # 0.4 ps of drift a detector cycle
@@ -400,8 +400,7 @@ def judge_ten_cycles(static, transistor, changes, count_ok, settling, modelled):
     model_agreement_pct = correction_agreement_pct(corrections["model"], corrections["settling"])
     model_correction_pct = correction_agreement_pct(corrections["model"], corrections["transistor"])
     in_window = bool(all(np.all(np.abs(errors) <= measure.LOCK_WINDOW) for errors in transistor))
-    # Each cycle's sign is judged on the paired response: at ff both runs shared a first-cycle move of about
-    # +0.7 ps after the release, which turned the upper run's first cycle 0.3 ps the wrong way.
+    # Each cycle's sign is judged on the paired response, which takes out the frequency offset that both runs share.
     right_sign = (all(correction_right_sign(errors - static, change) for errors, change in zip(transistor, changes))
                   and every_cycle_corrects(responses["transistor"], 0.0))
     agrees = agreement <= CORRECTION_AGREEMENT_PCT

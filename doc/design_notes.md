@@ -631,9 +631,9 @@ showed pull-in rather than lock. We now start them in lock.
   in the model, every error inside 300 ps and 32 clock edges in every feedback period.
 - **Start at ff.** In the same run the loop bench at ff stopped on its start check: the upper run's first error
   fell 7.0 ps short of the intended 102.9 ps (the lower run's 1.0 ps), and both runs shared a first-cycle move of
-  about +0.7 ps after the release, which turned the upper run's first cycle 0.3 ps the wrong way. The cause of the
-  short start was not found. The bench now judges each cycle's sign on the paired response, which takes out what
-  the two runs share, and allows 10 ps at the start. On that run's saved waveforms these checks pass at ff, with a
+  about +0.7 ps after the release, which turned the upper run's first cycle 0.3 ps the wrong way. Both came from
+  the deck's maximum step (Ten transistor cycles at ff, below). The bench now judges each cycle's sign on the
+  paired response, which takes out what the two runs share, and allows 10 ps at the start. On that run's saved waveforms these checks pass at ff, with a
   correction of 4.22 against 4.50 ps a cycle in the settling deck (6.1 %). The bench itself was not rerun at ff.
 - **Cost.** The transistor deck now takes about 2.4 times its old CPU (487 to about 1165 s at tt), and the loop
   bench took 3028 and 2907 CPU-s at tt and ss in that run.
@@ -1130,3 +1130,53 @@ from the loop bench's), work that had cost 1578 CPU-s in the runs that made it. 
 CPU-minutes. Every row read the same as in the CI run of 57f9171. The whole of `.ci/run` still took 557
 CPU-minutes on that slower, shared machine, where each run cost about twice as much as in the run of
 57f9171, so the budget of 150 CPU-minutes is not met and `ci_cpu` stays pending.
+
+## Spread slow and cold
+
+The osc and spread benches run the slow corner only at 125 °C, and the triangle generator's benches did not reach
+the slow process and passives cold. There the depth servo never found its code.
+
+- **Upper peak short of its threshold.** At ss, -40 °C and 1.71 V, with xhigh_po's coefficient standing in, the
+  upper depth search kept every bit and ended at code 63 at 400 and 800 MHz, with the pair source still 21 and
+  31 mV inside the upper threshold there, while the lower searches ended at 56 and 53 (crossing bench on b7090bb,
+  development run). The logic reports a search that ends at 63 as failed and never spreads.
+- **Cause.** mod_p, the drain of the pair's mod_p device, is the gate of the summer's lvt diode. It sat at 0.73 V,
+  against a pair source of 0.63 V at a centre level of 1.30 V. In a DC sweep of the forced triangle the device
+  had 96 mV at the centre and 20 mV at the upper threshold, and its source followed the gate by 0.85 V/V on the
+  lower side, 0.47 at +80 mV and 0.26 at +120 mV, so the peak stopped about 20 mV short. At tt and 27 °C the
+  same sweep leaves 0.28 V at the threshold. tt at -40 °C and ss at 27 °C, both at 1.71 V, also compressed
+  (0.78 and 0.83 V/V at the threshold).
+- **Fix.** The mod_p diode and its copy are now eight w 3, l 3 units a side in place of four w 3, l 6, the same
+  72 µm² with four times the W/L. mod_p rises by 0.16 V slow and cold, and the device keeps 0.15 V at the
+  threshold. The raised mod_p pushed the input cascode into triode when hot (the mirror's incremental gain read
+  1.10 at ff, 125 °C, 1.71 V), so both cascodes are two fingers of w 4, l 1 in place of one w 2, l 1. Over ten
+  points of process, temperature and supply that gain now stays within 0.1 % of 1 at the three corners and reads
+  1.014 at ff, 125 °C, 1.71 V, where it read 1.025 before. A wider cascode bias diode made it worse, because its
+  lower Vsg left the input diode too little drain, and nine times the W/L lifted mod_p by 0.21 V but put the gain
+  at 1.035 hot.
+- **Layout.** The unit rows carry eight l 3 fingers each in the same common-centroid order, the cascodes two
+  fingers in the small-pfet row, and the enable and spread_on columns move right to clear that longer row. The
+  cell keeps its 7910 µm².
+- **Mismatch.** A lower overdrive raises the mirror's current sigma, 1.36 % of the copy ratio against 0.75 % over
+  30 seeds at tt (DC deck of the path outside the benches), about 0.7 % of the spread. The spread bench's ten
+  samples at tt read 0.762 to 0.883 %, sigma 4.6 % of their mean, against 0.804 to 0.873 % and 2.8 % on the
+  previous summer in a run of the same day. The extracted netlist lists its devices in another order, so each
+  seed draws another die and the samples do not compare one to one.
+- **Decisions slow and cold.** At 1.71 V the comparator contradicts its inputs by 5.8 to 16 mV in four decisions at
+  400 MHz and one at 800 MHz, beyond its 5 mV limit, and none at 1.89 V. Both searches still end inside the range.
+  This is left open.
+
+## Ten transistor cycles at ff
+
+- **Lumpy correction.** In the clean-clone CI run of 35fad00 the loop bench at ff read `locked = 0`. The ten
+  transistor cycles' paired response moved +0.15 ps in its first cycle, the wrong way, then -6.0, -3.1 and
+  -8.0 ps, against -2.7, -4.1, -5.5 and -5.8 ps in the settling deck. The same bench on the previous summer
+  (b7090bb, `signoff sim` at ff) moved -0.8, -5.3, -2.9 and -7.7 ps, so the first cycle had passed by 0.8 ps.
+  Both runs also started 7 ps short of the intended 102.9 ps, as in the run of 071bfaa.
+- **Cause: the deck's maximum step.** The same transistor deck by hand at ff with a 12.5 ps maximum step in place
+  of 25 ps started within 0.3 ps of the intended errors and moved -2.49, -4.04, -4.52 and -6.02 ps, on both
+  summers within 0.1 ps of each other. The alternating lumps and the short start were numerical. At tt the finer
+  step brought the transistor loop's mean correction from 16.7 to 1.1 % of the settling deck's, and at ss it read
+  3.5 % (0.6 % before), every cycle the right way.
+- **Fix.** The transistor deck runs at 12.5 ps. It costs 1128 against 752 CPU-s at ff and 654 against 539 and
+  466 CPU-s at tt and ss (runs by hand, against the CI run of 35fad00).
