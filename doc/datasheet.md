@@ -141,14 +141,14 @@ order above, then relocks in the wide gear before the gear shift.
 See the table in the README. Each figure names the bench run that made it.
 
 The peak reduction is specified as the largest power in any 120 kHz band near the 400 MHz fundamental, against
-the unspread clock in the same band: 12.74 dB at ss at a spread of 0.924 % (model on the slow corner's parameters,
+the unspread clock in the same band: 12.64 dB at ss at a spread of 0.903 % (model on the slow corner's parameters,
 with its modulation set to the spread that the model bench measured on transistors at the logic's depth and balance
-codes, clean-clone CI run of 57f9171). An EMI receiver with a 120 kHz Gaussian filter and a peak detector reads
-less, 6.91 dB in the same run, because the triangle dwells at its turning points.
+codes, clean-clone CI run of 1d17896). An EMI receiver with a 120 kHz Gaussian filter and a peak detector reads
+less, 6.82 dB in the same run, because the triangle dwells at its turning points.
 
 The loop model takes the detector and pump as the net charge they put into the filter per detector cycle against
 the skew of feedback to ref_half, measured on transistors in each gear. Near lock the wide gear delivers 13 to
 14.5 µA per unit skew, against its 10 µA branch currents, because of a switching charge of about 0.3 fC at the end
 of each pulse pair. The spreading gear's curve is not symmetric about lock: at ss it runs flat from 0 to +1 ns, and
-at ff its zero sits 0.35 ns early. From 100 ps either side of lock the model corrects 4.157, 3.740 and 4.329 ps a
-detector cycle at tt, ss and ff, against 4.743, 3.670 and 4.157 ps in the whole transistor loop (same CI run).
+at ff its zero sits 0.35 ns early. From 100 ps either side of lock the model corrects 4.110, 3.739 and 4.343 ps a
+detector cycle at tt, ss and ff, against 4.111, 3.554 and 4.266 ps in the whole transistor loop (same CI run).

@@ -1162,6 +1162,12 @@ the slow process and passives cold. There the depth servo never found its code.
   samples at tt read 0.762 to 0.883 %, sigma 4.6 % of their mean, against 0.804 to 0.873 % and 2.8 % on the
   previous summer in a run of the same day. The extracted netlist lists its devices in another order, so each
   seed draws another die and the samples do not compare one to one.
+- **Result.** In the clean-clone CI run of 1d17896 the crossing bench's searches end at 50 and 55 (400 MHz) and 47
+  and 55 (800 MHz) at 1.71 V and at 49 and 54 at both frequencies at 1.89 V, with spreads of 0.906 and 0.830 % and
+  0.886 and 0.841 %. At the corners the depth codes stay at 33, 44 and 25 with balance 9, and the spreads at 400,
+  600 and 800 MHz read 0.868, 0.888 and 0.827 % at tt, 0.903, 0.917 and 0.860 % at ss and 0.847, 0.846 and
+  0.830 % at ff, against 0.866, 0.866 and 0.828 %, 0.924, 0.921 and 0.862 % and 0.860, 0.849 and 0.840 % in the run
+  of 57f9171. The peak reduction at ss reads 12.64 dB at 0.903 % (12.74 dB at 0.924 % before).
 - **Decisions slow and cold.** At 1.71 V the comparator contradicts its inputs by 5.8 to 16 mV in four decisions at
   400 MHz and one at 800 MHz, beyond its 5 mV limit, and none at 1.89 V. Both searches still end inside the range.
   This is left open.
