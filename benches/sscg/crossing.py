@@ -7,7 +7,7 @@ TARGETS = (400e6, 800e6)
 
 def searches_inside(results):
     """1 when every target's depth searches ended inside the code range on valid period runs, else 0."""
-    return int(bool(results) and all(not result["invalid"] and not result["ended"] for result in results))
+    return int(bool(results) and all(osc.measured(result) for result in results))
 
 
 def main():

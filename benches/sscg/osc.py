@@ -482,6 +482,13 @@ def measured(result):
     return not result["invalid"] and not result["ended"]
 
 
+def report_wrong(corner, label, wrong):
+    for code, side, difference, decided in wrong:
+        print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
+              f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
+              f"comparator said {'beyond' if decided else 'inside'}")
+
+
 def report_spread(corner, search, result):
     label = f"{search['target'] / 1e6:.0f}"
     print(f"band_{label} = {search['band']}")
@@ -492,6 +499,7 @@ def report_spread(corner, search, result):
     if result["ended"]:
         print(f"depth_code_{label}_upper = {result['upper_code']}")
         print(f"depth_code_{label}_lower = {result['lower_code']}")
+        report_wrong(corner, label, result["wrong"])
         print(f"spread at {corner.name}, {label} MHz not measured: " + "; ".join(result["ended"]))
         return
     print(f"depth_code_{label} = {result['code']}")
@@ -501,10 +509,7 @@ def report_spread(corner, search, result):
     low, high = result["offset"]
     print(f"comparator offset at {label} MHz from the decisions: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
           + ("" if low <= high else ", so no single offset explains them"))
-    for code, side, difference, decided in result["wrong"]:
-        print(f"wrong decision at {corner.name}, {label} MHz: code {code}, {side} reversal, peak "
-              f"{abs(difference) * 1e3:.2f} mV {'beyond' if difference > 0 else 'inside'} its threshold, "
-              f"comparator said {'beyond' if decided else 'inside'}")
+    report_wrong(corner, label, result["wrong"])
     print(f"f_centre_{label}_mhz = {(result['f_high'] + result['f_low']) / 2e6:.2f}")
     print(f"spread_{label}_pct = {result['spread']:.4f}")
     print(f"ring_gain_{label} = {result['gain']:.3f}")

@@ -633,8 +633,9 @@ showed pull-in rather than lock. We now start them in lock.
   fell 7.0 ps short of the intended 102.9 ps (the lower run's 1.0 ps), and both runs shared a first-cycle move of
   about +0.7 ps after the release, which turned the upper run's first cycle 0.3 ps the wrong way. Both came from
   the deck's maximum step (Ten transistor cycles at ff, below). The bench now judges each cycle's sign on the
-  paired response, which takes out what the two runs share, and allows 10 ps at the start. On that run's saved waveforms these checks pass at ff, with a
-  correction of 4.22 against 4.50 ps a cycle in the settling deck (6.1 %). The bench itself was not rerun at ff.
+  paired response, which takes out what the two runs share, and allows 10 ps at the start. On that run's saved
+  waveforms these checks pass at ff, with a correction of 4.22 against 4.50 ps a cycle in the settling deck
+  (6.1 %). The bench itself was not rerun at ff.
 - **Cost.** The transistor deck now takes about 2.4 times its old CPU (487 to about 1165 s at tt), and the loop
   bench took 3028 and 2907 CPU-s at tt and ss in that run.
 
@@ -1181,8 +1182,8 @@ the slow process and passives cold. There the depth servo never found its code.
   Both runs also started 7 ps short of the intended 102.9 ps, as in the run of 071bfaa.
 - **Cause: the deck's maximum step.** The same transistor deck by hand at ff with a 12.5 ps maximum step in place
   of 25 ps started within 0.3 ps of the intended errors and moved -2.49, -4.04, -4.52 and -6.02 ps, on both
-  summers within 0.1 ps of each other. The alternating lumps and the short start were numerical. At tt the finer
-  step brought the transistor loop's mean correction from 16.7 to 1.1 % of the settling deck's, and at ss it read
-  3.5 % (0.6 % before), every cycle the right way.
-- **Fix.** The transistor deck runs at 12.5 ps. It costs 1128 against 752 CPU-s at ff and 654 against 539 and
-  466 CPU-s at tt and ss (runs by hand, against the CI run of 35fad00).
+  summers within 0.1 ps of each other. The alternating lumps and the short start were numerical.
+- **Fix.** The transistor deck runs at 12.5 ps. In the clean-clone CI run of 1d17896 the ten cycles start at
+  102.72 and -97.22 ps at ff, and every cycle of every corner moves the right way. The transistor loop's mean
+  correction lies 1.5, 3.5 and 5.8 % from the settling deck's at tt, ss and ff, against 16.7, 0.6 and 6.2 % in the
+  run of 35fad00. The deck took 724, 693 and 866 CPU-s there, against 539, 466 and 752 CPU-s.
